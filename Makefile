@@ -1,0 +1,100 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build and check the Bonedge receiver lane
+# ------------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+REVIEWS    := term rx_input ctle slicer sampler pi pi_boundary clocking demux
+
+.PHONY: all setup tools xschem channel lane test signoff pending reviews plots clean
+
+all: setup xschem channel
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: tools
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p "$(HOME)/.xschem"
+
+# The machine provides the EDA tools; a missing one stops the build here.
+tools:
+	@for tool in ngspice xschem signoff; do \
+	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+
+xschem: $(NETLISTS)
+
+# Parallel xschem runs can cut a netlist short unless undo is kept in memory.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@! grep -iE 'not found|error' build/xschem/$*.log || (rm -f $@; false)
+	@grep -q '^\*\*\.ends' $@ || (echo "$@: netlist cut short"; rm -f $@; false)
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+# The committed netlist must be the generator's output.
+channel: build/channel/channel.spice
+	cmp build/channel/channel.spice channel/channel.spice
+
+build/channel/channel.spice: bonedge/channel.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m bonedge.channel --output $@
+
+# ------------------------------------------------------------------------------
+# Lane at one corner
+# ------------------------------------------------------------------------------
+
+lane: all
+	signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/sim/lane
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	signoff run signoff/lane.toml -j $(JOBS); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
+
+# ------------------------------------------------------------------------------
+# Benches at one corner while designing
+# ------------------------------------------------------------------------------
+
+# Other cells' failures are not this bench's, so the netlists are built with -k.
+bench-%:
+	-@$(MAKE) -k --no-print-directory xschem
+	signoff sim signoff/lane.toml $* --corner $(CORNER) --out build/sim/$*
+
+# Review benches, one run each at the corner, logged under doc/runs.
+reviews: all
+	@mkdir -p doc/runs
+	@for bench in $(REVIEWS); do \
+	    signoff sim signoff/lane.toml $$bench --corner $(CORNER) --out build/sim/$$bench > doc/runs/$$bench.$(CORNER).txt 2>&1; \
+	    echo "$$bench: exit $$?" | tee -a doc/runs/$$bench.$(CORNER).txt; done
+
+plots: all
+	$(PYTHON) -m bonedge.channel --plot --output build/channel/channel.spice
+	$(PYTHON) -m bonedge.lane --plot doc/plots/eye_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,477 @@
+# ------------------------------------------------------------------------------
+# lane.py  Transistor lane run: codes, PRBS7, eye and energy
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, prbs, spiceio
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Lane constants
+# ------------------------------------------------------------------------------
+
+BIT_RATE     = 2e9
+UI           = 1 / BIT_RATE
+CLOCK_PERIOD = 1e-9
+CODES        = 64
+Q_OFFSET     = 16
+
+LINE_CM      = 1.2      # far-end common mode, V
+LINE_SWING   = 1.0      # open-circuit differential swing per side pair, so 1.0 Vppd into 100 ohm
+LINE_EDGE    = 100e-12  # 0 to 100 % ramp, which is 60 ps from 20 to 80 %
+CLOCK_CM     = 1.3
+CLOCK_SWING  = 0.8      # per side open circuit, so 0.8 Vppd into the 100 ohm termination
+CLOCK_EDGE   = 100e-12
+IREF         = 20e-6
+
+SETTLE_BITS  = 60
+LANE_BITS    = 400
+FRONT_BITS   = 160
+MAX_LAG      = 100
+STEP_TIME    = 4e-9     # time per code in the phase table run
+TABLE_START  = 12e-9
+
+LEVELS = ["rx_term", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
+
+# Clock pins of the four slicers inside sampler_bank, probed for the sampling instants.
+SLICER_CLOCKS = {"d0": "xsampler.ck_d0", "d1": "xsampler.ck_d1", "e0": "xsampler.ck_e0", "e1": "xsampler.ck_e1"}
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def bits_of(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Simulation set-up
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+    levels: dict = field(default_factory=dict)
+    aperture: float = 0.0
+
+    @classmethod
+    def from_environment(cls, arguments):
+        if "SIGNOFF_HEADER" in os.environ:
+            folder = Path(os.environ["SIGNOFF_DIR"]) / "lane"
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+            corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        else:
+            if arguments.corner != "tt":
+                raise LaneError("a run outside signoff knows only the typical corner; use `signoff sim` for others")
+            folder = (ROOT / "build" / "lane" / arguments.corner).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist = _own_header(folder), _own_netlist(folder, arguments.behavioural)
+            corner, vdd = "tt", 1.8
+            (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        levels = {name: ROOT / "spice" / f"{name}.spice" for name in LEVELS}
+        levels["channel"] = ROOT / "channel" / "channel.spice"
+        for name in arguments.behavioural:
+            if name not in levels:
+                raise LaneError(f"no level {name}; levels are {', '.join(levels)}")
+            levels[name] = ROOT / "behav" / f"{name}.spice"
+        for path in levels.values():
+            if not path.is_file():
+                raise LaneError(f"{path} is missing")
+        return cls(corner, vdd, folder, header, netlist, levels)
+
+    def includes(self, *names):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{self.levels[name]}"' for name in names]
+        return "\n".join(lines)
+
+
+def _own_header(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = "\n".join([f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+                      ".option seed=1 method=gear", ".temp 27", ".param vdd=1.8", ""])
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def _own_netlist(folder, behavioural):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    parts = [f'.include "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"']
+    built = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if behavioural:
+        stand_ins = (ROOT / "behav" / "cells.spice").read_text()
+        for name in re.findall(r"(?m)^\.subckt (\w+)", stand_ins):
+            if name not in [path.stem for path in built]:
+                parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", stand_ins)[0])
+    for path in built:
+        text = path.read_text()
+        text = re.sub(r"(?m)^\*\*\.subckt", ".subckt", text)
+        text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
+        text = re.sub(r"(?m)^\.end\s*$", "", text)
+        parts.append(text)
+    path = folder / "cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def simulate(setup, name, body, outputs=()):
+    deck = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {setup.corner}\n{body}\n.end\n")
+    for output in outputs:
+        (setup.folder / output).unlink(missing_ok=True)
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(setup.folder))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    fault = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|could not find).*$", done.stdout)
+    if done.returncode != 0 or fault:
+        reason = fault[0].strip() if fault else f"exit code {done.returncode}"
+        raise LaneError(f"ngspice failed in {name}: {reason}; see {log}")
+    for output in outputs:
+        if not (setup.folder / output).is_file():
+            raise LaneError(f"{name} wrote no {output}; see {log}")
+    return done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+
+def pwl_lines(name, node, points, offset, scale):
+    values = " ".join(f"{time:.4e} {offset + scale * value:.5f}" for time, value in points)
+    words = values.split(" ")
+    rows = [" ".join(words[k:k + 12]) for k in range(0, len(words), 12)]
+    return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def far_end(bits):
+    points = prbs.pwl_differential(bits, UI, LINE_EDGE, LINE_SWING)
+    return "\n".join([
+        "* far end, 50 ohm per side",
+        pwl_lines("vfar_p", "far_p", points, LINE_CM, 1.0),
+        pwl_lines("vfar_n", "far_n", points, LINE_CM, -1.0),
+        "rfar_p far_p tx_p 50",
+        "rfar_n far_n tx_n 50",
+        "xchannel tx_p tx_n pad_p pad_n channel",
+    ])
+
+
+def bench_clocks():
+    high, low = CLOCK_CM + CLOCK_SWING / 2, CLOCK_CM - CLOCK_SWING / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = ["* quadrature bench clocks, 50 ohm per side"]
+    for name, delay in (("i", 0.0), ("q", CLOCK_PERIOD / 4)):
+        lines += [f"vck_{name}_p ck_{name}_ps 0 PULSE({low} {high} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.3e})",
+                  f"vck_{name}_n ck_{name}_ns 0 PULSE({high} {low} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.3e})",
+                  f"rck_{name}_p ck_{name}_ps ck_{name}_p 50",
+                  f"rck_{name}_n ck_{name}_ns ck_{name}_n 50"]
+    return "\n".join(lines)
+
+
+def supplies():
+    return "\n".join(["vdd vdd 0 {vdd}", "vbench bench 0 {vdd}", f"iiref bench iref {IREF:g}"])
+
+
+def logic_levels(prefix, value, count):
+    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits_of(value, count)))
+
+
+WAVEFORM_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=8"
+
+
+# ------------------------------------------------------------------------------
+# Step 1: trim code, a stand-in for calibration
+# ------------------------------------------------------------------------------
+
+def choose_trim(setup):
+    lines = [setup.includes("rx_term"), "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             "vpad_p pad_p 0 dc 1.25", "vpad_n pad_n 0 dc 1.15",
+             "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
+             logic_levels("trim", 0, 5), ".control"]
+    for code in range(32):
+        for k, bit in enumerate(bits_of(code, 5)):
+            lines.append(f"alter vtrim{k} dc = {bit * setup.vdd}")
+        lines += ["op", f"let rdiff{code} = (v(pad_p) - v(pad_n)) / ((i(vpad_n) - i(vpad_p)) / 2)", f"print rdiff{code}"]
+    lines += [".endc"]
+    values = spiceio.read_values(simulate(setup, "trim", "\n".join(lines)))
+    table = []
+    for code in range(32):
+        if f"rdiff{code}" not in values:
+            raise LaneError(f"the trim run printed no rdiff{code}")
+        table.append(values[f"rdiff{code}"])
+    code = int(np.argmin(np.abs(np.array(table) - 100.0)))
+    return code, table[code], table
+
+
+# ------------------------------------------------------------------------------
+# Step 2: median zero crossing at the slicer input
+# ------------------------------------------------------------------------------
+
+def slicer_loads(nodes):
+    return "\n".join(f"xload{k} {nodes} 0 load{k}_p load{k}_n vdd 0 strongarm_slicer" for k in range(4))
+
+
+def crossing_phase(setup, trim):
+    bits = prbs.prbs7(FRONT_BITS)
+    stop = FRONT_BITS * UI
+    body = "\n".join([
+        setup.includes("channel", "rx_term", "ctle"), supplies(), "ven en 0 {vdd}", far_end(bits),
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
+        logic_levels("trim", trim, 5),
+        "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
+        "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
+        slicer_loads("din_p din_n"),
+        f".tran 2p {stop:.4e}",
+        ".control", WAVEFORM_SETUP, "run", "wrdata front.txt v(din_p) v(din_n)", ".endc"])
+    simulate(setup, "front", body, ["front.txt"])
+    wave = spiceio.read_wrdata(setup.folder / "front.txt", ["v(din_p)", "v(din_n)"])
+    time, diff = wave["time"], wave["v(din_p)"] - wave["v(din_n)"]
+    keep = time > SETTLE_BITS * UI
+    found = measure.crossings(time[keep], diff[keep])
+    if len(found) < 20:
+        raise LaneError(f"only {len(found)} crossings at the slicer input; the front end passes no data")
+    return measure.circular_median(found, UI), len(found)
+
+
+# ------------------------------------------------------------------------------
+# Step 3: interpolator phase table at the slicers' clock pins
+# ------------------------------------------------------------------------------
+
+def code_sources(prefix, codes, start, step):
+    lines = []
+    for k in range(6):
+        points, level = [(0.0, gray(codes[0]) >> k & 1)], gray(codes[0]) >> k & 1
+        for index, code in enumerate(codes[1:], 1):
+            bit = gray(code) >> k & 1
+            if bit != level:
+                edge = start + index * step
+                points += [(edge, level), (edge + 50e-12, bit)]
+                level = bit
+        pairs = " ".join(f"{time:.4e} {{{value}*vdd}}" for time, value in points)
+        lines.append(f"v{prefix}{k} {prefix}{k} 0 PWL({pairs})")
+    return "\n".join(lines)
+
+
+def probe_names(prefix=""):
+    return [f"v({prefix}{node})" for node in SLICER_CLOCKS.values()]
+
+
+def phase_table(setup):
+    codes = list(range(CODES))
+    stop = TABLE_START + CODES * STEP_TIME
+    body = "\n".join([
+        setup.includes("clocking", "phase_interp", "sampler_bank"), supplies(), "ven en 0 {vdd}", bench_clocks(),
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking",
+        code_sources("gi", codes, TABLE_START, STEP_TIME),
+        code_sources("gq", [(code + Q_OFFSET) % CODES for code in codes], TABLE_START, STEP_TIME),
+        "xpi cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 ckq cki",
+        "+ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd 0 phase_interp",
+        "vdin_p din_p 0 1.225", "vdin_n din_n 0 1.175",
+        "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
+        *[f"cload_{name} {name} 0 10f" for name in ("d0", "d1", "e0", "e1")],
+        f".tran 2p {stop:.4e}",
+        ".control", WAVEFORM_SETUP, "run", "wrdata table.txt " + " ".join(probe_names()), ".endc"])
+    simulate(setup, "table", body, ["table.txt"])
+    wave = spiceio.read_wrdata(setup.folder / "table.txt", probe_names())
+    table = {}
+    for slicer, node in SLICER_CLOCKS.items():
+        edges = measure.crossings(wave["time"], wave[f"v({node})"] - setup.vdd / 2, direction=1)
+        phases = []
+        for code in codes:
+            window = edges[(edges > TABLE_START + code * STEP_TIME + STEP_TIME / 2) & (edges < TABLE_START + (code + 1) * STEP_TIME)]
+            if len(window) == 0:
+                raise LaneError(f"slicer {slicer} saw no clock edge at code {code}")
+            phases.append(measure.circular_median(window, CLOCK_PERIOD))
+        table[slicer] = np.array(phases)
+    return table
+
+
+def circular_distance(a, b, period):
+    difference = np.mod(a - b, period)
+    return np.minimum(difference, period - difference)
+
+
+def choose_code(table, crossing, aperture):
+    """Put the edge samplers on the median crossing, as the bang-bang loop locks them."""
+    cost = [max(circular_distance(table["e0"][code] + aperture, crossing, UI),
+                circular_distance(table["e1"][code] + aperture, crossing, UI)) for code in range(CODES)]
+    return int(np.argmin(cost)), float(min(cost))
+
+
+# ------------------------------------------------------------------------------
+# Step 4: the whole lane
+# ------------------------------------------------------------------------------
+
+OUTPUTS = [f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)] + ["clk_250", "clk_ref"]
+
+
+def run_lane(setup, trim, code):
+    bits = prbs.prbs7(LANE_BITS)
+    stop = LANE_BITS * UI
+    code_q = (code + Q_OFFSET) % CODES
+    probes = ["v(xlane.din_p)", "v(xlane.din_n)", *[f"v({name})" for name in OUTPUTS], *probe_names("xlane."), "i(vdd)"]
+    body = "\n".join([
+        setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
+        logic_levels("trim", trim, 5), logic_levels("gi", gray(code), 6), logic_levels("gq", gray(code_q), 6),
+        "ven_bias en_bias 0 {vdd}", "ven_clk en_clk 0 {vdd}",
+        "vrst rst 0 PWL(0 {vdd} 6n {vdd} 6.05n 0)",
+        "xlane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref trim0 trim1 trim2 trim3 trim4",
+        "+ gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 en_bias en_clk rst",
+        "+ " + " ".join(OUTPUTS) + " vdd 0 rx_lane",
+        *[f"cload_{name} {name} 0 10f" for name in OUTPUTS],
+        f".tran 2p {stop:.4e}",
+        ".control", WAVEFORM_SETUP, "run", "wrdata lane.txt " + " ".join(probes), ".endc"])
+    simulate(setup, "lane", body, ["lane.txt"])
+    return bits, spiceio.read_wrdata(setup.folder / "lane.txt", probes)
+
+
+def received_bits(wave, vdd, start):
+    edges = measure.crossings(wave["time"], wave["v(clk_250)"] - vdd / 2, direction=1)
+    edges = edges[(edges > start) & (edges < wave["time"][-1])]
+    if len(edges) < 8:
+        raise LaneError(f"only {len(edges)} word clock edges after settling; the demux clock does not run")
+    words = []
+    for edge in edges:
+        levels = [measure.sample(wave["time"], wave[f"v(data{k})"], [edge])[0] for k in range(8)]
+        words.append(sum(int(level > vdd / 2) << k for k, level in enumerate(levels)))
+    return measure.serialise_words(words, 8), edges
+
+
+def slicer_edges(wave, vdd, slicer, aperture, start, stop):
+    node = f"v(xlane.{SLICER_CLOCKS[slicer]})"
+    edges = measure.crossings(wave["time"], wave[node] - vdd / 2, direction=1) + aperture
+    return edges[(edges > start) & (edges < stop)]
+
+
+def lane_figures(setup, bits, wave):
+    start, stop = SETTLE_BITS * UI, wave["time"][-1] - 2 * UI
+
+    # Words against the bits sent; a received bit lags its sent slot by the lane's latency.
+    received, edges = received_bits(wave, setup.vdd, start)
+    lag, errors, compared = measure.align(received, bits[int(edges[0] / UI):], MAX_LAG)
+
+    # Front-end delay in bits, from the signs at every data sampling instant.
+    diff = wave["v(xlane.din_p)"] - wave["v(xlane.din_n)"]
+    edges = {slicer: slicer_edges(wave, setup.vdd, slicer, setup.aperture, start, stop) for slicer in ("d0", "d1")}
+    instants = np.sort(np.concatenate(list(edges.values())))
+    slots = np.floor(instants / UI).astype(int)
+    if np.any(np.diff(slots) != 1):
+        raise LaneError("the data sampling instants do not fall one to a bit; the sampler clocks are not at half rate")
+    decisions = (measure.sample(wave["time"], diff, instants) > 0).astype(np.uint8)
+    delay, decision_errors, _ = measure.align(decisions, bits[slots[0]:], MAX_LAG)
+
+    # Eye of each data slicer on its own sampling grid, classified by the bits sent.
+    heights, widths, grids = [], [], []
+    for slicer, found in edges.items():
+        phase = measure.circular_median(found, 2 * UI)
+        grid = phase + 2 * UI * np.arange(np.ceil((start - phase) / (2 * UI)), np.floor((stop - phase) / (2 * UI)) + 1)
+        known = bits[np.floor(grid / UI).astype(int) - delay]
+        height, width = measure.inner_eye(wave["time"], diff, grid, known)
+        heights.append(height)
+        widths.append(width)
+        grids.append(grid)
+    _, height = measure.worst(heights, "min")
+    _, width = measure.worst(widths, "min")
+
+    energy = measure.energy_per_bit(wave["time"], wave["i(vdd)"], setup.vdd, BIT_RATE, start, stop)
+    return {
+        "bit_errors": errors, "bits_compared": compared, "bit_latency": lag,
+        "eye_height_mv": height * 1e3, "eye_width_ui": width / UI,
+        "eye_height_d0_mv": heights[0] * 1e3, "eye_height_d1_mv": heights[1] * 1e3,
+        "front_end_delay_bits": delay, "slicer_input_decision_errors": decision_errors,
+        "energy_pj_per_bit": energy * 1e12,
+    }, (wave["time"], diff, np.sort(np.concatenate(grids)))
+
+
+# ------------------------------------------------------------------------------
+# Eye plot
+# ------------------------------------------------------------------------------
+
+def plot_eye(path, time, diff, instants, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    phase = measure.circular_median(instants, UI)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    keep = time > SETTLE_BITS * UI
+    folded = np.mod(time[keep] - phase + UI, 2 * UI)
+    order = np.argsort(time[keep])
+    breaks = np.where(np.diff(folded[order]) < 0)[0] + 1
+    for segment_t, segment_v in zip(np.split(folded[order], breaks), np.split(diff[keep][order], breaks)):
+        axes.plot(segment_t / UI, segment_v * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axvline(1.0, color="tab:red", linewidth=1.0, label="data sampling instant")
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("slicer input (mV differential)")
+    axes.set_title(title)
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bonedge.lane")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="", help="levels taken from behav/, with commas between them")
+    parser.add_argument("--plot", help="write the slicer-input eye to this PNG")
+    arguments = parser.parse_args(argv)
+    arguments.behavioural = [name for name in arguments.behavioural.split(",") if name]
+
+    try:
+        setup = Setup.from_environment(arguments)
+        print(f"corner = {setup.corner}: lane on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
+
+        trim, rdiff, _ = choose_trim(setup)
+        print("note: trim code from a DC run of the legs at 1.2 V common mode, a stand-in for calibration")
+        print(f"trim_code = {trim}\ntrim_rdiff_ohm = {rdiff:.2f}")
+
+        crossing, count = crossing_phase(setup, trim)
+        print(f"crossing_phase_ps = {crossing * 1e12:.1f}\ncrossings_counted = {count}")
+
+        table = phase_table(setup)
+        code, distance = choose_code(table, crossing, setup.aperture)
+        print(f"code_i = {code}\ncode_q = {(code + Q_OFFSET) % CODES}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
+
+        bits, wave = run_lane(setup, trim, code)
+        figures, eye = lane_figures(setup, bits, wave)
+        print(f"lane_bits_simulated = {LANE_BITS}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if arguments.plot:
+            plot_eye(arguments.plot, *eye, f"Slicer input at {setup.corner}, PRBS7, schematic")
+    except (LaneError, measure.MeasurementError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

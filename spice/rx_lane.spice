@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* rx_lane.spice  Receiver lane top level, pad to demux
+* ------------------------------------------------------------------------------
+
+.subckt rx_lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref
++ trim0 trim1 trim2 trim3 trim4
++ gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5
++ en_bias en_clk rst
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ clk_250 clk_ref vdd vss
+
+* bias
+xbias iref en_bias ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd vss bias_gen
+
+* line input
+xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en_bias vdd vss rx_term
+xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en_bias vdd vss ctle
+
+* clocks
+xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd vss clocking
+xpi cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 ckq cki
++ ib_pi_i ib_pi_q en_bias pii_p pii_n piq_p piq_n vdd vss phase_interp
+
+* samplers and demux
+xsampler din_p din_n pii_p pii_n piq_p piq_n en_clk d0 d1 e0 e1 cki ckq vdd vss sampler_bank
+xdemux d0 d1 e0 e1 cki rst data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_250 vdd vss demux
+
+* Wire estimates between blocks, for about 150 um of route each at 0.2 fF/um.
+cw_din_p  din_p  vss 30f
+cw_din_n  din_n  vss 30f
+cw_pii_p  pii_p  vss 30f
+cw_pii_n  pii_n  vss 30f
+cw_piq_p  piq_p  vss 30f
+cw_piq_n  piq_n  vss 30f
+cw_cki_p  cki_p  vss 30f
+cw_cki_n  cki_n  vss 30f
+cw_ckq_p  ckq_p  vss 30f
+cw_ckq_n  ckq_n  vss 30f
+cw_core_p core_p vss 20f
+cw_core_n core_n vss 20f
+
+.ends rx_lane

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# test_lane.py  Known answers for the lane run's measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from bonedge import lane, measure, prbs
+
+UI = lane.UI
+VDD = 1.8
+
+
+class Setup:
+    vdd = VDD
+    aperture = 0.0
+
+
+# ------------------------------------------------------------------------------
+# Synthetic lane waveforms
+# ------------------------------------------------------------------------------
+
+def square(time, first_rise, period, edge=20e-12):
+    """CMOS clock rising at first_rise + k * period, high for half a period."""
+    phase = np.mod(time - first_rise + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rising - falling)
+
+
+def synthetic_wave(bits, delay_bits=3, d0_phase=0.5 * UI, d1_phase=1.5 * UI, word_lag=20, flips=(), current=-10e-3):
+    step = 5e-12
+    time = np.arange(0.0, len(bits) * UI, step)
+    slot = np.floor(time / UI).astype(int) - delay_bits
+    within = time / UI - np.floor(time / UI)
+    level = np.where(bits[np.clip(slot, 0, None)] == 1, 0.3, -0.3)
+    previous = np.where(bits[np.clip(slot - 1, 0, None)] == 1, 0.3, -0.3)
+    ramp = np.clip(within / 0.2, 0, 1)
+    diff = previous + (level - previous) * ramp
+
+    wave = {"time": time, "v(xlane.din_p)": 1.2 + diff / 2, "v(xlane.din_n)": 1.2 - diff / 2, "i(vdd)": np.full_like(time, current)}
+    wave[f"v(xlane.{lane.SLICER_CLOCKS['d0']})"] = square(time, d0_phase, 2 * UI)
+    wave[f"v(xlane.{lane.SLICER_CLOCKS['d1']})"] = square(time, d1_phase, 2 * UI)
+
+    # Words change mid-way between word clock edges, so each edge reads one whole word.
+    word_clock_first = 8 * UI * 8 + 2 * UI
+    wave["v(clk_250)"] = square(time, word_clock_first, 8 * UI)
+    edges = word_clock_first + 8 * UI * np.arange(len(bits) // 8)
+    first_slot = int(edges[0] / UI)
+    received = bits.copy()
+    for index in flips:
+        received[first_slot - word_lag + index] ^= 1
+    for k in range(8):
+        values = np.zeros_like(time)
+        for j, edge in enumerate(edges):
+            source = first_slot - word_lag + 8 * j + k
+            if 0 <= source < len(bits):
+                values[(time >= edge - 4 * UI) & (time < edge + 4 * UI)] = VDD * received[source]
+        wave[f"v(data{k})"] = values
+    return wave
+
+
+@pytest.fixture(scope="module")
+def bits():
+    return prbs.prbs7(lane.LANE_BITS)
+
+
+# ------------------------------------------------------------------------------
+# Whole-lane figures
+# ------------------------------------------------------------------------------
+
+def test_clean_lane(bits):
+    figures, _ = lane.lane_figures(Setup, bits, synthetic_wave(bits))
+    assert figures["bit_errors"] == 0
+    assert figures["bit_latency"] == 20
+    assert figures["bits_compared"] >= 254
+    assert figures["front_end_delay_bits"] == 3
+    assert figures["eye_height_mv"] == pytest.approx(600, abs=2)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(VDD * 10e-3 / 2e9 * 1e12, rel=1e-3)
+
+
+def test_planted_errors_are_counted(bits):
+    figures, _ = lane.lane_figures(Setup, bits, synthetic_wave(bits, flips=(40, 41, 150)))
+    assert figures["bit_errors"] == 3
+    assert figures["bit_latency"] == 20
+
+
+@pytest.mark.parametrize("late", ["d0", "d1"])
+def test_worst_slicer_eye_in_either_order(bits, late):
+    # The late slicer samples 80 ps into a 100 ps edge, where a transition has reached only 0.18 V.
+    phases = {"d0": 0.5 * UI, "d1": 1.5 * UI}
+    phases[late] = (0.0 if late == "d0" else 1.0) * UI + 80e-12
+    figures, _ = lane.lane_figures(Setup, bits, synthetic_wave(bits, d0_phase=phases["d0"], d1_phase=phases["d1"]))
+    assert figures["eye_height_mv"] == pytest.approx(360, abs=3)
+    assert figures[f"eye_height_{late}_mv"] == pytest.approx(360, abs=3)
+    other = "d1" if late == "d0" else "d0"
+    assert figures[f"eye_height_{other}_mv"] == pytest.approx(600, abs=2)
+
+
+def test_stopped_word_clock_fails(bits):
+    wave = synthetic_wave(bits)
+    wave["v(clk_250)"] = np.zeros_like(wave["time"])
+    with pytest.raises(lane.LaneError):
+        lane.lane_figures(Setup, bits, wave)
+
+
+def test_sampler_clock_at_full_rate_fails(bits):
+    wave = synthetic_wave(bits)
+    wave[f"v(xlane.{lane.SLICER_CLOCKS['d0']})"] = square(wave["time"], 0.5 * UI, UI)
+    with pytest.raises(lane.LaneError):
+        lane.lane_figures(Setup, bits, wave)
+
+
+# ------------------------------------------------------------------------------
+# Interpolator code choice
+# ------------------------------------------------------------------------------
+
+def phase_table(offset):
+    codes = np.arange(lane.CODES)
+    step = lane.CLOCK_PERIOD / lane.CODES
+    return {"e0": np.mod(offset + codes * step, lane.CLOCK_PERIOD),
+            "e1": np.mod(offset + lane.CLOCK_PERIOD / 2 + codes * step, lane.CLOCK_PERIOD)}
+
+
+def test_edge_samplers_land_on_the_crossing():
+    table = phase_table(100e-12)
+    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * lane.CLOCK_PERIOD / lane.CODES, aperture=0.0)
+    assert code in (10, 42)
+    assert distance == pytest.approx(0.0, abs=1e-13)
+
+
+def test_aperture_moves_the_code_back():
+    table = phase_table(100e-12)
+    step = lane.CLOCK_PERIOD / lane.CODES
+    code, _ = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture=2 * step)
+    assert code in (8, 40)
+
+
+@pytest.mark.parametrize("skewed", ["e0", "e1"])
+def test_code_choice_takes_the_worse_edge_sampler(skewed):
+    # One edge sampler runs 3 codes late; the best code splits the error between the two.
+    table = phase_table(0.0)
+    step = lane.CLOCK_PERIOD / lane.CODES
+    table[skewed] = np.mod(table[skewed] + 3 * step, lane.CLOCK_PERIOD)
+    code, distance = lane.choose_code(table, crossing=20 * step, aperture=0.0)
+    assert distance == pytest.approx(1.5 * step, abs=1e-13) or distance == pytest.approx(2 * step, abs=1e-13)
+    assert code % 32 in (18, 19)
+
+
+# ------------------------------------------------------------------------------
+# Code encoding
+# ------------------------------------------------------------------------------
+
+def test_gray_steps_change_one_bit():
+    for code in range(lane.CODES):
+        change = lane.gray(code) ^ lane.gray((code + 1) % lane.CODES)
+        assert bin(change).count("1") == 1
+    assert lane.gray(16) == 0b011000
+    assert lane.bits_of(0b011000, 6) == [0, 0, 0, 1, 1, 0]
