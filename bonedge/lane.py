@@ -40,6 +40,7 @@ FRONT_BITS   = 160
 MAX_LAG      = 100
 STEP_TIME    = 4e-9     # time per code in the phase table run
 TABLE_START  = 12e-9
+TIME_STEP    = 10e-12   # 2 ps moved the slicer-input eye by under 5 mV and ran three times slower
 
 LEVELS = ["rx_term", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
 
@@ -198,7 +199,7 @@ def logic_levels(prefix, value, count):
     return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits_of(value, count)))
 
 
-WAVEFORM_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=8"
+WAVEFORM_SETUP = "set wr_singlescale\nset wr_vecnames\nset numdgt=14"
 
 
 # ------------------------------------------------------------------------------
@@ -244,7 +245,7 @@ def crossing_phase(setup, trim):
         "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
         "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
         slicer_loads("din_p din_n"),
-        f".tran 2p {stop:.4e}",
+        f".tran {TIME_STEP:.0e} {stop:.4e}",
         ".control", WAVEFORM_SETUP, "run", "wrdata front.txt v(din_p) v(din_n)", ".endc"])
     simulate(setup, "front", body, ["front.txt"])
     wave = spiceio.read_wrdata(setup.folder / "front.txt", ["v(din_p)", "v(din_n)"])
@@ -293,7 +294,7 @@ def phase_table(setup):
         "vdin_p din_p 0 1.225", "vdin_n din_n 0 1.175",
         "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
         *[f"cload_{name} {name} 0 10f" for name in ("d0", "d1", "e0", "e1")],
-        f".tran 2p {stop:.4e}",
+        f".tran {TIME_STEP:.0e} {stop:.4e}",
         ".control", WAVEFORM_SETUP, "run", "wrdata table.txt " + " ".join(probe_names()), ".endc"])
     simulate(setup, "table", body, ["table.txt"])
     wave = spiceio.read_wrdata(setup.folder / "table.txt", probe_names())
@@ -343,7 +344,7 @@ def run_lane(setup, trim, code):
         "+ gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 en_bias en_clk rst",
         "+ " + " ".join(OUTPUTS) + " vdd 0 rx_lane",
         *[f"cload_{name} {name} 0 10f" for name in OUTPUTS],
-        f".tran 2p {stop:.4e}",
+        f".tran {TIME_STEP:.0e} {stop:.4e}",
         ".control", WAVEFORM_SETUP, "run", "wrdata lane.txt " + " ".join(probes), ".endc"])
     simulate(setup, "lane", body, ["lane.txt"])
     return bits, spiceio.read_wrdata(setup.folder / "lane.txt", probes)
