@@ -34,11 +34,13 @@ CLOCK_SWING  = 0.8      # per side open circuit, so 0.8 Vppd into the 100 ohm te
 CLOCK_EDGE   = 100e-12
 IREF         = 20e-6
 
-SETTLE_BITS  = 60
-LANE_BITS    = 400
-FRONT_BITS   = 160
+SETTLE_BITS  = 40
+LANE_BITS    = 360
+FRONT_BITS   = 140
 MAX_LAG      = 100
-STEP_TIME    = 4e-9     # time per code in the phase table run
+STEP_TIME    = 3e-9     # time per code in the phase table runs
+COARSE_STEP  = 4        # codes between points of the coarse table
+FINE_REACH   = 3        # codes either side of the coarse choice in the fine table
 TABLE_START  = 12e-9
 TIME_STEP    = 10e-12   # 2 ps moved the slicer-input eye by under 5 mV and ran three times slower
 
@@ -126,7 +128,7 @@ def _own_netlist(folder, behavioural):
                 parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", stand_ins)[0])
     for path in built:
         text = path.read_text()
-        text = re.sub(r"(?m)^\*\*\.subckt", ".subckt", text)
+        text = re.sub(r"(?m)^\*\*\.subckt([^\n]*(?:\n\*\+[^\n]*)*)", lambda match: ".subckt" + match[1].replace("\n*+", "\n+"), text)
         text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
         text = re.sub(r"(?m)^\.end\s*$", "", text)
         parts.append(text)
@@ -280,9 +282,9 @@ def probe_names(prefix=""):
     return [f"v({prefix}{node})" for node in SLICER_CLOCKS.values()]
 
 
-def phase_table(setup):
-    codes = list(range(CODES))
-    stop = TABLE_START + CODES * STEP_TIME
+def phase_table(setup, codes, name):
+    """Rising-edge phase of each slicer's clock pin, modulo the clock period, at each code."""
+    stop = TABLE_START + len(codes) * STEP_TIME
     body = "\n".join([
         setup.includes("clocking", "phase_interp", "sampler_bank"), supplies(), "ven en 0 {vdd}", bench_clocks(),
         "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
@@ -293,21 +295,22 @@ def phase_table(setup):
         "+ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd 0 phase_interp",
         "vdin_p din_p 0 1.225", "vdin_n din_n 0 1.175",
         "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
-        *[f"cload_{name} {name} 0 10f" for name in ("d0", "d1", "e0", "e1")],
+        *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
         f".tran {TIME_STEP:.0e} {stop:.4e}",
-        ".control", WAVEFORM_SETUP, "run", "wrdata table.txt " + " ".join(probe_names()), ".endc"])
-    simulate(setup, "table", body, ["table.txt"])
-    wave = spiceio.read_wrdata(setup.folder / "table.txt", probe_names())
+        ".control", WAVEFORM_SETUP, "run", f"wrdata {name}.txt " + " ".join(probe_names()), ".endc"])
+    simulate(setup, name, body, [f"{name}.txt"])
+    wave = spiceio.read_wrdata(setup.folder / f"{name}.txt", probe_names())
     table = {}
     for slicer, node in SLICER_CLOCKS.items():
         edges = measure.crossings(wave["time"], wave[f"v({node})"] - setup.vdd / 2, direction=1)
-        phases = []
-        for code in codes:
-            window = edges[(edges > TABLE_START + code * STEP_TIME + STEP_TIME / 2) & (edges < TABLE_START + (code + 1) * STEP_TIME)]
+        phases = {}
+        for index, code in enumerate(codes):
+            settled = TABLE_START + index * STEP_TIME + STEP_TIME / 2
+            window = edges[(edges > settled) & (edges < settled + STEP_TIME / 2)]
             if len(window) == 0:
                 raise LaneError(f"slicer {slicer} saw no clock edge at code {code}")
-            phases.append(measure.circular_median(window, CLOCK_PERIOD))
-        table[slicer] = np.array(phases)
+            phases[code] = measure.circular_median(window, CLOCK_PERIOD)
+        table[slicer] = phases
     return table
 
 
@@ -318,9 +321,18 @@ def circular_distance(a, b, period):
 
 def choose_code(table, crossing, aperture):
     """Put the edge samplers on the median crossing, as the bang-bang loop locks them."""
-    cost = [max(circular_distance(table["e0"][code] + aperture, crossing, UI),
-                circular_distance(table["e1"][code] + aperture, crossing, UI)) for code in range(CODES)]
-    return int(np.argmin(cost)), float(min(cost))
+    cost = {code: max(circular_distance(table["e0"][code] + aperture, crossing, UI),
+                      circular_distance(table["e1"][code] + aperture, crossing, UI)) for code in table["e0"]}
+    code = min(cost, key=lambda one: (round(cost[one] * 1e15), one))
+    return code, float(cost[code])
+
+
+def lock_code(setup, crossing):
+    """A coarse table over every fourth code, then a fine one around its choice."""
+    coarse = phase_table(setup, list(range(0, CODES, COARSE_STEP)), "table_coarse")
+    first, _ = choose_code(coarse, crossing, setup.aperture)
+    fine = phase_table(setup, [(first + step) % CODES for step in range(-FINE_REACH, FINE_REACH + 1)], "table_fine")
+    return choose_code(fine, crossing, setup.aperture)
 
 
 # ------------------------------------------------------------------------------
@@ -368,12 +380,32 @@ def slicer_edges(wave, vdd, slicer, aperture, start, stop):
     return edges[(edges > start) & (edges < stop)]
 
 
+def match_latency(received, bits, first_slot, max_latency):
+    """Latency in bits that best matches a stream starting at first_slot to the bits sent.
+
+    received[i] is compared with bits[first_slot + i - latency], every i whose
+    sent bit exists. Returns (latency, errors, compared); a tie goes to the
+    smaller latency.
+    """
+    received = np.asarray(received)
+    best = None
+    for latency in range(max_latency + 1):
+        index = first_slot - latency + np.arange(len(received))
+        valid = (index >= 0) & (index < len(bits))
+        errors = int(np.count_nonzero(received[valid] != bits[index[valid]]))
+        if best is None or errors < best[1]:
+            best = (latency, errors, int(np.count_nonzero(valid)))
+    if best[2] < 2 * max_latency:
+        raise LaneError(f"only {best[2]} bits could be compared")
+    return best
+
+
 def lane_figures(setup, bits, wave):
     start, stop = SETTLE_BITS * UI, wave["time"][-1] - 2 * UI
 
     # Words against the bits sent; a received bit lags its sent slot by the lane's latency.
     received, edges = received_bits(wave, setup.vdd, start)
-    lag, errors, compared = measure.align(received, bits[int(edges[0] / UI):], MAX_LAG)
+    lag, errors, compared = match_latency(received, bits, int(edges[0] / UI), MAX_LAG)
 
     # Front-end delay in bits, from the signs at every data sampling instant.
     diff = wave["v(xlane.din_p)"] - wave["v(xlane.din_n)"]
@@ -383,7 +415,7 @@ def lane_figures(setup, bits, wave):
     if np.any(np.diff(slots) != 1):
         raise LaneError("the data sampling instants do not fall one to a bit; the sampler clocks are not at half rate")
     decisions = (measure.sample(wave["time"], diff, instants) > 0).astype(np.uint8)
-    delay, decision_errors, _ = measure.align(decisions, bits[slots[0]:], MAX_LAG)
+    delay, decision_errors, _ = match_latency(decisions, bits, slots[0], MAX_LAG)
 
     # Eye of each data slicer on its own sampling grid, classified by the bits sent.
     heights, widths, grids = [], [], []
@@ -443,6 +475,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", default="", help="levels taken from behav/, with commas between them")
     parser.add_argument("--plot", help="write the slicer-input eye to this PNG")
+    parser.add_argument("--trim", type=int, help="skip the trim search and use this code")
+    parser.add_argument("--code", type=int, help="skip the crossing and phase-table runs and use this code_i")
     arguments = parser.parse_args(argv)
     arguments.behavioural = [name for name in arguments.behavioural.split(",") if name]
 
@@ -450,16 +484,22 @@ def main(argv=None):
         setup = Setup.from_environment(arguments)
         print(f"corner = {setup.corner}: lane on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
 
-        trim, rdiff, _ = choose_trim(setup)
-        print("note: trim code from a DC run of the legs at 1.2 V common mode, a stand-in for calibration")
-        print(f"trim_code = {trim}\ntrim_rdiff_ohm = {rdiff:.2f}")
+        if arguments.trim is None:
+            trim, rdiff, _ = choose_trim(setup)
+            print("note: trim code from a DC run of the legs at 1.2 V common mode, a stand-in for calibration")
+            print(f"trim_code = {trim}\ntrim_rdiff_ohm = {rdiff:.2f}")
+        else:
+            trim = arguments.trim
+            print(f"note: trim code {trim} given on the command line")
 
-        crossing, count = crossing_phase(setup, trim)
-        print(f"crossing_phase_ps = {crossing * 1e12:.1f}\ncrossings_counted = {count}")
-
-        table = phase_table(setup)
-        code, distance = choose_code(table, crossing, setup.aperture)
-        print(f"code_i = {code}\ncode_q = {(code + Q_OFFSET) % CODES}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
+        if arguments.code is None:
+            crossing, count = crossing_phase(setup, trim)
+            print(f"crossing_phase_ps = {crossing * 1e12:.1f}\ncrossings_counted = {count}")
+            code, distance = lock_code(setup, crossing)
+            print(f"code_i = {code}\ncode_q = {(code + Q_OFFSET) % CODES}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
+        else:
+            code = arguments.code
+            print(f"note: interpolator code {code} given on the command line")
 
         bits, wave = run_lane(setup, trim, code)
         figures, eye = lane_figures(setup, bits, wave)

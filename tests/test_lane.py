@@ -43,7 +43,7 @@ def synthetic_wave(bits, delay_bits=3, d0_phase=0.5 * UI, d1_phase=1.5 * UI, wor
     wave[f"v(xlane.{lane.SLICER_CLOCKS['d1']})"] = square(time, d1_phase, 2 * UI)
 
     # Words change mid-way between word clock edges, so each edge reads one whole word.
-    word_clock_first = 8 * UI * 8 + 2 * UI
+    word_clock_first = 10 * UI
     wave["v(clk_250)"] = square(time, word_clock_first, 8 * UI)
     edges = word_clock_first + 8 * UI * np.arange(len(bits) // 8)
     first_slot = int(edges[0] / UI)
@@ -119,14 +119,14 @@ def test_sampler_clock_at_full_rate_fails(bits):
 def phase_table(offset):
     codes = np.arange(lane.CODES)
     step = lane.CLOCK_PERIOD / lane.CODES
-    return {"e0": np.mod(offset + codes * step, lane.CLOCK_PERIOD),
-            "e1": np.mod(offset + lane.CLOCK_PERIOD / 2 + codes * step, lane.CLOCK_PERIOD)}
+    return {"e0": dict(zip(codes, np.mod(offset + codes * step, lane.CLOCK_PERIOD))),
+            "e1": dict(zip(codes, np.mod(offset + lane.CLOCK_PERIOD / 2 + codes * step, lane.CLOCK_PERIOD)))}
 
 
 def test_edge_samplers_land_on_the_crossing():
     table = phase_table(100e-12)
     code, distance = lane.choose_code(table, crossing=100e-12 + 10 * lane.CLOCK_PERIOD / lane.CODES, aperture=0.0)
-    assert code in (10, 42)
+    assert code == 10
     assert distance == pytest.approx(0.0, abs=1e-13)
 
 
@@ -134,7 +134,7 @@ def test_aperture_moves_the_code_back():
     table = phase_table(100e-12)
     step = lane.CLOCK_PERIOD / lane.CODES
     code, _ = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture=2 * step)
-    assert code in (8, 40)
+    assert code == 8
 
 
 @pytest.mark.parametrize("skewed", ["e0", "e1"])
@@ -142,15 +142,23 @@ def test_code_choice_takes_the_worse_edge_sampler(skewed):
     # One edge sampler runs 3 codes late; the best code splits the error between the two.
     table = phase_table(0.0)
     step = lane.CLOCK_PERIOD / lane.CODES
-    table[skewed] = np.mod(table[skewed] + 3 * step, lane.CLOCK_PERIOD)
+    table[skewed] = {code: np.mod(phase + 3 * step, lane.CLOCK_PERIOD) for code, phase in table[skewed].items()}
     code, distance = lane.choose_code(table, crossing=20 * step, aperture=0.0)
-    assert distance == pytest.approx(1.5 * step, abs=1e-13) or distance == pytest.approx(2 * step, abs=1e-13)
-    assert code % 32 in (18, 19)
+    assert distance == pytest.approx(2 * step, abs=1e-13)
+    assert code == 18
 
 
 # ------------------------------------------------------------------------------
 # Code encoding
 # ------------------------------------------------------------------------------
+
+def test_code_choice_on_a_partial_table():
+    full = phase_table(100e-12)
+    step = lane.CLOCK_PERIOD / lane.CODES
+    part = {slicer: {code: phases[code] for code in (40, 41, 42, 43)} for slicer, phases in full.items()}
+    code, _ = lane.choose_code(part, crossing=100e-12 + 10 * step, aperture=0.0)
+    assert code == 42
+
 
 def test_gray_steps_change_one_bit():
     for code in range(lane.CODES):
@@ -158,3 +166,19 @@ def test_gray_steps_change_one_bit():
         assert bin(change).count("1") == 1
     assert lane.gray(16) == 0b011000
     assert lane.bits_of(0b011000, 6) == [0, 0, 0, 1, 1, 0]
+
+
+# ------------------------------------------------------------------------------
+# Latency match
+# ------------------------------------------------------------------------------
+
+def test_latency_match_counts_errors_from_the_first_bit(bits):
+    received = bits[30:230].copy()
+    received[[0, 1, 150]] ^= 1
+    latency, errors, compared = lane.match_latency(received, bits, first_slot=47, max_latency=40)
+    assert (latency, errors, compared) == (17, 3, 200)
+
+
+def test_latency_match_fails_on_too_few_bits(bits):
+    with pytest.raises(lane.LaneError):
+        lane.match_latency(bits[:50], bits, first_slot=10, max_latency=40)

@@ -1,0 +1,72 @@
+# Bonedge
+
+Bonedge is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V, from the pad to a
+16-bit word. It links accelerator chips over a board trace. A calibrated 100 ohm
+termination sits behind the pads, two source-degenerated CTLE stages equalise
+the channel, and four StrongARM slicers sample on half-rate quadrature clocks
+from a current-mode phase interpolator. Four latch-based 1:4 demultiplexers
+bring the samples to 250 MHz. Clock recovery is a half-rate Alexander
+bang-bang loop closed in logic around the interpolator.
+
+Bonedge places its samplers where the loop locks them, not at eye centre. The
+lane run simulates the channel, pads, termination and CTLE on transistors,
+puts the edge samplers on the median zero crossing of the slicer input (where
+the Alexander votes balance), and lets the data samplers follow through the
+interpolator's own phase table, measured at the slicers' clock pins. The pad
+capacitance, the termination's trim error and the data-to-edge skew of the
+sampler bank all act on that lock point, so all of them are designed and
+measured rather than assumed ideal.
+
+## 1. Block diagram
+
+```
+ far end -> channel -> pad_p/n -> [rx_pad] -> [term_leg x2, vcm_bias] -> [CTLE 1] -> [CTLE 2] -> din -> [sampler bank] -> d0 d1 e0 e1 -> [demux] -> data[7:0], edge[7:0], clk_250
+ 50 ohm/side  RLGC     200 fF/side        trim[4:0], higher code = lower R                          4 slicers, 4 CML-to-CMOS        staircase, /2 /4
+                                                                                                     ^ pii, piq (CML)
+ ck_i, ck_q (1 GHz, CML) -> [clk_receiver x2] -> [phase_interp: I slice, Q slice, Gray-code decoders] <- code_i, code_q = code_i + 16
+                                     |
+                                     +-> [cml_to_cmos] -> [clk_div /8] -> clk_ref (125 MHz, free-running)
+ iref (20 uA) -> [bias_gen] -> every block; the clock receivers' bias never switches off
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands set up and run everything on a machine with the SKY130 kit under
+`$PDK_ROOT`, ngspice, xschem and `signoff` on the path. Each first installs the
+Python packages in requirements.txt.
+
+| Command     | What it does                                                                  |
+|-------------|-------------------------------------------------------------------------------|
+| `make lane` | Builds the netlists and runs the transistor lane with PRBS7 at typical        |
+| `make test` | Builds everything, runs the tests, then `signoff run signoff/lane.toml`       |
+
+`.ci/run` calls `make test`. Other targets are `make bench-NAME` (one bench at
+one corner, `CORNER=ss_cold` for another), `make reviews` (the benches of the
+design review at one corner, logged under doc/runs) and `make plots`.
+
+## 4. Sign-off
+
+The project needs `signoff`, the sign-off tool installed on these machines.
+`signoff run signoff/lane.toml` runs every bench at the typical, slow and fast
+corners with the limits of signoff/lane.limits.toml. Its last line is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
+that failed is listed in signoff/pending, which `make test` prints after the
+run. That list is the one record of what is not met or not built yet.
+
+## 5. Layout of the repository
+
+| Folder      | Contents                                                                 |
+|-------------|--------------------------------------------------------------------------|
+| xschem/     | Leaf cells, hand-drawn xschem schematics                                 |
+| spice/      | Levels above the leaves, hand-written SPICE subcircuits                  |
+| benches/    | ngspice benches of the blocks                                            |
+| bonedge/    | Channel generator, lane run, measurement library                        |
+| channel/    | Generated channel netlist (from `python3 -m bonedge.channel`)            |
+| behav/      | Behavioural stand-ins used while the lane was brought up                 |
+| signoff/    | Sign-off configuration, locked limits, open items                        |
+| tests/      | Known-answer tests; tests/cases holds inputs written here                |
+| doc/        | Design review table, design-failure notes, plots, review runs            |
