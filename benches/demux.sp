@@ -9,7 +9,7 @@ Demux level with retiming staircase, PRBS7 over the four slicer streams
 * Supplies
 * ------------------------------------------------------------------------------
 
-* The drivers have their own supply, so idd_ma covers the level alone.
+* The bench drivers have their own supply, so idd_ma is the level alone.
 vdd     vdd     0  {vdd}
 vdrive  vdrive  0  {vdd}
 
@@ -19,9 +19,9 @@ vdrive  vdrive  0  {vdd}
 
 vck     ck_src   0  pulse(0 {vdd} 0 40p 40p 460p 1n)
 xck_a   ck_src   0 0 vdrive vdrive ck_mid   sky130_fd_sc_hd__inv_2
-xck_b   ck_mid   0 0 vdrive vdrive cki      sky130_fd_sc_hd__inv_2
+xck_b   ck_mid   0 0 vdrive vdrive cki      sky130_fd_sc_hd__inv_4
 
-* Released about 0.4 ns before a falling edge of cki, the edge the divider counts.
+* Released between rising edges of cki, as the sequencer's reset would be.
 vrst    rst_src  0  pwl(0 {vdd} 6.18n {vdd} 6.22n 0)
 xrst_a  rst_src  0 0 vdrive vdrive rst_mid  sky130_fd_sc_hd__inv_2
 xrst_b  rst_mid  0 0 vdrive vdrive rst      sky130_fd_sc_hd__inv_2
@@ -33,9 +33,9 @@ xrst_b  rst_mid  0 0 vdrive vdrive rst      sky130_fd_sc_hd__inv_2
 * PRBS7 (x^7 + x^6 + 1, seed all ones) taken in time order D0, E0, D1, E1, so
 * that serial bit 4j + 0..3 is sample j of D0, E0, D1 and E1. Each source
 * changes 250 ps after its sampling instant (0, 250, 500 and 750 ps into the
-* cki period) and holds for 1 ns. The clock driver is about 50 ps slower than
-* the data drivers, so the outputs change 200 ps after cki at the ports, as
-* d0_delay_ps shows.
+* cki period) and holds for 1 ns. The clock driver ends in an inv_4 because
+* cki also clocks the divider, and it is still slower than the data drivers,
+* so the outputs change about 190 ps after cki at the ports (d0_delay_ps).
 vd0 d0_src 0 pwl(
 + 0 0 230p 0 270p {vdd} 2230p {vdd} 2270p 0 5230p 0 5270p {vdd}
 + 6230p {vdd} 6270p 0 8230p 0 8270p {vdd} 9230p {vdd} 9270p 0 11230p 0
@@ -156,38 +156,40 @@ cclk    clk_250  0  10f
 .control
 set num_threads=1
 
-* Latch inputs, their enables and the closing edge, staircase first
-set inputs = ( d0 xdut.d0_delayed e0 d1
-+ xdut.d0_retimed xdut.e0_retimed xdut.d1_retimed e1
-+ xdut.xdemux_d0.data xdut.xdemux_d0.even_capture xdut.xdemux_d0.data xdut.xdemux_d0.odd_capture xdut.xdemux_d0.odd_hold
-+ xdut.xdemux_d0.odd xdut.xdemux_d0.q2_capture xdut.xdemux_d0.even xdut.xdemux_d0.q3_capture
-+ xdut.xdemux_d0.odd xdut.xdemux_d0.q0_capture xdut.xdemux_d0.q0_hold
-+ xdut.xdemux_d0.even xdut.xdemux_d0.q1_capture xdut.xdemux_d0.q1_hold
-+ xdut.xdemux_e0.data xdut.xdemux_e0.even_capture xdut.xdemux_e0.data xdut.xdemux_e0.odd_capture xdut.xdemux_e0.odd_hold
-+ xdut.xdemux_e0.odd xdut.xdemux_e0.q2_capture xdut.xdemux_e0.even xdut.xdemux_e0.q3_capture
-+ xdut.xdemux_e0.odd xdut.xdemux_e0.q0_capture xdut.xdemux_e0.q0_hold
-+ xdut.xdemux_e0.even xdut.xdemux_e0.q1_capture xdut.xdemux_e0.q1_hold
-+ xdut.xdemux_d1.data xdut.xdemux_d1.even_capture xdut.xdemux_d1.data xdut.xdemux_d1.odd_capture xdut.xdemux_d1.odd_hold
-+ xdut.xdemux_d1.odd xdut.xdemux_d1.q2_capture xdut.xdemux_d1.even xdut.xdemux_d1.q3_capture
-+ xdut.xdemux_d1.odd xdut.xdemux_d1.q0_capture xdut.xdemux_d1.q0_hold
-+ xdut.xdemux_d1.even xdut.xdemux_d1.q1_capture xdut.xdemux_d1.q1_hold
-+ xdut.xdemux_e1.data xdut.xdemux_e1.even_capture xdut.xdemux_e1.data xdut.xdemux_e1.odd_capture xdut.xdemux_e1.odd_hold
-+ xdut.xdemux_e1.odd xdut.xdemux_e1.q2_capture xdut.xdemux_e1.even xdut.xdemux_e1.q3_capture
-+ xdut.xdemux_e1.odd xdut.xdemux_e1.q0_capture xdut.xdemux_e1.q0_hold
-+ xdut.xdemux_e1.even xdut.xdemux_e1.q1_capture xdut.xdemux_e1.q1_hold )
-set enables = ( xdut.ck_p xdut.ck_p xdut.ck_p xdut.ck_n
-+ xdut.ck_p xdut.ck_p xdut.ck_p xdut.ck_p )
-set closing = ( fall rise rise fall fall fall fall fall )
-foreach stream d0 e0 d1 e1
-  set enables = ( $enables xdut.div2 xdut.div2 xdut.div2 xdut.div2 xdut.div2
-+ xdut.div4 xdut.div4 xdut.div4 xdut.div4 xdut.div4
-+ xdut.div4 xdut.div4 xdut.div4 xdut.div4 xdut.div4 )
-  set closing = ( $closing rise fall fall rise fall
-+ rise fall rise fall fall rise fall fall rise fall )
-end
+* Latch and flop inputs with the edge that closes them, staircase first
+set inputs = ( d0 xdut.d0_high e0 d1
++ xdut.d0_retimed xdut.d0_retimed xdut.xdemux_d0.odd_capture xdut.xdemux_d0.odd xdut.xdemux_d0.even
++ xdut.xdemux_d0.q0_capture xdut.xdemux_d0.q1_capture xdut.xdemux_d0.odd xdut.xdemux_d0.even
++ xdut.e0_retimed xdut.e0_retimed xdut.xdemux_e0.odd_capture xdut.xdemux_e0.odd xdut.xdemux_e0.even
++ xdut.xdemux_e0.q0_capture xdut.xdemux_e0.q1_capture xdut.xdemux_e0.odd xdut.xdemux_e0.even
++ xdut.d1_retimed xdut.d1_retimed xdut.xdemux_d1.odd_capture xdut.xdemux_d1.odd xdut.xdemux_d1.even
++ xdut.xdemux_d1.q0_capture xdut.xdemux_d1.q1_capture xdut.xdemux_d1.odd xdut.xdemux_d1.even
++ e1 e1 xdut.xdemux_e1.odd_capture xdut.xdemux_e1.odd xdut.xdemux_e1.even
++ xdut.xdemux_e1.q0_capture xdut.xdemux_e1.q1_capture xdut.xdemux_e1.odd xdut.xdemux_e1.even )
+set enables = ( xdut.ck_p xdut.ck_n xdut.ck_p xdut.ck_p
++ xdut.div2 xdut.xdemux_d0.div2_n xdut.div2 xdut.xdemux_d0.div4_n xdut.xdemux_d0.div4_n
++ xdut.div4 xdut.div4 xdut.div4 xdut.div4
++ xdut.div2 xdut.xdemux_e0.div2_n xdut.div2 xdut.xdemux_e0.div4_n xdut.xdemux_e0.div4_n
++ xdut.div4 xdut.div4 xdut.div4 xdut.div4
++ xdut.div2 xdut.xdemux_d1.div2_n xdut.div2 xdut.xdemux_d1.div4_n xdut.xdemux_d1.div4_n
++ xdut.div4 xdut.div4 xdut.div4 xdut.div4
++ xdut.div2 xdut.xdemux_e1.div2_n xdut.div2 xdut.xdemux_e1.div4_n xdut.xdemux_e1.div4_n
++ xdut.div4 xdut.div4 xdut.div4 xdut.div4 )
+set closing = ( fall fall rise rise
++ rise rise rise rise rise
++ rise rise rise rise
++ rise rise rise rise rise
++ rise rise rise rise
++ rise rise rise rise rise
++ rise rise rise rise
++ rise rise rise rise rise
++ rise rise rise rise )
 
 save v(vdd) vdd#branch v(cki) v(rst) v(clk_250) v(xdut.ck_p) v(xdut.ck_n)
 save v(xdut.div2) v(xdut.div4)
+foreach net $enables
+  save v($net)
+end
 save v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 save v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7)
 foreach net $inputs
@@ -230,7 +232,7 @@ end
 * ------------------------------------------------------------------------------
 
 * Each word is read at a rising edge of clk_250 in serial order. The first
-* word read 8 ns or more after reset sets the alignment and is not counted.
+* word that starts 8 ns after reset sets the alignment and is not counted.
 let high  = v(clk_250) gt vh
 let steps = high[1,points-1] - high[0,points-2]
 let edges = floor(mean(steps gt 0) * (points - 1) + 0.5)

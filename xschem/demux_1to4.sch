@@ -5,172 +5,150 @@ V {}
 S {}
 E {}
 T {-----------------------------------------------------------------
-demux_1to4.sch  Two-level latch demultiplexer, 1 Gb/s to 250 Mb/s
------------------------------------------------------------------} -200 -760 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=d}
-C {devices/ipin.sym} -200 -570 0 0 {name=p2 lab=ck}
-C {devices/ipin.sym} -200 -540 0 0 {name=p3 lab=div2}
-C {devices/ipin.sym} -200 -510 0 0 {name=p4 lab=div4}
-C {devices/opin.sym} -200 -480 0 0 {name=p5 lab=q0}
-C {devices/opin.sym} -200 -450 0 0 {name=p6 lab=q1}
-C {devices/opin.sym} -200 -420 0 0 {name=p7 lab=q2}
-C {devices/opin.sym} -200 -390 0 0 {name=p8 lab=q3}
-C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -200 -330 0 0 {name=p10 lab=vss}
-T {------------------ Input latch on ck ------------------} -60 -480 0 0 0.25 0.25 {}
-T {Transparent while ck is high. It is the last step of the retiming
-staircase, so every stream leaves it at the same ck edge. It is built
-from NAND gates because the kit's timing tables put a kit latch at
-about 0.6 ns at ss_cold.} -60 -440 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 -320 0 0 {name=l1 lab=d}
-C {devices/lab_pin.sym} -60 -280 0 0 {name=l2 lab=ck}
-C {devices/lab_pin.sym} 60 -300 0 1 {name=l3 lab=set_n}
-C {sky130_stdcells/nand2_1.sym} 0 -150 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 -170 0 0 {name=l4 lab=set_n}
-C {devices/lab_pin.sym} -60 -130 0 0 {name=l5 lab=ck}
-C {devices/lab_pin.sym} 60 -150 0 1 {name=l6 lab=reset_n}
-T {_1 drive, each gate loads
-two gate inputs} -60 -90 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 250 -300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 190 -320 0 0 {name=l7 lab=set_n}
-C {devices/lab_pin.sym} 190 -280 0 0 {name=l8 lab=data_n}
-C {devices/lab_pin.sym} 310 -300 0 1 {name=l9 lab=data}
-C {sky130_stdcells/nand2_1.sym} 250 -150 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 190 -170 0 0 {name=l10 lab=reset_n}
-C {devices/lab_pin.sym} 190 -130 0 0 {name=l11 lab=data}
-C {devices/lab_pin.sym} 310 -150 0 1 {name=l12 lab=data_n}
-T {_1 drive, data loads two
-latch inputs and one gate} 190 -90 0 0 0.2 0.2 {}
-T {------------------ First level, 1:2 on div2 ------------------} 500 -480 0 0 0.25 0.25 {}
-T {Both halves leave on the rising edge of div2, the odd half through a
-third latch, so the second level sees 2 ns bits that change together.} 500 -440 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlxtn_1.sym} 600 -300 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 -310 0 0 {name=l13 lab=data}
-C {devices/lab_pin.sym} 510 -290 0 0 {name=l14 lab=div2}
-C {devices/lab_pin.sym} 690 -310 0 1 {name=l15 lab=even_early}
-C {sky130_stdcells/dlxtp_1.sym} 900 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 -310 0 0 {name=l16 lab=even_capture}
-C {devices/lab_pin.sym} 810 -290 0 0 {name=l17 lab=div2}
-C {devices/lab_pin.sym} 990 -310 0 1 {name=l18 lab=even}
-C {sky130_stdcells/dlxtp_1.sym} 600 -100 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 -110 0 0 {name=l19 lab=data}
-C {devices/lab_pin.sym} 510 -90 0 0 {name=l20 lab=div2}
-C {devices/lab_pin.sym} 690 -110 0 1 {name=l21 lab=odd_early}
-C {sky130_stdcells/dlxtn_1.sym} 900 -100 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 -110 0 0 {name=l22 lab=odd_capture}
-C {devices/lab_pin.sym} 810 -90 0 0 {name=l23 lab=div2}
-C {devices/lab_pin.sym} 990 -110 0 1 {name=l24 lab=odd_hold_early}
-C {sky130_stdcells/dlxtp_1.sym} 1200 -100 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1110 -110 0 0 {name=l25 lab=odd_hold}
-C {devices/lab_pin.sym} 1110 -90 0 0 {name=l26 lab=div2}
-C {devices/lab_pin.sym} 1290 -110 0 1 {name=l27 lab=odd}
-T {_1 latches throughout, 500 MHz
-into a few fF needs no more drive} 1100 -330 0 0 0.2 0.2 {}
-T {------------------ Second level, 1:2 on div4 ------------------} 500 80 0 0 0.25 0.25 {}
-T {The pair held at a falling edge of div4 is the earlier one. It becomes
-q0 (odd stream) and q1 (even stream) through a third latch that releases
-it at the next rising edge, together with q2 and q3 captured there.} 500 110 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlxtn_1.sym} 600 200 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 190 0 0 {name=l28 lab=odd}
-C {devices/lab_pin.sym} 510 210 0 0 {name=l29 lab=div4}
-C {devices/lab_pin.sym} 690 190 0 1 {name=l30 lab=q2_early}
-C {sky130_stdcells/dlxtp_1.sym} 900 200 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 190 0 0 {name=l31 lab=q2_capture}
-C {devices/lab_pin.sym} 810 210 0 0 {name=l32 lab=div4}
-C {devices/lab_pin.sym} 990 190 0 1 {name=l33 lab=q2}
-C {sky130_stdcells/dlxtn_1.sym} 600 350 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 340 0 0 {name=l34 lab=even}
-C {devices/lab_pin.sym} 510 360 0 0 {name=l35 lab=div4}
-C {devices/lab_pin.sym} 690 340 0 1 {name=l36 lab=q3_early}
-C {sky130_stdcells/dlxtp_1.sym} 900 350 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 340 0 0 {name=l37 lab=q3_capture}
-C {devices/lab_pin.sym} 810 360 0 0 {name=l38 lab=div4}
-C {devices/lab_pin.sym} 990 340 0 1 {name=l39 lab=q3}
-C {sky130_stdcells/dlxtp_1.sym} 600 500 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 490 0 0 {name=l40 lab=odd}
-C {devices/lab_pin.sym} 510 510 0 0 {name=l41 lab=div4}
-C {devices/lab_pin.sym} 690 490 0 1 {name=l42 lab=q0_early}
-C {sky130_stdcells/dlxtn_1.sym} 900 500 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 490 0 0 {name=l43 lab=q0_capture}
-C {devices/lab_pin.sym} 810 510 0 0 {name=l44 lab=div4}
-C {devices/lab_pin.sym} 990 490 0 1 {name=l45 lab=q0_hold_early}
-C {sky130_stdcells/dlxtp_1.sym} 1200 500 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1110 490 0 0 {name=l46 lab=q0_hold}
-C {devices/lab_pin.sym} 1110 510 0 0 {name=l47 lab=div4}
-C {devices/lab_pin.sym} 1290 490 0 1 {name=l48 lab=q0}
-C {sky130_stdcells/dlxtp_1.sym} 600 650 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 510 640 0 0 {name=l49 lab=even}
-C {devices/lab_pin.sym} 510 660 0 0 {name=l50 lab=div4}
-C {devices/lab_pin.sym} 690 640 0 1 {name=l51 lab=q1_early}
-C {sky130_stdcells/dlxtn_1.sym} 900 650 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 810 640 0 0 {name=l52 lab=q1_capture}
-C {devices/lab_pin.sym} 810 660 0 0 {name=l53 lab=div4}
-C {devices/lab_pin.sym} 990 640 0 1 {name=l54 lab=q1_hold_early}
-C {sky130_stdcells/dlxtp_1.sym} 1200 650 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1110 640 0 0 {name=l55 lab=q1_hold}
-C {devices/lab_pin.sym} 1110 660 0 0 {name=l56 lab=div4}
-C {devices/lab_pin.sym} 1290 640 0 1 {name=l57 lab=q1}
-T {_1 latches, 250 MHz outputs into
-10 fF of logic and the wire} 1100 180 0 0 0.2 0.2 {}
-T {------------------ Wire estimates ------------------} 1500 -480 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1500 -300 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1520 -310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=l58 lab=ck}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l59 lab=vss}
-C {devices/capa.sym} 1650 -300 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1670 -310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1650 -330 0 1 {name=l60 lab=div2}
-C {devices/lab_pin.sym} 1650 -270 0 1 {name=l61 lab=vss}
-C {devices/capa.sym} 1800 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1820 -310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -330 0 1 {name=l62 lab=div4}
-C {devices/lab_pin.sym} 1800 -270 0 1 {name=l63 lab=vss}
-C {devices/capa.sym} 1500 -100 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1520 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -130 0 1 {name=l64 lab=q0}
-C {devices/lab_pin.sym} 1500 -70 0 1 {name=l65 lab=vss}
-C {devices/capa.sym} 1650 -100 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1670 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1650 -130 0 1 {name=l66 lab=q1}
-C {devices/lab_pin.sym} 1650 -70 0 1 {name=l67 lab=vss}
-C {devices/capa.sym} 1800 -100 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1820 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -130 0 1 {name=l68 lab=q2}
-C {devices/lab_pin.sym} 1800 -70 0 1 {name=l69 lab=vss}
-C {devices/capa.sym} 1950 -100 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire estimate"}
-T {wire estimate} 1970 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1950 -130 0 1 {name=l70 lab=q3}
-C {devices/lab_pin.sym} 1950 -70 0 1 {name=l71 lab=vss}
-T {------------------ Hold delays ------------------} 1500 120 0 0 0.25 0.25 {}
-T {A slave latch closes on the edge that opens its master, so its hold
-time is the master's gate-to-output delay, 186 ps in the tt run and
-about 125 ps scaled to ff_cold. Each delay cell adds about 140 ps at
-ff_cold, and setup in these paths stays above 1 ns.} 1500 150 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1560 300 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l72 lab=even_early}
-C {devices/lab_pin.sym} 1600 300 0 1 {name=l73 lab=even_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1860 300 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l74 lab=odd_early}
-C {devices/lab_pin.sym} 1900 300 0 1 {name=l75 lab=odd_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 2160 300 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2120 300 0 0 {name=l76 lab=odd_hold_early}
-C {devices/lab_pin.sym} 2200 300 0 1 {name=l77 lab=odd_hold}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1560 400 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l78 lab=q2_early}
-C {devices/lab_pin.sym} 1600 400 0 1 {name=l79 lab=q2_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1860 400 0 0 {name=x24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 400 0 0 {name=l80 lab=q3_early}
-C {devices/lab_pin.sym} 1900 400 0 1 {name=l81 lab=q3_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 2160 400 0 0 {name=x25 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2120 400 0 0 {name=l82 lab=q0_early}
-C {devices/lab_pin.sym} 2200 400 0 1 {name=l83 lab=q0_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1560 500 0 0 {name=x26 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 500 0 0 {name=l84 lab=q0_hold_early}
-C {devices/lab_pin.sym} 1600 500 0 1 {name=l85 lab=q0_hold}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1860 500 0 0 {name=x27 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 500 0 0 {name=l86 lab=q1_early}
-C {devices/lab_pin.sym} 1900 500 0 1 {name=l87 lab=q1_capture}
-C {sky130_stdcells/dlygate4sd1_1.sym} 2160 500 0 0 {name=x28 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2120 500 0 0 {name=l88 lab=q1_hold_early}
-C {devices/lab_pin.sym} 2200 500 0 1 {name=l89 lab=q1_hold}
+demux_1to4.sch  Two-level TSPC flop demultiplexer, 1 Gb/s to 250 Mb/s
+-----------------------------------------------------------------} -400 -760 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=d}
+C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=ck}
+C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=div2}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=div4}
+C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=q0}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=q1}
+C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=q2}
+C {devices/opin.sym} -400 -390 0 0 {name=p8 lab=q3}
+C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=vss}
+T {------------------ Flop array ------------------} -60 -600 0 0 0.25 0.25 {}
+T {Nine positive-edge TSPC flops share one drawing. Entry k of every
+net list below belongs to flop k, in the order
+
+  flop     even   odd_capture  odd          q0_capture  q1_capture  q0          q1          q2    q3
+  input    d      d            odd_capture  odd         even        q0_capture  q1_capture  odd   even
+  clock    div2   div2_n       div2         div4_n      div4_n      div4        div4        div4  div4
+
+The first level samples d directly on both edges of div2, which the
+level places mid-bit, so ck carries only its wire load here. Every
+flop captures well away from its input's change, so no flop samples
+on the edge that launches its input. The pair captured at the falling
+edge of div4 is the earlier one and is moved to the rising edge through
+q0_capture and q1_capture, so all four outputs change together.} -60 -560 0 0 0.2 0.2 {}
+T {------------------ Stage 1, input held while the clock is high ------------------} -60 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=d,d,odd_capture,odd,even,q0_capture,q1_capture,odd,even}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=even_s1,odd_capture_s1,odd_s1,q0_capture_s1,q1_capture_s1,q0_s1,q1_s1,q2_s1,q3_s1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {0.84, two PMOS in series
+charge x in the low phase} -20 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=even_s1,odd_capture_s1,odd_s1,q0_capture_s1,q1_capture_s1,q0_s1,q1_s1,q2_s1,q3_s1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=div2,div2_n,div2,div4_n,div4_n,div4,div4,div4,div4}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=even_x,odd_capture_x,odd_x,q0_capture_x,q1_capture_x,q0_x,q1_x,q2_x,q3_x}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vdd}
+T {same as M1, clock next to x
+so the stack node stays off it} -20 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3[8:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l9 lab=even_x,odd_capture_x,odd_x,q0_capture_x,q1_capture_x,q0_x,q1_x,q2_x,q3_x}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=d,d,odd_capture,odd,even,q0_capture,q1_capture,odd,even}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
+T {minimum width, a single NMOS
+matches the PMOS pair} -20 460 0 0 0.15 0.15 {}
+T {------------------ Stage 2, y precharged while the clock is low ------------------} 300 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=div2,div2_n,div2,div4_n,div4_n,div4,div4,div4,div4}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=even_y,odd_capture_y,odd_y,q0_capture_y,q1_capture_y,q0_y,q1_y,q2_y,q3_y}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=vdd}
+T {0.84, precharges y well inside
+the shortest low phase (500 ps)} 380 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M5[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l17 lab=even_y,odd_capture_y,odd_y,q0_capture_y,q1_capture_y,q0_y,q1_y,q2_y,q3_y}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l18 lab=even_x,odd_capture_x,odd_x,q0_capture_x,q1_capture_x,q0_x,q1_x,q2_x,q3_x}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l19 lab=even_s2,odd_capture_s2,odd_s2,q0_capture_s2,q1_capture_s2,q0_s2,q1_s2,q2_s2,q3_s2}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l20 lab=vss}
+T {0.84 pair, y must fall well
+before z can dip} 380 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M6[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l21 lab=even_s2,odd_capture_s2,odd_s2,q0_capture_s2,q1_capture_s2,q0_s2,q1_s2,q2_s2,q3_s2}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l22 lab=div2,div2_n,div2,div4_n,div4_n,div4,div4,div4,div4}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l24 lab=vss}
+T {same as M5} 380 460 0 0 0.15 0.15 {}
+T {------------------ Stage 3 and output inverter ------------------} 700 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l26 lab=even_y,odd_capture_y,odd_y,q0_capture_y,q1_capture_y,q0_y,q1_y,q2_y,q3_y}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l27 lab=even_z,odd_capture_z,odd_z,q0_capture_z,q1_capture_z,q0_z,q1_z,q2_z,q3_z}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l28 lab=vdd}
+T {0.84, lifts z into one
+inverter and its wire} 780 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M8[8:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l29 lab=even_z,odd_capture_z,odd_z,q0_capture_z,q1_capture_z,q0_z,q1_z,q2_z,q3_z}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l30 lab=div2,div2_n,div2,div4_n,div4_n,div4,div4,div4,div4}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l31 lab=even_s3,odd_capture_s3,odd_s3,q0_capture_s3,q1_capture_s3,q0_s3,q1_s3,q2_s3,q3_s3}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l32 lab=vss}
+T {minimum width, keeps the dip on z
+short while y is still falling} 780 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9[8:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l33 lab=even_s3,odd_capture_s3,odd_s3,q0_capture_s3,q1_capture_s3,q0_s3,q1_s3,q2_s3,q3_s3}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l34 lab=even_y,odd_capture_y,odd_y,q0_capture_y,q1_capture_y,q0_y,q1_y,q2_y,q3_y}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l36 lab=vss}
+T {same as M8} 780 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M10[8:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l38 lab=even_z,odd_capture_z,odd_z,q0_capture_z,q1_capture_z,q0_z,q1_z,q2_z,q3_z}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l39 lab=even,odd_capture,odd,q0_capture,q1_capture,q0,q1,q2,q3}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l40 lab=vdd}
+T {0.84, sized for the q outputs,
+10 fF of logic and 5 fF of wire} 1080 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M11[8:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l41 lab=even,odd_capture,odd,q0_capture,q1_capture,q0,q1,q2,q3}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l42 lab=even_z,odd_capture_z,odd_z,q0_capture_z,q1_capture_z,q0_z,q1_z,q2_z,q3_z}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l44 lab=vss}
+T {minimum width, falls as fast
+as M10 rises} 1080 260 0 0 0.15 0.15 {}
+T {------------------ Falling-edge clocks ------------------} 1400 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M12[1:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l46 lab=div2,div4}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l47 lab=div2_n,div4_n}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l48 lab=vdd}
+T {0.84, each drives the clock gates
+of one or two flops (6 fF)} 1480 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M13[1:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l49 lab=div2_n,div4_n}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l50 lab=div2,div4}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l52 lab=vss}
+T {minimum width} 1480 260 0 0 0.15 0.15 {}
+T {------------------ Wire estimates ------------------} 1800 -140 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 0 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 1820 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l53 lab=ck}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l54 lab=vss}
+C {devices/capa.sym} 1950 0 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 1970 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1950 -30 0 1 {name=l55 lab=div2}
+C {devices/lab_pin.sym} 1950 30 0 1 {name=l56 lab=vss}
+C {devices/capa.sym} 2100 0 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 2120 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l57 lab=div4}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l58 lab=vss}
+C {devices/capa.sym} 1800 200 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 1820 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l59 lab=q0}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l60 lab=vss}
+C {devices/capa.sym} 1950 200 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 1970 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1950 170 0 1 {name=l61 lab=q1}
+C {devices/lab_pin.sym} 1950 230 0 1 {name=l62 lab=vss}
+C {devices/capa.sym} 2100 200 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 2120 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l63 lab=q2}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l64 lab=vss}
+C {devices/capa.sym} 2250 200 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate} 2270 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2250 170 0 1 {name=l65 lab=q3}
+C {devices/lab_pin.sym} 2250 230 0 1 {name=l66 lab=vss}
