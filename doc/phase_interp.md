@@ -110,6 +110,13 @@ The figures below come from the pi testbench at tt (1.80 V, 27 C) on the schemat
 
 INL is taken against a line of the ideal slope (5.625 degrees a code) whose offset is the mean of the deviations. The swing is smallest at mid-quadrant codes (9, 25, 41 and 57) and largest at the quadrant boundaries. The testbench also prints the phase and swing of both slices at every code.
 
+The pi_boundary testbench steps code_i through 15 to 16 and back, 31 to 32 and back, 47 to 48 and back and 63 to 0 and back, so that code_q crosses a boundary at every step as well. The bits of each code reach the decoder up to 300 ps apart, and the changing bit of each step is timed onto a capture edge of one of the two decoders. Its results at tt are given below.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Largest phase step between successive output periods (max_step_deg) | 4.40 deg | |
+| Output crossings more or fewer than one per period (extra_crossings) | 0 | 0 |
+
 ## 6. Limits and open items
 
 Only the typical corner has been simulated. The output common mode is set by a fixed tail current into poly loads, so it follows the supply and the resistor corner. Scaling the 0.40 V drop measured at tt by the resistor spread gives roughly 1.24 V at ss_hot and 1.56 V at ff_cold, and the latter is above the 1.5 V limit. The swing moves with the loads in the same way. A tail current that tracks the load resistance would hold both, and it is not in the first cut. The 2 ns decoder paths have not been checked at the slow corners, and no mismatch samples have been run.
