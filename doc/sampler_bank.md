@@ -45,7 +45,7 @@ The figures below are from the schematic at tt (1.80 V, 27 C) with the estimated
 | slicer offset, worst of 32 mismatch samples | 15.6 mV | 60 mV, budget 20 mV | slicer |
 | slicer offset sigma, 32 samples | 6.1 mV | 6 mV budget | slicer |
 | sampling skew, no mismatch | below 0.001 UI (all spacings 250 ps within the 0.5 ps search step) | 0.05 UI | sampler |
-| sampling skew, worst of 16 mismatch samples | SKEW_MC UI | 0.05 UI | sampler |
+| sampling skew, worst of 16 mismatch samples | 0.037 UI | 0.05 UI | sampler |
 | aperture (D0 instant after its clk pin at vdd/2) | 26.1 ps | | sampler |
 | clock to output, 100 mV input | 208 ps | | sampler |
 | bank supply current, toggling data | 2.19 mA | 3.5 mA budget | sampler |
