@@ -5,8 +5,10 @@ Phase interpolator phase against code, I and Q slices
 
 .include "spice/phase_interp.spice"
 
+* Code 0 read 4.5 degrees early when it was measured 4.8 ns into the run,
+* so the count starts at 6.6 ns.
 .param tcode  = 2n
-.param tstart = 2.8n
+.param tstart = 6.6n
 .param tstop  = {tstart + 64*tcode + 6n}
 .param cm     = 1.35
 .param half   = 0.15
@@ -103,8 +105,8 @@ let dref = v(cki_p) - v(cki_n)
 let di   = v(pii_p) - v(pii_n)
 let dq   = v(piq_p) - v(piq_n)
 let cmo  = (v(pii_p) + v(pii_n) + v(piq_p) + v(piq_n))/4
-let ckri = v(xdut.xdec_i.ck2)
-let ckrq = v(xdut.xdec_q.ck2)
+let ckri = v(ck_for_i)
+let ckrq = v(ck_for_q)
 
 meas tran tref when dref=0 rise=1 from=20n
 
@@ -115,13 +117,13 @@ let ppq  = vector(64)*0
 let ws   = 0
 let we   = 0
 
-* Each code reaches the slice two register clocks after the edge that
-* captures it, and the crossing is taken 0.8 ns after that.
+* Each code reaches the slice half a clock after the edge that captures
+* it, and the crossing is taken from 1.5 ns after that edge.
 let c = 0
 while c < 64
   let tc = tstart + c*tcode
   meas tran tcapi when ckri=0.9 rise=1 from=$&tc
-  let ws = tcapi + 2*tcode + 0.8n
+  let ws = tcapi + 1.5n
   let we = ws + 1n
   meas tran touti when di=0 rise=1 from=$&ws
   meas tran hii max di from=$&ws to=$&we
@@ -131,7 +133,7 @@ while c < 64
   let ppi[c] = hii - loi
 
   meas tran tcapq when ckrq=0.9 rise=1 from=$&tc
-  let ws = tcapq + 2*tcode + 0.8n
+  let ws = tcapq + 1.5n
   let we = ws + 1n
   meas tran toutq when dq=0 rise=1 from=$&ws
   meas tran hiq max dq from=$&ws to=$&we

@@ -135,14 +135,14 @@ set num_threads=1
 * register at a capture edge, allowing 130 ps for the source edge and the
 * buffer. Steps up aim at the I decoder and steps down at the Q decoder.
 tran 5p 4n
-meas tran capture_i when v(xdut.xdec_i.ck2)=0.9 rise=1 from=1n
-meas tran capture_q when v(xdut.xdec_q.ck2)=0.9 rise=1 from=1n
+meas tran capture_i when v(ck_for_i)=0.9 rise=1 from=1n
+meas tran capture_q when v(ck_for_q)=0.9 rise=1 from=1n
 let lead = 130p
 let s = 1
 while s < 5
   let ts = 18n*(s - 1)
   let t = ts + 4n
-  let edge = capture_i + 2n*ceil((t - capture_i)/2n)
+  let edge = capture_i + 1n*ceil((t - capture_i)/1n)
   let u = edge - lead - 240p
   if s eq 2
     let u = edge - lead - 300p
@@ -151,7 +151,7 @@ while s < 5
     let u = edge - lead - 300p
   end
   let t = ts + 9n
-  let edge = capture_q + 2n*ceil((t - capture_q)/2n)
+  let edge = capture_q + 1n*ceil((t - capture_q)/1n)
   let d = edge - lead
   if s eq 2
     let d = edge - lead - 60p

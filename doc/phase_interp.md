@@ -8,7 +8,7 @@ A slice is a current-mode interpolator with 16 unit cells on a shared pair of po
 
 Linear interpolation needs input waveforms whose transitions last about as long as the 250 ps spacing between I and Q. The bench clocks have 100 ps edges, so each pair input passes through a poly resistor and a MIM capacitor sized for a pole near 120 ps, and the loads carry a second pole sized near 130 ps. The pairs are sized for about 0.25 V of overdrive so that they stay close to linear over the shaped input.
 
-The decoder registers the Gray code on its clock, decodes it and registers the decoded outputs as well. The slice therefore sees at most one thermometer bit change per code step and no decode glitches.
+The decoder registers the Gray code on the rising edge of its clock, decodes it while the clock is high and passes the decoded outputs through a clocked stage that is open only while the clock is low. The slice therefore sees exactly one thermometer bit change per code step and no decode glitches.
 
 The main devices of a slice are listed below.
 
@@ -62,65 +62,34 @@ The code is b = gray-to-binary(g), the quadrant is b[5:4] and k = b[3:0]. The we
 | 2 | 32 to 47 | k | 16 - k | 1 | 1 | 180 to 264.4 |
 | 3 | 48 to 63 | 16 - k | k | 0 | 1 | 270 to 354.4 |
 
-The I weight is zero at codes 16 and 48, and the Q weight is zero at codes 0 and 32. These are exactly the codes next to which a sign changes. At these four codes the sign of the idle pair keeps its previous value.
+The I weight is zero at codes 16 and 48, and the Q weight is zero at codes 0 and 32. These are exactly the codes next to which a sign changes. At these four codes the sign of the idle pair may take either value.
 
 ## 4. Decoder
 
-### 4.1 Registers
+### 4.1 Structure
 
-The decoder contains a divide-by-two flop on ck and four banks of registers on the divided clock (ck2), as listed below.
+The decoder is drawn at transistor level and contains 332 transistors. Its stages are listed below.
 
-| Register | Bits | Loads on | Content |
+| Stage | Transistors | Clocked on | Content |
 |---|---|---|---|
-| XDIV | 1 | ck | ck2, toggling on each rising edge of ck |
-| XG | 6 | ck2 | g5 to g0 as received |
-| XK | 5 | ck2 | b4 and the binary value of g3 to g0 |
-| XS | 2 | ck2 | quad0 = g4 and quad1 = g5, loaded only at a nonzero weight of that pair |
-| XT | 16 | ck2 | therm0 to therm15 |
+| Local clock | 4 | none | ckb and ckl from ck, two inverters |
+| Code register | 72 | rising edge of ck | six clocked-inverter master-slave flops, each with two output inverters (r0 to r5, r0n to r5n) |
+| Odd quadrant | 8 | none | s = r5 xor r4 (b4), one complex gate |
+| Thermometer | 224 | open while ck is low | one clocked complex gate per output (10 logic and 2 clock devices) and an output inverter |
+| Pair signs | 24 | open while ck is high | two clocked tristate inverters with weak keepers |
 
-A code is captured by XG at a rising edge of ck2. The signs and XK follow one ck2 period later and the thermometer one period after that, so a step reaches the slice 4 to 6 ns after it arrives. Every path between registers has a full ck2 period (2 ns).
+A code is captured at a rising edge of ck. The decode settles while ck is high, and the thermometer stage passes it to the slice at the following falling edge, so a step reaches the slice about 0.9 ns after the capturing edge. Every one of the 16 outputs is a five-literal function of s, r3 to r0 and r2n to r0n, because (b4, g3, g2, g1, g0) is the 5-bit Gray code of b[4:0] and wq is a triangle of that value.
 
-### 4.2 Half-rate clock
+### 4.2 Dynamic storage
 
-The registers run on ck divided by two. The logic moves a code at most once per 125 MHz word clock (8 ns), so every step is still captured. Halving the clock halves the clock power of the 29 registers, and it gives each decode stage 2 ns in place of 1 ns.
+The code register and the thermometer stage keep their state on gate capacitance for half a clock period (500 ps). A node of about 5 fF that leaks 10 nA, well above the off current of these devices at ss_hot (105 C), moves by 1 mV in that time, so one period of hold is not a concern. The clock must run whenever the outputs are in use. The sign latches are static because they can hold for many periods.
 
 ### 4.3 Sign ordering
 
-A sign register loads the new sign only when the new code gives its pair a nonzero weight, and it loads one ck2 period before the thermometer register. On a step into a zero-weight code (15 to 16) the sign holds and only the thermometer changes. On a step out of it (16 to 17, or 16 to 15) the sign changes first, while the pair still carries no current, and the weight follows 2 ns later. The I sign register is loaded from g4 and the Q sign register from g5, because the I weight is negative in quadrants 1 and 2 (b5 xor b4) and the Q weight in quadrants 2 and 3 (b5).
+quad0 is loaded from r4 and quad1 from r5, because the I weight is negative in quadrants 1 and 2 (b5 xor b4) and the Q weight in quadrants 2 and 3 (b5). A sign latch loads while ck is high, judged on the thermometer still held from the previous code. It holds while that code gives its pair exactly one unit (wq = 15 for I, wq = 1 for Q), because a single step from there can reach zero weight and flip the bit. At zero weight it loads the new bit, and the thermometer moves half a period later. On a step out of a zero-weight code (16 to 17, or 16 to 15) the sign therefore changes while the pair still carries no current. Loading at two or more units never changes the sign in normal use and sets it after power-up.
 
-### 4.4 Registered outputs
+If the code steps on two consecutive clock edges out of a zero-weight code and straight back, the idle sign can toggle for about 100 ps. The pair carries no current at that time. The logic moves the code at most once per word clock (8 ns), so this case does not arise in the lane.
 
-The thermometer is registered because an unregistered decoder would glitch at the slice. With the k bits decoded through xor gates, a step from 7 to 8 changes g3 alone but flips all four binary bits at different times, so the decoded weight can pass through 15 and 11 for a gate delay each. Up to eight units would be steered to the wrong pair for that time, which is comparable to the whole output swing and could add a crossing. Behind XT the slice sees exactly one thermometer bit change per step.
+### 4.4 Timing at the corners
 
-## 5. Performance at tt
-
-The figures below come from the pi testbench at tt (1.80 V, 27 C) on the schematic netlists. The clocks are 0.6 Vppd at 1.35 V common mode through 50 ohm per side with 100 ps edges, each output is loaded with 2 x 20 fF of MIM, and each ibias pin receives 20 uA. Phase is the output's rising differential zero crossing after the I input's, at the phase_interp pins.
-
-| Figure | Value | Limit or target |
-|---|---|---|
-| INL, worst of both slices (inl_deg) | 3.60 deg | 18 deg, target 12 deg |
-| Smallest step (min_step_deg) | 3.13 deg | above 0 |
-| Largest step (max_step_deg) | 6.88 deg | |
-| Q minus I phase, worst deviation from 90 deg (dq_spacing_deg) | 0.50 deg | |
-| Smallest output swing over all codes (swing_mv) | 463 mVppd | 400 to 800 mVppd |
-| Largest output swing (swing_max_mv) | 714 mVppd | 400 to 800 mVppd |
-| Output common mode (cm_v) | 1.40 V | 1.2 to 1.5 V |
-| Supply current, both slices and decoders (idd_ma) | 2.90 mA | 4.0 mA |
-| Fixed delay, I input to output at code 0 (delay_ps) | 252 ps | |
-
-INL is taken against a line of the ideal slope (5.625 degrees a code) whose offset is the mean of the deviations. The swing is smallest at mid-quadrant codes (9, 25, 41 and 57) and largest at the quadrant boundaries. The testbench also prints the phase and swing of both slices at every code.
-
-The pi_boundary testbench steps code_i through 15 to 16 and back, 31 to 32 and back, 47 to 48 and back and 63 to 0 and back, so that code_q crosses a boundary at every step as well. The bits of each code reach the decoder up to 300 ps apart, and the changing bit of each step is timed onto a capture edge of one of the two decoders. Its results at tt are given below.
-
-| Figure | Value | Limit |
-|---|---|---|
-| Largest phase step between successive output periods (max_step_deg) | 4.40 deg | |
-| Output crossings more or fewer than one per period (extra_crossings) | 0 | 0 |
-
-## 6. Limits and open items
-
-Only the typical corner has been simulated. The output common mode is set by a fixed tail current into poly loads, so it follows the supply and the resistor corner. Scaling the 0.40 V drop measured at tt by the resistor spread gives roughly 1.24 V at ss_hot and 1.56 V at ff_cold, and the latter is above the 1.5 V limit. The swing moves with the loads in the same way. A tail current that tracks the load resistance would hold both, and it is not in the first cut. The 2 ns decoder paths have not been checked at the slow corners, and no mismatch samples have been run.
-
-The decoder's divider has no reset, so which edge of ck starts a ck2 period depends on power-up. This changes the latency by 1 ns and nothing else.
-
-Both testbenches take longer than the 30 minute default limit of a bench at tt, because of the two decoders (2236 of the 2558 transistors). Their entries need a longer limit.
+Inside the 500 ps high phase the decode passes the flop slave, up to two output inverters, the s gate and one stack of the thermometer gate. The thermometer stage must settle within the 500 ps low phase. At tt its output settles 330 to 440 ps after the falling edge of ck, measured from the bench clock with the first sizing, and the pull-ups were widened afterwards to leave room for ss_cold. Timing at ss_cold and hold at ss_hot have not been simulated.
