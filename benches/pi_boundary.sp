@@ -176,12 +176,15 @@ let edq  = (dq[1,n-1] gt 0) - (dq[0,n-2] gt 0)
 
 let max_step_deg    = 0
 let extra_crossings = 0
+let worst_at        = 0
 
-* One window per boundary, clear of the jumps
+* One window per block, 3 ns to 17 ns
+* Each window must close before the next jump at 18 ns, because a jump is a
+* deliberate 90 degree step and would otherwise count as max_step_deg.
 let s = 1
 while s < 5
-  let ws = 18n*(s - 1) + 7n
-  let we = ws + 15n
+  let ws = 18n*(s - 1) + 3n
+  let we = 18n*(s - 1) + 17n
 
   let mask = (tm ge ws)*(tm le we)
   let nri = mean((edi gt 0)*mask)*length(mask)
@@ -210,6 +213,7 @@ while s < 5
     let step = abs(ti - prev_i - 1n)*360e9
     if step > max_step_deg
       let max_step_deg = step
+      let worst_at = ti
     end
     let prev_i = ti
     let k = k + 1
@@ -221,6 +225,7 @@ while s < 5
     let step = abs(tq - prev_q - 1n)*360e9
     if step > max_step_deg
       let max_step_deg = step
+      let worst_at = tq
     end
     let prev_q = tq
     let k = k + 1
@@ -229,6 +234,7 @@ while s < 5
   let s = s + 1
 end
 
+echo "largest step ends at t $&worst_at"
 echo "max_step_deg = $&max_step_deg"
 echo "extra_crossings = $&extra_crossings"
 .endc
