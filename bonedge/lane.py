@@ -35,13 +35,13 @@ CLOCK_EDGE   = 100e-12
 IREF         = 20e-6
 
 SETTLE_BITS  = 40
-LANE_BITS    = 360
+LANE_BITS    = 340
 FRONT_BITS   = 140
 MAX_LAG      = 100
-STEP_TIME    = 3e-9     # time per code in the phase table runs
-COARSE_STEP  = 4        # codes between points of the coarse table
-FINE_REACH   = 3        # codes either side of the coarse choice in the fine table
-TABLE_START  = 12e-9
+STEP_TIME    = 2.5e-9   # time per code in the phase table runs
+COARSE_STEP  = 8        # codes between points of the coarse table
+FINE_REACH   = 4        # codes either side of the coarse choice in the fine table
+TABLE_START  = 10e-9    # the converters settle within 9 ns of the clocks starting
 TIME_STEP    = 10e-12   # 2 ps moved the slicer-input eye by under 5 mV and ran three times slower
 
 LEVELS = ["rx_term", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
