@@ -158,3 +158,49 @@ The four cases of the second reading are listed in the table below.
        the term bench runs the real term_cal in d_cosim.
      - Polarity fixed in term_leg and the lane's trim search. term_cal and
        its d_cosim bench are not built yet.
+
+4. Runs of the review benches
+=============================
+
+The benches that cover the findings were run on the schematics at tt
+(1.80 V, 27 C) with `signoff sim signoff/lane.toml BENCH --corner tt`. Their
+figures are listed below. The other corners of these benches were not run,
+except where the sign-off run covers a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 46 30
+
+   * - Finding
+     - Bench
+     - Figure at tt (schematic)
+     - Verdict
+   * - R1
+     - term
+     - Rdiff 98.9 to 101.0 ohm with the pads at 1.1 and 1.3 V common mode,
+       0.25 V swing, at -40, 27 and 105 C
+     - holds; calibration itself not built
+   * - R2
+     - pi_boundary
+     - every quadrant boundary crossed both ways with skewed code bits: no
+       step above 5.7 degrees. The bench's own jumps of 15 codes between its
+       blocks reverse a pair that carries 15 units, which gives a runt and
+       max_step_deg = 228, extra_crossings = 4
+     - open: the bench must reach each boundary through steps that never
+       reverse a loaded pair, as the loop does
+   * - R5
+     - clocking
+     - clk_ref period 8.0000 ns with en low; ibias_ctle1 off at 3e-7 uA;
+       clock bias 19.8 uA in idle
+     - holds
+   * - R6
+     - demux
+     - 0 errors in 20 words; worst setup 340.6 ps, worst hold 269.9 ps
+       against the 150 ps rule
+     - holds at tt; slow and fast corners argued on paper only
+   * - R8
+     - sampler
+     - skew 0.000 UI nominal, 0.037 UI worst of 16 mismatch samples;
+       converter duty-cycle error 3.1 ps against the 2.5 ps target
+     - holds for the rows; the duty-cycle target is missed, and does not
+       enter the spacings because every slicer fires on a rising edge

@@ -33,6 +33,17 @@ measured rather than assumed ideal.
 
 RESULTS_TABLE
 
+The trim code in these runs comes from a DC run of the legs at 1.2 V common
+mode, which stands in for the calibration loop until the replica and comparator
+are built. The interpolator code comes from the lane's first model step: the
+edge samplers are put on the median zero crossing of the slicer input, and the
+data samplers follow through the phase table measured at the slicers' clock
+pins. The lane reads its eye at the data slicers' clock-pin crossing of vdd/2.
+The sampler bench puts the sampling instant 26 ps after that crossing at tt
+(its aperture), which the lane run does not add. A transient run shows no low
+error rate: it proves only that the bits it compared were right, and ngspice's
+devices add no noise in a transient.
+
 ## 3. Use
 
 Two commands set up and run everything on a machine with the SKY130 kit under
