@@ -340,13 +340,15 @@ def lock_code(setup, crossing):
 # ------------------------------------------------------------------------------
 
 OUTPUTS = [f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)] + ["clk_250", "clk_ref"]
+LANE_PROBES = ["v(xlane.din_p)", "v(xlane.din_n)", *[f"v({name})" for name in OUTPUTS],
+               *[f"v(xlane.{node})" for node in SLICER_CLOCKS.values()], "i(vdd)"]
 
 
 def run_lane(setup, trim, code):
     bits = prbs.prbs7(LANE_BITS)
     stop = LANE_BITS * UI
     code_q = (code + Q_OFFSET) % CODES
-    probes = ["v(xlane.din_p)", "v(xlane.din_n)", *[f"v({name})" for name in OUTPUTS], *probe_names("xlane."), "i(vdd)"]
+    probes = LANE_PROBES
     body = "\n".join([
         setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
         logic_levels("trim", trim, 5), logic_levels("gi", gray(code), 6), logic_levels("gq", gray(code_q), 6),
@@ -470,6 +472,19 @@ def plot_eye(path, time, diff, instants, title):
 # Main
 # ------------------------------------------------------------------------------
 
+def replot(folder, plot):
+    """Figures and eye of a finished lane run, read back from its waveform file."""
+    wave = spiceio.read_wrdata(folder / "lane.txt", LANE_PROBES)
+    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (folder.parent / "header.spice").read_text())[1])
+    bits = prbs.prbs7(int(round(wave["time"][-1] / UI)))
+    figures, eye = lane_figures(Setup(folder.parent.name, vdd, folder, None, None), bits, wave)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if plot:
+        plot_eye(plot, *eye, f"Slicer input at {folder.parent.name}, PRBS7, schematic")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bonedge.lane")
     parser.add_argument("--corner", default="tt")
@@ -477,10 +492,13 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the slicer-input eye to this PNG")
     parser.add_argument("--trim", type=int, help="skip the trim search and use this code")
     parser.add_argument("--code", type=int, help="skip the crossing and phase-table runs and use this code_i")
+    parser.add_argument("--from-run", type=Path, help="measure and plot the lane waveform of an earlier run folder without simulating")
     arguments = parser.parse_args(argv)
     arguments.behavioural = [name for name in arguments.behavioural.split(",") if name]
 
     try:
+        if arguments.from_run:
+            return replot(arguments.from_run, arguments.plot)
         setup = Setup.from_environment(arguments)
         print(f"corner = {setup.corner}: lane on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
 
