@@ -31,7 +31,32 @@ measured rather than assumed ideal.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/lane.toml` on a clean
+clone (the CI command), on the schematics with estimated wire loads at the
+corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and
+ff_cold (1.89 V, -40 C). No layout is extracted yet.
+
+| Row                    | Limit          | Result (schematic)                                  | Bench, run                      | Status |
+|------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
+| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.22 dB                                            | channel, tt                     | met    |
+| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, 4 corners                 | met (DC-search code, not calibration) |
+| Return loss, 0.1 to 2 GHz | at least 12 dB | 17.3 dB worst (ff_cold, -40 C)                  | rx_input, 4 corners             | met    |
+| Interpolator INL       | at most 18 deg | 3.8 (tt), 2.7 (ss_hot), 219 (ss_cold), 221 (ff_cold)| pi, 4 corners                   | open   |
+| Interpolator monotonic | step above 0   | 3.4 deg (tt), -6.5 (ss_cold), -7.9 (ff_cold)        | pi, 4 corners                   | open   |
+| Sampling skew          | at most 0.05 UI| 0.003 UI worst                                      | sampler, 4 corners              | met    |
+| Sampling skew, mismatch| at most 0.05 UI| 0.037 UI worst of 16 samples                        | sampler, tt                     | met    |
+| Slicer offset          | at most 60 mV  | 15.6 mV worst of 32 samples (sigma 6.1 mV)          | slicer, tt                      | met    |
+| PRBS7 errors, bits, eye, energy | see signoff/lane.limits.toml | the lane bench did not finish within 100 minutes at any corner | lane, 4 corners | open |
+
+The lane's first steps did finish at every corner in that run. The trim
+search chose codes 15 (tt), 23 (ss_hot), 26 (ss_cold) and 4 (ff_cold), and the
+edge samplers were placed within 8.3 ps of the median crossing. A separate run of
+the lane's front-end step at tt (channel, pads, termination, CTLE and slicer
+loads, 160 PRBS7 bits) gave an inner eye
+of 666 mV and 0.74 UI at its best phase, with the median crossing 250 ps from
+the eye centre. The design review's own benches and their figures at tt are in
+doc/design_review.rst, and the blocks' datasheet sections are
+doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
 
 The trim code in these runs comes from a DC run of the legs at 1.2 V common
 mode, which stands in for the calibration loop until the replica and comparator
