@@ -341,14 +341,13 @@ def lock_code(setup, crossing):
 
 OUTPUTS = [f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)] + ["clk_250", "clk_ref"]
 LANE_PROBES = ["v(xlane.din_p)", "v(xlane.din_n)", *[f"v({name})" for name in OUTPUTS],
-               *[f"v(xlane.{node})" for node in SLICER_CLOCKS.values()], "i(vdd)"]
+               *probe_names("xlane."), "i(vdd)"]
 
 
 def run_lane(setup, trim, code):
     bits = prbs.prbs7(LANE_BITS)
     stop = LANE_BITS * UI
     code_q = (code + Q_OFFSET) % CODES
-    probes = LANE_PROBES
     body = "\n".join([
         setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
         logic_levels("trim", trim, 5), logic_levels("gi", gray(code), 6), logic_levels("gq", gray(code_q), 6),
@@ -359,9 +358,9 @@ def run_lane(setup, trim, code):
         "+ " + " ".join(OUTPUTS) + " vdd 0 rx_lane",
         *[f"cload_{name} {name} 0 10f" for name in OUTPUTS],
         f".tran {TIME_STEP:.0e} {stop:.4e}",
-        ".control", WAVEFORM_SETUP, "run", "wrdata lane.txt " + " ".join(probes), ".endc"])
+        ".control", WAVEFORM_SETUP, "run", "wrdata lane.txt " + " ".join(LANE_PROBES), ".endc"])
     simulate(setup, "lane", body, ["lane.txt"])
-    return bits, spiceio.read_wrdata(setup.folder / "lane.txt", probes)
+    return bits, spiceio.read_wrdata(setup.folder / "lane.txt", LANE_PROBES)
 
 
 def received_bits(wave, vdd, start):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bonedge import lane, measure, prbs
+from bonedge import lane, prbs
 
 UI = lane.UI
 VDD = 1.8
