@@ -1,97 +1,173 @@
-Phase interpolator phase against code, I and Q slices
+Phase interpolator phase, swing, slope and common mode over all codes
 * ------------------------------------------------------------------------------
-* pi.sp  Interpolator phase, INL and steps over all 64 codes
+* pi.sp  Interpolator phase table from the clock receivers into the sampler bank
 * ------------------------------------------------------------------------------
 
+.include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
+.include "spice/sampler_bank.spice"
 
-* Code 0 read 4.5 degrees early when it was measured 4.8 ns into the run,
-* so the count starts at 6.6 ns.
-.param tcode  = 2n
-.param tstart = 6.6n
-.param tstop  = {tstart + 64*tcode + 6n}
-.param cm     = 1.35
-.param half   = 0.15
+* Each code is held for two clock periods and read in the 1 ns window that
+* starts tsettle after its lines change. One period would read some codes only
+* 0.5 ns after a step. Code 0 comes again at the end of the turn, and
+* settle_deg is how far its two readings differ.
+.param tcode   = 2n
+.param tsettle = 1n
+.param tstart  = 8n
+.param tl      = 50p
+.param tsign   = {tcode-100p}
+.param ncodes  = 65
+.param tstop   = {tstart + ncodes*tcode}
+.csparam tcode   = {tcode}
+.csparam tsettle = {tsettle}
+.csparam tstart  = {tstart}
+.csparam tstop   = {tstop}
+
+* bench clocks as in the lane: 1.3 V common mode, 0.8 V open-circuit swing a
+* side, 100 ps edges, 50 ohm, Q a quarter period after I
+.param ckcm   = 1.3
+.param ckhalf = 0.4
 .param tedge  = 100p
-.csparam tcode  = {tcode}
-.csparam tstart = {tstart}
-.csparam tstop  = {tstop}
+.csparam tref = {tedge/2}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 
-vdut   vdd   0 {vdd}
-vbench vb    0 {vdd}
-ibi    vb ibias_i 20u
-ibq    vb ibias_q 20u
+* The interpolator has its own source, so its current is read alone.
+vpi   vdd_pi 0 {vdd}
+vdd   vdd    0 {vdd}
+vb    vb     0 {vdd}
+ven   en     0 {vdd}
+iiref vb iref 20u
+
+xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen
+xlctle1 ib_ctle1 ib_ctle1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
+xlctle2 ib_ctle2 ib_ctle2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
 
 * ------------------------------------------------------------------------------
-* CML clocks, 0.6 Vppd, I crossing at whole ns, Q 250 ps later
+* Bench clocks and receivers
 * ------------------------------------------------------------------------------
 
-vip sip 0 pulse({cm-half} {cm+half} 0.95n {tedge} {tedge} {0.5n-tedge} 1n)
-vin sin 0 pulse({cm+half} {cm-half} 0.95n {tedge} {tedge} {0.5n-tedge} 1n)
-vqp sqp 0 pulse({cm-half} {cm+half} 1.2n  {tedge} {tedge} {0.5n-tedge} 1n)
-vqn sqn 0 pulse({cm+half} {cm-half} 1.2n  {tedge} {tedge} {0.5n-tedge} 1n)
-rip sip cki_p 50
-rin sin cki_n 50
-rqp sqp ckq_p 50
-rqn sqn ckq_n 50
+vck_i_p sck_i_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
+vck_i_n sck_i_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
+vck_q_p sck_q_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+vck_q_n sck_q_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+rck_i_p sck_i_p ck_i_p 50
+rck_i_n sck_i_n ck_i_n 50
+rck_q_p sck_q_p ck_q_p 50
+rck_q_n sck_q_n ck_q_n 50
+
+xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking
+xlref clk_ref 0 0 vdd vdd clk_ref_root sky130_fd_sc_hd__clkbuf_4
 
 * ------------------------------------------------------------------------------
-* CMOS register clocks, Q phase for the I decoder and I phase for the Q decoder
+* Interpolator lines, code c from tstart + c*tcode, Q slice at c + 16
 * ------------------------------------------------------------------------------
 
-vcki cksi 0 pulse(0 {vdd} 1.2n  50p 50p 450p 1n)
-vckq cksq 0 pulse(0 {vdd} 0.95n 50p 50p 450p 1n)
-xcki1 cksi 0 0 vb vb cki_b    sky130_fd_sc_hd__inv_2
-xcki2 cki_b 0 0 vb vb ck_for_i sky130_fd_sc_hd__inv_4
-xckq1 cksq 0 0 vb vb ckq_b    sky130_fd_sc_hd__inv_2
-xckq2 ckq_b 0 0 vb vb ck_for_q sky130_fd_sc_hd__inv_4
+* therm_i[j] is high for codes j+1 to 31-j of each half turn, and therm_q[j]
+* low for codes 16-j to 16+j. A sign changes at the end of the boundary code,
+* where its pair is empty, just before the next code brings the first unit in. Each line is driven through 1 kohm, about the
+* output resistance of the logic's flops.
+vthi0  sthi0  0 pulse(0 {vdd} {tstart+1*tcode-tl/2} {tl} {tl} {31*tcode-tl} {32*tcode})
+vthi1  sthi1  0 pulse(0 {vdd} {tstart+2*tcode-tl/2} {tl} {tl} {29*tcode-tl} {32*tcode})
+vthi2  sthi2  0 pulse(0 {vdd} {tstart+3*tcode-tl/2} {tl} {tl} {27*tcode-tl} {32*tcode})
+vthi3  sthi3  0 pulse(0 {vdd} {tstart+4*tcode-tl/2} {tl} {tl} {25*tcode-tl} {32*tcode})
+vthi4  sthi4  0 pulse(0 {vdd} {tstart+5*tcode-tl/2} {tl} {tl} {23*tcode-tl} {32*tcode})
+vthi5  sthi5  0 pulse(0 {vdd} {tstart+6*tcode-tl/2} {tl} {tl} {21*tcode-tl} {32*tcode})
+vthi6  sthi6  0 pulse(0 {vdd} {tstart+7*tcode-tl/2} {tl} {tl} {19*tcode-tl} {32*tcode})
+vthi7  sthi7  0 pulse(0 {vdd} {tstart+8*tcode-tl/2} {tl} {tl} {17*tcode-tl} {32*tcode})
+vthi8  sthi8  0 pulse(0 {vdd} {tstart+9*tcode-tl/2} {tl} {tl} {15*tcode-tl} {32*tcode})
+vthi9  sthi9  0 pulse(0 {vdd} {tstart+10*tcode-tl/2} {tl} {tl} {13*tcode-tl} {32*tcode})
+vthi10 sthi10 0 pulse(0 {vdd} {tstart+11*tcode-tl/2} {tl} {tl} {11*tcode-tl} {32*tcode})
+vthi11 sthi11 0 pulse(0 {vdd} {tstart+12*tcode-tl/2} {tl} {tl} {9*tcode-tl} {32*tcode})
+vthi12 sthi12 0 pulse(0 {vdd} {tstart+13*tcode-tl/2} {tl} {tl} {7*tcode-tl} {32*tcode})
+vthi13 sthi13 0 pulse(0 {vdd} {tstart+14*tcode-tl/2} {tl} {tl} {5*tcode-tl} {32*tcode})
+vthi14 sthi14 0 pulse(0 {vdd} {tstart+15*tcode-tl/2} {tl} {tl} {3*tcode-tl} {32*tcode})
+vthi15 sthi15 0 pulse(0 {vdd} {tstart+16*tcode-tl/2} {tl} {tl} {1*tcode-tl} {32*tcode})
+vthq0  sthq0  0 pulse({vdd} 0 {tstart+16*tcode-tl/2} {tl} {tl} {1*tcode-tl} {32*tcode})
+vthq1  sthq1  0 pulse({vdd} 0 {tstart+15*tcode-tl/2} {tl} {tl} {3*tcode-tl} {32*tcode})
+vthq2  sthq2  0 pulse({vdd} 0 {tstart+14*tcode-tl/2} {tl} {tl} {5*tcode-tl} {32*tcode})
+vthq3  sthq3  0 pulse({vdd} 0 {tstart+13*tcode-tl/2} {tl} {tl} {7*tcode-tl} {32*tcode})
+vthq4  sthq4  0 pulse({vdd} 0 {tstart+12*tcode-tl/2} {tl} {tl} {9*tcode-tl} {32*tcode})
+vthq5  sthq5  0 pulse({vdd} 0 {tstart+11*tcode-tl/2} {tl} {tl} {11*tcode-tl} {32*tcode})
+vthq6  sthq6  0 pulse({vdd} 0 {tstart+10*tcode-tl/2} {tl} {tl} {13*tcode-tl} {32*tcode})
+vthq7  sthq7  0 pulse({vdd} 0 {tstart+9*tcode-tl/2} {tl} {tl} {15*tcode-tl} {32*tcode})
+vthq8  sthq8  0 pulse({vdd} 0 {tstart+8*tcode-tl/2} {tl} {tl} {17*tcode-tl} {32*tcode})
+vthq9  sthq9  0 pulse({vdd} 0 {tstart+7*tcode-tl/2} {tl} {tl} {19*tcode-tl} {32*tcode})
+vthq10 sthq10 0 pulse({vdd} 0 {tstart+6*tcode-tl/2} {tl} {tl} {21*tcode-tl} {32*tcode})
+vthq11 sthq11 0 pulse({vdd} 0 {tstart+5*tcode-tl/2} {tl} {tl} {23*tcode-tl} {32*tcode})
+vthq12 sthq12 0 pulse({vdd} 0 {tstart+4*tcode-tl/2} {tl} {tl} {25*tcode-tl} {32*tcode})
+vthq13 sthq13 0 pulse({vdd} 0 {tstart+3*tcode-tl/2} {tl} {tl} {27*tcode-tl} {32*tcode})
+vthq14 sthq14 0 pulse({vdd} 0 {tstart+2*tcode-tl/2} {tl} {tl} {29*tcode-tl} {32*tcode})
+vthq15 sthq15 0 pulse({vdd} 0 {tstart+1*tcode-tl/2} {tl} {tl} {31*tcode-tl} {32*tcode})
+vsgi0  ssgi0  0 pulse(0 {vdd} {tstart+16*tcode+tsign-tl/2} {tl} {tl} {32*tcode-tl} {64*tcode})
+vsgi1  ssgi1  0 pulse(0 {vdd} {tstart+32*tcode+tsign-tl/2} {tl} {tl} {32*tcode-tl} {64*tcode})
+vsgq0  ssgq0  0 pulse({vdd} 0 {tstart+32*tcode+tsign-tl/2} {tl} {tl} {32*tcode-tl} {64*tcode})
+vsgq1  ssgq1  0 pulse(0 {vdd} {tstart+16*tcode+tsign-tl/2} {tl} {tl} {32*tcode-tl} {64*tcode})
+
+rthi0  sthi0  thi0  1k
+rthi1  sthi1  thi1  1k
+rthi2  sthi2  thi2  1k
+rthi3  sthi3  thi3  1k
+rthi4  sthi4  thi4  1k
+rthi5  sthi5  thi5  1k
+rthi6  sthi6  thi6  1k
+rthi7  sthi7  thi7  1k
+rthi8  sthi8  thi8  1k
+rthi9  sthi9  thi9  1k
+rthi10 sthi10 thi10 1k
+rthi11 sthi11 thi11 1k
+rthi12 sthi12 thi12 1k
+rthi13 sthi13 thi13 1k
+rthi14 sthi14 thi14 1k
+rthi15 sthi15 thi15 1k
+rsgi0  ssgi0  sgi0  1k
+rsgi1  ssgi1  sgi1  1k
+rthq0  sthq0  thq0  1k
+rthq1  sthq1  thq1  1k
+rthq2  sthq2  thq2  1k
+rthq3  sthq3  thq3  1k
+rthq4  sthq4  thq4  1k
+rthq5  sthq5  thq5  1k
+rthq6  sthq6  thq6  1k
+rthq7  sthq7  thq7  1k
+rthq8  sthq8  thq8  1k
+rthq9  sthq9  thq9  1k
+rthq10 sthq10 thq10 1k
+rthq11 sthq11 thq11 1k
+rthq12 sthq12 thq12 1k
+rthq13 sthq13 thq13 1k
+rthq14 sthq14 thq14 1k
+rthq15 sthq15 thq15 1k
+rsgq0  ssgq0  sgq0  1k
+rsgq1  ssgq1  sgq1  1k
+
+xpi cki_p cki_n ckq_p ckq_n
++ thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
++ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd_pi 0 phase_interp
 
 * ------------------------------------------------------------------------------
-* Gray code count, one step every tcode, code_q = code_i + 16
+* Sampler bank and its loads, as in the sampler bench
 * ------------------------------------------------------------------------------
 
-vg0  sg0  0 pulse(0 {vdd} {tstart+1*tcode}  {tedge} {tedge} {2*tcode-tedge}  {4*tcode})
-vg1  sg1  0 pulse(0 {vdd} {tstart+2*tcode}  {tedge} {tedge} {4*tcode-tedge}  {8*tcode})
-vg2  sg2  0 pulse(0 {vdd} {tstart+4*tcode}  {tedge} {tedge} {8*tcode-tedge}  {16*tcode})
-vg3  sg3  0 pulse(0 {vdd} {tstart+8*tcode}  {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-vg4  sg4  0 pulse(0 {vdd} {tstart+16*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-vg5  sg5  0 pulse(0 {vdd} {tstart+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-vq3  sq3  0 pulse({vdd} 0 {tstart+8*tcode}  {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-vq4  sq4  0 pulse({vdd} 0 {tstart+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-vq5  sq5  0 pulse(0 {vdd} {tstart+16*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+vdin_p din_p 0 1.225
+vdin_n din_n 0 1.175
+xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank
 
-xbi0 sg0 0 0 vb vb gi0 sky130_fd_sc_hd__buf_1
-xbi1 sg1 0 0 vb vb gi1 sky130_fd_sc_hd__buf_1
-xbi2 sg2 0 0 vb vb gi2 sky130_fd_sc_hd__buf_1
-xbi3 sg3 0 0 vb vb gi3 sky130_fd_sc_hd__buf_1
-xbi4 sg4 0 0 vb vb gi4 sky130_fd_sc_hd__buf_1
-xbi5 sg5 0 0 vb vb gi5 sky130_fd_sc_hd__buf_1
-xbq0 sg0 0 0 vb vb gq0 sky130_fd_sc_hd__buf_1
-xbq1 sg1 0 0 vb vb gq1 sky130_fd_sc_hd__buf_1
-xbq2 sg2 0 0 vb vb gq2 sky130_fd_sc_hd__buf_1
-xbq3 sq3 0 0 vb vb gq3 sky130_fd_sc_hd__buf_1
-xbq4 sq4 0 0 vb vb gq4 sky130_fd_sc_hd__buf_1
-xbq5 sq5 0 0 vb vb gq5 sky130_fd_sc_hd__buf_1
-
-* ------------------------------------------------------------------------------
-* Interpolator and its load, 2 x 20 fF per output
-* ------------------------------------------------------------------------------
-
-xdut cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5
-+ ck_for_i ck_for_q ibias_i ibias_q vb pii_p pii_n piq_p piq_n vdd 0 phase_interp
-
-xlip1 pii_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlip2 pii_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlin1 pii_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlin2 pii_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqp1 piq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqp2 piq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqn1 piq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqn2 piq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+cw_d0  d0  0 10f
+cw_d1  d1  0 10f
+cw_e0  e0  0 10f
+cw_e1  e1  0 10f
+cw_cki cki 0 25f
+cw_ckq ckq 0 25f
+xld_d0  d0  0 0 0 vdd vdd q_d0 sky130_fd_sc_hd__dlxtp_1
+xld_d1  d1  0 0 0 vdd vdd q_d1 sky130_fd_sc_hd__dlxtp_1
+xld_e0  e0  0 0 0 vdd vdd q_e0 sky130_fd_sc_hd__dlxtp_1
+xld_e1  e1  0 0 0 vdd vdd q_e1 sky130_fd_sc_hd__dlxtp_1
+xld_cki cki 0 0 vdd vdd q_cki sky130_fd_sc_hd__inv_1
+xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Sweep and figures
@@ -99,52 +175,85 @@ xlqn2 piq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 .control
 set num_threads=1
-tran 25p $&tstop
+tran 10p $&tstop
 
-let dref = v(cki_p) - v(cki_n)
-let di   = v(pii_p) - v(pii_n)
-let dq   = v(piq_p) - v(piq_n)
-let cmo  = (v(pii_p) + v(pii_n) + v(piq_p) + v(piq_n))/4
-let ckri = v(ck_for_i)
-let ckrq = v(ck_for_q)
+let di = v(pii_p) - v(pii_n)
+let dq = v(piq_p) - v(piq_n)
+let ci = (v(pii_p) + v(pii_n))/2
+let cq = (v(piq_p) + v(piq_n))/2
 
-meas tran tref when dref=0 rise=1 from=20n
+let n   = 65
+let phi = vector(n)*0
+let phq = vector(n)*0
+let spi = vector(n)*0
+let spq = vector(n)*0
+let sli = vector(n)*0
+let slq = vector(n)*0
+let cmi = vector(n)*0
+let cmq = vector(n)*0
 
-let phi  = vector(64)*0
-let phq  = vector(64)*0
-let ppi  = vector(64)*0
-let ppq  = vector(64)*0
-let ws   = 0
-let we   = 0
-
-* Each code reaches the slice half a clock after the edge that captures
-* it, and the crossing is taken from 1.5 ns after that edge.
+* Phase from the rising crossing in a 1 ns window, slope at both crossings
+* from points 10 ps either side.
 let c = 0
-while c < 64
-  let tc = tstart + c*tcode
-  meas tran tcapi when ckri=0.9 rise=1 from=$&tc
-  let ws = tcapi + 1.5n
+while c < n
+  let ws = tstart + c*tcode + tsettle
   let we = ws + 1n
-  meas tran touti when di=0 rise=1 from=$&ws
-  meas tran hii max di from=$&ws to=$&we
-  meas tran loi min di from=$&ws to=$&we
-  let x = (touti - tref)*1e9
-  let phi[c] = 360*(x - floor(x))
-  let ppi[c] = hii - loi
 
-  meas tran tcapq when ckrq=0.9 rise=1 from=$&tc
-  let ws = tcapq + 1.5n
-  let we = ws + 1n
-  meas tran toutq when dq=0 rise=1 from=$&ws
-  meas tran hiq max dq from=$&ws to=$&we
-  meas tran loq min dq from=$&ws to=$&we
-  let x = (toutq - tref)*1e9
+  meas tran tri when di=0 rise=1 from=$&ws
+  meas tran tfi when di=0 fall=1 from=$&ws
+  let ta = tri - 10p
+  let tb = tri + 10p
+  meas tran ra find di at=$&ta
+  meas tran rb find di at=$&tb
+  let ta = tfi - 10p
+  let tb = tfi + 10p
+  meas tran fa find di at=$&ta
+  meas tran fb find di at=$&tb
+  meas tran hi max di from=$&ws to=$&we
+  meas tran lo min di from=$&ws to=$&we
+  meas tran av avg ci from=$&ws to=$&we
+  let x = (tri - tref)/1n
+  let phi[c] = 360*(x - floor(x))
+  let spi[c] = hi - lo
+  let sli[c] = (rb - ra)/20p*1e-9
+  if (fa - fb)/20p*1e-9 < sli[c]
+    let sli[c] = (fa - fb)/20p*1e-9
+  end
+  let cmi[c] = av
+
+  meas tran trq when dq=0 rise=1 from=$&ws
+  meas tran tfq when dq=0 fall=1 from=$&ws
+  let ta = trq - 10p
+  let tb = trq + 10p
+  meas tran ra find dq at=$&ta
+  meas tran rb find dq at=$&tb
+  let ta = tfq - 10p
+  let tb = tfq + 10p
+  meas tran fa find dq at=$&ta
+  meas tran fb find dq at=$&tb
+  meas tran hi max dq from=$&ws to=$&we
+  meas tran lo min dq from=$&ws to=$&we
+  meas tran av avg cq from=$&ws to=$&we
+  let x = (trq - tref)/1n
   let phq[c] = 360*(x - floor(x))
-  let ppq[c] = hiq - loq
+  let spq[c] = hi - lo
+  let slq[c] = (rb - ra)/20p*1e-9
+  if (fa - fb)/20p*1e-9 < slq[c]
+    let slq[c] = (fa - fb)/20p*1e-9
+  end
+  let cmq[c] = av
   let c = c + 1
 end
 
-* Unwrap so that the phase rises with the code
+* code 0 again after the whole turn
+let x = phi[64] - phi[0]
+let settle_deg = abs(x - 360*floor(x/360 + 0.5))
+let x = phq[64] - phq[0]
+if abs(x - 360*floor(x/360 + 0.5)) > settle_deg
+  let settle_deg = abs(x - 360*floor(x/360 + 0.5))
+end
+
+* unwrap so that the phase rises with the code
 let c = 1
 while c < 64
   while phi[c] < phi[c-1] - 180
@@ -156,16 +265,19 @@ while c < 64
   let c = c + 1
 end
 
-let codes = vector(64)
-let ri = phi - 5.625*codes
-let rq = phq - 5.625*codes
-let ri = ri - mean(ri)
-let rq = rq - mean(rq)
-let inl_i = vecmax(abs(ri))
-let inl_q = vecmax(abs(rq))
-
+* INL against 5.625 degrees a code, offset removed; steps include 63 to 0
+let ri = vector(64)*0
+let rq = vector(64)*0
 let si = vector(64)*0
 let sq = vector(64)*0
+let c = 0
+while c < 64
+  let ri[c] = phi[c] - 5.625*c
+  let rq[c] = phq[c] - 5.625*c
+  let c = c + 1
+end
+let ri = ri - mean(ri)
+let rq = rq - mean(rq)
 let c = 0
 while c < 63
   let si[c] = phi[c+1] - phi[c]
@@ -175,23 +287,35 @@ end
 let si[63] = phi[0] + 360 - phi[63]
 let sq[63] = phq[0] + 360 - phq[63]
 
-let dqs = phq - phi - 90
-let dqs = dqs - 360*floor((dqs + 180)/360)
+* Q against I, from 90 degrees
+let dqs = vector(64)*0
+let c = 0
+while c < 64
+  let x = phq[c] - phi[c] - 90
+  let dqs[c] = x - 360*floor(x/360 + 0.5)
+  let c = c + 1
+end
 
-meas tran idd_avg avg i(vdut) from=$&tstart to=$&tstop
-meas tran cm_avg avg cmo from=$&tstart to=$&tstop
+meas tran idd_avg avg i(vpi) from=$&tstart to=$&tstop
 
-echo "code  phase_i  phase_q  vppd_i  vppd_q"
+echo "code  phase_i  phase_q  swing_i  swing_q  slope_i  slope_q  cm_i  cm_q"
 let c = 0
 while c < 64
   let a1 = phi[c]
   let a2 = phq[c]
-  let a3 = ppi[c]
-  let a4 = ppq[c]
-  echo "$&c  $&a1  $&a2  $&a3  $&a4"
+  let a3 = 1000*spi[c]
+  let a4 = 1000*spq[c]
+  let a5 = sli[c]
+  let a6 = slq[c]
+  let a7 = cmi[c]
+  let a8 = cmq[c]
+  echo "$&c  $&a1  $&a2  $&a3  $&a4  $&a5  $&a6  $&a7  $&a8"
   let c = c + 1
 end
 
+* worse slice of each figure
+let inl_i = vecmax(abs(ri))
+let inl_q = vecmax(abs(rq))
 let inl_deg = inl_i
 if inl_q > inl_deg
   let inl_deg = inl_q
@@ -204,28 +328,37 @@ let max_step_deg = vecmax(si)
 if vecmax(sq) > max_step_deg
   let max_step_deg = vecmax(sq)
 end
-let swing_mv = 1000*vecmin(ppi)
-if 1000*vecmin(ppq) < swing_mv
-  let swing_mv = 1000*vecmin(ppq)
+let swing_mv = 1000*vecmin(spi[0,63])
+if 1000*vecmin(spq[0,63]) < swing_mv
+  let swing_mv = 1000*vecmin(spq[0,63])
 end
-let swing_max_mv = 1000*vecmax(ppi)
-if 1000*vecmax(ppq) > swing_max_mv
-  let swing_max_mv = 1000*vecmax(ppq)
+let slope_mv_ps = vecmin(sli[0,63])
+if vecmin(slq[0,63]) < slope_mv_ps
+  let slope_mv_ps = vecmin(slq[0,63])
+end
+let cm_min_v = vecmin(cmi[0,63])
+if vecmin(cmq[0,63]) < cm_min_v
+  let cm_min_v = vecmin(cmq[0,63])
+end
+let cm_max_v = vecmax(cmi[0,63])
+if vecmax(cmq[0,63]) > cm_max_v
+  let cm_max_v = vecmax(cmq[0,63])
 end
 let dq_spacing_deg = vecmax(abs(dqs))
-let cm_v           = cm_avg
-let idd_ma         = -1000*idd_avg
-let delay_ps       = phi[0]/0.36
+let idd_slice_ma   = -1000*idd_avg/2
 
+echo "inl_i_deg = $&inl_i"
+echo "inl_q_deg = $&inl_q"
 echo "inl_deg = $&inl_deg"
 echo "min_step_deg = $&min_step_deg"
 echo "max_step_deg = $&max_step_deg"
-echo "dq_spacing_deg = $&dq_spacing_deg"
 echo "swing_mv = $&swing_mv"
-echo "swing_max_mv = $&swing_max_mv"
-echo "cm_v = $&cm_v"
-echo "idd_ma = $&idd_ma"
-echo "delay_ps = $&delay_ps"
+echo "slope_mv_ps = $&slope_mv_ps"
+echo "cm_min_v = $&cm_min_v"
+echo "cm_max_v = $&cm_max_v"
+echo "dq_spacing_deg = $&dq_spacing_deg"
+echo "settle_deg = $&settle_deg"
+echo "idd_slice_ma = $&idd_slice_ma"
 .endc
 
 .end

@@ -1,240 +1,278 @@
-Phase interpolator through every quadrant boundary with skewed code bits
+Phase interpolator through every quadrant boundary, one line per update
 * ------------------------------------------------------------------------------
-* pi_boundary.sp  Quadrant boundary steps, phase jumps and runts
+* pi_boundary.sp  Phase steps and crossings while the code walks the boundaries
 * ------------------------------------------------------------------------------
 
+.include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
+.include "spice/sampler_bank.spice"
 
-.param cm    = 1.35
-.param half  = 0.15
-.param tedge = 100p
-.param tbit  = 100p
+* The I code walks up from 63 to 49. At each boundary b (0, 16, 32, 48) it
+* goes from b-1 to b+1, back to b-1 and on up, so each boundary is crossed
+* both ways, and the Q code moves alongside at code + 16. Each update changes
+* one line of each slice. A step across a boundary takes two updates, and a
+* sign changes only while its pair carries no unit. Updates come every tupd,
+* which is not a whole number of clock periods, so they land at ten phases of
+* the 1 GHz clock.
+.param tupd    = 1.7n
+.param tstart  = 6n
+.param tl      = 50p
+.param updates = 78
+.param tstop   = {tstart + updates*tupd + 2n}
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
 
-* Step times, placed on the capture edges by the probe run in .control
-.param u1 = 4n   d1 = 9n
-.param j2 = 18n  u2 = 22n  d2 = 27n
-.param j3 = 36n  u3 = 40n  d3 = 45n
-.param j4 = 54n  u4 = 58n  d4 = 63n
-
-* Bit skew, spread over 300 ps and reversed between the two codes
-.param ski3 = 180p  ski4 = 240p  ski5 = 300p
-.param skq3 = 120p  skq4 = 60p   skq5 = 0
+.param ckcm   = 1.3
+.param ckhalf = 0.4
+.param tedge  = 100p
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 
-vdut   vdd   0 {vdd}
-vbench vb    0 {vdd}
-ibi    vb ibias_i 20u
-ibq    vb ibias_q 20u
+vdd   vdd 0 {vdd}
+vb    vb  0 {vdd}
+ven   en  0 {vdd}
+iiref vb iref 20u
+
+xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen
+xlctle1 ib_ctle1 ib_ctle1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
+xlctle2 ib_ctle2 ib_ctle2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
 
 * ------------------------------------------------------------------------------
-* CML clocks, 0.6 Vppd, I crossing at whole ns, Q 250 ps later
+* Bench clocks and receivers
 * ------------------------------------------------------------------------------
 
-vip sip 0 pulse({cm-half} {cm+half} 0.95n {tedge} {tedge} {0.5n-tedge} 1n)
-vin sin 0 pulse({cm+half} {cm-half} 0.95n {tedge} {tedge} {0.5n-tedge} 1n)
-vqp sqp 0 pulse({cm-half} {cm+half} 1.2n  {tedge} {tedge} {0.5n-tedge} 1n)
-vqn sqn 0 pulse({cm+half} {cm-half} 1.2n  {tedge} {tedge} {0.5n-tedge} 1n)
-rip sip cki_p 50
-rin sin cki_n 50
-rqp sqp ckq_p 50
-rqn sqn ckq_n 50
+vck_i_p sck_i_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
+vck_i_n sck_i_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
+vck_q_p sck_q_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+vck_q_n sck_q_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+rck_i_p sck_i_p ck_i_p 50
+rck_i_n sck_i_n ck_i_n 50
+rck_q_p sck_q_p ck_q_p 50
+rck_q_n sck_q_n ck_q_n 50
+
+xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking
+xlref clk_ref 0 0 vdd vdd clk_ref_root sky130_fd_sc_hd__clkbuf_4
 
 * ------------------------------------------------------------------------------
-* CMOS register clocks
+* Interpolator lines, update u at tstart + u*tupd
 * ------------------------------------------------------------------------------
 
-vcki cksi 0 pulse(0 {vdd} 1.2n  50p 50p 450p 1n)
-vckq cksq 0 pulse(0 {vdd} 0.95n 50p 50p 450p 1n)
-xcki1 cksi 0 0 vb vb cki_b    sky130_fd_sc_hd__inv_2
-xcki2 cki_b 0 0 vb vb ck_for_i sky130_fd_sc_hd__inv_4
-xckq1 cksq 0 0 vb vb ckq_b    sky130_fd_sc_hd__inv_2
-xckq2 ckq_b 0 0 vb vb ck_for_q sky130_fd_sc_hd__inv_4
+* Each line is driven through 1 kohm, about the output resistance of the
+* logic's flops.
+vthi0 sthi0 0 pwl(0 {vdd} {tstart+0*tupd-tl/2} {vdd} {tstart+0*tupd+tl/2} 0 {tstart+2*tupd-tl/2} 0 {tstart+2*tupd+tl/2} {vdd}
++ {tstart+3*tupd-tl/2} {vdd} {tstart+3*tupd+tl/2} 0 {tstart+5*tupd-tl/2} 0 {tstart+5*tupd+tl/2} {vdd} {tstart+6*tupd-tl/2} {vdd} {tstart+6*tupd+tl/2} 0
++ {tstart+8*tupd-tl/2} 0 {tstart+8*tupd+tl/2} {vdd} {tstart+46*tupd-tl/2} {vdd} {tstart+46*tupd+tl/2} 0 {tstart+48*tupd-tl/2} 0 {tstart+48*tupd+tl/2} {vdd}
++ {tstart+49*tupd-tl/2} {vdd} {tstart+49*tupd+tl/2} 0 {tstart+51*tupd-tl/2} 0 {tstart+51*tupd+tl/2} {vdd} {tstart+52*tupd-tl/2} {vdd} {tstart+52*tupd+tl/2} 0
++ {tstart+54*tupd-tl/2} 0 {tstart+54*tupd+tl/2} {vdd})
+vthi1 sthi1 0 pwl(0 0 {tstart+9*tupd-tl/2} 0 {tstart+9*tupd+tl/2} {vdd} {tstart+45*tupd-tl/2} {vdd} {tstart+45*tupd+tl/2} 0
++ {tstart+55*tupd-tl/2} 0 {tstart+55*tupd+tl/2} {vdd})
+vthi2 sthi2 0 pwl(0 0 {tstart+10*tupd-tl/2} 0 {tstart+10*tupd+tl/2} {vdd} {tstart+44*tupd-tl/2} {vdd} {tstart+44*tupd+tl/2} 0
++ {tstart+56*tupd-tl/2} 0 {tstart+56*tupd+tl/2} {vdd})
+vthi3 sthi3 0 pwl(0 0 {tstart+11*tupd-tl/2} 0 {tstart+11*tupd+tl/2} {vdd} {tstart+43*tupd-tl/2} {vdd} {tstart+43*tupd+tl/2} 0
++ {tstart+57*tupd-tl/2} 0 {tstart+57*tupd+tl/2} {vdd})
+vthi4 sthi4 0 pwl(0 0 {tstart+12*tupd-tl/2} 0 {tstart+12*tupd+tl/2} {vdd} {tstart+42*tupd-tl/2} {vdd} {tstart+42*tupd+tl/2} 0
++ {tstart+58*tupd-tl/2} 0 {tstart+58*tupd+tl/2} {vdd})
+vthi5 sthi5 0 pwl(0 0 {tstart+13*tupd-tl/2} 0 {tstart+13*tupd+tl/2} {vdd} {tstart+41*tupd-tl/2} {vdd} {tstart+41*tupd+tl/2} 0
++ {tstart+59*tupd-tl/2} 0 {tstart+59*tupd+tl/2} {vdd})
+vthi6 sthi6 0 pwl(0 0 {tstart+14*tupd-tl/2} 0 {tstart+14*tupd+tl/2} {vdd} {tstart+40*tupd-tl/2} {vdd} {tstart+40*tupd+tl/2} 0
++ {tstart+60*tupd-tl/2} 0 {tstart+60*tupd+tl/2} {vdd})
+vthi7 sthi7 0 pwl(0 0 {tstart+15*tupd-tl/2} 0 {tstart+15*tupd+tl/2} {vdd} {tstart+39*tupd-tl/2} {vdd} {tstart+39*tupd+tl/2} 0
++ {tstart+61*tupd-tl/2} 0 {tstart+61*tupd+tl/2} {vdd})
+vthi8 sthi8 0 pwl(0 0 {tstart+16*tupd-tl/2} 0 {tstart+16*tupd+tl/2} {vdd} {tstart+38*tupd-tl/2} {vdd} {tstart+38*tupd+tl/2} 0
++ {tstart+62*tupd-tl/2} 0 {tstart+62*tupd+tl/2} {vdd})
+vthi9 sthi9 0 pwl(0 0 {tstart+17*tupd-tl/2} 0 {tstart+17*tupd+tl/2} {vdd} {tstart+37*tupd-tl/2} {vdd} {tstart+37*tupd+tl/2} 0
++ {tstart+63*tupd-tl/2} 0 {tstart+63*tupd+tl/2} {vdd})
+vthi10 sthi10 0 pwl(0 0 {tstart+18*tupd-tl/2} 0 {tstart+18*tupd+tl/2} {vdd} {tstart+36*tupd-tl/2} {vdd} {tstart+36*tupd+tl/2} 0
++ {tstart+64*tupd-tl/2} 0 {tstart+64*tupd+tl/2} {vdd})
+vthi11 sthi11 0 pwl(0 0 {tstart+19*tupd-tl/2} 0 {tstart+19*tupd+tl/2} {vdd} {tstart+35*tupd-tl/2} {vdd} {tstart+35*tupd+tl/2} 0
++ {tstart+65*tupd-tl/2} 0 {tstart+65*tupd+tl/2} {vdd})
+vthi12 sthi12 0 pwl(0 0 {tstart+20*tupd-tl/2} 0 {tstart+20*tupd+tl/2} {vdd} {tstart+34*tupd-tl/2} {vdd} {tstart+34*tupd+tl/2} 0
++ {tstart+66*tupd-tl/2} 0 {tstart+66*tupd+tl/2} {vdd})
+vthi13 sthi13 0 pwl(0 0 {tstart+21*tupd-tl/2} 0 {tstart+21*tupd+tl/2} {vdd} {tstart+33*tupd-tl/2} {vdd} {tstart+33*tupd+tl/2} 0
++ {tstart+67*tupd-tl/2} 0 {tstart+67*tupd+tl/2} {vdd})
+vthi14 sthi14 0 pwl(0 0 {tstart+22*tupd-tl/2} 0 {tstart+22*tupd+tl/2} {vdd} {tstart+32*tupd-tl/2} {vdd} {tstart+32*tupd+tl/2} 0
++ {tstart+68*tupd-tl/2} 0 {tstart+68*tupd+tl/2} {vdd})
+vthi15 sthi15 0 pwl(0 0 {tstart+23*tupd-tl/2} 0 {tstart+23*tupd+tl/2} {vdd} {tstart+25*tupd-tl/2} {vdd} {tstart+25*tupd+tl/2} 0
++ {tstart+26*tupd-tl/2} 0 {tstart+26*tupd+tl/2} {vdd} {tstart+28*tupd-tl/2} {vdd} {tstart+28*tupd+tl/2} 0 {tstart+29*tupd-tl/2} 0 {tstart+29*tupd+tl/2} {vdd}
++ {tstart+31*tupd-tl/2} {vdd} {tstart+31*tupd+tl/2} 0 {tstart+69*tupd-tl/2} 0 {tstart+69*tupd+tl/2} {vdd} {tstart+71*tupd-tl/2} {vdd} {tstart+71*tupd+tl/2} 0
++ {tstart+72*tupd-tl/2} 0 {tstart+72*tupd+tl/2} {vdd} {tstart+74*tupd-tl/2} {vdd} {tstart+74*tupd+tl/2} 0 {tstart+75*tupd-tl/2} 0 {tstart+75*tupd+tl/2} {vdd}
++ {tstart+77*tupd-tl/2} {vdd} {tstart+77*tupd+tl/2} 0)
+vsgi0 ssgi0 0 pwl(0 0 {tstart+24*tupd-tl/2} 0 {tstart+24*tupd+tl/2} {vdd} {tstart+27*tupd-tl/2} {vdd} {tstart+27*tupd+tl/2} 0
++ {tstart+30*tupd-tl/2} 0 {tstart+30*tupd+tl/2} {vdd} {tstart+70*tupd-tl/2} {vdd} {tstart+70*tupd+tl/2} 0 {tstart+73*tupd-tl/2} 0 {tstart+73*tupd+tl/2} {vdd}
++ {tstart+76*tupd-tl/2} {vdd} {tstart+76*tupd+tl/2} 0)
+vsgi1 ssgi1 0 pwl(0 {vdd} {tstart+1*tupd-tl/2} {vdd} {tstart+1*tupd+tl/2} 0 {tstart+4*tupd-tl/2} 0 {tstart+4*tupd+tl/2} {vdd}
++ {tstart+7*tupd-tl/2} {vdd} {tstart+7*tupd+tl/2} 0 {tstart+47*tupd-tl/2} 0 {tstart+47*tupd+tl/2} {vdd} {tstart+50*tupd-tl/2} {vdd} {tstart+50*tupd+tl/2} 0
++ {tstart+53*tupd-tl/2} 0 {tstart+53*tupd+tl/2} {vdd})
+vthq0 sthq0 0 pwl(0 {vdd} {tstart+23*tupd-tl/2} {vdd} {tstart+23*tupd+tl/2} 0 {tstart+25*tupd-tl/2} 0 {tstart+25*tupd+tl/2} {vdd}
++ {tstart+26*tupd-tl/2} {vdd} {tstart+26*tupd+tl/2} 0 {tstart+28*tupd-tl/2} 0 {tstart+28*tupd+tl/2} {vdd} {tstart+29*tupd-tl/2} {vdd} {tstart+29*tupd+tl/2} 0
++ {tstart+31*tupd-tl/2} 0 {tstart+31*tupd+tl/2} {vdd} {tstart+69*tupd-tl/2} {vdd} {tstart+69*tupd+tl/2} 0 {tstart+71*tupd-tl/2} 0 {tstart+71*tupd+tl/2} {vdd}
++ {tstart+72*tupd-tl/2} {vdd} {tstart+72*tupd+tl/2} 0 {tstart+74*tupd-tl/2} 0 {tstart+74*tupd+tl/2} {vdd} {tstart+75*tupd-tl/2} {vdd} {tstart+75*tupd+tl/2} 0
++ {tstart+77*tupd-tl/2} 0 {tstart+77*tupd+tl/2} {vdd})
+vthq1 sthq1 0 pwl(0 {vdd} {tstart+22*tupd-tl/2} {vdd} {tstart+22*tupd+tl/2} 0 {tstart+32*tupd-tl/2} 0 {tstart+32*tupd+tl/2} {vdd}
++ {tstart+68*tupd-tl/2} {vdd} {tstart+68*tupd+tl/2} 0)
+vthq2 sthq2 0 pwl(0 {vdd} {tstart+21*tupd-tl/2} {vdd} {tstart+21*tupd+tl/2} 0 {tstart+33*tupd-tl/2} 0 {tstart+33*tupd+tl/2} {vdd}
++ {tstart+67*tupd-tl/2} {vdd} {tstart+67*tupd+tl/2} 0)
+vthq3 sthq3 0 pwl(0 {vdd} {tstart+20*tupd-tl/2} {vdd} {tstart+20*tupd+tl/2} 0 {tstart+34*tupd-tl/2} 0 {tstart+34*tupd+tl/2} {vdd}
++ {tstart+66*tupd-tl/2} {vdd} {tstart+66*tupd+tl/2} 0)
+vthq4 sthq4 0 pwl(0 {vdd} {tstart+19*tupd-tl/2} {vdd} {tstart+19*tupd+tl/2} 0 {tstart+35*tupd-tl/2} 0 {tstart+35*tupd+tl/2} {vdd}
++ {tstart+65*tupd-tl/2} {vdd} {tstart+65*tupd+tl/2} 0)
+vthq5 sthq5 0 pwl(0 {vdd} {tstart+18*tupd-tl/2} {vdd} {tstart+18*tupd+tl/2} 0 {tstart+36*tupd-tl/2} 0 {tstart+36*tupd+tl/2} {vdd}
++ {tstart+64*tupd-tl/2} {vdd} {tstart+64*tupd+tl/2} 0)
+vthq6 sthq6 0 pwl(0 {vdd} {tstart+17*tupd-tl/2} {vdd} {tstart+17*tupd+tl/2} 0 {tstart+37*tupd-tl/2} 0 {tstart+37*tupd+tl/2} {vdd}
++ {tstart+63*tupd-tl/2} {vdd} {tstart+63*tupd+tl/2} 0)
+vthq7 sthq7 0 pwl(0 {vdd} {tstart+16*tupd-tl/2} {vdd} {tstart+16*tupd+tl/2} 0 {tstart+38*tupd-tl/2} 0 {tstart+38*tupd+tl/2} {vdd}
++ {tstart+62*tupd-tl/2} {vdd} {tstart+62*tupd+tl/2} 0)
+vthq8 sthq8 0 pwl(0 {vdd} {tstart+15*tupd-tl/2} {vdd} {tstart+15*tupd+tl/2} 0 {tstart+39*tupd-tl/2} 0 {tstart+39*tupd+tl/2} {vdd}
++ {tstart+61*tupd-tl/2} {vdd} {tstart+61*tupd+tl/2} 0)
+vthq9 sthq9 0 pwl(0 {vdd} {tstart+14*tupd-tl/2} {vdd} {tstart+14*tupd+tl/2} 0 {tstart+40*tupd-tl/2} 0 {tstart+40*tupd+tl/2} {vdd}
++ {tstart+60*tupd-tl/2} {vdd} {tstart+60*tupd+tl/2} 0)
+vthq10 sthq10 0 pwl(0 {vdd} {tstart+13*tupd-tl/2} {vdd} {tstart+13*tupd+tl/2} 0 {tstart+41*tupd-tl/2} 0 {tstart+41*tupd+tl/2} {vdd}
++ {tstart+59*tupd-tl/2} {vdd} {tstart+59*tupd+tl/2} 0)
+vthq11 sthq11 0 pwl(0 {vdd} {tstart+12*tupd-tl/2} {vdd} {tstart+12*tupd+tl/2} 0 {tstart+42*tupd-tl/2} 0 {tstart+42*tupd+tl/2} {vdd}
++ {tstart+58*tupd-tl/2} {vdd} {tstart+58*tupd+tl/2} 0)
+vthq12 sthq12 0 pwl(0 {vdd} {tstart+11*tupd-tl/2} {vdd} {tstart+11*tupd+tl/2} 0 {tstart+43*tupd-tl/2} 0 {tstart+43*tupd+tl/2} {vdd}
++ {tstart+57*tupd-tl/2} {vdd} {tstart+57*tupd+tl/2} 0)
+vthq13 sthq13 0 pwl(0 {vdd} {tstart+10*tupd-tl/2} {vdd} {tstart+10*tupd+tl/2} 0 {tstart+44*tupd-tl/2} 0 {tstart+44*tupd+tl/2} {vdd}
++ {tstart+56*tupd-tl/2} {vdd} {tstart+56*tupd+tl/2} 0)
+vthq14 sthq14 0 pwl(0 {vdd} {tstart+9*tupd-tl/2} {vdd} {tstart+9*tupd+tl/2} 0 {tstart+45*tupd-tl/2} 0 {tstart+45*tupd+tl/2} {vdd}
++ {tstart+55*tupd-tl/2} {vdd} {tstart+55*tupd+tl/2} 0)
+vthq15 sthq15 0 pwl(0 0 {tstart+0*tupd-tl/2} 0 {tstart+0*tupd+tl/2} {vdd} {tstart+2*tupd-tl/2} {vdd} {tstart+2*tupd+tl/2} 0
++ {tstart+3*tupd-tl/2} 0 {tstart+3*tupd+tl/2} {vdd} {tstart+5*tupd-tl/2} {vdd} {tstart+5*tupd+tl/2} 0 {tstart+6*tupd-tl/2} 0 {tstart+6*tupd+tl/2} {vdd}
++ {tstart+8*tupd-tl/2} {vdd} {tstart+8*tupd+tl/2} 0 {tstart+46*tupd-tl/2} 0 {tstart+46*tupd+tl/2} {vdd} {tstart+48*tupd-tl/2} {vdd} {tstart+48*tupd+tl/2} 0
++ {tstart+49*tupd-tl/2} 0 {tstart+49*tupd+tl/2} {vdd} {tstart+51*tupd-tl/2} {vdd} {tstart+51*tupd+tl/2} 0 {tstart+52*tupd-tl/2} 0 {tstart+52*tupd+tl/2} {vdd}
++ {tstart+54*tupd-tl/2} {vdd} {tstart+54*tupd+tl/2} 0)
+vsgq0 ssgq0 0 pwl(0 0 {tstart+1*tupd-tl/2} 0 {tstart+1*tupd+tl/2} {vdd} {tstart+4*tupd-tl/2} {vdd} {tstart+4*tupd+tl/2} 0
++ {tstart+7*tupd-tl/2} 0 {tstart+7*tupd+tl/2} {vdd} {tstart+47*tupd-tl/2} {vdd} {tstart+47*tupd+tl/2} 0 {tstart+50*tupd-tl/2} 0 {tstart+50*tupd+tl/2} {vdd}
++ {tstart+53*tupd-tl/2} {vdd} {tstart+53*tupd+tl/2} 0)
+vsgq1 ssgq1 0 pwl(0 0 {tstart+24*tupd-tl/2} 0 {tstart+24*tupd+tl/2} {vdd} {tstart+27*tupd-tl/2} {vdd} {tstart+27*tupd+tl/2} 0
++ {tstart+30*tupd-tl/2} 0 {tstart+30*tupd+tl/2} {vdd} {tstart+70*tupd-tl/2} {vdd} {tstart+70*tupd+tl/2} 0 {tstart+73*tupd-tl/2} 0 {tstart+73*tupd+tl/2} {vdd}
++ {tstart+76*tupd-tl/2} {vdd} {tstart+76*tupd+tl/2} 0)
+
+rthi0  sthi0  thi0  1k
+rthi1  sthi1  thi1  1k
+rthi2  sthi2  thi2  1k
+rthi3  sthi3  thi3  1k
+rthi4  sthi4  thi4  1k
+rthi5  sthi5  thi5  1k
+rthi6  sthi6  thi6  1k
+rthi7  sthi7  thi7  1k
+rthi8  sthi8  thi8  1k
+rthi9  sthi9  thi9  1k
+rthi10 sthi10 thi10 1k
+rthi11 sthi11 thi11 1k
+rthi12 sthi12 thi12 1k
+rthi13 sthi13 thi13 1k
+rthi14 sthi14 thi14 1k
+rthi15 sthi15 thi15 1k
+rsgi0  ssgi0  sgi0  1k
+rsgi1  ssgi1  sgi1  1k
+rthq0  sthq0  thq0  1k
+rthq1  sthq1  thq1  1k
+rthq2  sthq2  thq2  1k
+rthq3  sthq3  thq3  1k
+rthq4  sthq4  thq4  1k
+rthq5  sthq5  thq5  1k
+rthq6  sthq6  thq6  1k
+rthq7  sthq7  thq7  1k
+rthq8  sthq8  thq8  1k
+rthq9  sthq9  thq9  1k
+rthq10 sthq10 thq10 1k
+rthq11 sthq11 thq11 1k
+rthq12 sthq12 thq12 1k
+rthq13 sthq13 thq13 1k
+rthq14 sthq14 thq14 1k
+rthq15 sthq15 thq15 1k
+rsgq0  ssgq0  sgq0  1k
+rsgq1  ssgq1  sgq1  1k
+
+xpi cki_p cki_n ckq_p ckq_n
++ thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
++ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd 0 phase_interp
 
 * ------------------------------------------------------------------------------
-* Code bits
+* Sampler bank and its loads, as in the sampler bench
 * ------------------------------------------------------------------------------
 
-* code_i steps 15 16 15, 31 32 31, 47 48 47 and 63 0 63, with code_q = code_i + 16.
-* Bits 0 to 2 stay low on this path.
-vi3 si3 0 pwl(0 {vdd}
-+ {j2+ski3} {vdd} {j2+ski3+tbit} 0
-+ {j3+ski3} 0     {j3+ski3+tbit} {vdd}
-+ {j4+ski3} {vdd} {j4+ski3+tbit} 0)
-vi4 si4 0 pwl(0 0
-+ {u1+ski4} 0     {u1+ski4+tbit} {vdd}
-+ {d1+ski4} {vdd} {d1+ski4+tbit} 0
-+ {j2+ski4} 0     {j2+ski4+tbit} {vdd}
-+ {u3+ski4} {vdd} {u3+ski4+tbit} 0
-+ {d3+ski4} 0     {d3+ski4+tbit} {vdd}
-+ {j4+ski4} {vdd} {j4+ski4+tbit} 0)
-vi5 si5 0 pwl(0 0
-+ {u2+ski5} 0     {u2+ski5+tbit} {vdd}
-+ {d2+ski5} {vdd} {d2+ski5+tbit} 0
-+ {j3+ski5} 0     {j3+ski5+tbit} {vdd}
-+ {u4+ski5} {vdd} {u4+ski5+tbit} 0
-+ {d4+ski5} 0     {d4+ski5+tbit} {vdd})
-vq3 sq3 0 pwl(0 0
-+ {j2+skq3} 0     {j2+skq3+tbit} {vdd}
-+ {j3+skq3} {vdd} {j3+skq3+tbit} 0
-+ {j4+skq3} 0     {j4+skq3+tbit} {vdd})
-vq4 sq4 0 pwl(0 {vdd}
-+ {u2+skq4} {vdd} {u2+skq4+tbit} 0
-+ {d2+skq4} 0     {d2+skq4+tbit} {vdd}
-+ {j3+skq4} {vdd} {j3+skq4+tbit} 0
-+ {u4+skq4} 0     {u4+skq4+tbit} {vdd}
-+ {d4+skq4} {vdd} {d4+skq4+tbit} 0)
-vq5 sq5 0 pwl(0 0
-+ {u1+skq5} 0     {u1+skq5+tbit} {vdd}
-+ {d1+skq5} {vdd} {d1+skq5+tbit} 0
-+ {j2+skq5} 0     {j2+skq5+tbit} {vdd}
-+ {u3+skq5} {vdd} {u3+skq5+tbit} 0
-+ {d3+skq5} 0     {d3+skq5+tbit} {vdd}
-+ {j4+skq5} {vdd} {j4+skq5+tbit} 0)
+vdin_p din_p 0 1.225
+vdin_n din_n 0 1.175
+xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank
 
-xbi0 0   0 0 vb vb gi0 sky130_fd_sc_hd__buf_1
-xbi1 0   0 0 vb vb gi1 sky130_fd_sc_hd__buf_1
-xbi2 0   0 0 vb vb gi2 sky130_fd_sc_hd__buf_1
-xbi3 si3 0 0 vb vb gi3 sky130_fd_sc_hd__buf_1
-xbi4 si4 0 0 vb vb gi4 sky130_fd_sc_hd__buf_1
-xbi5 si5 0 0 vb vb gi5 sky130_fd_sc_hd__buf_1
-xbq0 0   0 0 vb vb gq0 sky130_fd_sc_hd__buf_1
-xbq1 0   0 0 vb vb gq1 sky130_fd_sc_hd__buf_1
-xbq2 0   0 0 vb vb gq2 sky130_fd_sc_hd__buf_1
-xbq3 sq3 0 0 vb vb gq3 sky130_fd_sc_hd__buf_1
-xbq4 sq4 0 0 vb vb gq4 sky130_fd_sc_hd__buf_1
-xbq5 sq5 0 0 vb vb gq5 sky130_fd_sc_hd__buf_1
+cw_d0  d0  0 10f
+cw_d1  d1  0 10f
+cw_e0  e0  0 10f
+cw_e1  e1  0 10f
+cw_cki cki 0 25f
+cw_ckq ckq 0 25f
+xld_d0  d0  0 0 0 vdd vdd q_d0 sky130_fd_sc_hd__dlxtp_1
+xld_d1  d1  0 0 0 vdd vdd q_d1 sky130_fd_sc_hd__dlxtp_1
+xld_e0  e0  0 0 0 vdd vdd q_e0 sky130_fd_sc_hd__dlxtp_1
+xld_e1  e1  0 0 0 vdd vdd q_e1 sky130_fd_sc_hd__dlxtp_1
+xld_cki cki 0 0 vdd vdd q_cki sky130_fd_sc_hd__inv_1
+xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
-* Interpolator and its load, 2 x 20 fF per output
-* ------------------------------------------------------------------------------
-
-xdut cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5
-+ ck_for_i ck_for_q ibias_i ibias_q vb pii_p pii_n piq_p piq_n vdd 0 phase_interp
-
-xlip1 pii_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlip2 pii_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlin1 pii_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlin2 pii_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqp1 piq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqp2 piq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqn1 piq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-xlqn2 piq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-
-* ------------------------------------------------------------------------------
-* Probe run, boundary run and figures
+* Walk and figures
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
-
-* Capture edges from a short probe run
-* Each step is timed so that the changing bit of one code reaches its
-* register at a capture edge, allowing 130 ps for the source edge and the
-* buffer. Steps up aim at the I decoder and steps down at the Q decoder.
-tran 5p 4n
-meas tran capture_i when v(ck_for_i)=0.9 rise=1 from=1n
-meas tran capture_q when v(ck_for_q)=0.9 rise=1 from=1n
-let lead = 130p
-let s = 1
-while s < 5
-  let ts = 18n*(s - 1)
-  let t = ts + 4n
-  let edge = capture_i + 1n*ceil((t - capture_i)/1n)
-  let u = edge - lead - 240p
-  if s eq 2
-    let u = edge - lead - 300p
-  end
-  if s eq 4
-    let u = edge - lead - 300p
-  end
-  let t = ts + 9n
-  let edge = capture_q + 1n*ceil((t - capture_q)/1n)
-  let d = edge - lead
-  if s eq 2
-    let d = edge - lead - 60p
-  end
-  if s eq 4
-    let d = edge - lead - 60p
-  end
-  alterparam u$&s = $&u
-  alterparam d$&s = $&d
-  let s = s + 1
-end
-reset
-tran 5p 76.5n
+tran 10p $&tstop
 
 let di = v(pii_p) - v(pii_n)
 let dq = v(piq_p) - v(piq_n)
 
-let n    = length(di)
-let tm   = time[1,n-1]
-let edi  = (di[1,n-1] gt 0) - (di[0,n-2] gt 0)
-let edq  = (dq[1,n-1] gt 0) - (dq[0,n-2] gt 0)
-
+* Every rising crossing from 1 ns before the first update to the end. A
+* cycle's step is how far its period differs from 1 ns. A runt adds a rising
+* and a falling crossing and leaves a period under 0.5 ns, and a lost edge
+* leaves one over 1.5 ns. Between two rising crossings there must be exactly
+* one falling crossing.
+let ws = tstart - 1n
 let max_step_deg    = 0
 let extra_crossings = 0
 let worst_at        = 0
+let cycles          = 0
 
-* One window per block, 3 ns to 17 ns
-* Each window must close before the next jump at 18 ns, because a jump is a
-* deliberate 90 degree step and would otherwise count as max_step_deg.
-let s = 1
-while s < 5
-  let ws = 18n*(s - 1) + 3n
-  let we = 18n*(s - 1) + 17n
+let k = 0
+while k < 2
+  if k eq 0
+    let d = di
+  else
+    let d = dq
+  end
+  let n    = length(d)
+  let tm   = time[1,n-1]
+  let pos  = d gt 0
+  let up   = (pos[1,n-1] - pos[0,n-2]) gt 0
+  let down = (pos[0,n-2] - pos[1,n-1]) gt 0
+  let nr   = floor(mean(up*(tm ge ws))*length(up) + 0.5)
+  meas tran first when d=0 rise=1 from=$&ws
+  meas tran last  when d=0 rise=$&nr from=$&ws
+  let nf = floor(mean(down*(tm gt first)*(tm lt last))*length(down) + 0.5)
+  let extra_crossings = extra_crossings + abs(nf - (nr - 1))
 
-  let mask = (tm ge ws)*(tm le we)
-  let nri = mean((edi gt 0)*mask)*length(mask)
-  let nrq = mean((edq gt 0)*mask)*length(mask)
-
-  meas tran fi when di=0 rise=1 from=$&ws
-  meas tran li when di=0 rise=$&nri from=$&ws
-  meas tran fq when dq=0 rise=1 from=$&ws
-  meas tran lq when dq=0 rise=$&nrq from=$&ws
-
-  let inner = (tm gt fi)*(tm lt li)
-  let nfi = mean((edi lt 0)*inner)*length(inner)
-  let inner = (tm gt fq)*(tm lt lq)
-  let nfq = mean((edq lt 0)*inner)*length(inner)
-  let periods_i = floor((li - fi)/1n + 0.5)
-  let periods_q = floor((lq - fq)/1n + 0.5)
-  let extra_crossings = extra_crossings + abs(nfi - periods_i) + abs(nri - 1 - periods_i)
-  let extra_crossings = extra_crossings + abs(nfq - periods_q) + abs(nrq - 1 - periods_q)
-
-  let k = 1
-  let prev_i = fi
-  let prev_q = fq
-  while k < nri
-    let kk = k + 1
-    meas tran ti when di=0 rise=$&kk from=$&ws
-    let step = abs(ti - prev_i - 1n)*360e9
+  let r    = 2
+  let prev = first
+  while r <= nr
+    meas tran tr when d=0 rise=$&r from=$&ws
+    let step = abs(tr - prev - 1n)*360/1n
+    if step > 180
+      let extra_crossings = extra_crossings + 1
+    end
     if step > max_step_deg
       let max_step_deg = step
-      let worst_at = ti
+      let worst_at     = tr
     end
-    let prev_i = ti
-    let k = k + 1
+    let prev = tr
+    let r    = r + 1
   end
-  let k = 1
-  while k < nrq
-    let kk = k + 1
-    meas tran tq when dq=0 rise=$&kk from=$&ws
-    let step = abs(tq - prev_q - 1n)*360e9
-    if step > max_step_deg
-      let max_step_deg = step
-      let worst_at = tq
-    end
-    let prev_q = tq
-    let k = k + 1
-  end
-  echo "window $&s  rises_i $&nri  rises_q $&nrq  falls_i $&nfi  falls_q $&nfq"
-  let s = s + 1
+  let cycles = cycles + nr - 1
+  let k = k + 1
 end
 
-echo "largest step ends at t $&worst_at"
+echo "cycles compared $&cycles, largest step ends at $&worst_at s"
 echo "max_step_deg = $&max_step_deg"
 echo "extra_crossings = $&extra_crossings"
 .endc

@@ -4,7 +4,8 @@
 
 .subckt rx_lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref
 + trim0 trim1 trim2 trim3 trim4
-+ gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5
++ thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
 + en_bias en_clk rst
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
@@ -19,7 +20,9 @@ xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en_bias vdd vss ctle
 
 * clocks
 xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd vss clocking
-xpi cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 ckq cki
+xpi cki_p cki_n ckq_p ckq_n
++ thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
 + ib_pi_i ib_pi_q en_bias pii_p pii_n piq_p piq_n vdd vss phase_interp
 
 * samplers and demux
