@@ -1,101 +1,124 @@
-sampler bank sampling instants and skew
+sampler bank sampling instants and skew on the real clock path
 * ------------------------------------------------------------------------------
-* sampler.sp  Sampler bank instants, skew and current from CML clocks
+* sampler.sp  Sampler bank instants and skew behind receivers and interpolator
 * ------------------------------------------------------------------------------
 
+.include "spice/clocking.spice"
+.include "spice/phase_interp.spice"
 .include "spice/sampler_bank.spice"
 
-.param vcm_clk    = 1.35
-.param swing_clk  = 0.3
 .param vcm_data   = 1.2
 .param step       = 0.1
+.param h          = {step/4}
 .param t_edge     = 20p
 .param r_data     = 200
 .param c_wire_out = 10f
 .param c_wire_ck  = 25f
+.param t_line     = 50p
 
-* search cycles, one per slicer, each starting at an I rising crossing
-.param cyc_d0 = 9n
-.param cyc_e0 = 10n
-.param cyc_d1 = 11n
-.param cyc_e1 = 12n
+* The search below ends the run once both codes have settled, and t_stop
+* only bounds it.
+.param t_stop     = 60n
 
-* step times from the start of each slicer's own clock edge
-.param x_d0 = 400p
-.param x_e0 = 400p
-.param x_d1 = 400p
-.param x_e1 = 400p
-
-* toggling data for the supply current run
-.param toggle = 0
-.param t_stop = 14n
+.csparam vcm_data = {vcm_data}
+.csparam h        = {h}
+.csparam t_edge   = {t_edge}
+.csparam t_line   = {t_line}
+.csparam t_stop   = {t_stop}
+.csparam vsupply  = {vdd}
 
 * ------------------------------------------------------------------------------
-* Supplies
+* Supplies and bias
 * ------------------------------------------------------------------------------
 
-* The bank has its own source so that loads are not counted in idd.
+* The bank has its own source, so idd holds no clock path or load current.
 vdd     vdd      0 {vdd}
+vpath   vdd_path 0 {vdd}
 vddload vdd_load 0 {vdd}
+iiref   vdd_path iref 20u
+
+xbias iref vdd_path ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd_path 0 bias_gen
 
 * ------------------------------------------------------------------------------
-* Quadrature CML clocks, 50 ohm per side
+* Bench CML clocks, 1.3 V common mode, 0.8 V open circuit, 50 ohm a side
 * ------------------------------------------------------------------------------
 
-* The swing builds up over two cycles from the common mode to soften the
-* start of the converters' coupling nodes. They still take about 8 ns to
-* settle within 0.1 ps, so the first search cycle starts at 9 ns.
-.param a1 = {swing_clk/6}
-.param a2 = {swing_clk/3}
-.param a3 = {swing_clk/2}
-vi_p src_ip 0 ac 1 pwl(0 {vcm_clk} 50p {vcm_clk+a1} 450p {vcm_clk+a1} 550p {vcm_clk-a1}
-+ 950p {vcm_clk-a1} 1050p {vcm_clk+a2} 1450p {vcm_clk+a2} 1550p {vcm_clk-a2}
-+ 1950p {vcm_clk-a2} 2050p {vcm_clk+a3} 2450p {vcm_clk+a3} 2550p {vcm_clk-a3}
-+ 2950p {vcm_clk-a3} 3050p {vcm_clk+a3}) r=2050p
-vi_n src_in 0 pwl(0 {vcm_clk} 50p {vcm_clk-a1} 450p {vcm_clk-a1} 550p {vcm_clk+a1}
-+ 950p {vcm_clk+a1} 1050p {vcm_clk-a2} 1450p {vcm_clk-a2} 1550p {vcm_clk+a2}
-+ 1950p {vcm_clk+a2} 2050p {vcm_clk-a3} 2450p {vcm_clk-a3} 2550p {vcm_clk+a3}
-+ 2950p {vcm_clk+a3} 3050p {vcm_clk-a3}) r=2050p
-vq_p src_qp 0 pwl(0 {vcm_clk} 200p {vcm_clk} 300p {vcm_clk+a1} 700p {vcm_clk+a1}
-+ 800p {vcm_clk-a1} 1200p {vcm_clk-a1} 1300p {vcm_clk+a2} 1700p {vcm_clk+a2}
-+ 1800p {vcm_clk-a2} 2200p {vcm_clk-a2} 2300p {vcm_clk+a3} 2700p {vcm_clk+a3}
-+ 2800p {vcm_clk-a3} 3200p {vcm_clk-a3} 3300p {vcm_clk+a3}) r=2300p
-vq_n src_qn 0 pwl(0 {vcm_clk} 200p {vcm_clk} 300p {vcm_clk-a1} 700p {vcm_clk-a1}
-+ 800p {vcm_clk+a1} 1200p {vcm_clk+a1} 1300p {vcm_clk-a2} 1700p {vcm_clk-a2}
-+ 1800p {vcm_clk+a2} 2200p {vcm_clk+a2} 2300p {vcm_clk-a3} 2700p {vcm_clk-a3}
-+ 2800p {vcm_clk+a3} 3200p {vcm_clk+a3} 3300p {vcm_clk-a3}) r=2300p
+* The clocks start from the common mode, so the operating point is balanced
+* and the AC run below finds the converters at their trip point. The I
+* rising crossing falls on every whole nanosecond.
+vck_i_p ck_i_ps 0 pwl(0 1.3 50p 1.7 450p 1.7 550p 0.9 950p 0.9 1050p 1.7) r=50p
+vck_i_n ck_i_ns 0 pwl(0 1.3 50p 0.9 450p 0.9 550p 1.7 950p 1.7 1050p 0.9) r=50p
+vck_q_p ck_q_ps 0 pwl(0 1.3 250p 1.3 300p 1.7 700p 1.7 800p 0.9 1200p 0.9 1300p 1.7) r=300p
+vck_q_n ck_q_ns 0 pwl(0 1.3 250p 1.3 300p 0.9 700p 0.9 800p 1.7 1200p 1.7 1300p 0.9) r=300p
+rck_i_p ck_i_ps ck_i_p 50
+rck_i_n ck_i_ns ck_i_n 50
+rck_q_p ck_q_ps ck_q_p 50
+rck_q_n ck_q_ns ck_q_n 50
 
-ri_p src_ip pii_p 50
-ri_n src_in pii_n 50
-rq_p src_qp piq_p 50
-rq_n src_qn piq_n 50
+xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref
++ vdd_path 0 clocking
 
 * ------------------------------------------------------------------------------
-* Data: one search step per slicer, or a toggling pattern
+* Interpolator lines, lines(16) and lines(32), rewritten to lines(8) and
+* lines(24) by the search below
 * ------------------------------------------------------------------------------
 
-* D0 and D1 search on rising steps, E0 and E1 on falling ones.
-.param t_d0 = {cyc_d0 + x_d0}
-.param t_e0 = {cyc_e0 + 250p + x_e0}
-.param t_d1 = {cyc_d1 + 500p + x_d1}
-.param t_e1 = {cyc_e1 + 750p + x_e1}
-.param h = {step / 4}
-vstep_p mid_p 0 pwl(0 {vcm_data-h}
-+ {t_d0-t_edge/2} {vcm_data-h} {t_d0+t_edge/2} {vcm_data+h}
-+ {t_e0-t_edge/2} {vcm_data+h} {t_e0+t_edge/2} {vcm_data-h}
-+ {t_d1-t_edge/2} {vcm_data-h} {t_d1+t_edge/2} {vcm_data+h}
-+ {t_e1-t_edge/2} {vcm_data+h} {t_e1+t_edge/2} {vcm_data-h})
-vstep_n mid_n 0 pwl(0 {vcm_data+h}
-+ {t_d0-t_edge/2} {vcm_data+h} {t_d0+t_edge/2} {vcm_data-h}
-+ {t_e0-t_edge/2} {vcm_data-h} {t_e0+t_edge/2} {vcm_data+h}
-+ {t_d1-t_edge/2} {vcm_data+h} {t_d1+t_edge/2} {vcm_data-h}
-+ {t_e1-t_edge/2} {vcm_data-h} {t_e1+t_edge/2} {vcm_data+h})
+vthi0  thi0  0 {vdd}
+vthi1  thi1  0 {vdd}
+vthi2  thi2  0 {vdd}
+vthi3  thi3  0 {vdd}
+vthi4  thi4  0 {vdd}
+vthi5  thi5  0 {vdd}
+vthi6  thi6  0 {vdd}
+vthi7  thi7  0 {vdd}
+vthi8  thi8  0 pwl(0 {vdd} 1u {vdd})
+vthi9  thi9  0 pwl(0 {vdd} 1u {vdd})
+vthi10 thi10 0 pwl(0 {vdd} 1u {vdd})
+vthi11 thi11 0 pwl(0 {vdd} 1u {vdd})
+vthi12 thi12 0 pwl(0 {vdd} 1u {vdd})
+vthi13 thi13 0 pwl(0 {vdd} 1u {vdd})
+vthi14 thi14 0 pwl(0 {vdd} 1u {vdd})
+vthi15 thi15 0 pwl(0 {vdd} 1u {vdd})
+vsgi0  sgi0  0 pwl(0 {vdd} 1u {vdd})
+vsgi1  sgi1  0 0
 
-* 1100 at 2 Gb/s, changing between the E1 and D0 instants, so every slicer
-* changes its decision each cycle
-vtog_p src_dp mid_p pulse(0 {2*toggle*h} 275p 30p 30p 970p 2n)
-vtog_n src_dn mid_n pulse(0 {-2*toggle*h} 275p 30p 30p 970p 2n)
+vthq0  thq0  0 pwl(0 0 1u 0)
+vthq1  thq1  0 pwl(0 0 1u 0)
+vthq2  thq2  0 pwl(0 0 1u 0)
+vthq3  thq3  0 pwl(0 0 1u 0)
+vthq4  thq4  0 pwl(0 0 1u 0)
+vthq5  thq5  0 pwl(0 0 1u 0)
+vthq6  thq6  0 pwl(0 0 1u 0)
+vthq7  thq7  0 pwl(0 0 1u 0)
+vthq8  thq8  0 0
+vthq9  thq9  0 0
+vthq10 thq10 0 0
+vthq11 thq11 0 0
+vthq12 thq12 0 0
+vthq13 thq13 0 0
+vthq14 thq14 0 0
+vthq15 thq15 0 0
+vsgq0  sgq0  0 {vdd}
+vsgq1  sgq1  0 pwl(0 {vdd} 1u {vdd})
 
+xpi cki_p cki_n ckq_p ckq_n
++ thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
++ thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
++ ib_pi_i ib_pi_q vdd_path pii_p pii_n piq_p piq_n vdd_path 0 phase_interp
+
+* zero-volt sensors for the bank's clock load
+vsn_ip pii_p bk_ip 0
+vsn_in pii_n bk_in 0
+vsn_qp piq_p bk_qp 0
+vsn_qn piq_n bk_qn 0
+iac_ip 0 pii_p dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Data, rewritten by the search below
+* ------------------------------------------------------------------------------
+
+vdata_p src_dp 0 pwl(0 {vcm_data-h} 1u {vcm_data-h})
+vdata_n src_dn 0 pwl(0 {vcm_data+h} 1u {vcm_data+h})
 rd_p src_dp din_p {r_data}
 rd_n src_dn din_n {r_data}
 
@@ -103,7 +126,7 @@ rd_n src_dn din_n {r_data}
 * Sampler bank and its loads
 * ------------------------------------------------------------------------------
 
-xdut din_p din_n pii_p pii_n piq_p piq_n vdd d0 d1 e0 e1 cki ckq vdd 0 sampler_bank
+xdut din_p din_n bk_ip bk_in bk_qp bk_qn vdd d0 d1 e0 e1 cki ckq vdd 0 sampler_bank
 
 cw_d0 d0 0 {c_wire_out}
 cw_d1 d1 0 {c_wire_out}
@@ -119,128 +142,586 @@ cw_ckq ckq 0 {c_wire_ck}
 xld_cki cki 0 0 vdd_load vdd_load q_cki sky130_fd_sc_hd__inv_1
 xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 
-.tran 5p {t_stop}
+* With a 10 ps step the spacings came within 0.25 ps of a 2 ps run at tt.
+.tran 10p {t_stop}
+
+* ------------------------------------------------------------------------------
+* Search
+* ------------------------------------------------------------------------------
+
+* The run stops twice a cycle. At A, 900 ps after the D0 clock pin crosses
+* vdd/2, the D0 and E0 decisions are read, and at B, 500 ps later, those of
+* D1 and E1. A stop places the next data steps of the same two slicers, one
+* bisection pass a cycle. The searched quantity is the step time less the
+* clock-pin crossing of the same cycle, so the search runs while the
+* converters' coupling still settles. The instants are then taken at the
+* first cycle whose spacings move less than settle_step in one cycle.
+* Vector order is D0, E0, D1, E1; D0 and D1 see rising steps, E0 and E1
+* falling ones.
 
 .control
 set num_threads=1
 
-* bisection of the four step times at once
-let lo_d0 = 0
-let lo_e0 = 0
-let lo_d1 = 0
-let lo_e1 = 0
-let hi_d0 = 1000p
-let hi_e0 = 1000p
-let hi_d1 = 1000p
-let hi_e1 = 1000p
+let passes      = 8
+let passes8     = 5
+let ap_from     = -24p
+let ap_to       = 104p
+let ap_near     = 8p
+let toggles     = 2
+let settle_step = 0.2p
+let t_first     = 3n
 
-let pass = 0
-while pass < 11
-  let mid_d0 = (lo_d0 + hi_d0) / 2
-  let mid_e0 = (lo_e0 + hi_e0) / 2
-  let mid_d1 = (lo_d1 + hi_d1) / 2
-  let mid_e1 = (lo_e1 + hi_e1) / 2
-  alterparam x_d0 = $&mid_d0
-  alterparam x_e0 = $&mid_e0
-  alterparam x_d1 = $&mid_d1
-  alterparam x_e1 = $&mid_e1
-  reset
-  run
+let lo       = vector(4)*0 + ap_from
+let hi       = vector(4)*0 + ap_to
+let done     = vector(4)*0
+let ts       = vector(4)*0
+let cr       = vector(4)*0
+let crp      = vector(4)*0
+let ok       = vector(4)*0
+let sense    = vector(4)*0 + 1
+let sense[1] = -1
+let sense[3] = -1
+let spc      = vector(4)*0
+let spp      = vector(4)*0
+let ap16     = vector(4)*0
+let wd16     = vector(4)*0
+let cr16     = vector(4)*0
+let cr8      = vector(4)*0
+let move16   = 0
+let move8    = 0
+let mode     = 1
+let nt       = 0
+let t_tog    = 0
+let t_jump   = 0
+let bad      = 0
 
-  * A decision taken after the step reads 1 for D0 and D1, 0 for E0 and E1.
-  meas tran q_d0 find v(d0) at=10.05n
-  meas tran q_e0 find v(e0) at=11.30n
-  meas tran q_d1 find v(d1) at=12.55n
-  meas tran q_e1 find v(e1) at=13.80n
-  if q_d0 > vdd/2
-    let lo_d0 = mid_d0
-  else
-    let hi_d0 = mid_d0
+* data source points, two a step, placed one step at a time; unused points
+* wait beyond the end of the run at the last level
+let nst      = 0
+let lv       = -1
+let slot     = floor(vector(404) / 2)
+let odd      = vector(404) - 2*slot
+let pwp      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data - h)
+let pwn      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data + h)
+let pwp[0]   = 0
+let pwn[0]   = 0
+
+* wait until the D0 clock pin has toggled over two whole cycles
+stop when time = $&t_first
+run
+let c0 = 0
+while c0 = 0
+  let now = time[length(time)-1]
+  let tf = now - 2n
+  let tg = now - 1n
+  meas tran pin_hi max v(xdut.ck_d0) from=$&tf to=$&tg > /dev/null
+  meas tran pin_lo min v(xdut.ck_d0) from=$&tf to=$&tg > /dev/null
+  meas tran pin_hi2 max v(xdut.ck_d0) from=$&tg to=$&now > /dev/null
+  meas tran pin_lo2 min v(xdut.ck_d0) from=$&tg to=$&now > /dev/null
+  if pin_hi - pin_lo > 0.8 * vsupply
+    if pin_hi2 - pin_lo2 > 0.8 * vsupply
+      meas tran c0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&tg > /dev/null
+    end
   end
-  if q_e0 < vdd/2
-    let lo_e0 = mid_e0
-  else
-    let hi_e0 = mid_e0
+  if c0 = 0
+    if now > 10n
+      let bad = 1
+      let c0 = now
+    else
+      let t_next = now + 1n
+      delete all
+      stop when time = $&t_next
+      resume
+    end
   end
-  if q_d1 > vdd/2
-    let lo_d1 = mid_d1
-  else
-    let hi_d1 = mid_d1
+end
+let t_next = c0 + 1900p
+let at_a = 1
+
+while mode < 8
+  delete all
+  stop when time = $&t_next
+  resume
+  let now = time[length(time)-1]
+  if now > t_stop - 2n
+    let bad = 1
+    let mode = 8
   end
-  if q_e1 < vdd/2
-    let lo_e1 = mid_e1
+
+  * crossings and decisions of the two slicers that just fired
+  let tf = now - 1100p
+  let tg = now - 850p
+  let sa = 0
+  if at_a
+    meas tran ca when v(xdut.ck_d0)='vdd/2' rise=1 from=$&tf > /dev/null
+    meas tran cb when v(xdut.ck_e0)='vdd/2' rise=1 from=$&tg > /dev/null
+    let qa = v(d0)[length(time)-1]
+    let qb = v(e0)[length(time)-1]
   else
-    let hi_e1 = mid_e1
+    let sa = 2
+    meas tran ca when v(xdut.ck_d1)='vdd/2' rise=1 from=$&tf > /dev/null
+    meas tran cb when v(xdut.ck_e1)='vdd/2' rise=1 from=$&tg > /dev/null
+    let qa = v(d1)[length(time)-1]
+    let qb = v(e1)[length(time)-1]
   end
-  destroy all
-  let pass = pass + 1
+
+  * A failed measure keeps its old value, which the window check catches.
+  let crp[sa] = cr[sa]
+  let crp[sa+1] = cr[sa+1]
+  let cr[sa] = ca
+  let cr[sa+1] = cb
+  let ok[sa] = 1
+  let ok[sa+1] = 1
+  if ca < tf
+    let ok[sa] = 0
+  end
+  if cb < tg
+    let ok[sa+1] = 0
+  end
+
+  * bisection on the step time less this cycle's crossing
+  let s = sa
+  while s < sa + 2
+    if ts[s] > 0
+      let x = ts[s] - cr[s]
+      let q = qa
+      if s > sa
+        let q = qb
+      end
+      * a step outside the bracket, or on a missed crossing, teaches nothing
+      if ok[s]
+        if x > lo[s]
+          if x < hi[s]
+            if sense[s] * (q - vsupply/2) > 0
+              let lo[s] = x
+            else
+              let hi[s] = x
+            end
+          end
+        end
+      end
+      let ts[s] = 0
+    end
+    let s = s + 1
+  end
+  let pending = ts[0] + ts[1] + ts[2] + ts[3]
+
+  * At B all four crossings of the cycle are known. The spacings must sit
+  * within 60 ps of 250 ps and every crossing must move less than 10 ps a
+  * cycle before a search starts.
+  let calm = 0
+  let moved = 1
+  if at_a = 0
+    let spp = spc
+    let spc[0] = cr[1] - cr[0]
+    let spc[1] = cr[2] - cr[1]
+    let spc[2] = cr[3] - cr[2]
+    let spc[3] = cr[0] + 1n - cr[3]
+    let calm = 1
+    if vecmax(abs(spc - 250p)) > 60p
+      let calm = 0
+    end
+    if vecmax(abs(cr - crp - 1n)) > 10p
+      let calm = 0
+    end
+    if ok[0] + ok[1] + ok[2] + ok[3] < 4
+      let calm = 0
+    end
+    if calm
+      let moved = vecmax(abs(spc - spp))
+    end
+  end
+
+  * code 16: wait until calm, search, settle, then jump to code 8
+  if mode = 1
+    if calm
+      let mode = 2
+    end
+  end
+  if mode = 2
+    if done[3] >= passes
+      if pending = 0
+        let ap16 = (lo + hi) / 2
+        let wd16 = hi - lo
+        let lo = ap16 - ap_near
+        let hi = ap16 + ap_near
+        let done = vector(4)*0 + passes - passes8
+        let mode = 3
+      end
+    end
+  end
+  let jump = 0
+  if mode = 3
+    if moved < settle_step
+      let cr16 = cr
+      let move16 = moved
+      let jump = 1
+      let t_jump = now + 600p
+      let mode = 4
+    end
+  end
+
+  * code 8: wait until calm, search, toggle, settle
+  if mode = 4
+    if calm
+      if now > t_jump + 2n
+        let mode = 5
+      end
+    end
+  end
+  if mode = 5
+    if done[3] >= passes
+      if pending = 0
+        let mode = 6
+      end
+    end
+  end
+  if mode = 7
+    if now > t_tog + 1500p
+      if moved < settle_step
+        let cr8 = cr
+        let move8 = moved
+        let mode = 8
+      end
+    end
+  end
+
+  * next cycle's steps of the same two slicers, on the extrapolated crossing
+  let changed = 0
+  let search = 0
+  if mode = 2
+    let search = 1
+  end
+  if mode = 5
+    let search = 1
+  end
+  if search
+    if done[sa] < passes
+      let s = sa
+      while s < sa + 2
+        let drift = cr[s] - crp[s] - 1n
+        if abs(drift) > 10p
+          let drift = 0
+        end
+        let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
+        let done[s] = done[s] + 1
+        if ts[s] - t_edge < now
+          let ts[s] = 0
+        else
+          let lv = -lv
+          let p = 4*nst
+          let pwp[p+2] = ts[s] - t_edge/2
+          let pwp[p+4] = ts[s] + t_edge/2
+          let pwp[p+5] = vcm_data + lv*h
+          let pwp[p+7] = vcm_data + lv*h
+          let pwn[p+2] = ts[s] - t_edge/2
+          let pwn[p+4] = ts[s] + t_edge/2
+          let pwn[p+5] = vcm_data - lv*h
+          let pwn[p+7] = vcm_data - lv*h
+          let nst = nst + 1
+          let changed = 1
+        end
+        let s = s + 1
+      end
+    end
+  end
+
+  * two changes between E1 and the next D0, placed at B for the cycle after
+  * next, so that every slicer changes its decision in the cycle of t_tog
+  if mode = 6
+    if at_a = 0
+      if nt < toggles
+        let t_step = (cr[3] + 1n + lo[3] + cr[0] + 2n + lo[0]) / 2
+        let lv = -lv
+        let p = 4*nst
+        let pwp[p+2] = t_step - t_edge/2
+        let pwp[p+4] = t_step + t_edge/2
+        let pwp[p+5] = vcm_data + lv*h
+        let pwp[p+7] = vcm_data + lv*h
+        let pwn[p+2] = t_step - t_edge/2
+        let pwn[p+4] = t_step + t_edge/2
+        let pwn[p+5] = vcm_data - lv*h
+        let pwn[p+7] = vcm_data - lv*h
+        let nst = nst + 1
+        let nt = nt + 1
+        let changed = 1
+        if nt = 2
+          let t_tog = cr[0] + 2n
+        end
+      else
+        let mode = 7
+      end
+    end
+  end
+
+  if changed
+    alter @vdata_p[pwl] = pwp
+    alter @vdata_n[pwl] = pwn
+  end
+
+  * Jump to code 8 at once. The signs move first, while their pairs carry
+  * no unit.
+  if jump
+    let t_sign = now + 100p
+    let fall = vector(8)
+    let fall[0] = 0
+    let fall[1] = vsupply
+    let fall[2] = t_sign
+    let fall[3] = vsupply
+    let fall[4] = t_sign + t_line
+    let fall[5] = 0
+    let fall[6] = 1u
+    let fall[7] = 0
+    alter @vsgi0[pwl] = fall
+    alter @vsgq1[pwl] = fall
+    let fall[2] = t_jump
+    let fall[4] = t_jump + t_line
+    let rise = vsupply - fall
+    let rise[0] = 0
+    let rise[2] = t_jump
+    let rise[4] = t_jump + t_line
+    let rise[6] = 1u
+    alter @vthi8[pwl] = fall
+    alter @vthi9[pwl] = fall
+    alter @vthi10[pwl] = fall
+    alter @vthi11[pwl] = fall
+    alter @vthi12[pwl] = fall
+    alter @vthi13[pwl] = fall
+    alter @vthi14[pwl] = fall
+    alter @vthi15[pwl] = fall
+    alter @vthq0[pwl] = rise
+    alter @vthq1[pwl] = rise
+    alter @vthq2[pwl] = rise
+    alter @vthq3[pwl] = rise
+    alter @vthq4[pwl] = rise
+    alter @vthq5[pwl] = rise
+    alter @vthq6[pwl] = rise
+    alter @vthq7[pwl] = rise
+  end
+
+
+  if at_a
+    let t_next = cr[0] + 1400p
+    let at_a = 0
+  else
+    let drift = cr[0] - crp[0] - 1n
+    if abs(drift) > 20p
+      let drift = 0
+    end
+    let t_next = cr[0] + 1900p + drift
+    let at_a = 1
+  end
 end
 
-* instants from the I rising crossing that starts each cycle
-let t_d0_ps = 1e12 * (lo_d0 + hi_d0) / 2
-let t_e0_ps = 250 + 1e12 * (lo_e0 + hi_e0) / 2
-let t_d1_ps = 500 + 1e12 * (lo_d1 + hi_d1) / 2
-let t_e1_ps = 750 + 1e12 * (lo_e1 + hi_e1) / 2
-let d0_to_e0_ps = t_e0_ps - t_d0_ps
-let e0_to_d1_ps = t_d1_ps - t_e0_ps
-let d1_to_e1_ps = t_e1_ps - t_d1_ps
-let e1_to_d0_ps = t_d0_ps + 1000 - t_e1_ps
-let worst_ps = max(abs(d0_to_e0_ps - 250), abs(e0_to_d1_ps - 250))
-let worst_ps = max(worst_ps, abs(d1_to_e1_ps - 250))
-let worst_ps = max(worst_ps, abs(e1_to_d0_ps - 250))
-let skew_ui = worst_ps / 500
-echo "t_d0_ps = $&t_d0_ps"
-echo "t_e0_ps = $&t_e0_ps"
-echo "t_d1_ps = $&t_d1_ps"
-echo "t_e1_ps = $&t_e1_ps"
-echo "d0_to_e0_ps = $&d0_to_e0_ps"
-echo "e0_to_d1_ps = $&e0_to_d1_ps"
-echo "d1_to_e1_ps = $&d1_to_e1_ps"
-echo "e1_to_d0_ps = $&e1_to_d0_ps"
-echo "skew_ui = $&skew_ui"
+delete all
+let ap8 = (lo + hi) / 2
+let wd8 = hi - lo
 
-* aperture and clock-to-q with D0's step 100 ps before its instant
-let early_d0 = t_d0_ps * 1e-12 - 100p
-alterparam x_d0 = $&early_d0
-reset
-run
-meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 td=9n
-meas tran t_q_d0 when v(d0)='vdd/2' rise=1 td=9n
-meas tran t_conv_d0 when v(xdut.conv_d0)='vdd/2' rise=1 td=9n
-let aperture_ps = t_d0_ps - 1e12 * (t_ck_d0 - 9n)
-let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
-let conv_delay_ps = 1e12 * (t_conv_d0 - 9n)
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* sampling instants, spacings and skew at each code
+let ins16 = cr16 + ap16
+let ins8  = cr8 + ap8
+let sp16 = vector(4)*0
+let sp8  = vector(4)*0
+let s = 0
+while s < 3
+  let sp16[s] = ins16[s+1] - ins16[s]
+  let sp8[s]  = ins8[s+1] - ins8[s]
+  let s = s + 1
+end
+let sp16[3] = ins16[0] + 1n - ins16[3]
+let sp8[3]  = ins8[0] + 1n - ins8[3]
+let skew_c16_ui = vecmax(abs(sp16 - 250p)) / 500p
+let skew_c8_ui  = vecmax(abs(sp8 - 250p)) / 500p
+let skew_ui = skew_c16_ui
+if skew_c8_ui > skew_ui
+  let skew_ui = skew_c8_ui
+end
+
+* instants from the bench I clock's rising crossing, on whole nanoseconds
+let t0_16 = ins16[0] - floor(ins16[0] / 1n) * 1n
+let t0_8  = ins8[0] - floor(ins8[0] / 1n) * 1n
+let t_d0_c16_ps = 1e12 * t0_16
+let t_e0_c16_ps = 1e12 * (t0_16 + sp16[0])
+let t_d1_c16_ps = 1e12 * (t0_16 + sp16[0] + sp16[1])
+let t_e1_c16_ps = 1e12 * (t0_16 + sp16[0] + sp16[1] + sp16[2])
+let t_d0_c8_ps  = 1e12 * t0_8
+let t_e0_c8_ps  = 1e12 * (t0_8 + sp8[0])
+let t_d1_c8_ps  = 1e12 * (t0_8 + sp8[0] + sp8[1])
+let t_e1_c8_ps  = 1e12 * (t0_8 + sp8[0] + sp8[1] + sp8[2])
+let d0_to_e0_c16_ps = 1e12 * sp16[0]
+let e0_to_d1_c16_ps = 1e12 * sp16[1]
+let d1_to_e1_c16_ps = 1e12 * sp16[2]
+let e1_to_d0_c16_ps = 1e12 * sp16[3]
+let d0_to_e0_c8_ps  = 1e12 * sp8[0]
+let e0_to_d1_c8_ps  = 1e12 * sp8[1]
+let d1_to_e1_c8_ps  = 1e12 * sp8[2]
+let e1_to_d0_c8_ps  = 1e12 * sp8[3]
+
+* apertures, search resolution and the crossings' last change per cycle
+let aperture_ps     = 1e12 * ap16[0]
+let aperture_min_ps = 1e12 * vecmin(ap16)
+let aperture_max_ps = 1e12 * vecmax(ap16)
+let aperture_code_ps = 1e12 * vecmax(abs(ap8 - ap16))
+let search_width_ps = 1e12 * vecmax(wd16)
+if vecmax(wd8) > vecmax(wd16)
+  let search_width_ps = 1e12 * vecmax(wd8)
+end
+let settle_c16_ps = 1e12 * move16
+let settle_c8_ps  = 1e12 * move8
+let t_code8_ns    = 1e9 * t_jump
+
+* The search must end inside its first bracket at both codes.
+let edge_hits = 0
+let s = 0
+while s < 4
+  if ap16[s] - wd16[s] / 2 < ap_from + 0.01p
+    let edge_hits = edge_hits + 1
+  end
+  if ap16[s] + wd16[s] / 2 > ap_to - 0.01p
+    let edge_hits = edge_hits + 1
+  end
+  if abs(ap8[s] - ap16[s]) + wd8[s] / 2 > ap_near - 0.01p
+    let edge_hits = edge_hits + 1
+  end
+  let s = s + 1
+end
+
+echo "t_d0_c16_ps = $&t_d0_c16_ps"
+echo "t_e0_c16_ps = $&t_e0_c16_ps"
+echo "t_d1_c16_ps = $&t_d1_c16_ps"
+echo "t_e1_c16_ps = $&t_e1_c16_ps"
+echo "d0_to_e0_c16_ps = $&d0_to_e0_c16_ps"
+echo "e0_to_d1_c16_ps = $&e0_to_d1_c16_ps"
+echo "d1_to_e1_c16_ps = $&d1_to_e1_c16_ps"
+echo "e1_to_d0_c16_ps = $&e1_to_d0_c16_ps"
+echo "t_d0_c8_ps = $&t_d0_c8_ps"
+echo "t_e0_c8_ps = $&t_e0_c8_ps"
+echo "t_d1_c8_ps = $&t_d1_c8_ps"
+echo "t_e1_c8_ps = $&t_e1_c8_ps"
+echo "d0_to_e0_c8_ps = $&d0_to_e0_c8_ps"
+echo "e0_to_d1_c8_ps = $&e0_to_d1_c8_ps"
+echo "d1_to_e1_c8_ps = $&d1_to_e1_c8_ps"
+echo "e1_to_d0_c8_ps = $&e1_to_d0_c8_ps"
+echo "skew_c16_ui = $&skew_c16_ui"
+echo "skew_c8_ui = $&skew_c8_ui"
+let aperture_d0_ps = 1e12 * ap16[0]
+let aperture_e0_ps = 1e12 * ap16[1]
+let aperture_d1_ps = 1e12 * ap16[2]
+let aperture_e1_ps = 1e12 * ap16[3]
+echo "aperture_d0_ps = $&aperture_d0_ps"
+echo "aperture_e0_ps = $&aperture_e0_ps"
+echo "aperture_d1_ps = $&aperture_d1_ps"
+echo "aperture_e1_ps = $&aperture_e1_ps"
 echo "aperture_ps = $&aperture_ps"
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "conv_delay_ps = $&conv_delay_ps"
+echo "aperture_min_ps = $&aperture_min_ps"
+echo "aperture_max_ps = $&aperture_max_ps"
+echo "aperture_code_ps = $&aperture_code_ps"
+echo "search_width_ps = $&search_width_ps"
+echo "settle_c16_ps = $&settle_c16_ps"
+echo "settle_c8_ps = $&settle_c8_ps"
+echo "t_code8_ns = $&t_code8_ns"
+if bad + edge_hits > 0
+  echo "error: a clock-pin crossing was missed or a search ended on its bracket edge, so no skew is given"
+else
+  echo "skew_ui = $&skew_ui"
+end
 
-* supply current and clock copy timing with toggling data
-alterparam toggle = 1
-alterparam x_d0 = 100n
-alterparam x_e0 = 100n
-alterparam x_d1 = 100n
-alterparam x_e1 = 100n
-reset
-run
-meas tran idd avg i(vdd) from=9n to=14n
-meas tran t_cki when v(cki)='vdd/2' rise=1 td=9n
-meas tran t_ckq when v(ckq)='vdd/2' rise=1 td=9n
-meas tran t_cki_fall when v(cki)='vdd/2' fall=1 td=9n
-meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 td=9n
-meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 td=9n
-meas tran t_d0_out when v(d0)='vdd/2' cross=1 td=9n
-meas tran t_e0_out when v(e0)='vdd/2' cross=1 td=9.25n
-meas tran t_d1_out when v(d1)='vdd/2' cross=1 td=9.5n
-meas tran t_e1_out when v(e1)='vdd/2' cross=1 td=9.75n
+* interpolator outputs at the bank, last cycle of each code
+let dpi = v(pii_p) - v(pii_n)
+let dpq = v(piq_p) - v(piq_n)
+let cmi = (v(pii_p) + v(pii_n)) / 2
+let tf = cr16[0] - 1n
+let tg = cr16[0]
+meas tran pii_r16 when dpi=0 rise=1 from=$&tf > /dev/null
+meas tran piq_r16 when dpq=0 rise=1 from=$&tf > /dev/null
+meas tran pii_hi16 max dpi from=$&tf to=$&tg > /dev/null
+meas tran pii_cm16 avg cmi from=$&tf to=$&tg > /dev/null
+meas tran pii_lo16 min dpi from=$&tf to=$&tg > /dev/null
+meas tran piq_hi16 max dpq from=$&tf to=$&tg > /dev/null
+meas tran piq_lo16 min dpq from=$&tf to=$&tg > /dev/null
+let tf = cr8[0] - 1n
+let tg = cr8[0]
+meas tran pii_r8 when dpi=0 rise=1 from=$&tf > /dev/null
+meas tran piq_r8 when dpq=0 rise=1 from=$&tf > /dev/null
+meas tran pii_hi8 max dpi from=$&tf to=$&tg > /dev/null
+meas tran pii_cm8 avg cmi from=$&tf to=$&tg > /dev/null
+meas tran pii_lo8 min dpi from=$&tf to=$&tg > /dev/null
+meas tran piq_hi8 max dpq from=$&tf to=$&tg > /dev/null
+meas tran piq_lo8 min dpq from=$&tf to=$&tg > /dev/null
+let ta = pii_r16 - 10p
+let tb = pii_r16 + 10p
+meas tran pii_a16 find dpi at=$&ta > /dev/null
+meas tran pii_b16 find dpi at=$&tb > /dev/null
+let ta = piq_r16 - 10p
+let tb = piq_r16 + 10p
+meas tran piq_a16 find dpq at=$&ta > /dev/null
+meas tran piq_b16 find dpq at=$&tb > /dev/null
+let ta = pii_r8 - 10p
+let tb = pii_r8 + 10p
+meas tran pii_a8 find dpi at=$&ta > /dev/null
+meas tran pii_b8 find dpi at=$&tb > /dev/null
+let ta = piq_r8 - 10p
+let tb = piq_r8 + 10p
+meas tran piq_a8 find dpq at=$&ta > /dev/null
+meas tran piq_b8 find dpq at=$&tb > /dev/null
+let pii_swing_c16_mv = 1000 * (pii_hi16 - pii_lo16)
+let piq_swing_c16_mv = 1000 * (piq_hi16 - piq_lo16)
+let pii_swing_c8_mv  = 1000 * (pii_hi8 - pii_lo8)
+let piq_swing_c8_mv  = 1000 * (piq_hi8 - piq_lo8)
+let pii_slope_c16_mv_per_ps = 1000 * (pii_b16 - pii_a16) / 20
+let piq_slope_c16_mv_per_ps = 1000 * (piq_b16 - piq_a16) / 20
+let pii_slope_c8_mv_per_ps  = 1000 * (pii_b8 - pii_a8) / 20
+let piq_slope_c8_mv_per_ps  = 1000 * (piq_b8 - piq_a8) / 20
+let pii_cm_c16_v = pii_cm16
+let pii_cm_c8_v = pii_cm8
+echo "pii_cm_c16_v = $&pii_cm_c16_v"
+echo "pii_cm_c8_v = $&pii_cm_c8_v"
+echo "pii_swing_c16_mv = $&pii_swing_c16_mv"
+echo "piq_swing_c16_mv = $&piq_swing_c16_mv"
+echo "pii_swing_c8_mv = $&pii_swing_c8_mv"
+echo "piq_swing_c8_mv = $&piq_swing_c8_mv"
+echo "pii_slope_c16_mv_per_ps = $&pii_slope_c16_mv_per_ps"
+echo "piq_slope_c16_mv_per_ps = $&piq_slope_c16_mv_per_ps"
+echo "pii_slope_c8_mv_per_ps = $&pii_slope_c8_mv_per_ps"
+echo "piq_slope_c8_mv_per_ps = $&piq_slope_c8_mv_per_ps"
+
+* clock-to-q, delays, duty and current in the toggling cycles at code 8
+let tf = t_tog - 1n
+meas tran t_pii when dpi=0 rise=1 from=$&tf > /dev/null
+meas tran t_piq when dpq=0 rise=1 from=$&t_pii > /dev/null
+meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+meas tran t_ck_e0 when v(xdut.ck_e0)='vdd/2' rise=1 from=$&t_ck_d0 > /dev/null
+meas tran t_ck_d1 when v(xdut.ck_d1)='vdd/2' rise=1 from=$&t_ck_e0 > /dev/null
+meas tran t_ck_e1 when v(xdut.ck_e1)='vdd/2' rise=1 from=$&t_ck_d1 > /dev/null
+meas tran t_q_d0 when v(d0)='vdd/2' cross=1 from=$&t_ck_d0 > /dev/null
+meas tran t_q_e0 when v(e0)='vdd/2' cross=1 from=$&t_ck_e0 > /dev/null
+meas tran t_q_d1 when v(d1)='vdd/2' cross=1 from=$&t_ck_d1 > /dev/null
+meas tran t_q_e1 when v(e1)='vdd/2' cross=1 from=$&t_ck_e1 > /dev/null
+meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 from=$&t_conv_rise > /dev/null
+meas tran t_cki when v(cki)='vdd/2' rise=1 from=$&t_pii > /dev/null
+meas tran t_cki_fall when v(cki)='vdd/2' fall=1 from=$&t_cki > /dev/null
+meas tran t_ckq when v(ckq)='vdd/2' rise=1 from=$&t_piq > /dev/null
+let tf = t_tog - 500p
+let tg = t_tog + 500p
+meas tran idd avg i(vdd) from=$&tf to=$&tg > /dev/null
+let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
+let conv_delay_ps = 1e12 * (t_conv_rise - t_pii)
 let idd_ma = -1000 * idd
-let cki_delay_ps = 1e12 * (t_cki - 9n)
-let ckq_delay_ps = 1e12 * (t_ckq - 9n) - 250
+let cki_delay_ps = 1e12 * (t_cki - t_pii)
+let ckq_delay_ps = 1e12 * (t_ckq - t_piq)
 let cki_duty_error_ps = 1e12 * (t_cki_fall - t_cki) - 500
 let conv_duty_error_ps = 1e12 * (t_conv_fall - t_conv_rise) - 500
-let d0_change_ps = 1e12 * (t_d0_out - 9n)
-let e0_change_ps = 1e12 * (t_e0_out - 9n)
-let d1_change_ps = 1e12 * (t_d1_out - 9n)
-let e1_change_ps = 1e12 * (t_e1_out - 9n)
+let d0_change_ps = 1e12 * (t_q_d0 - t_pii)
+let e0_change_ps = 1e12 * (t_q_e0 - t_pii)
+let d1_change_ps = 1e12 * (t_q_d1 - t_pii)
+let e1_change_ps = 1e12 * (t_q_e1 - t_pii)
+echo "clk_to_q_ps = $&clk_to_q_ps"
+echo "conv_delay_ps = $&conv_delay_ps"
 echo "idd_ma = $&idd_ma"
 echo "cki_delay_ps = $&cki_delay_ps"
 echo "ckq_delay_ps = $&ckq_delay_ps"
@@ -251,9 +732,10 @@ echo "e0_change_ps = $&e0_change_ps"
 echo "d1_change_ps = $&d1_change_ps"
 echo "e1_change_ps = $&e1_change_ps"
 
+rusage time totiter tranpoints
 * load of the bank on pii_p at 1 GHz, converters at their trip point
 ac lin 1 1g 1g
-let y_clk = -i(vi_p) / v(pii_p)
+let y_clk = i(vsn_ip) / v(bk_ip)
 let cclk_ff = 1e15 * imag(y_clk) / (2 * pi * 1e9)
 let rclk_kohm = 1e-3 / real(y_clk)
 echo "cclk_ff = $&cclk_ff"

@@ -5,7 +5,7 @@
 * Each slicer has its own converter, and D1 and E1 take the CML pair swapped.
 * Every slicer then fires on the rising edge of an identical path, so the
 * duty-cycle error of a converter or buffer cannot enter the data-to-edge
-* spacings. The cost is two more converters, about 0.4 mA each, against a
+* spacings. The cost is two more converters, about 0.7 mA each, against a
 * shared pair using out and outb.
 
 .subckt sampler_bank din_p din_n pii_p pii_n piq_p piq_n en_clk d0 d1 e0 e1
@@ -40,7 +40,7 @@ cw_e0 ck_e0 vss 5f
 cw_e1 ck_e1 vss 5f
 
 * ------------------------------------------------------------------------------
-* Clock copies for demux and interpolator decoders
+* Clock copies for the demux and the logic
 * ------------------------------------------------------------------------------
 
 xcopy_i conv_d0 vss vss vdd vdd cki sky130_fd_sc_hd__clkbuf_4

@@ -63,20 +63,20 @@ C {devices/lab_pin.sym} 480 -450 0 0 {name=l26 lab=sn}
 C {devices/lab_pin.sym} 520 -420 0 1 {name=l27 lab=rn}
 C {devices/lab_pin.sym} 520 -450 0 1 {name=l28 lab=vdd}
 T {------------------ precharge ------------------} 40 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.5 left 40 mV of memory
-from the last decision at tt} -120 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1 left 16 mV of memory from the last
+decision at ss_cold and 1.45 V common mode} -120 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l30 lab=clk}
 C {devices/lab_pin.sym} 120 -420 0 1 {name=l31 lab=sn}
 C {devices/lab_pin.sym} 120 -450 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {matches M8} 740 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l34 lab=clk}
 C {devices/lab_pin.sym} 720 -420 0 1 {name=l35 lab=rn}
 C {devices/lab_pin.sym} 720 -450 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -250 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -250 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {The pair drains are precharged as well, so no
 charge from the last decision is left to pull
 the next one.} -160 -210 0 0 0.2 0.2 {}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 120 -280 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l38 lab=clk}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l39 lab=fp}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {matches M10} 740 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -280 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l42 lab=clk}

@@ -4,9 +4,9 @@
 
 The sampler bank takes the CTLE output (din) and the interpolator's I and Q clocks and makes four decisions in every 1 GHz cycle. D0 and D1 sample on the rising and falling edges of the I clock, and E0 and E1 on the rising and falling edges of the Q clock. The bank is the SPICE level sampler_bank, built from four strongarm_slicer cells, four cml_to_cmos cells and kit clock buffers.
 
-Each slicer has its own converter, and the converters of D1 and E1 take their CML pair swapped. Every slicer is then clocked by the rising edge of an identical path, so the duty-cycle error of a converter or buffer does not enter the data-to-edge spacings. Only the CML clocks themselves and the mismatch of the four paths can move one sampling instant against another. The cost is two more converters (about 0.4 mA each) against a design in which two converters use out and outb.
+Each slicer has its own converter, and the converters of D1 and E1 take their CML pair swapped. Every slicer is then clocked by the rising edge of an identical path, so the duty-cycle error of a converter or buffer does not enter the data-to-edge spacings. Only the CML clocks themselves and the mismatch of the four paths can move one sampling instant against another. The cost is two more converters (about 0.7 mA each) against a design in which two converters use out and outb.
 
-Each converter drives its slicer through an inv_2 and an inv_4. The D0 and E0 converters also drive clkbuf_4 copies (cki, ckq) for the demux and the interpolator decoders, and the D1 and E1 converters carry an unloaded clkbuf_4 each, so all four converters see the same load.
+Each converter drives its slicer through an inv_2 and an inv_4. The D0 and E0 converters also drive clkbuf_4 copies (cki, ckq) for the demux and the logic, and the D1 and E1 converters carry an unloaded clkbuf_4 each, so all four converters see the same load.
 
 ## 2. Ports
 
@@ -14,8 +14,8 @@ The ports of sampler_bank are listed below in netlist order.
 
 | Port | Direction | Description |
 |---|---|---|
-| din_p, din_n | in | slicer input from the CTLE, common mode 1.1 to 1.3 V |
-| pii_p, pii_n | in | interpolated I clock, CML, 0.4 to 0.8 Vppd, common mode 1.2 to 1.5 V |
+| din_p, din_n | in | slicer input from the CTLE, common mode 1.10 to 1.45 V |
+| pii_p, pii_n | in | interpolated I clock, CML, common mode near 1.35 V |
 | piq_p, piq_n | in | interpolated Q clock, as pii |
 | en_clk | in | clock enable, active high, glitch-free |
 | d0, d1 | out | data decisions on the rising and falling I edges |
@@ -27,59 +27,79 @@ A decision is high when din_p was above din_n at the sampling instant. With en_c
 
 ## 3. Slicer
 
-strongarm_slicer (ports in_p, in_n, clk, out_p, out_n, vdd, vss) is a StrongARM latch followed by a NAND SR latch. It evaluates while clk is high and precharges while it is low, and the SR latch holds each decision for the whole cycle. The input pair is 8/0.25 um in four fingers and sets both the offset and the input load. All four internal nodes are precharged, which removes the memory of the previous decision. The decision nodes drive pin B of the NAND gates, the bottom device of each stack, because pin A loads them differently with the latch state and adds hysteresis.
+strongarm_slicer (ports in_p, in_n, clk, out_p, out_n, vdd, vss) is a StrongARM latch followed by a NAND SR latch. It evaluates while clk is high and precharges while it is low, and the SR latch holds each decision for the whole cycle. The input pair is 8/0.25 um in four fingers and sets both the offset and the input load. All four internal nodes are precharged by 2/0.15 um devices, which return them to equal levels within the low phase at ss_cold, so no memory of the previous decision is left. The decision nodes drive pin B of the NAND gates, the bottom device of each stack, because pin A loads them differently with the latch state and adds hysteresis.
 
 ## 4. CML-to-CMOS converter
 
-cml_to_cmos (ports in_p, in_n, en, out, outb, vdd, vss) first takes the crossing of in_p and in_n with a resistor-loaded NMOS pair (4/0.3 um, 4 kohm loads, 3.1 kohm tail), which draws 140 uA and swings about 0.5 V per side at 1.35 V common mode. Its outputs are coupled through 5 by 5 um MIM capacitors onto two inverters biased at the trip point of a shorted replica through 26 kohm. Restoring inverters with cross-coupled keepers average the edges of the two halves, and the PMOS to NMOS ratio of the restoring stage trims the duty cycle at out.
+cml_to_cmos (ports in_p, in_n, en, out, outb, vdd, vss) first takes the crossing of in_p and in_n with a resistor-loaded NMOS pair (4/0.3 um, 4 kohm loads, 1.7 kohm tail), which draws about 200 uA and swings about 0.8 V per side. Its outputs are coupled through 5 by 5 um MIM capacitors onto two gain inverters (4/0.15 and 8/0.15 um) biased through 26 kohm at the trip point of a replica of the same size. Restoring inverters (4/0.15 um PMOS, 1.2/0.15 um NMOS) with cross-coupled keepers follow, and the PMOS to NMOS ratio of the restoring stage sets the duty cycle at out.
+
+The threshold mismatch of the gain inverters is the largest source of skew in the bank, because it is divided by the slope at the coupled node. At ss_cold the gain devices' thresholds add up to nearly the supply, so the inverters run near threshold at their trip point and their delay follows the mismatch steeply. The pair current is set for a slope of about 2.5 mV/ps at the coupled node at ss_cold (2.1 mV/ps at tt) to divide it, figures from a single-converter testbench on the schematic (runs ssc_final and tt_tail22). The gain inverters and the replica are sized for the same reason, and the clock gate uses nand2_2 and inv_4 so that its edges are fast and its own mismatch small.
 
 The clock gate passes en through a latch open while the clock is high and then a latch open while it is low, and gates the clock with a NAND and an inverter. The gate input can only change early in the low phase, so raising or lowering en never cuts a pulse. outb is out inverted once and lags it by one gate delay.
 
-## 5. Performance at typical
+## 5. Performance
 
-The figures below are from the schematic at tt (1.80 V, 27 C) with the estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and ramps the input by 1 mV per cycle. The sampler testbench drives the bank from quadrature 1 GHz CML clocks of 0.6 Vppd at 1.35 V common mode through 50 ohm per side, and finds each sampling instant by bisection on a 100 mV data step.
+The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by the bench's CML clocks and biased from bias_gen with 20 uA into iref. It finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
 
-| Figure | Value | Limit or target | Testbench |
-|---|---|---|---|
-| slicer offset, no mismatch | 0.6 mV (one ramp step) | | slicer |
-| slicer offset, worst of 32 mismatch samples | 15.6 mV | 60 mV, budget 20 mV | slicer |
-| slicer offset sigma, 32 samples | 6.1 mV | 6 mV budget | slicer |
-| sampling skew, no mismatch | below 0.001 UI (all spacings 250 ps within the 0.5 ps search step) | 0.05 UI | sampler |
-| sampling skew, worst of 16 mismatch samples | 0.037 UI | 0.05 UI | sampler |
-| aperture (D0 instant after its clk pin at vdd/2) | 26.1 ps | | sampler |
-| clock to output, 100 mV input | 208 ps | | sampler |
-| bank supply current, toggling data | 2.19 mA | 3.5 mA budget | sampler |
-| duty-cycle error of cki | -1.5 ps | 2.5 ps | sampler |
-| duty-cycle error of the D0 converter out | +3.1 ps | 2.5 ps | sampler |
+The slicer figures are listed below.
 
-The sampling instants of the four slicers, each taken from the I rising crossing that starts its cycle, are given below for the run without mismatch.
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit or budget | Testbench |
+|---|---|---|---|---|---|---|
+| offset, no mismatch, worst of 1.10, 1.20, 1.45 V | 0.47 mV | 0.47 mV | 0.78 mV | 0.16 mV | | slicer |
+| offset, worst of 32 samples and three common modes | 17.7 mV | not run | not run | not run | 60 mV, budget 20 mV | slicer |
+| offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
+| input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
-| Slicer | Instant (ps) | Spacing to the next (ps) |
-|---|---|---|
-| D0 | 367.9 | 250.0 |
-| E0 | 617.9 | 250.0 |
-| D1 | 867.9 | 250.0 |
-| E1 | 1117.9 | 250.0 |
+The sampler figures are listed below. At tt and ss_cold they come from runs skew-a3-tt and skew-a3 (the nominal run and 16 mismatch samples), and at ss_hot and ff_cold from run skew-a3-nom, all on the schematic. A positive duty-cycle error is a high time longer than 500 ps.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
+|---|---|---|---|---|---|
+| skew, no mismatch, code 16 / code 8 | 0.0027 / 0.0014 UI | 0.0024 / 0.0019 UI | 0.0011 / 0.0011 UI | 0.0027 / 0.0018 UI | 0.05 UI |
+| skew, worst of 16 mismatch samples (either code) | 0.0425 UI (sample 13) | 0.0417 UI (sample 13) | not run | not run | 0.05 UI, budget 0.04 UI |
+| aperture (D0 instant after its clock pin's vdd/2 crossing) | 29.6 ps | 41.1 ps | 42.0 ps | 19.5 ps | |
+| clock to output, 100 mV input | 241.9 ps | 293.6 ps | 329.3 ps | 182.2 ps | |
+| bank supply current, toggling data | 3.14 mA | 2.30 mA | 2.80 mA | 3.86 mA | 3.5 mA budget at tt |
+| duty-cycle error of cki | 6.4 ps | 8.7 ps | -1.9 ps | 13.3 ps | 2.5 ps budget |
+| duty-cycle error of the D0 converter out | 3.8 ps | 9.6 ps | -0.8 ps | 8.5 ps | 2.5 ps budget |
+| interpolator output common mode, code 16 / code 8 | 1.347 / 1.346 V | 1.334 / 1.335 V | 1.318 / 1.311 V | 1.381 / 1.383 V | 1.2 to 1.5 V |
+| interpolator output swing, code 16 / code 8 | 1405 / 1034 mVppd | 1186 / 844 mVppd | 1113 / 807 mVppd | 1741 / 1330 mVppd | |
+| interpolator output slope, code 16 / code 8 | 3.79 / 3.57 mV/ps | 3.14 / 2.96 mV/ps | 2.94 / 2.88 mV/ps | 5.15 / 4.47 mV/ps | at least 1.5 mV/ps |
+
+The sampling instants at tt without mismatch (run skew-a3-tt), taken from the bench I clock's rising crossing, are given below.
+
+| Slicer | Code 16 (ps) | Spacing to the next | Code 8 (ps) | Spacing to the next |
+|---|---|---|---|---|
+| D0 | 842.5 | 249.6 | 738.5 | 249.5 |
+| E0 | 1092.0 | 251.2 | 988.0 | 249.9 |
+| D1 | 1343.2 | 248.7 | 1237.9 | 249.9 |
+| E1 | 1591.9 | 250.6 | 1487.8 | 250.7 |
+
+The bisection resolves each instant within 0.33 ps, the instants are read once the spacings move less than 0.2 ps in a cycle, and a run with a 2 ps time step moved no spacing by more than 0.25 ps. The skew figures are therefore good to about 0.002 UI. The data step is 100 mV, so the slicer offset shifts the aperture by several picoseconds in the mismatch samples. A larger signal at the slicer input moves the instant less.
 
 ## 6. Interface
 
-The loads and timing that neighbouring blocks see are listed below, all at tt.
+The loads and timing that neighbouring blocks see are listed below, at tt with the interpolator at code 8. The slicer loads come from the slicer runs in section 7 and the rest from the nominal run of skew-a3-tt, all on the schematic.
 
 | Item | Value |
 |---|---|
-| din load, per side, one slicer | 7.0 fF in precharge, 17.9 fF after a decision (small signal, 1 GHz) |
+| din load, per side, one slicer | 7.0 fF in precharge, 18.0 fF after a decision (small signal, 1 GHz) |
 | din load, per side, whole bank | 28 to 72 fF |
-| clock load on each of pii_p, pii_n, piq_p, piq_n | 14.5 fF in parallel with 266 kohm at 1 GHz (two converter inputs) |
-| converter delay, CML crossing to out at vdd/2 | 247 ps |
-| CML crossing to the slicer clk pin | 342 ps |
-| CML crossing to cki and ckq rising | 404 ps |
-| d0 change after the I rising crossing | 581 ps |
-| e0 change after the I rising crossing | 830 ps |
-| d1 change after the I rising crossing | 1079 ps |
-| e1 change after the I rising crossing | 1329 ps |
+| clock load on pii_p (two converter inputs) | 15.4 fF in parallel with 203 kohm at 1 GHz, converters at their trip point |
+| converter delay, CML crossing to out at vdd/2 | 226 ps |
+| CML crossing to cki and ckq rising | 369 ps |
+| d0, e0, d1, e1 change after the I rising crossing at pii | 562, 812, 1061 and 1311 ps |
 
-Each output holds its value for one whole 1 GHz cycle after it changes. Measured from cki, d0 changes about 176 ps after cki rises and d1 about the same time after cki falls, and e0 and e1 follow ckq in the same way. The testbench loads d0 to e1 with 10 fF of wire and a kit latch input each, and cki and ckq with 25 fF of wire and an inv_1.
+Each output holds its value for one whole 1 GHz cycle after it changes. The testbench loads d0 to e1 with 10 fF of wire and a kit latch input each, and cki and ckq with 25 fF of wire and an inv_1.
 
 ## 7. Verification status
 
-Every figure above comes from the schematic at tt. The slicer testbench also ran without mismatch at ss_hot, ss_cold and ff_cold, where the offset read 1.6, 4.6 and 0.6 mV. The sampler testbench has not been run at the other corners, and the bank has no layout yet. The converter's duty-cycle error was measured only at 0.6 Vppd and 1.35 V common mode in the bank. A separate run of one converter with en toggled at 22 phases of the clock gave no output pulse shorter than 497 ps, and this run is not part of a project testbench.
+The runs behind the figures above are listed below. All are on the schematic with estimated wire loads, made with `signoff sim signoff/lane.toml BENCH --corner CORNER` (with `--samples` for the mismatch runs).
+
+| Run | Corners | What it gave |
+|---|---|---|
+| slicer, no mismatch | tt, ss_hot, ss_cold, ff_cold | offsets and input capacitance above |
+| slicer, 32 mismatch samples | tt | worst and sigma of the offset above |
+| sampler, no mismatch (skew-a3-tt, skew-a3, skew-a3-nom) | tt, ss_cold, ss_hot, ff_cold | every sampler figure above but the worst skew |
+| sampler, 16 mismatch samples (skew-a3-tt, skew-a3) | tt, ss_cold | worst skew above |
+
+The sampler mismatch samples at ss_hot and ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. The sign-off run covers sampling_skew and slicer_offset at the corners the specification names. The duty-cycle error of cki and of the converters is within the 2.5 ps budget at ss_hot only. It does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter, and it stands as an open item of the sign-off. No layout is drawn yet.
