@@ -4,6 +4,7 @@ Bonedge termination trim search and differential resistance
 * ------------------------------------------------------------------------------
 
 .include "spice/rx_term.spice"
+.include "spice/ctle.spice"
 
 .param code = 15
 .param vcm  = 1.2
@@ -47,21 +48,22 @@ ven    en_src 0 dc {vdd}
 ren    en_src en 1k
 
 * ------------------------------------------------------------------------------
-* Device under test and CTLE input estimate
+* Device under test and the CTLE behind it
 * ------------------------------------------------------------------------------
 
 xdut pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd vss
 + rx_term
 
-* The CTLE input pair has its own supply, so that i(vdd) is the termination's alone.
-xload_p vload core_p ctle_tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
-xload_n vload core_n ctle_tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
-itail ctle_tail vss dc 2m
-cwire_p core_p vss 10f
-cwire_n core_n vss 10f
-ccopy   ctap_copy vss 100f
+cw_core_p core_p vss 20f
+cw_core_n core_n vss 20f
+ccopy     ctap_copy vss 100f
+
+* The CTLE and its bias run from vload, so that i(vdd) is the termination's alone.
+iiref vload iref 20u
+xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vload vss bias_gen
+xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vload vss ctle
+cw_din_p din_p vss 30f
+cw_din_n din_n vss 30f
 
 .control
 set num_threads=1
@@ -70,7 +72,10 @@ set num_threads=1
 * Trim search at 1.2 V common mode
 * ------------------------------------------------------------------------------
 
-echo "Trim code below is picked by a sweep in this testbench and stands in for the calibration loop, which comes later."
+* The code is the one whose DC resistance at 1.2 V lies nearest 100 ohm. This
+* search of the legs stands in for the calibration loop (replica, comparator
+* and binary search), which is not built yet.
+echo "note: trim code from a DC search of the legs, a stand-in for calibration"
 
 set best_code = 0
 set best_error = 1e9

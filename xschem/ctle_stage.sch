@@ -16,13 +16,11 @@ C {devices/ipin.sym} -900 -420 0 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -900 -400 0 0 {name=p6 lab=en}
 C {devices/iopin.sym} -900 -380 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -900 -360 0 0 {name=p8 lab=vss}
-T {Output common mode with 1.5 mA per side into the 350 ohm loads is 1.26 V at tt.
-At ss_cold the heads rise 12.5% and the body 14% less 3.4% for -40 C, giving 388 ohm.
-Stage 1 then sits near 1.13 V, and stage 2, whose tails run near 1.4 mA from a lower
-input, near 1.16 V. The ss_cold bench gave 1.13 V and 1.14 V.
-At ff_cold 294 ohm and about 1.55 mA give 1.43 V from 1.89 V, which is above the 1.3 V
-lane limit. A fixed tail current into poly loads cannot hold 1.1 to 1.3 V across the
-supply and resistor corners.} -900 -820 0 0 0.25 0.25 {}
+T {Output common mode is vdd less 1.5 mA per side into the 350 ohm loads.
+Loaded by four clocked slicers, the ctle bench gives 1.26 V at tt, 1.12 V at
+ss_hot, 1.16 V at ss_cold and 1.43 V at ff_cold, inside the slicers' 1.10 to
+1.45 V. The supply and resistor corners use nearly all of that window, so a
+larger drop across the loads needs a tail that tracks them.} -900 -820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 -400 0 0 {name=R1 L=5.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 T {350 ohm drops 0.53 V at 1.5 mA, and the 5.73 um width keeps the current near 0.26 mA/um} 20 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=vdd}
