@@ -7,10 +7,16 @@ import functools
 import math
 import pathlib
 import re
-from dataclasses import dataclass
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from bonedge.measure import MeasurementError, crossings, sample, worst
+from bonedge.spiceio import read_wrdata
 
 # ------------------------------------------------------------------------------
 # Board values
@@ -32,10 +38,37 @@ CONNECTOR_C    = 0.40e-12   # F, pin to ground
 CONNECTOR_CM   = 0.05e-12   # F, pin to pin
 
 REFERENCE      = 50.0       # ohm, each side
-SECTIONS       = 3
-LUMPED_SECTION = 1          # holds the lowest-corner pair
-CORNERS        = (3e7, 3e8, 3e9)    # Hz, starting corners of the loss pairs
-FIT_BAND       = (3e7, 4e9)         # Hz
+SECTIONS       = 2
+LUMPED_SECTION = 0          # holds the lowest-corner pair
+CORNERS        = (1e7, 1e8, 1e9, 4e9)   # Hz, starting corners of the loss pairs
+
+# ------------------------------------------------------------------------------
+# Pulse check
+# ------------------------------------------------------------------------------
+
+UNIT_INTERVAL  = 500e-12    # s
+PULSE_WIDTH    = 500e-12    # s, at 50 %
+PULSE_EDGE     = 60e-12     # s, 0 to 100 %
+PULSE_START    = 200e-12    # s
+PULSE_STEP     = 2e-12      # s
+PULSE_POINTS   = 1 << 17    # 262 ns, so the skin tail has died before it wraps
+PULSE_STOP     = 15e-9      # s, transient
+
+SPAN           = 20         # UI compared after the arrival
+TAIL_START     = 3          # UI after the peak
+TIMING_LIMIT   = 10e-12     # s, 50 % crossing
+PEAK_LIMIT     = 0.02       # of the peak
+MAIN_LIMIT     = 0.03       # of the peak, any instant before the tail
+TAIL_LIMIT     = 0.005      # of the peak, any instant in the tail
+TAIL_SUM_LIMIT = 0.02       # of the tail's own sum
+
+FIT_STEP       = 10e-12     # s
+FIT_POINTS     = 1 << 14
+FIT_SPAN       = 40         # UI after the arrival
+TAIL_WEIGHT    = 3.0
+LOSS_WEIGHT    = 1.0        # per dB at 1 GHz, against a pulse error of the peak
+BAND           = (1e9, 4e9) # Hz, loss held near the trace's
+BAND_WEIGHT    = 0.1        # per dB
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "channel" / "channel.spice"
@@ -76,6 +109,8 @@ def skin_impedance(freq):
     return R_DC * np.sqrt(1 + 1j * freq / corner)
 
 
+# Written with sinh(gamma) / gamma so that DC, where the shunt admittance is
+# zero, gives the plain series resistance.
 def line_abcd(freq):
     """Odd-mode ABCD of the distributed trace."""
     omega = 2 * np.pi * freq
@@ -84,9 +119,10 @@ def line_abcd(freq):
     c_odd = 1 / (Z_ODD * v)
     shunt = omega * c_odd * LOSS_TANGENT + 1j * omega * c_odd
     gamma = np.sqrt(series * shunt) * LENGTH
-    z_line = np.sqrt(series / shunt)
-    return np.array([[np.cosh(gamma), z_line * np.sinh(gamma)],
-                     [np.sinh(gamma) / z_line, np.cosh(gamma)]])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        shape = np.where(gamma == 0, 1.0, np.sinh(gamma) / gamma)
+    return np.array([[np.cosh(gamma), series * LENGTH * shape],
+                     [shunt * LENGTH * shape, np.cosh(gamma)]])
 
 
 # ------------------------------------------------------------------------------
@@ -127,6 +163,33 @@ def s11(abcd, z0=REFERENCE):
 
 
 # ------------------------------------------------------------------------------
+# Vias, connector and whole trace
+# ------------------------------------------------------------------------------
+
+def via_blocks(freq):
+    omega = 2j * np.pi * freq
+    return [series_abcd(omega * VIA_L), shunt_abcd(omega * VIA_C)]
+
+
+def connector_blocks(freq):
+    """Odd mode: the pin coupling lowers L and the pin-to-pin C counts twice."""
+    omega = 2j * np.pi * freq
+    return [series_abcd(omega * CONNECTOR_L * (1 - CONNECTOR_K)),
+            shunt_abcd(omega * (CONNECTOR_C + 2 * CONNECTOR_CM))]
+
+
+def trace_abcd(freq):
+    """Odd-mode half circuit of the distributed channel: via, trace, connector, via."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    return cascade(*via_blocks(freq), line_abcd(freq), *connector_blocks(freq),
+                   *via_blocks(freq))
+
+
+def trace_s21(freq):
+    return s21(trace_abcd(freq))
+
+
+# ------------------------------------------------------------------------------
 # Ladder
 # ------------------------------------------------------------------------------
 
@@ -161,13 +224,9 @@ def ladder_abcd(freq, channel):
 
 
 def channel_abcd(freq, channel):
-    """Odd-mode half circuit: via, delay, ladder, connector, via."""
-    omega = 2 * np.pi * freq
-    via = [series_abcd(1j * omega * VIA_L), shunt_abcd(1j * omega * VIA_C)]
-    connector = [series_abcd(1j * omega * CONNECTOR_L * (1 - CONNECTOR_K)),
-                 shunt_abcd(1j * omega * (CONNECTOR_C + 2 * CONNECTOR_CM))]
-    return cascade(*via, delay_abcd(freq, Z_ODD, channel.delay),
-                   ladder_abcd(freq, channel), *connector, *via)
+    """Odd-mode half circuit of the netlist: via, delay, ladder, connector, via."""
+    return cascade(*via_blocks(freq), delay_abcd(freq, Z_ODD, channel.delay),
+                   ladder_abcd(freq, channel), *connector_blocks(freq), *via_blocks(freq))
 
 
 def differential_s21(freq, channel=None):
@@ -186,8 +245,8 @@ def loss_db(freq, channel=None):
 # R / 2Z0 + G Z0 / 2 as it was and the image impedance at Z_ODD.
 #
 # The lowest-corner pair acts only below about 100 MHz, where the ladder is
-# electrically small, so it is placed once in the middle section with its
-# dual at one node instead of in every section.
+# electrically small, so it is placed once in the first section with its dual
+# at the middle node instead of in every section.
 def from_loss_branches(pair_r, corners, delay, exact=False):
     """Series R||L pairs per section and their shunt R-C duals per node."""
     keep = float if exact else rounded
@@ -211,31 +270,42 @@ def from_loss_branches(pair_r, corners, delay, exact=False):
                    nodes=nodes, delay=keep(delay), common_z=keep((Z_EVEN - Z_ODD) / 2))
 
 
+# The fit is made on the pulse response rather than on S21, because a fit of
+# log S21 spent its freedom above 1 GHz and left the tail 60 % too large. The
+# tail after TAIL_START is weighted up, and the fit runs to twice the checked
+# span to hold the slow skin tail that the lane sees over its 170 ns. The pulse
+# has little energy above 2 GHz, so the loss at 1 GHz and, more loosely, over
+# BAND is held to the trace's to keep the edges.
 def fit_trace():
-    """Fit the loss branches and the delay to the distributed trace."""
-    low, high = FIT_BAND
-    freq = np.concatenate([np.logspace(np.log10(low), 8.5, 20),
-                           np.linspace(10 ** 8.5, high, 80)])
-    target = s21(line_abcd(freq))
+    """Fit the loss branches and the T line delay to the distributed trace's pulse."""
+    freq = np.fft.rfftfreq(FIT_POINTS, FIT_STEP)
+    time, target = pulse_response(trace_s21(freq), FIT_STEP, FIT_POINTS)
+    peak = target.max()
+    arrival = crossings(time, target, peak / 2, direction=1)[0]
+    window = (time >= arrival) & (time <= arrival + FIT_SPAN * UNIT_INTERVAL)
+    tail = time[window] >= time[target.argmax()] + TAIL_START * UNIT_INTERVAL
+    weight = np.where(tail, TAIL_WEIGHT, 1.0) / peak
+
+    band = np.concatenate([[1e9], np.linspace(*BAND, 16)])
+    band_weight = np.append(LOSS_WEIGHT, np.full(16, BAND_WEIGHT))
+    target_loss = -20 * np.log10(np.abs(trace_s21(band)))
     count = len(CORNERS)
 
-    def trace(params):
-        pair_r = np.exp(params[:count])
-        corners = np.exp(params[count:2 * count])
-        channel = from_loss_branches(pair_r, corners, params[-1] * 1e-9, exact=True)
-        return cascade(delay_abcd(freq, Z_ODD, channel.delay),
-                       ladder_abcd(freq, channel))
+    def build(params, exact=True):
+        return from_loss_branches(np.exp(params[:count]), np.exp(params[count:2 * count]),
+                                  params[-1] * 1e-9, exact=exact)
 
     def residual(params):
-        error = np.log(s21(trace(params)) / target)
-        return np.concatenate([error.real, error.imag])
+        channel = build(params)
+        _, pulse = pulse_response(differential_s21(freq, channel), FIT_STEP, FIT_POINTS)
+        loss = (loss_db(band, channel) - target_loss) * band_weight
+        return np.concatenate([(pulse - target)[window] * weight, loss])
 
-    start = [math.log(100.0)] * count + [math.log(c) for c in CORNERS]
-    start.append(line_delay() * 1e9)
-    result = least_squares(residual, start, x_scale="jac")
-    pair_r = np.exp(result.x[:count])
-    corners = np.exp(result.x[count:2 * count])
-    return from_loss_branches(pair_r, corners, result.x[-1] * 1e-9)
+    start = [math.log(30.0)] * count + [math.log(c) for c in CORNERS] + [line_delay() * 1e9]
+    lower = [0.0] * count + [math.log(1e6)] * count + [0.5 * line_delay() * 1e9]
+    upper = [math.log(1e4)] * count + [math.log(3e10)] * count + [line_delay() * 1e9]
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
+    return build(result.x, exact=False)
 
 
 @functools.cache
@@ -247,21 +317,166 @@ def design():
 # Pulse response
 # ------------------------------------------------------------------------------
 
-def pulse_spectrum(freq, width, edge, start):
+def pulse_spectrum(freq, width=PULSE_WIDTH, edge=PULSE_EDGE, start=PULSE_START):
     """Trapezoid of 50% width `width` and linear edges `edge`, rising at `start`."""
     centre = start + edge / 2 + width / 2
     return (width * np.sinc(freq * width) * np.sinc(freq * edge)
             * np.exp(-2j * np.pi * freq * centre))
 
 
-def pulse_response(width=500e-12, edge=60e-12, start=200e-12, step=2e-12,
-                   points=1 << 14, amplitude=1.0, channel=None):
-    """Differential output for a differential source of `amplitude` behind 50 ohm per side."""
+def pulse_response(transfer, step=PULSE_STEP, points=PULSE_POINTS):
+    """Differential output for a 1 V differential pulse behind 50 ohm per side.
+
+    `transfer` is S21 at np.fft.rfftfreq(points, step).
+    """
+    spectrum = pulse_spectrum(np.fft.rfftfreq(points, step)) * transfer / 2
+    return np.arange(points) * step, np.fft.irfft(spectrum, points) / step
+
+
+def trace_pulse(step=PULSE_STEP, points=PULSE_POINTS):
+    """Pulse response of the distributed trace with its vias and connector."""
+    return pulse_response(trace_s21(np.fft.rfftfreq(points, step)), step, points)
+
+
+def ladder_pulse(channel=None, step=PULSE_STEP, points=PULSE_POINTS):
     freq = np.fft.rfftfreq(points, step)
-    response = differential_s21(freq, channel) / 2
-    spectrum = amplitude * pulse_spectrum(freq, width, edge, start) * response
-    time = np.arange(points) * step
-    return time, np.fft.irfft(spectrum, points) / step
+    return pulse_response(differential_s21(freq, channel), step, points)
+
+
+# ------------------------------------------------------------------------------
+# Pulse comparison
+# ------------------------------------------------------------------------------
+
+@dataclass
+class PulseComparison:
+    peak: float               # V, reference
+    arrival: float            # s, reference's 50 % crossing
+    shift: float              # s, 50 % crossing against the reference's
+    peak_error: float         # of the reference peak
+    main_error: float         # worst from the arrival to the tail, of the peak
+    main_time: float          # s after the reference peak
+    tail_error: float         # worst in the tail, of the peak
+    tail_time: float          # s after the reference peak
+    tail_sum_error: float     # of the reference tail's sum
+    cursors: np.ndarray       # error at 1, 2, ... UI after the reference peak, of the peak
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+def _worst(time, error, mask, peak_time):
+    index, _ = worst(np.abs(error[mask]), "max")
+    return float(error[mask][index]), float(time[mask][index] - peak_time)
+
+
+def compare_pulse(time, voltage, reference_time, reference_voltage):
+    """Pulse response against a reference over SPAN unit intervals after its arrival."""
+    peak_index, peak = worst(reference_voltage, "max")
+    if not peak > 0:
+        raise MeasurementError(f"reference peak {peak:.6g} V is not positive")
+    peak_time = float(reference_time[peak_index])
+    arrival = crossings(reference_time, reference_voltage, peak / 2, direction=1)[0]
+    end = arrival + SPAN * UNIT_INTERVAL
+
+    # Common grid
+    reference_time = np.asarray(reference_time, dtype=float)
+    if reference_time[-1] < end:
+        raise MeasurementError(f"reference ends at {reference_time[-1]:.4g} s, "
+                               f"before the window's end at {end:.4g} s")
+    sample(time, voltage, [arrival - UNIT_INTERVAL, end])
+    inside = (reference_time >= arrival) & (reference_time <= end)
+    grid = reference_time[inside]
+    reference = np.asarray(reference_voltage, dtype=float)[inside]
+    measured = sample(time, voltage, grid)
+    error = (measured - reference) / peak
+
+    # Timing and peak
+    own_peak = measured.max()
+
+    # An inverted pulse has no rise to time, so its shift is NaN and fails.
+    rises = crossings(time, voltage, own_peak / 2, direction=1) if own_peak > 0 else []
+    rises = [rise for rise in rises if rise >= arrival - UNIT_INTERVAL]
+    shift = float(rises[0] - arrival) if rises else math.nan
+    peak_error = float((own_peak - peak) / peak)
+
+    # Main lobe and tail
+    tail = grid >= peak_time + TAIL_START * UNIT_INTERVAL
+    main_error, main_time = _worst(grid, error, ~tail, peak_time)
+    tail_error, tail_time = _worst(grid, error, tail, peak_time)
+    tail_sum_error = float(np.trapezoid(measured[tail] - reference[tail], grid[tail])
+                           / abs(np.trapezoid(reference[tail], grid[tail])))
+
+    count = int((end - peak_time) // UNIT_INTERVAL)
+    instants = peak_time + UNIT_INTERVAL * np.arange(1, count + 1)
+    cursors = (sample(time, voltage, instants)
+               - sample(reference_time, reference_voltage, instants)) / peak
+
+    comparison = PulseComparison(peak, arrival, shift, peak_error, main_error, main_time,
+                                 tail_error, tail_time, tail_sum_error, cursors)
+    checks = [
+        ("50 % crossing moved", abs(shift), TIMING_LIMIT, 1e12, "ps"),
+        ("peak off", abs(peak_error), PEAK_LIMIT, 100, "%"),
+        ("main lobe off", abs(main_error), MAIN_LIMIT, 100, "% of the peak"),
+        ("tail off", abs(tail_error), TAIL_LIMIT, 100, "% of the peak"),
+        ("tail sum off", abs(tail_sum_error), TAIL_SUM_LIMIT, 100, "%"),
+    ]
+    for label, found, limit, scale, unit in checks:
+        if not found <= limit:
+            comparison.failures.append(
+                f"{label} by {found * scale:.3g} {unit}, limit {limit * scale:.3g}")
+    return comparison
+
+
+# ------------------------------------------------------------------------------
+# Pulse simulation
+# ------------------------------------------------------------------------------
+
+PULSE_DECK = """\
+* channel pulse response
+.include "{netlist}"
+vsrc_p src_p 0 pulse(0 {high} {delay} {edge} {edge} {top} 1)
+vsrc_n src_n 0 pulse(0 {low} {delay} {edge} {edge} {top} 1)
+rsrc_p src_p in_p {reference}
+rsrc_n src_n in_n {reference}
+xchannel in_p in_n out_p out_n channel
+rload_p out_p 0 {reference}
+rload_n out_n 0 {reference}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} 0 {step}
+let diff = v(out_p) - v(out_n)
+wrdata {data} diff
+.endc
+.end
+"""
+
+
+def simulate_pulse(netlist, folder):
+    """ngspice pulse response of a channel netlist, as time and differential output."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasurementError("ngspice is not on the path")
+    folder = pathlib.Path(folder)
+    deck, data = folder / "pulse.sp", folder / "pulse.txt"
+    data.unlink(missing_ok=True)
+    deck.write_text(PULSE_DECK.format(
+        netlist=pathlib.Path(netlist).resolve(), data=data, high=0.5, low=-0.5,
+        delay=f"{PULSE_START:g}", edge=f"{PULSE_EDGE:g}", top=f"{PULSE_WIDTH - PULSE_EDGE:g}",
+        reference=f"{REFERENCE:g}", step=f"{PULSE_STEP:g}", stop=f"{PULSE_STOP:g}"))
+
+    run = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
+                         text=True, timeout=600)
+    log = run.stdout + run.stderr
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if run.returncode != 0 or errors:
+        raise MeasurementError(f"ngspice failed (exit {run.returncode}): "
+                               + "; ".join(errors or log.splitlines()[-5:]))
+    table = read_wrdata(data, ["diff"])
+    return table["time"], table["diff"]
 
 
 # ------------------------------------------------------------------------------
@@ -374,22 +589,54 @@ def plot(path, channel):
     import matplotlib.pyplot as plt
 
     freq = np.logspace(7, np.log10(4e9), 400)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    axes.semilogx(freq / 1e9, -20 * np.log10(np.abs(s21(line_abcd(freq)))),
-                  color="0.6", linestyle="--", label="distributed trace alone")
-    axes.semilogx(freq / 1e9, loss_db(freq, channel), color="C0",
-                  label="channel model")
-    axes.axvline(1.0, color="0.8", linewidth=0.8)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Differential insertion loss (dB)")
-    axes.set_xlim(freq[0] / 1e9, freq[-1] / 1e9)
-    axes.invert_yaxis()
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left")
+    time, trace = trace_pulse()
+    _, ladder = ladder_pulse(channel)
+    arrival = crossings(time, trace, trace.max() / 2, direction=1)[0]
+    shown = (time >= arrival - 2 * UNIT_INTERVAL) & (time <= arrival + SPAN * UNIT_INTERVAL)
+    offset = (time[shown] - arrival) / UNIT_INTERVAL
+
+    figure, (loss_axes, pulse_axes) = plt.subplots(2, 1, figsize=(6.4, 7.2), dpi=100)
+    loss_axes.semilogx(freq / 1e9, -20 * np.log10(np.abs(trace_s21(freq))),
+                       color="0.6", linestyle="--", label="distributed trace, vias, connector")
+    loss_axes.semilogx(freq / 1e9, loss_db(freq, channel), color="C0", label="netlist")
+    loss_axes.axvline(1.0, color="0.8", linewidth=0.8)
+    loss_axes.set_xlabel("Frequency (GHz)")
+    loss_axes.set_ylabel("Differential insertion loss (dB)")
+    loss_axes.set_xlim(freq[0] / 1e9, freq[-1] / 1e9)
+    loss_axes.invert_yaxis()
+    loss_axes.grid(True, which="both", linewidth=0.3)
+    loss_axes.legend(loc="lower left")
+
+    pulse_axes.plot(offset, trace[shown] * 1e3, color="0.6", linestyle="--",
+                    label="distributed trace, vias, connector")
+    pulse_axes.plot(offset, ladder[shown] * 1e3, color="C0", label="netlist")
+    pulse_axes.plot(offset, (ladder - trace)[shown] * 1e4, color="C3", linewidth=0.8,
+                    label="difference x 10")
+    pulse_axes.set_xlabel("Time after arrival (UI)")
+    pulse_axes.set_ylabel("Pulse response, 1 V 500 ps (mV)")
+    pulse_axes.set_xlim(offset[0], offset[-1])
+    pulse_axes.grid(True, linewidth=0.3)
+    pulse_axes.legend(loc="upper right")
+
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
+
+
+def report(comparison):
+    lines = [f"peak            {comparison.peak * 1e3:7.2f} mV, error {comparison.peak_error:+.2%}",
+             f"50 % crossing   {comparison.shift * 1e12:+7.1f} ps",
+             f"main lobe       {comparison.main_error:+.2%} of the peak at "
+             f"{comparison.main_time / UNIT_INTERVAL:+.2f} UI",
+             f"tail            {comparison.tail_error:+.2%} of the peak at "
+             f"{comparison.tail_time / UNIT_INTERVAL:+.2f} UI",
+             f"tail sum        {comparison.tail_sum_error:+.2%}",
+             "cursor errors, % of the peak"]
+    for number, error in enumerate(comparison.cursors, 1):
+        lines.append(f"  {number:2d} UI        {error * 100:+7.3f}")
+    lines.append("PASS" if comparison.passed else "FAIL: " + "; ".join(comparison.failures))
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -400,6 +647,8 @@ def main():
     parser = argparse.ArgumentParser(description="Write the channel netlist.")
     parser.add_argument("--plot", action="store_true", help="also write the loss plot")
     parser.add_argument("--output", type=pathlib.Path, default=NETLIST, help="netlist to write")
+    parser.add_argument("--compare", action="store_true",
+                        help="simulate the netlist's pulse and compare it with the trace's")
     args = parser.parse_args()
     output = args.output.resolve()
 
@@ -422,6 +671,15 @@ def main():
     if args.plot:
         plot(PLOT, channel)
         print(f"wrote {PLOT.relative_to(ROOT)}")
+
+    if args.compare:
+        with tempfile.TemporaryDirectory() as folder:
+            time, voltage = simulate_pulse(output, folder)
+        comparison = compare_pulse(time, voltage, *trace_pulse())
+        print(f"ngspice pulse of {output.name} against the distributed trace")
+        print(report(comparison))
+        if not comparison.passed:
+            raise SystemExit(1)
 
 
 if __name__ == "__main__":

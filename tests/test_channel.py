@@ -1,42 +1,20 @@
 # ------------------------------------------------------------------------------
-# test_channel.py  Channel model loss and pulse response checks
+# test_channel.py  Channel loss, netlist and pulse response checks
 # ------------------------------------------------------------------------------
 
-import re
-import shutil
-import subprocess
+import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bonedge import channel
+from bonedge.measure import MeasurementError
+from bonedge.spiceio import read_wrdata
 
+CASES      = Path(__file__).parent / "cases"
 LOSS_RANGE = (14.0, 14.5)      # dB at 1 GHz
-PEAK_ERROR = 0.05              # of the peak
-PEAK_SHIFT = 20e-12            # s
-RMS_ERROR  = 0.03              # of the peak, first 5 ns
-WINDOW     = 5e-9              # s
-STEP       = 2e-12             # s
-
-PULSE_DECK = """\
-* channel pulse response
-.include "{netlist}"
-vsrc_p src_p 0 pulse(0 0.5 200p 60p 60p 440p 100n)
-vsrc_n src_n 0 pulse(0 -0.5 200p 60p 60p 440p 100n)
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-xchannel in_p in_n out_p out_n channel
-rload_p out_p 0 50
-rload_n out_n 0 50
-.control
-set num_threads=1
-set wr_singlescale
-tran {step} 6n 0 {step}
-let diff = v(out_p) - v(out_n)
-wrdata {data} diff
-.endc
-.end
-"""
+UI         = channel.UNIT_INTERVAL
 
 
 @pytest.fixture(scope="module")
@@ -44,29 +22,17 @@ def design():
     return channel.design()
 
 
-def run_pulse(folder):
-    """Transient of the committed netlist; returns time and differential output."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice is not None, "ngspice is not on PATH, so the pulse check cannot run"
+@pytest.fixture(scope="module")
+def trace():
+    return channel.trace_pulse()
 
-    deck = folder / "pulse.sp"
-    data = folder / "pulse.txt"
-    deck.write_text(PULSE_DECK.format(netlist=channel.NETLIST, data=data, step=f"{STEP * 1e12:g}p"))
-    run = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
-                         text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if re.match(r"\s*error", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    assert data.exists(), "ngspice wrote no waveform"
 
-    table = np.loadtxt(data, ndmin=2)
-    assert table.shape[1] == 2 and table.shape[0] > 1000, f"waveform shape {table.shape}"
-    time, voltage = table[:, 0], table[:, 1]
-    assert np.all(np.isfinite(table)), "waveform holds non-numbers"
-    assert np.all(np.diff(time) > 0), "waveform time is not increasing"
-    assert time[-1] >= 5.9e-9, "transient stopped early"
-    return time, voltage
+def bump(time, centre, height, width=20e-12):
+    return height * np.exp(-0.5 * ((time - centre) / width) ** 2)
+
+
+def peak_time(time, voltage):
+    return time[np.argmax(voltage)]
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +49,19 @@ def test_loss_rises_with_frequency(design):
     loss = channel.loss_db(freq, design)
     assert channel.loss_db(0.0, design)[0] < loss[0]
     assert np.all(np.diff(np.convolve(loss, np.ones(9) / 9, "valid")) > 0)
+
+
+def test_trace_at_dc_is_a_divider():
+    resistance = channel.R_DC * channel.LENGTH
+    expected = 2 * channel.REFERENCE / (2 * channel.REFERENCE + resistance)
+    assert channel.trace_s21(0.0)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_trace_pulse_area_is_dc_gain(trace):
+    time, voltage = trace
+    area = np.trapezoid(voltage, time)
+    gain = channel.trace_s21(0.0)[0].real / 2
+    assert area == pytest.approx(gain * channel.PULSE_WIDTH, rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -110,28 +89,138 @@ def test_netlist_elements():
     assert "eq" not in nets
     assert {name[0] for name in names} <= set("rlckt")
     assert any(name.startswith("k") for name in names)
-    assert channel.reactive_count(text) <= 60
+    assert channel.reactive_count(text) <= 50
 
 
 # ------------------------------------------------------------------------------
-# Pulse response against an inverse FFT of S21
+# Pulse comparison, known answers
 # ------------------------------------------------------------------------------
 
-def test_pulse_response(design, tmp_path):
-    spice_time, spice_voltage = run_pulse(tmp_path)
-    model_time, model_voltage = channel.pulse_response(step=STEP, channel=design)
+def test_compare_reference_with_itself(trace):
+    result = channel.compare_pulse(*trace, *trace)
+    assert result.passed, result.failures
+    assert result.shift == pytest.approx(0.0, abs=1e-15)
+    assert result.peak_error == 0.0
+    assert result.main_error == 0.0 and result.tail_error == 0.0
+    assert result.tail_sum_error == 0.0
+    assert len(result.cursors) == 19 and not np.any(result.cursors)
 
-    window = model_time <= WINDOW
-    model_time, model_voltage = model_time[window], model_voltage[window]
-    spice_voltage = np.interp(model_time, spice_time, spice_voltage)
 
-    model_peak = model_voltage.max()
-    spice_peak = spice_voltage.max()
-    assert model_peak > 0.1
-    assert spice_peak == pytest.approx(model_peak, rel=PEAK_ERROR)
+def test_compare_fails_on_tail_scaled_by_five_percent(trace):
+    time, voltage = trace
+    scaled = np.where(time >= peak_time(time, voltage) + 3 * UI, 1.05 * voltage, voltage)
+    result = channel.compare_pulse(time, scaled, *trace)
+    assert not result.passed
+    assert result.tail_sum_error == pytest.approx(0.05, rel=1e-3)
+    assert result.main_error == 0.0
+    assert any(failure.startswith("tail") for failure in result.failures)
 
-    shift = model_time[spice_voltage.argmax()] - model_time[model_voltage.argmax()]
-    assert abs(shift) <= PEAK_SHIFT, f"peak moved {shift * 1e12:.1f} ps"
 
-    rms = np.sqrt(np.mean((spice_voltage - model_voltage) ** 2))
-    assert rms <= RMS_ERROR * model_peak, f"RMS difference {rms / model_peak:.2%} of the peak"
+def test_compare_passes_tail_scaled_by_one_percent(trace):
+    time, voltage = trace
+    scaled = np.where(time >= peak_time(time, voltage) + 3 * UI, 1.01 * voltage, voltage)
+    result = channel.compare_pulse(time, scaled, *trace)
+    assert result.passed, result.failures
+    assert result.tail_sum_error == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift", [15e-12, -15e-12])
+def test_compare_fails_on_shift_beyond_timing_limit(trace, shift):
+    time, voltage = trace
+    shifted = np.interp(time - shift, time, voltage)
+    result = channel.compare_pulse(time, shifted, *trace)
+    assert result.shift == pytest.approx(shift, abs=0.2e-12)
+    assert not result.passed
+    assert any(failure.startswith("50 % crossing") for failure in result.failures)
+
+
+def test_compare_measures_shift_within_limit(trace):
+    time, voltage = trace
+    shifted = np.interp(time - 4e-12, time, voltage)
+    result = channel.compare_pulse(time, shifted, *trace)
+    assert result.shift == pytest.approx(4e-12, abs=0.2e-12)
+    assert not any(failure.startswith("50 % crossing") for failure in result.failures)
+
+
+def test_compare_fails_on_half_amplitude(trace):
+    time, voltage = trace
+    result = channel.compare_pulse(time, 0.5 * voltage, *trace)
+    assert result.peak_error == pytest.approx(-0.5, abs=1e-3)
+    assert abs(result.shift) < 1e-12
+    assert not result.passed
+
+
+def test_compare_fails_on_inverted_pulse(trace):
+    time, voltage = trace
+    result = channel.compare_pulse(time, -voltage, *trace)
+    assert math.isnan(result.shift)
+    assert not result.passed
+    assert any(failure.startswith("50 % crossing") for failure in result.failures)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.006, -0.009, 9),
+    (-0.009, 0.006, 5),
+])
+def test_compare_picks_worst_tail_error_in_both_orders(trace, first, second, expected):
+    time, voltage = trace
+    peak = voltage.max()
+    start = peak_time(time, voltage)
+    disturbed = (voltage + bump(time, start + 5 * UI, first * peak)
+                 + bump(time, start + 9 * UI, second * peak))
+    result = channel.compare_pulse(time, disturbed, *trace)
+    assert result.tail_error == pytest.approx(-0.009, rel=1e-3)
+    assert result.tail_time == pytest.approx(expected * UI, abs=2e-12)
+    assert result.cursors[expected - 1] == pytest.approx(-0.009, rel=1e-3)
+    assert not result.passed
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.015, -0.025, 2),
+    (-0.025, 0.015, 1),
+])
+def test_compare_picks_worst_main_error_in_both_orders(trace, first, second, expected):
+    time, voltage = trace
+    peak = voltage.max()
+    start = peak_time(time, voltage)
+    disturbed = (voltage + bump(time, start + UI, first * peak)
+                 + bump(time, start + 2 * UI, second * peak))
+    result = channel.compare_pulse(time, disturbed, *trace)
+    assert result.main_error == pytest.approx(-0.025, rel=1e-3)
+    assert result.main_time == pytest.approx(expected * UI, abs=2e-12)
+    assert result.passed, result.failures
+
+
+def test_compare_rejects_missing_output(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        read_wrdata(tmp_path / "pulse.txt", ["diff"])
+
+
+def test_compare_rejects_truncated_output(trace):
+    data = read_wrdata(CASES / "channel_pulse_short.txt", ["diff"])
+    assert data["time"][-1] == pytest.approx(8e-9)
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        channel.compare_pulse(data["time"], data["diff"], *trace)
+
+
+def test_compare_rejects_non_numbers(trace):
+    time, voltage = trace
+    broken = voltage.copy()
+    broken[len(broken) // 50] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        channel.compare_pulse(time, broken, *trace)
+
+
+def test_simulation_without_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        channel.simulate_pulse(tmp_path / "missing.spice", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Committed netlist against the distributed trace
+# ------------------------------------------------------------------------------
+
+def test_netlist_pulse_follows_trace(trace, tmp_path):
+    time, voltage = channel.simulate_pulse(channel.NETLIST, tmp_path)
+    result = channel.compare_pulse(time, voltage, *trace)
+    assert result.passed, channel.report(result)
