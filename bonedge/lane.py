@@ -7,12 +7,13 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, spiceio
+from . import interpolator, measure, prbs, spiceio
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,8 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BIT_RATE     = 2e9
 UI           = 1 / BIT_RATE
 CLOCK_PERIOD = 1e-9
-CODES        = 64
-Q_OFFSET     = 16
+CODES        = interpolator.CODES
+Q_OFFSET     = interpolator.Q_OFFSET
 
 LINE_CM      = 1.2      # far-end common mode, V
 LINE_SWING   = 1.0      # open-circuit differential swing per side pair, so 1.0 Vppd into 100 ohm
@@ -42,7 +43,16 @@ STEP_TIME    = 2.5e-9   # time per code in the phase table runs
 COARSE_STEP  = 8        # codes between points of the coarse table
 FINE_REACH   = 4        # codes either side of the coarse choice in the fine table
 TABLE_START  = 10e-9    # the converters settle within 9 ns of the clocks starting
-TIME_STEP    = 10e-12   # 2 ps moved the slicer-input eye by under 5 mV and ran three times slower
+TIME_STEP    = 10e-12   # with KLU and trap, within 2.4 mV and 1.2 ps of a 2 ps gear run
+
+# Aperture sweep: one data step near each slicer's clock edge every cycle
+APERTURE_FROM  = 0.0      # step time from the slicer's clock-pin crossing
+APERTURE_STEP  = 3e-12
+APERTURE_COUNT = 32
+APERTURE_SWING = 0.05     # differential step, V, through the data source resistance
+APERTURE_EDGE  = 20e-12
+APERTURE_CODE  = 0
+DATA_SOURCE_R  = 200
 
 LEVELS = ["rx_term", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
 
@@ -52,10 +62,6 @@ SLICER_CLOCKS = {"d0": "xsampler.ck_d0", "d1": "xsampler.ck_d1", "e0": "xsampler
 
 class LaneError(RuntimeError):
     pass
-
-
-def gray(code):
-    return code ^ (code >> 1)
 
 
 def bits_of(value, count):
@@ -74,7 +80,7 @@ class Setup:
     header: Path
     netlist: Path
     levels: dict = field(default_factory=dict)
-    aperture: float = 0.0
+    aperture: dict = field(default_factory=lambda: {slicer: 0.0 for slicer in SLICER_CLOCKS})
 
     @classmethod
     def from_environment(cls, arguments):
@@ -111,7 +117,7 @@ class Setup:
 def _own_header(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     text = "\n".join([f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-                      ".option seed=1 method=gear", ".temp 27", ".param vdd=1.8", ""])
+                      ".option seed=1 klu method=trap xmu=0.48", ".temp 27", ".param vdd=1.8", ""])
     path = folder / "header.spice"
     path.write_text(text)
     return path
@@ -138,6 +144,7 @@ def _own_netlist(folder, behavioural):
 
 
 def simulate(setup, name, body, outputs=()):
+    """Run one deck in batch mode; returns its output and its CPU seconds."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     deck.write_text(f"* {name} at {setup.corner}\n{body}\n.end\n")
@@ -145,17 +152,20 @@ def simulate(setup, name, body, outputs=()):
         (setup.folder / output).unlink(missing_ok=True)
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(setup.folder))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    fault = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|could not find).*$", done.stdout)
-    if done.returncode != 0 or fault:
-        reason = fault[0].strip() if fault else f"exit code {done.returncode}"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    fault = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|could not find).*$", text)
+    if process.returncode != 0 or fault:
+        reason = fault[0].strip() if fault else f"exit code {process.returncode}"
         raise LaneError(f"ngspice failed in {name}: {reason}; see {log}")
     for output in outputs:
         if not (setup.folder / output).is_file():
             raise LaneError(f"{name} wrote no {output}; see {log}")
-    return done.stdout
+    return text, usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -204,6 +214,12 @@ def logic_levels(prefix, value, count):
 WAVEFORM_SETUP = "set wr_singlescale\nset wr_vecnames\nset numdgt=14"
 
 
+def waveform_output(name, probes):
+    """Keep only the probes in memory, then write them after the run."""
+    return "\n".join([f".save {' '.join(probes)}", ".control", WAVEFORM_SETUP, "run",
+                      f"wrdata {name} {' '.join(probes)}", ".endc"])
+
+
 # ------------------------------------------------------------------------------
 # Step 1: trim code, a stand-in for calibration
 # ------------------------------------------------------------------------------
@@ -218,7 +234,7 @@ def choose_trim(setup):
             lines.append(f"alter vtrim{k} dc = {bit * setup.vdd}")
         lines += ["op", f"let rdiff{code} = (v(pad_p) - v(pad_n)) / ((i(vpad_n) - i(vpad_p)) / 2)", f"print rdiff{code}"]
     lines += [".endc"]
-    values = spiceio.read_values(simulate(setup, "trim", "\n".join(lines)))
+    values = spiceio.read_values(simulate(setup, "trim", "\n".join(lines))[0])
     table = []
     for code in range(32):
         if f"rdiff{code}" not in values:
@@ -248,7 +264,7 @@ def crossing_phase(setup, trim):
         "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
         slicer_loads("din_p din_n"),
         f".tran {TIME_STEP:.0e} {stop:.4e}",
-        ".control", WAVEFORM_SETUP, "run", "wrdata front.txt v(din_p) v(din_n)", ".endc"])
+        waveform_output("front.txt", ["v(din_p)", "v(din_n)"])])
     simulate(setup, "front", body, ["front.txt"])
     wave = spiceio.read_wrdata(setup.folder / "front.txt", ["v(din_p)", "v(din_n)"])
     time, diff = wave["time"], wave["v(din_p)"] - wave["v(din_n)"]
@@ -263,19 +279,44 @@ def crossing_phase(setup, trim):
 # Step 3: interpolator phase table at the slicers' clock pins
 # ------------------------------------------------------------------------------
 
-def code_sources(prefix, codes, start, step):
+LINE_EDGE_TIME = 50e-12
+
+
+def line_names(prefix):
+    return [f"th{prefix}{k}" for k in range(interpolator.UNITS)] + [f"sg{prefix}{k}" for k in range(2)]
+
+
+def line_nodes(prefix):
+    return " ".join(line_names(prefix))
+
+
+def line_sources(prefix, codes, start=0.0, step=0.0):
+    """One source a thermometer or sign line, stepping through codes from start."""
+    levels = [sum(interpolator.lines(code), []) for code in codes]
     lines = []
-    for k in range(6):
-        points, level = [(0.0, gray(codes[0]) >> k & 1)], gray(codes[0]) >> k & 1
-        for index, code in enumerate(codes[1:], 1):
-            bit = gray(code) >> k & 1
-            if bit != level:
-                edge = start + index * step
-                points += [(edge, level), (edge + 50e-12, bit)]
-                level = bit
-        pairs = " ".join(f"{time:.4e} {{{value}*vdd}}" for time, value in points)
-        lines.append(f"v{prefix}{k} {prefix}{k} 0 PWL({pairs})")
+    for index, name in enumerate(line_names(prefix)):
+        points, level = [(0.0, levels[0][index])], levels[0][index]
+        for position, row in enumerate(levels[1:], 1):
+            if row[index] != level:
+                edge = start + position * step
+                points += [(edge, level), (edge + LINE_EDGE_TIME, row[index])]
+                level = row[index]
+        if len(points) == 1:
+            lines.append(f"v{name} {name} 0 {{{level}*vdd}}")
+        else:
+            pairs = " ".join(f"{time:.4e} {{{value}*vdd}}" for time, value in points)
+            lines.append(f"v{name} {name} 0 PWL({pairs})")
     return "\n".join(lines)
+
+
+def interpolator_instance(codes_i, codes_q, start=0.0, step=0.0):
+    return "\n".join([
+        line_sources("i", codes_i, start, step),
+        line_sources("q", codes_q, start, step),
+        "xpi cki_p cki_n ckq_p ckq_n",
+        f"+ {line_nodes('i')}",
+        f"+ {line_nodes('q')}",
+        "+ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd 0 phase_interp"])
 
 
 def probe_names(prefix=""):
@@ -289,15 +330,12 @@ def phase_table(setup, codes, name):
         setup.includes("clocking", "phase_interp", "sampler_bank"), supplies(), "ven en 0 {vdd}", bench_clocks(),
         "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
         "xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking",
-        code_sources("gi", codes, TABLE_START, STEP_TIME),
-        code_sources("gq", [(code + Q_OFFSET) % CODES for code in codes], TABLE_START, STEP_TIME),
-        "xpi cki_p cki_n ckq_p ckq_n gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 ckq cki",
-        "+ ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd 0 phase_interp",
+        interpolator_instance(codes, [interpolator.q_code(code) for code in codes], TABLE_START, STEP_TIME),
         "vdin_p din_p 0 1.225", "vdin_n din_n 0 1.175",
         "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
         *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
         f".tran {TIME_STEP:.0e} {stop:.4e}",
-        ".control", WAVEFORM_SETUP, "run", f"wrdata {name}.txt " + " ".join(probe_names()), ".endc"])
+        waveform_output(f"{name}.txt", probe_names())])
     simulate(setup, name, body, [f"{name}.txt"])
     wave = spiceio.read_wrdata(setup.folder / f"{name}.txt", probe_names())
     table = {}
@@ -321,22 +359,122 @@ def circular_distance(a, b, period):
 
 def choose_code(table, crossing, aperture):
     """Put the edge samplers on the median crossing, as the bang-bang loop locks them."""
-    cost = {code: max(circular_distance(table["e0"][code] + aperture, crossing, UI),
-                      circular_distance(table["e1"][code] + aperture, crossing, UI)) for code in table["e0"]}
+    cost = {code: max(circular_distance(table["e0"][code] + aperture["e0"], crossing, UI),
+                      circular_distance(table["e1"][code] + aperture["e1"], crossing, UI)) for code in table["e0"]}
     code = min(cost, key=lambda one: (round(cost[one] * 1e15), one))
     return code, float(cost[code])
 
 
-def lock_code(setup, crossing):
-    """A coarse table over every fourth code, then a fine one around its choice."""
-    coarse = phase_table(setup, list(range(0, CODES, COARSE_STEP)), "table_coarse")
+def coarse_table(setup):
+    return phase_table(setup, list(range(0, CODES, COARSE_STEP)), "table_coarse")
+
+
+def fine_code(setup, coarse, crossing):
+    """A fine table around the coarse table's choice, and the code it picks."""
     first, _ = choose_code(coarse, crossing, setup.aperture)
     fine = phase_table(setup, [(first + step) % CODES for step in range(-FINE_REACH, FINE_REACH + 1)], "table_fine")
     return choose_code(fine, crossing, setup.aperture)
 
 
 # ------------------------------------------------------------------------------
-# Step 4: the whole lane
+# Step 4: slicer aperture behind the clock pins
+# ------------------------------------------------------------------------------
+
+# Steps near D0 and D1 rise and those near E0 and E1 fall, so that the data
+# toggles four times a cycle and every slicer sees the same polarity each time.
+STEP_SIGNS = {"d0": 1, "e0": -1, "d1": 1, "e1": -1}
+
+
+def aperture_offsets():
+    return APERTURE_FROM + APERTURE_STEP * np.arange(APERTURE_COUNT)
+
+
+def aperture_data(phases):
+    """Differential data steps placed from each slicer's clock-pin phase, one cycle an offset."""
+    offsets = aperture_offsets()
+    steps = []
+    for cycle, offset in enumerate(offsets):
+        base = TABLE_START + cycle * CLOCK_PERIOD
+        for slicer, sign in STEP_SIGNS.items():
+            steps.append((base + phases[slicer] + offset, sign))
+    steps.sort()
+    level = -steps[0][1]
+    points = [(0.0, level)]
+    for time, sign in steps:
+        points += [(time - APERTURE_EDGE / 2, level), (time + APERTURE_EDGE / 2, sign)]
+        level = sign
+    return points
+
+
+def measure_aperture(setup, phases):
+    """Sampling instant of each slicer after its clock-pin crossing.
+
+    Every cycle puts one small data step near each slicer's edge, the offset
+    growing by APERTURE_STEP a cycle. A slicer reads the new level while the
+    step comes before its sampling instant and the old one after it.
+    """
+    stop = TABLE_START + (APERTURE_COUNT + 1) * CLOCK_PERIOD
+    points = aperture_data(phases)
+    half = APERTURE_SWING / 4
+    probes = probe_names() + ["v(din_p)", "v(din_n)", *[f"v({slicer})" for slicer in SLICER_CLOCKS]]
+    body = "\n".join([
+        setup.includes("clocking", "phase_interp", "sampler_bank"), supplies(), "ven en 0 {vdd}", bench_clocks(),
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking",
+        interpolator_instance([APERTURE_CODE], [interpolator.q_code(APERTURE_CODE)]),
+        pwl_lines("vstep_p", "step_p", points, LINE_CM, half),
+        pwl_lines("vstep_n", "step_n", points, LINE_CM, -half),
+        f"rstep_p step_p din_p {DATA_SOURCE_R}", f"rstep_n step_n din_n {DATA_SOURCE_R}",
+        "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
+        "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
+        *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
+        f".tran {TIME_STEP:.0e} {stop:.4e}",
+        waveform_output("aperture.txt", probes)])
+    simulate(setup, "aperture", body, ["aperture.txt"])
+    wave = spiceio.read_wrdata(setup.folder / "aperture.txt", probes)
+    return aperture_figures(wave, setup.vdd, phases)
+
+
+def aperture_figures(wave, vdd, phases):
+    """Aperture of each slicer from a sweep run's waveform."""
+    time = wave["time"]
+    diff = wave["v(din_p)"] - wave["v(din_n)"]
+    data_edges = measure.crossings(time, diff)
+    result = {}
+    for slicer, node in SLICER_CLOCKS.items():
+        clock = measure.crossings(time, wave[f"v({node})"] - vdd / 2, direction=1)
+        offsets, after = [], []
+        for cycle in range(APERTURE_COUNT):
+            expected = TABLE_START + cycle * CLOCK_PERIOD + phases[slicer]
+            edge = clock[np.abs(clock - expected) < CLOCK_PERIOD / 4]
+            if len(edge) != 1:
+                raise LaneError(f"slicer {slicer} has {len(edge)} clock edges in aperture cycle {cycle}")
+            near = data_edges[np.abs(data_edges - edge[0] - APERTURE_FROM - cycle * APERTURE_STEP) < 60e-12]
+            if len(near) != 1:
+                raise LaneError(f"slicer {slicer} has {len(near)} data steps near its edge in aperture cycle {cycle}")
+            decision = measure.sample(time, wave[f"v({slicer})"], [edge[0] + CLOCK_PERIOD / 2])[0] > vdd / 2
+            offsets.append(near[0] - edge[0])
+            after.append(decision == (STEP_SIGNS[slicer] > 0))
+        result[slicer] = flip_point(np.array(offsets), np.array(after), slicer)
+    return result
+
+
+def flip_point(offsets, new_level, name):
+    """Midpoint between the last step read as the new level and the first read as the old one.
+
+    The steps must run early to late, and the slicer must read the new level
+    for every step before the flip and the old level for every step after it.
+    """
+    if len(offsets) < 3 or np.any(np.diff(offsets) <= 0):
+        raise LaneError(f"slicer {name}: the aperture steps do not run early to late")
+    flips = np.flatnonzero(new_level[:-1] != new_level[1:])
+    if len(flips) != 1 or not new_level[0] or new_level[-1]:
+        raise LaneError(f"slicer {name}: decisions over the aperture sweep are not one clean flip ({new_level.astype(int).tolist()})")
+    return float((offsets[flips[0]] + offsets[flips[0] + 1]) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Step 5: the whole lane
 # ------------------------------------------------------------------------------
 
 OUTPUTS = [f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)] + ["clk_250", "clk_ref"]
@@ -350,17 +488,17 @@ def run_lane(setup, trim, code):
     code_q = (code + Q_OFFSET) % CODES
     body = "\n".join([
         setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
-        logic_levels("trim", trim, 5), logic_levels("gi", gray(code), 6), logic_levels("gq", gray(code_q), 6),
+        logic_levels("trim", trim, 5), line_sources("i", [code]), line_sources("q", [code_q]),
         "ven_bias en_bias 0 {vdd}", "ven_clk en_clk 0 {vdd}",
         "vrst rst 0 PWL(0 {vdd} 6n {vdd} 6.05n 0)",
         "xlane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref trim0 trim1 trim2 trim3 trim4",
-        "+ gi0 gi1 gi2 gi3 gi4 gi5 gq0 gq1 gq2 gq3 gq4 gq5 en_bias en_clk rst",
+        f"+ {line_nodes('i')}", f"+ {line_nodes('q')}", "+ en_bias en_clk rst",
         "+ " + " ".join(OUTPUTS) + " vdd 0 rx_lane",
         *[f"cload_{name} {name} 0 10f" for name in OUTPUTS],
         f".tran {TIME_STEP:.0e} {stop:.4e}",
-        ".control", WAVEFORM_SETUP, "run", "wrdata lane.txt " + " ".join(LANE_PROBES), ".endc"])
-    simulate(setup, "lane", body, ["lane.txt"])
-    return bits, spiceio.read_wrdata(setup.folder / "lane.txt", LANE_PROBES)
+        waveform_output("lane.txt", LANE_PROBES)])
+    _, cpu = simulate(setup, "lane", body, ["lane.txt"])
+    return bits, spiceio.read_wrdata(setup.folder / "lane.txt", LANE_PROBES), cpu
 
 
 def received_bits(wave, vdd, start):
@@ -410,7 +548,7 @@ def lane_figures(setup, bits, wave):
 
     # Front-end delay in bits, from the signs at every data sampling instant.
     diff = wave["v(xlane.din_p)"] - wave["v(xlane.din_n)"]
-    edges = {slicer: slicer_edges(wave, setup.vdd, slicer, setup.aperture, start, stop) for slicer in ("d0", "d1")}
+    edges = {slicer: slicer_edges(wave, setup.vdd, slicer, setup.aperture[slicer], start, stop) for slicer in ("d0", "d1")}
     instants = np.sort(np.concatenate(list(edges.values())))
     slots = np.floor(instants / UI).astype(int)
     if np.any(np.diff(slots) != 1):
@@ -471,12 +609,25 @@ def plot_eye(path, time, diff, instants, title):
 # Main
 # ------------------------------------------------------------------------------
 
+def logged_apertures(log):
+    """The apertures a finished lane run printed, in seconds, one for every slicer."""
+    if not log.exists():
+        raise LaneError(f"{log} is missing, so the run's apertures are unknown")
+    found = dict(re.findall(r"(?m)^aperture_(\w+)_ps = (\S+)$", log.read_text()))
+    missing = [slicer for slicer in SLICER_CLOCKS if slicer not in found]
+    if missing:
+        raise LaneError(f"{log} prints no aperture for {', '.join(missing)}")
+    return {slicer: float(found[slicer]) * 1e-12 for slicer in SLICER_CLOCKS}
+
+
 def replot(folder, plot):
     """Figures and eye of a finished lane run, read back from its waveform file."""
     wave = spiceio.read_wrdata(folder / "lane.txt", LANE_PROBES)
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (folder.parent / "header.spice").read_text())[1])
     bits = prbs.prbs7(int(round(wave["time"][-1] / UI)))
-    figures, eye = lane_figures(Setup(folder.parent.name, vdd, folder, None, None), bits, wave)
+    setup = Setup(folder.parent.name, vdd, folder, None, None)
+    setup.aperture = logged_apertures(folder.parent / "command.log")
+    figures, eye = lane_figures(setup, bits, wave)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if plot:
@@ -499,7 +650,7 @@ def main(argv=None):
         if arguments.from_run:
             return replot(arguments.from_run, arguments.plot)
         setup = Setup.from_environment(arguments)
-        print(f"corner = {setup.corner}: lane on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
+        print(f"note: lane at {setup.corner} on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
 
         if arguments.trim is None:
             trim, rdiff, _ = choose_trim(setup)
@@ -509,18 +660,33 @@ def main(argv=None):
             trim = arguments.trim
             print(f"note: trim code {trim} given on the command line")
 
+        # The front end and the coarse table are independent runs, one thread each.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            front = pool.submit(crossing_phase, setup, trim) if arguments.code is None else None
+            coarse = coarse_table(setup)
+            crossing, count = front.result() if front else (None, 0)
+
+        # The edge samplers' apertures place the fine table.
+        setup.aperture = measure_aperture(setup, {slicer: coarse[slicer][APERTURE_CODE] for slicer in SLICER_CLOCKS})
         if arguments.code is None:
-            crossing, count = crossing_phase(setup, trim)
+            code, distance = fine_code(setup, coarse, crossing)
+        print(f"note: sampling instants are the slicer clock-pin crossings plus the apertures of this corner's sweep at code {APERTURE_CODE}")
+        for slicer, value in setup.aperture.items():
+            print(f"aperture_{slicer}_ps = {value * 1e12:.1f}")
+
+        if arguments.code is None:
+            print("note: interpolator code puts the edge samplers on the median crossing of a front-end run, a stand-in for the CDR logic")
             print(f"crossing_phase_ps = {crossing * 1e12:.1f}\ncrossings_counted = {count}")
-            code, distance = lock_code(setup, crossing)
-            print(f"code_i = {code}\ncode_q = {(code + Q_OFFSET) % CODES}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
+            print(f"code_i = {code}\ncode_q = {interpolator.q_code(code)}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
         else:
             code = arguments.code
             print(f"note: interpolator code {code} given on the command line")
 
-        bits, wave = run_lane(setup, trim, code)
+        bits, wave, cpu = run_lane(setup, trim, code)
         figures, eye = lane_figures(setup, bits, wave)
         print(f"lane_bits_simulated = {LANE_BITS}")
+        print(f"lane_cpu_s = {cpu:.1f}")
+        print(f"cpu_seconds_per_bit = {cpu / LANE_BITS:.3f}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if arguments.plot:

@@ -11,9 +11,12 @@ UI = lane.UI
 VDD = 1.8
 
 
+NO_APERTURE = {slicer: 0.0 for slicer in lane.SLICER_CLOCKS}
+
+
 class Setup:
     vdd = VDD
-    aperture = 0.0
+    aperture = NO_APERTURE
 
 
 # ------------------------------------------------------------------------------
@@ -125,7 +128,7 @@ def phase_table(offset):
 
 def test_edge_samplers_land_on_the_crossing():
     table = phase_table(100e-12)
-    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * lane.CLOCK_PERIOD / lane.CODES, aperture=0.0)
+    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * lane.CLOCK_PERIOD / lane.CODES, aperture=NO_APERTURE)
     assert code == 10
     assert distance == pytest.approx(0.0, abs=1e-13)
 
@@ -133,8 +136,20 @@ def test_edge_samplers_land_on_the_crossing():
 def test_aperture_moves_the_code_back():
     table = phase_table(100e-12)
     step = lane.CLOCK_PERIOD / lane.CODES
-    code, _ = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture=2 * step)
+    code, _ = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture={"e0": 2 * step, "e1": 2 * step})
     assert code == 8
+
+
+@pytest.mark.parametrize("late", ["e0", "e1"])
+def test_aperture_of_each_edge_sampler_counts(late):
+    # One sampler's aperture is 4 codes and the other's none; the code splits them.
+    table = phase_table(100e-12)
+    step = lane.CLOCK_PERIOD / lane.CODES
+    aperture = {"e0": 0.0, "e1": 0.0}
+    aperture[late] = 4 * step
+    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture=aperture)
+    assert code == 8
+    assert distance == pytest.approx(2 * step, abs=1e-13)
 
 
 @pytest.mark.parametrize("skewed", ["e0", "e1"])
@@ -143,29 +158,17 @@ def test_code_choice_takes_the_worse_edge_sampler(skewed):
     table = phase_table(0.0)
     step = lane.CLOCK_PERIOD / lane.CODES
     table[skewed] = {code: np.mod(phase + 3 * step, lane.CLOCK_PERIOD) for code, phase in table[skewed].items()}
-    code, distance = lane.choose_code(table, crossing=20 * step, aperture=0.0)
+    code, distance = lane.choose_code(table, crossing=20 * step, aperture=NO_APERTURE)
     assert distance == pytest.approx(2 * step, abs=1e-13)
     assert code == 18
 
-
-# ------------------------------------------------------------------------------
-# Code encoding
-# ------------------------------------------------------------------------------
 
 def test_code_choice_on_a_partial_table():
     full = phase_table(100e-12)
     step = lane.CLOCK_PERIOD / lane.CODES
     part = {slicer: {code: phases[code] for code in (40, 41, 42, 43)} for slicer, phases in full.items()}
-    code, _ = lane.choose_code(part, crossing=100e-12 + 10 * step, aperture=0.0)
+    code, _ = lane.choose_code(part, crossing=100e-12 + 10 * step, aperture=NO_APERTURE)
     assert code == 42
-
-
-def test_gray_steps_change_one_bit():
-    for code in range(lane.CODES):
-        change = lane.gray(code) ^ lane.gray((code + 1) % lane.CODES)
-        assert bin(change).count("1") == 1
-    assert lane.gray(16) == 0b011000
-    assert lane.bits_of(0b011000, 6) == [0, 0, 0, 1, 1, 0]
 
 
 # ------------------------------------------------------------------------------
@@ -182,3 +185,78 @@ def test_latency_match_counts_errors_from_the_first_bit(bits):
 def test_latency_match_fails_on_too_few_bits(bits):
     with pytest.raises(lane.LaneError):
         lane.match_latency(bits[:50], bits, first_slot=10, max_latency=40)
+
+
+# ------------------------------------------------------------------------------
+# Slicer aperture
+# ------------------------------------------------------------------------------
+
+CLOCK_PHASES = {"d0": 120e-12, "e0": 370e-12, "d1": 620e-12, "e1": 870e-12}
+
+
+def aperture_wave(apertures):
+    """A sweep run whose slicers sample the data exactly their aperture after their clock pin."""
+    step = 1e-12
+    stop = lane.TABLE_START + (lane.APERTURE_COUNT + 1) * lane.CLOCK_PERIOD
+    time = np.arange(0.0, stop, step)
+    points = np.array(lane.aperture_data(CLOCK_PHASES))
+    diff = lane.APERTURE_SWING / 2 * np.interp(time, points[:, 0], points[:, 1])
+    wave = {"time": time, "v(din_p)": 1.2 + diff / 2, "v(din_n)": 1.2 - diff / 2}
+    for slicer, node in lane.SLICER_CLOCKS.items():
+        wave[f"v({node})"] = square(time, CLOCK_PHASES[slicer], lane.CLOCK_PERIOD)
+        instants = CLOCK_PHASES[slicer] + apertures[slicer] + lane.CLOCK_PERIOD * np.arange(int(stop / lane.CLOCK_PERIOD))
+        decision = np.interp(instants, time, diff) > 0
+        held = np.searchsorted(instants, time, side="right") - 1
+        wave[f"v({slicer})"] = np.where((held >= 0) & decision[np.clip(held, 0, None)], VDD, 0.0)
+    return wave
+
+
+def test_aperture_sweep_finds_each_slicer():
+    # Unequal apertures, so a swapped slicer or a sign error shows.
+    apertures = {"d0": 21e-12, "e0": 35e-12, "d1": 8e-12, "e1": 50e-12}
+    found = lane.aperture_figures(aperture_wave(apertures), VDD, CLOCK_PHASES)
+    for slicer, value in apertures.items():
+        assert found[slicer] == pytest.approx(value, abs=lane.APERTURE_STEP / 2 + 1e-12), slicer
+
+
+def test_aperture_sweep_fails_when_a_slicer_never_flips():
+    wave = aperture_wave({"d0": 21e-12, "e0": 35e-12, "d1": 8e-12, "e1": 50e-12})
+    wave["v(d1)"] = np.full_like(wave["time"], VDD)
+    with pytest.raises(lane.LaneError):
+        lane.aperture_figures(wave, VDD, CLOCK_PHASES)
+
+
+def test_flip_point_is_the_midpoint():
+    offsets = np.array([0.0, 3.0, 6.0, 9.0, 12.0])
+    assert lane.flip_point(offsets, np.array([1, 1, 1, 0, 0], dtype=bool), "d0") == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("decisions", [[1, 0, 1, 0, 0], [0, 0, 1, 1, 1], [1, 1, 1, 1, 1]])
+def test_flip_point_rejects_unclean_sweeps(decisions):
+    with pytest.raises(lane.LaneError):
+        lane.flip_point(np.arange(5.0), np.array(decisions, dtype=bool), "d0")
+
+
+def test_flip_point_rejects_unordered_offsets():
+    with pytest.raises(lane.LaneError):
+        lane.flip_point(np.array([0.0, 6.0, 3.0, 9.0]), np.array([1, 1, 0, 0], dtype=bool), "d0")
+
+
+def test_replot_reads_each_slicer_aperture(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: lane at tt\naperture_d0_ps = 38.5\naperture_d1_ps = 12.0\n"
+                   "aperture_e0_ps = 40.2\naperture_e1_ps = 7.5\n")
+    found = lane.logged_apertures(log)
+    assert found["d0"] == pytest.approx(38.5e-12)
+    assert found["d1"] == pytest.approx(12.0e-12)
+    assert found["e0"] == pytest.approx(40.2e-12)
+    assert found["e1"] == pytest.approx(7.5e-12)
+
+
+def test_replot_fails_without_an_aperture(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("aperture_d0_ps = 38.5\naperture_d1_ps = 38.1\naperture_e0_ps = 38.8\n")
+    with pytest.raises(lane.LaneError, match="e1"):
+        lane.logged_apertures(log)
+    with pytest.raises(lane.LaneError, match="missing"):
+        lane.logged_apertures(tmp_path / "absent.log")

@@ -1,11 +1,18 @@
 # Whole-lane transient over the CI budget
 
-In the CI run on a clean clone, the lane bench did not finish within its
-100-minute limit at any corner. Its trim, front-end and phase-table steps had
-finished, and the 180 ns whole-lane step had used over 70 CPU-minutes at each
-corner with the four corners running together. The first cut of the
-interpolator decoders and the demux used kit flip-flops and latches (about 2200
-and 1500 transistors), and both were rebuilt at transistor level with 664 and
-612, but the lane still holds about 2500 transistors switching at 1 GHz. The
-lane rows stand open, and the bench limit is 60 minutes so that CI stays
-within its budget, until the lane runs faster.
+In the CI run of the first lane on a clean clone, the lane bench did not
+finish within its 100-minute limit at any corner. Its 180 ns whole-lane step
+had used over 70 CPU-minutes at each corner with the four corners running
+together. ngspice used its default Sparse 1.3 solver and gear integration,
+and the two interpolator decoders took about a third of the time.
+
+The decks now set `klu method=trap xmu=0.48` with a 10 ps step (the note
+lane-trapezoidal-ringing gives the settings compared), and the decoders are
+removed. The lane bench at tt, ss_hot, ss_cold and ff_cold, the four corners
+running together with block benches sharing the eight cores, then took 42 to
+49 minutes a corner on the schematic. Its whole-lane step printed 6.19 (tt),
+7.06 (ss_hot), 6.21 (ss_cold) and 6.12 (ff_cold) CPU seconds a bit over
+about 9100 equations, against the plan's budget of 3.9 s a bit. Newton
+iterations at every time point, over every transistor of the lane, still
+dominate. The bench's limit is 90 minutes, and the cost stays an open item
+(lane_cost) until the lane runs faster.
