@@ -46,11 +46,12 @@ The findings of the first review are listed in the table below.
      - Binary codes flip up to six bits at once at quadrant boundaries, so
        the interpolator phase jumps by up to 180 degrees for the bit skew.
      - serious
-     - Thermometer unit cells, pair sign changed only at zero weight, codes
-       registered on the other slice's clock, one step per update.
-     - Bench pi_boundary: every quadrant boundary both ways with skewed code
-       bits, printing the largest phase step and any extra crossing. The
-       one-step limit in the logic is not built yet.
+     - Thermometer unit cells, pair sign changed only at zero weight, one
+       line per update from the logic's own flops (the decoders of the
+       first lane are removed, finding L1).
+     - Bench pi_boundary: every quadrant boundary both ways, one line per
+       update, printing the largest phase step and any extra crossing. The
+       logic's pi_code and its one-line check are not built yet.
    * - R3
      - Lowering en_clk at an arbitrary phase cuts a pulse about one idle entry
        in eight and can flip a held integral or code bit.
@@ -91,10 +92,12 @@ The findings of the first review are listed in the table below.
      - Duty-cycle error enters the falling-edge spacings: E1 to D1 reaches
        0.07 UI against the 0.05 UI limit.
      - serious
-     - Skew taken over all four spacings, duty-cycle correction in the
-       converters, converters inside the sampler bank.
-     - Bench sampler: the bank driven from CML clocks, worst of the four
-       spacings (rows sampling_skew and sampling_skew_mismatch).
+     - Skew taken over all four spacings and converters inside the sampler
+       bank. Each slicer has its own converter and fires on a rising edge,
+       so a converter's duty-cycle error does not enter the spacings.
+     - Bench sampler: the bank clocked through the clock receivers and the
+       interpolator at codes 16 and 8, worst of the four spacings (rows
+       sampling_skew and sampling_skew_mismatch).
    * - R9
      - 50 ohm clock terminations to vdd would draw 16 mA (14.4 pJ/bit).
      - minor
@@ -128,11 +131,12 @@ The four cases of the second reading are listed in the table below.
        clock's flops through an unconstrained path, so the 1 GHz decoder
        register can take a code such as 0 or 63 for a cycle.
      - serious
-     - Codes are sent in Gray code, so one bit changes per step, and decoded
-       after the capturing register in pi_decoder.
-     - pi_decoder takes Gray code; bench pi_boundary skews the code bits
-       against the capturing edge. The logic's Gray-coded flops are not built
-       yet.
+     - First fixed with Gray code into pi_decoder. The decoder is now
+       removed: the logic decodes each code into thermometer and sign lines
+       and drives every line from its own flop, one line per update.
+     - Bench pi_boundary steps one line per update. The logic's pi_code is
+       not built yet; the flow's count of line ports not driven straight
+       from a flop (finding P2) is not built yet.
    * - C2
      - The relock count started after the wake-up settling, so 40 word clocks
        of settling and 24 of acquisition read as 24 against the limit of 64.
@@ -159,48 +163,245 @@ The four cases of the second reading are listed in the table below.
      - Polarity fixed in term_leg and the lane's trim search. term_cal and
        its d_cosim bench are not built yet.
 
-4. Runs of the review benches
-=============================
+4. Review of the first lane
+===========================
 
-The benches that cover the findings were run on the schematics at tt
-(1.80 V, 27 C) with `signoff sim signoff/lane.toml BENCH --corner tt`. Their
-figures are listed below. The other corners of these benches were not run,
-except where the sign-off run covers a row of the specification.
+The first transistor lane was reviewed as built, and nine findings (L1 to L9)
+came from block runs at the corners and from lane runs at tt. They are listed
+in the table below with the change made and the run that now covers each.
+Figures are from the schematics with estimated wire loads; the runs that made
+them are in section 6.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 16 46 30
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The interpolator decoder's sign latches could not be written from 1
+       to 0 at -40 C, so a pair added with the wrong sign over 16 to 32
+       codes: INL 219 degrees at ss_cold and 221 at ff_cold.
+     - fatal
+     - pi_decoder removed. Each pi_slice takes therm[15:0] and sign[1:0],
+       which the logic is to drive from its own flops, one line per update.
+     - Bench pi at four corners: INL 4.45 (tt), 3.10 (ss_hot), 3.76
+       (ss_cold) and 7.12 degrees (ff_cold), smallest step 2.46 degrees at
+       ff_cold (rows pi_inl, pi_monotonic). Bench pi_boundary, one line per
+       update, at tt and ss_cold only. The logic's pi_code and its check
+       that no update changes two lines are not built yet.
+   * - L2
+     - The lane could not run in CI: Sparse 1.3 and gear, 70 CPU-minutes at
+       every corner before the time-out.
+     - serious
+     - ``klu method=trap`` with ``xmu=0.48`` and a 10 ps step for the lane
+       and the transient benches, decoders removed. Plain trap rang in the
+       via and connector sections and cost more; the note
+       lane-trapezoidal-ringing gives the four settings compared.
+     - Bench lane prints cpu_seconds_per_bit: 6.19 (tt), 7.06 (ss_hot),
+       6.21 (ss_cold), 6.12 (ff_cold) against the 3.9 s budget, which is
+       not met (own pending item lane_cost). Its time limit is 90 minutes
+       from a run that took 42 to 49 minutes a corner.
+   * - L3
+     - The sampler bench used ideal square clocks, about 6 mV/ps at the
+       crossing, where the interpolator gave about 0.7 mV/ps.
+     - serious
+     - Interpolator output slope at least 1.5 mV/ps at every corner; the
+       sampler bench is clocked through the clock receivers and the
+       interpolator; mismatch samples at tt and at ss_cold.
+     - Bench pi: least slope over 64 codes 2.67 mV/ps (ss_hot and ss_cold;
+       own row pi_slope). Bench sampler: skew 0.0023 UI at tt and 0.0027 UI
+       at ss_cold without mismatch; worst of 16 mismatch samples 0.0425 UI
+       at tt and 0.0417 UI at ss_cold (rows sampling_skew,
+       sampling_skew_mismatch and own row sampling_skew_mismatch_ss_cold).
+   * - L4
+     - Kilohm PMOS sign switches in the clock path moved the shaping pole
+       from 120 to about 300 ps at ss_cold; output common mode 1.54 V at
+       ff_cold.
+     - serious
+     - The sign is chosen in the current domain: switches in each unit's
+       tail steer its current to a straight or a crossed pair, so no switch
+       is left in the clock path. Bleed current and loads were resized for
+       the common mode.
+     - Bench pi, driven by the clock receivers and loaded by the sampler
+       bank: output common mode 1.30 to 1.39 V over the four corners (own
+       rows pi_common_mode_high and pi_common_mode_low), swing at least
+       797 mVppd.
+   * - L5
+     - The CTLE output common mode ran from 1.10 V (ss_hot) to 1.42 V
+       (ff_cold), while the slicer offset was measured only at 1.2 V.
+     - serious
+     - Slicer input range 1.10 to 1.45 V, offset held over it. The slicer's
+       precharge devices were widened so that no memory of the last
+       decision is left at ss_cold.
+     - Bench ctle prints its output common mode: 1.265 (tt), 1.119
+       (ss_hot), 1.158 (ss_cold), 1.430 V (ff_cold). Bench slicer at 1.10,
+       1.20 and 1.45 V: at most 0.78 mV without mismatch at any corner,
+       17.7 mV worst of 32 mismatch samples at tt (row slicer_offset).
+   * - L6
+     - Benches loaded blocks with stand-in devices in place of the next
+       stage.
+     - minor
+     - Every block bench instantiates its real next stage.
+     - Bench ctle is loaded by four strongarm_slicer cells; benches rx_input
+       and term load the pads with the real ctle and bias_gen: return loss
+       16.06 dB worst (ff_cold, -40 C), Rdiff 98.5 to 102.2 ohm.
+   * - L7
+     - The lane read its eye at the slicer clock pin's vdd/2 crossing, 26 ps
+       before the decision, and took its codes from stand-ins.
+     - serious
+     - The lane measures the data slicers' aperture in its own run at the
+       corner (a data step swept against the clock-pin crossing) and reads
+       the eye at the crossing plus that aperture. The trim and
+       interpolator codes remain stand-ins until the logic and the model
+       are built, and the log says so.
+     - Bench lane: aperture of D0 38.5 ps (tt), 50.9 (ss_hot), 50.6
+       (ss_cold), 29.0 ps (ff_cold). Codes from the logic on the model are
+       not built yet (pending item lane_codes).
+   * - L8
+     - The channel test compared the netlist with the fitted ladder's own
+       model over 5 ns, so the tails after 3 UI were never checked.
+     - minor
+     - The test compares the netlist's pulse with an FFT of the distributed
+       trace's S21 over 20 UI, tails included.
+     - tests/test_channel.py: peak within 2 %, each tail sample within
+       0.5 % of the peak; a copy of the netlist pulse with its tail scaled
+       by 1.05 must fail.
+   * - L9
+     - The lane drives the slicer input to about 0.76 V differential, beyond
+       the CTLE's linear range, which a linear model would not predict.
+     - serious
+     - The model is to carry the CTLE's large-signal transfer from its DC
+       sweep at the corner.
+     - Not built yet (the model). Bench ctle prints its 1 dB compression
+       point: 0.86 to 1.05 V of differential output over the corners, above
+       the 0.6 V the finding assumed.
+
+5. Review of the interpolator change
+====================================
+
+Moving the interpolator decode into the logic was read once more before it
+was built, and four findings (P1 to P4) are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A sampler bench at one code cannot find the worst spacing, because an
+       I/Q error changes sign across each quadrant; the clk_ref divider
+       loaded only the I receiver.
+     - serious
+     - Skew taken at codes 16 and 8; slope taken as the least over all 64
+       codes; a dummy cml_to_cmos on the Q receiver, its gate held shut.
+     - Bench sampler at both codes (section 4, L3); bench pi prints the
+       least slope; spice/clocking.spice carries the dummy.
+   * - P2
+     - Nothing checks that each interpolator line comes straight from a
+       flop, so a decode after the flops would pass the RTL bench.
+     - serious
+     - The flow counts line ports not driven by exactly one flop through
+       buffers or inverters, held to 0.
+     - Not built yet (the logic and its flow).
+   * - P3
+     - The CI time was understated.
+     - minor
+     - Each bench timed at tt before it enters CI; the lane's cost is the
+       figure to bring down.
+     - Bench lane prints cpu_seconds_per_bit (section 4, L2). CI's wall
+       time is recorded in section 6.
+   * - P4
+     - The Q slice was described both as rotated and as fed code_i + 16,
+       which together would put Q 32 codes from I.
+     - minor
+     - Both slices are wired alike and the Q slice receives code_i + 16.
+     - bonedge/interpolator.py (q_code, tests/test_interpolator.py); bench
+       pi drives the Q slice 16 codes after the I slice.
+
+6. Runs of the review benches
+=============================
+
+The benches that cover the findings were run on the schematics with
+`signoff sim signoff/lane.toml BENCH --corner CORNERS`, with `--samples N`
+for the mismatch runs. Their figures are listed below. Rows of the
+specification are also run by the sign-off at every corner they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 34 24
 
    * - Finding
      - Bench
-     - Figure at tt (schematic)
+     - Corners run
+     - Figure (schematic)
      - Verdict
-   * - R1
+   * - R1, L6
      - term
-     - Rdiff 98.9 to 101.0 ohm with the pads at 1.1 and 1.3 V common mode,
-       0.25 V swing, at -40, 27 and 105 C
+     - tt, ss_cold, ff_cold
+     - Rdiff 98.5 to 102.2 ohm with the pads at 1.1 and 1.3 V common mode,
+       0.25 V swing, at -40, 27 and 105 C, real CTLE load
      - holds; calibration itself not built
-   * - R2
+   * - L6
+     - rx_input
+     - tt, ss_cold, ff_cold
+     - return loss 16.06 dB worst (ff_cold, -40 C) with the real CTLE load
+     - holds
+   * - R2, L1
      - pi_boundary
-     - every quadrant boundary crossed both ways with skewed code bits: no
-       step above 5.7 degrees. The bench's own jumps of 15 codes between its
-       blocks reverse a pair that carries 15 units, which gives a runt and
-       max_step_deg = 228, extra_crossings = 4
-     - open: the bench must reach each boundary through steps that never
-       reverse a loaded pair, as the loop does
-   * - R5
+     - tt, ss_cold
+     - every quadrant boundary both ways, one line per update: largest
+       step 7.96 degrees (tt) and 8.06 degrees (ss_cold), no extra
+       crossing
+     - holds at the corners run
+   * - L1, L3, L4
+     - pi
+     - four corners
+     - INL 4.45, 3.10, 3.76 and 7.12 degrees; least step 2.46 degrees;
+       least slope 2.67 mV/ps; common mode 1.30 to 1.39 V
+     - holds
+   * - R5, P1
      - clocking
-     - clk_ref period 8.0000 ns with en low; ibias_ctle1 off at 3e-7 uA;
-       clock bias 19.8 uA in idle
+     - tt
+     - clk_ref period 8.0000 ns with en low; ibias_ctle1 off at 3e-9 uA;
+       clock bias 19.8 uA in idle; I and Q receiver outputs alike within
+       0.001 ps with the dummy converter on Q
      - holds
    * - R6
      - demux
-     - 0 errors in 20 words; worst setup 340.6 ps, worst hold 269.9 ps
+     - tt
+     - 0 errors in 20 words; worst setup 339.0 ps, worst hold 269.4 ps
        against the 150 ps rule
      - holds at tt; slow and fast corners argued on paper only
-   * - R8
+   * - L5
+     - ctle
+     - four corners
+     - output common mode 1.119 to 1.430 V; peaking 12.4 to 13.4 dB;
+       1 dB compression at 0.86 to 1.05 V of output
+     - holds within the slicers' 1.10 to 1.45 V
+   * - L5
+     - slicer
+     - four corners; 32 samples at tt
+     - offset at most 0.78 mV without mismatch at 1.10, 1.20 and 1.45 V;
+       17.7 mV worst of 32 samples
+     - holds
+   * - R8, L3, P1
      - sampler
-     - skew 0.000 UI nominal, 0.037 UI worst of 16 mismatch samples;
-       converter duty-cycle error 3.1 ps against the 2.5 ps target
-     - holds for the rows; the duty-cycle target is missed, and does not
-       enter the spacings because every slicer fires on a rising edge
+     - four corners; 16 samples at tt and ss_cold
+     - skew 0.0024 UI worst without mismatch (codes 16 and 8); 0.0425 UI
+       worst of 16 samples at tt, 0.0417 UI at ss_cold; converter
+       duty-cycle error 3.8 ps (tt) against the 2.5 ps target
+     - holds for the rows (ss_cold after the converter change of the note sampler_bank-mismatch-ss_cold); the duty-cycle target is missed and does not enter the spacings
+   * - L2, L7, P3
+     - lane
+     - four corners
+     - 0 errors in 296 to 304 PRBS7 bits; eye 557.6 to 760.3 mV and 0.658
+       to 0.785 UI at the sampling instant; 6.12 to 7.06 CPU s a bit
+     - rows hold; the lane's cost is over budget

@@ -23,39 +23,54 @@ measured rather than assumed ideal.
  far end -> channel -> pad_p/n -> [rx_pad] -> [term_leg x2, vcm_bias] -> [CTLE 1] -> [CTLE 2] -> din -> [sampler bank] -> d0 d1 e0 e1 -> [demux] -> data[7:0], edge[7:0], clk_250
  50 ohm/side  RLGC     200 fF/side        trim[4:0], higher code = lower R                          4 slicers, 4 CML-to-CMOS        staircase, /2 /4
                                                                                                      ^ pii, piq (CML)
- ck_i, ck_q (1 GHz, CML) -> [clk_receiver x2] -> [phase_interp: I slice, Q slice, Gray-code decoders] <- code_i, code_q = code_i + 16
-                                     |
+ ck_i, ck_q (1 GHz, CML) -> [clk_receiver x2] -> [phase_interp: I slice, Q slice] <- thi[15:0] sgi[1:0], thq[15:0] sgq[1:0]
+                                     |                                               (lines of code_i and code_i + 16,
+                                     |                                                each from its own flop in the logic)
                                      +-> [cml_to_cmos] -> [clk_div /8] -> clk_ref (125 MHz, free-running)
+                                     +-> [cml_to_cmos, gate shut] (dummy load on the Q receiver)
  iref (20 uA) -> [bias_gen] -> every block; the clock receivers' bias never switches off
 ```
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/lane.toml` on a clean
-clone (the CI command), on the schematics with estimated wire loads at the
+The figures below are from the schematics with estimated wire loads, at the
 corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and
-ff_cold (1.89 V, -40 C). No layout is extracted yet.
+ff_cold (1.89 V, -40 C). Each was made by `signoff sim signoff/lane.toml BENCH
+--corner CORNERS` (with `--samples N` for mismatch) on the sources of this
+commit, and `signoff run signoff/lane.toml` in CI runs the same decks with the
+same seeds. No layout is drawn or extracted yet, and no figure comes from the
+model, which is not built yet.
 
-| Row                    | Limit          | Result (schematic)                                  | Bench, run                      | Status |
+| Row                    | Limit          | Result (schematic)                                  | Bench, corners                  | Status |
 |------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
-| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.22 dB                                            | channel, tt                     | met    |
-| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, 4 corners                 | met (DC-search code, not calibration) |
-| Return loss, 0.1 to 2 GHz | at least 12 dB | 17.3 dB worst (ff_cold, -40 C)                  | rx_input, 4 corners             | met    |
-| Interpolator INL       | at most 18 deg | 3.8 (tt), 2.7 (ss_hot), 219 (ss_cold), 221 (ff_cold)| pi, 4 corners                   | open   |
-| Interpolator monotonic | step above 0   | 3.4 deg (tt), -6.5 (ss_cold), -7.9 (ff_cold)        | pi, 4 corners                   | open   |
-| Sampling skew          | at most 0.05 UI| 0.003 UI worst                                      | sampler, 4 corners              | met    |
-| Sampling skew, mismatch| at most 0.05 UI| 0.037 UI worst of 16 samples                        | sampler, tt                     | met    |
-| Slicer offset          | at most 60 mV  | 15.6 mV worst of 32 samples (sigma 6.1 mV)          | slicer, tt                      | met    |
-| PRBS7 errors, bits, eye, energy | see signoff/lane.limits.toml | the lane bench did not finish within 100 minutes at any corner | lane, 4 corners | open |
+| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel, tt                     | met    |
+| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, tt, ss_cold, ff_cold      | met (DC-search code, not calibration) |
+| Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | rx_input, tt, ss_cold, ff_cold  | met    |
+| Interpolator INL       | at most 18 deg | 4.45 (tt), 3.10 (ss_hot), 3.76 (ss_cold), 7.12 (ff_cold) | pi, 4 corners              | met    |
+| Interpolator monotonic | step above 0   | 2.46 deg least (ff_cold)                            | pi, 4 corners                   | met    |
+| Interpolator slope (own row) | at least 1.5 mV/ps | 2.67 mV/ps least over 64 codes (ss_hot, ss_cold) | pi, 4 corners          | met    |
+| Sampling skew          | at most 0.05 UI| 0.0023 (tt), 0.0027 UI (ss_cold), codes 16 and 8    | sampler, tt, ss_cold            | met    |
+| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0417 UI (ss_cold), worst of 16 samples | sampler, tt, ss_cold       | met    |
+| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.10, 1.20 and 1.45 V| slicer, tt                      | met    |
+| PRBS7 errors           | 0              | 0 errors in 296 (tt, ss_hot, ss_cold) and 304 bits (ff_cold) | lane, 4 corners        | met    |
+| Eye height at the sampling instant | at least 120 mV | 613.8 (tt), 760.3 (ss_hot), 759.4 (ss_cold), 557.6 mV (ff_cold) | lane, 4 corners | met |
+| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.785 UI (ff_cold) | lane, 4 corners | met |
+| Energy                 | at most 38 pJ/bit (tt) | 12.79 pJ/bit at tt (11.08 to 15.23 at the others) | lane, 4 corners        | met    |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.19 (tt), 7.06 (ss_hot), 6.21 (ss_cold), 6.12 (ff_cold) | lane, 4 corners      | open   |
 
-The lane's first steps did finish at every corner in that run. The trim
-search chose codes 15 (tt), 23 (ss_hot), 26 (ss_cold) and 4 (ff_cold), and the
-edge samplers were placed within 8.3 ps of the median crossing. A separate run of
-the lane's front-end step at tt (channel, pads, termination, CTLE and slicer
-loads, 160 PRBS7 bits) gave an inner eye
-of 666 mV and 0.74 UI at its best phase, with the median crossing 250 ps from
-the eye centre. The design review's own benches and their figures at tt are in
-doc/design_review.rst, and the blocks' datasheet sections are
+The lane rows come from one lane run at the four corners in parallel, which
+took 42 to 49 minutes a corner. At each corner the run first searches the
+trim code (14 at tt, 26 at ss_hot, 23 at ss_cold, 5 at ff_cold), simulates the
+front end, measures the interpolator's phase table at the slicers' clock pins
+and each slicer's aperture (38.5 ps at tt, 50.9 at ss_hot, 50.6 at ss_cold and
+29.0 at ff_cold for D0), and chooses the interpolator code (code_i 2, 57, 53
+and 40). It then runs the whole transistor lane with PRBS7 for 340 bits and
+compares the bits after settling. The eye is read at the data slicers'
+sampling instant: the clock-pin crossing plus the aperture the run measured.
+The other rows without figures (model agreement, tracking, relock, logic and
+the logic's flow) belong to parts that are not built yet and stand in
+signoff/pending. The design review's findings and the runs of its benches are
+in doc/design_review.rst, and the blocks' datasheet sections are
 doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
 
 The trim code in these runs comes from a DC run of the legs at 1.2 V common
@@ -63,11 +78,12 @@ mode, which stands in for the calibration loop until the replica and comparator
 are built. The interpolator code comes from the lane's first model step: the
 edge samplers are put on the median zero crossing of the slicer input, and the
 data samplers follow through the phase table measured at the slicers' clock
-pins. The lane reads its eye at the data slicers' clock-pin crossing of vdd/2.
-The sampler bench puts the sampling instant 26 ps after that crossing at tt
-(its aperture), which the lane run does not add. A transient run shows no low
-error rate: it proves only that the bits it compared were right, and ngspice's
-devices add no noise in a transient.
+pins. The log of the lane bench says so at every corner. A transient run shows
+no low error rate: it proves only that the bits it compared were right, and
+ngspice's devices add no noise in a transient.
+
+The simulations use KLU, trapezoidal integration with `xmu = 0.48` and a 10
+ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared).
 
 ## 3. Use
 
