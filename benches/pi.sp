@@ -17,10 +17,15 @@ Phase interpolator phase, swing, slope and common mode over all codes
 .param tl      = 50p
 .param tsign   = {tcode-100p}
 .param ncodes  = 65
-.param tstop   = {tstart + ncodes*tcode}
+.param tend    = {tstart + ncodes*tcode}
+
+* The slope of the last window reads 10 ps past a crossing that can fall at
+* its very end, so the run goes on a little longer.
+.param tstop   = {tend + 100p}
 .csparam tcode   = {tcode}
 .csparam tsettle = {tsettle}
 .csparam tstart  = {tstart}
+.csparam tend    = {tend}
 .csparam tstop   = {tstop}
 
 * bench clocks as in the lane: 1.3 V common mode, 0.8 V open-circuit swing a
@@ -296,7 +301,7 @@ while c < 64
   let c = c + 1
 end
 
-meas tran idd_avg avg i(vpi) from=$&tstart to=$&tstop
+meas tran idd_avg avg i(vpi) from=$&tstart to=$&tend
 
 echo "code  phase_i  phase_q  swing_i  swing_q  slope_i  slope_q  cm_i  cm_q"
 let c = 0

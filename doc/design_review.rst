@@ -188,8 +188,8 @@ them are in section 6.
      - fatal
      - pi_decoder removed. Each pi_slice takes therm[15:0] and sign[1:0],
        which the logic is to drive from its own flops, one line per update.
-     - Bench pi at four corners: INL 4.45 (tt), 3.10 (ss_hot), 3.76
-       (ss_cold) and 7.12 degrees (ff_cold), smallest step 2.46 degrees at
+     - Bench pi at four corners: INL 4.41 (tt), 3.06 (ss_hot), 3.70
+       (ss_cold) and 7.05 degrees (ff_cold), smallest step 2.50 degrees at
        ff_cold (rows pi_inl, pi_monotonic). Bench pi_boundary, one line per
        update, at tt and ss_cold only. The logic's pi_code and its check
        that no update changes two lines are not built yet.
@@ -201,10 +201,11 @@ them are in section 6.
        and the transient benches, decoders removed. Plain trap rang in the
        via and connector sections and cost more; the note
        lane-trapezoidal-ringing gives the four settings compared.
-     - Bench lane prints cpu_seconds_per_bit: 6.19 (tt), 7.06 (ss_hot),
-       6.21 (ss_cold), 6.12 (ff_cold) against the 3.9 s budget, which is
-       not met (own pending item lane_cost). Its time limit is 90 minutes
-       from a run that took 42 to 49 minutes a corner.
+     - Bench lane prints cpu_seconds_per_bit: 7.21 (tt), 7.93 (ss_hot),
+       7.10 (ss_cold), 6.94 (ff_cold) in CI against the 3.9 s budget,
+       which is not met (own pending item lane_cost). Its time limit is 90
+       minutes; in CI it took about 57 minutes at the four corners in
+       parallel.
    * - L3
      - The sampler bench used ideal square clocks, about 6 mV/ps at the
        crossing, where the interpolator gave about 0.7 mV/ps.
@@ -212,8 +213,8 @@ them are in section 6.
      - Interpolator output slope at least 1.5 mV/ps at every corner; the
        sampler bench is clocked through the clock receivers and the
        interpolator; mismatch samples at tt and at ss_cold.
-     - Bench pi: least slope over 64 codes 2.67 mV/ps (ss_hot and ss_cold;
-       own row pi_slope). Bench sampler: skew 0.0023 UI at tt and 0.0027 UI
+     - Bench pi: least slope over 64 codes 2.53 mV/ps (ss_hot; own row
+       pi_slope). Bench sampler: skew 0.0027 UI at tt and 0.0024 UI
        at ss_cold without mismatch; worst of 16 mismatch samples 0.0425 UI
        at tt and 0.0417 UI at ss_cold (rows sampling_skew,
        sampling_skew_mismatch and own row sampling_skew_mismatch_ss_cold).
@@ -258,8 +259,8 @@ them are in section 6.
        the eye at the crossing plus that aperture. The trim and
        interpolator codes remain stand-ins until the logic and the model
        are built, and the log says so.
-     - Bench lane: aperture of D0 38.5 ps (tt), 50.9 (ss_hot), 50.6
-       (ss_cold), 29.0 ps (ff_cold). Codes from the logic on the model are
+     - Bench lane in CI: aperture of D0 37.3 ps (tt), 51.4 (ss_hot), 49.2
+       (ss_cold), 28.6 ps (ff_cold). Codes from the logic on the model are
        not built yet (pending item lane_codes).
    * - L8
      - The channel test compared the netlist with the fitted ladder's own
@@ -364,8 +365,8 @@ specification are also run by the sign-off at every corner they name.
    * - L1, L3, L4
      - pi
      - four corners
-     - INL 4.45, 3.10, 3.76 and 7.12 degrees; least step 2.46 degrees;
-       least slope 2.67 mV/ps; common mode 1.30 to 1.39 V
+     - INL 4.41, 3.06, 3.70 and 7.05 degrees; least step 2.50 degrees;
+       least slope 2.53 mV/ps; common mode 1.30 to 1.39 V
      - holds
    * - R5, P1
      - clocking
@@ -395,13 +396,13 @@ specification are also run by the sign-off at every corner they name.
    * - R8, L3, P1
      - sampler
      - four corners; 16 samples at tt and ss_cold
-     - skew 0.0024 UI worst without mismatch (codes 16 and 8); 0.0425 UI
+     - skew 0.0027 UI worst without mismatch (codes 16 and 8); 0.0425 UI
        worst of 16 samples at tt, 0.0417 UI at ss_cold; converter
        duty-cycle error 3.8 ps (tt) against the 2.5 ps target
      - holds for the rows (ss_cold after the converter change of the note sampler_bank-mismatch-ss_cold); the duty-cycle target is missed and does not enter the spacings
    * - L2, L7, P3
      - lane
      - four corners
-     - 0 errors in 296 to 304 PRBS7 bits; eye 557.6 to 760.3 mV and 0.658
-       to 0.785 UI at the sampling instant; 6.12 to 7.06 CPU s a bit
+     - 0 errors in 296 to 304 PRBS7 bits; eye 554.6 to 763.4 mV and 0.658
+       to 0.786 UI at the sampling instant; 6.94 to 7.93 CPU s a bit (CI)
      - rows hold; the lane's cost is over budget

@@ -35,42 +35,44 @@ measured rather than assumed ideal.
 
 The figures below are from the schematics with estimated wire loads, at the
 corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and
-ff_cold (1.89 V, -40 C). Each was made by `signoff sim signoff/lane.toml BENCH
---corner CORNERS` (with `--samples N` for mismatch) on the sources of this
-commit, and `signoff run signoff/lane.toml` in CI runs the same decks with the
-same seeds. No layout is drawn or extracted yet, and no figure comes from the
+ff_cold (1.89 V, -40 C). They come from the CI run of `signoff run
+signoff/lane.toml` on a clean clone, except the interpolator at ff_cold,
+whose bench in that run failed on a measurement window at the end of the run
+and was rerun with `signoff sim signoff/lane.toml pi --corner ff_cold` after
+the fix. No layout is drawn or extracted yet, and no figure comes from the
 model, which is not built yet.
 
 | Row                    | Limit          | Result (schematic)                                  | Bench, corners                  | Status |
 |------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
 | Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel, tt                     | met    |
-| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, tt, ss_cold, ff_cold      | met (DC-search code, not calibration) |
-| Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | rx_input, tt, ss_cold, ff_cold  | met    |
-| Interpolator INL       | at most 18 deg | 4.45 (tt), 3.10 (ss_hot), 3.76 (ss_cold), 7.12 (ff_cold) | pi, 4 corners              | met    |
-| Interpolator monotonic | step above 0   | 2.46 deg least (ff_cold)                            | pi, 4 corners                   | met    |
-| Interpolator slope (own row) | at least 1.5 mV/ps | 2.67 mV/ps least over 64 codes (ss_hot, ss_cold) | pi, 4 corners          | met    |
-| Sampling skew          | at most 0.05 UI| 0.0023 (tt), 0.0027 UI (ss_cold), codes 16 and 8    | sampler, tt, ss_cold            | met    |
-| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0417 UI (ss_cold), worst of 16 samples | sampler, tt, ss_cold       | met    |
+| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, 4 corners                 | met (DC-search code, not calibration) |
+| Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | rx_input, 4 corners             | met    |
+| Interpolator INL       | at most 18 deg | 4.41 (tt), 3.06 (ss_hot), 3.70 (ss_cold), 7.05 (ff_cold) | pi, 4 corners           | met    |
+| Interpolator monotonic | step above 0   | 2.50 deg least (ff_cold), 3.97 at tt            | pi, 4 corners                   | met    |
+| Interpolator slope (own row) | at least 1.5 mV/ps | 2.53 mV/ps least over 64 codes (ss_hot)   | pi, 4 corners                   | met    |
+| Sampling skew          | at most 0.05 UI| 0.0027 UI worst (tt and ff_cold), codes 16 and 8    | sampler, 4 corners              | met    |
+| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0417 UI (ss_cold, own row), worst of 16 samples | sampler, tt, ss_cold | met |
 | Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.10, 1.20 and 1.45 V| slicer, tt                      | met    |
 | PRBS7 errors           | 0              | 0 errors in 296 (tt, ss_hot, ss_cold) and 304 bits (ff_cold) | lane, 4 corners        | met    |
-| Eye height at the sampling instant | at least 120 mV | 613.8 (tt), 760.3 (ss_hot), 759.4 (ss_cold), 557.6 mV (ff_cold) | lane, 4 corners | met |
-| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.785 UI (ff_cold) | lane, 4 corners | met |
-| Energy                 | at most 38 pJ/bit (tt) | 12.79 pJ/bit at tt (11.08 to 15.23 at the others) | lane, 4 corners        | met    |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.19 (tt), 7.06 (ss_hot), 6.21 (ss_cold), 6.12 (ff_cold) | lane, 4 corners      | open   |
+| Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 763.4 (ss_hot), 760.2 (ss_cold), 554.6 mV (ff_cold) | lane, 4 corners | met |
+| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | lane, 4 corners | met |
+| Energy                 | at most 38 pJ/bit (tt) | 13.08 pJ/bit at tt (10.48 to 15.53 at the others) | lane, 4 corners        | met    |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 7.21 (tt), 7.93 (ss_hot), 7.10 (ss_cold), 6.94 (ff_cold) | lane, 4 corners      | open   |
 
-The lane rows come from one lane run at the four corners in parallel, which
-took 42 to 49 minutes a corner. At each corner the run first searches the
-trim code (14 at tt, 26 at ss_hot, 23 at ss_cold, 5 at ff_cold), simulates the
-front end, measures the interpolator's phase table at the slicers' clock pins
-and each slicer's aperture (38.5 ps at tt, 50.9 at ss_hot, 50.6 at ss_cold and
-29.0 at ff_cold for D0), and chooses the interpolator code (code_i 2, 57, 53
-and 40). It then runs the whole transistor lane with PRBS7 for 340 bits and
-compares the bits after settling. The eye is read at the data slicers'
-sampling instant: the clock-pin crossing plus the aperture the run measured.
-The other rows without figures (model agreement, tracking, relock, logic and
-the logic's flow) belong to parts that are not built yet and stand in
-signoff/pending. The design review's findings and the runs of its benches are
-in doc/design_review.rst, and the blocks' datasheet sections are
+The lane rows come from the lane bench at the four corners in parallel,
+which took about 58 minutes with the other benches sharing the machine's
+eight cores. At each corner the run first searches the trim code (14 at tt,
+26 at ss_hot, 23 at ss_cold, 5 at ff_cold), simulates the front end, measures
+the interpolator's phase table at the slicers' clock pins and each slicer's
+aperture (37.3 ps at tt, 51.4 at ss_hot, 49.2 at ss_cold and 28.6 at ff_cold
+for D0), and chooses the interpolator code (code_i 3, 26, 56 and 41). It then
+runs the whole transistor lane with PRBS7 for 340 bits and compares the bits
+after settling. The eye is read at the data slicers' sampling instant, the
+clock-pin crossing plus the aperture the run measured. The rows without
+figures (model agreement, tracking, relock, logic and the logic's flow)
+belong to parts that are not built yet and stand in signoff/pending. The
+design review's findings and the runs of its benches are in
+doc/design_review.rst, and the blocks' datasheet sections are
 doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
 
 The trim code in these runs comes from a DC run of the legs at 1.2 V common

@@ -73,20 +73,20 @@ The devices of a slice are listed below. A slice has 117 transistor instances, 3
 
 ## 5. Performance
 
-Every figure below comes from the schematic with its estimated wire loads, in the pi and pi_boundary testbenches of section 6. The pi figures are the worse of the two slices over all 64 codes.
+Every figure below comes from the schematic with its estimated wire loads, in the pi and pi_boundary testbenches of section 6. The pi figures at tt, ss_hot and ss_cold are from the CI run of the sign-off, and those at ff_cold from a rerun of the pi testbench at that corner after its last measurement window was lengthened. The pi figures are the worse of the two slices over all 64 codes.
 
 The figures from the pi testbench at each corner are listed below.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit or target |
 |---|---|---|---|---|---|
-| INL (deg) | 4.45 | 3.10 | 3.76 | 7.12 | at most 18, aim 12 |
-| smallest step (deg) | 3.95 | 4.57 | 4.08 | 2.46 | above 0 |
-| largest step (deg) | 7.24 | 7.61 | 7.68 | 9.03 | |
-| least output swing (mVppd) | 987 | 797 | 820 | 1233 | |
-| least slope at the crossings (mV/ps) | 2.97 | 2.67 | 2.67 | 3.15 | at least 1.5 |
-| output common mode (V) | 1.337 to 1.356 | 1.301 to 1.329 | 1.326 to 1.342 | 1.375 to 1.390 | 1.2 to 1.5 |
-| Q slice against I slice, from 90 deg (deg) | 0.19 | 0.40 | 0.63 | 1.48 | |
-| code 0 read again after the turn (deg) | 0.11 | 0.41 | 0.25 | 0.11 | |
+| INL (deg) | 4.41 | 3.06 | 3.70 | 7.05 | at most 18, aim 12 |
+| smallest step (deg) | 3.97 | 4.59 | 4.11 | 2.50 | above 0 |
+| largest step (deg) | 7.24 | 7.61 | 7.68 | 9.00 | |
+| least output swing (mVppd) | 979 | 792 | 814 | 1222 | |
+| least slope at the crossings (mV/ps) | 3.10 | 2.53 | 2.66 | 3.15 | at least 1.5 |
+| output common mode (V) | 1.337 to 1.356 | 1.301 to 1.330 | 1.326 to 1.343 | 1.375 to 1.390 | 1.2 to 1.5 |
+| Q slice against I slice, from 90 deg (deg) | 0.19 | 0.43 | 0.62 | 1.44 | |
+| code 0 read again after the turn (deg) | 0.09 | 0.40 | 0.24 | 0.12 | |
 | supply current per slice (mA) | 1.48 | 1.26 | 1.23 | 1.75 | about 1.5 at tt |
 
 The supply current leaves out the 20 uA of ibias, which bias_gen draws. Within each quadrant the steps are largest in its first third and smallest at its end (about 7 and 4 degrees at tt), because the integrated ramps are still slightly curved. At ff_cold the loads and capacitors are lowest, the pole is shortest and the curvature largest, which sets the worst INL. The slope is least a quarter of the way into each quadrant and largest at the boundary codes. The Q slice tracks the I slice within 1.5 degrees at every code, with the dummy converter on the Q receiver in place.
@@ -126,6 +126,6 @@ Both testbenches spend 4.9 to 5.4 s of CPU a simulated nanosecond. The two slice
 
 ## 7. Verification status
 
-The pi testbench was run at each of the four corners and pi_boundary at tt and ss_cold, all on the same slice schematic with estimated wire loads. The pi runs at ss_cold and ff_cold were made before the last change to strongarm_slicer, which sits behind the converters and does not load the slices. pi_boundary has not been run at ss_hot or ff_cold. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
+The pi testbench was run at each of the four corners and pi_boundary at tt and ss_cold, all on the same slice schematic with estimated wire loads. The pi runs include the converters' last change (a larger tail current, 15.4 fF of clock load at tt instead of 14.3 fF). The pi_boundary runs were made before that change, and pi_boundary has not been run at ss_hot or ff_cold. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
 
 The output swing is 0.8 to 1.75 Vppd over the codes and corners, and the common mode stays within the converters' 1.2 to 1.5 V. The converters have been exercised with these swings as the load of the two testbenches above, in the sampler testbench at tt and ss_cold and in the lane run at the four corners.

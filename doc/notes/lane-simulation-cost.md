@@ -8,11 +8,11 @@ and the two interpolator decoders took about a third of the time.
 
 The decks now set `klu method=trap xmu=0.48` with a 10 ps step (the note
 lane-trapezoidal-ringing gives the settings compared), and the decoders are
-removed. The lane bench at tt, ss_hot, ss_cold and ff_cold, the four corners
-running together with block benches sharing the eight cores, then took 42 to
-49 minutes a corner on the schematic. Its whole-lane step printed 6.19 (tt),
-7.06 (ss_hot), 6.21 (ss_cold) and 6.12 (ff_cold) CPU seconds a bit over
-about 9100 equations, against the plan's budget of 3.9 s a bit. Newton
-iterations at every time point, over every transistor of the lane, still
-dominate. The bench's limit is 90 minutes, and the cost stays an open item
-(lane_cost) until the lane runs faster.
+removed. In the CI run on a clean clone, the lane bench at tt, ss_hot,
+ss_cold and ff_cold, the four corners running together with the other
+benches on the eight cores, took about 57 minutes on the schematic. Its
+whole-lane step printed 7.21 (tt), 7.93 (ss_hot), 7.10 (ss_cold) and 6.94
+(ff_cold) CPU seconds a bit over about 9100 equations, against the plan's
+budget of 3.9 s a bit. Newton iterations at every time point, over every
+transistor of the lane, still dominate. The bench's limit is 90 minutes,
+and the cost stays an open item (lane_cost) until the lane runs faster.
