@@ -57,7 +57,7 @@ model, which is not built yet.
 | Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 763.4 (ss_hot), 760.2 (ss_cold), 554.6 mV (ff_cold) | lane, 4 corners | met |
 | Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | lane, 4 corners | met |
 | Energy                 | at most 38 pJ/bit (tt) | 13.08 pJ/bit at tt (10.48 to 15.53 at the others) | lane, 4 corners        | met    |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 7.21 (tt), 7.93 (ss_hot), 7.10 (ss_cold), 6.94 (ff_cold) | lane, 4 corners      | open   |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.63 to 7.93 over the corners in two CI runs (7.21 and 6.88 at tt) | lane, 4 corners | open |
 
 The lane rows come from the lane bench at the four corners in parallel,
 which took about 58 minutes with the other benches sharing the machine's
@@ -83,6 +83,11 @@ data samplers follow through the phase table measured at the slicers' clock
 pins. The log of the lane bench says so at every corner. A transient run shows
 no low error rate: it proves only that the bits it compared were right, and
 ngspice's devices add no noise in a transient.
+
+The slicer-input eye at tt (doc/plots/eye_tt.png) is from a separate run of
+the lane bench at tt on the same sources (`signoff sim signoff/lane.toml lane
+--corner tt`, as `make lane` runs it), which gave the same
+figures as CI: 0 errors in 296 bits and a 608.1 mV, 0.708 UI eye.
 
 The simulations use KLU, trapezoidal integration with `xmu = 0.48` and a 10
 ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared).
