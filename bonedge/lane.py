@@ -25,7 +25,6 @@ BIT_RATE     = 2e9
 UI           = 1 / BIT_RATE
 CLOCK_PERIOD = 1e-9
 CODES        = interpolator.CODES
-Q_OFFSET     = interpolator.Q_OFFSET
 
 LINE_CM      = 1.2      # far-end common mode, V
 LINE_SWING   = 1.0      # open-circuit differential swing per side pair, so 1.0 Vppd into 100 ohm
@@ -485,10 +484,9 @@ LANE_PROBES = ["v(xlane.din_p)", "v(xlane.din_n)", *[f"v({name})" for name in OU
 def run_lane(setup, trim, code):
     bits = prbs.prbs7(LANE_BITS)
     stop = LANE_BITS * UI
-    code_q = (code + Q_OFFSET) % CODES
     body = "\n".join([
         setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
-        logic_levels("trim", trim, 5), line_sources("i", [code]), line_sources("q", [code_q]),
+        logic_levels("trim", trim, 5), line_sources("i", [code]), line_sources("q", [interpolator.q_code(code)]),
         "ven_bias en_bias 0 {vdd}", "ven_clk en_clk 0 {vdd}",
         "vrst rst 0 PWL(0 {vdd} 6n {vdd} 6.05n 0)",
         "xlane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref trim0 trim1 trim2 trim3 trim4",
