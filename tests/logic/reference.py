@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# reference.py  Word-by-word reference of the loop logic
+# ------------------------------------------------------------------------------
+
+from bonedge import interpolator
+
+CODES          = interpolator.CODES
+UNITS          = interpolator.UNITS
+FRACTION       = 12
+ONE_CODE       = 1 << FRACTION
+PHASE_MODULUS  = CODES << FRACTION
+INTEGRAL_LIMIT = 2047
+DELTA_LIMIT    = 4095
+
+
+def lines_of(code):
+    """Lines of a code as (therm tuple, sign tuple)."""
+    therm, sign = interpolator.lines(code)
+    return tuple(therm), tuple(sign)
+
+
+def changed_lines(before, after):
+    """Names of the lines that differ between two (therm, sign) states."""
+    names = [f"therm[{unit}]" for unit in range(UNITS) if before[0][unit] != after[0][unit]]
+    names += [f"sign[{pair}]" for pair in range(2) if before[1][pair] != after[1][pair]]
+    return names
+
+
+def pair_carries_unit(lines, pair):
+    """True when the pair that sign[pair] inverts carries at least one unit."""
+    q_units = sum(lines[0])
+    return (UNITS - q_units if pair == 0 else q_units) > 0
+
+
+# Weights to code: a half-way boundary step has the weights of its boundary code.
+_CODE_OF_WEIGHTS = {interpolator.weights(code): code for code in range(CODES)}
+
+
+def code_of_lines(lines):
+    """Code whose weights the lines carry, or None for weights no code has."""
+    therm, sign = lines
+    q_units = sum(therm)
+    weights = ((UNITS - q_units) * (1 - 2 * sign[0]), q_units * (1 - 2 * sign[1]))
+    return _CODE_OF_WEIGHTS.get(weights)
+
+
+# ------------------------------------------------------------------------------
+# Votes
+# ------------------------------------------------------------------------------
+
+def votes(data, edges, last_data, last_edge):
+    """Early and late counts of one word, bit 0 first."""
+    early = late = 0
+    for k in range(16):
+        previous = last_data if k == 0 else data[k - 1]
+        sample = last_edge if k == 0 else edges[k - 1]
+        if previous != data[k]:
+            if sample == previous:
+                early += 1
+            else:
+                late += 1
+    return early, late
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+def clamp(value, limit):
+    return max(-limit, min(limit, value))
+
+
+def filter_step(phase, integral, early, late, kp_shift, ki_shift, hold=False):
+    """One unfrozen update of the phase accumulator; returns (phase, integral).
+
+    hold keeps the integral, as while acquiring.
+    """
+    vote = (early > late) - (late > early)
+    if not hold:
+        integral = clamp(integral + vote * (ONE_CODE >> ki_shift), INTEGRAL_LIMIT)
+    delta = clamp(vote * (ONE_CODE >> kp_shift) + integral, DELTA_LIMIT)
+    return (phase + delta) % PHASE_MODULUS, integral
+
+
+def code_of_phase(phase):
+    return phase >> FRACTION
+
+
+# ------------------------------------------------------------------------------
+# Interpolator lines
+# ------------------------------------------------------------------------------
+
+def _one_line(before, after):
+    return len(changed_lines(before, after)) == 1
+
+
+def pi_step(applied, lines, target):
+    """One unfrozen update of a slice; returns (applied code, lines)."""
+    if lines == lines_of(target):
+        return applied, lines
+    toward = (applied + 1) % CODES if (target - applied) % CODES <= CODES // 2 else (applied - 1) % CODES
+    goal = lines_of(toward)
+    changed = changed_lines(lines, goal)
+    therms = [name for name in changed if name.startswith("therm")]
+    signs = [name for name in changed if name.startswith("sign")]
+
+    if not changed:
+        return toward, lines
+    if len(therms) == 1 and not signs:
+        return toward, goal
+    if not therms and len(signs) == 1 and not pair_carries_unit(lines, int(signs[0][5])):
+        return toward, goal
+    if len(therms) == 1 and len(signs) == 1:
+        pair = int(signs[0][5])
+        if not pair_carries_unit(lines, pair):
+            return applied, (lines[0], goal[1])
+        return applied, (goal[0], lines[1])
+    # Halfway through a boundary step, the way round turned with the target 32 codes off
+    return applied, lines_of(applied)
+
+
+# ------------------------------------------------------------------------------
+# PRBS
+# ------------------------------------------------------------------------------
+
+PRBS_TAPS = {"prbs7": (7, 6), "prbs31": (31, 28)}
+
+
+class PrbsMonitor:
+    """Self-synchronising count of bits that break the pattern's recurrence."""
+
+    def __init__(self, pattern):
+        self.length, self.tap = PRBS_TAPS[pattern]
+        self.history = []
+
+    def restart(self):
+        self.history = []
+
+    def word(self, data):
+        """Bits of the word (bit 0 first) that break the recurrence, -1 while filling."""
+        errors = 0
+        filling = False
+        for bit in data:
+            if len(self.history) >= self.length:
+                errors += bit != (self.history[-self.length] ^ self.history[-self.tap])
+            else:
+                filling = True
+            self.history.append(bit)
+            del self.history[:-self.length]
+        return -1 if filling else errors
+
+
+# ------------------------------------------------------------------------------
+# Termination replica
+# ------------------------------------------------------------------------------
+
+# Conductance-weighted segments: 133 ohm at code 0 to 80 ohm at code 31.
+G_LOW  = 0.0075
+G_HIGH = 0.0125
+
+
+def replica_ohms(code):
+    return 1.0 / (G_LOW + code * (G_HIGH - G_LOW) / 31)
+
+
+def transition_code(r_ext):
+    """Highest code whose replica is above r_ext, or -1 when none is."""
+    above = [code for code in range(32) if replica_ohms(code) > r_ext]
+    return max(above) if above else -1

@@ -1,0 +1,223 @@
+# Lane logic
+
+## 1. Design
+
+The lane logic is synthesisable SystemVerilog in rtl/, one module a file, under the top rx_logic. It joins the demux's 8 data and 8 edge samples at 250 MHz into 16-bit words, votes early or late on every transition, filters the votes into the interpolator code code_i and drives the thermometer and sign lines of both interpolator slices from its own flops. It also calibrates the termination, checks a PRBS7 or PRBS31 pattern, holds the register block and sequences bring-up, idle and wake.
+
+The modules are listed below.
+
+| Module | Clock | Function |
+|---|---|---|
+| rx_gearbox | clk_250, clk_word | 8 + 8 bits at 250 MHz to 16 + 16 bits, time order kept, and clk_word = clk_250 / 2 |
+| ee_vote | clk_word | early and late counts of a word's transitions |
+| cdr_filter | clk_word | proportional plus integral filter on an 18-bit phase accumulator |
+| pi_code | clk_word | one flop for every interpolator line, one line a slice moved per update |
+| prbs_check | clk_word | self-synchronising PRBS7 and PRBS31 checker, lock flag, saturating error counter |
+| term_cal | clk_ref | binary search of the termination trim with a final comparison and a time-out |
+| rx_regs | clk_ref, clk_word | APB register block and the handshakes that carry its settings and status |
+| rx_seq | clk_ref, clk_word | bring-up, idle and wake sequencer, freeze handshake and hold, acquire gears |
+| rx_sync | any | two-flop synchroniser cell, used for every crossing between clk_ref and clk_word and for the resets |
+
+### 1.1 Clocks and resets
+
+clk_250 comes from the demux and runs only while en_clk is high and div_rst is low. clk_word is clk_250 divided by two in the flop `gearbox.divider`, a generated clock that the flow must declare as such. clk_ref is the 125 MHz output of the clock receivers, which run on ibias_on, so it runs from reset whatever en_bias does. clk_ref and clk_word are plesiochronous.
+
+rst_n resets every flop at once. Each domain leaves reset through its own rx_sync on its own clock, so the word-clock domain stays in reset until clk_word first runs, after the first en_clk.
+
+The gearbox takes the first half-word on the clk_250 edge that raises clk_word and joins the word on the edge that lowers it. Its word register on clk_word then holds word n from edge n. Nothing that clk_word samples changes on a rising edge of clk_word, so the generated clock has no hold race with clk_250 in simulation or in the netlist.
+
+### 1.2 Loop
+
+Word n is the word that the gearbox register holds from edge n of clk_word. ee_vote registers its counts at edge n+1, cdr_filter updates at edge n+2 with them, and pi_code steps at edge n+3 toward the code_i registered at edge n+2. The demux capture and the gearbox take one word clock of the two that the loop contract counts as front-end latency.
+
+ee_vote takes, for k = 0 to 15, the data sample before the bit, the edge sample between and the data sample of the bit, with the previous word's d[15] and e[15] held in flops for k = 0. A transition is voted early when the edge sample equals the old bit, which means the clock is early and the code must rise, and late when it equals the new bit.
+
+cdr_filter keeps an 18-bit phase (6 code bits and 12 fraction bits, wrapping every 64 codes) and a signed integral in units of 2^-12 code a word. With vote = +1 when early_count > late_count, -1 when late_count > early_count and 0 otherwise, every unfrozen update computes
+
+    integral' = clamp(integral + vote * (4096 >> ki_shift), -2047, +2047)
+    delta     = clamp(vote * (4096 >> kp_shift) + integral', -4095, +4095)
+    phase'    = (phase + delta) mod 2^18,   code_i = phase'[17:12]
+
+so code_i moves at most one step an update. While acquire is high, kp_shift is kp_acq_shift + acquire_step and the integral is held (integral' = integral), so a large pull-in does not wind it up and the frequency learnt before idle is kept. Otherwise kp_shift is kp_track_shift. A code override loads phase = {code, 12'b0} on every word clock while it is enabled and holds the integral. Freeze holds every register of cdr_filter and pi_code, and freeze_ack follows freeze one edge later, after the edge that held them.
+
+Because 64 codes span one clock period of two UI, every eye has two lock points 32 codes apart.
+
+### 1.3 Interpolator lines
+
+pi_code keeps each slice's applied code and its 18 lines, every line a flop that drives its port of rx_logic with no logic after it. The I slice moves toward code_i and the Q slice toward (code_i + 16) mod 64. In each unfrozen update a slice whose lines already equal those of its target stays put. Otherwise it takes the neighbouring code on the shorter way round (up on a tie). If that code's lines differ from the present ones in one line, the line changes and the slice takes that code. At a quadrant boundary the lines differ in a thermometer line and a sign. The sign changes first when its pair carries no unit, else the thermometer line does, and the slice takes the new code once its lines equal the new code's. A boundary step therefore takes two updates and a sign moves only while its pair carries no unit before and after.
+
+One case lies outside that rule. When a slice is halfway through a boundary step and its target is 32 codes away, the shorter way round can turn, and the next code then differs in two thermometer lines. pi_code then returns the lines to the applied code, which is one line away. This needs a target running a whole half turn ahead of the slice, which a code override, or kp_track_shift at 0 with a lasting frequency offset, can produce.
+
+The line ports were checked on the Yosys generic netlist of rx_logic (synth -top rx_logic): every one of the 36 line bits is the Q output of a flop.
+
+### 1.4 PRBS checker
+
+prbs_check predicts each bit from the 31 bits before it, s[n] = s[n-7] xor s[n-6] for PRBS7 and s[n-31] xor s[n-28] for PRBS31, in time order with bit 0 of a word first. Out of lock the history is the received bits, so the checker finds the pattern's state by itself. After 8 words without a wrong prediction and with a non-zero history it locks, and from then on the history runs on its own predictions, so one wrong bit counts once. Four words in a row with errors drop the lock, and the checker resynchronises on its own. Freeze and a change of pattern also drop it. The 16-bit error counter saturates and counts only in lock.
+
+### 1.5 Calibration
+
+term_cal is started by a rising edge of its start input and searches the trim code MSB first with cal_hi through its own two-flop synchroniser, then makes one more comparison at the result. The result is the highest code whose replica is above rext, and failure is set only when code 31 still asks for a higher code or code 0 still asks for a lower one, with the rail code kept. A termination whose nearest code is 31 therefore calibrates to 30 without failure, one step (about 1.6 %) high. The sequencer waits for busy to rise and fall, and gives up after 16 clk_ref cycles if busy never rises. The trim output is term_cal's own trim flops unless the trim override is enabled, so the settle count applies to the replica exactly.
+
+## 2. Sequences
+
+The sequencer runs on clk_ref and counts in clk_ref cycles, except the frozen word clocks at release and the acquire gears, which rx_seq counts on clk_word. Bring-up starts at reset release with no register access. Its states are listed below.
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| START | 0 | en_bias low, en_clk low, div_rst high, freeze requested | the first clk_ref edge after reset |
+| BIAS | 1 | en_bias high | 64 cycles at bring-up and restart, 16 at wake |
+| CALIBRATE | 2 | term_cal started | busy has risen and fallen |
+| CLOCKS | 3 | en_clk high, div_rst low | the next cycle, which lowers the freeze request |
+| RUN | 4 | freeze released after the hold, acquire gears for 48 word clocks, then track | idle request or restart, once the release is acknowledged |
+| FREEZE | 5 | freeze requested | freeze_ack arrives through rx_sync |
+| CLOCK_OFF | 6 | en_clk low | 4 cycles |
+| IDLE | 7 | div_rst high, en_bias low | idle request cleared, or restart |
+
+At bring-up the sequence is START, BIAS for 64 cycles, CALIBRATE, CLOCKS and RUN. Calibration failure sets its status bits and the sequence goes on with the rail code.
+
+The freeze request crosses into clk_word through rx_sync, which passes its fall on the second word clock at the earliest. A hold counter on clk_word then keeps the loop frozen for three more word clocks, so at least four whole word clocks run frozen after the clocks start, whatever the phase of clk_ref. The acquire gears then run from the release as listed below, and the loop tracks with kp_track_shift and ki_shift.
+
+| Gear | Word clocks | kp_shift | Integral |
+|---|---|---|---|
+| coarse | 24 | kp_acq_shift (one code a word at reset) | held |
+| medium | 12 | kp_acq_shift + 1 | held |
+| fine | 12 | kp_acq_shift + 2 | held |
+| track | from then on | kp_track_shift | ki_shift |
+
+Idle entry takes the freeze request into clk_word through rx_sync, where cdr_filter and pi_code hold every register, and freeze_ack comes back through rx_sync. Only then is en_clk lowered, and four cycles later div_rst is raised and en_bias lowered. The clock gate in the converters finishes its last pulse, and trim, both slices' lines and applied codes, code_i and the integral stay in their registers. RUN honours an idle request only after it has seen the acknowledge of the release fall, so a stale acknowledge cannot stop the clocks of a running loop.
+
+At wake the sequence is BIAS for 16 cycles, CALIBRATE when RECAL_AT_WAKE is set, CLOCKS and RUN, with the hold and the acquire gears from the held codes and integral. Relock is counted from the wake request. A restart (CONTROL bit 0) from RUN goes through FREEZE and CLOCK_OFF to BIAS for 64 cycles and calibrates again. From IDLE it wakes with calibration.
+
+## 3. Ports
+
+The ports of rx_logic are listed below. `edge` is a SystemVerilog keyword, so the edge-sample input is named edges.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| rst_n | in | 1 | asynchronous reset, low active |
+| clk_250 | in | 1 | demux word clock, running only while en_clk is high and div_rst low |
+| data | in | 8 | data[2j] is the D0 sample of clk_250 cycle j and data[2j+1] the D1 sample |
+| edges | in | 8 | edges[2j] is the E0 sample and edges[2j+1] the E1 sample |
+| clk_ref | in | 1 | 125 MHz control clock, running from reset |
+| cal_hi | in | 1 | comparator output, high when the replica is above rext |
+| trim | out | 5 | termination code, higher code lower resistance |
+| therm_i, sign_i | out | 16, 2 | I slice lines, each from its own flop |
+| therm_q, sign_q | out | 16, 2 | Q slice lines, each from its own flop |
+| en_bias | out | 1 | bias enable, low in reset and idle |
+| en_clk | out | 1 | clock gate enable, low in reset and idle |
+| div_rst | out | 1 | divider reset, high in reset and idle |
+| cal_strobe | out | 1 | comparator clock from term_cal |
+| psel, penable, pwrite | in | 1 | APB control on clk_ref |
+| paddr | in | 8 | byte address, bits 1 and 0 ignored |
+| pwdata | in | 32 | write data |
+| prdata | out | 32 | read data, registered in the setup phase |
+| pready | out | 1 | tied high, no wait states |
+
+## 4. Registers
+
+The registers are 32 bits wide at word addresses on the APB port. Fields not listed read as 0 and ignore writes. Read-only status arrives through a handshake from clk_word and is refreshed about every 7 clk_ref cycles while clk_word runs, and holds its last value while the clocks are stopped. The register map is given below.
+
+| Address | Register | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | write 1 | 0 | restart: bring-up again from bias settle, with calibration |
+| | | 1 | rw | 0 | idle request, cleared to wake |
+| | | 2 | rw | 0 | recalibrate at wake |
+| | | 3 | rw | 0 | pattern, 0 PRBS7, 1 PRBS31 |
+| | | 4 | write 1 | 0 | clear the error counter |
+| 0x04 | GAINS | 3:0 | rw | 0 | kp_acq_shift |
+| | | 7:4 | rw | 3 | kp_track_shift |
+| | | 11:8 | rw | 8 | ki_shift |
+| 0x08 | CODE_OVERRIDE | 5:0 | rw | 0 | code loaded into the phase |
+| | | 8 | rw | 0 | enable |
+| 0x0C | TRIM_OVERRIDE | 4:0 | rw | 16 | trim driven in place of the search result |
+| | | 8 | rw | 0 | enable |
+| 0x10 | CAL_TIMING | 7:0 | rw | 8 | settle cycles between a trim change and its strobe |
+| | | 25:16 | rw | 1023 | time-out of the whole search, clk_ref cycles |
+| 0x14 | STATUS | 0 | ro | 0 | calibration done |
+| | | 1 | ro | 0 | calibration failed |
+| | | 2 | ro | 0 | calibration timed out |
+| | | 3 | ro | 0 | checker locked |
+| | | 4 | ro | 0 | idle |
+| | | 5 | ro | 0 | acquire, any gear |
+| | | 11:8 | ro | 0 | sequencer state, as in section 2 |
+| 0x18 | ERRORS | 15:0 | ro | 0 | error counter |
+| 0x1C | CODES | 5:0 | ro | 0 | code_i |
+| | | 12:8 | ro | 0 | trim lines |
+| | | 21:16 | ro | 0 | applied code of the I slice |
+| | | 29:24 | ro | 0 | applied code of the Q slice |
+| 0x20 | INTEGRAL | 31:0 | ro | 0 | cdr_filter integral, sign-extended, 2^-12 code a word |
+
+## 5. Clock-domain crossings
+
+Every signal that changes between clk_ref and clk_word passes an rx_sync. Buses cross as quasi-static copies under a toggle handshake, whose request and acknowledge bits are synchronised and whose copy changes only after the other side has taken the last one. The crossings are listed below.
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| rst_n release | asynchronous | clk_ref, clk_250, clk_word | one rx_sync per domain, reset asserted at once |
+| freeze request | clk_ref (rx_seq) | clk_word | rx_sync, reset high |
+| freeze_ack | clk_word (cdr_filter) | clk_ref | rx_sync, reset high |
+| gains, code override, pattern, clear toggle | clk_ref (rx_regs) | clk_word | 21-bit copy, toggle handshake through two rx_sync |
+| error count, code_i, applied codes, integral, lock, acquire | clk_word | clk_ref (rx_regs) | 52-bit copy, toggle handshake through two rx_sync |
+| cal_hi | analog comparator | clk_ref | two flops inside term_cal |
+
+The data path from clk_250 to clk_word is synchronous, clk_word being generated from clk_250. The interpolator lines and trim go to analog cells and have no timing relation to their clocks.
+
+## 6. Lint
+
+`make rtl`, part of `make all`, synthesises the whole top with Yosys (read_slang, hierarchy, synth and check -assert, every warning an error) and lints it with `verilator --lint-only -Wall`. Both are clean with rtl/term_cal.sv in place.
+
+## 7. Bench
+
+`python3 -m bonedge.logic` is the command bench `logic`. It builds rx_logic in Icarus Verilog 13.0, runs the cocotb 2.1.0 cases of tests/logic/rx_logic_cases.py, then the plain SystemVerilog reset test tests/logic/reset_tb.sv, and prints figures as `name = number`. It works in $SIGNOFF_DIR, or build/logic when run by hand, and exits with code 2 when a simulation cannot run (a missing tool, a compile error, a simulator stop, a missing result). A failed check is a figure. `--dump` keeps every word clock of each case as JSON.
+
+The bench drives clk_ref at 8.002 ns, 250 ppm slow of the word clock, from time zero. A lane coroutine stands for the analog lane. It runs clk_250 at 4 ns only while en_clk is high and div_rst low, and every word clock it reads the interpolator lines, asks the model's front end (bonedge.model.loop.FrontEnd at its nominal parameters) for a word and drives its two half-words. It keeps asking for a word every 8 ns while the clocks are stopped, because the far end keeps sending. The bench's front end has a latency of one word and the demux capture adds one, the two words of the loop contract. The comparator samples on each rising edge of cal_strobe and answers 1 ns later with cal_hi high when the replica R(code) = 1 / (7.5 mS + code * 5 mS / 31) is above rext, which spans 133 ohm at code 0 to 80 ohm at code 31.
+
+A monitor records the loop registers after every clk_word edge. At the end of each reset the scoreboard checks every update of ee_vote, cdr_filter, freeze_ack and pi_code against a Python reference of the loop contract (tests/logic/reference.py). Over all cases it also checks that no update changes two lines of a slice, that a sign changes only while its pair carries no unit before and after, that the lines always carry the weights of a code, and that the Q slice sits exactly 16 codes after the I slice whenever both have settled (15 to 17 during a step).
+
+The cases are listed below. Each counts in cases_run only when it runs to its end, and failures sums the failed checks of every case plus one for each case that stopped.
+
+| # | Case | Stimulus | What is checked |
+|---|---|---|---|
+| 1 | bring_up | 0 ppm, far end delayed 0.3 UI, 1500 word clocks | outputs in reset, en_bias within 4 cycles of release, first strobe at least 64 cycles after en_bias, trim and calibration status, en_clk after the last strobe, at least 4 whole word clocks frozen, 48 updates of acquire in gears of 24, 12 and 12, checker lock within 160 word clocks of the first update, no PRBS31 error after lock in the received words or the error counter, status |
+| 2 | track_plus_300ppm | +300 ppm, 2600 word clocks | at least 2000 word clocks after lock with no error, code_i falling at 0.1536 codes a word within 10 %, integral within 20 % of it |
+| 3 | track_minus_300ppm | -300 ppm, as case 2 | as case 2, code_i rising |
+| 4 | idle_wake | -100 ppm, idle entries of 40 word clocks until each phase has frozen, the last ones at kp_track_shift 0 and ki_shift 7 when only the halfway phase is missing | freeze_ack before en_clk falls, en_bias and div_rst after it, no word clock in idle, phase, integral, lines and applied codes held from freeze to release, at least 4 whole word clocks frozen at wake, trim held, relock within 64 word clocks of the wake request, no counted error across idle, lock after wake, frozen at a mid-quadrant code, at a boundary code, halfway through a boundary step and near the 63 to 0 wrap |
+| 5 | registers | 0 ppm | reset values, gains read back and applied on clk_word, code override reached by code_i and both slices and read back, integral read back, loop back at a lock point after release, trim override and release, three inverted bits counted as 3 and cleared, status and control read back, recalibration at wake against 90 ohm, restart with calibration and relock |
+| 6 | calibration_inside_rails | rext between codes 0 and 1, between 30 and 31, and 100 ohm | done without failure or time-out at codes 0, 30 and 15, clocks on after calibration |
+| 7 | calibration_beyond_rails | rext 2 % beyond each rail, 160 and 60 ohm, and a settle of 255 cycles | failure at the rail code 0 or 31, time-out with the bits decided so far, clocks on and the loop locked on the rail code |
+| 8 | bias_off_at_reset | reset held 2 us with clk_ref running | no clk_250 while the clocks are off, bring-up with no register access, bias, calibration and clocks in order, no word clock before en_clk |
+| 9 | model_match | +200 ppm, far end delayed 0.35 UI, 1200 word clocks | code_i and both applied codes equal to bonedge.model.loop.Loop on the same front-end calls, word for word from the first update |
+| 10 | one_line | -300 ppm, 17 code overrides across every boundary both ways | the rules of the scoreboard over every case, at least 10000 updates, boundary steps up and down at codes 0, 16, 32 and 48 in both slices |
+
+In case 4 relock is the first word after which the received words break the PRBS31 recurrence no more and the checker stays locked, counted in word clocks from the APB write that clears the idle request.
+
+The reset test starts rx_logic with every flop unknown and both clocks running, holds rst_n low for 100 ns with the line samples changing, releases it and counts the output bits that are x or z in reset and over the 50 clk_ref cycles after release. It prints the worst count as reset_unknown_outputs.
+
+## 8. Results
+
+The figures below come from `python3 -m bonedge.logic`, run by hand in build/logic with the acquire gears, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 45 s.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases_run | 10 |
+| reset_unknown_outputs | 0 |
+| trim at 100 ohm | 15 |
+| locked code, bring-up | 55 |
+| word clocks from the first update to lock | 11 |
+| bits compared after lock, bring-up | 24112 |
+| frequency offset tracked, +300 and -300 ppm cases | +299.9 and -299.9 ppm |
+| bits compared after lock, each tracking case | 41616 |
+| relock from the wake request, worst of 6 idle entries | 30.7 word clocks |
+| words compared with the model loop, differing | 1201, 0 |
+| updates checked against the one-line rules | 13091 |
+
+No bit error was seen in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
+
+## 9. Planted fault
+
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of the project, it turned the bench's failures from 0 to 13 (the one-line rules broken 1040 times, pi_code and the model loop differing), with all 10 cases still running to their end, in a run with the acquire gears of section 2. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+
+## 10. Not covered
+
+No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
