@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# ctle.py  CTLE small-signal design and large-signal compression
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from bonedge.measure import MeasurementError
+
+# ------------------------------------------------------------------------------
+# Design values of one stage
+# ------------------------------------------------------------------------------
+
+# Zero from the degeneration capacitors, pole where they short the degeneration
+# resistor, and the load pole into the next stage. Two stages of these give
+# -1.0 dB at DC, 12.4 dB at 1 GHz and the peak at 1.03 GHz, against -1.0,
+# 12.0 and 1.03 of the ctle bench at tt.
+STAGE_GAIN_DB = -0.49
+STAGE_ZERO    = 130e6
+STAGE_POLE    = 300e6
+STAGE_LOAD    = 4.0e9
+STAGES        = 2
+
+
+def design_transfer(freq):
+    jf = 1j * np.asarray(freq, dtype=float)
+    stage = 10 ** (STAGE_GAIN_DB / 20) * (1 + jf / STAGE_ZERO) / ((1 + jf / STAGE_POLE) * (1 + jf / STAGE_LOAD))
+    return stage ** STAGES
+
+
+# ------------------------------------------------------------------------------
+# Large-signal transfer
+# ------------------------------------------------------------------------------
+
+def slope_at_zero(dc_input, dc_output):
+    """Small-signal slope of a DC sweep at zero input, from the two points around it."""
+    dc_input, dc_output = _sweep(dc_input, dc_output)
+    above = int(np.searchsorted(dc_input, 0.0, side="right"))
+    if above == 0 or above == dc_input.size:
+        raise MeasurementError("the DC sweep does not span zero input")
+    lower, upper = max(above - 2, 0), min(above + 1, dc_input.size - 1)
+    return float((dc_output[upper] - dc_output[lower]) / (dc_input[upper] - dc_input[lower]))
+
+
+def compression_curve(dc_input, dc_output, gain_low):
+    """Compressed slicer input against linear slicer input.
+
+    The DC sweep F(u) is scaled by gain_low / F'(0) so that its slope at zero
+    equals the AC gain at low frequency, and its offset at zero is removed.
+    A linear waveform x then becomes F(x / gain_low) scaled the same way, so
+    small signals pass unchanged and large ones compress as the DC sweep does.
+    """
+    dc_input, dc_output = _sweep(dc_input, dc_output)
+    gain_low = float(gain_low)
+    if not gain_low > 0:
+        raise MeasurementError(f"the low-frequency gain must be positive, got {gain_low!r}")
+    slope = slope_at_zero(dc_input, dc_output)
+    if not slope > 0:
+        raise MeasurementError(f"the DC sweep's slope at zero is {slope:.4g}, not positive")
+    offset = float(np.interp(0.0, dc_input, dc_output))
+    output = (dc_output - offset) * gain_low / slope
+    if np.any(np.diff(output) <= 0):
+        raise MeasurementError("the DC sweep is not monotonic, so it cannot map a waveform")
+    return dc_input * gain_low, output
+
+
+def compress(curve, linear):
+    """Apply a compression curve; beyond its ends the end slopes continue."""
+    linear_axis, output = curve
+    values = np.interp(linear, linear_axis, output)
+    low_slope = (output[1] - output[0]) / (linear_axis[1] - linear_axis[0])
+    high_slope = (output[-1] - output[-2]) / (linear_axis[-1] - linear_axis[-2])
+    values = np.where(linear < linear_axis[0], output[0] + (linear - linear_axis[0]) * low_slope, values)
+    return np.where(linear > linear_axis[-1], output[-1] + (linear - linear_axis[-1]) * high_slope, values)
+
+
+def compression_db(curve, level):
+    """Loss of a level against the linear extrapolation, dB (positive is compression)."""
+    return float(20 * np.log10(abs(level) / abs(compress(curve, np.array([level]))[0])))
+
+
+def _sweep(dc_input, dc_output):
+    dc_input = np.asarray(dc_input, dtype=float)
+    dc_output = np.asarray(dc_output, dtype=float)
+    if dc_input.ndim != 1 or dc_input.shape != dc_output.shape or dc_input.size < 3:
+        raise MeasurementError("a DC sweep needs matching input and output vectors of at least 3 points")
+    if not (np.all(np.isfinite(dc_input)) and np.all(np.isfinite(dc_output))):
+        raise MeasurementError("the DC sweep holds NaN or infinity")
+    if np.any(np.diff(dc_input) <= 0):
+        raise MeasurementError("the DC sweep's input does not increase")
+    return dc_input, dc_output

@@ -1,0 +1,172 @@
+# Lane model
+
+## 1. Design
+
+The lane model is the Python package `bonedge.model`. It stands for the analog lane from the far end to the four slicer decisions, and for the clock-recovery logic around it, word by word. Its parameters come only from block simulations that the same run makes at its own corner, on transistors. The model gives the peak-distortion eye and the voltage and timing budgets at the point where the loop locks, the PRBS7 eye by the lane's own method for the comparison with the transistor lane, and the loop figures that a transient lane cannot reach: tracking of 300 ppm, relock from idle and jitter tolerance.
+
+The slicer input is built by superposition. One bit slot of the far end is taken through the channel, the input impedance of pads and termination and the CTLE's measured transfer, which gives the linear pulse response on the lane's own time axis. The slicer input for any bit pattern is the sum of shifted pulses, passed through the CTLE's large-signal transfer. A slicer decides on the sign of that waveform, plus its offset, at the instant that the interpolator lines, the phase table and the slicer's aperture set.
+
+The package is organised as below.
+
+| Module | Contents |
+|---|---|
+| parameters | the parameter set of one corner, its JSON file, and the nominal set built without simulation |
+| blocks | the block simulations at the corner and the phase table between simulated codes |
+| pulse | the far-end bit, the channel network, the input impedance and the pulse response |
+| ctle | the design transfer of the CTLE and its large-signal compression |
+| eye | superposition, the peak-distortion eye, the PRBS eye and the budget items |
+| loop | the front end, ee_vote, cdr_filter, pi_code, the sequencer timing and the runs behind the loop figures |
+
+`block_parameters(setup, trim)` runs the block simulations for a set-up of `bonedge.lane` and returns the parameters, and `waveform(parameters, bits, time)` gives the slicer input at absolute times for bits sent from t = 0, as the lane's far end sends them. The lane bench uses both.
+
+## 2. Parameters from the blocks
+
+Every parameter is taken from a deck that the run writes and simulates at its corner through the lane's set-up, with the corner's header and the leaf netlists. The decks are listed below with their CPU time at tt (run model, `signoff sim signoff/lane.toml model --corner tt`, schematic). At most two decks run at once, one thread each.
+
+| Deck | Circuit | Gives | CPU at tt |
+|---|---|---|---|
+| trim | rx_term, DC at each of the 32 codes | trim code nearest 100 ohm | about 10 s |
+| input | rx_term with the CTLE, its bias and four slicers as load, AC 10 MHz to 4 GHz through a 100 ohm port at 1.2 V | differential input impedance, core over pad voltage | about 10 s |
+| ctle | CTLE driven at its core nodes at 1.2 V common mode, 30 fF per side and four slicers as load, AC 1 MHz to 20 GHz and a DC sweep of -1 to +1 V differential in 10 mV steps | small-signal transfer, DC transfer | about 15 s |
+| model_table | clock receivers, both interpolator slices and the sampler bank, one I code every 2.5 ns | phase of each slicer's clock pin at I codes 0, 4, 8 to 60 | about 4 minutes |
+| aperture | as model_table at code 0, with a small data step walked through each slicer's edge | sampling instant of each slicer after its clock pin | about 4 minutes |
+
+The trim code comes from a DC search of the legs (`bonedge.lane.choose_trim`), because the calibration loop on transistors belongs to its own bench, and the bench's log says so. The slicers in the input and ctle decks are unclocked, as in the lane's own front-end run. The phase table is simulated at every fourth code, and the phase at the codes between is taken from a periodic cubic spline of the phase less the ideal code step, which follows an INL that repeats every quadrant within 1.5 ps (unit test). The E slicers' phases are stored against the Q slice's own code, so a Q slice that lags the I slice during a boundary step reads its own phase. The slicer offsets are taken as zero in the loop.
+
+With `parameters=None` the front end uses nominal parameters built without simulation: the channel netlist, an ideal 100 ohm termination, the CTLE from its design zero (130 MHz), pole (300 MHz) and load pole (4 GHz) per stage at -0.49 dB, no compression, the ideal interpolator phases and zero apertures and offsets. The parameters save to and load from a JSON file, so the logic bench can take a corner's parameters in another process.
+
+## 3. Pulse response
+
+The far end sends one bit as a trapezoid of 1 UI at half height with 100 ps ramps centred on the bit boundaries, 1.0 V differential open circuit, behind 50 ohm per side. In the odd-mode half circuit the pad voltage over the source voltage is Z / (A Z + B + R (C Z + D)), where A, B, C and D are the channel's ABCD (bonedge.channel's network with the vias, the delay line, the ladder and the connector, read back from the committed netlist), R is 50 ohm and Z is half the measured differential input impedance. The core voltage is the pad voltage times the measured core ratio, and the slicer input is the core voltage times the CTLE's measured transfer. The reflections from the pad capacitance and the trim error are therefore in the pulse.
+
+The product is taken on a 2 ps grid of 2^17 points (262 ns) and brought to time by an inverse FFT, with the bit placed 2 ns into the record so that its precursors do not wrap. The pulse is kept from 2 UI before it first exceeds 10^-4 of its peak to 120 UI after the peak, on absolute time with bit 0 sent from 0 to 1 UI, so it lines up with the transistor lane. Measured responses are interpolated in log magnitude and linear phase. Below their first point the phase falls linearly to zero at DC, and above the last point a transfer follows the slope and group delay of its last decade, while the input impedance continues as the conductance and capacitance of its last point.
+
+The slicer input for a pattern is the sum over bits of b times the pulse delayed by the bit's slot, with b = +1 for a one and -1 for a zero. Bits before the first hold its level, as the lane's far end does from its operating point.
+
+## 4. CTLE large-signal transfer
+
+The lane swings the slicer input to about 0.76 V differential, beyond the CTLE's linear range, so the linear waveform x is passed through a compression curve taken from the DC sweep F(u). The sweep is offset to zero at zero input and scaled by G / F'(0), where G is the magnitude of the AC transfer at its lowest frequency, so that its slope at zero equals the AC gain. The slicer input is then y = (G / F'(0)) F(x / G), which leaves small signals unchanged and compresses large ones as the DC sweep does. Beyond the sweep the end slopes continue.
+
+The bench prints the largest linear slicer input over the lane's 340-bit PRBS7 pattern, the same point after compression and the loss between them in dB.
+
+## 5. Eyes
+
+The peak-distortion eye samples the pulse at one phase and every whole UI from it. Its worst one is the main cursor less the sum of the other cursors' magnitudes, and its worst zero the negative of that. Both levels pass through the compression curve, and the height is their difference. The phase is swept over one UI either side of the pulse peak in 1 ps steps, and the width is the span of phases with a positive height around the best one, with its ends interpolated to zero.
+
+The PRBS7 eye is read exactly as the lane reads its own: the model's waveform over the lane's 340-bit PRBS7 pattern on a 5 ps grid, sampled at each data slicer's instants after 40 bits of settling, the lowest one less the highest zero, and the width from the zero crossings folded into one UI (`bonedge.measure.inner_eye`). A peak-distortion eye of a long skin-loss tail lies below a PRBS7 eye by method alone, because PRBS7 never holds the worst pattern of a tail longer than six bits. A unit test shows both methods equal on a pulse of six postcursors and the peak-distortion eye lower on a synthetic tail falling as k^-1.5.
+
+## 6. Budgets
+
+The budgets are taken at the lock point that the loop model finds at 0 ppm, each data slicer at its own sampling phase. The vertical budget at tt is shown below (run relock_tt, tt, schematic, model figures).
+
+| Item | Model at tt | Target or limit |
+|---|---|---|
+| inner eye, peak distortion, at the lock point | 574 mVppd | 220 mVppd target, 120 mVppd limit |
+| reflections | 14.9 mV | below 15 mV |
+| slicer offset, assumed | 20 mV | the specification's worst of 32 samples |
+| inner eye less twice the offset | 534 mV | |
+
+The reflection figure is the peak distortion of the difference between the pulse with the measured input and the pulse with an ideal 100 ohm termination and no pad, with the main cursor left out, on the linear waveform. The slicer offset is an assumption of the budget at the specification's worst untrimmed figure, since the model bench runs no mismatch samples.
+
+The timing budget at tt is shown below (same run).
+
+| Item | Model at tt | Target or limit |
+|---|---|---|
+| inner eye width, peak distortion | 0.662 UI | 0.60 UI target, 0.45 UI limit |
+| dither of code_i in track at 0 ppm | 3 codes (0.094 UI) peak to peak | within 2 codes either way |
+| skew of the four spacings from 90 degrees at the lock codes | 0.011 UI | 0.04 UI target, 0.05 UI limit |
+| lock point against the eye centre | +0.011 UI | |
+| margin, nearer eye edge less half the dither | 0.273 UI | |
+
+The dither is the span of code_i over 2000 words after lock, and the lock code is the circular median of the applied I code over the same words. The skew takes the phase table and apertures at the lock code of each slice.
+
+## 7. Loop model
+
+### 7.1 Front end
+
+`FrontEnd(ppm, sj_amplitude_ui, sj_frequency_hz, pattern, seed, latency_words, initial_phase_ui, parameters)` returns one word of 16 data and 16 edge bits for each call of `word(lines_i, lines_q)`, sampled with the lines given latency_words calls earlier. The lines are decoded to a code through the slice's weights, so a boundary half-step, whose empty pair's sign does not count, has the phase of the boundary code. Each slicer keeps an unwrapped sampling instant that moves the short way round when its code changes, so a code that turns through a whole period adds or removes one clock cycle, as the recovered clock does.
+
+Cycle k of the local clock starts at k times 1 ns times (1 + ppm 10^-6) on the far end's time axis, so a positive offset moves the bits earlier against the clock and the code falls. The four instants of a cycle are the cycle start plus each slicer's phase and aperture, D0, E0, D1 and E1 in that order, and d[2j], e[2j], d[2j+1], e[2j+1] come from cycle j of the word. Sinusoidal jitter and the initial phase delay the far end by 0.5 sj_amplitude_ui UI sin(2 pi f t) and initial_phase_ui UI. Each sample is the sign of the compressed slicer input plus the slicer's offset, so crossing jitter comes from the real intersymbol interference. The front end also keeps, for each data sample, the bit it falls on (from the peak-distortion eye centre), its instant and its signed margin, and it counts slips where a data sample's bit is not the one after the previous sample's.
+
+### 7.2 Logic
+
+`Loop` follows the registers of the logic (ee_vote, cdr_filter and pi_code, described in Lane logic, section 1.2) word for word, so the logic bench can compare code trajectories with it. At step n the front end is given the lines held before clock edge n and returns word n. At that edge ee_vote registers the counts of word n-1 with the previous word's d[15] and e[15], cdr_filter updates with the counts of word n-2, and each slice of pi_code steps toward the code_i registered at edge n-1 (the Q slice toward code_i + 16). The votes, the proportional and integral arithmetic in 2^-12 code, the clamps of the integral (2047) and the step (4095), the acquire gears with the integral held, freeze, code override and pi_code's one line per update are those of the RTL, including the case halfway through a boundary step where the shorter way turns round and the lines go back to the applied code. Every step records code_i, both applied codes, the lines, the counts and the data errors against the bits sent.
+
+### 7.3 Sequencer timing
+
+The model counts clk_ref cycles as word clocks, because both run at 125 MHz, and takes three edges for each two-flop synchroniser. The freeze request falls one clk_ref cycle after en_clk rises, and the word-clock hold of the logic follows the synchroniser. The sequences are given below in word clocks, with the gains at their register defaults (kp_acq_shift 0, kp_track_shift 3, ki_shift 8).
+
+| Step | Word clocks |
+|---|---|
+| wake settle, clock stopped | 16 |
+| freeze release through the synchroniser, then the hold | 3 and 3 |
+| coarse acquire, one code a word, integral held | 24 |
+| medium acquire, half a code a word, integral held | 12 |
+| fine acquire, a quarter code a word, integral held | 12 |
+| track, 1/8 code a word and 1/256 code a word of integral per vote | from then on |
+| idle entry: freeze request through the synchroniser, then frozen until the acknowledge returns | 3 and 3 |
+
+### 7.4 Loop figures
+
+Tracking runs 102,400 PRBS31 bits each way at 300 ppm after 400 words of lock, and counts data errors against the bits sent plus slips. Relock locks, enters idle, idles for 4, 60, 104, 150 or 3000 word clocks (0.6, 9.2, 16.0, 23.0 and 12.8 codes of drift modulo one UI at 300 ppm), wakes and tracks 400 words, with the far end delayed by 0, 0.2, 0.4, 0.6 or 0.8 UI and at 300 ppm either way, which is 50 cases. Each case's code error is code_i plus the far end's drift, against the lock position of the tracking run at the same offset, modulo one UI. The lock dither is the band of that error over the whole tracking run, widened by one code each way because a finite run samples the dither and does not bound it. Relock is counted from the wake request to the word after which the code error stays in the lock dither and the checker sees no more errors, and errors after relock are the data errors once the code error has stayed in the band. The bench names the worst case and gives the word clocks to its last data error as well, because a case can miss the row on its errors, on its code error, or on both.
+
+Jitter tolerance is the largest 1 MHz sinusoidal jitter with no error or slip over 40,000 PRBS31 bits after lock, found by bisection to 0.05 UIpp between 0 and 8 UIpp at 300 ppm either way. The error rate is an estimate: each data sample errs with probability Q(m / sigma), where m is its margin and sigma adds 2 mV rms of random noise and 2 ps rms of random jitter through the waveform's slope at that instant, and the estimate is the mean over the 40,000 bits. Neither the noise nor the jitter is simulated anywhere in the project. A run of 40,000 bits shows no low error rate by itself.
+
+## 8. Figures
+
+The bench `python3 -m bonedge.model` prints the figures below, each as `name = number`, and exits non-zero when a simulation fails or a figure cannot be formed. Figures of the block runs (trim_code, input_*, ctle_*_db, aperture_*) are from the schematic, and every other figure is from the model.
+
+| Figure | Meaning |
+|---|---|
+| trim_code, trim_rdiff_ohm | code of the DC search and its differential resistance |
+| block_cpu_s | CPU seconds of the block decks |
+| input_rdiff_ohm, input_cap_ff, input_return_loss_db | input at 10 MHz, capacitance per side at 1 GHz, least return loss from 100 MHz to 2 GHz |
+| ctle_dc_gain_db, ctle_gain_1ghz_db, ctle_peak_ghz | CTLE small-signal transfer into the slicers |
+| aperture_d0_ps to aperture_e1_ps | sampling instant after each clock pin |
+| ctle_linear_peak_mv, ctle_compressed_peak_mv, ctle_compression_db | compression at the largest slicer input of the lane's PRBS7 pattern |
+| lock_code_i, lock_code_q, dither_codes | lock point at 0 ppm and the span of code_i in track |
+| eye_height_pd_mv, eye_width_pd_ui | peak-distortion eye at the lock point |
+| reflections_mv, slicer_offset_assumed_mv, vertical_margin_mv | vertical budget |
+| dither_ui, skew_ui, lock_offset_ui, timing_margin_ui | timing budget |
+| eye_height_prbs7_mv, eye_width_prbs7_ui | PRBS7 eye by the lane's method at the lock point |
+| tracking_errors, tracking_bits, tracking_slips | 300 ppm either way (rows track_errors, track_bits) |
+| tracking_codes_fast, tracking_codes_slow, tracking_dither_codes | codes moved in each run and the widest code-error band |
+| relock_word_clocks, errors_after_relock | worst relock and total errors after it (rows relock_time, relock_errors) |
+| relock_settle_word_clocks, relock_error_word_clocks, relock_cases | worst word clocks to the lock dither alone and to the word after the last data error alone, cases run |
+| jtol_uipp, jtol_ppm, jtol_bits | jitter tolerance at 1 MHz (row jtol) and its offset and bits |
+| jtol_ber_estimate, jtol_ber_log10 | estimated error rate at the tolerated jitter (row jtol_ber) |
+| jtol_required_uipp, jtol_required_errors, jtol_required_ber_log10 | errors and estimate at 0.3 UIpp |
+| assumed_noise_mv_rms, assumed_jitter_ps_rms | assumptions of the estimates |
+| loop_cpu_s | CPU seconds of the model after the block runs |
+
+## 9. Results
+
+The figures below come from run relock_tt at tt (`signoff sim signoff/lane.toml model --corner tt --out build/sim/relock_tt`) and from run relock_ss_cold at ss_cold (the same command with `--corner ss_cold`), each about 9 minutes with other benches on the machine, with blocks on the schematic and every figure but the trim code from the model. The logic ran with the acquire gears, the word-clock hold and the tracking gains of section 7.3.
+
+| Figure | tt | ss_cold | Limit |
+|---|---|---|---|
+| trim code | 14 | 23 | |
+| lock code_i | 3 | 56 | |
+| PRBS7 eye at the lock point | 667 mV, 0.717 UI | 821 mV, 0.659 UI | |
+| peak-distortion eye at the lock point | 574 mV, 0.662 UI | 696 mV, 0.606 UI | 120 mV, 0.45 UI |
+| CTLE compression at the largest PRBS7 input | 0.45 dB (824 to 782 mV) | 1.08 dB (1065 to 940 mV) | |
+| dither of code_i at 0 ppm, span over 2000 words | 3 codes | 2 codes | |
+| tracking errors, bits | 0 in 204,800 | 0 in 204,800 | 0, at least 200,000 |
+| code-error band in track at 300 ppm | 4.38 codes | 4.66 codes | |
+| relock, worst of 50 cases | 58 word clocks | 77 word clocks | 64 |
+| errors after relock | 0 | 0 | 0 |
+| jitter tolerance at 1 MHz | 0.406 UIpp (+300 ppm) | 0.375 UIpp (-300 ppm) | 0.3 UIpp, stretch |
+| error-rate estimate at the tolerated jitter | 1e-17 | 7e-8 | |
+| errors and estimate at 0.3 UIpp | 0, 10^-153 | 0, 10^-32 | |
+
+Over 59 ns of the lane's own front-end run at tt (channel, termination at code 14, CTLE and unclocked slicers, run lead-lane-tt), the model's waveform for the same PRBS7 bits differs from the transient by 15.6 mV rms with no time shift, and its peaks are 749 and -782 mV against 727 and -778 mV. The comparison on the whole lane is the lane bench's row model_agreement.
+
+The relock row is met at tt and missed at ss_cold. Before the acquire gears, the row read 87 word clocks at tt and 75 at ss_cold (runs model and model_ss_cold), because 27 word clocks passed before the loop moved, acquisition at one code a word swung code_i about 5 codes either side of lock, and the integral wound up during the pull-in. The hold on clk_word now leaves 22 word clocks before the first update, the integral is held while acquiring, and the gain halves twice before tracking. Most cases then relock in about 50 word clocks. The worst ones wake within a code or two of the anti-lock point, half a UI from lock, where the mean vote stays weak over about three codes and the loop lingers for about 20 word clocks before the pull-in starts. A fixed gear schedule cannot allow for that wait in every case, so the worst case moves with small changes of the schedule or the corner.
+
+At ss_hot and ff_cold the same bench gave 208 and 63 word clocks of relock (runs relock-figure-ss_hot and relock-figure-ff_cold), no error after relock, no tracking error in 204,800 bits, code-error bands of 4.34 and 6.09 codes, and 0.406 UIpp of tolerance at -300 ppm. The worst ss_hot case (-300 ppm, 3000 word clocks of idle, far end at 0.6 UI) spends all three acquire gears at anti-lock, pulls in during track with its last data error at word clock 98, and overshoots by up to 5 codes while the integral winds back. The row is missed at ss_hot on the data errors alone.
+
+The tracking gains trade the dither against the jitter tolerance. kp_track_shift 4 and ki_shift 9 gave a band of 3.58 codes and 61 word clocks of relock at tt (run relock_tt_first), but 0.25 UIpp of tolerance, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word and 1/16 code a word of proportional gain cannot follow. kp_track_shift 3 and ki_shift 8 keep the tolerance above 0.3 UIpp. The dither of 2 codes in the timing budget is not reached with about six words of loop delay.
+
+## 10. Assumptions and limits
+
+The model is linear up to the compression curve, which is memoryless and taken from DC. The slicers in the AC decks are unclocked, so their kickback and the change of input capacitance with their state are left out. The slicer offsets are zero in the loop and 20 mV in the budget. No noise enters the decisions, and the error-rate estimates rest on the assumed noise and jitter of section 7.4. The far end's PRBS31 runs from seed 1, and every run is deterministic. The channel is the project's own model, and no compliance with a standard is claimed. Every corner has been run with this bench, tt and ss_cold before and ss_hot and ff_cold after the figure relock_error_word_clocks was added.
