@@ -11,9 +11,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 REVIEWS    := term rx_input ctle slicer sampler pi pi_boundary clocking demux
 
-.PHONY: all setup tools xschem channel lane test signoff pending reviews plots clean
+.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews plots clean
 
-all: setup xschem channel
+all: setup xschem channel rtl build/term_cal.vvp
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -25,7 +25,7 @@ setup: tools
 
 # The machine provides the EDA tools; a missing one stops the build here.
 tools:
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem signoff iverilog vvp verilator yosys; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
 
@@ -41,6 +41,29 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@! grep -iE 'not found|error' build/xschem/$*.log || (rm -f $@; false)
 	@grep -q '^\*\*\.ends' $@ || (echo "$@: netlist cut short"; rm -f $@; false)
+
+# ------------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ------------------------------------------------------------------------------
+
+# The term bench runs this in ngspice's d_cosim. Icarus needs a time scale for
+# it, which the command file gives so that the source keeps none of its own.
+build/term_cal.vvp: rtl/term_cal.sv
+	@mkdir -p $(@D)
+	@printf '+timescale+1ns/1ps\n' > build/term_cal.cmd
+	iverilog -g2012 -Wall -c build/term_cal.cmd -s term_cal -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Lane logic
+# ------------------------------------------------------------------------------
+
+RTL := $(wildcard rtl/*.sv)
+
+# Synthesis and lint of the whole top. A warning of either tool fails it.
+rtl: $(RTL)
+	@mkdir -p build/rtl
+	yosys -q -e '.*' -l build/rtl/yosys.log -p "read_slang $(RTL); hierarchy -top rx_logic; synth -top rx_logic; check -assert" > /dev/null
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
 
 # ------------------------------------------------------------------------------
 # Channel
