@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,11 +35,8 @@ IREF         = 20e-6
 
 SETTLE_BITS  = 40
 LANE_BITS    = 340
-FRONT_BITS   = 140
 MAX_LAG      = 100
 STEP_TIME    = 2.5e-9   # time per code in the phase table runs
-COARSE_STEP  = 8        # codes between points of the coarse table
-FINE_REACH   = 4        # codes either side of the coarse choice in the fine table
 TABLE_START  = 10e-9    # the converters settle within 9 ns of the clocks starting
 TIME_STEP    = 10e-12   # with KLU and trap, within 2.4 mV and 1.2 ps of a 2 ps gear run
 
@@ -53,7 +49,7 @@ APERTURE_EDGE  = 20e-12
 APERTURE_CODE  = 0
 DATA_SOURCE_R  = 200
 
-LEVELS = ["rx_term", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
+LEVELS = ["rx_term", "term_cal", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
 
 # Clock pins of the four slicers inside sampler_bank, probed for the sampling instants.
 SLICER_CLOCKS = {"d0": "xsampler.ck_d0", "d1": "xsampler.ck_d1", "e0": "xsampler.ck_e0", "e1": "xsampler.ck_e1"}
@@ -244,34 +240,11 @@ def choose_trim(setup):
 
 
 # ------------------------------------------------------------------------------
-# Step 2: median zero crossing at the slicer input
+# Slicer loads
 # ------------------------------------------------------------------------------
 
 def slicer_loads(nodes):
     return "\n".join(f"xload{k} {nodes} 0 load{k}_p load{k}_n vdd 0 strongarm_slicer" for k in range(4))
-
-
-def crossing_phase(setup, trim):
-    bits = prbs.prbs7(FRONT_BITS)
-    stop = FRONT_BITS * UI
-    body = "\n".join([
-        setup.includes("channel", "rx_term", "ctle"), supplies(), "ven en 0 {vdd}", far_end(bits),
-        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
-        "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
-        logic_levels("trim", trim, 5),
-        "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
-        "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
-        slicer_loads("din_p din_n"),
-        f".tran {TIME_STEP:.0e} {stop:.4e}",
-        waveform_output("front.txt", ["v(din_p)", "v(din_n)"])])
-    simulate(setup, "front", body, ["front.txt"])
-    wave = spiceio.read_wrdata(setup.folder / "front.txt", ["v(din_p)", "v(din_n)"])
-    time, diff = wave["time"], wave["v(din_p)"] - wave["v(din_n)"]
-    keep = time > SETTLE_BITS * UI
-    found = measure.crossings(time[keep], diff[keep])
-    if len(found) < 20:
-        raise LaneError(f"only {len(found)} crossings at the slicer input; the front end passes no data")
-    return measure.circular_median(found, UI), len(found)
 
 
 # ------------------------------------------------------------------------------
@@ -349,30 +322,6 @@ def phase_table(setup, codes, name):
             phases[code] = measure.circular_median(window, CLOCK_PERIOD)
         table[slicer] = phases
     return table
-
-
-def circular_distance(a, b, period):
-    difference = np.mod(a - b, period)
-    return np.minimum(difference, period - difference)
-
-
-def choose_code(table, crossing, aperture):
-    """Put the edge samplers on the median crossing, as the bang-bang loop locks them."""
-    cost = {code: max(circular_distance(table["e0"][code] + aperture["e0"], crossing, UI),
-                      circular_distance(table["e1"][code] + aperture["e1"], crossing, UI)) for code in table["e0"]}
-    code = min(cost, key=lambda one: (round(cost[one] * 1e15), one))
-    return code, float(cost[code])
-
-
-def coarse_table(setup):
-    return phase_table(setup, list(range(0, CODES, COARSE_STEP)), "table_coarse")
-
-
-def fine_code(setup, coarse, crossing):
-    """A fine table around the coarse table's choice, and the code it picks."""
-    first, _ = choose_code(coarse, crossing, setup.aperture)
-    fine = phase_table(setup, [(first + step) % CODES for step in range(-FINE_REACH, FINE_REACH + 1)], "table_fine")
-    return choose_code(fine, crossing, setup.aperture)
 
 
 # ------------------------------------------------------------------------------
@@ -489,10 +438,11 @@ def run_lane(setup, trim, code):
         logic_levels("trim", trim, 5), line_sources("i", [code]), line_sources("q", [interpolator.q_code(code)]),
         "ven_bias en_bias 0 {vdd}", "ven_clk en_clk 0 {vdd}",
         "vrst rst 0 PWL(0 {vdd} 6n {vdd} 6.05n 0)",
-        "xlane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref trim0 trim1 trim2 trim3 trim4",
-        f"+ {line_nodes('i')}", f"+ {line_nodes('q')}", "+ en_bias en_clk rst",
-        "+ " + " ".join(OUTPUTS) + " vdd 0 rx_lane",
-        *[f"cload_{name} {name} 0 10f" for name in OUTPUTS],
+        "rrext rext 0 1.6k", "vstrobe cal_strobe 0 0",
+        "xlane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref rext trim0 trim1 trim2 trim3 trim4",
+        f"+ {line_nodes('i')}", f"+ {line_nodes('q')}", "+ en_bias en_clk rst cal_strobe",
+        "+ " + " ".join(OUTPUTS) + " cal_hi vdd 0 rx_lane",
+        *[f"cload_{name} {name} 0 10f" for name in OUTPUTS + ["cal_hi"]],
         f".tran {TIME_STEP:.0e} {stop:.4e}",
         waveform_output("lane.txt", LANE_PROBES)])
     _, cpu = simulate(setup, "lane", body, ["lane.txt"])
@@ -537,7 +487,9 @@ def match_latency(received, bits, first_slot, max_latency):
     return best
 
 
-def lane_figures(setup, bits, wave):
+def lane_figures(setup, bits, wave, model=None):
+    """Figures of a lane run; with the model's slicer input on the same time axis,
+    also the model's eye by the same method at the same instants and bits."""
     start, stop = SETTLE_BITS * UI, wave["time"][-1] - 2 * UI
 
     # Words against the bits sent; a received bit lags its sent slot by the lane's latency.
@@ -555,7 +507,7 @@ def lane_figures(setup, bits, wave):
     delay, decision_errors, _ = match_latency(decisions, bits, slots[0], MAX_LAG)
 
     # Eye of each data slicer on its own sampling grid, classified by the bits sent.
-    heights, widths, grids = [], [], []
+    heights, widths, grids, model_heights, model_widths = [], [], [], [], []
     for slicer, found in edges.items():
         phase = measure.circular_median(found, 2 * UI)
         grid = phase + 2 * UI * np.arange(np.ceil((start - phase) / (2 * UI)), np.floor((stop - phase) / (2 * UI)) + 1)
@@ -564,8 +516,20 @@ def lane_figures(setup, bits, wave):
         heights.append(height)
         widths.append(width)
         grids.append(grid)
+        if model is not None:
+            height, width = measure.inner_eye(wave["time"], model, grid, known)
+            model_heights.append(height)
+            model_widths.append(width)
     _, height = measure.worst(heights, "min")
     _, width = measure.worst(widths, "min")
+    agreement = {}
+    if model is not None:
+        _, model_height = measure.worst(model_heights, "min")
+        _, model_width = measure.worst(model_widths, "min")
+        if height <= 0:
+            raise LaneError("the transistor eye is closed, so the model cannot be compared with it")
+        agreement = {"model_eye_height_mv": model_height * 1e3, "model_eye_width_ui": model_width / UI,
+                     "eye_height_error_pct": 100 * abs(model_height - height) / height}
 
     energy = measure.energy_per_bit(wave["time"], wave["i(vdd)"], setup.vdd, BIT_RATE, start, stop)
     return {
@@ -573,8 +537,34 @@ def lane_figures(setup, bits, wave):
         "eye_height_mv": height * 1e3, "eye_width_ui": width / UI,
         "eye_height_d0_mv": heights[0] * 1e3, "eye_height_d1_mv": heights[1] * 1e3,
         "front_end_delay_bits": delay, "slicer_input_decision_errors": decision_errors,
-        "energy_pj_per_bit": energy * 1e12,
+        "energy_pj_per_bit": energy * 1e12, **agreement,
     }, (wave["time"], diff, np.sort(np.concatenate(grids)))
+
+
+# ------------------------------------------------------------------------------
+# Codes from the logic
+# ------------------------------------------------------------------------------
+
+def locked_code(setup, parameters):
+    """cdr_filter's locked code, rx_logic in Icarus closed around this corner's model."""
+    from . import logic
+
+    folder = (setup.folder / "logic").resolve()
+    path = (setup.folder / "parameters.json").resolve()
+    parameters.save(path)
+    try:
+        records = logic.run_cases(folder, test_module="lane_lock", extra_env={"LANE_PARAMETERS": str(path)})
+    except logic.BenchError as error:
+        raise LaneError(f"the logic around the model could not run: {error}") from None
+    if len(records) != 1:
+        raise LaneError(f"the lock run gave {len(records)} results, not one")
+    record = records[0]
+    if not record["finished"] or int(record["failed"]):
+        raise LaneError("the logic did not lock around the model: " + "; ".join(record["messages"] or ["no message"]))
+    missing = {"locked_code", "words_to_lock", "code_spread"} - set(record["figures"])
+    if missing:
+        raise LaneError(f"the lock run printed no {', '.join(sorted(missing))}")
+    return record["figures"]
 
 
 # ------------------------------------------------------------------------------
@@ -644,6 +634,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     arguments.behavioural = [name for name in arguments.behavioural.split(",") if name]
 
+    # The calibration and the model import this module, so they come in here.
+    from . import calibration
+    from .model import eye as model_eye
+    from .model.blocks import block_parameters
+
     try:
         if arguments.from_run:
             return replot(arguments.from_run, arguments.plot)
@@ -651,37 +646,35 @@ def main(argv=None):
         print(f"note: lane at {setup.corner} on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
 
         if arguments.trim is None:
-            trim, rdiff, _ = choose_trim(setup)
-            print("note: trim code from a DC run of the legs at 1.2 V common mode, a stand-in for calibration")
-            print(f"trim_code = {trim}\ntrim_rdiff_ohm = {rdiff:.2f}")
+            result = calibration.calibrate(setup)
+            trim = result.code
+            print("note: trim code from term_cal in d_cosim against the replica and comparator on transistors")
+            print(f"trim_code = {trim}\ncal_fail = {int(result.fail)}\ncal_timed_out = {int(result.timed_out)}")
         else:
             trim = arguments.trim
             print(f"note: trim code {trim} given on the command line")
 
-        # The front end and the coarse table are independent runs, one thread each.
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            front = pool.submit(crossing_phase, setup, trim) if arguments.code is None else None
-            coarse = coarse_table(setup)
-            crossing, count = front.result() if front else (None, 0)
-
-        # The edge samplers' apertures place the fine table.
-        setup.aperture = measure_aperture(setup, {slicer: coarse[slicer][APERTURE_CODE] for slicer in SLICER_CLOCKS})
-        if arguments.code is None:
-            code, distance = fine_code(setup, coarse, crossing)
+        # Model steps: block runs at this corner, then the pulse response
+        parameters, _ = block_parameters(setup, trim, log=lambda text: print(f"note: {text}"))
+        setup.aperture = dict(parameters.aperture)
         print(f"note: sampling instants are the slicer clock-pin crossings plus the apertures of this corner's sweep at code {APERTURE_CODE}")
         for slicer, value in setup.aperture.items():
             print(f"aperture_{slicer}_ps = {value * 1e12:.1f}")
 
         if arguments.code is None:
-            print("note: interpolator code puts the edge samplers on the median crossing of a front-end run, a stand-in for the CDR logic")
-            print(f"crossing_phase_ps = {crossing * 1e12:.1f}\ncrossings_counted = {count}")
-            print(f"code_i = {code}\ncode_q = {interpolator.q_code(code)}\nedge_to_crossing_ps = {distance * 1e12:.1f}")
+            lock = locked_code(setup, parameters)
+            code = int(lock["locked_code"])
+            print("note: code_i is cdr_filter's median code over 256 tracking words, rx_logic in Icarus closed around this corner's model")
+            print(f"words_to_lock = {lock['words_to_lock']}\ncode_spread = {lock['code_spread']}")
+            print(f"code_i = {code}\ncode_q = {interpolator.q_code(code)}")
         else:
             code = arguments.code
             print(f"note: interpolator code {code} given on the command line")
 
         bits, wave, cpu = run_lane(setup, trim, code)
-        figures, eye = lane_figures(setup, bits, wave)
+        model = model_eye.waveform(parameters, bits, wave["time"])
+        print("note: the model eye superposes the model's pulse response over the same PRBS7 bits, read at the lane's own data sampling instants")
+        figures, eye = lane_figures(setup, bits, wave, model)
         print(f"lane_bits_simulated = {LANE_BITS}")
         print(f"lane_cpu_s = {cpu:.1f}")
         print(f"cpu_seconds_per_bit = {cpu / LANE_BITS:.3f}")
@@ -695,5 +688,8 @@ def main(argv=None):
     return 0
 
 
+# Run as a module, this file is __main__, and the model would import a second
+# copy with other exception classes, so the entry is the package's own copy.
 if __name__ == "__main__":
-    sys.exit(main())
+    from bonedge.lane import main as entry
+    sys.exit(entry())

@@ -39,9 +39,11 @@ The findings of the first review are listed in the table below.
      - fatal
      - PMOS switches at the centre-tap end, n-well on the tap, replica at the
        centre-tap voltage, differential-difference comparator.
-     - Bench term: Rdiff at the chosen code with the pads at 1.1 and 1.3 V
-       common mode and 0.25 V swing (row term_rdiff). The code comes from a DC
-       run of the legs until the replica and comparator are built.
+     - Bench term: term_cal in d_cosim against term_replica and
+       cal_comparator on transistors, then Rdiff at the code found with the
+       pads at 1.1 and 1.3 V common mode and 0.25 V swing (row term_rdiff):
+       100.4 to 102.2 ohm at tt and 99.9 to 103.7 ohm at ss_cold over -40,
+       27 and 105 C (runs term and term_ss_cold).
    * - R2
      - Binary codes flip up to six bits at once at quadrant boundaries, so
        the interpolator phase jumps by up to 180 degrees for the bit skew.
@@ -50,29 +52,45 @@ The findings of the first review are listed in the table below.
        line per update from the logic's own flops (the decoders of the
        first lane are removed, finding L1).
      - Bench pi_boundary: every quadrant boundary both ways, one line per
-       update, printing the largest phase step and any extra crossing. The
-       logic's pi_code and its one-line check are not built yet.
+       update, printing the largest phase step and any extra crossing.
+       rtl/pi_code.sv drives every line from its own flop; bench logic
+       checks every update of every case: no update changes two lines of a
+       slice and no sign moves while its pair carries a unit (13091 updates
+       in run lead-logic, row logic_failures). The planted fault
+       pi_code_sign_early breaks it.
    * - R3
      - Lowering en_clk at an arbitrary phase cuts a pulse about one idle entry
        in eight and can flip a held integral or code bit.
      - serious
      - Freeze handshake before en_clk falls, latch clock gate in cml_to_cmos,
        freeze lifted four word clocks after wake.
-     - The latch gate is built in cml_to_cmos. The handshake, the logic bench
-       and the gate transient at several phases are not built yet.
+     - The latch gate is built in cml_to_cmos. rx_seq and cdr_filter carry
+       the freeze handshake; bench logic enters idle at ten code phases
+       (mid-quadrant, at a boundary, halfway through a boundary step, near
+       the 63 to 0 wrap) and checks the held trim, codes and integral, en_clk
+       low only after the acknowledge, and relock (30.7 word clocks worst,
+       run lead-logic). The gate transient at several phases on transistors
+       is not built yet (pending item idle).
    * - R4
      - Five search steps give 32 outcomes for 33 situations, so a termination
        beyond the low rail looks like code 0.
      - serious
      - One more comparison at the result; failure only when a rail code still
        asks outward; the rail code is kept with the status bit.
-     - Not built yet (term_cal and the logic bench).
+     - Bench logic, cases calibration_inside_rails and
+       calibration_beyond_rails: a replica just inside each rail calibrates
+       without failure (code 0, and code 30 at the high rail, because the
+       search keeps the highest code whose replica is above rext), and one
+       just beyond each rail, the specification's out-of-range case among
+       them, reports failure with the rail code kept (run lead-logic).
    * - R5
      - clk_ref came from a receiver that idle unbiased, so the sequencer lost
        its clock and could never wake.
      - serious
      - Clock receivers and the /8 run on ibias_on, which no enable turns off.
      - Bench clocking: bias_gen with en low, printing the clk_ref period.
+       Bench logic, case bias_off_at_reset: clk_ref runs with en_bias low
+       and bring-up starts from reset.
    * - R6
      - One shared divider cannot capture four streams 250 ps apart; the
        margin moves with corner (about 60 ps of setup at ss_cold).
@@ -87,7 +105,12 @@ The findings of the first review are listed in the table below.
      - serious
      - The agreement figure superposes the model's pulse response over the
        same PRBS7 bits at the lane's sampling phase.
-     - Not built yet (the model; row model_agreement).
+     - Bench lane prints the model's eye, its pulse response superposed over
+       the same PRBS7 bits and read at the lane's own data sampling
+       instants by the same method, and its error against the transistors
+       (row model_agreement): 658.5 against 625.2 mV, 5.3 % at tt (lane run
+       build/lane/tt, trim 14). tests/test_model_eye.py compares the two
+       methods on a synthetic pulse.
    * - R8
      - Duty-cycle error enters the falling-edge spacings: E1 to D1 reaches
        0.07 UI against the 0.05 UI limit.
@@ -110,7 +133,8 @@ The findings of the first review are listed in the table below.
      - minor
      - Budget stated as 6.2 %; recalibration at wake is a register option.
      - Bench term over temperature (row term_rdiff at -40, 27 and 105 C).
-       The register option is not built yet.
+       rx_regs carries the recalibrate-at-wake bit; bench logic writes it in
+       case idle_wake.
 
 3. Second reading
 =================
@@ -134,9 +158,10 @@ The four cases of the second reading are listed in the table below.
      - First fixed with Gray code into pi_decoder. The decoder is now
        removed: the logic decodes each code into thermometer and sign lines
        and drives every line from its own flop, one line per update.
-     - Bench pi_boundary steps one line per update. The logic's pi_code is
-       not built yet; the flow's count of line ports not driven straight
-       from a flop (finding P2) is not built yet.
+     - Bench pi_boundary steps one line per update; rtl/pi_code.sv drives
+       every line from its own flop and bench logic checks one line per
+       update. The flow's count of line ports not driven straight from a
+       flop (finding P2) is not built yet.
    * - C2
      - The relock count started after the wake-up settling, so 40 word clocks
        of settling and 24 of acquisition read as 24 against the limit of 64.
@@ -144,7 +169,14 @@ The four cases of the second reading are listed in the table below.
      - The relock figure counts from the wake request to lock, settling,
        clock enable and freeze release included; the settle count comes
        from a transistor wake-up run at every corner.
-     - Not built yet (model row relock_time, sequencer, wake-up run).
+     - Bench model counts relock from the wake request through the
+       sequencer's wake counts (row relock_time): 58 word clocks at tt, 77
+       at ss_cold, 208 at ss_hot and 63 at ff_cold, worst of 50 cases,
+       against 64, so the row stands in signoff/pending with the attempts
+       in the notes cdr_filter-relock-acquisition and model-relock-figure
+       (a wake at the anti-lock point can stay there while acquiring). The settle count still comes from the
+       plan, because the transistor wake-up run is not built yet (pending
+       item idle).
    * - C3
      - Layout skew and mismatch skew were measured apart, so 0.035 UI of each
        passes twice while the extracted bank with mismatch reaches 0.07 UI.
@@ -160,8 +192,9 @@ The four cases of the second reading are listed in the table below.
      - A higher trim code lowers the resistance, stated in the port table
        and in term_leg; the search and its rail tests follow that polarity;
        the term bench runs the real term_cal in d_cosim.
-     - Polarity fixed in term_leg and the lane's trim search. term_cal and
-       its d_cosim bench are not built yet.
+     - Polarity fixed in term_leg and term_replica; rtl/term_cal.sv raises
+       the code while cal_hi is high; bench term runs it in d_cosim against
+       the replica and comparator, and bench logic runs its rail cases.
 
 4. Review of the first lane
 ===========================
@@ -187,12 +220,12 @@ them are in section 6.
        codes: INL 219 degrees at ss_cold and 221 at ff_cold.
      - fatal
      - pi_decoder removed. Each pi_slice takes therm[15:0] and sign[1:0],
-       which the logic is to drive from its own flops, one line per update.
+       which pi_code drives from its own flops, one line per update.
      - Bench pi at four corners: INL 4.41 (tt), 3.06 (ss_hot), 3.70
        (ss_cold) and 7.05 degrees (ff_cold), smallest step 2.50 degrees at
        ff_cold (rows pi_inl, pi_monotonic). Bench pi_boundary, one line per
-       update, at tt and ss_cold only. The logic's pi_code and its check
-       that no update changes two lines are not built yet.
+       update, at tt and ss_cold only. Bench logic checks that no update
+       changes two lines of a slice (finding R2).
    * - L2
      - The lane could not run in CI: Sparse 1.3 and gear, 70 CPU-minutes at
        every corner before the time-out.
@@ -256,12 +289,14 @@ them are in section 6.
      - serious
      - The lane measures the data slicers' aperture in its own run at the
        corner (a data step swept against the clock-pin crossing) and reads
-       the eye at the crossing plus that aperture. The trim and
-       interpolator codes remain stand-ins until the logic and the model
-       are built, and the log says so.
-     - Bench lane in CI: aperture of D0 37.3 ps (tt), 51.4 (ss_hot), 49.2
-       (ss_cold), 28.6 ps (ff_cold). Codes from the logic on the model are
-       not built yet (pending item lane_codes).
+       the eye at the crossing plus that aperture. The trim code comes from
+       term_cal in d_cosim against the replica and comparator on
+       transistors, and code_i from rx_logic in Icarus closed around the
+       model of that corner, and the log says so.
+     - Bench lane: aperture of D0 37.3 ps (tt), 51.4 (ss_hot), 49.2
+       (ss_cold), 28.6 ps (ff_cold) in the CI run of the first lane; at tt
+       the logic locked at code 2 and the lane compared 296 bits with no
+       error (lane run build/lane/tt, trim 14).
    * - L8
      - The channel test compared the netlist with the fitted ladder's own
        model over 5 ns, so the tails after 3 UI were never checked.
@@ -275,11 +310,13 @@ them are in section 6.
      - The lane drives the slicer input to about 0.76 V differential, beyond
        the CTLE's linear range, which a linear model would not predict.
      - serious
-     - The model is to carry the CTLE's large-signal transfer from its DC
-       sweep at the corner.
-     - Not built yet (the model). Bench ctle prints its 1 dB compression
-       point: 0.86 to 1.05 V of differential output over the corners, above
-       the 0.6 V the finding assumed.
+     - The model carries the CTLE's large-signal transfer from its DC sweep
+       at the corner, applied to the linear slicer-input waveform.
+     - Bench ctle prints its 1 dB compression point: 0.86 to 1.05 V of
+       differential output over the corners, above the 0.6 V the finding
+       assumed. Bench model prints the compression at the largest PRBS7
+       input: 0.45 dB at tt and 1.08 dB at ss_cold (runs model and
+       model_ss_cold).
 
 5. Review of the interpolator change
 ====================================
@@ -311,7 +348,10 @@ was built, and four findings (P1 to P4) are listed in the table below.
      - serious
      - The flow counts line ports not driven by exactly one flop through
        buffers or inverters, held to 0.
-     - Not built yet (the logic and its flow).
+     - rtl/pi_code.sv drives every line from its own flop (all 36 line bits
+       are flop outputs in the Yosys netlist of rx_logic, read once). The
+       flow and its line-port count are not built yet (pending item
+       logic_flow).
    * - P3
      - The CI time was understated.
      - minor
@@ -325,7 +365,8 @@ was built, and four findings (P1 to P4) are listed in the table below.
      - minor
      - Both slices are wired alike and the Q slice receives code_i + 16.
      - bonedge/interpolator.py (q_code, tests/test_interpolator.py); bench
-       pi drives the Q slice 16 codes after the I slice.
+       pi drives the Q slice 16 codes after the I slice; bench logic checks
+       that the Q code stays code_i + 16 and locks in every case.
 
 6. Runs of the review benches
 =============================
@@ -346,10 +387,11 @@ specification are also run by the sign-off at every corner they name.
      - Verdict
    * - R1, L6
      - term
-     - tt, ss_cold, ff_cold
-     - Rdiff 98.5 to 102.2 ohm with the pads at 1.1 and 1.3 V common mode,
-       0.25 V swing, at -40, 27 and 105 C, real CTLE load
-     - holds; calibration itself not built
+     - tt, ss_cold
+     - Rdiff 99.9 to 103.7 ohm with the pads at 1.1 and 1.3 V common mode,
+       0.25 V swing, at -40, 27 and 105 C, real CTLE load, at the code that
+       term_cal found in d_cosim
+     - holds, with the code from term_cal in d_cosim
    * - L6
      - rx_input
      - tt, ss_cold, ff_cold
@@ -406,3 +448,26 @@ specification are also run by the sign-off at every corner they name.
      - 0 errors in 296 to 304 PRBS7 bits; eye 554.6 to 763.4 mV and 0.658
        to 0.786 UI at the sampling instant; 6.94 to 7.93 CPU s a bit (CI)
      - rows hold; the lane's cost is over budget
+   * - R2, R3, R4, R5, L1, P4
+     - logic
+     - once (RTL, no corner)
+     - 10 cases run to their end with 0 failed checks; 13091 updates
+       checked one line at a time; relock after idle 30.7 word clocks
+       worst; reset test with 0 unknown outputs (run lead-logic)
+     - holds
+   * - R7, L7, L9, C2
+     - model
+     - four corners
+     - tracking at 300 ppm either way with 0 errors in 204800 bits at tt,
+       ss_cold, ss_hot and ff_cold; relock 58 (tt), 77 (ss_cold), 208
+       (ss_hot) and 63 word clocks (ff_cold) against 64; CTLE compression
+       0.45 dB at tt (runs relock_tt, relock_ss_cold,
+       relock-figure-ss_hot, relock-figure-ff_cold)
+     - tracking holds; relock missed at ss_cold and ss_hot
+   * - R7, L7
+     - lane, codes from the logic
+     - tt
+     - code_i 2 from rx_logic around the model; 0 errors in 296 bits; eye
+       625.2 mV and 0.708 UI; model eye 658.5 mV, 5.3 % from the
+       transistors (lane run build/lane/tt, trim 14 given)
+     - holds at tt

@@ -2,14 +2,14 @@
 * rx_lane.spice  Receiver lane top level, pad to demux
 * ------------------------------------------------------------------------------
 
-.subckt rx_lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref
+.subckt rx_lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref rext
 + trim0 trim1 trim2 trim3 trim4
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
-+ en_bias en_clk rst
++ en_bias en_clk rst cal_strobe
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
-+ clk_250 clk_ref vdd vss
++ clk_250 clk_ref cal_hi vdd vss
 
 * bias
 xbias iref en_bias ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd vss bias_gen
@@ -17,6 +17,9 @@ xbias iref en_bias ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd vss bia
 * line input
 xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en_bias vdd vss rx_term
 xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en_bias vdd vss ctle
+
+* termination calibration: replica against rext
+xcal trim0 trim1 trim2 trim3 trim4 cal_strobe en_bias ctap_copy rext cal_hi vdd vss term_cal
 
 * clocks
 xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd vss clocking

@@ -101,6 +101,44 @@ def test_worst_slicer_eye_in_either_order(bits, late):
     assert figures[f"eye_height_{other}_mv"] == pytest.approx(600, abs=2)
 
 
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def model_of(wave, scale):
+    diff = wave["v(xlane.din_p)"] - wave["v(xlane.din_n)"]
+    return scale * diff
+
+
+def test_model_equal_to_the_transistors_agrees(bits):
+    wave = synthetic_wave(bits)
+    figures, _ = lane.lane_figures(Setup, bits, wave, model_of(wave, 1.0))
+    assert figures["eye_height_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["model_eye_height_mv"] == pytest.approx(figures["eye_height_mv"], rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, error", [(0.8, 20.0), (1.25, 25.0), (0.5, 50.0)])
+def test_model_height_error_either_way(bits, scale, error):
+    wave = synthetic_wave(bits)
+    figures, _ = lane.lane_figures(Setup, bits, wave, model_of(wave, scale))
+    assert figures["eye_height_error_pct"] == pytest.approx(error, abs=0.05)
+
+
+def test_model_a_bit_late_is_an_error(bits):
+    # The same waveform one bit late closes the model's eye at the lane's instants.
+    wave = synthetic_wave(bits)
+    late = np.interp(wave["time"] - UI, wave["time"], wave["v(xlane.din_p)"] - wave["v(xlane.din_n)"])
+    figures, _ = lane.lane_figures(Setup, bits, wave, late)
+    assert figures["model_eye_height_mv"] < 0
+    assert figures["eye_height_error_pct"] > 100
+
+
+def test_model_without_the_transistor_time_axis_fails(bits):
+    wave = synthetic_wave(bits)
+    with pytest.raises(Exception):
+        lane.lane_figures(Setup, bits, wave, model_of(wave, 1.0)[:-10])
+
+
 def test_stopped_word_clock_fails(bits):
     wave = synthetic_wave(bits)
     wave["v(clk_250)"] = np.zeros_like(wave["time"])
@@ -113,62 +151,6 @@ def test_sampler_clock_at_full_rate_fails(bits):
     wave[f"v(xlane.{lane.SLICER_CLOCKS['d0']})"] = square(wave["time"], 0.5 * UI, UI)
     with pytest.raises(lane.LaneError):
         lane.lane_figures(Setup, bits, wave)
-
-
-# ------------------------------------------------------------------------------
-# Interpolator code choice
-# ------------------------------------------------------------------------------
-
-def phase_table(offset):
-    codes = np.arange(lane.CODES)
-    step = lane.CLOCK_PERIOD / lane.CODES
-    return {"e0": dict(zip(codes, np.mod(offset + codes * step, lane.CLOCK_PERIOD))),
-            "e1": dict(zip(codes, np.mod(offset + lane.CLOCK_PERIOD / 2 + codes * step, lane.CLOCK_PERIOD)))}
-
-
-def test_edge_samplers_land_on_the_crossing():
-    table = phase_table(100e-12)
-    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * lane.CLOCK_PERIOD / lane.CODES, aperture=NO_APERTURE)
-    assert code == 10
-    assert distance == pytest.approx(0.0, abs=1e-13)
-
-
-def test_aperture_moves_the_code_back():
-    table = phase_table(100e-12)
-    step = lane.CLOCK_PERIOD / lane.CODES
-    code, _ = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture={"e0": 2 * step, "e1": 2 * step})
-    assert code == 8
-
-
-@pytest.mark.parametrize("late", ["e0", "e1"])
-def test_aperture_of_each_edge_sampler_counts(late):
-    # One sampler's aperture is 4 codes and the other's none; the code splits them.
-    table = phase_table(100e-12)
-    step = lane.CLOCK_PERIOD / lane.CODES
-    aperture = {"e0": 0.0, "e1": 0.0}
-    aperture[late] = 4 * step
-    code, distance = lane.choose_code(table, crossing=100e-12 + 10 * step, aperture=aperture)
-    assert code == 8
-    assert distance == pytest.approx(2 * step, abs=1e-13)
-
-
-@pytest.mark.parametrize("skewed", ["e0", "e1"])
-def test_code_choice_takes_the_worse_edge_sampler(skewed):
-    # One edge sampler runs 3 codes late; the best code splits the error between the two.
-    table = phase_table(0.0)
-    step = lane.CLOCK_PERIOD / lane.CODES
-    table[skewed] = {code: np.mod(phase + 3 * step, lane.CLOCK_PERIOD) for code, phase in table[skewed].items()}
-    code, distance = lane.choose_code(table, crossing=20 * step, aperture=NO_APERTURE)
-    assert distance == pytest.approx(2 * step, abs=1e-13)
-    assert code == 18
-
-
-def test_code_choice_on_a_partial_table():
-    full = phase_table(100e-12)
-    step = lane.CLOCK_PERIOD / lane.CODES
-    part = {slicer: {code: phases[code] for code in (40, 41, 42, 43)} for slicer, phases in full.items()}
-    code, _ = lane.choose_code(part, crossing=100e-12 + 10 * step, aperture=NO_APERTURE)
-    assert code == 42
 
 
 # ------------------------------------------------------------------------------

@@ -9,13 +9,17 @@ bring the samples to 250 MHz. Clock recovery is a half-rate Alexander
 bang-bang loop closed in logic around the interpolator.
 
 Bonedge places its samplers where the loop locks them, not at eye centre. The
-lane run simulates the channel, pads, termination and CTLE on transistors,
-puts the edge samplers on the median zero crossing of the slicer input (where
-the Alexander votes balance), and lets the data samplers follow through the
-interpolator's own phase table, measured at the slicers' clock pins. The pad
-capacitance, the termination's trim error and the data-to-edge skew of the
-sampler bank all act on that lock point, so all of them are designed and
-measured rather than assumed ideal.
+lane run first calibrates the termination with the calibration logic in
+d_cosim against the replica and comparator on transistors. It then builds the
+model of the lane from block runs at the same corner (the input impedance of
+pads and termination, the CTLE's transfer and large-signal curve, the
+interpolator's phase table at the slicers' clock pins and each slicer's
+aperture), closes the RTL of the clock recovery in Icarus around that model,
+and takes the code the loop settles at. The whole lane then runs on
+transistors at that code, and the model's eye is read at the same instants
+for comparison. The pad capacitance, the termination's trim error and the
+data-to-edge skew of the sampler bank all act on the lock point, so all of
+them are designed and measured rather than assumed ideal.
 
 ## 1. Block diagram
 
@@ -95,8 +99,9 @@ ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared).
 ## 3. Use
 
 Two commands set up and run everything on a machine with the SKY130 kit under
-`$PDK_ROOT`, ngspice, xschem and `signoff` on the path. Each first installs the
-Python packages in requirements.txt.
+`$PDK_ROOT`, and ngspice, xschem, Icarus Verilog, Verilator, Yosys (with its
+built-in read_slang) and `signoff` on the path. Each first installs the Python
+packages in requirements.txt, cocotb among them.
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
@@ -123,9 +128,10 @@ run. That list is the one record of what is not met or not built yet.
 | xschem/     | Leaf cells, hand-drawn xschem schematics                                 |
 | spice/      | Levels above the leaves, hand-written SPICE subcircuits                  |
 | benches/    | ngspice benches of the blocks                                            |
-| bonedge/    | Channel generator, lane run, measurement library                        |
+| rtl/        | Lane logic in SystemVerilog, top rx_logic                                |
+| bonedge/    | Channel generator, model, lane run, calibration run, logic bench runner, measurement library |
 | channel/    | Generated channel netlist (from `python3 -m bonedge.channel`)            |
 | behav/      | Behavioural stand-ins used while the lane was brought up                 |
 | signoff/    | Sign-off configuration, locked limits, open items                        |
-| tests/      | Known-answer tests; tests/cases holds inputs written here                |
+| tests/      | Known-answer tests; tests/logic holds the cocotb bench of the logic, tests/cases inputs written here, tests/faults the planted faults |
 | doc/        | Design review table, design-failure notes, plots, review runs            |
