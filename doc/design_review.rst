@@ -445,8 +445,10 @@ specification are also run by the sign-off at every corner they name.
    * - L2, L7, P3
      - lane
      - four corners
-     - 0 errors in 296 to 304 PRBS7 bits; eye 554.6 to 763.4 mV and 0.658
-       to 0.786 UI at the sampling instant; 6.94 to 7.93 CPU s a bit (CI)
+     - 0 errors in 296 PRBS7 bits at each corner with the codes from the
+       logic on the model; eye 566.1 to 767.2 mV and 0.658 to 0.786 UI at
+       the sampling instant; model eye within 4.96 to 13.68 %; 7.10 to
+       8.80 CPU s a bit (CI run of commit a15bc56)
      - rows hold; the lane's cost is over budget
    * - R2, R3, R4, R5, L1, P4
      - logic

@@ -37,61 +37,70 @@ them are designed and measured rather than assumed ideal.
 
 ## 2. Results
 
-The figures below are from the schematics with estimated wire loads, at the
-corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and
-ff_cold (1.89 V, -40 C). They come from the CI run of `signoff run
-signoff/lane.toml` on a clean clone, except the interpolator at ff_cold,
-whose bench in that run failed on a measurement window at the end of the run
-and was rerun with `signoff sim signoff/lane.toml pi --corner ff_cold` after
-the fix. No layout is drawn or extracted yet, and no figure comes from the
-model, which is not built yet.
+The figures below come from one CI run of `signoff run signoff/lane.toml` on a
+clean clone of commit a15bc56 (64 minutes of wall time on eight cores), at the
+corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C)
+and ff_cold (1.89 V, -40 C). Circuit figures are from the schematics with
+estimated wire loads; no layout is drawn or extracted yet. Model figures come
+from the Python model, whose parameters are block simulations of the
+schematics made by the same bench at the same corner. Logic figures come from
+the RTL in Icarus.
 
-| Row                    | Limit          | Result (schematic)                                  | Bench, corners                  | Status |
+| Row                    | Limit          | Result                                              | From, bench, corners            | Status |
 |------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
-| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel, tt                     | met    |
-| Termination, Rdiff     | 90 to 110 ohm  | 98.5 to 102.2 ohm at -40, 27 and 105 C              | term, 4 corners                 | met (DC-search code, not calibration) |
-| Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | rx_input, 4 corners             | met    |
-| Interpolator INL       | at most 18 deg | 4.41 (tt), 3.06 (ss_hot), 3.70 (ss_cold), 7.05 (ff_cold) | pi, 4 corners           | met    |
-| Interpolator monotonic | step above 0   | 2.50 deg least (ff_cold), 3.97 at tt            | pi, 4 corners                   | met    |
-| Interpolator slope (own row) | at least 1.5 mV/ps | 2.53 mV/ps least over 64 codes (ss_hot)   | pi, 4 corners                   | met    |
-| Sampling skew          | at most 0.05 UI| 0.0027 UI worst (tt and ff_cold), codes 16 and 8    | sampler, 4 corners              | met    |
-| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0417 UI (ss_cold, own row), worst of 16 samples | sampler, tt, ss_cold | met |
-| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.10, 1.20 and 1.45 V| slicer, tt                      | met    |
-| PRBS7 errors           | 0              | 0 errors in 296 (tt, ss_hot, ss_cold) and 304 bits (ff_cold) | lane, 4 corners        | met    |
-| Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 763.4 (ss_hot), 760.2 (ss_cold), 554.6 mV (ff_cold) | lane, 4 corners | met |
-| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | lane, 4 corners | met |
-| Energy                 | at most 38 pJ/bit (tt) | 13.08 pJ/bit at tt (10.48 to 15.53 at the others) | lane, 4 corners        | met    |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.63 to 7.93 over the corners in two CI runs (7.21 and 6.88 at tt) | lane, 4 corners | open |
+| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel model, channel, tt      | met    |
+| Termination after calibration | 90 to 110 ohm | 99.86 to 103.69 ohm at -40, 27 and 105 C     | schematic, term, 4 corners      | met    |
+| Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | schematic, rx_input, 4 corners  | met    |
+| Interpolator INL       | at most 18 deg | 3.06 to 7.05 deg (ff_cold worst)                    | schematic, pi, 4 corners        | met    |
+| Interpolator monotonic | step above 0   | 2.50 deg least (ff_cold)                            | schematic, pi, 4 corners        | met    |
+| Interpolator slope (own row) | at least 1.5 mV/ps | 2.53 mV/ps least over 64 codes (ss_hot)   | schematic, pi, 4 corners        | met    |
+| Sampling skew          | at most 0.05 UI| 0.0027 UI worst (ff_cold), codes 16 and 8           | schematic, sampler, 4 corners   | met    |
+| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0418 UI (ss_cold, own row), worst of 16 samples | schematic, sampler | met |
+| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.10, 1.20 and 1.45 V| schematic, slicer, tt           | met    |
+| PRBS7 errors           | 0              | 0 errors in 296 bits at each corner                 | schematic, lane, 4 corners      | met    |
+| Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 767.2 (ss_hot), 765.7 (ss_cold), 566.1 mV (ff_cold) | schematic, lane | met |
+| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | schematic, lane | met |
+| Energy                 | at most 38 pJ/bit (tt), stretch 24 | 13.21 pJ/bit at tt                     | schematic, lane, tt             | met, stretch met |
+| Model agreement, eye height | at most 20 % | 4.96 (tt), 13.68 (ss_hot), 5.76 (ss_cold), 7.18 % (ff_cold) | model against schematic, lane | met |
+| Tracking 300 ppm either way | 0 errors, at least 200000 bits | 0 errors in 204800 bits at each corner | model, model, 4 corners   | met    |
+| Relock from idle       | at most 64 word clocks | 58 (tt), 208 (ss_hot), 77 (ss_cold), 63 (ff_cold) | model, model, 4 corners | missed, pending |
+| Errors after relock    | 0              | 0 at each corner                                    | model, model, 4 corners         | met    |
+| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.375 (ss_cold) to 0.406 UIpp; error-rate estimate at most 3.6e-6, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
+| Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 10 cases; 0 unknown outputs | RTL, logic | met |
+| Logic flow slack and routing | at least 0 ns, 0 violations | not built                          | flow                            | pending |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 7.10 to 8.80 CPU s/bit                       | lane, 4 corners                 | open   |
 
-The lane rows come from the lane bench at the four corners in parallel,
-which took about 58 minutes with the other benches sharing the machine's
-eight cores. At each corner the run first searches the trim code (14 at tt,
-26 at ss_hot, 23 at ss_cold, 5 at ff_cold), simulates the front end, measures
-the interpolator's phase table at the slicers' clock pins and each slicer's
-aperture (37.3 ps at tt, 51.4 at ss_hot, 49.2 at ss_cold and 28.6 at ff_cold
-for D0), and chooses the interpolator code (code_i 3, 26, 56 and 41). It then
-runs the whole transistor lane with PRBS7 for 340 bits and compares the bits
-after settling. The eye is read at the data slicers' sampling instant, the
-clock-pin crossing plus the aperture the run measured. The rows without
-figures (model agreement, tracking, relock, logic and the logic's flow)
-belong to parts that are not built yet and stand in signoff/pending. The
-design review's findings and the runs of its benches are in
-doc/design_review.rst, and the blocks' datasheet sections are
-doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
+At each corner the lane bench first runs term_cal in d_cosim against the
+replica and comparator on transistors (trim codes 14 at tt, 25 at ss_hot, 22
+at ss_cold and 4 at ff_cold). It then simulates the blocks for the model
+(input impedance, CTLE transfer and DC curve, the interpolator's phase table
+at the slicers' clock pins and each slicer's aperture, 37.3 ps for D0 at tt),
+and closes rx_logic in Icarus around that model. The loop locked within 7
+word clocks of its first update at every corner, at code_i 3 (tt), 58
+(ss_hot), 56 (ss_cold) and 8 (ff_cold), the median over 256 tracking words.
+The whole transistor lane then runs with PRBS7 for 340 bits at that code, and
+the bits are compared after settling. The eye is read at the data slicers'
+sampling instant, the clock-pin crossing plus the aperture, and the model's
+eye is read by the same method at the same instants over the same bits. A
+transient run shows no low error rate: it proves only that the 296 bits it
+compared were right, and ngspice's devices add no noise in a transient. The
+model's error-rate estimate is an estimate under the noise and jitter it
+states.
 
-The trim code in these runs comes from a DC run of the legs at 1.2 V common
-mode, which stands in for the calibration loop until the replica and comparator
-are built. The interpolator code comes from the lane's first model step: the
-edge samplers are put on the median zero crossing of the slicer input, and the
-data samplers follow through the phase table measured at the slicers' clock
-pins. The log of the lane bench says so at every corner. A transient run shows
-no low error rate: it proves only that the bits it compared were right, and
-ngspice's devices add no noise in a transient.
+The relock row is missed at ss_hot and ss_cold. A wake that lands at the
+anti-lock point, half a UI from lock, gets mixed votes and can stay there
+through the acquire gears; doc/notes/model-relock-figure.md traces the worst
+case and doc/notes/cdr_filter-relock-acquisition.md records the gain and gear
+settings tried. The row stands in signoff/pending with those figures. The
+design review's findings and the runs of their benches are in
+doc/design_review.rst, and the datasheet sections are doc/logic.md,
+doc/model.md, doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
 
-The slicer-input eye at tt (doc/plots/eye_tt.png) is from a separate run of
-the lane bench at tt on the same sources (`signoff sim signoff/lane.toml lane
---corner tt`, as `make lane` runs it), which gave the same
-figures as CI: 0 errors in 296 bits and a 608.1 mV, 0.708 UI eye.
+The slicer-input eye at tt (doc/plots/eye_tt.png) is from a run of the lane
+at tt outside the sign-off (`python3 -m bonedge.lane`) with trim 14 given on
+the command line, the code calibration gives at tt, before the last change of
+the loop's gains; it locked at code_i 2 and gave 0 errors in 296 bits and a
+625.2 mV, 0.708 UI eye.
 
 The simulations use KLU, trapezoidal integration with `xmu = 0.48` and a 10
 ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared).
