@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 
 from . import spiceio
+from .measure import MeasurementError
 
 SETTLE   = 8        # clk_ref cycles before each strobe, the sequencer's default
 TIMEOUT  = 1023
@@ -21,7 +22,7 @@ LOGIC_INPUTS  = ["clk_ref", "rst_n", "start", *[f"settle{k}" for k in range(7, -
 LOGIC_OUTPUTS = ["strobe", "trim4", "trim3", "trim2", "trim1", "trim0", "busy", "done", "fail", "timed_out"]
 
 
-class CalibrationError(RuntimeError):
+class CalibrationError(MeasurementError):
     pass
 
 
@@ -42,7 +43,12 @@ def levels(prefix, value, width):
 
 
 def deck(setup, root):
-    """term_cal in d_cosim against the replica and comparator, the pads held at 1.2 V."""
+    """term_cal in d_cosim against the replica and comparator, the pads held at 1.2 V.
+
+    The replica needs only the centre-tap copy from rx_term. The pads are
+    held by stiff sources because, behind 50 ohm line sources, the pad diodes
+    stopped the time step at -40 C under KLU while the trim switched.
+    """
     stop = search_time()
     digital = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     driven = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)

@@ -216,7 +216,7 @@ def waveform_output(name, probes):
 
 
 # ------------------------------------------------------------------------------
-# Step 1: trim code, a stand-in for calibration
+# DC trim search of the legs, the model bench's stand-in for calibration
 # ------------------------------------------------------------------------------
 
 def choose_trim(setup):
