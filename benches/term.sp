@@ -68,7 +68,7 @@ vi_n   i_n   pad_n dc 0
 * Logic inputs: 125 MHz clk_ref, reset, start and the two limits
 * ------------------------------------------------------------------------------
 
-* clk_ref is a smooth clock with 0.25 ns edges (10 to 90 %), not a PULSE.
+* clk_ref is a smooth clock with 0.3 ns edges (10 to 90 %), not a PULSE.
 * Every PULSE corner is a breakpoint, and at each one ngspice cut its step to
 * femtoseconds against the pads' metal resistor, which cost 17 times the CPU
 * and, with KLU at -40 C, stopped with a time step too small.

@@ -1,103 +1,148 @@
 # ------------------------------------------------------------------------------
-# calibration.py  Termination trim from term_cal against the replica
+# calibration.py  Termination calibration run at the lane's corner
 # ------------------------------------------------------------------------------
 
+import math
+import os
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import spiceio
+from bonedge.measure import MeasurementError
 
-SETTLE   = 8        # clk_ref cycles before each strobe, the sequencer's default
-TIMEOUT  = 1023
-PERIOD   = 8e-9
-EDGE     = 100e-12
-T_RESET  = 20e-9
-T_START  = 40e-9
-STEPS    = 6        # five search steps and the final comparison
-REXT     = 1.6e3    # 50 ohm x 32, the replica's scale
+ROOT   = Path(__file__).resolve().parent.parent
+DECK   = ROOT / "benches" / "term.sp"
+LOGIC  = ROOT / "build" / "term_cal.vvp"
+LEVELS = ("rx_term", "term_cal", "ctle")
+CODES  = 32
 
-LOGIC_INPUTS  = ["clk_ref", "rst_n", "start", *[f"settle{k}" for k in range(7, -1, -1)],
-                 *[f"timeout{k}" for k in range(9, -1, -1)], "cal_hi"]
-LOGIC_OUTPUTS = ["strobe", "trim4", "trim3", "trim2", "trim1", "trim0", "busy", "done", "fail", "timed_out"]
+# ngspice lowers the case of a path in sim_args, so the compiled logic is
+# linked into the run folder under a name that has no capitals.
+LOGIC_LINK = "term_cal.vvp"
 
 
-class CalibrationError(RuntimeError):
+class CalibrationError(MeasurementError):
     pass
 
 
-@dataclass
+@dataclass(frozen=True)
 class Calibration:
     code: int
     done: bool
     fail: bool
     timed_out: bool
+    rdiff_ohm: tuple
 
 
-def search_time():
-    return T_START + STEPS * (SETTLE + 5) * PERIOD + 4 * PERIOD
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+_INCLUDE = re.compile(r'(?im)^\.include\s+"spice/(\w+)\.spice"\s*$')
+_LOGIC   = re.compile(r'sim_args=\["\$ROOT/build/term_cal\.vvp"\]')
 
 
-def levels(prefix, value, width):
-    return [f"v{prefix}{k} {prefix}{k} 0 {{vdd*{(value >> k) & 1}}}" for k in range(width)]
+def deck_body(text, includes):
+    """The term bench's deck for a run of its own, with the given include lines.
+
+    The title line, the deck's own level includes and its .end are taken out,
+    and the logic is loaded from the run folder. The deck must include
+    exactly the levels in LEVELS and load the logic once, so that a change
+    to the bench cannot pass unnoticed.
+    """
+    lines = text.splitlines()
+    if len(lines) < 2 or lines[0].startswith((".", "*")):
+        raise CalibrationError("the calibration deck has no title line")
+    body = "\n".join(lines[1:])
+
+    found = _INCLUDE.findall(body)
+    if sorted(found) != sorted(LEVELS):
+        raise CalibrationError(f"the calibration deck includes {found}, not the levels {list(LEVELS)}")
+    if len(_LOGIC.findall(body)) != 1:
+        raise CalibrationError("the calibration deck does not load build/term_cal.vvp exactly once")
+
+    body = _INCLUDE.sub("", body)
+    body = _LOGIC.sub(f'sim_args=["./{LOGIC_LINK}"]', body)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    return includes + "\n" + body.strip() + "\n"
 
 
-def deck(setup, root):
-    """term_cal in d_cosim against the replica and comparator, the pads held at 1.2 V."""
-    stop = search_time()
-    digital = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
-    driven = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    sources = " ".join(f"{name}_source" for name in LOGIC_OUTPUTS)
-    return "\n".join([
-        setup.includes("rx_term", "term_cal"),
-        "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-        "vpad_p pad_p 0 1.2", "vpad_n pad_n 0 1.2",
+# ------------------------------------------------------------------------------
+# Log
+# ------------------------------------------------------------------------------
 
-        # clk_ref, reset, start and the two limits
-        f"vclk clk_source 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-        "rclk clk_source clk_ref 50",
-        f"vrst rst_source 0 pwl(0 0 {T_RESET} 0 {T_RESET + EDGE} {{vdd}})", "rrst rst_source rst_n 1k",
-        f"vstart start_source 0 pwl(0 0 {T_START} 0 {T_START + EDGE} {{vdd}})", "rstart start_source start 1k",
-        *levels("settle", SETTLE, 8), *levels("timeout", TIMEOUT, 10),
-
-        # term_cal in Icarus
-        f"atodigital [{' '.join(LOGIC_INPUTS)}] [{digital}] to_digital",
-        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        f"alogic [{digital}] [{driven}] term_cal_logic",
-        f'.model term_cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/term_cal.vvp"] delay=100p',
-        f"atoanalog [{driven}] [{sources}] to_analog",
-        f".model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE} t_fall={EDGE}",
-        *[f"r{name} {name}_source {name} 1k" for name in LOGIC_OUTPUTS],
-
-        # termination, replica and comparator
-        "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
-        "xcal trim0 trim1 trim2 trim3 trim4 strobe en ctap_copy rext cal_hi vdd 0 term_cal",
-        f"rext rext 0 {REXT}", "cext rext 0 1p", "cw_cal_hi cal_hi 0 20f",
-
-        ".control", "set num_threads=1", "set xtrtol=7",
-        f"tran 0.5n {stop:.4e}",
-        *[f"meas tran {name}_v find v({name}) at={stop - EDGE:.4e}" for name in ("trim0", "trim1", "trim2", "trim3", "trim4", "done", "fail", "timed_out")],
-        ".endc"])
+_RESULT = re.compile(r"(?m)^\s*(trim_code|cal_done|cal_fail|cal_timed_out|rdiff_ohm)\s*=(.*)$")
 
 
-def read(text, vdd):
-    """The search's result from the run's measures; a missing or garbled one fails."""
-    values = spiceio.read_values(text)
-    names = ["trim0_v", "trim1_v", "trim2_v", "trim3_v", "trim4_v", "done_v", "fail_v", "timed_out_v"]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CalibrationError(f"the calibration run printed no {', '.join(missing)}")
-    high = {name: values[name] > vdd / 2 for name in names}
-    for name in names:
-        if not -0.1 * vdd < values[name] < 1.1 * vdd:
-            raise CalibrationError(f"{name} = {values[name]} is no logic level")
-    code = sum(int(high[f"trim{k}_v"]) << k for k in range(5))
-    if not high["done_v"] and not high["timed_out_v"]:
-        raise CalibrationError("the search neither finished nor timed out")
-    return Calibration(code, high["done_v"], high["fail_v"], high["timed_out_v"])
+def _number(name, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise CalibrationError(f"{name} = {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CalibrationError(f"{name} = {word} is not finite")
+    return value
 
+
+def _flag(name, word):
+    value = _number(name, word)
+    if value not in (0.0, 1.0):
+        raise CalibrationError(f"{name} = {word} is neither 0 nor 1")
+    return bool(value)
+
+
+def parse_log(text):
+    """The code, status and resistances that a calibration run printed."""
+    if not isinstance(text, str) or not text.strip():
+        raise CalibrationError("the calibration log is empty")
+
+    found = {}
+    for name, rest in _RESULT.findall(text):
+        words = rest.split()
+        if len(words) != 1:
+            raise CalibrationError(f"{name} has {len(words)} words after '=', not one value")
+        found.setdefault(name, []).append(words[0])
+
+    for name in ("trim_code", "cal_done", "cal_fail", "cal_timed_out"):
+        if len(found.get(name, [])) != 1:
+            raise CalibrationError(f"the calibration log prints {name} {len(found.get(name, []))} times, not once")
+    if len(found.get("rdiff_ohm", [])) != 2:
+        raise CalibrationError(f"the calibration log prints rdiff_ohm {len(found.get('rdiff_ohm', []))} times, not twice")
+
+    code = _number("trim_code", found["trim_code"][0])
+    if code != int(code) or not 0 <= code < CODES:
+        raise CalibrationError(f"trim_code = {found['trim_code'][0]} is not a code from 0 to {CODES - 1}")
+
+    rdiff = tuple(_number("rdiff_ohm", word) for word in found["rdiff_ohm"])
+    if min(rdiff) <= 0:
+        raise CalibrationError(f"rdiff_ohm {rdiff} is not positive")
+
+    return Calibration(int(code), _flag("cal_done", found["cal_done"][0]), _flag("cal_fail", found["cal_fail"][0]),
+                       _flag("cal_timed_out", found["cal_timed_out"][0]), rdiff)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
 
 def calibrate(setup):
-    from . import lane
+    """Run term_cal against the replica and comparator at the setup's corner and temperature.
 
-    text, _ = lane.simulate(setup, "calibration", deck(setup, lane.ROOT))
-    return read(text, setup.vdd)
+    This is the term bench's own deck: the logic in d_cosim, the cells on
+    transistors, then the legs at the code found. A search that did not end,
+    or ended in failure, is returned as such, with its status bits set.
+    """
+    from bonedge import lane
+
+    if not LOGIC.is_file():
+        raise CalibrationError(f"{LOGIC} is missing; build it with `make build/term_cal.vvp`")
+    if not DECK.is_file():
+        raise CalibrationError(f"{DECK} is missing")
+
+    link = Path(setup.folder) / LOGIC_LINK
+    link.unlink(missing_ok=True)
+    os.symlink(LOGIC, link)
+
+    body = deck_body(DECK.read_text(), setup.includes(*LEVELS))
+    text, _ = lane.simulate(setup, "calibration", body)
+    return parse_log(text)

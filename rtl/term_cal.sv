@@ -17,8 +17,8 @@ module term_cal (
   // strobe is high for two cycles, because the comparator's inputs need most
   // of 16 ns to settle after its capacitors are switched at the rising edge.
   // It decides on the falling edge, which is also the edge that leaves
-  // STROBE. The synchroniser takes the decision on the next edge, and it is
-  // read one edge after that.
+  // STROBE. The two synchroniser flops take the decision on the next two
+  // edges, and it is read on the edge after them.
   localparam logic [7:0] STROBE_HOLD = 8'd1;
   localparam logic [7:0] READ_WAIT   = 8'd2;
 
