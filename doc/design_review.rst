@@ -42,8 +42,9 @@ The findings of the first review are listed in the table below.
      - Bench term: term_cal in d_cosim against term_replica and
        cal_comparator on transistors, then Rdiff at the code found with the
        pads at 1.1 and 1.3 V common mode and 0.25 V swing (row term_rdiff):
-       100.4 to 102.2 ohm at tt and 99.9 to 103.7 ohm at ss_cold over -40,
-       27 and 105 C (runs term and term_ss_cold).
+       99.07 to 102.21 ohm at tt, 99.86 to 103.69 ohm at ss_hot and ss_cold
+       and 100.23 to 101.22 ohm at ff_cold over -40, 27 and 105 C, with the
+       comparator's offset stored (doc/runs, term).
    * - R2
      - Binary codes flip up to six bits at once at quadrant boundaries, so
        the interpolator phase jumps by up to 180 degrees for the bit skew.
@@ -224,7 +225,7 @@ them are in section 6.
      - Bench pi at four corners: INL 4.41 (tt), 3.06 (ss_hot), 3.70
        (ss_cold) and 7.05 degrees (ff_cold), smallest step 2.50 degrees at
        ff_cold (rows pi_inl, pi_monotonic). Bench pi_boundary, one line per
-       update, at tt and ss_cold only. Bench logic checks that no update
+       update, at the four corners. Bench logic checks that no update
        changes two lines of a slice (finding R2).
    * - L2
      - The lane could not run in CI: Sparse 1.3 and gear, 70 CPU-minutes at
@@ -373,7 +374,8 @@ was built, and four findings (P1 to P4) are listed in the table below.
 
 The benches that cover the findings were run on the schematics with
 `signoff sim signoff/lane.toml BENCH --corner CORNERS`, with `--samples N`
-for the mismatch runs. Their figures are listed below. Rows of the
+for the mismatch runs. Their figures are listed below, and the logs of the
+term, clocking, demux and pi_boundary runs are in doc/runs. Rows of the
 specification are also run by the sign-off at every corner they name.
 
 .. list-table::
@@ -387,10 +389,11 @@ specification are also run by the sign-off at every corner they name.
      - Verdict
    * - R1, L6
      - term
-     - tt, ss_cold
-     - Rdiff 99.9 to 103.7 ohm with the pads at 1.1 and 1.3 V common mode,
+     - four corners
+     - Rdiff 99.07 to 103.69 ohm with the pads at 1.1 and 1.3 V common mode,
        0.25 V swing, at -40, 27 and 105 C, real CTLE load, at the code that
-       term_cal found in d_cosim
+       term_cal found in d_cosim against the comparator with its offset
+       stored
      - holds, with the code from term_cal in d_cosim
    * - L6
      - rx_input
@@ -399,11 +402,11 @@ specification are also run by the sign-off at every corner they name.
      - holds
    * - R2, L1
      - pi_boundary
-     - tt, ss_cold
+     - four corners
      - every quadrant boundary both ways, one line per update: largest
-       step 7.96 degrees (tt) and 8.06 degrees (ss_cold), no extra
-       crossing
-     - holds at the corners run
+       step 7.96 (tt), 7.93 (ss_hot), 8.06 (ss_cold) and 9.94 degrees
+       (ff_cold), no extra crossing
+     - holds
    * - L1, L3, L4
      - pi
      - four corners
@@ -412,17 +415,18 @@ specification are also run by the sign-off at every corner they name.
      - holds
    * - R5, P1
      - clocking
-     - tt
-     - clk_ref period 8.0000 ns with en low; ibias_ctle1 off at 3e-9 uA;
-       clock bias 19.8 uA in idle; I and Q receiver outputs alike within
-       0.001 ps with the dummy converter on Q
+     - four corners
+     - clk_ref period 8.0000 ns with en low at every corner; ibias_ctle1
+       off at 1.3e-8 uA or less; clock bias 19.4 to 19.8 uA in idle; I and
+       Q receiver outputs alike within 0.001 ps with the dummy converter on
+       Q; receiver output 607 to 663 mVppd at 1.24 to 1.47 V common mode
      - holds
    * - R6
      - demux
-     - tt
-     - 0 errors in 20 words; worst setup 339.0 ps, worst hold 269.4 ps
-       against the 150 ps rule
-     - holds at tt; slow and fast corners argued on paper only
+     - four corners
+     - 0 errors in 20 words at each corner; worst setup 280.2 ps and worst
+       hold 259.8 ps (both ff_cold) against the 150 ps rule
+     - holds
    * - L5
      - ctle
      - four corners

@@ -43,27 +43,27 @@ The ports of the level demux are listed below in netlist order.
 
 Sample j = 0 is the earliest, and in time the order is D0 j, E0 j, D1 j, E1 j, D0 j+1. The ports of clk_div are `ck rst div2 div4 div8 vdd vss` and those of demux_1to4 are `d ck div2 div4 q0 q1 q2 q3 vdd vss`. Every output is loaded with 10 fF of logic in the testbench. cki drives one clkinv_4 input and the clock input of clk_div, which includes a 5 fF wire estimate.
 
-## 3. Results at tt
+## 3. Results at every corner
 
-The figures below come from the testbench demux at tt (1.80 V, 27 C). It drives cki and the four slicer streams through kit inverters, each stream carrying a PRBS7 sequence taken in the order D0, E0, D1, E1. The first word at least 8 ns after reset sets the alignment and every later word is compared with the sequence. Setup and hold are measured at vdd/2 for every staircase latch and every demux flop against its closing or capturing edge. The run took 5.0 minutes of CPU, against more than 15 minutes for the previous design.
+The figures below come from the testbench demux at each corner, on the schematic with estimated wire loads (runs in doc/runs). It drives cki and the four slicer streams through kit inverters, each stream carrying a PRBS7 sequence taken in the order D0, E0, D1, E1. The first word at least 8 ns after reset sets the alignment and every later word is compared with the sequence. Setup and hold are measured at vdd/2 for every staircase latch and every demux flop against its closing or capturing edge. A run takes 4 to 7 minutes of wall time.
 
-| Figure | Value | Limit |
-|---|---|---|
-| demux_errors (bits) | 0 | 0 |
-| words_checked | 20 | |
-| setup_margin_ps | 341 | 150 or more |
-| hold_margin_ps | 270 | 150 or more |
-| idd_ma | 0.456 | 1.5 |
-| latency_ns, D0 sampling edge to the capturing edge of clk_250 | 7.72 | |
-| word_setup_ps, outputs settled before clk_250 rises | 1844 | 1000 or more |
-| word_hold_ps, outputs held after clk_250 rises | 2127 | 1000 or more |
-| d0_delay_ps, D0 after cki at the ports | 187 | |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| demux_errors (bits) | 0 | 0 | 0 | 0 | 0 |
+| words_checked | 20 | 20 | 20 | 20 | |
+| setup_margin_ps | 339.0 | 384.0 | 358.9 | 280.2 | 150 or more |
+| hold_margin_ps | 269.4 | 273.0 | 267.7 | 259.8 | 150 or more |
+| idd_ma | 0.456 | 0.439 | 0.415 | 0.474 | 1.5 |
+| latency_ns, D0 sampling edge to the capturing edge of clk_250 | 7.71 | 7.97 | 8.01 | 7.56 | |
+| word_setup_ps, outputs settled before clk_250 rises | 1844 | 1804 | 1752 | 1865 | 1000 or more |
+| word_hold_ps, outputs held after clk_250 rises | 2127 | 2177 | 2176 | 2097 | 1000 or more |
+| d0_delay_ps, D0 after cki at the ports | 188 | 177 | 171 | 192 | |
 
-The testbench's cki driver ends in an inv_4, because with an inv_2 the added divider load delayed cki by about 37 ps and D0 changed only 161 ps after it at the ports.
+The testbench's cki driver ends in an inv_4, because with an inv_2 the added divider load delayed cki by about 37 ps and D0 changed only 161 ps after it at the ports. The least setup margin is at ff_cold and the least hold margin at ff_cold too, both well above the 150 ps rule.
 
-## 4. Timing at the slow and fast corners
+## 4. Margins by stage
 
-Only tt was simulated. The other corners are estimated from the tt margins by scaling every cell delay with the ratio of the kit's standard-cell timing tables to their tt table, 1.8 at ss_cold (1.71 V, -40 C) and 0.65 at ff_cold (1.89 V, -40 C), and by moving the slicer delay to 250 ps and 150 ps respectively. The offsets of 250, 500 and 750 ps between the sampling clocks do not scale. The worst margins per stage are listed below.
+Before the corner runs, the slow and fast corners were estimated from the tt margins by scaling every cell delay with the ratio of the kit's standard-cell timing tables to their tt table, 1.8 at ss_cold (1.71 V, -40 C) and 0.65 at ff_cold (1.89 V, -40 C), and by moving the slicer delay to 250 ps and 150 ps respectively. The offsets of 250, 500 and 750 ps between the sampling clocks do not scale. The estimated worst margins per stage are listed below. The simulated worst margins of section 3 lie above the least estimate (204 ps of hold at ff_cold), because the testbench's slicer streams keep the kit inverters' delay rather than the estimate's slicer delay.
 
 | Stage | Limiting check | tt (ps) | ss_cold (ps) | ff_cold (ps) |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Only tt was simulated. The other corners are estimated from the tt margins by sc
 | First level, e1 at div2 | setup | 341 | 501 | 281 |
 | Second level, at div4 | hold | 699 | 460 | 800 |
 
-Every check keeps at least 200 ps at both corners. The tightest is the hold of the second D0 latch at ff_cold, which is the slicer delay plus about 80 ps at tt of latch delay less clock delay. The TSPC nodes are dynamic and the longest time a node is left floating is 2 ns, in the flops clocked by div4. A scratch run of demux_1to4 alone at ss_hot (1.71 V, 105 C) with ideal clocks and the input held at each level showed the worst droop on x, from 1.71 V to 1.30 V at the end of the 2 ns high phase. y stayed above 1.64 V and a low z stayed below 58 mV, and the outputs stayed within 12 mV of the rails.
+The tightest estimated check is the hold of the second D0 latch at ff_cold, which is the slicer delay plus about 80 ps at tt of latch delay less clock delay. The TSPC nodes are dynamic and the longest time a node is left floating is 2 ns, in the flops clocked by div4. A scratch run of demux_1to4 alone at ss_hot (1.71 V, 105 C) with ideal clocks and the input held at each level showed the worst droop on x, from 1.71 V to 1.30 V at the end of the 2 ns high phase. y stayed above 1.64 V and a low z stayed below 58 mV, and the outputs stayed within 12 mV of the rails. The demux also carries every word of the lane runs at the four corners.
 
 ## 5. Divider
 

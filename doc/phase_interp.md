@@ -91,15 +91,15 @@ The figures from the pi testbench at each corner are listed below.
 
 The supply current leaves out the 20 uA of ibias, which bias_gen draws. Within each quadrant the steps are largest in its first third and smallest at its end (about 7 and 4 degrees at tt), because the integrated ramps are still slightly curved. At ff_cold the loads and capacitors are lowest, the pole is shortest and the curvature largest, which sets the worst INL. The slope is least a quarter of the way into each quadrant and largest at the boundary codes. The Q slice tracks the I slice within 1.5 degrees at every code, with the dummy converter on the Q receiver in place.
 
-The boundary testbench walks the code through every quadrant boundary both ways, one line per update.
+The boundary testbench walks the code through every quadrant boundary both ways, one line per update. The tt and ss_cold runs were made before the converters' last change, and the ss_hot and ff_cold runs after it (doc/runs).
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| largest phase step of any cycle (deg) | 7.96 | 8.06 |
-| extra or missing crossings | 0 | 0 |
-| cycles compared, both slices | 268 | 268 |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| largest phase step of any cycle (deg) | 7.96 | 7.93 | 8.06 | 9.94 |
+| extra or missing crossings | 0 | 0 | 0 | 0 |
+| cycles compared, both slices | 268 | 268 | 268 | 268 |
 
-The largest step is a mid-quadrant code step (36 to 37 at tt), taken by one update that lands about 0.5 ns before a crossing. It is 1.1 degrees larger than the same step in the static table, so a line change moves the crossing that follows it by about that much more than its settled step. In a scratch walk at tt with 5 ns between updates, a sign change moved the phase by at most 0.5 degree.
+The largest step at tt is a mid-quadrant code step (36 to 37), taken by one update that lands about 0.5 ns before a crossing. It is 1.1 degrees larger than the same step in the static table, so a line change moves the crossing that follows it by about that much more than its settled step. In a scratch walk at tt with 5 ns between updates, a sign change moved the phase by at most 0.5 degree. At ff_cold the largest step of the walk, 9.94 degrees, is 0.94 degree above the largest step of the static table.
 
 ## 6. Testbenches
 
@@ -111,7 +111,7 @@ The pi_boundary testbench uses the same clocks, bias and loads. The I code walks
 
 Each code costs two clock periods of simulation, one to settle and one to read. A one-period hold would read some codes from the first crossing after the step, as little as 0.5 ns after it, which a scratch walk at tt with 5 ns between updates showed to be up to 0.6 degree away from the settled phase. Code 0 read again after the turn agrees within 0.11 degree at tt and ff_cold. It is 0.41 degree off at ss_hot, where the step 63 to 0 takes the last unit out of the Q pair and the tail returns to its idle level more slowly. That step is the slowest to settle, and the same lag at the other boundary codes is well inside the INL margin.
 
-The cost of each run is listed below. Every run had one core to itself on a shared eight-core machine.
+The cost of each run is listed below. Every run had one core to itself on a shared eight-core machine; the ss_hot and ff_cold runs of pi_boundary shared it with more runs than cores, and only their wall time was recorded.
 
 | Testbench | Corner | Simulated time (ns) | Wall time | CPU time |
 |---|---|---|---|---|
@@ -121,11 +121,13 @@ The cost of each run is listed below. Every run had one core to itself on a shar
 | pi | ff_cold | 138 | 12 min 33 s | 12 min 31 s |
 | pi_boundary | tt | 140.6 | 11 min 43 s | 11 min 31 s |
 | pi_boundary | ss_cold | 140.6 | 12 min 7 s | 11 min 47 s |
+| pi_boundary | ss_hot | 140.6 | 18 min 30 s | |
+| pi_boundary | ff_cold | 140.6 | 20 min 55 s | |
 
 Both testbenches spend 4.9 to 5.4 s of CPU a simulated nanosecond. The two slices hold 234 transistor instances of the deck, and the clocking level, bias_gen and the clocked sampler bank with its loads hold the rest.
 
 ## 7. Verification status
 
-The pi testbench was run at each of the four corners and pi_boundary at tt and ss_cold, all on the same slice schematic with estimated wire loads. The pi runs include the converters' last change (a larger tail current, 15.4 fF of clock load at tt instead of 14.3 fF). The pi_boundary runs were made before that change, and pi_boundary has not been run at ss_hot or ff_cold. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
+The pi and pi_boundary testbenches were run at each of the four corners, all on the same slice schematic with estimated wire loads. The pi runs and the pi_boundary runs at ss_hot and ff_cold include the converters' last change (a larger tail current, 15.4 fF of clock load at tt instead of 14.3 fF), and the pi_boundary runs at tt and ss_cold were made before it. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
 
 The output swing is 0.8 to 1.75 Vppd over the codes and corners, and the common mode stays within the converters' 1.2 to 1.5 V. The converters have been exercised with these swings as the load of the two testbenches above, in the sampler testbench at tt and ss_cold and in the lane run at the four corners.
