@@ -57,7 +57,7 @@ The findings of the first review are listed in the table below.
        rtl/pi_code.sv drives every line from its own flop; bench logic
        checks every update of every case: no update changes two lines of a
        slice and no sign moves while its pair carries a unit (13091 updates
-       in run lead-logic, row logic_failures). The planted fault
+       in run logic, row logic_failures). The planted fault
        pi_code_sign_early breaks it.
    * - R3
      - Lowering en_clk at an arbitrary phase cuts a pulse about one idle entry
@@ -70,7 +70,7 @@ The findings of the first review are listed in the table below.
        (mid-quadrant, at a boundary, halfway through a boundary step, near
        the 63 to 0 wrap) and checks the held trim, codes and integral, en_clk
        low only after the acknowledge, and relock (30.7 word clocks worst,
-       run lead-logic). The gate transient at several phases on transistors
+       run logic). The gate transient at several phases on transistors
        is not built yet (pending item idle).
    * - R4
      - Five search steps give 32 outcomes for 33 situations, so a termination
@@ -83,7 +83,7 @@ The findings of the first review are listed in the table below.
        without failure (code 0, and code 30 at the high rail, because the
        search keeps the highest code whose replica is above rext), and one
        just beyond each rail, the specification's out-of-range case among
-       them, reports failure with the rail code kept (run lead-logic).
+       them, reports failure with the rail code kept (run logic).
    * - R5
      - clk_ref came from a receiver that idle unbiased, so the sequencer lost
        its clock and could never wake.
@@ -459,7 +459,7 @@ specification are also run by the sign-off at every corner they name.
      - once (RTL, no corner)
      - 10 cases run to their end with 0 failed checks; 13091 updates
        checked one line at a time; relock after idle 30.7 word clocks
-       worst; reset test with 0 unknown outputs (run lead-logic)
+       worst; reset test with 0 unknown outputs (run logic)
      - holds
    * - R7, L7, L9, C2
      - model

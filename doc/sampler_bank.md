@@ -41,7 +41,7 @@ The clock gate passes en through a latch open while the clock is high and then a
 
 The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by the bench's CML clocks and biased from bias_gen with 20 uA into iref. It finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
 
-The slicer figures are listed below. They come from the slicer testbench without mismatch at the four corners (run lead-slicer4) and with 32 mismatch samples at tt (run sampler-slicer-tt), on the schematic. The CI sign-off run repeated the mismatch samples and gave the same worst offset.
+The slicer figures are listed below. They come from the slicer testbench without mismatch at the four corners (run slicer4) and with 32 mismatch samples at tt (run sampler-slicer-tt), on the schematic. The CI sign-off run repeated the mismatch samples and gave the same worst offset.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit or budget | Testbench |
 |---|---|---|---|---|---|---|

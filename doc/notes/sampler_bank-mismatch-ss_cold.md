@@ -68,7 +68,7 @@ ss_cold and at tt, on the schematic.
 
 | Attempt | Change | Worst skew, ss_cold | Worst skew, tt | Bank current, tt | Runs |
 |---|---|---|---|---|---|
-| before | | 0.0607 UI (sample 16) | 0.0446 UI (sample 13) | 2.94 mA | lead-sampler-ssc, sampler-final-mc-tt |
+| before | | 0.0607 UI (sample 16) | 0.0446 UI (sample 13) | 2.94 mA | sampler-ssc, sampler-final-mc-tt |
 | 1 | tail R5 from L = 4.9 to 2.2 um, about 200 uA a pair | 0.0429 UI (sample 13) | 0.0416 UI (sample 13) | 3.14 mA | skew-a1, skew-a1-tt |
 | 2 | as 1, restoring NMOS M5 and M7 from 1 to 1.5 um | 0.0432 UI (sample 13) | 0.0417 UI (sample 13) | 3.14 mA | skew-a2, skew-a2-tt |
 | 3 | as 1, restoring NMOS M5 and M7 from 1 to 1.2 um | 0.0417 UI (sample 13) | 0.0425 UI (sample 13) | 3.14 mA | skew-a3, skew-a3-tt |
