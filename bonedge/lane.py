@@ -216,30 +216,6 @@ def waveform_output(name, probes):
 
 
 # ------------------------------------------------------------------------------
-# DC trim search of the legs, the model bench's stand-in for calibration
-# ------------------------------------------------------------------------------
-
-def choose_trim(setup):
-    lines = [setup.includes("rx_term"), "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-             "vpad_p pad_p 0 dc 1.25", "vpad_n pad_n 0 dc 1.15",
-             "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
-             logic_levels("trim", 0, 5), ".control"]
-    for code in range(32):
-        for k, bit in enumerate(bits_of(code, 5)):
-            lines.append(f"alter vtrim{k} dc = {bit * setup.vdd}")
-        lines += ["op", f"let rdiff{code} = (v(pad_p) - v(pad_n)) / ((i(vpad_n) - i(vpad_p)) / 2)", f"print rdiff{code}"]
-    lines += [".endc"]
-    values = spiceio.read_values(simulate(setup, "trim", "\n".join(lines))[0])
-    table = []
-    for code in range(32):
-        if f"rdiff{code}" not in values:
-            raise LaneError(f"the trim run printed no rdiff{code}")
-        table.append(values[f"rdiff{code}"])
-    code = int(np.argmin(np.abs(np.array(table) - 100.0)))
-    return code, table[code], table
-
-
-# ------------------------------------------------------------------------------
 # Slicer loads
 # ------------------------------------------------------------------------------
 

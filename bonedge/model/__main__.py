@@ -10,7 +10,7 @@ from time import process_time
 
 import numpy as np
 
-from bonedge import interpolator, lane, measure, prbs
+from bonedge import calibration, interpolator, lane, measure, prbs
 from bonedge.measure import MeasurementError
 
 from . import ctle, eye, loop, pulse
@@ -202,11 +202,13 @@ def main(argv=None):
             setup = model_setup(arguments.corner)
             print(f"note: model at {setup.corner}, parameters from block simulations of this run on transistors")
             started = resource.getrusage(resource.RUSAGE_CHILDREN)
-            trim, rdiff, _ = lane.choose_trim(setup)
-            print("note: trim code from a DC search of the legs at 1.2 V common mode; the calibration loop "
-                  "on transistors runs in its own bench")
+            result = calibration.calibrate(setup)
+            trim = result.code
+            print("note: trim code from term_cal in d_cosim against the replica and comparator on transistors")
             line("trim_code", trim)
-            line("trim_rdiff_ohm", rdiff)
+            line("cal_fail", int(result.fail))
+            line("cal_timed_out", int(result.timed_out))
+            line("trim_rdiff_ohm", max(result.rdiff_ohm, key=lambda value: abs(value - 100.0)))
             parameters, _ = block_parameters(setup, trim)
             finished = resource.getrusage(resource.RUSAGE_CHILDREN)
             line("block_cpu_s", finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime, 4)

@@ -25,13 +25,13 @@ Every parameter is taken from a deck that the run writes and simulates at its co
 
 | Deck | Circuit | Gives | CPU at tt |
 |---|---|---|---|
-| trim | rx_term, DC at each of the 32 codes | trim code nearest 100 ohm | about 10 s |
+| calibration | the term bench's deck: term_cal in d_cosim against term_replica and cal_comparator, then the legs at the code found | trim code, Rdiff at the code | about 40 s |
 | input | rx_term with the CTLE, its bias and four slicers as load, AC 10 MHz to 4 GHz through a 100 ohm port at 1.2 V | differential input impedance, core over pad voltage | about 10 s |
 | ctle | CTLE driven at its core nodes at 1.2 V common mode, 30 fF per side and four slicers as load, AC 1 MHz to 20 GHz and a DC sweep of -1 to +1 V differential in 10 mV steps | small-signal transfer, DC transfer | about 15 s |
 | model_table | clock receivers, both interpolator slices and the sampler bank, one I code every 2.5 ns | phase of each slicer's clock pin at I codes 0, 4, 8 to 60 | about 4 minutes |
 | aperture | as model_table at code 0, with a small data step walked through each slicer's edge | sampling instant of each slicer after its clock pin | about 4 minutes |
 
-The trim code comes from a DC search of the legs (`bonedge.lane.choose_trim`), because the calibration loop on transistors belongs to its own bench, and the bench's log says so. The slicers in the input and ctle decks are unclocked, as in the lane's own front-end run. The phase table is simulated at every fourth code, and the phase at the codes between is taken from a periodic cubic spline of the phase less the ideal code step, which follows an INL that repeats every quadrant within 1.5 ps (unit test). The E slicers' phases are stored against the Q slice's own code, so a Q slice that lags the I slice during a boundary step reads its own phase. The slicer offsets are taken as zero in the loop.
+The trim code is the one that term_cal finds against the replica and comparator at the corner, in the same deck as the lane's and the term bench's calibration, so the model and the lane see the same code. The slicers in the input and ctle decks are unclocked, as in the lane's own front-end run. The phase table is simulated at every fourth code, and the phase at the codes between is taken from a periodic cubic spline of the phase less the ideal code step, which follows an INL that repeats every quadrant within 1.5 ps (unit test). The E slicers' phases are stored against the Q slice's own code, so a Q slice that lags the I slice during a boundary step reads its own phase. The slicer offsets are taken as zero in the loop.
 
 With `parameters=None` the front end uses nominal parameters built without simulation: the channel netlist, an ideal 100 ohm termination, the CTLE from its design zero (130 MHz), pole (300 MHz) and load pole (4 GHz) per stage at -0.49 dB, no compression, the ideal interpolator phases and zero apertures and offsets. The parameters save to and load from a JSON file, so the logic bench can take a corner's parameters in another process.
 
@@ -118,7 +118,7 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 
 | Figure | Meaning |
 |---|---|
-| trim_code, trim_rdiff_ohm | code of the DC search and its differential resistance |
+| trim_code, cal_fail, cal_timed_out, trim_rdiff_ohm | code that term_cal found, its status bits, and the differential resistance at that code farther from 100 ohm of the two line common modes |
 | block_cpu_s | CPU seconds of the block decks |
 | input_rdiff_ohm, input_cap_ff, input_return_loss_db | input at 10 MHz, capacitance per side at 1 GHz, least return loss from 100 MHz to 2 GHz |
 | ctle_dc_gain_db, ctle_gain_1ghz_db, ctle_peak_ghz | CTLE small-signal transfer into the slicers |
