@@ -1,6 +1,6 @@
 slicer offset testbench
 * ------------------------------------------------------------------------------
-* slicer.sp  StrongARM slicer input offset at three common modes
+* slicer.sp  StrongARM slicer input offset at four common modes
 * ------------------------------------------------------------------------------
 
 .param vcm_ac     = 1.2
@@ -8,7 +8,7 @@ slicer offset testbench
 .param r_source   = 200
 .param c_wire_out = 10f
 .param clk_hold   = 0
-.param t_stop     = 80n
+.param t_stop     = 100n
 
 .csparam vcm_ac   = {vcm_ac}
 .csparam span     = {span}
@@ -64,13 +64,14 @@ xload_n out_n 0 0 0 vdd vdd load_qn sky130_fd_sc_hd__dlxtp_1
 .control
 set num_threads=1
 
-let cms    = vector(3)
-let cms[0] = 1.10
-let cms[1] = 1.20
-let cms[2] = 1.45
+let cms    = vector(4)
+let cms[0] = 1.05
+let cms[1] = 1.10
+let cms[2] = 1.20
+let cms[3] = 1.45
 let passes = 9
-let flip   = vector(3)*0
-let width  = vector(3)*0
+let flip   = vector(4)*0
+let width  = vector(4)*0
 let stuck  = 0
 
 * input points, one change a cycle, the later ones waiting beyond the run
@@ -90,7 +91,7 @@ let pass = 0
 let testing = 1
 stop when time = 0.35n
 run
-while c < 3
+while c < 4
   let q = v(out_p)[length(time)-1]
 
   * the test just read moves the bracket
@@ -127,7 +128,7 @@ while c < 3
     let vd = (lo + hi) / 2
   end
   let vcm = 1.2
-  if c < 3
+  if c < 4
     let vcm = cms[c]
   end
   let t_set = k*1n + 0.4n
@@ -148,10 +149,10 @@ while c < 3
   let t_next = k*1n + 0.35n
   if t_next > t_stop - 1n
     let stuck = 1
-    let c = 3
+    let c = 4
   end
   delete all
-  if c < 3
+  if c < 4
     stop when time = $&t_next
     resume
   end
@@ -162,11 +163,13 @@ end
 * ------------------------------------------------------------------------------
 
 * offset referred to the input, positive when in_p must be held low
-let offset_cm110_mv = -1000 * flip[0]
-let offset_cm120_mv = -1000 * flip[1]
-let offset_cm145_mv = -1000 * flip[2]
+let offset_cm105_mv = -1000 * flip[0]
+let offset_cm110_mv = -1000 * flip[1]
+let offset_cm120_mv = -1000 * flip[2]
+let offset_cm145_mv = -1000 * flip[3]
 let offset_mv = 1000 * vecmax(abs(flip))
 let search_width_mv = 1000 * vecmax(width)
+echo "offset_cm105_mv = $&offset_cm105_mv"
 echo "offset_cm110_mv = $&offset_cm110_mv"
 echo "offset_cm120_mv = $&offset_cm120_mv"
 echo "offset_cm145_mv = $&offset_cm145_mv"

@@ -269,11 +269,13 @@ them are in section 6.
      - The CTLE output common mode ran from 1.10 V (ss_hot) to 1.42 V
        (ff_cold), while the slicer offset was measured only at 1.2 V.
      - serious
-     - Slicer input range 1.10 to 1.45 V, offset held over it. The slicer's
+     - Slicer input range 1.05 to 1.45 V, offset held over it. The slicer's
        precharge devices were widened so that no memory of the last
        decision is left at ss_cold.
      - Bench ctle prints its output common mode: 1.265 (tt), 1.119
-       (ss_hot), 1.158 (ss_cold), 1.430 V (ff_cold). Bench slicer at 1.10,
+       (ss_hot), 1.158 (ss_cold), 1.430 V (ff_cold), and 1.093 V at the
+       crossed corner ff_hot_rc_high (doc/crossed_corners.md), for which
+       the range was taken down to 1.05 V. Bench slicer at 1.05, 1.10,
        1.20 and 1.45 V: at most 0.78 mV without mismatch at any corner,
        17.7 mV worst of 32 mismatch samples at tt (row slicer_offset).
    * - L6
@@ -432,11 +434,12 @@ specification are also run by the sign-off at every corner they name.
      - four corners
      - output common mode 1.119 to 1.430 V; peaking 12.4 to 13.4 dB;
        1 dB compression at 0.86 to 1.05 V of output
-     - holds within the slicers' 1.10 to 1.45 V
+     - holds within the slicers' 1.05 to 1.45 V
    * - L5
      - slicer
      - four corners; 32 samples at tt
-     - offset at most 0.78 mV without mismatch at 1.10, 1.20 and 1.45 V;
+     - offset at most 0.78 mV without mismatch at 1.05, 1.10, 1.20 and
+       1.45 V;
        17.7 mV worst of 32 samples
      - holds
    * - R8, L3, P1

@@ -56,7 +56,7 @@ the RTL in Icarus.
 | Interpolator slope (own row) | at least 1.5 mV/ps | 2.53 mV/ps least over 64 codes (ss_hot)   | schematic, pi, 4 corners        | met    |
 | Sampling skew          | at most 0.05 UI| 0.0027 UI worst (ff_cold), codes 16 and 8           | schematic, sampler, 4 corners   | met    |
 | Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0418 UI (ss_cold, own row), worst of 16 samples | schematic, sampler | met |
-| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.10, 1.20 and 1.45 V| schematic, slicer, tt           | met    |
+| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.05, 1.10, 1.20 and 1.45 V | schematic, slicer, tt           | met    |
 | PRBS7 errors           | 0              | 0 errors in 296 bits at each corner                 | schematic, lane, 4 corners      | met    |
 | Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 767.2 (ss_hot), 765.7 (ss_cold), 566.1 mV (ff_cold) | schematic, lane | met |
 | Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | schematic, lane | met |

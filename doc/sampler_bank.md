@@ -14,7 +14,7 @@ The ports of sampler_bank are listed below in netlist order.
 
 | Port | Direction | Description |
 |---|---|---|
-| din_p, din_n | in | slicer input from the CTLE, common mode 1.10 to 1.45 V |
+| din_p, din_n | in | slicer input from the CTLE, common mode 1.05 to 1.45 V |
 | pii_p, pii_n | in | interpolated I clock, CML, common mode near 1.35 V |
 | piq_p, piq_n | in | interpolated Q clock, as pii |
 | en_clk | in | clock enable, active high, glitch-free |
@@ -39,14 +39,14 @@ The clock gate passes en through a latch open while the clock is high and then a
 
 ## 5. Performance
 
-The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by the bench's CML clocks and biased from bias_gen with 20 uA into iref. It finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
+The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.05, 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by the bench's CML clocks and biased from bias_gen with 20 uA into iref. It finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
 
-The slicer figures are listed below. They come from the slicer testbench without mismatch at the four corners (run slicer4) and with 32 mismatch samples at tt (run sampler-slicer-tt), on the schematic. The CI sign-off run repeated the mismatch samples and gave the same worst offset.
+The slicer figures are listed below. They come from the slicer testbench without mismatch at the four corners and with 32 mismatch samples at tt (runs slicer105_CORNER and slicer105_mc, after 1.05 V was added), on the schematic, except the sigma row, which is from run sampler-slicer-tt before 1.05 V was added.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit or budget | Testbench |
 |---|---|---|---|---|---|---|
-| offset, no mismatch, worst of 1.10, 1.20, 1.45 V | 0.47 mV | 0.47 mV | 0.78 mV | 0.16 mV | | slicer |
-| offset, worst of 32 samples and three common modes | 17.7 mV | not run | not run | not run | 60 mV, budget 20 mV | slicer |
+| offset, no mismatch, worst of 1.05, 1.10, 1.20, 1.45 V | 0.47 mV | 0.47 mV | 0.78 mV | 0.16 mV | | slicer |
+| offset, worst of 32 samples and four common modes | 17.7 mV | not run | not run | not run | 60 mV, budget 20 mV | slicer |
 | offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
 | input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
