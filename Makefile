@@ -10,8 +10,11 @@ JOBS     ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 REVIEWS    := term rx_input ctle slicer sampler pi pi_boundary clocking demux
+CROSSED    := term rx_input ctle slicer clocking pi demux sampler
+CROSSINGS  := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low
+CROSS_JOBS ?= 3
 
-.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews plots clean
+.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews crossed plots clean
 
 all: setup xschem channel rtl build/term_cal.vvp
 
@@ -114,6 +117,15 @@ reviews: all
 	@for bench in $(REVIEWS); do \
 	    signoff sim signoff/lane.toml $$bench --corner $(CORNER) --out build/sim/$$bench > doc/runs/$$bench.$(CORNER).txt 2>&1; \
 	    echo "$$bench: exit $$?" | tee -a doc/runs/$$bench.$(CORNER).txt; done
+
+# Crossed corners, one run of each bench at each, logged under doc/runs/crossed.
+# Each run keeps to one core, and CROSS_JOBS of them run side by side.
+crossed: all
+	@mkdir -p doc/runs/crossed
+	@for bench in $(CROSSED); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c 'log=doc/runs/crossed/$$0.$$1.txt; start=$$(date +%s); \
+	    signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 -j 1 --out build/sim/crossed_$$0_$$1 > $$log 2>&1; \
+	    status=$$?; echo "$$0 at $$1: exit $$status, $$(( $$(date +%s) - start )) s wall, ended $$(date -u +%FT%TZ)" | tee -a $$log'
 
 plots: all
 	$(PYTHON) -m bonedge.channel --plot --output build/channel/channel.spice
