@@ -16,4 +16,4 @@ The ff devices carry 2.4 % more tail current than ss at the same supply, tempera
 
 A scratch run of the slicer bench with its common modes moved to 1.00, 1.05 and 1.08 V decided correctly at ff_hot_rc_high and at ss_hot, with an offset of 0.16 mV at each (search resolution 0.31 mV, no mismatch). The offset row's mismatch run was not repeated at these common modes.
 
-Not fixed. The tail can take part of its current from a res_high_po from vdd into the bias diode, as the clock receiver does, so that the drop is set by a resistor ratio and follows neither the resistor corner nor the supply. The other way is to extend the slicer range down to 1.05 V once the slicer bench holds the offset row there with mismatch. Shortening the loads alone would push ff_cold above 1.45 V. The bench figures are from the schematic with estimated wire loads and no mismatch, in one run of the `crossed` make target.
+Two fixes were open. The tail can take part of its current from a res_high_po from vdd into the bias diode, as the clock receiver does, so that the drop is set by a resistor ratio and follows neither the resistor corner nor the supply. The other way is to extend the slicer range down to 1.05 V once the slicer bench holds the offset row there with mismatch, and this was done: the CTLE is unchanged, and the slicer bench now reads the offset at 1.05 V too (note "strongarm_slicer: input common mode range at the crossed corners"). Shortening the loads alone would push ff_cold above 1.45 V. The bench figures are from the schematic with estimated wire loads and no mismatch, in one run of the `crossed` make target.
