@@ -117,9 +117,13 @@ packages in requirements.txt, cocotb among them.
 | `make lane` | Builds the netlists and runs the transistor lane with PRBS7 at typical        |
 | `make test` | Builds everything, runs the tests, then `signoff run signoff/lane.toml`       |
 
-`.ci/run` calls `make test`. Other targets are `make bench-NAME` (one bench at
-one corner, `CORNER=ss_cold` for another), `make reviews` (the benches of the
-design review at one corner, logged under doc/runs) and `make plots`.
+`.ci/run` installs the distribution's package for any of these tools that the
+machine lacks and then calls `make test`. Other targets are `make bench-NAME`
+(one bench at one corner, `CORNER=ss_cold` for another), `make reviews` (the
+benches of the design review at one corner, logged under doc/runs), `make
+crossed` (every block's bench at the five crossed corners of
+doc/crossed_corners.md, about an hour, logged under doc/runs/crossed) and
+`make plots`.
 
 ## 4. Sign-off
 
@@ -129,6 +133,19 @@ corners with the limits of signoff/lane.limits.toml. Its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
 that failed is listed in signoff/pending, which `make test` prints after the
 run. That list is the one record of what is not met or not built yet.
+
+Three planted faults, each a slip that a designer could make, are [[fault]]
+entries of the configuration. The sign-off applies each patch to a copy of the
+project, rebuilds what it touches and runs the row it names at every corner of
+that row, and the fault must turn the row from met to missed. The figures
+below are from runs of each patched copy outside the sign-off, on the
+schematic or the RTL.
+
+| Fault | Slip | Row | With the fault |
+|---|---|---|---|
+| pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 13 failed checks |
+| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 454 (ss_hot) to 27758 (ff_cold) errors in 204800 bits |
+| pad_diode_area | both pad ESD diodes given 400 instead of 40 of junction area | return_loss | 10.49 to 10.98 dB at every corner and temperature |
 
 ## 5. Layout of the repository
 
