@@ -54,12 +54,13 @@ module rx_logic (
   // ---------------------------------------------------------------------------
 
   logic [15:0] word_data, word_edges;
-  logic [4:0]  early_count, late_count;
+  logic [4:0]  early_count, late_count, mismatch_count;
   logic [5:0]  code_i, applied_i, applied_q;
   logic signed [15:0] integral;
   logic        freeze, freeze_ack, acquire;
   logic [1:0]  acquire_step;
   logic [3:0]  kp_acq_shift, kp_track_shift, ki_shift;
+  logic [5:0]  hop_threshold;
   logic        override_enable, pattern, clear_errors, lock;
   logic [5:0]  override_code;
   logic [15:0] error_count;
@@ -79,19 +80,22 @@ module rx_logic (
     .rst_n       (rst_word_n),
     .data        (word_data),
     .edges       (word_edges),
-    .early_count (early_count),
-    .late_count  (late_count));
+    .early_count    (early_count),
+    .late_count     (late_count),
+    .mismatch_count (mismatch_count));
 
   cdr_filter filter (
     .clk             (clk_word),
     .rst_n           (rst_word_n),
     .early_count     (early_count),
     .late_count      (late_count),
+    .mismatch_count  (mismatch_count),
     .acquire         (acquire),
     .acquire_step    (acquire_step),
     .kp_acq_shift    (kp_acq_shift),
     .kp_track_shift  (kp_track_shift),
     .ki_shift        (ki_shift),
+    .hop_threshold   (hop_threshold),
     .freeze          (freeze),
     .override_enable (override_enable),
     .override_code   (override_code),
@@ -194,6 +198,7 @@ module rx_logic (
     .kp_acq_shift    (kp_acq_shift),
     .kp_track_shift  (kp_track_shift),
     .ki_shift        (ki_shift),
+    .hop_threshold   (hop_threshold),
     .override_enable (override_enable),
     .override_code   (override_code),
     .pattern         (pattern),

@@ -37,6 +37,7 @@ module rx_regs (
   output logic [3:0]  kp_acq_shift,
   output logic [3:0]  kp_track_shift,
   output logic [3:0]  ki_shift,
+  output logic [5:0]  hop_threshold,
   output logic        override_enable,
   output logic [5:0]  override_code,
   output logic        pattern,
@@ -63,11 +64,13 @@ module rx_regs (
   localparam logic [5:0] ERRORS        = 6'h06;
   localparam logic [5:0] CODES         = 6'h07;
   localparam logic [5:0] INTEGRAL      = 6'h08;
+  localparam logic [5:0] HOP           = 6'h09;
 
   typedef struct packed {
     logic [3:0] kp_acq_shift;
     logic [3:0] kp_track_shift;
     logic [3:0] ki_shift;
+    logic [5:0] hop_threshold;
     logic       override_enable;
     logic [5:0] override_code;
     logic       pattern;
@@ -84,8 +87,9 @@ module rx_regs (
     logic        acquire;
   } status_t;
 
-  // kp_acq_shift 0, kp_track_shift 3, ki_shift 8, no override, PRBS7
-  localparam settings_t SETTINGS_RESET = {4'd0, 4'd3, 4'd8, 1'b0, 6'd0, 1'b0, 1'b0};
+  // kp_acq_shift 0, kp_track_shift 3, ki_shift 8, hop at 2 mismatches,
+  // no override, PRBS7
+  localparam settings_t SETTINGS_RESET = {4'd0, 4'd3, 4'd8, 6'd2, 1'b0, 6'd0, 1'b0, 1'b0};
 
   settings_t  settings;
   logic       trim_override_enable;
@@ -140,6 +144,7 @@ module rx_regs (
             cal_settle  <= pwdata[7:0];
             cal_timeout <= pwdata[25:16];
           end
+          HOP: settings.hop_threshold <= pwdata[5:0];
           default: ;
         endcase
       end
@@ -193,6 +198,7 @@ module rx_regs (
   assign kp_acq_shift    = settings_word.kp_acq_shift;
   assign kp_track_shift  = settings_word.kp_track_shift;
   assign ki_shift        = settings_word.ki_shift;
+  assign hop_threshold   = settings_word.hop_threshold;
   assign override_enable = settings_word.override_enable;
   assign override_code   = settings_word.override_code;
   assign pattern         = settings_word.pattern;
@@ -251,6 +257,7 @@ module rx_regs (
         CODES:         prdata <= {2'd0, status_ref.applied_q, 2'd0, status_ref.applied_i,
                                   3'd0, trim, 2'd0, status_ref.code_i};
         INTEGRAL:      prdata <= {{16{status_ref.integral[15]}}, status_ref.integral};
+        HOP:           prdata <= {26'd0, settings.hop_threshold};
         default:       prdata <= '0;
       endcase
     end

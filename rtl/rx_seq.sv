@@ -8,8 +8,8 @@ module rx_seq #(
   parameter int unsigned STOP_CYCLES    = 4,
   parameter int unsigned HOLD_WORDS     = 3,
   parameter int unsigned COARSE_WORDS   = 24,
-  parameter int unsigned MEDIUM_WORDS   = 12,
-  parameter int unsigned FINE_WORDS     = 12,
+  parameter int unsigned MEDIUM_WORDS   = 9,
+  parameter int unsigned FINE_WORDS     = 15,
   parameter int unsigned CAL_START_WAIT = 16
 ) (
   // clk_ref side

@@ -30,20 +30,34 @@ def alternating(edge_follows_old):
 
 def test_vote_edge_equal_to_old_bit_is_early():
     data, edge = alternating(edge_follows_old=True)
-    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=1) == (16, 0)
+    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=1) == (16, 0, 0)
 
 
 def test_vote_edge_equal_to_new_bit_is_late():
     data, edge = alternating(edge_follows_old=False)
-    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=0) == (0, 16)
+    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=0) == (0, 16, 0)
 
 
 def test_vote_uses_previous_word_across_the_boundary():
     data = [1] * 16
     # Only k = 0 has a transition, from the previous d[15] = 0 seen by e[15] = 0
-    assert loop.ee_vote(data, [1] * 16, previous_data=0, previous_edge=0) == (1, 0)
-    assert loop.ee_vote(data, [1] * 16, previous_data=0, previous_edge=1) == (0, 1)
-    assert loop.ee_vote(data, [0] * 16, previous_data=1, previous_edge=1) == (0, 0)
+    assert loop.ee_vote(data, [1] * 16, previous_data=0, previous_edge=0) == (1, 0, 0)
+    assert loop.ee_vote(data, [1] * 16, previous_data=0, previous_edge=1) == (0, 1, 0)
+    # No transition at all: the 15 edge samples of this word that lie between
+    # two ones are zeros, and so mismatches
+    assert loop.ee_vote(data, [0] * 16, previous_data=1, previous_edge=1) == (0, 0, 15)
+
+
+def test_mismatch_is_an_edge_unlike_the_equal_pair_around_it():
+    data = [1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1]
+    edge = list(data)
+    edge[1] = 0          # between two ones: mismatch
+    edge[5] = 1          # between two zeros: mismatch
+    edge[3] = 0          # at the 1 to 0 transition, equal to the new bit: late, not a mismatch
+    edge[15] = 0         # after the last bit, voted in the next word
+    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=1) == (1, 1, 2)
+    assert loop.ee_vote(data, edge, previous_data=1, previous_edge=0) == (1, 1, 3)
+    assert loop.ee_vote(data, data, previous_data=1, previous_edge=1) == (2, 0, 0)
 
 
 # ------------------------------------------------------------------------------
@@ -92,6 +106,104 @@ def test_filter_late_votes_lower_the_code_and_wrap():
     cdr = loop.CdrFilter()
     cdr.update(early=0, late=2, acquire=True)
     assert cdr.code == 63
+
+
+# ------------------------------------------------------------------------------
+# Anti-lock hop
+# ------------------------------------------------------------------------------
+
+def test_hop_moves_exactly_half_a_ui_up():
+    for start in (5, 40, 50):
+        cdr = loop.CdrFilter(hop_threshold=3, phase=(start << 12) + 7)
+        cdr.update(early=9, late=0, acquire=True, mismatches=3)
+        # The vote of that update is dropped, so the step is 16 codes exactly
+        assert cdr.hopped and cdr.phase == (((start + 16) % 64) << 12) + 7
+    cdr = loop.CdrFilter(hop_threshold=3, integral=-300, phase=20 << 12)
+    cdr.update(early=0, late=9, acquire=True, mismatches=5)
+    assert cdr.phase == (36 << 12) - 300 and cdr.integral == -300
+
+
+def test_hop_counts_mismatches_within_one_window():
+    cdr = loop.CdrFilter(hop_threshold=3)
+    for _ in range(2):
+        cdr.update(early=0, late=0, acquire=True, mismatches=1)
+    assert not cdr.hopped and cdr.code == 0
+    cdr.update(early=0, late=0, acquire=True, mismatches=1)
+    assert cdr.hopped and cdr.code == 16
+
+    # Two mismatches, then a quiet rest of the window: the count starts again
+    cdr = loop.CdrFilter(hop_threshold=3)
+    cdr.update(early=0, late=0, acquire=True, mismatches=2)
+    for _ in range(loop.HOP_WINDOW - 1):
+        cdr.update(early=0, late=0, acquire=True)
+    cdr.update(early=0, late=0, acquire=True, mismatches=2)
+    assert not cdr.hopped and cdr.code == 0
+    cdr.update(early=0, late=0, acquire=True, mismatches=1)
+    assert cdr.hopped and cdr.code == 16
+
+
+def test_hop_holds_the_vote_and_a_second_hop_through_the_walk():
+    cdr = loop.CdrFilter(hop_threshold=3)
+    cdr.update(early=0, late=0, acquire=True, mismatches=16)
+    after_hop = cdr.phase
+    for _ in range(loop.HOP_HOLD):
+        cdr.update(early=9, late=0, acquire=True, mismatches=16)
+        assert not cdr.hopped and cdr.phase == after_hop
+    cdr.update(early=9, late=0, acquire=True)
+    assert cdr.phase == after_hop + 4095
+    cdr.update(early=0, late=0, acquire=True, mismatches=3)
+    assert cdr.hopped and cdr.code == (after_hop >> 12) + 16
+
+
+def test_no_hop_while_the_window_votes_pull_one_way():
+    for early, late in ((5, 0), (0, 5)):
+        for pulls, hops in ((loop.HOP_NET_LIMIT + 1, False), (loop.HOP_NET_LIMIT, True)):
+            cdr = loop.CdrFilter(hop_threshold=3)
+            for _ in range(pulls):
+                cdr.update(early=early, late=late, acquire=True)
+            before = cdr.code
+            cdr.update(early=0, late=0, acquire=True, mismatches=3)
+            assert cdr.hopped == hops
+            assert cdr.code == ((before + 16) % 64 if hops else before)
+
+
+def test_no_hop_in_track_or_with_threshold_zero():
+    for acquire, threshold in ((False, 3), (True, 0)):
+        cdr = loop.CdrFilter(hop_threshold=threshold)
+        for _ in range(20):
+            cdr.update(early=0, late=0, acquire=acquire, mismatches=16)
+        assert not cdr.hopped and cdr.code == 0
+
+
+def test_bench_reference_hops_with_the_model():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).parent / "logic"))
+    import reference
+
+    generator = np.random.default_rng(5)
+    cdr = loop.CdrFilter(hop_threshold=3)
+    phase, integral, window, hold = 0, 0, (0, 0, 0), 0
+    hops = 0
+    for step in range(400):
+        early, late, mismatches = (int(value) for value in generator.integers(0, [8, 8, 3]))
+        acquire = step % 100 < 60
+        cdr.update(early, late, acquire, gear=0, mismatches=mismatches)
+        vote_held = hold != 0
+        hop, window, hold = reference.detector_step(window, hold, early, late, mismatches, acquire, 3)
+        phase, integral = reference.filter_step(phase, integral, early, late, 0 if acquire else 3, 8,
+                                                hold=acquire, hop=hop, vote_held=vote_held)
+        hops += hop
+        assert (cdr.phase, cdr.integral, cdr.hopped, cdr.hold) == (phase, integral, hop, hold)
+    assert hops >= 3
+
+
+def test_override_clears_the_detector():
+    cdr = loop.CdrFilter(hop_threshold=3)
+    cdr.update(early=0, late=0, acquire=True, mismatches=2)
+    cdr.load(10)
+    cdr.update(early=0, late=0, acquire=True, mismatches=2)
+    assert not cdr.hopped and cdr.code == 10
 
 
 # ------------------------------------------------------------------------------
@@ -194,7 +306,7 @@ def test_300_ppm_moves_the_code_the_right_way(nominal):
 
 def test_swapped_votes_fail_to_lock(nominal, monkeypatch):
     original = loop.ee_vote
-    monkeypatch.setattr(loop, "ee_vote", lambda *words: original(*words)[::-1])
+    monkeypatch.setattr(loop, "ee_vote", lambda *words: (original(*words)[1], original(*words)[0], 0))
     front = loop.FrontEnd(parameters=nominal)
     model = loop.Loop(front)
     loop.bring_up(model, 600)
@@ -209,7 +321,7 @@ def test_wake_sequence_holds_then_steps_the_gears(nominal):
     frozen = [record.freeze for record in records]
     assert frozen == [True] * 6 + [False] * (len(records) - 6)
     gears = [record.gear for record in records[6:54] if record.acquire]
-    assert gears == [0] * 24 + [1] * 12 + [2] * 12
+    assert gears == [0] * 24 + [1] * 9 + [2] * 15
     assert not any(record.acquire for record in records[54:])
 
 

@@ -152,12 +152,13 @@ def relock_figures(parameters, runs):
     ppm, idle, phase = settings[worst]
     print(f"note: worst relock case at {ppm:+d} ppm after {idle} word clocks of idle, far end at {phase} UI, "
           f"last data error {cases[worst].error_word_clocks} and lock band {cases[worst].settle_word_clocks} "
-          "word clocks from the wake request")
+          f"word clocks from the wake request, {cases[worst].hops} anti-lock hops")
     return {"relock_word_clocks": cases[worst].word_clocks,
             "errors_after_relock": sum(case.errors_after for case in cases),
             "relock_settle_word_clocks": max(case.settle_word_clocks for case in cases),
             "relock_error_word_clocks": max(case.error_word_clocks for case in cases),
-            "relock_cases": len(cases)}
+            "relock_cases": len(cases),
+            "relock_hop_cases": sum(1 for case in cases if case.hops)}
 
 
 def error_rate(parameters, amplitude, ppm):

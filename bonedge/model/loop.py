@@ -21,6 +21,11 @@ ONE_CODE       = 1 << FRACTION
 PHASE_MASK     = (1 << (6 + FRACTION)) - 1
 INTEGRAL_LIMIT = 2047
 DELTA_LIMIT    = 4095
+HOP_STEP       = 16 << FRACTION          # half a UI
+HOP_WINDOW     = 8                       # words a detector window
+HOP_HOLD       = 22                      # updates with the vote held after a hop
+HOP_THRESHOLD  = 2                       # register reset value, 0 turns the hop off
+HOP_NET_LIMIT  = 3                       # net votes in the window, either way, that still allow a hop
 SLOPE_STEP     = 1e-12                   # s, for the slope behind an error-rate estimate
 
 
@@ -232,8 +237,12 @@ def _nominal():
 # ------------------------------------------------------------------------------
 
 def ee_vote(data, edge, previous_data, previous_edge):
-    """Early and late counts of one word, with the previous word's d[15] and e[15]."""
-    early = late = 0
+    """Early, late and mismatch counts of one word, with the previous word's d[15] and e[15].
+
+    A mismatch is a bit pair with no transition whose edge sample differs
+    from both bits, which happens only with the data samples near the crossings.
+    """
+    early = late = mismatches = 0
     a, e = previous_data, previous_edge
     for k in range(WORD_BITS):
         b = data[k]
@@ -242,8 +251,10 @@ def ee_vote(data, edge, previous_data, previous_edge):
                 early += 1
             else:
                 late += 1
+        elif e != a:
+            mismatches += 1
         a, e = b, edge[k]
-    return early, late
+    return early, late, mismatches
 
 
 # ------------------------------------------------------------------------------
@@ -259,24 +270,54 @@ class CdrFilter:
     kp_acq_shift: int = 0
     kp_track_shift: int = 3
     ki_shift: int = 8
+    hop_threshold: int = HOP_THRESHOLD
     phase: int = 0                 # 6 integer and 12 fractional bits of a code
     integral: int = 0              # 2^-12 code a word
+    window_sum: int = 0            # mismatches so far in the detector window
+    window_words: int = 0
+    window_net: int = 0            # votes up less votes down so far in the window
+    hold: int = 0                  # updates left with the vote held after a hop
+    hopped: bool = False           # the last update hopped
 
     @property
     def code(self):
         return self.phase >> FRACTION
 
-    def update(self, early, late, acquire, gear=0):
-        """One update; while acquiring, gear halves the acquire gain and the integral is held."""
-        vote = (early > late) - (late > early)
+    def update(self, early, late, acquire, gear=0, mismatches=0):
+        """One update; while acquiring, gear halves the acquire gain and the integral is held.
+
+        While acquiring, hop_threshold mismatches within a window of
+        HOP_WINDOW updates move the phase half a UI at once, unless the votes
+        of the window already pull one way, which means the loop is leaving
+        the anti-lock point by itself. The vote is then held for HOP_HOLD
+        updates while pi_code walks there and the words sampled on the way
+        leave the pipeline.
+        """
+        holding = self.hold != 0
+        total = self.window_sum + mismatches
+        raw_vote = (early > late) - (late > early)
+        net = self.window_net + raw_vote
+        hop = bool(acquire and not holding and self.hop_threshold and total >= self.hop_threshold
+                   and abs(net) <= HOP_NET_LIMIT)
+        vote = 0 if hop or holding else raw_vote
         shift = self.kp_acq_shift + gear if acquire else self.kp_track_shift
         if not acquire:
             self.integral = clamp(self.integral + vote * (ONE_CODE >> self.ki_shift), INTEGRAL_LIMIT)
         delta = clamp(vote * (ONE_CODE >> shift) + self.integral, DELTA_LIMIT)
-        self.phase = (self.phase + delta) & PHASE_MASK
+        self.phase = (self.phase + delta + (HOP_STEP if hop else 0)) & PHASE_MASK
+
+        # Detector window and hold-off
+        if hop or holding or not acquire or self.window_words == HOP_WINDOW - 1:
+            self.window_sum, self.window_words, self.window_net = 0, 0, 0
+        else:
+            self.window_sum, self.window_words, self.window_net = total, self.window_words + 1, net
+        self.hold = HOP_HOLD if hop else max(self.hold - 1, 0)
+        self.hopped = hop
 
     def load(self, code):
         self.phase = (int(code) % CODES) << FRACTION
+        self.window_sum = self.window_words = self.window_net = self.hold = 0
+        self.hopped = False
 
 
 # ------------------------------------------------------------------------------
@@ -339,11 +380,13 @@ class Record:
     lines_q: tuple
     early: int
     late: int
+    mismatches: int
     errors: int
     acquire: bool
     gear: int
     freeze: bool
     cycle: int                     # local clock cycles at the end of the word
+    hopped: bool = False
 
 
 class Loop:
@@ -355,14 +398,14 @@ class Loop:
     pi_code steps toward the code_i registered at edge n-1.
     """
 
-    def __init__(self, front_end, kp_acq_shift=0, kp_track_shift=3, ki_shift=8):
+    def __init__(self, front_end, kp_acq_shift=0, kp_track_shift=3, ki_shift=8, hop_threshold=HOP_THRESHOLD):
         self.front_end = front_end
-        self.cdr = CdrFilter(kp_acq_shift, kp_track_shift, ki_shift)
+        self.cdr = CdrFilter(kp_acq_shift, kp_track_shift, ki_shift, hop_threshold)
         self.slice_i = PiSlice(0)
         self.slice_q = PiSlice(interpolator.q_code(0))
         self.bus = ([0] * WORD_BITS, [0] * WORD_BITS)
         self.held = (0, 0)
-        self.counts = (0, 0)
+        self.counts = (0, 0, 0)
         self.records = []
         self.freeze_ack = False
 
@@ -379,7 +422,7 @@ class Loop:
             if override is not None:
                 self.cdr.load(override)
             else:
-                self.cdr.update(*self.counts, acquire, gear)
+                self.cdr.update(*self.counts[:2], acquire, gear, self.counts[2])
         self.freeze_ack = freeze
         self.counts = ee_vote(*self.bus, *self.held)
         self.held = (self.bus[0][-1], self.bus[1][-1])
@@ -387,7 +430,8 @@ class Loop:
 
         self.records.append(Record(self.cdr.code, self.slice_i.applied, self.slice_q.applied,
                                    tuple(self.slice_i.lines), tuple(self.slice_q.lines),
-                                   *self.counts, errors, acquire, gear, freeze, self.front_end.cycle))
+                                   *self.counts, errors, acquire, gear, freeze, self.front_end.cycle,
+                                   self.cdr.hopped and not freeze))
         return self.records[-1]
 
     def run(self, words, **modes):
@@ -412,7 +456,7 @@ WAKE_SETTLE     = 16
 SYNCHRONISER    = 3
 HOLD_WORDS      = 3
 FROZEN_WORDS    = SYNCHRONISER + HOLD_WORDS
-ACQUIRE_GEARS   = (24, 12, 12)             # word clocks at kp_acq_shift + 0, 1 and 2
+ACQUIRE_GEARS   = (24, 9, 15)              # word clocks at kp_acq_shift + 0, 1 and 2
 ACQUIRE_WORDS   = sum(ACQUIRE_GEARS)
 
 
@@ -473,9 +517,13 @@ def drift_codes(front_end, cycles):
 
 
 def lock_position(loop, first):
-    """code_i plus the far end's drift, unwrapped, from record first on; constant when locked."""
+    """Applied I code plus the far end's drift, unwrapped, from record first on; constant when locked.
+
+    The applied code, not code_i, because code_i runs up to half a UI ahead of
+    the lines after a hop.
+    """
     records = loop.records[first:]
-    codes = np.array([record.code_i for record in records], dtype=float)
+    codes = np.array([record.applied_i for record in records], dtype=float)
     drift = drift_codes(loop.front_end, [record.cycle for record in records])
     return np.unwrap((codes + drift) * 2 * np.pi / CODES) * CODES / (2 * np.pi)
 
@@ -499,6 +547,7 @@ class Relock:
     settle_word_clocks: int        # from the wake request to the code staying in its lock band
     band: tuple                    # codes, lowest and highest error in steady track
     error_word_clocks: int = 0     # from the wake request to the word after the last data error
+    hops: int = 0                  # anti-lock hops after the wake
 
 
 def relock_count(error, errors, band, before):
@@ -544,7 +593,9 @@ def relock_case(parameters, ppm, idle_words, initial_phase_ui, reference, track_
     centre, (low, high) = reference
     error = eye_error(lock_position(model, first), centre + initial_phase_ui * CODES / 2)
     errors = [record.errors for record in model.records[first:]]
-    return relock_count(error, errors, (low - 1, high + 1), before)
+    relock = relock_count(error, errors, (low - 1, high + 1), before)
+    relock.hops = sum(record.hopped for record in model.records[first:])
+    return relock
 
 
 @dataclass

@@ -32,6 +32,7 @@ REGISTER = {
     "errors":        0x18,
     "codes":         0x1C,
     "integral":      0x20,
+    "hop":           0x24,
 }
 
 # Sequencer states
@@ -119,6 +120,7 @@ class Lane:
         self.calls = 0
         self.running_calls = 0
         self.flips = {}            # front-end call to data bits to invert
+        self.far_end_steps = []    # (front-end call, far-end delay in UI from that call on)
         self.strobes = []          # (time ps, trim, cal_hi)
         self.clock_starts = []     # time ps of each clk_250 start
 
@@ -127,6 +129,11 @@ class Lane:
         lines_i = (bits(int(dut.therm_i.value), 16), bits(int(dut.sign_i.value), 2))
         lines_q = (bits(int(dut.therm_q.value), 16), bits(int(dut.sign_q.value), 2))
         return lines_i, lines_q
+
+    def step_far_end(self, delay_ui):
+        """Delays the far end by delay_ui more from the next front-end call on."""
+        self.front_end.initial_phase_ui += delay_ui
+        self.far_end_steps.append((self.calls, self.front_end.initial_phase_ui))
 
     def _call(self):
         lines_i, lines_q = self.lines()
@@ -263,6 +270,13 @@ class Edge:
     lock: int
     error_count: int
     acquire_step: int = 0
+    mismatches: int = 0
+    window_sum: int = 0
+    window_words: int = 0
+    window_net: int = 0
+    hold: int = 0
+    hop_threshold: int = 0
+    hop: int = 0
 
 
 class Monitor:
@@ -279,21 +293,24 @@ class Monitor:
                    dut.freeze, dut.freeze_ack, dut.acquire, dut.kp_acq_shift, dut.kp_track_shift,
                    dut.ki_shift, dut.override_enable, dut.override_code, dut.therm_i, dut.sign_i,
                    dut.therm_q, dut.sign_q, dut.applied_i, dut.applied_q, dut.lock, dut.error_count,
-                   dut.acquire_step)
+                   dut.acquire_step, dut.mismatch_count, dut.filter.window_sum, dut.filter.window_words,
+                   dut.filter.window_net, dut.filter.hold, dut.hop_threshold, dut.filter.hop)
         while True:
             await RisingEdge(dut.clk_word)
             await ReadOnly()
             values = [int(handle.value) for handle in handles]
             (word_data, word_edges, last_data, last_edge, early, late, phase, integral, code_i,
              freeze, freeze_ack, acquire, kp_acq, kp_track, ki, override_enable, override_code,
-             therm_i, sign_i, therm_q, sign_q, applied_i, applied_q, lock, error_count, acquire_step) = values
+             therm_i, sign_i, therm_q, sign_q, applied_i, applied_q, lock, error_count, acquire_step,
+             mismatches, window_sum, window_words, window_net, hold, hop_threshold, hop) = values
             self.edges.append(Edge(
                 int(get_sim_time("ps")), word_data, word_edges, last_data, last_edge,
                 early, late, phase, signed(integral, 16), code_i, freeze, freeze_ack, acquire,
                 kp_acq, kp_track, ki, override_enable, override_code,
                 (tuple(bits(therm_i, 16)), tuple(bits(sign_i, 2))),
                 (tuple(bits(therm_q, 16)), tuple(bits(sign_q, 2))),
-                applied_i, applied_q, lock, error_count, acquire_step))
+                applied_i, applied_q, lock, error_count, acquire_step,
+                mismatches, window_sum, window_words, signed(window_net, 5), hold, hop_threshold, hop))
 
 
 # ------------------------------------------------------------------------------
@@ -354,32 +371,46 @@ ONE_LINE = OneLine()
 
 def score(checks, edges, one_line=ONE_LINE):
     """Checks every recorded update of ee_vote, cdr_filter and pi_code."""
-    mismatches = {"vote": 0, "filter": 0, "freeze_ack": 0, "pi_code": 0}
+    differences = {"vote": 0, "filter": 0, "detector": 0, "freeze_ack": 0, "pi_code": 0}
     first = {}
     for before, after in zip(edges, edges[1:]):
         data = bits(before.word_data, 16)
         edge_bits = bits(before.word_edges, 16)
-        expected = reference.votes(data, edge_bits, before.last_data, before.last_edge)
-        if (after.early, after.late) != expected or after.last_data != data[15] or after.last_edge != edge_bits[15]:
-            mismatches["vote"] += 1
-            first.setdefault("vote", f"at {after.time / 1e3:.1f} ns counts {after.early}/{after.late}, expected {expected[0]}/{expected[1]}")
+        expected = (*reference.votes(data, edge_bits, before.last_data, before.last_edge),
+                    reference.mismatches(data, edge_bits, before.last_data, before.last_edge))
+        if ((after.early, after.late, after.mismatches) != expected or after.last_data != data[15]
+                or after.last_edge != edge_bits[15]):
+            differences["vote"] += 1
+            first.setdefault("vote", f"at {after.time / 1e3:.1f} ns counts {after.early}/{after.late}/{after.mismatches}, "
+                                     f"expected {expected[0]}/{expected[1]}/{expected[2]}")
 
+        window = (before.window_sum, before.window_words, before.window_net)
+        hold = before.hold
+        hop = False
         if before.freeze:
             expected = (before.phase, before.integral)
         elif before.override_enable:
             expected = (before.override_code << reference.FRACTION, before.integral)
+            window, hold = (0, 0, 0), 0
         else:
+            hop, window, hold = reference.detector_step(window, hold, before.early, before.late, before.mismatches,
+                                                        bool(before.acquire), before.hop_threshold)
             kp = before.kp_acq + before.acquire_step if before.acquire else before.kp_track
             expected = reference.filter_step(before.phase, before.integral, before.early, before.late, kp, before.ki,
-                                             hold=bool(before.acquire))
+                                             hold=bool(before.acquire), hop=hop, vote_held=before.hold != 0)
         if (after.phase, after.integral) != expected:
-            mismatches["filter"] += 1
+            differences["filter"] += 1
             first.setdefault("filter", f"at {after.time / 1e3:.1f} ns phase/integral {after.phase}/{after.integral}, expected {expected[0]}/{expected[1]}")
         if after.code_i != after.phase >> reference.FRACTION:
-            mismatches["filter"] += 1
+            differences["filter"] += 1
+        if (after.window_sum, after.window_words, after.window_net) != window or after.hold != hold or bool(before.hop) != hop:
+            differences["detector"] += 1
+            first.setdefault("detector", f"at {after.time / 1e3:.1f} ns window {after.window_sum}/{after.window_words}/"
+                                         f"{after.window_net}, hold {after.hold}, hop {before.hop}, expected {window}, "
+                                         f"{hold} and {hop}")
 
         if after.freeze_ack != before.freeze:
-            mismatches["freeze_ack"] += 1
+            differences["freeze_ack"] += 1
             first.setdefault("freeze_ack", f"at {after.time / 1e3:.1f} ns freeze_ack {after.freeze_ack} after freeze {before.freeze}")
 
         if before.freeze:
@@ -389,11 +420,11 @@ def score(checks, edges, one_line=ONE_LINE):
             expected_i = reference.pi_step(before.applied_i, before.lines_i, before.code_i)
             expected_q = reference.pi_step(before.applied_q, before.lines_q, (before.code_i + 16) % 64)
         if (after.applied_i, after.lines_i) != expected_i or (after.applied_q, after.lines_q) != expected_q:
-            mismatches["pi_code"] += 1
+            differences["pi_code"] += 1
             first.setdefault("pi_code", f"at {after.time / 1e3:.1f} ns slice codes {after.applied_i}/{after.applied_q}, "
                                         f"expected {expected_i[0]}/{expected_q[0]}")
 
-    for block, count in mismatches.items():
+    for block, count in differences.items():
         checks.check(count == 0, f"{block} against the loop contract: {count} of {max(len(edges) - 1, 0)} "
                                  f"updates differ{', first ' + first[block] if block in first else ''}")
     one_line.add(checks.name, edges)

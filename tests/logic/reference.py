@@ -11,6 +11,10 @@ ONE_CODE       = 1 << FRACTION
 PHASE_MODULUS  = CODES << FRACTION
 INTEGRAL_LIMIT = 2047
 DELTA_LIMIT    = 4095
+HOP_STEP       = 16 << FRACTION
+HOP_WINDOW     = 8
+HOP_HOLD       = 22
+HOP_NET_LIMIT  = 3
 
 
 def lines_of(code):
@@ -62,6 +66,16 @@ def votes(data, edges, last_data, last_edge):
     return early, late
 
 
+def mismatches(data, edges, last_data, last_edge):
+    """Pairs of one word with no transition whose edge sample differs from them."""
+    count = 0
+    for k in range(16):
+        previous = last_data if k == 0 else data[k - 1]
+        sample = last_edge if k == 0 else edges[k - 1]
+        count += previous == data[k] and sample != previous
+    return count
+
+
 # ------------------------------------------------------------------------------
 # Loop filter
 # ------------------------------------------------------------------------------
@@ -70,16 +84,35 @@ def clamp(value, limit):
     return max(-limit, min(limit, value))
 
 
-def filter_step(phase, integral, early, late, kp_shift, ki_shift, hold=False):
+def filter_step(phase, integral, early, late, kp_shift, ki_shift, hold=False, hop=False, vote_held=False):
     """One unfrozen update of the phase accumulator; returns (phase, integral).
 
-    hold keeps the integral, as while acquiring.
+    hold keeps the integral, as while acquiring. hop adds half a UI, and both
+    hop and vote_held count the vote as a tie.
     """
-    vote = (early > late) - (late > early)
+    vote = 0 if hop or vote_held else (early > late) - (late > early)
     if not hold:
         integral = clamp(integral + vote * (ONE_CODE >> ki_shift), INTEGRAL_LIMIT)
     delta = clamp(vote * (ONE_CODE >> kp_shift) + integral, DELTA_LIMIT)
-    return (phase + delta) % PHASE_MODULUS, integral
+    return (phase + delta + (HOP_STEP if hop else 0)) % PHASE_MODULUS, integral
+
+
+def detector_step(window, hold, early, late, mismatch_count, acquire, threshold):
+    """One unfrozen update of the anti-lock detector; returns (hop, window, hold).
+
+    window is (mismatch sum, updates, net votes) so far. threshold 0 turns
+    the hop off.
+    """
+    window_sum, window_words, window_net = window
+    total = window_sum + mismatch_count
+    net = window_net + (early > late) - (late > early)
+    hop = bool(acquire and hold == 0 and threshold and total >= threshold and abs(net) <= HOP_NET_LIMIT)
+    if hop or hold or not acquire or window_words == HOP_WINDOW - 1:
+        window = (0, 0, 0)
+    else:
+        window = (total, window_words + 1, net)
+    hold = HOP_HOLD if hop else max(hold - 1, 0)
+    return hop, window, hold
 
 
 def code_of_phase(phase):

@@ -230,6 +230,7 @@ async def case_03_track_minus_300ppm(dut):
 # ------------------------------------------------------------------------------
 
 IDLE_WORDS = 40
+IDLE_ENTRIES = 32
 CROSSING_GAINS = 0x700        # kp_track_shift 0, ki_shift 7
 PHASES = ("mid_quadrant", "boundary", "crossing", "wrap")
 
@@ -259,7 +260,7 @@ def triggers(edge):
         found.add("mid_quadrant")
     if edge.code_i % 16 == 0:
         found.update(("boundary", "crossing"))
-    if edge.code_i in (62, 63):
+    if edge.code_i in (62, 63, 1, 2):
         found.add("wrap")
     return found
 
@@ -273,8 +274,12 @@ def circular_distance(a, b, period=64):
 LOCK_PERIOD = 32
 
 
-async def idle_and_wake(bench, checks, control, label, idle_words=IDLE_WORDS, check_relock=True):
-    """One idle entry and wake; returns (frozen edge, relock word clocks)."""
+async def idle_and_wake(bench, checks, control, label, idle_words=IDLE_WORDS, check_relock=True, while_idle=None):
+    """One idle entry and wake; returns (frozen edge, relock word clocks).
+
+    while_idle is called once the clocks have stopped, and bench.released
+    keeps the index of the first updated edge after the wake.
+    """
     dut = bench.dut
     edges = bench.monitor.edges
     errors_before = int(dut.error_count.value)
@@ -301,6 +306,8 @@ async def idle_and_wake(bench, checks, control, label, idle_words=IDLE_WORDS, ch
 
     # Held through idle, clocks stopped
     edges_at_idle = len(edges)
+    if while_idle is not None:
+        while_idle()
     await bench.words(idle_words)
     checks.check(len(edges) == edges_at_idle, f"{label}: no word clock while idle")
     checks.check(int(dut.trim.value) == trim_before, f"{label}: trim held through idle")
@@ -313,6 +320,7 @@ async def idle_and_wake(bench, checks, control, label, idle_words=IDLE_WORDS, ch
                                 f"{label}: loop released after wake"):
         return frozen, None
     released = bench.unfrozen_from(restart + 1)
+    bench.released = released
     checks.check(released - 1 - restart >= FROZEN_WORDS,
                  f"{label}: {released - 1 - restart} whole word clocks frozen at wake, at least {FROZEN_WORDS}")
     held = edges[frozen_index:released]
@@ -354,7 +362,7 @@ async def case_04_idle_wake(dut):
             return
         needed = set(PHASES)
         worst = 0.0
-        for attempt in range(16):
+        for attempt in range(IDLE_ENTRIES):
             if not needed:
                 break
 
@@ -392,7 +400,7 @@ async def case_05_registers(dut):
 
         # Reset values
         expected = {"control": 0, "gains": 0x830, "code_override": 0, "trim_override": 0x10,
-                    "cal_timing": (1023 << 16) | 8}
+                    "cal_timing": (1023 << 16) | 8, "hop": model_loop.HOP_THRESHOLD}
         for name, value in expected.items():
             read = await registers.read(name)
             checks.check(read == value, f"{name} resets to {value:#x}, read {read:#x}")
@@ -414,6 +422,17 @@ async def case_05_registers(dut):
                      "gains applied on clk_word")
         await bench.words(200)
         await registers.write("gains", 0x830)
+
+        # Hop threshold reaches clk_word, and 0 turns the hop off
+        await registers.write("hop", 0x7F)
+        read = await registers.read("hop")
+        checks.check(read == 0x3F, f"hop threshold read back {read:#x} after writing 0x7f")
+        await bench.words(20)
+        checks.check(int(dut.hop_threshold.value) == 0x3F, "hop threshold applied on clk_word")
+        await registers.write("hop", 0)
+        await bench.words(20)
+        checks.check(int(dut.hop_threshold.value) == 0, "hop threshold 0 applied on clk_word")
+        await registers.write("hop", model_loop.HOP_THRESHOLD)
 
         # Code override, and the loop back to lock after it
         target = (lock_code + 24) % 64
@@ -597,6 +616,65 @@ MATCH_WORDS = 1200
 MODEL_WARMUP = 6          # frozen model words before the release, enough to fill its vote pipeline
 
 
+def load_model_state(model, edge):
+    """The frozen registers of one recorded edge into the model loop."""
+    model.cdr.phase, model.cdr.integral = edge.phase, edge.integral
+    model.cdr.window_sum, model.cdr.window_words = edge.window_sum, edge.window_words
+    model.cdr.window_net, model.cdr.hold = edge.window_net, edge.hold
+    for slice_, applied, lines in ((model.slice_i, edge.applied_i, edge.lines_i),
+                                   (model.slice_q, edge.applied_q, edge.lines_q)):
+        slice_.applied = applied
+        slice_.lines = list(lines[0]) + list(lines[1])
+
+
+def compare_with_model(bench, checks, options, released, load_state=False):
+    """code_i and both applied codes against the model loop from the release on; returns (compared, differing).
+
+    The model's front end replays the lane's calls and far-end steps up to
+    the release. load_state starts the model from the frozen registers, as
+    at a wake, instead of from reset.
+    """
+    edges = bench.monitor.edges
+    lane = bench.lane
+
+    # Edge e presents the word of the call made before edge e-1.
+    call_of_edge = {}
+    for call, edge_index in enumerate(lane.calls_before_edge):
+        call_of_edge.setdefault(edge_index + 1, call)
+    first_call = call_of_edge[released] - MODEL_WARMUP
+    steps = dict(lane.far_end_steps)
+    checks.check(all(call < first_call for call in steps), "far-end steps all before the compared words")
+
+    # The model's front end sees the same calls; its longer latency takes
+    # each call's lines one call earlier.
+    model_front_end = FrontEnd(latency_words=FRONT_END_LATENCY, **options)
+    for call in range(first_call):
+        if call in steps:
+            model_front_end.initial_phase_ui = steps[call]
+        model_front_end.word(*lane.lines_given[call + 1])
+    model = model_loop.Loop(model_front_end)
+    if load_state:
+        load_model_state(model, edges[released - 1])
+    model.run(MODEL_WARMUP, freeze=True)
+    model_loop.acquire(model)
+    compared = differing = 0
+    first_difference = None
+    for step, edge in enumerate(edges[released:], start=MODEL_WARMUP):
+        if step >= len(model.records):
+            model.step()
+        record = model.records[step]
+        compared += 1
+        if (record.code_i, record.applied_i, record.applied_q) != (edge.code_i, edge.applied_i, edge.applied_q):
+            differing += 1
+            if first_difference is None:
+                first_difference = (f"word {step - MODEL_WARMUP}: RTL code_i {edge.code_i} applied "
+                                    f"{edge.applied_i}/{edge.applied_q}, model {record.code_i} applied "
+                                    f"{record.applied_i}/{record.applied_q}")
+    checks.check(differing == 0, f"{differing} of {compared} words differ from the model loop"
+                                 f"{', first at ' + first_difference if first_difference else ''}")
+    return compared, differing
+
+
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def case_09_model_match(dut):
     async with Case(dut, "case_09_model_match", **MATCH_OPTIONS) as (bench, checks):
@@ -604,45 +682,8 @@ async def case_09_model_match(dut):
         if not await bench.wait_for(lambda: bench.unfrozen_from() is not None, 2000 * WORD_PS, "first loop update"):
             return
         await bench.words(MATCH_WORDS)
-        edges = bench.monitor.edges
-        lane = bench.lane
-        released = bench.unfrozen_from()
-
-        # Edge e presents the word of the call made before edge e-1.
-        call_of_edge = {}
-        for call, edge_index in enumerate(lane.calls_before_edge):
-            call_of_edge.setdefault(edge_index + 1, call)
-        first_call = call_of_edge[released] - MODEL_WARMUP
-
-        # The model's front end sees the same calls; its longer latency takes
-        # each call's lines one call earlier.
-        model_front_end = FrontEnd(latency_words=FRONT_END_LATENCY, **MATCH_OPTIONS)
-        for call in range(first_call):
-            model_front_end.word(*lane.lines_given[call + 1])
-        loop = model_loop.Loop(model_front_end)
-        frozen_steps = MODEL_WARMUP
-        loop.run(frozen_steps, freeze=True)
-        model_loop.acquire(loop)
-        compared = mismatched = 0
-        first_mismatch = None
-        edge_index = released
-        step = frozen_steps
-        while edge_index < len(edges):
-            if step >= len(loop.records):
-                loop.step()
-            record, edge = loop.records[step], edges[edge_index]
-            compared += 1
-            if (record.code_i, record.applied_i, record.applied_q) != (edge.code_i, edge.applied_i, edge.applied_q):
-                mismatched += 1
-                if first_mismatch is None:
-                    first_mismatch = (f"word {step - frozen_steps}: RTL code_i {edge.code_i} applied "
-                                      f"{edge.applied_i}/{edge.applied_q}, model {record.code_i} applied "
-                                      f"{record.applied_i}/{record.applied_q}")
-            edge_index += 1
-            step += 1
+        compared, _ = compare_with_model(bench, checks, MATCH_OPTIONS, bench.unfrozen_from())
         checks.check(compared >= 1000, f"{compared} words compared with the model loop, at least 1000")
-        checks.check(mismatched == 0, f"{mismatched} of {compared} words differ from the model loop"
-                                      f"{', first at ' + first_mismatch if first_mismatch else ''}")
         checks.figure("words_compared", compared)
 
 
@@ -676,3 +717,60 @@ async def case_10_one_line(dut):
         missing = sorted(every - ONE_LINE.boundary_steps)
         checks.check(not missing, f"boundary steps not seen: {missing}")
         checks.figure("updates", ONE_LINE.updates)
+
+
+# ------------------------------------------------------------------------------
+# 11. Wake at the anti-lock point
+# ------------------------------------------------------------------------------
+
+# The far end steps by nearly half a UI while the lane idles, as a long idle
+# at a frequency offset would move it, so the loop wakes near the anti-lock
+# point. The nominal front end gives few mismatches there, and whether a
+# wake hops depends on the dither at the freeze, so the case idles again
+# until one does.
+ANTILOCK_OPTIONS = {"ppm": 0.0, "seed": 111, "initial_phase_ui": 0.6}
+ANTILOCK_STEP_UI = 0.47
+ANTILOCK_ENTRIES = 6
+HOP_CODES        = 16
+
+
+@cocotb.test(timeout_time=3, timeout_unit="ms")
+async def case_11_antilock_wake(dut):
+    async with Case(dut, "case_11_antilock_wake", **ANTILOCK_OPTIONS) as (bench, checks):
+        await bring_up(bench)
+        first, locked = await wait_lock(bench, checks)
+        if locked is None:
+            return
+        await bench.words(300)
+        edges = bench.monitor.edges
+        checks.check(not any(edge.hop for edge in edges), "no hop at bring-up, which starts near lock")
+
+        # Idle entries until a wake hops
+        hops = []
+        for entry in range(ANTILOCK_ENTRIES):
+            frozen, relock = await idle_and_wake(bench, checks, PRBS31, f"anti-lock wake {entry + 1}",
+                                                 while_idle=lambda: bench.lane.step_far_end(ANTILOCK_STEP_UI))
+            if frozen is None or relock is None:
+                return
+            released = bench.released
+            hops = [index for index in range(released - 1, len(edges) - 1) if edges[index].hop]
+            checks.figure(f"entry_{entry + 1}", f"relock {relock:.1f}, hops {len(hops)}")
+            if hops:
+                break
+        if not checks.check(len(hops) == 1, f"{len(hops)} hops after the last wake, expected 1"):
+            return
+
+        # One hop while acquiring, half a UI up
+        before, after = edges[hops[0]], edges[hops[0] + 1]
+        moved = (after.phase - before.phase - before.integral) % (64 << reference.FRACTION)
+        checks.check(moved == HOP_CODES << reference.FRACTION,
+                     f"hop moved the phase {moved / (1 << reference.FRACTION):.3f} codes besides the integral, "
+                     f"expected +{HOP_CODES}")
+        checks.check(before.acquire == 1, "hop while acquiring")
+        checks.figure("hop_word_clocks", hops[0] + 1 - released)
+        checks.figure("relock_word_clocks", round(relock, 1))
+
+        # The loop of the model through the same wake, word for word
+        compared, _ = compare_with_model(bench, checks, ANTILOCK_OPTIONS, released, load_state=True)
+        checks.check(compared >= 200, f"{compared} words compared with the model loop, at least 200")
+        checks.figure("words_compared", compared)

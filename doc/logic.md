@@ -9,8 +9,8 @@ The modules are listed below.
 | Module | Clock | Function |
 |---|---|---|
 | rx_gearbox | clk_250, clk_word | 8 + 8 bits at 250 MHz to 16 + 16 bits, time order kept, and clk_word = clk_250 / 2 |
-| ee_vote | clk_word | early and late counts of a word's transitions |
-| cdr_filter | clk_word | proportional plus integral filter on an 18-bit phase accumulator |
+| ee_vote | clk_word | early and late counts of a word's transitions, and its mismatch count |
+| cdr_filter | clk_word | proportional plus integral filter on an 18-bit phase accumulator, anti-lock hop while acquiring |
 | pi_code | clk_word | one flop for every interpolator line, one line a slice moved per update |
 | prbs_check | clk_word | self-synchronising PRBS7 and PRBS31 checker, lock flag, saturating error counter |
 | term_cal | clk_ref | binary search of the termination trim with a final comparison and a time-out |
@@ -30,7 +30,7 @@ The gearbox takes the first half-word on the clk_250 edge that raises clk_word a
 
 Word n is the word that the gearbox register holds from edge n of clk_word. ee_vote registers its counts at edge n+1, cdr_filter updates at edge n+2 with them, and pi_code steps at edge n+3 toward the code_i registered at edge n+2. The demux capture and the gearbox take one word clock of the two that the loop contract counts as front-end latency.
 
-ee_vote takes, for k = 0 to 15, the data sample before the bit, the edge sample between and the data sample of the bit, with the previous word's d[15] and e[15] held in flops for k = 0. A transition is voted early when the edge sample equals the old bit, which means the clock is early and the code must rise, and late when it equals the new bit.
+ee_vote takes, for k = 0 to 15, the data sample before the bit, the edge sample between and the data sample of the bit, with the previous word's d[15] and e[15] held in flops for k = 0. A transition is voted early when the edge sample equals the old bit, which means the clock is early and the code must rise, and late when it equals the new bit. A pair without a transition whose edge sample differs from it counts as a mismatch. Near a lock point that edge sample lies between two equal bits and agrees with them. Near the anti-lock point, half a UI from lock, the data samples sit on the crossings, and the two around a short bit can both take its neighbours' value while the edge sample, at the bit's centre, keeps its own. The early and late votes are mixed at both points, so only the mismatch count tells them apart.
 
 cdr_filter keeps an 18-bit phase (6 code bits and 12 fraction bits, wrapping every 64 codes) and a signed integral in units of 2^-12 code a word. With vote = +1 when early_count > late_count, -1 when late_count > early_count and 0 otherwise, every unfrozen update computes
 
@@ -40,7 +40,18 @@ cdr_filter keeps an 18-bit phase (6 code bits and 12 fraction bits, wrapping eve
 
 so code_i moves at most one step an update. While acquire is high, kp_shift is kp_acq_shift + acquire_step and the integral is held (integral' = integral), so a large pull-in does not wind it up and the frequency learnt before idle is kept. Otherwise kp_shift is kp_track_shift. A code override loads phase = {code, 12'b0} on every word clock while it is enabled and holds the integral. Freeze holds every register of cdr_filter and pi_code, and freeze_ack follows freeze one edge later, after the edge that held them.
 
-Because 64 codes span one clock period of two UI, every eye has two lock points 32 codes apart.
+While acquire is high, cdr_filter also sums over windows of 8 updates the mismatch counts (window_sum) and the votes (window_net, +1 for each early vote and -1 for each late one). An update at which the window's mismatches reach hop_threshold while its votes, its own included, add to at most 3 either way hops: it adds 16 codes (half a UI) to the phase in place of its vote, as below.
+
+    hop       = acquire and hold = 0 and hop_threshold != 0
+                and window_sum + mismatch_count >= hop_threshold
+                and |window_net + sign(early_count - late_count)| <= 3
+    vote      = 0 while hop or hold != 0
+    phase'    = (phase + delta + (hop ? 16 * 4096 : 0)) mod 2^18
+    hold'     = 22 after a hop, else max(hold - 1, 0)
+
+The limit on the votes keeps a loop that already pulls away from the anti-lock point from hopping on the mismatches of a few words before, which would land it up to 8 codes from lock. The hold counts the vote as a tie for the 22 updates after the hop, while pi_code walks to the new code (17 updates, one of them at a quadrant boundary) and the 5 words sampled on the way leave the pipeline, so the stale votes cannot drag the code back. The window is cleared on a hop, while holding, outside acquire and after its 8th update, so a second hop needs a full new count at the new phase. A code override clears the window and the hold. No hop is taken in track, so the tracking loop and its jitter tolerance are those of the loop without it. hop_threshold is 2 at reset (register HOP) and 0 turns the hop off.
+
+Because 64 codes span one clock period of two UI, every eye has two lock points 32 codes apart, and a hop of half a UI from either side of an anti-lock point lands within a few codes of one of them.
 
 ### 1.3 Interpolator lines
 
@@ -80,9 +91,11 @@ The freeze request crosses into clk_word through rx_sync, which passes its fall 
 | Gear | Word clocks | kp_shift | Integral |
 |---|---|---|---|
 | coarse | 24 | kp_acq_shift (one code a word at reset) | held |
-| medium | 12 | kp_acq_shift + 1 | held |
-| fine | 12 | kp_acq_shift + 2 | held |
+| medium | 9 | kp_acq_shift + 1 | held |
+| fine | 15 | kp_acq_shift + 2 | held |
 | track | from then on | kp_track_shift | ki_shift |
+
+An anti-lock hop (section 1.2) can come in any of the three gears and does not move the gear count, so its hold can reach into track.
 
 Idle entry takes the freeze request into clk_word through rx_sync, where cdr_filter and pi_code hold every register, and freeze_ack comes back through rx_sync. Only then is en_clk lowered, and four cycles later div_rst is raised and en_bias lowered. The clock gate in the converters finishes its last pulse, and trim, both slices' lines and applied codes, code_i and the integral stay in their registers. RUN honours an idle request only after it has seen the acknowledge of the release fall, so a stale acknowledge cannot stop the clocks of a running loop.
 
@@ -146,6 +159,7 @@ The registers are 32 bits wide at word addresses on the APB port. Fields not lis
 | | | 21:16 | ro | 0 | applied code of the I slice |
 | | | 29:24 | ro | 0 | applied code of the Q slice |
 | 0x20 | INTEGRAL | 31:0 | ro | 0 | cdr_filter integral, sign-extended, 2^-12 code a word |
+| 0x24 | HOP | 5:0 | rw | 2 | hop_threshold, mismatches within one window of 8 updates that hop the phase while acquiring, 0 turns the hop off |
 
 ## 5. Clock-domain crossings
 
@@ -156,7 +170,7 @@ Every signal that changes between clk_ref and clk_word passes an rx_sync. Buses 
 | rst_n release | asynchronous | clk_ref, clk_250, clk_word | one rx_sync per domain, reset asserted at once |
 | freeze request | clk_ref (rx_seq) | clk_word | rx_sync, reset high |
 | freeze_ack | clk_word (cdr_filter) | clk_ref | rx_sync, reset high |
-| gains, code override, pattern, clear toggle | clk_ref (rx_regs) | clk_word | 21-bit copy, toggle handshake through two rx_sync |
+| gains, hop threshold, code override, pattern, clear toggle | clk_ref (rx_regs) | clk_word | 27-bit copy, toggle handshake through two rx_sync |
 | error count, code_i, applied codes, integral, lock, acquire | clk_word | clk_ref (rx_regs) | 52-bit copy, toggle handshake through two rx_sync |
 | cal_hi | analog comparator | clk_ref | two flops inside term_cal |
 
@@ -172,22 +186,23 @@ The data path from clk_250 to clk_word is synchronous, clk_word being generated 
 
 The bench drives clk_ref at 8.002 ns, 250 ppm slow of the word clock, from time zero. A lane coroutine stands for the analog lane. It runs clk_250 at 4 ns only while en_clk is high and div_rst low, and every word clock it reads the interpolator lines, asks the model's front end (bonedge.model.loop.FrontEnd at its nominal parameters) for a word and drives its two half-words. It keeps asking for a word every 8 ns while the clocks are stopped, because the far end keeps sending. The bench's front end has a latency of one word and the demux capture adds one, the two words of the loop contract. The comparator samples on each rising edge of cal_strobe and answers 1 ns later with cal_hi high when the replica R(code) = 1 / (7.5 mS + code * 5 mS / 31) is above rext, which spans 133 ohm at code 0 to 80 ohm at code 31.
 
-A monitor records the loop registers after every clk_word edge. At the end of each reset the scoreboard checks every update of ee_vote, cdr_filter, freeze_ack and pi_code against a Python reference of the loop contract (tests/logic/reference.py). Over all cases it also checks that no update changes two lines of a slice, that a sign changes only while its pair carries no unit before and after, that the lines always carry the weights of a code, and that the Q slice sits exactly 16 codes after the I slice whenever both have settled (15 to 17 during a step).
+A monitor records the loop registers after every clk_word edge. At the end of each reset the scoreboard checks every update of ee_vote (votes and mismatch count), cdr_filter (phase, integral, the detector's window and hold, and each hop), freeze_ack and pi_code against a Python reference of the loop contract (tests/logic/reference.py). Over all cases it also checks that no update changes two lines of a slice, that a sign changes only while its pair carries no unit before and after, that the lines always carry the weights of a code, and that the Q slice sits exactly 16 codes after the I slice whenever both have settled (15 to 17 during a step).
 
 The cases are listed below. Each counts in cases_run only when it runs to its end, and failures sums the failed checks of every case plus one for each case that stopped.
 
 | # | Case | Stimulus | What is checked |
 |---|---|---|---|
-| 1 | bring_up | 0 ppm, far end delayed 0.3 UI, 1500 word clocks | outputs in reset, en_bias within 4 cycles of release, first strobe at least 64 cycles after en_bias, trim and calibration status, en_clk after the last strobe, at least 4 whole word clocks frozen, 48 updates of acquire in gears of 24, 12 and 12, checker lock within 160 word clocks of the first update, no PRBS31 error after lock in the received words or the error counter, status |
+| 1 | bring_up | 0 ppm, far end delayed 0.3 UI, 1500 word clocks | outputs in reset, en_bias within 4 cycles of release, first strobe at least 64 cycles after en_bias, trim and calibration status, en_clk after the last strobe, at least 4 whole word clocks frozen, 48 updates of acquire in gears of 24, 9 and 15, checker lock within 160 word clocks of the first update, no PRBS31 error after lock in the received words or the error counter, status |
 | 2 | track_plus_300ppm | +300 ppm, 2600 word clocks | at least 2000 word clocks after lock with no error, code_i falling at 0.1536 codes a word within 10 %, integral within 20 % of it |
 | 3 | track_minus_300ppm | -300 ppm, as case 2 | as case 2, code_i rising |
-| 4 | idle_wake | -100 ppm, idle entries of 40 word clocks until each phase has frozen, the last ones at kp_track_shift 0 and ki_shift 7 when only the halfway phase is missing | freeze_ack before en_clk falls, en_bias and div_rst after it, no word clock in idle, phase, integral, lines and applied codes held from freeze to release, at least 4 whole word clocks frozen at wake, trim held, relock within 64 word clocks of the wake request, no counted error across idle, lock after wake, frozen at a mid-quadrant code, at a boundary code, halfway through a boundary step and near the 63 to 0 wrap |
-| 5 | registers | 0 ppm | reset values, gains read back and applied on clk_word, code override reached by code_i and both slices and read back, integral read back, loop back at a lock point after release, trim override and release, three inverted bits counted as 3 and cleared, status and control read back, recalibration at wake against 90 ohm, restart with calibration and relock |
+| 4 | idle_wake | -100 ppm, up to 32 idle entries of 40 word clocks until each phase has frozen, the last ones at kp_track_shift 0 and ki_shift 7 when only the halfway phase is missing | freeze_ack before en_clk falls, en_bias and div_rst after it, no word clock in idle, phase, integral, lines and applied codes held from freeze to release, at least 4 whole word clocks frozen at wake, trim held, relock within 64 word clocks of the wake request, no counted error across idle, lock after wake, frozen at a mid-quadrant code, at a boundary code, halfway through a boundary step and near the 63 to 0 wrap |
+| 5 | registers | 0 ppm | reset values, gains read back and applied on clk_word, hop threshold read back as 6 bits and applied on clk_word, 0 included, code override reached by code_i and both slices and read back, integral read back, loop back at a lock point after release, trim override and release, three inverted bits counted as 3 and cleared, status and control read back, recalibration at wake against 90 ohm, restart with calibration and relock |
 | 6 | calibration_inside_rails | rext between codes 0 and 1, between 30 and 31, and 100 ohm | done without failure or time-out at codes 0, 30 and 15, clocks on after calibration |
 | 7 | calibration_beyond_rails | rext 2 % beyond each rail, 160 and 60 ohm, and a settle of 255 cycles | failure at the rail code 0 or 31, time-out with the bits decided so far, clocks on and the loop locked on the rail code |
 | 8 | bias_off_at_reset | reset held 2 us with clk_ref running | no clk_250 while the clocks are off, bring-up with no register access, bias, calibration and clocks in order, no word clock before en_clk |
 | 9 | model_match | +200 ppm, far end delayed 0.35 UI, 1200 word clocks | code_i and both applied codes equal to bonedge.model.loop.Loop on the same front-end calls, word for word from the first update |
 | 10 | one_line | -300 ppm, 17 code overrides across every boundary both ways | the rules of the scoreboard over every case, at least 10000 updates, boundary steps up and down at codes 0, 16, 32 and 48 in both slices |
+| 11 | antilock_wake | 0 ppm, far end delayed 0.6 UI, then 0.47 UI more during each idle of 40 word clocks, so the loop wakes near the anti-lock point, up to 6 entries until a wake hops | no hop at bring-up, exactly one hop after the last wake, while acquiring, moving the phase by +16 codes besides the integral, the checks of case 4 at that wake with relock within 64 word clocks, code_i and both applied codes equal to bonedge.model.loop.Loop started from the frozen registers, word for word from the release |
 
 In case 4 relock is the first word after which the received words break the PRBS31 recurrence no more and the checker stays locked, counted in word clocks from the APB write that clears the idle request.
 
@@ -195,29 +210,30 @@ The reset test starts rx_logic with every flop unknown and both clocks running, 
 
 ## 8. Results
 
-The figures below come from `python3 -m bonedge.logic`, run by hand in build/logic with the acquire gears, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 45 s.
+The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took about a minute.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases_run | 10 |
+| cases_run | 11 |
 | reset_unknown_outputs | 0 |
 | trim at 100 ohm | 15 |
 | locked code, bring-up | 55 |
 | word clocks from the first update to lock | 11 |
 | bits compared after lock, bring-up | 24112 |
-| frequency offset tracked, +300 and -300 ppm cases | +299.9 and -299.9 ppm |
+| frequency offset tracked, +300 and -300 ppm cases | +299.1 and -299.9 ppm |
 | bits compared after lock, each tracking case | 41616 |
-| relock from the wake request, worst of 6 idle entries | 30.7 word clocks |
-| words compared with the model loop, differing | 1201, 0 |
-| updates checked against the one-line rules | 13091 |
+| relock from the wake request, worst of 18 idle entries of case 4 | 30.8 word clocks |
+| anti-lock wake of case 11: entries, hop after the release, relock | 2, 3 updates, 42.5 word clocks |
+| words compared with the model loop, differing, cases 9 and 11 | 1201 and 251, 0 |
+| updates checked against the one-line rules | 16309 |
 
-No bit error was seen in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
+No bit error was seen after lock in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
 
 ## 9. Planted fault
 
-tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of the project, it turned the bench's failures from 0 to 13 (the one-line rules broken 1040 times, pi_code and the model loop differing), with all 10 cases still running to their end, in a run with the acquire gears of section 2. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of the project with the anti-lock hop, it turned the bench's failures from 0 to 15 (the one-line rules broken 1884 times, pi_code against the loop contract in 10 cases, and the model loop differing in cases 9 and 11), with all 11 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
 
 ## 10. Not covered
 
-No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
+No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at anti-lock, and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.

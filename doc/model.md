@@ -90,25 +90,26 @@ Cycle k of the local clock starts at k times 1 ns times (1 + ppm 10^-6) on the f
 
 ### 7.2 Logic
 
-`Loop` follows the registers of the logic (ee_vote, cdr_filter and pi_code, described in Lane logic, section 1.2) word for word, so the logic bench can compare code trajectories with it. At step n the front end is given the lines held before clock edge n and returns word n. At that edge ee_vote registers the counts of word n-1 with the previous word's d[15] and e[15], cdr_filter updates with the counts of word n-2, and each slice of pi_code steps toward the code_i registered at edge n-1 (the Q slice toward code_i + 16). The votes, the proportional and integral arithmetic in 2^-12 code, the clamps of the integral (2047) and the step (4095), the acquire gears with the integral held, freeze, code override and pi_code's one line per update are those of the RTL, including the case halfway through a boundary step where the shorter way turns round and the lines go back to the applied code. Every step records code_i, both applied codes, the lines, the counts and the data errors against the bits sent.
+`Loop` follows the registers of the logic (ee_vote, cdr_filter and pi_code, described in Lane logic, section 1.2) word for word, so the logic bench can compare code trajectories with it. At step n the front end is given the lines held before clock edge n and returns word n. At that edge ee_vote registers the counts of word n-1 with the previous word's d[15] and e[15], cdr_filter updates with the counts of word n-2, and each slice of pi_code steps toward the code_i registered at edge n-1 (the Q slice toward code_i + 16). The votes and mismatch count, the proportional and integral arithmetic in 2^-12 code, the clamps of the integral (2047) and the step (4095), the acquire gears with the integral held, the anti-lock hop with its window, net-vote limit and hold, freeze, code override and pi_code's one line per update are those of the RTL, including the case halfway through a boundary step where the shorter way turns round and the lines go back to the applied code. Every step records code_i, both applied codes, the lines, the counts, whether the update hopped and the data errors against the bits sent.
 
 ### 7.3 Sequencer timing
 
-The model counts clk_ref cycles as word clocks, because both run at 125 MHz, and takes three edges for each two-flop synchroniser. The freeze request falls one clk_ref cycle after en_clk rises, and the word-clock hold of the logic follows the synchroniser. The sequences are given below in word clocks, with the gains at their register defaults (kp_acq_shift 0, kp_track_shift 3, ki_shift 8).
+The model counts clk_ref cycles as word clocks, because both run at 125 MHz, and takes three edges for each two-flop synchroniser. The freeze request falls one clk_ref cycle after en_clk rises, and the word-clock hold of the logic follows the synchroniser. The sequences are given below in word clocks, with the gains and the hop threshold at their register defaults (kp_acq_shift 0, kp_track_shift 3, ki_shift 8, hop_threshold 2).
 
 | Step | Word clocks |
 |---|---|
 | wake settle, clock stopped | 16 |
 | freeze release through the synchroniser, then the hold | 3 and 3 |
 | coarse acquire, one code a word, integral held | 24 |
-| medium acquire, half a code a word, integral held | 12 |
-| fine acquire, a quarter code a word, integral held | 12 |
+| medium acquire, half a code a word, integral held | 9 |
+| fine acquire, a quarter code a word, integral held | 15 |
+| anti-lock hop in any acquire gear, 16 codes, then the vote held | 22 |
 | track, 1/8 code a word and 1/256 code a word of integral per vote | from then on |
 | idle entry: freeze request through the synchroniser, then frozen until the acknowledge returns | 3 and 3 |
 
 ### 7.4 Loop figures
 
-Tracking runs 102,400 PRBS31 bits each way at 300 ppm after 400 words of lock, and counts data errors against the bits sent plus slips. Relock locks, enters idle, idles for 4, 60, 104, 150 or 3000 word clocks (0.6, 9.2, 16.0, 23.0 and 12.8 codes of drift modulo one UI at 300 ppm), wakes and tracks 400 words, with the far end delayed by 0, 0.2, 0.4, 0.6 or 0.8 UI and at 300 ppm either way, which is 50 cases. Each case's code error is code_i plus the far end's drift, against the lock position of the tracking run at the same offset, modulo one UI. The lock dither is the band of that error over the whole tracking run, widened by one code each way because a finite run samples the dither and does not bound it. Relock is counted from the wake request to the word after which the code error stays in the lock dither and the checker sees no more errors, and errors after relock are the data errors once the code error has stayed in the band. The bench names the worst case and gives the word clocks to its last data error as well, because a case can miss the row on its errors, on its code error, or on both.
+Tracking runs 102,400 PRBS31 bits each way at 300 ppm after 400 words of lock, and counts data errors against the bits sent plus slips. Relock locks, enters idle, idles for 4, 60, 104, 150 or 3000 word clocks (0.6, 9.2, 16.0, 23.0 and 12.8 codes of drift modulo one UI at 300 ppm), wakes and tracks 400 words, with the far end delayed by 0, 0.2, 0.4, 0.6 or 0.8 UI and at 300 ppm either way, which is 50 cases. Each case's code error is the applied I code plus the far end's drift, against the lock position of the tracking run at the same offset, modulo one UI. The applied code is taken and not code_i, because after a hop code_i runs up to 16 codes ahead of the lines that set the sampling phase, and the tracking runs use the same measure. The lock dither is the band of that error over the whole tracking run, widened by one code each way because a finite run samples the dither and does not bound it. Relock is counted from the wake request to the word after which the code error stays in the lock dither and the checker sees no more errors, and errors after relock are the data errors once the code error has stayed in the band. The bench names the worst case and gives the word clocks to its last data error as well, because a case can miss the row on its errors, on its code error, or on both. It also counts the cases that hopped after the wake.
 
 Jitter tolerance is the largest 1 MHz sinusoidal jitter with no error or slip over 40,000 PRBS31 bits after lock, found by bisection to 0.05 UIpp between 0 and 8 UIpp at 300 ppm either way. The error rate is an estimate: each data sample errs with probability Q(m / sigma), where m is its margin and sigma adds 2 mV rms of random noise and 2 ps rms of random jitter through the waveform's slope at that instant, and the estimate is the mean over the 40,000 bits. Neither the noise nor the jitter is simulated anywhere in the project. A run of 40,000 bits shows no low error rate by itself.
 
@@ -133,6 +134,7 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 | tracking_codes_fast, tracking_codes_slow, tracking_dither_codes | codes moved in each run and the widest code-error band |
 | relock_word_clocks, errors_after_relock | worst relock and total errors after it (rows relock_time, relock_errors) |
 | relock_settle_word_clocks, relock_error_word_clocks, relock_cases | worst word clocks to the lock dither alone and to the word after the last data error alone, cases run |
+| relock_hop_cases | cases with an anti-lock hop after the wake |
 | jtol_uipp, jtol_ppm, jtol_bits | jitter tolerance at 1 MHz (row jtol) and its offset and bits |
 | jtol_ber_estimate, jtol_ber_log10 | estimated error rate at the tolerated jitter (row jtol_ber) |
 | jtol_required_uipp, jtol_required_errors, jtol_required_ber_log10 | errors and estimate at 0.3 UIpp |
@@ -141,32 +143,35 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 
 ## 9. Results
 
-The figures below come from run relock_tt at tt (`signoff sim signoff/lane.toml model --corner tt --out build/sim/relock_tt`) and from run relock_ss_cold at ss_cold (the same command with `--corner ss_cold`), each about 9 minutes with other benches on the machine, with blocks on the schematic and every figure but the trim code from the model. The logic ran with the acquire gears, the word-clock hold and the tracking gains of section 7.3.
+The figures below come from runs model_tt, model_ss_hot, model_ss_cold and model_ff_cold (`signoff sim signoff/lane.toml model --corner CORNER --out build/sim/model_CORNER`), one at a time, each about 10 to 12 minutes with other benches on the machine, with blocks on the schematic and every figure but the trim code from the model. The logic ran with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of section 7.3.
 
-| Figure | tt | ss_cold | Limit |
-|---|---|---|---|
-| trim code | 14 | 23 | |
-| lock code_i | 3 | 56 | |
-| PRBS7 eye at the lock point | 667 mV, 0.717 UI | 821 mV, 0.659 UI | |
-| peak-distortion eye at the lock point | 574 mV, 0.662 UI | 696 mV, 0.606 UI | 120 mV, 0.45 UI |
-| CTLE compression at the largest PRBS7 input | 0.45 dB (824 to 782 mV) | 1.08 dB (1065 to 940 mV) | |
-| dither of code_i at 0 ppm, span over 2000 words | 3 codes | 2 codes | |
-| tracking errors, bits | 0 in 204,800 | 0 in 204,800 | 0, at least 200,000 |
-| code-error band in track at 300 ppm | 4.38 codes | 4.66 codes | |
-| relock, worst of 50 cases | 58 word clocks | 77 word clocks | 64 |
-| errors after relock | 0 | 0 | 0 |
-| jitter tolerance at 1 MHz | 0.406 UIpp (+300 ppm) | 0.375 UIpp (-300 ppm) | 0.3 UIpp, stretch |
-| error-rate estimate at the tolerated jitter | 1e-17 | 7e-8 | |
-| errors and estimate at 0.3 UIpp | 0, 10^-153 | 0, 10^-32 | |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| trim code | 14 | 26 | 23 | 5 | |
+| lock code_i | 3 | 58 | 56 | 8 | |
+| PRBS7 eye at the lock point | 667 mV, 0.717 UI | 825 mV, 0.665 UI | 821 mV, 0.659 UI | 604 mV, 0.792 UI | |
+| peak-distortion eye at the lock point | 574 mV, 0.662 UI | 691 mV, 0.604 UI | 696 mV, 0.606 UI | 515 mV, 0.731 UI | 120 mV, 0.45 UI |
+| CTLE compression at the largest PRBS7 input | 0.45 dB (824 to 782 mV) | 1.30 dB (1073 to 924 mV) | 1.08 dB (1065 to 940 mV) | 0.62 dB (664 to 618 mV) | |
+| dither of code_i at 0 ppm, span over 2000 words | 3 codes | 3 codes | 3 codes | 3 codes | |
+| tracking errors, bits | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0, at least 200,000 |
+| code-error band in track at 300 ppm | 4.47 codes | 4.34 codes | 4.60 codes | 6.65 codes | |
+| relock, worst of 50 cases | 59 word clocks | 59 word clocks | 59 word clocks | 59 word clocks | 64 |
+| cases with a hop after the wake | 12 | 13 | 17 | 6 | |
+| errors after relock | 0 | 0 | 0 | 0 | 0 |
+| jitter tolerance at 1 MHz | 0.375 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.438 UIpp (-300 ppm) | 0.3 UIpp, stretch |
+| error-rate estimate at the tolerated jitter | 8e-11 | 4e-6 | 5e-7 | 5e-7 | |
+| errors and estimate at 0.3 UIpp | 0, 10^-135 | 0, 10^-63 | 0, 10^-36 | 0, 10^-92 | |
 
 Over 59 ns of the lane's own front-end run at tt (channel, termination at code 14, CTLE and unclocked slicers, run lead-lane-tt), the model's waveform for the same PRBS7 bits differs from the transient by 15.6 mV rms with no time shift, and its peaks are 749 and -782 mV against 727 and -778 mV. The comparison on the whole lane is the lane bench's row model_agreement.
 
-The relock row is met at tt and missed at ss_cold. Before the acquire gears, the row read 87 word clocks at tt and 75 at ss_cold (runs model and model_ss_cold), because 27 word clocks passed before the loop moved, acquisition at one code a word swung code_i about 5 codes either side of lock, and the integral wound up during the pull-in. The hold on clk_word now leaves 22 word clocks before the first update, the integral is held while acquiring, and the gain halves twice before tracking. Most cases then relock in about 50 word clocks. The worst ones wake within a code or two of the anti-lock point, half a UI from lock, where the mean vote stays weak over about three codes and the loop lingers for about 20 word clocks before the pull-in starts. A fixed gear schedule cannot allow for that wait in every case, so the worst case moves with small changes of the schedule or the corner.
+The relock row is met at every corner. Most cases relock in about 50 word clocks from the wake request: 22 pass before the first update (16 of bias settle, the synchroniser and the hold), and the coarse gear at a code a word overshoots lock by a few codes, which the medium and fine gears take out. The worst case at tt, ss_hot and ss_cold is now a wake 12 to 13 codes from lock that acquires without a hop (at ss_cold, -300 ppm after 104 word clocks of idle with the far end at 0.2 UI), and at ff_cold a wake 4.3 codes from lock (+300 ppm after 150 word clocks, far end at 0.4 UI) whose acquisition swings outside the band until word clock 59. The cases that wake within 1.5 codes of the anti-lock point, which gave 208 word clocks at ss_hot and 77 at ss_cold before the hop, hop within 8 updates of the release and relock in 35 to 55 word clocks at tt, ss_hot and ss_cold (the same cases rerun outside the bench with the block parameters of these runs). The limit has 5 word clocks of margin, and the figure moves by several word clocks with the lengths of the medium and fine gears, as the notes on the acquire gears record.
 
-At ss_hot and ff_cold the same bench gave 208 and 63 word clocks of relock (runs relock-figure-ss_hot and relock-figure-ff_cold), no error after relock, no tracking error in 204,800 bits, code-error bands of 4.34 and 6.09 codes, and 0.406 UIpp of tolerance at -300 ppm. The worst ss_hot case (-300 ppm, 3000 word clocks of idle, far end at 0.6 UI) spends all three acquire gears at anti-lock, pulls in during track with its last data error at word clock 98, and overshoots by up to 5 codes while the integral winds back. The row is missed at ss_hot on the data errors alone.
+The code-error band at ff_cold is 6.65 codes, from the run at -300 ppm. With the acquire gears of 24, 12 and 12 the same run gave 5.88 codes and the run at +300 ppm 6.14 with either gears (model, block parameters of run model_ff_cold), so the gears, which end 400 words before the tracking bits are counted, leave the noise-free loop in a different limit cycle at -300 ppm. The tracking itself made no error with either.
+
+The jitter tolerance at tt reads 0.375 UIpp against 0.406 in an earlier run at tt with other block parameters. The loop of the commit before the hop, run outside the bench with the block parameters of run model_tt, also makes errors at 0.406 and 0.391 UIpp and -300 ppm, so the change comes from the block parameters and not from the hop, which is off in track.
 
 The tracking gains trade the dither against the jitter tolerance. kp_track_shift 4 and ki_shift 9 gave a band of 3.58 codes and 61 word clocks of relock at tt (run relock_tt_first), but 0.25 UIpp of tolerance, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word and 1/16 code a word of proportional gain cannot follow. kp_track_shift 3 and ki_shift 8 keep the tolerance above 0.3 UIpp. The dither of 2 codes in the timing budget is not reached with about six words of loop delay.
 
 ## 10. Assumptions and limits
 
-The model is linear up to the compression curve, which is memoryless and taken from DC. The slicers in the AC decks are unclocked, so their kickback and the change of input capacitance with their state are left out. The slicer offsets are zero in the loop and 20 mV in the budget. No noise enters the decisions, and the error-rate estimates rest on the assumed noise and jitter of section 7.4. The far end's PRBS31 runs from seed 1, and every run is deterministic. The channel is the project's own model, and no compliance with a standard is claimed. Every corner has been run with this bench, tt and ss_cold before and ss_hot and ff_cold after the figure relock_error_word_clocks was added.
+The model is linear up to the compression curve, which is memoryless and taken from DC. The slicers in the AC decks are unclocked, so their kickback and the change of input capacitance with their state are left out. The slicer offsets are zero in the loop and 20 mV in the budget. No noise enters the decisions, and the error-rate estimates rest on the assumed noise and jitter of section 7.4. The far end's PRBS31 runs from seed 1, and every run is deterministic. The channel is the project's own model, and no compliance with a standard is claimed. Every corner has been run with this bench with the anti-lock hop.

@@ -83,3 +83,110 @@ three codes, against a full vote within a code of the lock point, so the
 loop lingers near it for about 20 word clocks before the pull-in starts.
 Most cases relock in about 50 word clocks, and the anti-lock cases set the
 row, which a fixed gear schedule does not bound.
+
+## Anti-lock hop
+
+The gears above cannot bound the time spent at anti-lock, so ee_vote now
+counts mismatches, pairs without a transition whose edge sample differs
+from them, and cdr_filter hops 16 codes while acquiring when they build up
+(Lane logic, section 1.2). The count was first checked on the model's front
+end alone, with the lines held at each code from lock, 0 ppm, seed 3 and
+296 words a code, with the parameters of the block runs base_tt,
+base_ss_hot, base_ss_cold and base_ff_cold and with the nominal parameters.
+The mean mismatches a word are listed below against the offset from the
+lock code of the loop at 0 ppm.
+
+| Offset, codes | nominal | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| -16 | 0.17 | 0.67 | 0.78 | 0.56 | 0.00 |
+| -15 | 0.81 | 0.82 | 0.98 | 0.87 | 0.84 |
+| -14 | 0.77 | 0.74 | 0.78 | 0.79 | 0.75 |
+| -13 | 0.73 | 0.39 | 0.65 | 0.74 | 0.27 |
+| -12 | 0.38 | 0.00 | 0.47 | 0.57 | 0.01 |
+| -11 | 0.00 | 0.00 | 0.24 | 0.43 | 0.00 |
+| -10 | 0 | 0 | 0.01 | 0.08 | 0 |
+| -9 to +13 | 0 | 0 | 0 | 0 | 0 |
+| +14 | 0 | 0 | 0.01 | 0 | 0 |
+| +15 | 0 | 0.00 | 0.45 | 0.04 | 0 |
+| +16 | 0.17 | 0.68 | 0.78 | 0.57 | 0.01 |
+
+Not one mismatch was seen within 9 codes of lock at any corner. At tt,
+ss_hot, ss_cold and ff_cold the loop's own runs gave none in 102,400
+tracking bits each way at 300 ppm, none in the 48 acquire updates of those
+bring-ups, and none in 40,000 bits at 0.3 UIpp of 1 MHz jitter either way.
+The first count seen in a tracking loop came at 0.4 UIpp, beyond the
+tolerance, at tt (4 in a window, 7 data errors) and ss_cold (3 in a window,
+5 data errors). The hop is therefore kept out of track, and a threshold of
+2 in a window of 8 updates has the whole lock dither and the jitter case as
+margin. A hop from anywhere more than 8 codes from lock lands nearer to a
+lock point than it started, so a count that fires early on the way in costs
+the hold and no more.
+
+The settings tried are listed below. All are from the model with the
+parameters of the block runs named above, 50 relock cases, the code error
+taken from the applied I code, a window of 8 updates and a hold of 22 unless
+stated. The rows up to the per-word vote limit restarted the window one
+update later after a hold.
+
+| Threshold, window, hold | Net-vote limit | Gears | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| no hop | | 24, 12, 12 | 59 | 214 | 78 | 64 |
+| 3, 8, 24 | none | 24, 12, 12 | 60 | 60 | | |
+| 3, 8, 22 | none | 24, 12, 12 | 57 | 58 | 66 | 84 |
+| 2, 8, 22 | none | 24, 12, 12 | 56 | 58 | | |
+| 4, 8, 22 | none | 24, 12, 12 | 82 | 64 | | |
+| 5 and 6, 8, 22 | none | 24, 12, 12 | | 74, 78 | | |
+| 3, 8, 20 | none | 24, 12, 12 | 57 | 58 | | |
+| 3, 16, 22 | none | 24, 12, 12 | 57 | 58 | | |
+| 4 and 6, 16, 22 | none | 24, 12, 12 | | 64, 78 | | |
+| 3, 8, 22 | a word's own, 2 | 24, 12, 12 | 65 | 59 | | |
+| 3, 8, 22 | none | 20, 12, 12 | 79 | | 75 | |
+| 3, 8, 22 | none | 16, 12, 12 | 87 | | 78 | |
+| 3, 8, 22 | none | 20, 8, 8 | 86 | | 150 | |
+| 3, 8, 22 | none | 16, 8, 8 | 164 | | 143 | |
+| 3, 8, 22 | none | 24, 14, 10 | 65 | | 66 | |
+| 3, 8, 22 | none | 26, 12, 10 | 59 | | 67 | |
+| 3, 8, 22 | none | 24, 10, 14 | 63 | | 64 | |
+| 3, 8, 22 | 3 | 24, 12, 12 | 59 | 59 | 66 | 64 |
+| 3, 8, 22 | 5 | 24, 12, 12 | 57 | 58 | 66 | 84 |
+| 3, 8, 22 | 3 | 24, 10, 14 | 63 | 62 | 64 | 60 |
+| 3, 8, 22 | 3 | 24, 11, 13 | 60 | 61 | 66 | 76 |
+| 3, 8, 22 | 3 | 24, 9, 15 | 63 | 59 | 59 | 59 |
+| 3, 8, 22 | 3 | 24, 8, 16 | 64 | 61 | 59 | 83 |
+| 3, 8, 22 | 3 | 22, 10, 16 | 66 | 60 | 57 | 57 |
+| 2, 8, 22 | 3 | 24, 10, 14 | 60 | 62 | 64 | 60 |
+| 2, 8, 22 | 3 | 24, 9, 15 | 59 | 59 | 59 | 59 |
+
+The nominal parameters, which the logic bench runs, gave 99 word clocks
+without a hop and also with the per-word vote limit, whose anti-lock case
+never hopped, and 61 with the settings taken, 11 cases hopping. Shorter
+coarse gears let the hop come late, into the medium gear. Without a net-vote
+limit the hop fired on loops already pulling in (note on the hop while the
+loop already pulls in). The second-worst ss_cold case, -300 ppm after 104
+word clocks with the far end at 0.2 UI, wakes 12.8 codes from lock and
+overshoots to -6 codes in the coarse gear. It sets the ss_cold row at 64 to
+66 word clocks with a coarse gear of 24 and a medium gear of 10 or more, and
+it needs no hop. A threshold of 2, a net-vote limit of 3 and gears of 24, 9
+and 15 were taken.
+
+The model bench with a threshold of 3, a limit of 3 and gears of 24, 10 and
+14 gave 62 word clocks at ss_hot. With the settings taken it gave the
+figures below (runs model_ss_hot, model_tt, model_ss_cold and model_ff_cold,
+schematic blocks, every loop figure from the model).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| relock, worst of 50 cases, word clocks | 59 | 59 | 59 | 59 |
+| cases with a hop after the wake | 12 | 13 | 17 | 6 |
+| errors after relock | 0 | 0 | 0 | 0 |
+| tracking errors in 204,800 bits | 0 | 0 | 0 | 0 |
+| code-error band in track, codes | 4.47 | 4.34 | 4.60 | 6.65 |
+| jitter tolerance at 1 MHz, UIpp (-300 ppm) | 0.375 | 0.406 | 0.406 | 0.438 |
+| error-rate estimate at that jitter | 8e-11 | 4e-6 | 5e-7 | 5e-7 |
+
+The estimates assume 2 mV rms of noise and 2 ps rms of random jitter, which
+no simulation here contains, over 40,000 bits. At ff_cold the band widened
+from 5.88 to 6.65 codes at -300 ppm with the new gears, which leave the
+noise-free tracking loop in another limit cycle; the +300 ppm run kept 6.14.
+At tt the tolerance of 0.375 UIpp is that of the loop before the hop with
+the same block parameters.

@@ -50,14 +50,14 @@ last acquire gear, against a band of -3.8 to 4.1 codes.
 
 ## 3. Fix
 
-No change was made to the logic. A fixed gear schedule does not bound the
-time that the loop spends at anti-lock, and a tracking pull-in of 14 codes
-at 1/8 code a word will unwind the integral. A remedy needs the acquire
-gears to tell anti-lock from lock and leave it (for example, a hop of 16
-codes), and the early and late counts of a word cannot do that alone,
+No change was made to the logic at first. A fixed gear schedule does not
+bound the time that the loop spends at anti-lock, and a tracking pull-in of
+14 codes at 1/8 code a word will unwind the integral. A remedy needs the
+acquire gears to tell anti-lock from lock and leave it (for example, a hop
+of 16 codes), and the early and late counts of a word cannot do that alone,
 because both points give mixed votes. Such a change needs the logic
 testbench and its reference model to follow, with a rerun at every corner,
-and was not attempted.
+and was left for the change of section 4.
 
 The count itself now comes from one function with known-answer tests, and
 the bench prints the worst case's offset, idle and far-end delay with the
@@ -66,3 +66,24 @@ so the two parts of a relock figure can be told apart. With that bench the
 model gave 208 word clocks at ss_hot (run relock-figure-ss_hot, last data
 error ending at 99) and 63 at ff_cold (run relock-figure-ff_cold, 39), with
 no error after relock and none in tracking at either corner.
+
+## 4. Anti-lock hop
+
+The logic now tells anti-lock from lock by the mismatch count of ee_vote and
+hops half a UI while acquiring (Lane logic, section 1.2). The code error of
+the relock cases is now taken from the applied I code, for the reason given
+in the note on the relock code error after a hop. With the hop, a threshold
+of 2 mismatches in 8 updates, a limit of 3 on the window's net votes, and
+acquire gears of 24, 9 and 15 word clocks, the model bench at ss_hot gave 59
+word clocks (run model_ss_hot), with 13 of the 50 cases hopping, no error
+after relock, no tracking error in 204,800 bits, a code-error band of 4.34
+codes and 0.406 UIpp of tolerance at -300 ppm. The case listed in section 1
+now hops 25 word clocks after the wake request, 3 updates after the release,
+its last data error is at word clock 33, and it stays in the band from 43. The worst case is now -300 ppm
+after 60 word clocks of idle with the far end at 0.8 UI, which wakes 12.5
+codes from lock, acquires without a hop and enters the band at 59.
+
+The same bench gave 59 word clocks at tt, ss_cold and ff_cold as well (runs
+model_tt, model_ss_cold and model_ff_cold), with no error after relock at
+any corner. The tuning behind these settings is recorded in the note on the
+relock time and acquisition gears.
