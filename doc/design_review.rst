@@ -171,13 +171,14 @@ The four cases of the second reading are listed in the table below.
        clock enable and freeze release included; the settle count comes
        from a transistor wake-up run at every corner.
      - Bench model counts relock from the wake request through the
-       sequencer's wake counts (row relock_time): 58 word clocks at tt, 77
-       at ss_cold, 208 at ss_hot and 63 at ff_cold, worst of 50 cases,
-       against 64, so the row stands in signoff/pending with the attempts
-       in the notes cdr_filter-relock-acquisition and model-relock-figure
-       (a wake at the anti-lock point can stay there while acquiring). The settle count still comes from the
-       plan, because the transistor wake-up run is not built yet (pending
-       item idle).
+       sequencer's wake counts (row relock_time). With the anti-lock hop of
+       section 7 it gave 59 (tt), 61 (ss_hot), 64 (ss_cold) and 121 word
+       clocks (ff_cold), worst of 50 cases, against 64 (runs model_pre at
+       the four corners, commit 13bcef8), so the row stands in
+       signoff/pending with the attempts in the notes
+       cdr_filter-relock-acquisition and model-relock-figure. The settle
+       count still comes from the plan, because the transistor wake-up run
+       is not built yet (pending item idle).
    * - C3
      - Layout skew and mismatch skew were measured apart, so 0.035 UI of each
        passes twice while the extracted bank with mismatch reaches 0.07 UI.
@@ -467,12 +468,12 @@ specification are also run by the sign-off at every corner they name.
    * - R7, L7, L9, C2
      - model
      - four corners
-     - tracking at 300 ppm either way with 0 errors in 204800 bits at tt,
-       ss_cold, ss_hot and ff_cold; relock 58 (tt), 77 (ss_cold), 208
-       (ss_hot) and 63 word clocks (ff_cold) against 64; CTLE compression
-       0.45 dB at tt (runs relock_tt, relock_ss_cold,
-       relock-figure-ss_hot, relock-figure-ff_cold)
-     - tracking holds; relock missed at ss_cold and ss_hot
+     - trim code from term_cal on transistors (15, 25, 22 and 4); tracking
+       at 300 ppm either way with 0 errors in 204800 bits at each corner;
+       relock 59 (tt), 61 (ss_hot), 64 (ss_cold) and 121 word clocks
+       (ff_cold) against 64, with the anti-lock hop; CTLE compression
+       0.45 dB at tt (runs model_pre at the four corners)
+     - tracking holds; relock missed at ff_cold
    * - R7, L7
      - lane, codes from the logic
      - tt
@@ -480,3 +481,36 @@ specification are also run by the sign-off at every corner they name.
        625.2 mV and 0.708 UI; model eye 658.5 mV, 5.3 % from the
        transistors (lane run build/lane/tt, trim 14 given)
      - holds at tt
+
+7. Changes after the readings
+=============================
+
+Three changes were made after the first lane's review, and none of them has
+had a reading of its own. They are listed below with the runs that cover
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Anti-lock hop in cdr_filter, with ee_vote counting edge samples that
+       differ from two equal neighbouring bits, and register HOP
+     - A wake at the anti-lock point got mixed votes through the acquire
+       gears (208 word clocks at ss_hot).
+     - Bench logic, case antilock_wake, RTL against the model loop word for
+       word; bench model at the four corners (C2). The detector is nearly
+       blind exactly at anti-lock at ff_cold, where the worst case took no
+       hop.
+   * - Comparator offset stored on capacitors in cal_comparator
+     - The comparator's offset was -2.7 % and -6 % or more of the replica
+       drop in two mismatch samples, against the 1.5 % budget.
+     - Bench term at the four corners (R1); 16 mismatch samples of the
+       comparator at tt, -0.46 to +0.60 % (doc/termination.md).
+   * - Slicer input range from 1.05 V
+     - The CTLE's output common mode fell to 1.093 V at the crossed corner
+       ff_hot_rc_high.
+     - Bench slicer at 1.05, 1.10, 1.20 and 1.45 V at the four corners and
+       ff_hot_rc_high, 32 mismatch samples at tt (L5).

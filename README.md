@@ -63,7 +63,7 @@ the RTL in Icarus.
 | Energy                 | at most 38 pJ/bit (tt), stretch 24 | 13.21 pJ/bit at tt                     | schematic, lane, tt             | met, stretch met |
 | Model agreement, eye height | at most 20 % | 4.96 (tt), 13.68 (ss_hot), 5.76 (ss_cold), 7.18 % (ff_cold) | model against schematic, lane | met |
 | Tracking 300 ppm either way | 0 errors, at least 200000 bits | 0 errors in 204800 bits at each corner | model, model, 4 corners   | met    |
-| Relock from idle       | at most 64 word clocks | 58 (tt), 208 (ss_hot), 77 (ss_cold), 63 (ff_cold) | model, model, 4 corners | missed, pending |
+| Relock from idle       | at most 64 word clocks | 59 (tt), 61 (ss_hot), 64 (ss_cold), 121 (ff_cold), with the anti-lock hop (runs model_pre, commit 13bcef8) | model, model, 4 corners | missed at ff_cold, pending |
 | Errors after relock    | 0              | 0 at each corner                                    | model, model, 4 corners         | met    |
 | Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.375 (ss_cold) to 0.406 UIpp; error-rate estimate at most 3.6e-6, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
 | Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 10 cases; 0 unknown outputs | RTL, logic | met |
@@ -87,14 +87,19 @@ compared were right, and ngspice's devices add no noise in a transient. The
 model's error-rate estimate is an estimate under the noise and jitter it
 states.
 
-The relock row is missed at ss_hot and ss_cold. A wake that lands at the
-anti-lock point, half a UI from lock, gets mixed votes and can stay there
-through the acquire gears; doc/notes/model-relock-figure.md traces the worst
-case and doc/notes/cdr_filter-relock-acquisition.md records the gain and gear
-settings tried. The row stands in signoff/pending with those figures. The
-design review's findings and the runs of their benches are in
-doc/design_review.rst, and the datasheet sections are doc/logic.md,
-doc/model.md, doc/sampler_bank.md, doc/phase_interp.md and doc/demux.md.
+The relock row is missed at ff_cold. A wake that lands at the anti-lock
+point, half a UI from lock, gets mixed votes and can stay there through the
+acquire gears. The loop now detects that point from the edge samples that
+differ from two equal neighbouring bits and hops half a UI while acquiring,
+which brought ss_hot from 208 to 61 word clocks, but at ff_cold the eye is so
+wide that exactly at anti-lock almost no such sample appears and the worst
+case took no hop. doc/notes/model-relock-figure.md traces the worst cases and
+doc/notes/cdr_filter-relock-acquisition.md records the settings tried. The
+row stands in signoff/pending with those figures. The design review's
+findings and the runs of their benches are in doc/design_review.rst, the
+crossed corners in doc/crossed_corners.md, and the datasheet sections are
+doc/logic.md, doc/model.md, doc/termination.md, doc/sampler_bank.md,
+doc/phase_interp.md and doc/demux.md.
 
 The slicer-input eye at tt (doc/plots/eye_tt.png) is from a run of the lane
 at tt outside the sign-off (`python3 -m bonedge.lane`) with trim 14 given on
@@ -143,7 +148,7 @@ schematic or the RTL.
 
 | Fault | Slip | Row | With the fault |
 |---|---|---|---|
-| pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 13 failed checks |
+| pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 15 failed checks |
 | ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 454 (ss_hot) to 27758 (ff_cold) errors in 204800 bits |
 | pad_diode_area | both pad ESD diodes given 400 instead of 40 of junction area | return_loss | 10.49 to 10.98 dB at every corner and temperature |
 

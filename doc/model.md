@@ -162,7 +162,7 @@ The figures below come from runs model_tt, model_ss_hot, model_ss_cold and model
 | error-rate estimate at the tolerated jitter | 8e-11 | 4e-6 | 5e-7 | 5e-7 | |
 | errors and estimate at 0.3 UIpp | 0, 10^-135 | 0, 10^-63 | 0, 10^-36 | 0, 10^-92 | |
 
-Over 59 ns of the lane's own front-end run at tt (channel, termination at code 14, CTLE and unclocked slicers, run lead-lane-tt), the model's waveform for the same PRBS7 bits differs from the transient by 15.6 mV rms with no time shift, and its peaks are 749 and -782 mV against 727 and -778 mV. The comparison on the whole lane is the lane bench's row model_agreement.
+Over 59 ns of the lane's own front-end run at tt (channel, termination at code 14, CTLE and unclocked slicers, run lane-tt), the model's waveform for the same PRBS7 bits differs from the transient by 15.6 mV rms with no time shift, and its peaks are 749 and -782 mV against 727 and -778 mV. The comparison on the whole lane is the lane bench's row model_agreement.
 
 The relock row is met at every corner. Most cases relock in about 50 word clocks from the wake request: 22 pass before the first update (16 of bias settle, the synchroniser and the hold), and the coarse gear at a code a word overshoots lock by a few codes, which the medium and fine gears take out. The worst case at tt, ss_hot and ss_cold is now a wake 12 to 13 codes from lock that acquires without a hop (at ss_cold, -300 ppm after 104 word clocks of idle with the far end at 0.2 UI), and at ff_cold a wake 4.3 codes from lock (+300 ppm after 150 word clocks, far end at 0.4 UI) whose acquisition swings outside the band until word clock 59. The cases that wake within 1.5 codes of the anti-lock point, which gave 208 word clocks at ss_hot and 77 at ss_cold before the hop, hop within 8 updates of the release and relock in 35 to 55 word clocks at tt, ss_hot and ss_cold (the same cases rerun outside the bench with the block parameters of these runs). The limit has 5 word clocks of margin, and the figure moves by several word clocks with the lengths of the medium and fine gears, as the notes on the acquire gears record.
 

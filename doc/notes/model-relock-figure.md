@@ -1,7 +1,7 @@
 # Model: worst relock at ss_hot
 
 The model bench gave 208 word clocks of relock at ss_hot (run
-lead-model-ss_hot), against 58 at tt and 77 at ss_cold. The 50 cases were
+model-ss_hot), against 58 at tt and 77 at ss_cold. The 50 cases were
 rerun in Python with the saved block parameters of that run and the same
 tracking references (band -1.87 to 1.76 codes at -300 ppm). 49 cases relocked
 within 58 word clocks. The worst was -300 ppm after 3000 word clocks of idle
@@ -43,7 +43,7 @@ of the code can add word clocks. A sweep of fixed codes at 0 ppm gives a vote
 and an error rate at each offset from lock that agree with the votes and
 errors seen at 12 and at -4 to -5 codes in the case.
 
-At ff_cold the same code gave 63 word clocks (run lead-model-ff_cold). The
+At ff_cold the same code gave 63 word clocks (run model-ff_cold). The
 worst case there, -300 ppm after 104 word clocks with the far end at 0.2 UI,
 acquires normally, and its figure is set by one word at 4.3 codes during the
 last acquire gear, against a band of -3.8 to 4.1 codes.
