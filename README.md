@@ -38,7 +38,8 @@ them are designed and measured rather than assumed ideal.
 ## 2. Results
 
 The figures below come from one CI run of `signoff run signoff/lane.toml` on a
-clean clone of commit a15bc56 (64 minutes of wall time on eight cores), at the
+clean clone of commit 8b004f2 (83 minutes of wall time on eight cores, 20 of
+them the planted faults), at the
 corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C)
 and ff_cold (1.89 V, -40 C). Circuit figures are from the schematics with
 estimated wire loads; no layout is drawn or extracted yet. Model figures come
@@ -49,7 +50,7 @@ the RTL in Icarus.
 | Row                    | Limit          | Result                                              | From, bench, corners            | Status |
 |------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
 | Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel model, channel, tt      | met    |
-| Termination after calibration | 90 to 110 ohm | 99.86 to 103.69 ohm at -40, 27 and 105 C     | schematic, term, 4 corners      | met    |
+| Termination after calibration | 90 to 110 ohm | 99.07 to 103.69 ohm at -40, 27 and 105 C     | schematic, term, 4 corners      | met    |
 | Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | schematic, rx_input, 4 corners  | met    |
 | Interpolator INL       | at most 18 deg | 3.06 to 7.05 deg (ff_cold worst)                    | schematic, pi, 4 corners        | met    |
 | Interpolator monotonic | step above 0   | 2.50 deg least (ff_cold)                            | schematic, pi, 4 corners        | met    |
@@ -58,25 +59,25 @@ the RTL in Icarus.
 | Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0418 UI (ss_cold, own row), worst of 16 samples | schematic, sampler | met |
 | Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.05, 1.10, 1.20 and 1.45 V | schematic, slicer, tt           | met    |
 | PRBS7 errors           | 0              | 0 errors in 296 bits at each corner                 | schematic, lane, 4 corners      | met    |
-| Eye height at the sampling instant | at least 120 mV | 608.0 (tt), 767.2 (ss_hot), 765.7 (ss_cold), 566.1 mV (ff_cold) | schematic, lane | met |
+| Eye height at the sampling instant | at least 120 mV | 620.6 (tt), 767.2 (ss_hot), 765.7 (ss_cold), 566.1 mV (ff_cold) | schematic, lane | met |
 | Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | schematic, lane | met |
 | Energy                 | at most 38 pJ/bit (tt), stretch 24 | 13.21 pJ/bit at tt                     | schematic, lane, tt             | met, stretch met |
-| Model agreement, eye height | at most 20 % | 4.96 (tt), 13.68 (ss_hot), 5.76 (ss_cold), 7.18 % (ff_cold) | model against schematic, lane | met |
+| Model agreement, eye height | at most 20 % | 5.27 (tt), 13.68 (ss_hot), 5.76 (ss_cold), 7.18 % (ff_cold) | model against schematic, lane | met |
 | Tracking 300 ppm either way | 0 errors, at least 200000 bits | 0 errors in 204800 bits at each corner | model, model, 4 corners   | met    |
-| Relock from idle       | at most 64 word clocks | 59 (tt), 61 (ss_hot), 64 (ss_cold), 121 (ff_cold), with the anti-lock hop (runs model_pre, commit 13bcef8) | model, model, 4 corners | missed at ff_cold, pending |
+| Relock from idle       | at most 64 word clocks | 59 (tt), 61 (ss_hot), 64 (ss_cold), 121 (ff_cold), with the anti-lock hop | model, model, 4 corners | missed at ff_cold, pending |
 | Errors after relock    | 0              | 0 at each corner                                    | model, model, 4 corners         | met    |
-| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.375 (ss_cold) to 0.406 UIpp; error-rate estimate at most 3.6e-6, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
-| Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 10 cases; 0 unknown outputs | RTL, logic | met |
+| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.344 (tt) to 0.406 UIpp; error-rate estimate at most 3.2e-6, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
+| Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 11 cases; 0 unknown outputs | RTL, logic | met |
 | Logic flow slack and routing | at least 0 ns, 0 violations | not built                          | flow                            | pending |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 7.10 to 8.80 CPU s/bit                       | lane, 4 corners                 | open   |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.69 to 8.18 CPU s/bit                       | lane, 4 corners                 | open   |
 
 At each corner the lane bench first runs term_cal in d_cosim against the
-replica and comparator on transistors (trim codes 14 at tt, 25 at ss_hot, 22
+replica and comparator on transistors (trim codes 15 at tt, 25 at ss_hot, 22
 at ss_cold and 4 at ff_cold). It then simulates the blocks for the model
 (input impedance, CTLE transfer and DC curve, the interpolator's phase table
 at the slicers' clock pins and each slicer's aperture, 37.3 ps for D0 at tt),
 and closes rx_logic in Icarus around that model. The loop locked within 7
-word clocks of its first update at every corner, at code_i 3 (tt), 58
+word clocks of its first update at every corner, at code_i 2 (tt), 58
 (ss_hot), 56 (ss_cold) and 8 (ff_cold), the median over 256 tracking words.
 The whole transistor lane then runs with PRBS7 for 340 bits at that code, and
 the bits are compared after settling. The eye is read at the data slicers'
@@ -143,13 +144,13 @@ Three planted faults, each a slip that a designer could make, are [[fault]]
 entries of the configuration. The sign-off applies each patch to a copy of the
 project, rebuilds what it touches and runs the row it names at every corner of
 that row, and the fault must turn the row from met to missed. The figures
-below are from runs of each patched copy outside the sign-off, on the
-schematic or the RTL.
+below are from the CI run of commit 8b004f2, on the schematic or the RTL, and
+all three faults were caught.
 
 | Fault | Slip | Row | With the fault |
 |---|---|---|---|
 | pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 15 failed checks |
-| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 454 (ss_hot) to 27758 (ff_cold) errors in 204800 bits |
+| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 449 (ss_hot) to 27764 (ff_cold) errors in 204800 bits |
 | pad_diode_area | both pad ESD diodes given 400 instead of 40 of junction area | return_loss | 10.49 to 10.98 dB at every corner and temperature |
 
 ## 5. Layout of the repository
