@@ -236,11 +236,11 @@ them are in section 6.
        and the transient benches, decoders removed. Plain trap rang in the
        via and connector sections and cost more; the note
        lane-trapezoidal-ringing gives the four settings compared.
-     - Bench lane prints cpu_seconds_per_bit: 7.21 (tt), 7.93 (ss_hot),
-       7.10 (ss_cold), 6.94 (ff_cold) in CI against the 3.9 s budget,
-       which is not met (own pending item lane_cost). Its time limit is 90
-       minutes; in CI it took about 57 minutes at the four corners in
-       parallel.
+     - Bench lane prints cpu_seconds_per_bit: 6.92 (tt), 8.18 (ss_hot),
+       6.92 (ss_cold), 6.69 (ff_cold) in the CI run of commit 8b004f2
+       against the 3.9 s budget, which is not met (own pending item
+       lane_cost). Its time limit is 90 minutes; in that run the benches
+       took 62 minutes with the lane at the four corners in parallel.
    * - L3
      - The sampler bench used ideal square clocks, about 6 mV/ps at the
        crossing, where the interpolator gave about 0.7 mV/ps.
@@ -455,8 +455,8 @@ specification are also run by the sign-off at every corner they name.
      - four corners
      - 0 errors in 296 PRBS7 bits at each corner with the codes from the
        logic on the model; eye 566.1 to 767.2 mV and 0.658 to 0.786 UI at
-       the sampling instant; model eye within 4.96 to 13.68 %; 7.10 to
-       8.80 CPU s a bit (CI run of commit a15bc56)
+       the sampling instant; model eye within 5.27 to 13.68 %; 6.69 to
+       8.18 CPU s a bit (CI run of commit 8b004f2)
      - rows hold; the lane's cost is over budget
    * - R2, R3, R4, R5, L1, P4
      - logic
