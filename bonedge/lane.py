@@ -49,7 +49,7 @@ APERTURE_EDGE  = 20e-12
 APERTURE_CODE  = 0
 DATA_SOURCE_R  = 200
 
-LEVELS = ["rx_term", "term_cal", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "rx_lane"]
+LEVELS = ["rx_term", "term_cal", "ctle", "clocking", "phase_interp", "sampler_bank", "demux", "clock_wires", "rx_lane"]
 
 # Clock pins of the four slicers inside sampler_bank, probed for the sampling instants.
 SLICER_CLOCKS = {"d0": "xsampler.ck_d0", "d1": "xsampler.ck_d1", "e0": "xsampler.ck_e0", "e1": "xsampler.ck_e1"}

@@ -33,17 +33,11 @@ xsampler din_p din_n pii_p pii_n piq_p piq_n en_clk d0 d1 e0 e1 cki ckq vdd vss 
 xdemux d0 d1 e0 e1 cki rst data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_250 vdd vss demux
 
-* Wire estimates between blocks, for about 150 um of route each at 0.2 fF/um.
+* Wire estimates between blocks, for about 150 um of route each at 0.2 fF/um;
+* the clock nets come from clock_wires.
 cw_din_p  din_p  vss 30f
 cw_din_n  din_n  vss 30f
-cw_pii_p  pii_p  vss 30f
-cw_pii_n  pii_n  vss 30f
-cw_piq_p  piq_p  vss 30f
-cw_piq_n  piq_n  vss 30f
-cw_cki_p  cki_p  vss 30f
-cw_cki_n  cki_n  vss 30f
-cw_ckq_p  ckq_p  vss 30f
-cw_ckq_n  ckq_n  vss 30f
+xwires    cki_p cki_n ckq_p ckq_n pii_p pii_n piq_p piq_n vss clock_wires
 cw_core_p core_p vss 20f
 cw_core_n core_n vss 20f
 
