@@ -233,6 +233,20 @@ def serialise_words(words, width):
 # Energy and worst case
 # ------------------------------------------------------------------------------
 
+def _window(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop] and the window's length."""
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s is empty or outside the waveform's "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.interp(window_time, time, values)
+    return float(np.sum(0.5 * (window_values[1:] + window_values[:-1]) * np.diff(window_time))), stop - start
+
+
 def energy_per_bit(time, current, vdd, bit_rate, start, stop):
     """Supply energy per bit in joules over [start, stop].
 
@@ -242,27 +256,33 @@ def energy_per_bit(time, current, vdd, bit_rate, start, stop):
     time, current = _waveform(time, current)
     vdd = _scalar(vdd, "vdd", positive=True)
     bit_rate = _scalar(bit_rate, "bit_rate", positive=True)
-    start = _scalar(start, "start")
-    stop = _scalar(stop, "stop")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(
-            f"window {start:.6g} to {stop:.6g} s is empty or outside the waveform's "
-            f"{time[0]:.6g} to {time[-1]:.6g} s")
-
-    # Window
-    inside = (time > start) & (time < stop)
-    window_time = np.concatenate(([start], time[inside], [stop]))
-    window_current = np.interp(window_time, time, current)
 
     # The sign is kept rather than folded, so charge that flows back into the
     # supply during the window is subtracted from what it delivered.
-    delivered = -np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
-    power = vdd * delivered / (stop - start)
+    charge, length = _window(time, current, start, stop)
+    power = -vdd * charge / length
     if not power > 0.0:
         raise MeasurementError(
             f"mean delivered power is {power:.6g} W; pass i(vdd) with ngspice's sign "
             "(negative while delivering)")
     return power / bit_rate
+
+
+def pin_power(time, source, pin, resistance, start, stop):
+    """Mean power in watts delivered into a pin through a series source resistor.
+
+    The current is (source - pin) / resistance and the power is the pin
+    voltage times that current, averaged over [start, stop].
+    """
+    time, source = _waveform(time, source)
+    _, pin = _waveform(time, pin)
+    resistance = _scalar(resistance, "resistance", positive=True)
+    energy, length = _window(time, pin * (source - pin) / resistance, start, stop)
+    power = energy / length
+    if not power > 0.0:
+        raise MeasurementError(
+            f"mean power into the pin is {power:.6g} W; the source and pin nodes may be swapped")
+    return power
 
 
 def worst(values, pick):
@@ -275,3 +295,189 @@ def worst(values, pick):
     else:
         raise MeasurementError(f"pick must be 'max' or 'min', got {pick!r}")
     return index, float(values[index])
+
+
+# ------------------------------------------------------------------------------
+# Edge samples
+# ------------------------------------------------------------------------------
+
+def _edge_triples(before, edges, after):
+    before = _bits(before, "before")
+    edges = _bits(edges, "edges")
+    after = _bits(after, "after")
+    if not before.size == edges.size == after.size:
+        raise MeasurementError(
+            f"{before.size} bits before, {edges.size} edge samples and {after.size} bits after")
+    return before, edges, after
+
+
+def edge_check(before, edges, after):
+    """Edge samples between two equal data bits, as (checked, wrong).
+
+    edges[k] is sampled between the data bits before[k] and after[k]. Where
+    those two are equal, the edge sample must equal them too.
+    """
+    before, edges, after = _edge_triples(before, edges, after)
+    steady = before == after
+    checked = int(np.count_nonzero(steady))
+    if checked == 0:
+        raise MeasurementError("no pair of equal data bits, so no edge sample can be checked")
+    return checked, int(np.count_nonzero(steady & (edges != before)))
+
+
+def alexander_votes(before, edges, after):
+    """Early and late votes on every data transition, as (early, late).
+
+    An edge sample equal to the earlier bit of a transition means the
+    clock is early, and one equal to the later bit that it is late.
+    """
+    before, edges, after = _edge_triples(before, edges, after)
+    transition = before != after
+    if not np.any(transition):
+        raise MeasurementError("no data transition, so no vote can be taken")
+    early = int(np.count_nonzero(transition & (edges == before)))
+    return early, int(np.count_nonzero(transition)) - early
+
+
+def vote_imbalance(early, late):
+    """Late minus early over their sum, from -1 (all early) to +1 (all late)."""
+    early = _integer(early, "early", 0)
+    late = _integer(late, "late", 0)
+    if early + late == 0:
+        raise MeasurementError("no votes")
+    return (late - early) / (late + early)
+
+
+# ------------------------------------------------------------------------------
+# Latch timing
+# ------------------------------------------------------------------------------
+
+def latch_margins(time, data, enable, threshold, closing, start, stop):
+    """Least setup and hold of a latch or flop input against its closing edges.
+
+    Every crossing of the input within [start, stop] that has a closing edge
+    before and after it is taken. Setup is the time from the change to the
+    next closing edge, and hold the time from the previous closing edge to
+    the change. closing is +1 for a rising enable edge and -1 for a falling one.
+    """
+    time, data = _waveform(time, data)
+    _, enable = _waveform(time, enable)
+    if closing not in (-1, 1):
+        raise MeasurementError(f"closing must be -1 or +1, got {closing!r}")
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.6g} to {stop:.6g} s is empty or outside the waveform")
+
+    closes = crossings(time, enable, threshold, direction=closing)
+    if closes.size < 2:
+        raise MeasurementError(f"the enable has {closes.size} closing edges, so the latch never closes")
+    changes = crossings(time, data, threshold)
+    changes = changes[(changes >= start) & (changes <= stop)]
+    following = np.searchsorted(closes, changes, side="right")
+    framed = (following > 0) & (following < closes.size)
+    if not np.any(framed):
+        raise MeasurementError("the input never changes between two closing edges in the window")
+    changes, following = changes[framed], following[framed]
+    setup = float(np.min(closes[following] - changes))
+    hold = float(np.min(changes - closes[following - 1]))
+    return setup, hold
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def rms_difference(first, second):
+    """Root-mean-square difference of two equally long sample sets."""
+    first = _vector(first, "first")
+    second = _vector(second, "second")
+    if first.size != second.size:
+        raise MeasurementError(f"{first.size} samples against {second.size}")
+    return float(np.sqrt(np.mean((first - second) ** 2)))
+
+
+def phase_error(instants, predicted, period):
+    """Circular median phase of the instants less the predicted phase.
+
+    The result is wrapped into [-period/2, period/2), so positive means the
+    instants come later than predicted.
+    """
+    period = _scalar(period, "period", positive=True)
+    predicted = _scalar(predicted, "predicted")
+    error = circular_median(instants, period) - predicted
+    return float(error - period * np.floor(error / period + 0.5))
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+def _run(run, number):
+    try:
+        received, first_slot, sent, (first, stop) = run
+    except (TypeError, ValueError):
+        raise MeasurementError(f"run {number}: expected (received, first_slot, sent, (first, stop))") from None
+    received = _bits(received, f"run {number} received")
+    sent = _bits(sent, f"run {number} sent")
+    first_slot = _integer(first_slot, f"run {number} first_slot", 0)
+    first = _integer(first, f"run {number} window start", 0)
+    stop = _integer(stop, f"run {number} window stop", first + 1)
+    if stop > sent.size:
+        raise MeasurementError(f"run {number}: window ends at bit {stop} of {sent.size} sent")
+    return received, first_slot, sent, first, stop
+
+
+def compared_pairs(count, first_slot, latency, first, stop):
+    """Indices (received, sent) of the received bits whose sent bit lies in [first, stop)."""
+    received = np.arange(count)
+    sent = first_slot + received - latency
+    keep = (sent >= first) & (sent < stop)
+    return received[keep], sent[keep]
+
+
+def shared_latency(runs, max_latency):
+    """One latency in bits for several runs, with the errors and bits compared over all of them.
+
+    Each run is (received, first_slot, sent, (first, stop)). received[i] was
+    captured in slot first_slot + i and is compared with sent[first_slot + i
+    - latency] wherever that bit lies in [first, stop). The latency with the
+    fewest errors over all runs wins, and a tie goes to the smaller latency.
+    Returns (latency, errors, compared).
+    """
+    max_latency = _integer(max_latency, "max_latency", 0)
+    if isinstance(runs, (str, bytes)) or not runs:
+        raise MeasurementError("no runs")
+    runs = [_run(run, number) for number, run in enumerate(runs)]
+
+    best = None
+    for latency in range(max_latency + 1):
+        errors = compared = 0
+        for received, first_slot, sent, first, stop in runs:
+            kept, index = compared_pairs(received.size, first_slot, latency, first, stop)
+            errors += int(np.count_nonzero(received[kept] != sent[index]))
+            compared += kept.size
+        if compared and (best is None or errors < best[1]):
+            best = (latency, errors, compared)
+    if best is None or best[2] < 2 * max_latency:
+        raise MeasurementError(
+            f"only {0 if best is None else best[2]} bits can be compared, "
+            f"at least {2 * max_latency} are needed for a latency search up to {max_latency}")
+    return best
+
+
+def distinct_count(groups):
+    """Number of indices over all groups, failing if any index is in two groups or twice in one."""
+    if isinstance(groups, (str, bytes)) or not groups:
+        raise MeasurementError("no index groups")
+    indices = []
+    for group in groups:
+        group = np.asarray(group)
+        if group.size and (group.ndim != 1 or not np.issubdtype(group.dtype, np.integer)):
+            raise MeasurementError("index groups must be 1-D integer sequences")
+        indices.append(group.astype(np.int64))
+    every = np.concatenate(indices)
+    unique, counts = np.unique(every, return_counts=True)
+    if np.any(counts > 1):
+        raise MeasurementError(f"{int(np.count_nonzero(counts > 1))} indices are counted twice, the first {int(unique[counts > 1][0])}")
+    return int(every.size)

@@ -7,8 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from bonedge.measure import (MeasurementError, align, circular_median, crossings,
-                             energy_per_bit, inner_eye, sample, serialise_words, worst)
+from bonedge.measure import (MeasurementError, align, alexander_votes, circular_median, compared_pairs,
+                             crossings, distinct_count, edge_check, energy_per_bit, inner_eye,
+                             latch_margins, phase_error, pin_power, rms_difference, sample,
+                             serialise_words, shared_latency, vote_imbalance, worst)
 from bonedge.prbs import prbs7, pwl_differential
 
 UI = 500e-12
@@ -286,3 +288,253 @@ def test_worst_picks(values, pick, expected):
 def test_worst_rejects_bad_input(values, pick):
     with pytest.raises(MeasurementError):
         worst(values, pick)
+
+
+# ------------------------------------------------------------------------------
+# Clock pin power
+# ------------------------------------------------------------------------------
+
+def _clock_pin(resistance):
+    # A 0.8 V peak source behind the resistor into an equal resistor to 1.3 V
+    # leaves 0.4 V peak at the pin, so the pin takes 0.4^2 / 2 / R.
+    time = np.linspace(0.0, 10e-9, 10001)
+    swing = np.sin(2 * math.pi * 1e9 * time)
+    return time, 1.3 + 0.8 * swing, 1.3 + 0.4 * swing
+
+
+@pytest.mark.parametrize("resistance", [50.0, 100.0])
+def test_pin_power_of_a_matched_load(resistance):
+    time, source, pin = _clock_pin(resistance)
+    power = pin_power(time, source, pin, resistance, 2e-9, 8e-9)
+    assert power == pytest.approx(0.4 ** 2 / 2 / resistance, rel=1e-4)
+
+
+def test_pin_power_rejects_swapped_nodes_and_bad_input():
+    time, source, pin = _clock_pin(50.0)
+    with pytest.raises(MeasurementError, match="swapped"):
+        pin_power(time, pin, source, 50.0, 2e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        pin_power(time, source, pin[:-1], 50.0, 2e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        pin_power(time, source, pin, 0.0, 2e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        pin_power(time, source, pin, 50.0, 8e-9, 12e-9)
+
+
+# ------------------------------------------------------------------------------
+# Edge samples
+# ------------------------------------------------------------------------------
+
+def test_edge_check_counts_a_planted_wrong_edge():
+    data = np.array([0, 0, 1, 1, 1, 0, 1, 1])
+    before, after = data[:-1], data[1:]
+    edges = before.copy()
+    assert edge_check(before, edges, after) == (4, 0)
+
+    # A wrong sample between equal bits counts, one on a transition does not.
+    planted = edges.copy()
+    planted[2] ^= 1
+    planted[4] ^= 1
+    assert edge_check(before, planted, after) == (4, 1)
+
+
+def _votes_at(shift, crossings_ps):
+    """Edge samples of a clock shift ps from the bit boundary, against known crossing times."""
+    data = prbs7(127)
+    before, after = data[:-1], data[1:]
+    transitions = np.flatnonzero(before != after)
+    crossing = np.zeros(before.size)
+    crossing[transitions] = np.resize(crossings_ps, transitions.size)
+    edges = np.where(shift < crossing, before, after)
+    return before, edges.astype(np.uint8), after, transitions.size
+
+
+def test_votes_with_a_known_shift_either_way():
+    # Crossings at -15, -5, +5 and +25 ps from the boundary; a clock at +10 ps
+    # is after three in four of them, so three votes in four are late.
+    spread = [-15.0, -5.0, 5.0, 25.0]
+    before, edges, after, transitions = _votes_at(10.0, spread)
+    early, late = alexander_votes(before, edges, after)
+    assert early + late == transitions
+    assert early == transitions // 4 + (1 if transitions % 4 > 3 else 0)
+    assert late == transitions - early
+    assert vote_imbalance(early, late) == pytest.approx((late - early) / transitions)
+    assert vote_imbalance(early, late) > 0.4
+
+    # The mirror image swaps the counts.
+    before, edges, after, _ = _votes_at(-10.0, [-value for value in spread])
+    assert alexander_votes(before, edges, after) == (late, early)
+    assert vote_imbalance(late, early) == pytest.approx(-vote_imbalance(early, late))
+
+
+def test_votes_of_the_edge_equal_to_the_earlier_bit_are_early():
+    assert alexander_votes([0, 1, 1], [0, 1, 0], [1, 0, 0]) == (2, 1)
+    assert alexander_votes([0, 1, 1], [1, 0, 1], [1, 0, 0]) == (1, 2)
+
+
+def test_edge_samples_reject_bad_input():
+    with pytest.raises(MeasurementError):
+        edge_check([0, 1], [0, 1, 1], [0, 1])
+    with pytest.raises(MeasurementError):
+        edge_check([0, 1], [0, 2], [0, 1])
+    with pytest.raises(MeasurementError):
+        edge_check([0, 1], [0, 1], [1, 0])
+    with pytest.raises(MeasurementError):
+        alexander_votes([0, 1], [0, 1], [0, 1])
+    with pytest.raises(MeasurementError):
+        alexander_votes([], [], [])
+    with pytest.raises(MeasurementError):
+        vote_imbalance(0, 0)
+    with pytest.raises(MeasurementError):
+        vote_imbalance(-1, 3)
+
+
+# ------------------------------------------------------------------------------
+# Latch timing
+# ------------------------------------------------------------------------------
+
+def _latch(changes, period=1e-9, stop=20e-9):
+    """Enable high for the first half of each period, and data toggling at the changes."""
+    time = np.arange(0.0, stop, 1e-12)
+    enable = np.where(np.mod(time, period) < period / 2, 1.8, 0.0)
+    data = np.zeros_like(time)
+    for change in changes:
+        data = np.where(time >= change, 1.8 - data, data)
+    return time, data, enable
+
+
+@pytest.mark.parametrize("offset, setup, hold", [(-200e-12, 200e-12, 800e-12), (200e-12, 800e-12, 200e-12)])
+def test_latch_margins_of_a_known_skew_either_way(offset, setup, hold):
+    # The enable falls at 0.5 ns + k ns, and every change sits offset from a falling edge.
+    changes = 0.5e-9 + np.arange(2, 18) * 1e-9 + offset
+    time, data, enable = _latch(changes)
+    found = latch_margins(time, data, enable, 0.9, -1, 1e-9, 19e-9)
+    assert found == pytest.approx((setup, hold), abs=2e-12)
+
+    # The same latch judged on the rising edge is half a period off.
+    rising = latch_margins(time, data, enable, 0.9, 1, 1e-9, 19e-9)
+    assert rising == pytest.approx((setup + 500e-12 - (1e-9 if setup > 500e-12 else 0.0),
+                                    hold - 500e-12 + (1e-9 if hold < 500e-12 else 0.0)), abs=2e-12)
+
+
+def test_latch_margins_take_the_least_of_each():
+    closes = 0.5e-9 + np.arange(3, 15) * 1e-9
+    changes = np.sort(np.concatenate((closes[:5] - 310e-12, closes[5:] + 240e-12)))
+    time, data, enable = _latch(changes)
+    assert latch_margins(time, data, enable, 0.9, -1, 1e-9, 19e-9) == pytest.approx((310e-12, 240e-12), abs=2e-12)
+
+
+def test_latch_margins_reject_bad_input():
+    time, data, enable = _latch(0.3e-9 + np.arange(2, 18) * 1e-9)
+    with pytest.raises(MeasurementError, match="never closes"):
+        latch_margins(time, data, np.zeros_like(time), 0.9, -1, 1e-9, 19e-9)
+    with pytest.raises(MeasurementError, match="never changes"):
+        latch_margins(time, np.zeros_like(time), enable, 0.9, -1, 1e-9, 19e-9)
+    with pytest.raises(MeasurementError):
+        latch_margins(time, data, enable, 0.9, 0, 1e-9, 19e-9)
+    with pytest.raises(MeasurementError):
+        latch_margins(time, data, enable, 0.9, -1, 19e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        latch_margins(time, data[:-1], enable, 0.9, -1, 1e-9, 19e-9)
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_rms_difference_known_value():
+    assert rms_difference([1.0, 2.0, 3.0], [1.0, 2.0, 5.0]) == pytest.approx(math.sqrt(4 / 3))
+    assert rms_difference([0.1, -0.2], [0.1, -0.2]) == 0.0
+    assert rms_difference([0.3, 0.3], [0.0, 0.6]) == pytest.approx(0.3)
+
+
+def test_rms_difference_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        rms_difference([1.0, 2.0], [1.0])
+    with pytest.raises(MeasurementError):
+        rms_difference([], [])
+    with pytest.raises(MeasurementError):
+        rms_difference([1.0, float("nan")], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("measured, predicted, error", [
+    (120e-12, 100e-12, 20e-12),
+    (100e-12, 120e-12, -20e-12),
+    (990e-12, 10e-12, -20e-12),
+    (10e-12, 990e-12, 20e-12),
+])
+def test_phase_error_signed_and_wrapped(measured, predicted, error):
+    instants = measured + 1e-9 * np.arange(5, 40) + np.resize([-1e-12, 0.0, 1e-12], 35)
+    assert phase_error(instants, predicted, 1e-9) == pytest.approx(error, abs=1e-16)
+
+
+def test_phase_error_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        phase_error([], 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        phase_error([1e-12], float("nan"), 1e-9)
+    with pytest.raises(MeasurementError):
+        phase_error([1e-12], 0.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+STREAM = prbs7(400)
+
+
+def _received(start, count, latency, first_slot, flips=()):
+    """What a run sending STREAM[start:start + count] captures from first_slot on."""
+    sent = STREAM[start:start + count]
+    index = first_slot - latency + np.arange(count - first_slot)
+    received = np.where(index >= 0, sent[np.clip(index, 0, None)], 1).astype(np.uint8)
+    received[list(flips)] ^= 1
+    return received, first_slot, sent
+
+
+def test_shared_latency_sums_errors_over_runs():
+    # Received bit i holds sent bit i - 10, so the flips land on sent bits 40, 41 and 10 of the
+    # first run and 90 of the second. Bit 10 lies before the window and is not counted.
+    first = _received(0, 192, 22, 12, flips=(50, 51, 20))
+    second = _received(128, 192, 22, 12, flips=(100,))
+    runs = [(*first, (35, 163)), (*second, (35, 163))]
+    assert shared_latency(runs, 40) == (22, 3, 256)
+    assert compared_pairs(180, 12, 22, 35, 163)[1].tolist() == list(range(35, 163))
+
+
+def test_shared_latency_shows_a_slip_in_one_run():
+    # Separate searches would find 22 and 23 with no errors; one latency cannot fit both.
+    first = _received(0, 192, 22, 12)
+    second = _received(128, 192, 23, 12)
+    latency, errors, compared = shared_latency([(*first, (35, 163)), (*second, (35, 163))], 40)
+    assert latency in (22, 23)
+    assert errors > 20
+    assert compared == 256
+
+
+def test_shared_latency_rejects_bad_input():
+    first = _received(0, 192, 22, 12)
+    with pytest.raises(MeasurementError):
+        shared_latency([], 40)
+    with pytest.raises(MeasurementError):
+        shared_latency([(*first, (35, 60))], 40)
+    with pytest.raises(MeasurementError):
+        shared_latency([(*first, (35, 400))], 40)
+    with pytest.raises(MeasurementError):
+        shared_latency([(first[0], first[1], first[2])], 40)
+    with pytest.raises(MeasurementError):
+        shared_latency([(np.append(first[0], 2), first[1], first[2], (35, 163))], 40)
+
+
+def test_distinct_count():
+    assert distinct_count([np.arange(35, 163), np.arange(163, 291)]) == 256
+    assert distinct_count([[], [4, 5]]) == 2
+    with pytest.raises(MeasurementError, match="twice"):
+        distinct_count([np.arange(35, 163), np.arange(162, 290)])
+    with pytest.raises(MeasurementError, match="twice"):
+        distinct_count([[1, 2, 2]])
+    with pytest.raises(MeasurementError):
+        distinct_count([])
+    with pytest.raises(MeasurementError):
+        distinct_count([[1.5, 2.0]])
