@@ -137,13 +137,8 @@ def circular_median(times, period):
 # Eye
 # ------------------------------------------------------------------------------
 
-def inner_eye(time, values, instants, bits):
-    """Inner eye (height, width) at the sampling instants, classified by the known bits.
-
-    The height is the lowest 1 minus the highest 0 and is negative for a closed
-    eye. The width is the opening at zero around the sampling phase, with every
-    crossing between the first and last instant folded into one unit interval.
-    """
+def _eye_run(time, values, instants, bits):
+    """Levels of the ones and zeros at the instants, the crossings and the instants' spacing."""
     time, values = _waveform(time, values)
     instants = _vector(instants, "instants")
     bits = _bits(bits, "bits")
@@ -158,22 +153,60 @@ def inner_eye(time, values, instants, bits):
     if unit_interval <= 0.0 or np.max(np.abs(spacing - unit_interval)) > 1e-4 * unit_interval:
         raise MeasurementError("instants are not equally spaced and increasing")
 
-    # Height
+    # Levels and crossings
     levels = sample(time, values, instants)
-    ones = levels[bits == 1]
-    zeros = levels[bits == 0]
+    edges = crossings(time, values)
+    edges = edges[(edges >= instants[0]) & (edges <= instants[-1])]
+    return levels[bits == 1], levels[bits == 0], edges, instants[0], unit_interval
+
+
+def inner_eye(time, values, instants, bits):
+    """Inner eye (height, width) at the sampling instants, classified by the known bits.
+
+    The height is the lowest 1 minus the highest 0 and is negative for a closed
+    eye. The width is the opening at zero around the sampling phase, with every
+    crossing between the first and last instant folded into one unit interval.
+    """
+    return inner_eye_runs([(time, values, instants, bits)])
+
+
+def inner_eye_runs(runs):
+    """Inner eye (height, width) over several runs sampled on one grid phase.
+
+    Each run is (time, values, instants, bits), as for inner_eye. The
+    instants of every run must share the spacing and the phase within it,
+    so that the levels and the folded crossings of all runs form one eye.
+    """
+    if isinstance(runs, (str, bytes)) or not runs:
+        raise MeasurementError("no runs")
+    ones, zeros, offsets, grid = [], [], [], None
+    for number, run in enumerate(runs):
+        try:
+            high, low, edges, first, unit_interval = _eye_run(*run)
+        except TypeError:
+            raise MeasurementError(f"run {number}: expected (time, values, instants, bits)") from None
+        if grid is None:
+            grid = (first, unit_interval)
+        else:
+            slip = math.remainder(first - grid[0], grid[1])
+            if abs(unit_interval - grid[1]) > 1e-4 * grid[1] or abs(slip) > 1e-3 * grid[1]:
+                raise MeasurementError(f"run {number} is not sampled on the first run's grid")
+        ones.append(high)
+        zeros.append(low)
+        position = (edges - first) / unit_interval
+        offsets.append((position - np.floor(position)) * unit_interval)
+
+    # Height
+    ones, zeros = np.concatenate(ones), np.concatenate(zeros)
     if ones.size == 0 or zeros.size == 0:
         raise MeasurementError("bits hold only one class, so no eye can be read")
     height = float(ones.min() - zeros.max())
 
     # Width
-    edges = crossings(time, values)
-    edges = edges[(edges >= instants[0]) & (edges <= instants[-1])]
-    if edges.size == 0:
+    offsets = np.concatenate(offsets)
+    if offsets.size == 0:
         raise MeasurementError("no zero crossing between the first and last instant")
-    position = (edges - instants[0]) / unit_interval
-    offsets = (position - np.floor(position)) * unit_interval
-    width = float(offsets.min() + unit_interval - offsets.max())
+    width = float(offsets.min() + grid[1] - offsets.max())
 
     return height, width
 

@@ -9,7 +9,7 @@ import pytest
 
 from bonedge.measure import (MeasurementError, align, alexander_votes, circular_median, compared_pairs,
                              crossings, distinct_count, edge_check, energy_per_bit, inner_eye,
-                             latch_margins, phase_error, pin_power, rms_difference, sample,
+                             inner_eye_runs,                              latch_margins, phase_error, pin_power, rms_difference, sample,
                              serialise_words, shared_latency, vote_imbalance, worst)
 from bonedge.prbs import prbs7, pwl_differential
 
@@ -192,6 +192,32 @@ def test_eye_rejects_bad_input():
     # Levels that never cross zero leave no width to measure.
     with pytest.raises(MeasurementError):
         inner_eye(time, values + 1.0, instants, BITS)
+
+
+def _eye_run(high, low, shift=0.0, offset=0.0):
+    levels = [high if bit else low for bit in BITS]
+    time, values = _staircase(levels, 100e-12, rise_shift=shift, fall_shift=shift)
+    return time + offset, values, np.arange(len(BITS)) * UI + 250e-12 + offset, BITS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_over_runs_takes_the_worst_of_each_class(order):
+    # The first run's ones sink to 0.20 V, so its edges cross 16.667 ps either side of
+    # the boundary. The second run's zeros rise to -0.25 V and its edges cross 30 ps late.
+    runs = [_eye_run(0.20, -0.40), _eye_run(0.25, -0.25, shift=30e-12, offset=40 * UI)][::order]
+    height, width = inner_eye_runs(runs)
+    assert height == pytest.approx(0.45, abs=1e-9)
+    assert width == pytest.approx(UI - 30e-12 - 16.6666667e-12, abs=1e-16)
+    assert inner_eye(*runs[0])[0] == pytest.approx(0.60 if order == 1 else 0.50, abs=1e-9)
+
+
+def test_eye_over_runs_rejects_another_grid():
+    with pytest.raises(MeasurementError, match="grid"):
+        inner_eye_runs([_eye_run(0.2, -0.4), _eye_run(0.2, -0.4, offset=40 * UI + 100e-12)])
+    with pytest.raises(MeasurementError):
+        inner_eye_runs([])
+    with pytest.raises(MeasurementError):
+        inner_eye_runs([_eye_run(0.2, -0.4)[:3]])
 
 
 # ------------------------------------------------------------------------------
