@@ -514,3 +514,184 @@ them.
        ff_hot_rc_high.
      - Bench slicer at 1.05, 1.10, 1.20 and 1.45 V at the four corners and
        ff_hot_rc_high, 32 mismatch samples at tt (L5).
+
+8. Review of the logic, model and corners
+=========================================
+
+The landed lane, logic and model were read once more after the corners, with
+runs made for the reading (the lane at ss_cold with extra probes and supply
+meters, pi and pi_boundary at ss_cold, 16 sampler mismatch samples at
+ss_hot, the model at tt and ff_cold, the logic bench, a synthesis and static
+timing estimate of rx_logic on the kit's standard cells, and the lane's final
+deck at tt with parts removed and simulator settings changed). Its thirteen
+findings are listed in the table below. S1 to S5 and S7 concern the loop and
+the sequencer and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - clk_word needs 18.25 ns at ss_100C_1v60 against 8 ns; the worst path
+       runs from the early and late counts through the gain products to
+       code_i, and 110 endpoints fail. term_cal's time-out compare needs
+       9.65 ns on clk_ref.
+     - fatal
+     - Gain terms from registers loaded while the settings are static, the
+       proportional and integral additions side by side, latency stated
+       once and shared by the RTL, the model loop and the bench's
+       reference; long compares and counts split or registered.
+     - Not built yet. A synthesis and timing target at the slow and fast
+       libraries, then the flow bench's slack rows (pending flow rows).
+   * - S2
+     - clk_word leaves the divider flop directly, and a generated clock
+       declared there crashes the flow's clock-tree synthesis.
+     - serious
+     - A kept clock buffer after the divider, with the generated clock
+       declared at its output.
+     - Not built yet (flow bench, pending item logic_flow).
+   * - S3
+     - With clk_250 stopped the sequencer stays in RUN with bias and clocks
+       on for 2000 clk_ref cycles after a restart or idle request, and
+       FREEZE waits for ever.
+     - serious
+     - A clk_ref time-out on every handshake of rx_seq, setting a status
+       bit.
+     - Not built yet (logic bench cases with clk_250 stopped).
+   * - S4
+     - Gains and HOP written while frozen reach the loop three words after
+       the first update.
+     - serious
+     - Settings carried into clk_word with the synchronised release of the
+       freeze, while held static, with no word added to the wake.
+     - Not built yet (logic bench case writing gains and HOP in idle).
+   * - S5
+     - The logic bench's comparator decides on the rising edge of strobe,
+       the cell on the falling edge; with term_cal's read wait cut to 0 the
+       bench still passed.
+     - serious
+     - The bench model decides on the falling edge.
+     - Not built yet (a calibration case that fails with too short a read
+       wait).
+   * - S6
+     - The channel ladder was fitted from the pulse's 50 % crossing, so its
+       first precursor is 0.039 of the peak against 0.087 for the trace,
+       and every eye, the model's and the lane's alike, is optimistic.
+     - serious
+     - Fit and check from 2 UI before the 50 % crossing to 20 UI after it,
+       with a limit on the precursor cursors; netlist regenerated.
+     - tests/test_channel.py (a pulse with its precursor halved fails);
+       bench channel; bench lane and bench model at every corner on the
+       refitted channel.
+   * - S7
+     - relock_time misses at ff_cold (121 word clocks against 64) and sits
+       at exactly 64 at ss_cold.
+     - serious
+     - A hop rule with margin at every corner in the RTL, the model loop
+       and the bench's reference together.
+     - Not built yet. Row relock_time stands in signoff/pending.
+   * - S8
+     - The phase table and aperture decks and the pi, pi_boundary and
+       sampler benches left out the 30 fF clock-net wire estimates that
+       rx_lane carries; at ss_cold the slicer clocks crossed 27 to 31 ps
+       after the table's instants, and the edge votes of the transistor run
+       were 98 late against 57 early.
+     - serious
+     - One include, spice/clock_wires.spice, placed by the lane, its phase
+       table and aperture decks and the pi, pi_boundary and sampler
+       benches; the lane prints the early and late votes of its own edge
+       samples.
+     - Benches pi, sampler and lane at every corner.
+   * - S9
+     - The lane read neither its edge words nor its demux margins, and its
+       energy left out the 3.2 mW that the on-chip clock terminations and
+       receivers take from the bench clocks.
+     - serious
+     - The lane compares every edge bit between two equal data bits,
+       prints the least latch margins, and counts the clock power in the
+       energy rows.
+     - Bench lane at every corner (edge errors, latch margins,
+       energy_pj_per_bit with its vdd and clock parts).
+   * - S10
+     - Sampling skew under mismatch reached 0.0471 UI at ss_hot, where the
+       interpolator's slope is least and no mismatch run was made.
+     - serious
+     - The own mismatch row also runs at ss_hot; a slicer offset trim is
+       the later fix.
+     - Own row sampling_skew_mismatch_ss_hot, 16 samples.
+   * - S11
+     - CI took 76 to 83 minutes on 8 cores and was forecast at 128 to 147
+       minutes with the layout, the flow and the idle run.
+     - serious
+     - Breakpoint-free bench clocks in every deck, cheaper sampler and
+       block decks, the lane in two runs side by side, a CPU budget for
+       each bench.
+     - doc/runs/ci-budget.md (budget against measured CPU); CI wall time;
+       bench lane prints cpu_seconds_per_bit.
+   * - S12
+     - model_agreement compares amplitudes only, at instants taken from
+       the transistor run, and doc/model.md gave stale figures.
+     - minor
+     - Own rows for the rms difference of the samples and the model's data
+       phase against the lane's crossings; doc/model.md regenerated.
+     - Bench lane at every corner (own rows); doc/model.md.
+   * - S13
+     - The converter duty-cycle budget of 2.5 ps was missed, and the demux
+       margin that it threatens was measured with cki from kit inverters.
+     - minor
+     - The duty budget is set from the demux's least latch margin, with the
+       demux bench driven by the converter's own output.
+     - Bench demux at every corner (doc/demux.md).
+
+The plan as changed for these findings was read once more, with nothing
+simulated. Its five findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A settings round trip added to the freeze and one more word of loop
+       latency would push relock at three corners past 64 word clocks, and
+       the hop's hold of 22 words goes stale when the latency changes.
+     - serious
+     - No word added where the loop closes without it; a wake budget of at
+       most 56 word clocks counted line by line; frozen words and the
+       hop's hold derived from the stated latency.
+     - Not built yet (bench model relock rows, bench logic wake cases).
+   * - Q2
+     - A pending row covers every corner of its row, so a regression of
+       relock_time at a corner where it is met would not fail CI.
+     - serious
+     - A project row holds relock_time at the corners where it is met.
+     - Not built yet.
+   * - Q3
+     - The sampler decks are the largest consumer of CPU and the planted
+       faults take 20 minutes of wall time.
+     - serious
+     - A CPU budget for each bench, faults and mismatch included, with the
+       sampler deck cut first.
+     - doc/runs/ci-budget.md; CI wall time.
+   * - Q4
+     - Two lane runs restarting PRBS7 from one state would compare the
+       same bits twice, and separate lag searches could hide a slip.
+     - serious
+     - The second run continues the pattern from an even, word-aligned
+       bit; both share one latency; the second core is declared.
+     - Bench lane (bits compared, one latency); tests/test_lane.py.
+   * - Q5
+     - A 2-code dither budget cannot be met with the jitter tolerance row.
+     - minor
+     - Dither within 4 codes at every corner, gains chosen against
+       tracking and jitter tolerance together.
+     - Not built yet (bench model dither figure, own row cdr_dither).
