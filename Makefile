@@ -22,9 +22,14 @@ all: setup xschem channel rtl build/term_cal.vvp
 # Set-up
 # ------------------------------------------------------------------------------
 
-setup: tools
+setup: build/setup.stamp
+
+# Every Python step takes the stamp as an order-only prerequisite, so that a
+# parallel build never runs one before pip has installed its packages.
+build/setup.stamp: requirements.txt | tools
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@mkdir -p "$(HOME)/.xschem"
+	@mkdir -p "$(HOME)/.xschem" $(@D)
+	@touch $@
 
 # The machine provides the EDA tools; a missing one stops the build here.
 tools:
@@ -76,7 +81,7 @@ rtl: $(RTL)
 channel: build/channel/channel.spice
 	cmp build/channel/channel.spice channel/channel.spice
 
-build/channel/channel.spice: bonedge/channel.py
+build/channel/channel.spice: bonedge/channel.py | build/setup.stamp
 	@mkdir -p $(@D)
 	$(PYTHON) -m bonedge.channel --output $@
 

@@ -8,6 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from bonedge import decks
 from bonedge.measure import MeasurementError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -132,8 +133,6 @@ def calibrate(setup):
     transistors, then the legs at the code found. A search that did not end,
     or ended in failure, is returned as such, with its status bits set.
     """
-    from bonedge import lane
-
     if not LOGIC.is_file():
         raise CalibrationError(f"{LOGIC} is missing; build it with `make build/term_cal.vvp`")
     if not DECK.is_file():
@@ -144,5 +143,5 @@ def calibrate(setup):
     os.symlink(LOGIC, link)
 
     body = deck_body(DECK.read_text(), setup.includes(*LEVELS))
-    text, _ = lane.simulate(setup, "calibration", body)
+    text, _ = decks.simulate(setup, "calibration", body)
     return parse_log(text)

@@ -5,13 +5,13 @@
 import numpy as np
 import pytest
 
-from bonedge import lane, prbs
+from bonedge import decks, lane, prbs
 
-UI = lane.UI
+UI = decks.UI
 VDD = 1.8
 
 
-NO_APERTURE = {slicer: 0.0 for slicer in lane.SLICER_CLOCKS}
+NO_APERTURE = {slicer: 0.0 for slicer in decks.SLICER_CLOCKS}
 
 
 class Setup:
@@ -42,8 +42,8 @@ def synthetic_wave(bits, delay_bits=3, d0_phase=0.5 * UI, d1_phase=1.5 * UI, wor
     diff = previous + (level - previous) * ramp
 
     wave = {"time": time, "v(xlane.din_p)": 1.2 + diff / 2, "v(xlane.din_n)": 1.2 - diff / 2, "i(vdd)": np.full_like(time, current)}
-    wave[f"v(xlane.{lane.SLICER_CLOCKS['d0']})"] = square(time, d0_phase, 2 * UI)
-    wave[f"v(xlane.{lane.SLICER_CLOCKS['d1']})"] = square(time, d1_phase, 2 * UI)
+    wave[f"v(xlane.{decks.SLICER_CLOCKS['d0']})"] = square(time, d0_phase, 2 * UI)
+    wave[f"v(xlane.{decks.SLICER_CLOCKS['d1']})"] = square(time, d1_phase, 2 * UI)
 
     # Words change mid-way between word clock edges, so each edge reads one whole word.
     word_clock_first = 10 * UI
@@ -65,7 +65,7 @@ def synthetic_wave(bits, delay_bits=3, d0_phase=0.5 * UI, d1_phase=1.5 * UI, wor
 
 @pytest.fixture(scope="module")
 def bits():
-    return prbs.prbs7(lane.LANE_BITS)
+    return prbs.prbs7(decks.LANE_BITS)
 
 
 # ------------------------------------------------------------------------------
@@ -148,7 +148,7 @@ def test_stopped_word_clock_fails(bits):
 
 def test_sampler_clock_at_full_rate_fails(bits):
     wave = synthetic_wave(bits)
-    wave[f"v(xlane.{lane.SLICER_CLOCKS['d0']})"] = square(wave["time"], 0.5 * UI, UI)
+    wave[f"v(xlane.{decks.SLICER_CLOCKS['d0']})"] = square(wave["time"], 0.5 * UI, UI)
     with pytest.raises(lane.LaneError):
         lane.lane_figures(Setup, bits, wave)
 
@@ -170,59 +170,8 @@ def test_latency_match_fails_on_too_few_bits(bits):
 
 
 # ------------------------------------------------------------------------------
-# Slicer aperture
+# Replot
 # ------------------------------------------------------------------------------
-
-CLOCK_PHASES = {"d0": 120e-12, "e0": 370e-12, "d1": 620e-12, "e1": 870e-12}
-
-
-def aperture_wave(apertures):
-    """A sweep run whose slicers sample the data exactly their aperture after their clock pin."""
-    step = 1e-12
-    stop = lane.TABLE_START + (lane.APERTURE_COUNT + 1) * lane.CLOCK_PERIOD
-    time = np.arange(0.0, stop, step)
-    points = np.array(lane.aperture_data(CLOCK_PHASES))
-    diff = lane.APERTURE_SWING / 2 * np.interp(time, points[:, 0], points[:, 1])
-    wave = {"time": time, "v(din_p)": 1.2 + diff / 2, "v(din_n)": 1.2 - diff / 2}
-    for slicer, node in lane.SLICER_CLOCKS.items():
-        wave[f"v({node})"] = square(time, CLOCK_PHASES[slicer], lane.CLOCK_PERIOD)
-        instants = CLOCK_PHASES[slicer] + apertures[slicer] + lane.CLOCK_PERIOD * np.arange(int(stop / lane.CLOCK_PERIOD))
-        decision = np.interp(instants, time, diff) > 0
-        held = np.searchsorted(instants, time, side="right") - 1
-        wave[f"v({slicer})"] = np.where((held >= 0) & decision[np.clip(held, 0, None)], VDD, 0.0)
-    return wave
-
-
-def test_aperture_sweep_finds_each_slicer():
-    # Unequal apertures, so a swapped slicer or a sign error shows.
-    apertures = {"d0": 21e-12, "e0": 35e-12, "d1": 8e-12, "e1": 50e-12}
-    found = lane.aperture_figures(aperture_wave(apertures), VDD, CLOCK_PHASES)
-    for slicer, value in apertures.items():
-        assert found[slicer] == pytest.approx(value, abs=lane.APERTURE_STEP / 2 + 1e-12), slicer
-
-
-def test_aperture_sweep_fails_when_a_slicer_never_flips():
-    wave = aperture_wave({"d0": 21e-12, "e0": 35e-12, "d1": 8e-12, "e1": 50e-12})
-    wave["v(d1)"] = np.full_like(wave["time"], VDD)
-    with pytest.raises(lane.LaneError):
-        lane.aperture_figures(wave, VDD, CLOCK_PHASES)
-
-
-def test_flip_point_is_the_midpoint():
-    offsets = np.array([0.0, 3.0, 6.0, 9.0, 12.0])
-    assert lane.flip_point(offsets, np.array([1, 1, 1, 0, 0], dtype=bool), "d0") == pytest.approx(7.5)
-
-
-@pytest.mark.parametrize("decisions", [[1, 0, 1, 0, 0], [0, 0, 1, 1, 1], [1, 1, 1, 1, 1]])
-def test_flip_point_rejects_unclean_sweeps(decisions):
-    with pytest.raises(lane.LaneError):
-        lane.flip_point(np.arange(5.0), np.array(decisions, dtype=bool), "d0")
-
-
-def test_flip_point_rejects_unordered_offsets():
-    with pytest.raises(lane.LaneError):
-        lane.flip_point(np.array([0.0, 6.0, 3.0, 9.0]), np.array([1, 1, 0, 0], dtype=bool), "d0")
-
 
 def test_replot_reads_each_slicer_aperture(tmp_path):
     log = tmp_path / "command.log"

@@ -10,11 +10,11 @@ from time import process_time
 
 import numpy as np
 
-from bonedge import calibration, interpolator, lane, measure, prbs
+from bonedge import calibration, decks, interpolator, measure, prbs
 from bonedge.measure import MeasurementError
 
 from . import ctle, eye, loop, pulse
-from .blocks import block_parameters, model_setup
+from .blocks import APERTURE_CODE, block_parameters, model_setup
 from .parameters import CODE_STEP, Parameters
 
 UI = eye.UI
@@ -90,7 +90,7 @@ def data_phases(parameters, code, pd):
 
 def prbs_eye(parameters, code, pd, bits, time, values):
     """The lane's own eye method on the model's waveform at the lock point's data instants."""
-    start, stop = lane.SETTLE_BITS * UI, time[-1] - 2 * UI
+    start, stop = decks.SETTLE_BITS * UI, time[-1] - 2 * UI
     heights, widths = [], []
     for slicer in ("d0", "d1"):
         phase = parameters.sampling_phase(slicer, code)
@@ -219,13 +219,13 @@ def main(argv=None):
             print(f"note: interpolator phases simulated at {len(parameters.phase_codes)} codes "
                   f"({parameters.phase_codes[0]} to {parameters.phase_codes[-1]} in steps of "
                   f"{parameters.phase_codes[1] - parameters.phase_codes[0]}), a periodic cubic spline between them")
-            print(f"note: apertures from a sweep at code {lane.APERTURE_CODE}; slicer offsets taken as zero in the loop")
+            print(f"note: apertures from a sweep at code {APERTURE_CODE}; slicer offsets taken as zero in the loop")
 
         for name, value in block_figures(parameters).items():
             line(name, value)
 
-        bits = prbs.prbs7(lane.LANE_BITS)
-        grid = np.arange(0.0, lane.LANE_BITS * UI, 5e-12)
+        bits = prbs.prbs7(decks.LANE_BITS)
+        grid = np.arange(0.0, decks.LANE_BITS * UI, 5e-12)
         for name, value in compression_figures(parameters, bits, grid).items():
             line(name, value)
 
@@ -239,7 +239,7 @@ def main(argv=None):
         pd, budget = budgets(parameters, code, dither_codes)
         values = eye.waveform(parameters, bits, grid)
         height, width = prbs_eye(parameters, code, pd, bits, grid, values)
-        print(f"note: peak-distortion eye on the pulse with compression; PRBS7 eye over {lane.LANE_BITS - lane.SETTLE_BITS} "
+        print(f"note: peak-distortion eye on the pulse with compression; PRBS7 eye over {decks.LANE_BITS - decks.SETTLE_BITS} "
               "bits at the lock point's data instants, as the lane reads its own")
         print(f"note: slicer offset assumed at {eye.OFFSET_ASSUMED * 1e3:.0f} mV, the specification's worst of 32 samples")
         for name, value in budget.items():
@@ -263,7 +263,7 @@ def main(argv=None):
         for name, value in jitter_figures(parameters).items():
             line(name, value)
         line("loop_cpu_s", process_time() - clock, 4)
-    except (lane.LaneError, MeasurementError) as error:
+    except (decks.DeckError, MeasurementError) as error:
         print(f"Error: {error}")
         return 1
     return 0

@@ -10,16 +10,27 @@ from types import SimpleNamespace
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from bonedge import interpolator, lane
+from bonedge import decks, interpolator, measure, spiceio
 from bonedge.measure import MeasurementError
 
 from .parameters import CLOCK_PERIOD, CODE_STEP, SLICERS, Parameters
 
-LINE_CM        = lane.LINE_CM
 TABLE_CODES    = list(range(0, interpolator.CODES, 4))
 INPUT_SWEEP    = "dec 100 10meg 4g"
 CTLE_SWEEP     = "dec 100 1meg 20g"
 DC_SWEEP       = (-1.0, 1.0, 0.01)    # V differential at the core
+
+STEP_TIME      = 2.5e-9   # time per code in the phase table runs
+TABLE_START    = 10e-9    # the converters settle within 9 ns of the clocks starting
+
+# Aperture sweep: one data step near each slicer's clock edge every cycle
+APERTURE_FROM  = 0.0      # step time from the slicer's clock-pin crossing
+APERTURE_STEP  = 3e-12
+APERTURE_COUNT = 32
+APERTURE_SWING = 0.05     # differential step, V, through the data source resistance
+APERTURE_EDGE  = 20e-12
+APERTURE_CODE  = 0
+DATA_SOURCE_R  = 200
 
 
 # ------------------------------------------------------------------------------
@@ -28,7 +39,7 @@ DC_SWEEP       = (-1.0, 1.0, 0.01)    # V differential at the core
 
 def model_setup(corner="tt"):
     """The lane's set-up, with this bench's decks in a folder of their own."""
-    setup = lane.Setup.from_environment(SimpleNamespace(corner=corner, behavioural=[]))
+    setup = decks.Setup.from_environment(SimpleNamespace(corner=corner, behavioural=[]))
     folder = setup.folder.parent / "model"
     folder.mkdir(parents=True, exist_ok=True)
     if (setup.folder / ".spiceinit").is_file():
@@ -66,7 +77,7 @@ def read_table(path, scale, names):
 
 
 def _control(*lines):
-    return "\n".join([".control", "set num_threads=1", lane.WAVEFORM_SETUP, *lines, ".endc"])
+    return "\n".join([".control", "set num_threads=1", decks.WAVEFORM_SETUP, *lines, ".endc"])
 
 
 # ------------------------------------------------------------------------------
@@ -75,26 +86,26 @@ def _control(*lines):
 
 def input_impedance(setup, trim):
     body = "\n".join([
-        setup.includes("rx_term", "ctle"), lane.supplies(), "ven en 0 {vdd}",
+        setup.includes("rx_term", "ctle"), decks.supplies(), "ven en 0 {vdd}",
         "* 100 ohm differential port at the line common mode",
-        f"vcm cm 0 dc {LINE_CM}", "vdiff vdiff 0 dc 0 ac 1",
+        f"vcm cm 0 dc {decks.LINE_CM}", "vdiff vdiff 0 dc 0 ac 1",
         "esrc_p src_p cm vdiff 0 0.5", "esrc_n cm src_n vdiff 0 0.5",
         "rsrc_p src_p i_p 50", "rsrc_n src_n i_n 50",
         "vi_p i_p pad_p dc 0", "vi_n i_n pad_n dc 0",
         "xterm pad_p pad_n core_p core_n ctap_copy trim0 trim1 trim2 trim3 trim4 en vdd 0 rx_term",
-        lane.logic_levels("trim", trim, 5),
+        decks.logic_levels("trim", trim, 5),
         "cw_core_p core_p 0 20f", "cw_core_n core_n 0 20f", "ccopy ctap_copy 0 100f",
         "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
         "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
         "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
-        lane.slicer_loads("din_p din_n"),
+        decks.slicer_loads("din_p din_n"),
         _control(f"ac {INPUT_SWEEP}",
                  "let zdiff = (v(pad_p) - v(pad_n)) / ((i(vi_p) - i(vi_n)) / 2)",
                  "let ratio = (v(core_p) - v(core_n)) / (v(pad_p) - v(pad_n))",
                  "let z_re = real(zdiff)", "let z_im = imag(zdiff)",
                  "let k_re = real(ratio)", "let k_im = imag(ratio)",
                  "wrdata input.txt z_re z_im k_re k_im")])
-    _, cpu = lane.simulate(setup, "input", body, ["input.txt"])
+    _, cpu = decks.simulate(setup, "input", body, ["input.txt"])
     table = read_table(setup.folder / "input.txt", "frequency", ["z_re", "z_im", "k_re", "k_im"])
     return (table["frequency"], table["z_re"] + 1j * table["z_im"], table["k_re"] + 1j * table["k_im"]), cpu
 
@@ -106,14 +117,14 @@ def input_impedance(setup, trim):
 def ctle_response(setup):
     low, high, step = DC_SWEEP
     body = "\n".join([
-        setup.includes("ctle"), lane.supplies(), "ven en 0 {vdd}",
+        setup.includes("ctle"), decks.supplies(), "ven en 0 {vdd}",
         "* core nodes driven at the line common mode",
-        f"vcm cm 0 dc {LINE_CM}", "vdiff vdiff 0 dc 0 ac 1",
+        f"vcm cm 0 dc {decks.LINE_CM}", "vdiff vdiff 0 dc 0 ac 1",
         "ecore_p core_p cm vdiff 0 0.5", "ecore_n cm core_n vdiff 0 0.5",
         "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
         "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
         "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
-        lane.slicer_loads("din_p din_n"),
+        decks.slicer_loads("din_p din_n"),
         _control(f"ac {CTLE_SWEEP}",
                  "let gain = (v(din_p) - v(din_n)) / (v(core_p) - v(core_n))",
                  "let h_re = real(gain)", "let h_im = imag(gain)",
@@ -121,7 +132,7 @@ def ctle_response(setup):
                  f"dc vdiff {low} {high} {step}",
                  "let vin = v(core_p) - v(core_n)", "let vout = v(din_p) - v(din_n)",
                  "wrdata ctle_dc.txt vin vout")])
-    _, cpu = lane.simulate(setup, "ctle", body, ["ctle_ac.txt", "ctle_dc.txt"])
+    _, cpu = decks.simulate(setup, "ctle", body, ["ctle_ac.txt", "ctle_dc.txt"])
     ac = read_table(setup.folder / "ctle_ac.txt", "frequency", ["h_re", "h_im"])
     dc = read_table(setup.folder / "ctle_dc.txt", "v-sweep", ["vin", "vout"])
     return (ac["frequency"], ac["h_re"] + 1j * ac["h_im"], dc["vin"], dc["vout"]), cpu
@@ -161,6 +172,134 @@ def slice_tables(table):
     return result
 
 
+def phase_table(setup, codes, name):
+    """Rising-edge phase of each slicer's clock pin, modulo the clock period, at each code."""
+    stop = TABLE_START + len(codes) * STEP_TIME
+    body = "\n".join([
+        setup.includes("clocking", "phase_interp", "sampler_bank", "clock_wires"), decks.supplies(), "ven en 0 {vdd}", decks.bench_clocks(),
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking",
+        decks.CLOCK_WIRES,
+        decks.interpolator_instance(codes, [interpolator.q_code(code) for code in codes], TABLE_START, STEP_TIME),
+        "vdin_p din_p 0 1.225", "vdin_n din_n 0 1.175",
+        "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
+        *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
+        f".tran {decks.TIME_STEP:.0e} {stop:.4e}",
+        decks.waveform_output(f"{name}.txt", decks.probe_names())])
+    decks.simulate(setup, name, body, [f"{name}.txt"])
+    wave = spiceio.read_wrdata(setup.folder / f"{name}.txt", decks.probe_names())
+    table = {}
+    for slicer, node in decks.SLICER_CLOCKS.items():
+        edges = measure.crossings(wave["time"], wave[f"v({node})"] - setup.vdd / 2, direction=1)
+        phases = {}
+        for index, code in enumerate(codes):
+            settled = TABLE_START + index * STEP_TIME + STEP_TIME / 2
+            window = edges[(edges > settled) & (edges < settled + STEP_TIME / 2)]
+            if len(window) == 0:
+                raise decks.DeckError(f"slicer {slicer} saw no clock edge at code {code}")
+            phases[code] = measure.circular_median(window, CLOCK_PERIOD)
+        table[slicer] = phases
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Slicer aperture behind the clock pins
+# ------------------------------------------------------------------------------
+
+# Steps near D0 and D1 rise and those near E0 and E1 fall, so that the data
+# toggles four times a cycle and every slicer sees the same polarity each time.
+STEP_SIGNS = {"d0": 1, "e0": -1, "d1": 1, "e1": -1}
+
+
+def aperture_offsets():
+    return APERTURE_FROM + APERTURE_STEP * np.arange(APERTURE_COUNT)
+
+
+def aperture_data(phases):
+    """Differential data steps placed from each slicer's clock-pin phase, one cycle an offset."""
+    offsets = aperture_offsets()
+    steps = []
+    for cycle, offset in enumerate(offsets):
+        base = TABLE_START + cycle * CLOCK_PERIOD
+        for slicer, sign in STEP_SIGNS.items():
+            steps.append((base + phases[slicer] + offset, sign))
+    steps.sort()
+    level = -steps[0][1]
+    points = [(0.0, level)]
+    for time, sign in steps:
+        points += [(time - APERTURE_EDGE / 2, level), (time + APERTURE_EDGE / 2, sign)]
+        level = sign
+    return points
+
+
+def measure_aperture(setup, phases):
+    """Sampling instant of each slicer after its clock-pin crossing.
+
+    Every cycle puts one small data step near each slicer's edge, the offset
+    growing by APERTURE_STEP a cycle. A slicer reads the new level while the
+    step comes before its sampling instant and the old one after it.
+    """
+    stop = TABLE_START + (APERTURE_COUNT + 1) * CLOCK_PERIOD
+    points = aperture_data(phases)
+    half = APERTURE_SWING / 4
+    probes = decks.probe_names() + ["v(din_p)", "v(din_n)", *[f"v({slicer})" for slicer in decks.SLICER_CLOCKS]]
+    body = "\n".join([
+        setup.includes("clocking", "phase_interp", "sampler_bank", "clock_wires"), decks.supplies(), "ven en 0 {vdd}", decks.bench_clocks(),
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xclocking ck_i_p ck_i_n ck_q_p ck_q_n ib_ck_i ib_ck_q cki_p cki_n ckq_p ckq_n clk_ref vdd 0 clocking",
+        decks.CLOCK_WIRES,
+        decks.interpolator_instance([APERTURE_CODE], [interpolator.q_code(APERTURE_CODE)]),
+        decks.pwl_lines("vstep_p", "step_p", points, decks.LINE_CM, half),
+        decks.pwl_lines("vstep_n", "step_n", points, decks.LINE_CM, -half),
+        f"rstep_p step_p din_p {DATA_SOURCE_R}", f"rstep_n step_n din_n {DATA_SOURCE_R}",
+        "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
+        "xsampler din_p din_n pii_p pii_n piq_p piq_n en d0 d1 e0 e1 cki ckq vdd 0 sampler_bank",
+        *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
+        f".tran {decks.TIME_STEP:.0e} {stop:.4e}",
+        decks.waveform_output("aperture.txt", probes)])
+    decks.simulate(setup, "aperture", body, ["aperture.txt"])
+    wave = spiceio.read_wrdata(setup.folder / "aperture.txt", probes)
+    return aperture_figures(wave, setup.vdd, phases)
+
+
+def aperture_figures(wave, vdd, phases):
+    """Aperture of each slicer from a sweep run's waveform."""
+    time = wave["time"]
+    diff = wave["v(din_p)"] - wave["v(din_n)"]
+    data_edges = measure.crossings(time, diff)
+    result = {}
+    for slicer, node in decks.SLICER_CLOCKS.items():
+        clock = measure.crossings(time, wave[f"v({node})"] - vdd / 2, direction=1)
+        offsets, after = [], []
+        for cycle in range(APERTURE_COUNT):
+            expected = TABLE_START + cycle * CLOCK_PERIOD + phases[slicer]
+            edge = clock[np.abs(clock - expected) < CLOCK_PERIOD / 4]
+            if len(edge) != 1:
+                raise decks.DeckError(f"slicer {slicer} has {len(edge)} clock edges in aperture cycle {cycle}")
+            near = data_edges[np.abs(data_edges - edge[0] - APERTURE_FROM - cycle * APERTURE_STEP) < 60e-12]
+            if len(near) != 1:
+                raise decks.DeckError(f"slicer {slicer} has {len(near)} data steps near its edge in aperture cycle {cycle}")
+            decision = measure.sample(time, wave[f"v({slicer})"], [edge[0] + CLOCK_PERIOD / 2])[0] > vdd / 2
+            offsets.append(near[0] - edge[0])
+            after.append(decision == (STEP_SIGNS[slicer] > 0))
+        result[slicer] = flip_point(np.array(offsets), np.array(after), slicer)
+    return result
+
+
+def flip_point(offsets, new_level, name):
+    """Midpoint between the last step read as the new level and the first read as the old one.
+
+    The steps must run early to late, and the slicer must read the new level
+    for every step before the flip and the old level for every step after it.
+    """
+    if len(offsets) < 3 or np.any(np.diff(offsets) <= 0):
+        raise decks.DeckError(f"slicer {name}: the aperture steps do not run early to late")
+    flips = np.flatnonzero(new_level[:-1] != new_level[1:])
+    if len(flips) != 1 or not new_level[0] or new_level[-1]:
+        raise decks.DeckError(f"slicer {name}: decisions over the aperture sweep are not one clean flip ({new_level.astype(int).tolist()})")
+    return float((offsets[flips[0]] + offsets[flips[0] + 1]) / 2)
+
+
 # ------------------------------------------------------------------------------
 # All blocks
 # ------------------------------------------------------------------------------
@@ -168,12 +307,12 @@ def slice_tables(table):
 def block_parameters(setup, trim, log=print):
     """Model parameters from this run's own block simulations at the set-up's corner."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        table_run = pool.submit(lane.phase_table, setup, TABLE_CODES, "model_table")
+        table_run = pool.submit(phase_table, setup, TABLE_CODES, "model_table")
         (frequency, impedance, ratio), input_cpu = input_impedance(setup, trim)
         (ctle_frequency, transfer, dc_input, dc_output), ctle_cpu = ctle_response(setup)
         table = table_run.result()
     phases = slice_tables(table)
-    aperture = lane.measure_aperture(setup, {slicer: table[slicer][lane.APERTURE_CODE] for slicer in SLICERS})
+    aperture = measure_aperture(setup, {slicer: table[slicer][APERTURE_CODE] for slicer in SLICERS})
 
     parameters = Parameters(
         corner=setup.corner, source=f"block simulations at {setup.corner}", trim=int(trim),
@@ -185,6 +324,6 @@ def block_parameters(setup, trim, log=print):
         offset={slicer: 0.0 for slicer in SLICERS},
         notes=[f"trim code {trim}", f"phase table simulated at I codes {TABLE_CODES[0]} to {TABLE_CODES[-1]} "
                f"in steps of {TABLE_CODES[1] - TABLE_CODES[0]}, periodic cubic spline between",
-               f"apertures from a sweep at code {lane.APERTURE_CODE}", "slicer offsets zero"])
+               f"apertures from a sweep at code {APERTURE_CODE}", "slicer offsets zero"])
     parameters.with_pulse()
     return parameters.check(), {"input": input_cpu, "ctle": ctle_cpu}
