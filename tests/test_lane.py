@@ -356,6 +356,29 @@ def test_replot_reads_each_slicer_aperture(tmp_path):
     assert found["e1"] == pytest.approx(7.5e-12)
 
 
+def write_run(path, run):
+    names = ["time", *lane.LANE_PROBES]
+    table = np.column_stack([run.wave[name] for name in names])
+    np.savetxt(path, table, fmt="%.14e", header=" ".join(names), comments="")
+
+
+def test_replot_reads_both_runs_back(tmp_path, capsys):
+    folder = tmp_path / "lane"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "command.log").write_text("".join(f"aperture_{slicer}_ps = 0.0\n" for slicer in decks.SLICER_CLOCKS))
+    for number, run in enumerate(synthetic_runs(flips=[[], [70]]), 1):
+        write_run(folder / f"lane{number}.txt", run)
+    assert lane.replot(folder, None) == 0
+    printed = capsys.readouterr().out
+    assert "bit_errors = 1\n" in printed
+    assert "bits_compared = 256\n" in printed
+
+    (folder / "lane2.txt").unlink()
+    with pytest.raises(MeasurementError, match="lane2.txt"):
+        lane.replot(folder, None)
+
+
 def test_replot_fails_without_an_aperture(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("aperture_d0_ps = 38.5\naperture_d1_ps = 38.1\naperture_e0_ps = 38.8\n")
