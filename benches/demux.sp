@@ -1,30 +1,89 @@
-Demux level with retiming staircase, PRBS7 over the four slicer streams
+Demux level clocked by the converter's own cki, PRBS7 over the four slicer streams
 * ------------------------------------------------------------------------------
-* demux.sp  Demux level testbench with word and latch timing checks
+* demux.sp  Demux level testbench on the converter's own clock
 * ------------------------------------------------------------------------------
 
 .include "spice/demux.spice"
+.include "spice/clock_wires.spice"
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
-* The bench drivers have their own supply, so idd_ma is the level alone.
+* The drivers and the clock path have their own supplies, so idd_ma is the
+* level alone.
 vdd     vdd     0  {vdd}
 vdrive  vdrive  0  {vdd}
+vclk    vclk    0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Clock and reset
+* Interpolator clock at the corner
 * ------------------------------------------------------------------------------
 
-vck     ck_src   0  pulse(0 {vdd} 0 40p 40p 460p 1n)
-xck_a   ck_src   0 0 vdrive vdrive ck_mid   sky130_fd_sc_hd__inv_2
-xck_b   ck_mid   0 0 vdrive vdrive cki      sky130_fd_sc_hd__inv_4
+* The corner is recognised from its supply and temperature, because the deck
+* is given no corner name. Swing and slope are the least over all 64 codes in
+* the pi testbench and the common mode is the middle of its range (phase
+* interpolator datasheet, section 5). The clock-to-output delay is that of the
+* D0 slicer with a 100 mV input (sampler bank datasheet, section 5).
+.func by_corner(tt, ss_hot, ss_cold, ff_cold)
++ {vdd > 1.85 ? ff_cold : (vdd > 1.75 ? tt : (temper > 40 ? ss_hot : ss_cold))}
 
-* Released between rising edges of cki, as the sequencer's reset would be.
-vrst    rst_src  0  pwl(0 {vdd} 6.18n {vdd} 6.22n 0)
-xrst_a  rst_src  0 0 vdrive vdrive rst_mid  sky130_fd_sc_hd__inv_2
-xrst_b  rst_mid  0 0 vdrive vdrive rst      sky130_fd_sc_hd__inv_2
+*                            tt       ss_hot   ss_cold  ff_cold
+bswing   swing    0 v = by_corner(0.979,   0.792,   0.814,   1.222)
+bslope   slope    0 v = by_corner(3.10,    2.53,    2.66,    3.15)
+bcm      cm       0 v = by_corner(1.3465,  1.3155,  1.3345,  1.3825)
+bck_to_q ck_to_q  0 v = by_corner(241.9,   329.3,   293.6,   182.2)
+
+* Swing in Vppd, slope in mV/ps at the crossing, common mode in V, clock to
+* output in ps. shift (ns) places the rising crossing and release (ns) the
+* end of reset. Both are set by the first run below.
+vshift   shift    0  0
+vrelease release  0  6.2
+
+* Trapezoid of the given swing and crossing slope with rounded corners,
+* written as a B-source, because the breakpoints of a PULSE cost a third of
+* the lane's Newton iterations.
+.func rounded(x) {(sqrt((x + 1) * (x + 1) + 0.01) - sqrt((x - 1) * (x - 1) + 0.01)) / 2}
+.func triangle(u) {4 * abs(u - 0.25 - floor(u - 0.25) - 0.5) - 1}
+.func trapezoid(u, m) {rounded(m * triangle(u)) / rounded(m)}
+
+bpii_p  pii_src_p 0 v = v(cm) + 0.25 * v(swing)
++ * trapezoid(time / 1n - v(shift), v(slope) / (2 * v(swing)))
+bpii_n  pii_src_n 0 v = v(cm) - 0.25 * v(swing)
++ * trapezoid(time / 1n - v(shift), v(slope) / (2 * v(swing)))
+rpii_p  pii_src_p pii_p  50
+rpii_n  pii_src_n pii_n  50
+
+xwires  0 0 0 0 pii_p pii_n 0 0 0 clock_wires
+
+* ------------------------------------------------------------------------------
+* D0 converter and its loads, as placed in the sampler bank
+* ------------------------------------------------------------------------------
+
+xconv_d0  pii_p pii_n vclk conv_d0 conv_d0_b vclk 0 cml_to_cmos
+
+xbuf_d0_a conv_d0 0 0 vclk vclk ck_d0_b sky130_fd_sc_hd__inv_2
+xbuf_d0_b ck_d0_b 0 0 vclk vclk ck_d0   sky130_fd_sc_hd__inv_4
+cw_d0     ck_d0   0 5f
+xcopy_i   conv_d0 0 0 vclk vclk cki     sky130_fd_sc_hd__clkbuf_4
+
+* The D0 slicer is the clock pin's load only. Its input is held apart.
+vdin_p    din_src_p 0 1.25
+vdin_n    din_src_n 0 1.15
+rdin_p    din_src_p din_p 200
+rdin_n    din_src_n din_n 200
+xslice_d0 din_p din_n ck_d0 slice_p slice_n vclk 0 strongarm_slicer
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* Released half a period before a rising edge of cki, as the sequencer's
+* reset would be between edges.
+brst    rst_src  0  v = {vdd} * 0.5 * (1 - tanh((time / 1n - v(release)) / 0.02))
+rrst    rst_src  rst_drive 50
+xrst_a  rst_drive 0 0 vdrive vdrive rst_mid  sky130_fd_sc_hd__inv_2
+xrst_b  rst_mid   0 0 vdrive vdrive rst      sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Slicer outputs
@@ -33,9 +92,9 @@ xrst_b  rst_mid  0 0 vdrive vdrive rst      sky130_fd_sc_hd__inv_2
 * PRBS7 (x^7 + x^6 + 1, seed all ones) taken in time order D0, E0, D1, E1, so
 * that serial bit 4j + 0..3 is sample j of D0, E0, D1 and E1. Each source
 * changes 250 ps after its sampling instant (0, 250, 500 and 750 ps into the
-* cki period) and holds for 1 ns. The clock driver ends in an inv_4 because
-* cki also clocks the divider, and it is still slower than the data drivers,
-* so the outputs change about 190 ps after cki at the ports (d0_delay_ps).
+* period) and holds for 1 ns. The clock is placed so that D0 changes at the
+* ports one slicer clock-to-output after the rising edge of ck_d0, as in the
+* lane.
 vd0 d0_src 0 pwl(
 + 0 0 230p 0 270p {vdd} 2230p {vdd} 2270p 0 5230p 0 5270p {vdd}
 + 6230p {vdd} 6270p 0 8230p 0 8270p {vdd} 9230p {vdd} 9270p 0 11230p 0
@@ -185,8 +244,25 @@ set closing = ( fall fall rise rise
 + rise rise rise rise rise
 + rise rise rise rise )
 
+* Checks that can hang on the falling edge of cki: 1 where the closing edge
+* follows it (the first D0 latch), 2 to 4 where the staircase latch that
+* drives the input opens on it, with that latch's input and opening edge.
+set roles = ( 1 0 0 0
++ 2 2 0 0 0
++ 0 0 0 0
++ 3 3 0 0 0
++ 0 0 0 0
++ 4 4 0 0 0
++ 0 0 0 0
++ 0 0 0 0 0
++ 0 0 0 0 )
+set sources  = ( none xdut.d0_high e0        d1 )
+set openers  = ( none xdut.ck_n    xdut.ck_p xdut.ck_p )
+set openings = ( none rise         fall      fall )
+
 save v(vdd) vdd#branch v(cki) v(rst) v(clk_250) v(xdut.ck_p) v(xdut.ck_n)
 save v(xdut.div2) v(xdut.div4)
+save v(pii_p) v(pii_n) v(conv_d0) v(ck_d0) v(ck_to_q)
 foreach net $enables
   save v($net)
 end
@@ -196,6 +272,30 @@ foreach net $inputs
   save v($net)
 end
 
+* ------------------------------------------------------------------------------
+* Clock placement
+* ------------------------------------------------------------------------------
+
+* A first 10 ns run with the crossing on whole nanoseconds gives the delay
+* from the crossing to ck_d0 and cki once the converter's bias has settled.
+* The crossing is then moved so that D0 changes one clock-to-output after
+* ck_d0, and reset is moved half a period before a rising edge of cki.
+tran 2p 10n 0 10p
+
+let vh       = 0.5 * vecmax(v(vdd))
+let pii_diff = v(pii_p) - v(pii_n)
+meas tran t_cross   when pii_diff=0 rise=1 td=8.5n > /dev/null
+meas tran t_ck_d0   when v(ck_d0)=vh rise=1 td=$&t_cross > /dev/null
+meas tran t_cki     when v(cki)=vh rise=1 td=$&t_cross > /dev/null
+meas tran t_d0      when v(d0)=vh cross=1 > /dev/null
+let ck_to_q    = v(ck_to_q)[0] * 1e-12
+let lead       = t_d0 - ck_to_q - (t_ck_d0 - t_cross)
+let shift_ns   = lead * 1e9 - floor(lead * 1e9)
+let edge_ns    = shift_ns + (t_cki - t_cross) * 1e9 + 0.5
+let release_ns = 6 + edge_ns - floor(edge_ns)
+alter vshift dc = $&shift_ns
+alter vrelease dc = $&release_ns
+
 tran 2p 100n 0 10p
 
 let vh      = 0.5 * vecmax(v(vdd))
@@ -203,7 +303,7 @@ let points  = length(time)
 let t_end   = time[points - 1]
 
 meas tran t_release   when v(rst)=vh fall=1 > /dev/null
-meas tran t_first_cki when v(cki)=vh rise=1 > /dev/null
+meas tran t_first_d0  when v(d0)=vh cross=1 > /dev/null
 let t_start = t_release + 10e-9
 let t_stop  = t_end - 4e-9
 
@@ -293,7 +393,6 @@ end
 
 * D0 sample j is serial bit 4j, and 32 is the inverse of 4 modulo 127.
 let sample  = 32 * offset - 127 * floor(32 * offset / 127)
-let latency = t_align - (t_first_cki + sample * 1e-9)
 
 * ------------------------------------------------------------------------------
 * Latch setup and hold
@@ -307,6 +406,8 @@ let worst_setup = 1
 let worst_hold  = 1
 let setup_time  = 0
 let hold_time   = 0
+let fall_short  = 1
+let fall_long   = 1
 let entry = 1
 while entry le $#inputs
   set input     = $inputs[$&entry]
@@ -354,6 +455,60 @@ while entry le $#inputs
   let latch_setup_ps = latch_setup * 1e12
   let latch_hold_ps  = latch_hold * 1e12
   echo "latch $input on $enable $direction: setup $&latch_setup_ps ps, hold $&latch_hold_ps ps"
+
+  * Margins that a shorter or a longer high time of cki would take from.
+  * A staircase latch whose input changes only while it is open passes the
+  * data on and not its opening edge, which may then come later by the least
+  * time from opening to input change before it moves the retimed stream.
+  let role = $roles[$&entry]
+  if role eq 1
+    let shortened  = latch_setup
+    let lengthened = latch_hold
+  end
+  if role gt 1
+    set source  = $sources[$&role]
+    set opener  = $openers[$&role]
+    set opening = $openings[$&role]
+    meas tran t_open1 when v($opener)=vh $opening=1 td=$&t_start > /dev/null
+    let slack   = 1
+    let high    = v($source) gt vh
+    let steps   = high[1,points-1] - high[0,points-2]
+    let changes = floor(mean(abs(steps)) * (points - 1) + 0.5)
+    let c = 1
+    while c < changes
+      meas tran t_change when v($source)=vh cross=$&c > /dev/null
+      if t_change gt t_start
+        if t_change lt t_stop
+          let x     = t_change - t_open1
+          let phase = x - 1e-9 * floor(x / 1e-9)
+          if phase gt 0.5e-9
+            let phase = 0
+          end
+          if phase lt slack
+            let slack = phase
+          end
+        end
+      end
+      let c = c + 1
+    end
+    if slack gt 0
+      let shortened  = 1
+      let lengthened = latch_setup + slack
+    else
+      let shortened  = latch_hold
+      let lengthened = latch_setup
+    end
+    let slack_ps = slack * 1e12
+    echo "  $source after $opener $opening: $&slack_ps ps"
+  end
+  if role gt 0
+    if shortened lt fall_short
+      let fall_short = shortened
+    end
+    if lengthened lt fall_long
+      let fall_long = lengthened
+    end
+  end
   let entry = entry + 1
 end
 
@@ -409,6 +564,43 @@ while c < changes
   let c = c + 1
 end
 
+* D0 sample j leaves its slicer one D0 delay before its first change.
+let latency = t_align - (t_first_d0 - d0_delay + sample * 1e-9)
+
+* ------------------------------------------------------------------------------
+* Converter clock
+* ------------------------------------------------------------------------------
+
+let pii_diff = v(pii_p) - v(pii_n)
+meas tran t_cross when pii_diff=0 rise=1 td=$&t_start > /dev/null
+meas tran t_cki_rise when v(cki)=vh rise=1 td=$&t_cross > /dev/null
+let cki_delay = t_cki_rise - t_cross
+
+* high time over 40 periods of the 1 ns bench clock
+let cycles   = 40
+let cki_high = 0
+let conv_high = 0
+let k = 1
+while k le cycles
+  meas tran t_rise when v(cki)=vh rise=$&k td=$&t_start > /dev/null
+  meas tran t_fall when v(cki)=vh fall=1 td=$&t_rise > /dev/null
+  let cki_high = cki_high + (t_fall - t_rise) / cycles
+  meas tran t_rise when v(conv_d0)=vh rise=$&k td=$&t_start > /dev/null
+  meas tran t_fall when v(conv_d0)=vh fall=1 td=$&t_rise > /dev/null
+  let conv_high = conv_high + (t_fall - t_rise) / cycles
+  let k = k + 1
+end
+let cki_duty  = cki_high - 0.5e-9
+let conv_duty = conv_high - 0.5e-9
+
+* Duty error that cki may carry before a margin hanging on its falling edge
+* drops below the 150 ps that every latch must keep. The retimed streams'
+* margins move with the edge only while the data settles before the latch
+* opens, so the bounds are safe where it does not.
+let margin_rule = 150e-12
+let duty_low    = cki_duty - (fall_short - margin_rule)
+let duty_high   = cki_duty + (fall_long - margin_rule)
+
 meas tran idd avg vdd#branch from=$&t_start to=$&t_stop > /dev/null
 
 * ------------------------------------------------------------------------------
@@ -425,6 +617,17 @@ let word_hold_ps    = word_hold * 1e12
 let setup_ns = setup_time * 1e9
 let hold_ns  = hold_time * 1e9
 let d0_delay_ps = d0_delay * 1e12
+let latch_margin_ps      = worst_setup * 1e12
+if worst_hold lt worst_setup
+  let latch_margin_ps = worst_hold * 1e12
+end
+let cki_delay_ps         = cki_delay * 1e12
+let cki_duty_error_ps    = cki_duty * 1e12
+let conv_duty_error_ps   = conv_duty * 1e12
+let fall_margin_short_ps = fall_short * 1e12
+let fall_margin_long_ps  = fall_long * 1e12
+let duty_budget_low_ps   = duty_low * 1e12
+let duty_budget_high_ps  = duty_high * 1e12
 echo "worst setup at $setup_at ($&setup_ns ns), worst hold at $hold_at ($&hold_ns ns)"
 echo "demux_errors = $&demux_errors"
 echo "words_checked = $&words_checked"
@@ -435,6 +638,14 @@ echo "latency_ns = $&latency_ns"
 echo "word_setup_ps = $&word_setup_ps"
 echo "word_hold_ps = $&word_hold_ps"
 echo "d0_delay_ps = $&d0_delay_ps"
+echo "latch_margin_ps = $&latch_margin_ps"
+echo "cki_delay_ps = $&cki_delay_ps"
+echo "cki_duty_error_ps = $&cki_duty_error_ps"
+echo "conv_duty_error_ps = $&conv_duty_error_ps"
+echo "fall_margin_short_ps = $&fall_margin_short_ps"
+echo "fall_margin_long_ps = $&fall_margin_long_ps"
+echo "duty_budget_low_ps = $&duty_budget_low_ps"
+echo "duty_budget_high_ps = $&duty_budget_high_ps"
 .endc
 
 .end
