@@ -28,7 +28,7 @@ vclk    vclk    0  {vdd}
 .func by_corner(tt, ss_hot, ss_cold, ff_cold)
 + {vdd > 1.85 ? ff_cold : (vdd > 1.75 ? tt : (temper > 40 ? ss_hot : ss_cold))}
 
-*                            tt       ss_hot   ss_cold  ff_cold
+*                                 tt       ss_hot   ss_cold  ff_cold
 bswing   swing    0 v = by_corner(0.979,   0.792,   0.814,   1.222)
 bslope   slope    0 v = by_corner(3.10,    2.53,    2.66,    3.15)
 bcm      cm       0 v = by_corner(1.3465,  1.3155,  1.3345,  1.3825)
