@@ -547,7 +547,9 @@ end
 * ------------------------------------------------------------------------------
 
 meas tran t_cki when v(cki)=vh rise=1 td=$&t_start > /dev/null
-let d0_delay = 1
+meas tran t_ck_d0 when v(ck_d0)=vh rise=1 td=$&t_start > /dev/null
+let d0_delay  = 1
+let d0_ck_pin = 1
 let high    = v(d0) gt vh
 let steps   = high[1,points-1] - high[0,points-2]
 let changes = floor(mean(abs(steps)) * (points - 1) + 0.5)
@@ -559,6 +561,11 @@ while c < changes
     let phase = x - 1e-9 * floor(x / 1e-9)
     if phase lt d0_delay
       let d0_delay = phase
+    end
+    let x     = t_change - t_ck_d0
+    let phase = x - 1e-9 * floor(x / 1e-9)
+    if phase lt d0_ck_pin
+      let d0_ck_pin = phase
     end
   end
   let c = c + 1
@@ -617,6 +624,7 @@ let word_hold_ps    = word_hold * 1e12
 let setup_ns = setup_time * 1e9
 let hold_ns  = hold_time * 1e9
 let d0_delay_ps = d0_delay * 1e12
+let d0_ck_pin_ps = d0_ck_pin * 1e12
 let latch_margin_ps      = worst_setup * 1e12
 if worst_hold lt worst_setup
   let latch_margin_ps = worst_hold * 1e12
@@ -638,6 +646,7 @@ echo "latency_ns = $&latency_ns"
 echo "word_setup_ps = $&word_setup_ps"
 echo "word_hold_ps = $&word_hold_ps"
 echo "d0_delay_ps = $&d0_delay_ps"
+echo "d0_ck_pin_ps = $&d0_ck_pin_ps"
 echo "latch_margin_ps = $&latch_margin_ps"
 echo "cki_delay_ps = $&cki_delay_ps"
 echo "cki_duty_error_ps = $&cki_duty_error_ps"

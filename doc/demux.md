@@ -58,11 +58,11 @@ The converter is driven by a CML clock with the interpolator's least output swin
 
 The interpolator's own figures were chosen over placing the clock receivers and the interpolator, as the sampler testbench does. Those blocks cost about 5 CPU seconds per simulated nanosecond in the pi testbench, which would add about 500 CPU seconds to a run of this testbench. The trapezoid carries the converter's own duty-cycle error, which comes from the resistor tail of its input pair, but not a duty-cycle error of the interpolator's output or the exact shape of its integrated ramps. The least swing and slope were taken because the converter's duty-cycle error grows as its input slows, as the comparison in section 4 shows.
 
-The four slicer streams are PRBS7 (x^7 + x^6 + 1, seed all ones) taken in the order D0, E0, D1, E1, from sources 250 ps apart through two inv_2 each. A first run of 10 ns finds the delay from the CML crossing to the rising edge of ck_d0 once the converter's bias has settled. The clock is then shifted so that D0 changes at the ports one slicer clock-to-output after ck_d0 rises, as in the lane, and rst is released half a period before a rising edge of cki. The first word at least 8 ns after reset sets the alignment and every later word is compared with the sequence. Setup and hold are measured at vdd/2 for every staircase latch and every demux flop against its closing or capturing edge. The duty-cycle error of cki and of the converter's output is the mean high time over 40 periods at vdd/2, less 500 ps.
+The four slicer streams are PRBS7 (x^7 + x^6 + 1, seed all ones) taken in the order D0, E0, D1, E1, from sources 250 ps apart through two inv_2 each. A first run of 10 ns finds the delay from the CML crossing to the rising edge of ck_d0 once the converter's bias has settled. The clock is then shifted so that D0 changes at the ports one slicer clock-to-output after ck_d0 rises, as in the lane, and rst is released half a period before a rising edge of cki. The placement lands 1.6 to 2.3 ps short of the slicer delay at every corner (d0_ck_pin_ps in section 4). The first word at least 8 ns after reset sets the alignment and every later word is compared with the sequence. Setup and hold are measured at vdd/2 for every staircase latch and every demux flop against its closing or capturing edge. The duty-cycle error of cki and of the converter's output is the mean high time over 40 periods at vdd/2, less 500 ps.
 
 ## 4. Results at every corner
 
-The figures below come from the testbench at each corner on this revision, on the schematic with estimated wire loads, each made with `signoff sim signoff/lane.toml demux --corner CORNER`. The CPU time is the user time of the whole run, on a shared eight-core machine that ran two of these runs side by side with other work, so it varies with the load by up to about 50 %.
+The figures below come from the testbench at each corner on this revision, on the schematic with estimated wire loads, each made with `signoff sim signoff/lane.toml demux --corner CORNER`. The CPU time is the user and system time of the whole run, on a shared eight-core machine that ran two of these runs side by side with other work. Three runs of the same circuit at each corner took 236 to 306 s (tt), 226 to 249 s (ss_hot), 201 to 279 s (ss_cold) and 244 to 389 s (ff_cold), so the figure follows the load.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -76,10 +76,11 @@ The figures below come from the testbench at each corner on this revision, on th
 | word_setup_ps, outputs settled before clk_250 rises | 1843 | 1804 | 1752 | 1864 | 1000 or more |
 | word_hold_ps, outputs held after clk_250 rises | 2127 | 2176 | 2177 | 2098 | 1000 or more |
 | d0_delay_ps, D0 after cki at the ports | 207 | 274 | 248 | 158 | |
+| d0_ck_pin_ps, D0 after ck_d0 at the ports | 240.0 | 327.7 | 292.0 | 179.9 | |
 | cki_delay_ps, CML crossing to cki | 356 | 481 | 499 | 269 | |
 | cki_duty_error_ps | 7.6 | -3.3 | 15.4 | 16.8 | |
 | conv_duty_error_ps, converter output | 5.2 | 1.0 | 11.4 | 9.7 | |
-| CPU time (s) | 234 | 226 | 278 | 387 | |
+| CPU time (s) | 306 | 249 | 263 | 331 | |
 
 The least setup margin is at the first level of the E1 demux at tt and ff_cold, where E1 enters without a staircase latch, and at the first level of the D1 demux at ss_hot and ss_cold. The least hold margin is at the second D0 latch at tt and ff_cold and at the E0 latch at ss_hot and ss_cold. The least margin of all, 225.8 ps, is the hold of the second D0 latch at ff_cold, where the slicer is fastest. With cki from kit inverters the testbench gave 259.8 ps there in the review runs of commit 3dd90cd, because its streams then followed cki by 171 to 192 ps at every corner. They now follow it by the slicer's own delay, from 158 ps at ff_cold to 274 ps at ss_hot. The earlier testbench still gave 339.0 ps of setup and 269.4 ps of hold at tt on commit 6f791ef, in 144 CPU seconds.
 
