@@ -62,7 +62,7 @@ The four slicer streams are PRBS7 (x^7 + x^6 + 1, seed all ones) taken in the or
 
 ## 4. Results at every corner
 
-The figures below come from the testbench at each corner on this revision, on the schematic with estimated wire loads, each made with `signoff sim signoff/lane.toml demux --corner CORNER`. The CPU time is the user and system time of the whole run, on a shared eight-core machine that ran two of these runs side by side with other work. Three runs of the same circuit at each corner took 236 to 306 s (tt), 226 to 249 s (ss_hot), 201 to 279 s (ss_cold) and 244 to 389 s (ff_cold), so the figure follows the load.
+The figures below come from the testbench at each corner on this revision, on the schematic with estimated wire loads, each made with `signoff sim signoff/lane.toml demux --corner CORNER`. The CPU time is the user and system time of the whole run, on a shared eight-core machine that ran two of these runs side by side with other work. Three runs of the same circuit at each corner took 236 to 306 s (tt), 226 to 249 s (ss_hot), 201 to 279 s (ss_cold) and 243 to 389 s (ff_cold), so the figure follows the load.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
