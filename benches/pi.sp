@@ -6,6 +6,7 @@ Phase interpolator phase, swing, slope and common mode over all codes
 .include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
 .include "spice/sampler_bank.spice"
+.include "spice/clock_wires.spice"
 
 * Each code is held for two clock periods and read in the 1 ns window that
 * starts tsettle after its lines change. One period would read some codes only
@@ -152,6 +153,9 @@ xpi cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
 + ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd_pi 0 phase_interp
+
+* route estimates on the receiver and interpolator outputs, as in the lane
+xwires cki_p cki_n ckq_p ckq_n pii_p pii_n piq_p piq_n 0 clock_wires
 
 * ------------------------------------------------------------------------------
 * Sampler bank and its loads, as in the sampler bench
