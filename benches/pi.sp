@@ -82,8 +82,10 @@ xlref clk_ref 0 0 vdd vdd clk_ref_root sky130_fd_sc_hd__clkbuf_4
 
 * therm_i[j] is high for codes j+1 to 31-j of each half turn, and therm_q[j]
 * low for codes 16-j to 16+j. A sign changes at the end of the boundary code,
-* where its pair is empty, just before the next code brings the first unit in. Each line is driven through 1 kohm, about the
-* output resistance of the logic's flops.
+* where its pair is empty, just before the next code brings the first unit
+* in. Each line is driven through 1 kohm, about the output resistance of the
+* logic's flops. The lines stay PULSE sources: with their breakpoints the run
+* takes only 7 % more time points than its step cap alone would give.
 vthi0  sthi0  0 pulse(0 {vdd} {tstart+1*tcode-tl/2} {tl} {tl} {31*tcode-tl} {32*tcode})
 vthi1  sthi1  0 pulse(0 {vdd} {tstart+2*tcode-tl/2} {tl} {tl} {29*tcode-tl} {32*tcode})
 vthi2  sthi2  0 pulse(0 {vdd} {tstart+3*tcode-tl/2} {tl} {tl} {27*tcode-tl} {32*tcode})
@@ -194,9 +196,10 @@ xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 
-* A 20 ps step cap halves the time points of the 10 ps run and moves no
-* phase by more than 0.05 degree. Only the outputs and the slices' supply are
-* kept, because the figures read nothing else.
+* A 20 ps step cap halves the time points of a 10 ps run. Against one it
+* moved a code's phase by at most 0.3 degree and its swing by at most 8 mV,
+* and the printed figures by far less. Only the outputs and the slices'
+* supply are kept, because the figures read nothing else.
 save pii_p pii_n piq_p piq_n vpi#branch
 tran 20p $&tstop
 

@@ -26,6 +26,8 @@ Phase interpolator through every quadrant boundary, one line per update
 .param ckcm   = 1.3
 .param ckhalf = 0.4
 .param tedge  = 100p
+.param tper   = 1n
+.param tquad  = 250p
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -44,10 +46,16 @@ xlctle2 ib_ctle2 ib_ctle2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=
 * Bench clocks and receivers
 * ------------------------------------------------------------------------------
 
-vck_i_p sck_i_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
-vck_i_n sck_i_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
-vck_q_p sck_q_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
-vck_q_n sck_q_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+* The bench clocks are breakpoint-free trapezoids with the edges of a PULSE:
+* a triangle wave clipped by a smooth limiter, the rising edge centred tedge/2
+* after its delay. A PULSE puts a breakpoint at each of its corners, and the
+* step restarts from a tenth of its size at each one.
+.func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
+.func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
+bck_i_p sck_i_p 0 v = ckcm + 2*ckhalf*clock(time - tedge/2, tper, tedge)
+bck_i_n sck_i_n 0 v = ckcm - 2*ckhalf*clock(time - tedge/2, tper, tedge)
+bck_q_p sck_q_p 0 v = ckcm + 2*ckhalf*clock(time - tquad - tedge/2, tper, tedge)
+bck_q_n sck_q_n 0 v = ckcm - 2*ckhalf*clock(time - tquad - tedge/2, tper, tedge)
 rck_i_p sck_i_p ck_i_p 50
 rck_i_n sck_i_n ck_i_n 50
 rck_q_p sck_q_p ck_q_p 50
@@ -223,7 +231,10 @@ xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 10p $&tstop
+
+* A 20 ps step cap, as in the pi bench, and only the outputs kept.
+save pii_p pii_n piq_p piq_n
+tran 20p $&tstop
 
 let di = v(pii_p) - v(pii_n)
 let dq = v(piq_p) - v(piq_n)
@@ -279,6 +290,7 @@ end
 echo "cycles compared $&cycles, largest step ends at $&worst_at s"
 echo "max_step_deg = $&max_step_deg"
 echo "extra_crossings = $&extra_crossings"
+rusage totiter tranpoints
 .endc
 
 .end
