@@ -36,11 +36,16 @@ ren   en_src en 1k
 * ------------------------------------------------------------------------------
 
 * Open-circuit swing is twice the swing at the pins, which see 0.8 Vppd
-* across the 100 ohm termination.
-vck_i_p src_i_p 0 pulse({vcm-vswing} {vcm+vswing} 0       {tedge} {tedge} {tper/2-tedge} {tper})
-vck_i_n src_i_n 0 pulse({vcm+vswing} {vcm-vswing} 0       {tedge} {tedge} {tper/2-tedge} {tper})
-vck_q_p src_q_p 0 pulse({vcm-vswing} {vcm+vswing} {tquad} {tedge} {tedge} {tper/2-tedge} {tper})
-vck_q_n src_q_n 0 pulse({vcm+vswing} {vcm-vswing} {tquad} {tedge} {tedge} {tper/2-tedge} {tper})
+* across the 100 ohm termination. The sources are breakpoint-free trapezoids
+* with the edges of a PULSE: a triangle wave clipped by a smooth limiter, the
+* rising edge centred tedge/2 after its delay. A PULSE puts a breakpoint at
+* each of its corners, and the step restarts from a tenth of its size there.
+.func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
+.func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
+bck_i_p src_i_p 0 v = vcm + 2*vswing*clock(time - tedge/2, tper, tedge)
+bck_i_n src_i_n 0 v = vcm - 2*vswing*clock(time - tedge/2, tper, tedge)
+bck_q_p src_q_p 0 v = vcm + 2*vswing*clock(time - tquad - tedge/2, tper, tedge)
+bck_q_n src_q_n 0 v = vcm - 2*vswing*clock(time - tquad - tedge/2, tper, tedge)
 rck_i_p src_i_p ck_i_p 50
 rck_i_n src_i_n ck_i_n 50
 rck_q_p src_q_p ck_q_p 50

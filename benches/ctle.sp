@@ -24,10 +24,20 @@ xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vaux 0 bias_gen
 * Differential source, 50 ohm per side at 1.2 V
 * ------------------------------------------------------------------------------
 
+* The pattern and the slicer clocks are breakpoint-free trapezoids with the
+* edges of a PULSE: a triangle wave clipped by a smooth limiter, the rising
+* edge centred at the time given. run is 0 in the operating points of the AC
+* and DC analyses and 1 in the transient, as a source's DC value and its
+* waveform are, and it selects between held levels and waveforms.
+.func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
+.func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
+vrun run 0 dc 0 pwl(0 1 1u 1)
+
 * 1010 at 1 Gb/s with 60 ps edges, or a 1 GHz sine for the compression run
-vcm    cm   0 dc 1.2
-vdiff  diff tone dc 0 ac 1 pulse({-2*half_swing} {2*half_swing} 0 60p 60p 940p 2n)
-vtone  tone 0    dc 0 sin(0 {sine_amp} 1g)
+vcm      cm      0       dc 1.2
+vdiff    diff    pattern dc 0 ac 1
+bpattern pattern tone    v = 4*half_swing*v(run)*clock(time - 30p, 2n, 60p)
+vtone    tone    0       dc 0 sin(0 {sine_amp} 1g)
 esrc_p src_p cm   diff 0 0.5
 esrc_n cm   src_n diff 0 0.5
 rsrc_p src_p in_p 50
@@ -48,13 +58,12 @@ cw_out_n out_n 0 30f
 * ------------------------------------------------------------------------------
 
 * D0 and D1 sample on the rising and falling edges of I, E0 and E1 on Q.
-* The DC values hold D0 and E0 in evaluation and D1 and E1 in precharge,
-* which is the state at 300 ps into every cycle, for the operating point of
-* the AC run.
-vck_d0 ck_src_d0 0 dc {vdd} pulse(0 {vdd} 0    50p 50p 450p 1n)
-vck_e0 ck_src_e0 0 dc {vdd} pulse(0 {vdd} 250p 50p 50p 450p 1n)
-vck_d1 ck_src_d1 0 dc 0     pulse(0 {vdd} 500p 50p 50p 450p 1n)
-vck_e1 ck_src_e1 0 dc 0     pulse(0 {vdd} 750p 50p 50p 450p 1n)
+* Before the AC run the clocks hold D0 and E0 in evaluation and D1 and E1 in
+* precharge, which is the state at 300 ps into every cycle.
+bck_d0 ck_src_d0 0 v = {vdd}*(1 - v(run) + v(run)*(0.5 + clock(time - 25p, 1n, 50p)))
+bck_e0 ck_src_e0 0 v = {vdd}*(1 - v(run) + v(run)*(0.5 + clock(time - 275p, 1n, 50p)))
+bck_d1 ck_src_d1 0 v = {vdd}*v(run)*(0.5 + clock(time - 525p, 1n, 50p))
+bck_e1 ck_src_e1 0 v = {vdd}*v(run)*(0.5 + clock(time - 775p, 1n, 50p))
 
 rck_d0 ck_src_d0 ck_in_d0 100
 rck_e0 ck_src_e0 ck_in_e0 100
