@@ -21,8 +21,15 @@ slicer offset testbench
 
 vdd vdd 0 {vdd}
 
-* evaluation from about 0.55 ns to 1.05 ns of every nanosecond
-vclk clk_src 0 pulse({clk_hold*vdd} {vdd} 0.5n 50p 50p 450p 1n)
+* Evaluation from about 0.55 ns to 1.05 ns of every nanosecond. The clock is
+* a breakpoint-free trapezoid with the edges of a PULSE: a triangle wave
+* clipped by a smooth limiter, rising edge centred at 525 ps. It is held low
+* for the first 0.3 ns, so that the operating point of the AC runs is taken in
+* precharge (clk_hold = 0) or evaluation (clk_hold = 1), as before a PULSE
+* starts.
+.func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
+.func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
+bclk clk_src 0 v = {vdd}*max({clk_hold}, u(time - 0.3n)*(0.5 + clock(time - 525p, 1n, 50p)))
 rclk clk_src clk_drive 100
 xclk1 clk_drive 0 0 vdd vdd clk_mid sky130_fd_sc_hd__inv_1
 xclk2 clk_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
