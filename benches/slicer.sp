@@ -24,9 +24,9 @@ vdd vdd 0 {vdd}
 * Evaluation from about 0.55 ns to 1.05 ns of every nanosecond. The clock is
 * a breakpoint-free trapezoid with the edges of a PULSE: a triangle wave
 * clipped by a smooth limiter, rising edge centred at 525 ps. It is held low
-* for the first 0.3 ns, so that the operating point of the AC runs is taken in
-* precharge (clk_hold = 0) or evaluation (clk_hold = 1), as before a PULSE
-* starts.
+* for the first 0.3 ns, as the PULSE was before its first edge, so that the
+* AC runs find their operating points in precharge (clk_hold = 0) or in
+* evaluation (clk_hold = 1).
 .func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
 .func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
 bclk clk_src 0 v = {vdd}*max({clk_hold}, u(time - 0.3n)*(0.5 + clock(time - 525p, 1n, 50p)))

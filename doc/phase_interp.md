@@ -73,61 +73,66 @@ The devices of a slice are listed below. A slice has 117 transistor instances, 3
 
 ## 5. Performance
 
-Every figure below comes from the schematic with its estimated wire loads, in the pi and pi_boundary testbenches of section 6. The pi figures at tt, ss_hot and ss_cold are from the CI run of the sign-off, and those at ff_cold from a rerun of the pi testbench at that corner after its last measurement window was lengthened. The pi figures are the worse of the two slices over all 64 codes.
+Every figure below is from the schematic with the estimated wire loads of the lane's clock nets (clock_wires, 30 fF on each receiver output and each interpolator output), in the pi and pi_boundary testbenches of section 6. The pi figures are from runs of this revision at the four corners. They are the worse of the two slices over all 64 codes.
 
 The figures from the pi testbench at each corner are listed below.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit or target |
-|---|---|---|---|---|---|
-| INL (deg) | 4.41 | 3.06 | 3.70 | 7.05 | at most 18, aim 12 |
-| smallest step (deg) | 3.97 | 4.59 | 4.11 | 2.50 | above 0 |
-| largest step (deg) | 7.24 | 7.61 | 7.68 | 9.00 | |
-| least output swing (mVppd) | 979 | 792 | 814 | 1222 | |
-| least slope at the crossings (mV/ps) | 3.10 | 2.53 | 2.66 | 3.15 | at least 1.5 |
-| output common mode (V) | 1.337 to 1.356 | 1.301 to 1.330 | 1.326 to 1.343 | 1.375 to 1.390 | 1.2 to 1.5 |
-| Q slice against I slice, from 90 deg (deg) | 0.19 | 0.43 | 0.62 | 1.44 | |
-| code 0 read again after the turn (deg) | 0.09 | 0.40 | 0.24 | 0.12 | |
-| supply current per slice (mA) | 1.48 | 1.26 | 1.23 | 1.75 | about 1.5 at tt |
+| Figure                                     | tt             | ss_hot         | ss_cold        | ff_cold        | Limit or target    |
+|--------------------------------------------|----------------|----------------|----------------|----------------|--------------------|
+| INL (deg)                                  | 3.04           | 1.86           | 2.42           | 5.83           | at most 18, aim 12 |
+| smallest step (deg)                        | 4.63           | 4.84           | 4.65           | 3.17           | above 0            |
+| largest step (deg)                         | 7.32           | 7.38           | 7.37           | 7.98           |                    |
+| least output swing (mVppd)                 | 871            | 702            | 733            | 1092           |                    |
+| least slope at the crossings (mV/ps)       | 2.85           | 2.38           | 2.43           | 3.15           | at least 1.5       |
+| output common mode (V)                     | 1.340 to 1.361 | 1.304 to 1.336 | 1.329 to 1.348 | 1.378 to 1.394 | 1.2 to 1.5         |
+| Q slice against I slice, from 90 deg (deg) | 0.26           | 0.47           | 0.43           | 0.50           |                    |
+| code 0 read again after the turn (deg)     | 0.14           | 0.48           | 0.27           | 0.07           |                    |
+| supply current per slice (mA)              | 1.48           | 1.26           | 1.23           | 1.75           | about 1.5 at tt    |
 
-The supply current leaves out the 20 uA of ibias, which bias_gen draws. Within each quadrant the steps are largest in its first third and smallest at its end (about 7 and 4 degrees at tt), because the integrated ramps are still slightly curved. At ff_cold the loads and capacitors are lowest, the pole is shortest and the curvature largest, which sets the worst INL. The slope is least a quarter of the way into each quadrant and largest at the boundary codes. The Q slice tracks the I slice within 1.5 degrees at every code, with the dummy converter on the Q receiver in place.
+The supply current leaves out the 20 uA of ibias, which bias_gen draws. Within each quadrant the steps are largest at its start and smallest at its end (7.0 and 4.7 degrees at tt), because the integrated ramps are still slightly curved. At ff_cold the loads and capacitors are lowest, the pole is shortest and the curvature largest, which sets the worst INL. The slope is least about a quarter of the way into each quadrant and largest near the boundary codes. The Q slice tracks the I slice within 0.51 degree at every code, with the dummy converter on the Q receiver in place.
 
-The boundary testbench walks the code through every quadrant boundary both ways, one line per update. The tt and ss_cold runs were made before the converters' last change, and the ss_hot and ff_cold runs after it (doc/runs).
+The wire estimates load both the slices' inputs and their outputs. Against the earlier runs without them, the least swing at ss_cold fell from 814 to 733 mVppd and the least slope from 2.66 to 2.43 mV/ps, and the least slope of all corners, now at ss_hot, from 2.53 to 2.38 mV/ps. The extra output capacitance lengthens the pole, so the ramps are less curved and the INL fell at every corner (from 7.05 to 5.83 degrees at ff_cold).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| largest phase step of any cycle (deg) | 7.96 | 7.93 | 8.06 | 9.94 |
-| extra or missing crossings | 0 | 0 | 0 | 0 |
-| cycles compared, both slices | 268 | 268 | 268 | 268 |
+The boundary testbench walks the code through every quadrant boundary both ways, one line per update. Its tt and ss_cold figures below are from runs of this revision with the wire estimates. The ss_hot and ff_cold runs were not repeated, and their figures are from the earlier runs without the wire estimates (doc/runs).
 
-The largest step at tt is a mid-quadrant code step (36 to 37), taken by one update that lands about 0.5 ns before a crossing. It is 1.1 degrees larger than the same step in the static table, so a line change moves the crossing that follows it by about that much more than its settled step. In a scratch walk at tt with 5 ns between updates, a sign change moved the phase by at most 0.5 degree. At ff_cold the largest step of the walk, 9.94 degrees, is 0.94 degree above the largest step of the static table.
+| Figure                                | tt   | ss_hot | ss_cold | ff_cold |
+|---------------------------------------|------|--------|---------|---------|
+| largest phase step of any cycle (deg) | 7.70 | 7.93   | 7.84    | 9.94    |
+| extra or missing crossings            | 0    | 0      | 0       | 0       |
+| cycles compared, both slices          | 268  | 268    | 268     | 268     |
+
+At tt the largest step of the walk comes at the crossing 0.64 ns after the update that takes the I code from 48 to 49 (the Q code from 0 to 1), the first unit into a pair whose sign has just changed. It is 0.39 degree above the largest step of the static table. At ss_cold the largest step follows an update inside a quadrant (I code 20 to 21) by 0.43 ns and is 0.47 degree above the static table's, so a line change moves the crossing that follows it by about that much more than its settled step. In a scratch walk at tt with 5 ns between updates, a sign change moved the phase by at most 0.5 degree. At ff_cold, without the wire estimates, the largest step of the walk was 0.94 degree above the largest step of the static table of that run.
 
 ## 6. Testbenches
 
-The pi testbench drives the real clocking level (clock receivers, clk_ref converter and divider) from the lane's bench clocks: 1.3 V common mode and 0.8 V open-circuit swing a side, 100 ps edges behind 50 ohm, Q a quarter period after I. bias_gen takes 20 uA into iref and feeds both slices and the receivers. phase_interp drives the real sampler bank, whose outputs carry 10 fF and a kit latch and whose cki and ckq carry 25 fF and an inv_1, as in the sampler testbench. Each line is driven through 1 kohm.
+The pi testbench drives the real clocking level (clock receivers, clk_ref converter and divider) from the lane's bench clocks: 1.3 V common mode and 0.8 V open-circuit swing a side, 100 ps edges behind 50 ohm, Q a quarter period after I. The bench clocks are breakpoint-free trapezoids with the edges of the PULSE sources they replace, a triangle wave clipped by a smooth limiter that rounds each corner over about 5 ps. bias_gen takes 20 uA into iref and feeds both slices and the receivers. clock_wires loads the receiver and interpolator outputs as in the lane. phase_interp drives the real sampler bank, whose outputs carry 10 fF and a kit latch and whose cki and ckq carry 25 fF and an inv_1, as in the sampler testbench. Each line is driven through 1 kohm.
 
 The code steps from 0 to 63 with the Q slice at code + 16, 2 ns a code, and code 0 comes again at the end. Each code is read in the 1 ns window that starts 1 ns after its lines change. The phase is the rising crossing of the differential output against the bench I clock, and the slope is taken at both crossings from points 10 ps either side. INL is against 5.625 degrees a code with the mean removed, and the smallest step includes 63 to 0. A sign changes at the end of its boundary code, 100 ps before the next code brings the first unit in, as the logic orders it. Away from the boundary codes a slice settles within 0.1 degree about 1.5 ns after a one-code step, and the second reading of code 0 checks the slowest case (section 5).
 
 The pi_boundary testbench uses the same clocks, bias and loads. The I code walks up from 63 to 49 and at each boundary b goes from b - 1 to b + 1, back to b - 1 and on up, while the Q code follows at code + 16. That is 78 updates 1.7 ns apart, so they land at ten different phases of the 1 GHz clock. Every rising crossing of both outputs is taken, a cycle's step is how far its period differs from 1 ns, and a period under 0.5 ns or over 1.5 ns or a missing or extra falling crossing counts as an extra crossing.
 
-Each code costs two clock periods of simulation, one to settle and one to read. A one-period hold would read some codes from the first crossing after the step, as little as 0.5 ns after it, which a scratch walk at tt with 5 ns between updates showed to be up to 0.6 degree away from the settled phase. Code 0 read again after the turn agrees within 0.11 degree at tt and ff_cold. It is 0.41 degree off at ss_hot, where the step 63 to 0 takes the last unit out of the Q pair and the tail returns to its idle level more slowly. That step is the slowest to settle, and the same lag at the other boundary codes is well inside the INL margin.
+Each code costs two clock periods of simulation, one to settle and one to read. A one-period hold would read some codes from the first crossing after the step, as little as 0.5 ns after it, which a scratch walk at tt with 5 ns between updates showed to be up to 0.6 degree away from the settled phase. Code 0 read again after the turn agrees within 0.14 degree at tt and ff_cold. It is 0.48 degree off at ss_hot, where the step 63 to 0 takes the last unit out of the Q pair and the tail returns to its idle level more slowly. That step is the slowest to settle, and the same lag at the other boundary codes is well inside the INL margin.
 
-The cost of each run is listed below. Every run had one core to itself on a shared eight-core machine; the ss_hot and ff_cold runs of pi_boundary shared it with more runs than cores, and only their wall time was recorded.
+Both testbenches run with a 20 ps step cap and keep only the vectors their figures read. Against the same deck with PULSE clocks and a 10 ps cap, the pi figures at tt and ss_cold moved by at most 0.05 degree for every angle, 1.1 mV for the least swing, 0.006 mV/ps for the least slope and 0.2 mV for the common mode. Code by code a phase moved by at most 0.3 degree and a swing fell by at most 8.3 mV, because points 20 ps apart miss the top of the peaks. The pi_boundary figure moved by 0.04 degree at tt. doc/notes/pi-bench-cost.md records where the time went.
 
-| Testbench | Corner | Simulated time (ns) | Wall time | CPU time |
-|---|---|---|---|---|
-| pi | tt | 138 | 12 min 5 s | 11 min 56 s |
-| pi | ss_hot | 138 | 12 min 30 s | 12 min 20 s |
-| pi | ss_cold | 138 | 12 min 34 s | 12 min 29 s |
-| pi | ff_cold | 138 | 12 min 33 s | 12 min 31 s |
-| pi_boundary | tt | 140.6 | 11 min 43 s | 11 min 31 s |
-| pi_boundary | ss_cold | 140.6 | 12 min 7 s | 11 min 47 s |
-| pi_boundary | ss_hot | 140.6 | 18 min 30 s | |
-| pi_boundary | ff_cold | 140.6 | 20 min 55 s | |
+The cost of each run is listed below. Every run used one core of a shared eight-core machine under `signoff sim`, with other runs beside it, and the CPU time is the sum of user and system time. The runs marked before are of the previous decks with the wire estimates placed.
 
-Both testbenches spend 4.9 to 5.4 s of CPU a simulated nanosecond. The two slices hold 234 transistor instances of the deck, and the clocking level, bias_gen and the clocked sampler bank with its loads hold the rest.
+| Testbench   | Corner  | Deck   | Simulated time (ns) | Wall time   | CPU time   |
+|-------------|---------|--------|---------------------|-------------|------------|
+| pi          | tt      | before | 138.1               | 8 min 56 s  | 8 min 55 s |
+| pi          | ss_cold | before | 138.1               | 9 min 12 s  | 9 min 10 s |
+| pi_boundary | tt      | before | 140.6               | 12 min 17 s | 9 min 27 s |
+| pi          | tt      | now    | 138.1               | 4 min 29 s  | 4 min 18 s |
+| pi          | ss_hot  | now    | 138.1               | 4 min 29 s  | 4 min 28 s |
+| pi          | ss_cold | now    | 138.1               | 4 min 23 s  | 4 min 11 s |
+| pi          | ff_cold | now    | 138.1               | 6 min 40 s  | 6 min 39 s |
+| pi_boundary | tt      | now    | 140.6               | 5 min 23 s  | 4 min 13 s |
+| pi_boundary | ss_cold | now    | 140.6               | 4 min 44 s  | 4 min 44 s |
+
+The pi runs now take 7331 to 7428 time points and 36,000 to 47,000 Newton iterations, the most at ff_cold. The two slices hold 234 transistor instances of the deck, and the clocking level, bias_gen and the clocked sampler bank with its loads hold the rest and most of the cost.
 
 ## 7. Verification status
 
-The pi and pi_boundary testbenches were run at each of the four corners, all on the same slice schematic with estimated wire loads. The pi runs and the pi_boundary runs at ss_hot and ff_cold include the converters' last change (a larger tail current, 15.4 fF of clock load at tt instead of 14.3 fF), and the pi_boundary runs at tt and ss_cold were made before it. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
+The pi testbench was run on this revision at the four corners and the pi_boundary testbench at tt and ss_cold, all on the slice schematic with the wire estimates of clock_wires. The pi_boundary runs at ss_hot and ff_cold are from an earlier revision without the wire estimates and were not repeated. No mismatch was simulated, so the INL and steps above are systematic only, and the unit-to-unit mismatch of MT sets the random part. The slice has no layout yet. The slice's own enable was not exercised by a testbench: en low opens RB, pulls the unit and bleed mirrors off and leaves the outputs at vdd through RL.
 
-The output swing is 0.8 to 1.75 Vppd over the codes and corners, and the common mode stays within the converters' 1.2 to 1.5 V. The converters have been exercised with these swings as the load of the two testbenches above, in the sampler testbench at tt and ss_cold and in the lane run at the four corners.
+The output swing is 0.70 to 1.60 Vppd over the codes and corners, and the common mode stays within the converters' 1.2 to 1.5 V. The converters have been exercised with these swings as the load of the two testbenches above, in the sampler testbench at tt and ss_cold and in the lane run at the four corners.
