@@ -197,7 +197,7 @@ xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 set num_threads=1
 
 * A 20 ps step cap halves the time points of a 10 ps run. Against one it
-* moved a code's phase by at most 0.3 degree and its swing by at most 8 mV,
+* moved a code's phase by at most 0.3 degree and its swing by at most 8.3 mV,
 * and the printed figures by far less. Only the outputs and the slices'
 * supply are kept, because the figures read nothing else.
 save pii_p pii_n piq_p piq_n vpi#branch
