@@ -85,7 +85,7 @@ xlref clk_ref 0 0 vdd vdd clk_ref_root sky130_fd_sc_hd__clkbuf_4
 * where its pair is empty, just before the next code brings the first unit
 * in. Each line is driven through 1 kohm, about the output resistance of the
 * logic's flops. The lines stay PULSE sources: with their breakpoints the run
-* takes only 7 % more time points than its step cap alone would give.
+* takes only about 7 % more time points than its step cap alone would give.
 vthi0  sthi0  0 pulse(0 {vdd} {tstart+1*tcode-tl/2} {tl} {tl} {31*tcode-tl} {32*tcode})
 vthi1  sthi1  0 pulse(0 {vdd} {tstart+2*tcode-tl/2} {tl} {tl} {29*tcode-tl} {32*tcode})
 vthi2  sthi2  0 pulse(0 {vdd} {tstart+3*tcode-tl/2} {tl} {tl} {27*tcode-tl} {32*tcode})

@@ -126,10 +126,11 @@ The cost of each run is listed below. Every run used one core of a shared eight-
 | pi          | ss_hot  | now    | 138.1               | 4 min 29 s  | 4 min 28 s |
 | pi          | ss_cold | now    | 138.1               | 4 min 23 s  | 4 min 11 s |
 | pi          | ff_cold | now    | 138.1               | 6 min 40 s  | 6 min 39 s |
+| pi          | ff_cold | now    | 138.1               | 5 min 57 s  | 5 min 57 s |
 | pi_boundary | tt      | now    | 140.6               | 5 min 23 s  | 4 min 13 s |
 | pi_boundary | ss_cold | now    | 140.6               | 4 min 44 s  | 4 min 44 s |
 
-The pi runs now take 7331 to 7428 time points and 36,000 to 47,000 Newton iterations, the most at ff_cold. The two slices hold 234 transistor instances of the deck, and the clocking level, bias_gen and the clocked sampler bank with its loads hold the rest and most of the cost.
+The pi runs now take 7331 to 7428 time points and 36,000 to 47,000 Newton iterations, the most at ff_cold, the one corner over 5 CPU minutes. Its two runs gave the same figures. The two slices hold 234 transistor instances of the deck, and the clocking level, bias_gen and the clocked sampler bank with its loads hold the rest.
 
 ## 7. Verification status
 

@@ -33,8 +33,8 @@ to settle and a 1 ns window for its swing, common mode and both crossings,
 because a one-period hold reads some codes 0.5 ns after their step. The 8 ns
 start, the second reading of code 0 and the sampler bank as the load are
 unchanged. The 36 line sources stay PULSE sources, because with their
-breakpoints the run has only 7 % more time points than the 20 ps cap alone
-would give.
+breakpoints the run has only 6 to 8 % more time points than the 20 ps cap
+alone would give.
 
 The full runs before and after at tt and ss_cold are compared below, with
 the figures the bench prints.
@@ -61,8 +61,9 @@ code the phase moved by at most 0.16 degree at tt and 0.30 degree at
 ss_cold, the slope by at most 0.036 mV/ps, and the swing fell by up to
 8.3 mV, because points 20 ps apart miss the top of the peaks. The least
 swing falls at a code whose peaks are flat, so that figure moved little.
-At ss_hot the run took 269 s and at ff_cold 399 s, with 22 % more
-iterations than at tt. The ff_cold run is over the 5-minute aim.
+At ss_hot the run took 269 s. At ff_cold two runs took 399 s and 357 s,
+with 22 % more iterations than at tt and a dynamic gmin stepping at the
+operating point, so that corner stays over the 5-minute aim.
 
 The pi_boundary bench took the same clocks, step cap and saved vectors. At
 tt its CPU fell from 567 s to 253 s, and max_step_deg went from 7.74 to 7.70
