@@ -8,8 +8,8 @@ everywhere, so its cost was the number of time points times 4 to 5 Newton
 iterations at each, and every iteration evaluates each transistor of the
 clocking level, both slices and the clocked sampler bank.
 
-Short runs of the first 12 codes at tt (32.1 ns, schematic) separated the
-causes, as listed below. Their CPU times moved by about 15 % with the load
+Short runs of scratch copies of the deck, cut to the first 12 codes at tt
+(32.1 ns, schematic), separated the causes, as listed below. Their CPU times moved by about 15 % with the load
 of the shared machine, so the iteration counts are the better measure.
 
 | Run                                              | Time points | Iterations | CPU (s) |
