@@ -122,9 +122,9 @@ The cost of each run is listed below. Every run used one core of a shared eight-
 | pi          | tt      | before | 138.1               | 8 min 56 s  | 8 min 55 s |
 | pi          | ss_cold | before | 138.1               | 9 min 12 s  | 9 min 10 s |
 | pi_boundary | tt      | before | 140.6               | 12 min 17 s | 9 min 27 s |
-| pi          | tt      | now    | 138.1               | 4 min 29 s  | 4 min 18 s |
+| pi          | tt      | now    | 138.1               | 4 min 23 s  | 4 min 11 s |
 | pi          | ss_hot  | now    | 138.1               | 4 min 29 s  | 4 min 28 s |
-| pi          | ss_cold | now    | 138.1               | 4 min 23 s  | 4 min 11 s |
+| pi          | ss_cold | now    | 138.1               | 4 min 29 s  | 4 min 18 s |
 | pi          | ff_cold | now    | 138.1               | 6 min 40 s  | 6 min 39 s |
 | pi          | ff_cold | now    | 138.1               | 5 min 57 s  | 5 min 57 s |
 | pi_boundary | tt      | now    | 140.6               | 5 min 23 s  | 4 min 13 s |

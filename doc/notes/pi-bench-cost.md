@@ -53,7 +53,7 @@ the figures the bench prints.
 | idd_slice_ma   | 1.476     | 1.476    | 1.230          | 1.230         |
 | time points    |           | 7428     |                | 7382          |
 | iterations     |           | 38249    |                | 40535         |
-| CPU (s)        | 535       | 258      | 550            | 251           |
+| CPU (s)        | 535       | 251      | 550            | 258           |
 
 The printed figures agree within 0.05 degree for every angle, 1.1 mV for
 the swing, 0.006 mV/ps for the slope and 0.2 mV for the common mode. Code by
