@@ -59,11 +59,10 @@ The printed figures agree within 0.05 degree for every angle, 1.1 mV for
 the swing, 0.006 mV/ps for the slope and 0.2 mV for the common mode. Code by
 code the phase moved by at most 0.16 degree at tt and 0.30 degree at
 ss_cold, the slope by at most 0.036 mV/ps, and the swing fell by up to
-8.3 mV, because points 20 ps apart miss the top of the peaks. The least
-swing falls at a code whose peaks are flat, so that figure moved little.
-At ss_hot the run took 269 s. At ff_cold two runs took 399 s and 357 s,
-with 22 % more iterations than at tt and a dynamic gmin stepping at the
-operating point, so that corner stays over the 5-minute aim.
+8.3 mV, because points 20 ps apart miss the top of the peaks. At ss_hot
+the run took 269 s. At ff_cold two runs took 399 s and 357 s, over the
+5-minute aim, with 22 % more iterations than at tt and a dynamic gmin
+stepping at the operating point.
 
 The pi_boundary bench took the same clocks, step cap and saved vectors. At
 tt its CPU fell from 567 s to 253 s, and max_step_deg went from 7.74 to 7.70
