@@ -170,13 +170,29 @@ def far_end(bits):
     ])
 
 
+def trapezoid(delay):
+    """Unit trapezoid (-1 to 1) with the timing of PULSE(-1 1 delay CLOCK_EDGE CLOCK_EDGE ...), as a B-source expression.
+
+    A triangle wave clamped at its peaks has no corners in time for ngspice to
+    break at. The delay must be below half a period less an edge.
+    """
+    if not 0 <= delay < CLOCK_PERIOD / 2 - CLOCK_EDGE:
+        raise DeckError(f"a clock delay of {delay:.3e} s leaves the trapezoid unlike the PULSE it replaces")
+    centre = delay + CLOCK_EDGE / 2 + CLOCK_PERIOD / 4
+    cycle = f"(time - {centre:.4e}) / {CLOCK_PERIOD:.3e} + 0.5"
+    triangle = f"1 - 4 * abs({cycle} - floor({cycle}) - 0.5)"
+    return f"max(-1, min(1, {CLOCK_PERIOD / (2 * CLOCK_EDGE):g} * ({triangle})))"
+
+
 def bench_clocks():
-    high, low = CLOCK_CM + CLOCK_SWING / 2, CLOCK_CM - CLOCK_SWING / 2
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    # PULSE corners put a breakpoint every 125 ps, which cost a third of the
+    # lane's Newton iterations, so the clocks are B-sources.
+    half = CLOCK_SWING / 2
     lines = ["* quadrature bench clocks, 50 ohm per side"]
     for name, delay in (("i", 0.0), ("q", CLOCK_PERIOD / 4)):
-        lines += [f"vck_{name}_p ck_{name}_ps 0 PULSE({low} {high} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.3e})",
-                  f"vck_{name}_n ck_{name}_ns 0 PULSE({high} {low} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.3e})",
+        shape = trapezoid(delay)
+        lines += [f"bck_{name}_p ck_{name}_ps 0 v = {CLOCK_CM} + {half:g} * {shape}",
+                  f"bck_{name}_n ck_{name}_ns 0 v = {CLOCK_CM} - {half:g} * {shape}",
                   f"rck_{name}_p ck_{name}_ps ck_{name}_p 50",
                   f"rck_{name}_n ck_{name}_ns ck_{name}_n 50"]
     return "\n".join(lines)

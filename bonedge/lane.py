@@ -256,7 +256,9 @@ def main(argv=None):
             print(f"note: trim code {trim} given on the command line")
 
         # Model steps: block runs at this corner, then the pulse response
-        parameters, _ = block_parameters(setup, trim, log=lambda text: print(f"note: {text}"))
+        parameters, block_cpu = block_parameters(setup, trim)
+        for deck, cpu in block_cpu.items():
+            print(f"block_cpu_{deck}_s = {cpu:.1f}")
         setup.aperture = dict(parameters.aperture)
         print(f"note: sampling instants are the slicer clock-pin crossings plus the apertures of this corner's sweep at code {APERTURE_CODE}")
         for slicer, value in setup.aperture.items():

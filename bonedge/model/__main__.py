@@ -210,7 +210,9 @@ def main(argv=None):
             line("cal_fail", int(result.fail))
             line("cal_timed_out", int(result.timed_out))
             line("trim_rdiff_ohm", max(result.rdiff_ohm, key=lambda value: abs(value - 100.0)))
-            parameters, _ = block_parameters(setup, trim)
+            parameters, block_cpu = block_parameters(setup, trim)
+            for deck, cpu in block_cpu.items():
+                line(f"block_cpu_{deck}_s", cpu, 4)
             finished = resource.getrusage(resource.RUSAGE_CHILDREN)
             line("block_cpu_s", finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime, 4)
             saved = setup.folder / "parameters.json"

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -31,6 +30,7 @@ APERTURE_SWING = 0.05     # differential step, V, through the data source resist
 APERTURE_EDGE  = 20e-12
 APERTURE_CODE  = 0
 DATA_SOURCE_R  = 200
+APERTURE_READ  = 100e-12  # run time kept after the last decision is read
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +186,7 @@ def phase_table(setup, codes, name):
         *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
         f".tran {decks.TIME_STEP:.0e} {stop:.4e}",
         decks.waveform_output(f"{name}.txt", decks.probe_names())])
-    decks.simulate(setup, name, body, [f"{name}.txt"])
+    _, cpu = decks.simulate(setup, name, body, [f"{name}.txt"])
     wave = spiceio.read_wrdata(setup.folder / f"{name}.txt", decks.probe_names())
     table = {}
     for slicer, node in decks.SLICER_CLOCKS.items():
@@ -199,7 +199,7 @@ def phase_table(setup, codes, name):
                 raise decks.DeckError(f"slicer {slicer} saw no clock edge at code {code}")
             phases[code] = measure.circular_median(window, CLOCK_PERIOD)
         table[slicer] = phases
-    return table
+    return table, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -232,6 +232,11 @@ def aperture_data(phases):
     return points
 
 
+def aperture_stop(phases):
+    """End of the sweep run: the last decision is read half a period after its clock edge."""
+    return TABLE_START + (APERTURE_COUNT - 1) * CLOCK_PERIOD + max(phases.values()) + CLOCK_PERIOD / 2 + APERTURE_READ
+
+
 def measure_aperture(setup, phases):
     """Sampling instant of each slicer after its clock-pin crossing.
 
@@ -239,7 +244,7 @@ def measure_aperture(setup, phases):
     growing by APERTURE_STEP a cycle. A slicer reads the new level while the
     step comes before its sampling instant and the old one after it.
     """
-    stop = TABLE_START + (APERTURE_COUNT + 1) * CLOCK_PERIOD
+    stop = aperture_stop(phases)
     points = aperture_data(phases)
     half = APERTURE_SWING / 4
     probes = decks.probe_names() + ["v(din_p)", "v(din_n)", *[f"v({slicer})" for slicer in decks.SLICER_CLOCKS]]
@@ -257,9 +262,9 @@ def measure_aperture(setup, phases):
         *[f"cload_{node} {node} 0 10f" for node in ("d0", "d1", "e0", "e1")],
         f".tran {decks.TIME_STEP:.0e} {stop:.4e}",
         decks.waveform_output("aperture.txt", probes)])
-    decks.simulate(setup, "aperture", body, ["aperture.txt"])
+    _, cpu = decks.simulate(setup, "aperture", body, ["aperture.txt"])
     wave = spiceio.read_wrdata(setup.folder / "aperture.txt", probes)
-    return aperture_figures(wave, setup.vdd, phases)
+    return aperture_figures(wave, setup.vdd, phases), cpu
 
 
 def aperture_figures(wave, vdd, phases):
@@ -304,15 +309,14 @@ def flip_point(offsets, new_level, name):
 # All blocks
 # ------------------------------------------------------------------------------
 
-def block_parameters(setup, trim, log=print):
-    """Model parameters from this run's own block simulations at the set-up's corner."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        table_run = pool.submit(phase_table, setup, TABLE_CODES, "model_table")
-        (frequency, impedance, ratio), input_cpu = input_impedance(setup, trim)
-        (ctle_frequency, transfer, dc_input, dc_output), ctle_cpu = ctle_response(setup)
-        table = table_run.result()
+def block_parameters(setup, trim):
+    """Model parameters from this run's own block simulations at the set-up's corner,
+    and the CPU seconds of each deck."""
+    (frequency, impedance, ratio), input_cpu = input_impedance(setup, trim)
+    (ctle_frequency, transfer, dc_input, dc_output), ctle_cpu = ctle_response(setup)
+    table, table_cpu = phase_table(setup, TABLE_CODES, "model_table")
     phases = slice_tables(table)
-    aperture = measure_aperture(setup, {slicer: table[slicer][APERTURE_CODE] for slicer in SLICERS})
+    aperture, aperture_cpu = measure_aperture(setup, {slicer: table[slicer][APERTURE_CODE] for slicer in SLICERS})
 
     parameters = Parameters(
         corner=setup.corner, source=f"block simulations at {setup.corner}", trim=int(trim),
@@ -326,4 +330,4 @@ def block_parameters(setup, trim, log=print):
                f"in steps of {TABLE_CODES[1] - TABLE_CODES[0]}, periodic cubic spline between",
                f"apertures from a sweep at code {APERTURE_CODE}", "slicer offsets zero"])
     parameters.with_pulse()
-    return parameters.check(), {"input": input_cpu, "ctle": ctle_cpu}
+    return parameters.check(), {"input": input_cpu, "ctle": ctle_cpu, "table": table_cpu, "aperture": aperture_cpu}
