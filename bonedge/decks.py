@@ -171,10 +171,10 @@ def far_end(bits):
 
 
 def trapezoid(delay):
-    """Unit trapezoid (-1 to 1) with the timing of PULSE(-1 1 delay CLOCK_EDGE CLOCK_EDGE ...), as a B-source expression.
+    """B-source expression of a -1 to 1 trapezoid timed as PULSE(-1 1 delay CLOCK_EDGE CLOCK_EDGE ...).
 
-    A triangle wave clamped at its peaks has no corners in time for ngspice to
-    break at. The delay must be below half a period less an edge.
+    A clamped triangle wave gives ngspice no breakpoints. The delay must stay
+    below half a period less an edge.
     """
     if not 0 <= delay < CLOCK_PERIOD / 2 - CLOCK_EDGE:
         raise DeckError(f"a clock delay of {delay:.3e} s leaves the trapezoid unlike the PULSE it replaces")
@@ -185,8 +185,8 @@ def trapezoid(delay):
 
 
 def bench_clocks():
-    # PULSE corners put a breakpoint every 125 ps, which cost a third of the
-    # lane's Newton iterations, so the clocks are B-sources.
+    # Written as B-sources because the corners of two PULSE clocks are a
+    # breakpoint every 125 ps and cost about a quarter of the lane's iterations.
     half = CLOCK_SWING / 2
     lines = ["* quadrature bench clocks, 50 ohm per side"]
     for name, delay in (("i", 0.0), ("q", CLOCK_PERIOD / 4)):
