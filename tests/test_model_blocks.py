@@ -2,6 +2,7 @@
 # test_model_blocks.py  Known answers for the model's block runs
 # ------------------------------------------------------------------------------
 
+import json
 import subprocess
 import sys
 from types import SimpleNamespace
@@ -140,18 +141,18 @@ def test_phase_table_fails_without_a_clock(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_benches_below_the_lane_do_not_import_it():
-    code = ("import sys, bonedge.decks, bonedge.calibration, bonedge.model, bonedge.model.blocks; "
-            "print(sorted(name for name in sys.modules if name.startswith('bonedge')))")
-    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
-    loaded = eval(result.stdout)
+    code = ("import json, sys, bonedge.decks, bonedge.calibration, bonedge.model, bonedge.model.blocks; "
+            "print(json.dumps([name for name in sys.modules if name.startswith('bonedge')]))")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True, cwd=decks.ROOT)
+    loaded = json.loads(result.stdout)
     assert "bonedge.decks" in loaded and "bonedge.model.blocks" in loaded
     assert "bonedge.lane" not in loaded
 
 
 def test_lane_imports_the_model_and_decks():
-    code = "import sys, bonedge.lane; print(sorted(name for name in sys.modules if name.startswith('bonedge')))"
-    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
-    loaded = eval(result.stdout)
+    code = "import json, sys, bonedge.lane; print(json.dumps([name for name in sys.modules if name.startswith('bonedge')]))"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True, cwd=decks.ROOT)
+    loaded = json.loads(result.stdout)
     assert {"bonedge.decks", "bonedge.model.blocks", "bonedge.calibration"} <= set(loaded)
 
 
