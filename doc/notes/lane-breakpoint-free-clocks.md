@@ -46,6 +46,12 @@ other three clock pins moved by no more than 0.32 ps. The design review
 (finding S11) measured 32 % fewer iterations on an earlier revision of the
 deck. The difference between the two savings was not investigated.
 
+The whole lane bench at tt with the B-source clocks (`signoff sim
+signoff/lane.toml lane --corner tt --out build/sim/lane-tt`, commit 40b97fa,
+schematic) compared 296 PRBS7 bits with no error at code_i 1 and printed
+lane_cpu_s = 1522.7 over 340 bits, or 4.48 CPU seconds a bit, with other
+simulations sharing the machine. Only this corner was run.
+
 ## 2. Block decks
 
 The phase table and aperture decks of the model use the same clocks. The
