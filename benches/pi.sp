@@ -6,6 +6,7 @@ Phase interpolator phase, swing, slope and common mode over all codes
 .include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
 .include "spice/sampler_bank.spice"
+.include "spice/clock_wires.spice"
 
 * Each code is held for two clock periods and read in the 1 ns window that
 * starts tsettle after its lines change. One period would read some codes only
@@ -33,6 +34,8 @@ Phase interpolator phase, swing, slope and common mode over all codes
 .param ckcm   = 1.3
 .param ckhalf = 0.4
 .param tedge  = 100p
+.param tper   = 1n
+.param tquad  = 250p
 .csparam tref = {tedge/2}
 
 * ------------------------------------------------------------------------------
@@ -54,10 +57,17 @@ xlctle2 ib_ctle2 ib_ctle2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=
 * Bench clocks and receivers
 * ------------------------------------------------------------------------------
 
-vck_i_p sck_i_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
-vck_i_n sck_i_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 0    {tedge} {tedge} {0.5n-tedge} 1n)
-vck_q_p sck_q_p 0 pulse({ckcm-ckhalf} {ckcm+ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
-vck_q_n sck_q_n 0 pulse({ckcm+ckhalf} {ckcm-ckhalf} 250p {tedge} {tedge} {0.5n-tedge} 1n)
+* The bench clocks are breakpoint-free trapezoids with the edges of a PULSE:
+* a triangle wave clipped by a smooth limiter, the rising edge centred tedge/2
+* after its delay. A PULSE puts a breakpoint at each of its corners, eight a
+* nanosecond for the four clocks, and the step restarts from a tenth of its
+* size at each one.
+.func clip(x) {0.5*(sqrt((x+0.5)*(x+0.5) + 2.5e-3) - sqrt((x-0.5)*(x-0.5) + 2.5e-3))}
+.func clock(t, period, edge) {clip((0.25 - abs(t/period + 0.25 - floor(t/period + 0.25) - 0.5))*period/edge)}
+bck_i_p sck_i_p 0 v = ckcm + 2*ckhalf*clock(time - tedge/2, tper, tedge)
+bck_i_n sck_i_n 0 v = ckcm - 2*ckhalf*clock(time - tedge/2, tper, tedge)
+bck_q_p sck_q_p 0 v = ckcm + 2*ckhalf*clock(time - tquad - tedge/2, tper, tedge)
+bck_q_n sck_q_n 0 v = ckcm - 2*ckhalf*clock(time - tquad - tedge/2, tper, tedge)
 rck_i_p sck_i_p ck_i_p 50
 rck_i_n sck_i_n ck_i_n 50
 rck_q_p sck_q_p ck_q_p 50
@@ -72,8 +82,10 @@ xlref clk_ref 0 0 vdd vdd clk_ref_root sky130_fd_sc_hd__clkbuf_4
 
 * therm_i[j] is high for codes j+1 to 31-j of each half turn, and therm_q[j]
 * low for codes 16-j to 16+j. A sign changes at the end of the boundary code,
-* where its pair is empty, just before the next code brings the first unit in. Each line is driven through 1 kohm, about the
-* output resistance of the logic's flops.
+* where its pair is empty, just before the next code brings the first unit
+* in. Each line is driven through 1 kohm, about the output resistance of the
+* logic's flops. The lines stay PULSE sources: with their breakpoints the run
+* takes only about 7 % more time points than its step cap alone would give.
 vthi0  sthi0  0 pulse(0 {vdd} {tstart+1*tcode-tl/2} {tl} {tl} {31*tcode-tl} {32*tcode})
 vthi1  sthi1  0 pulse(0 {vdd} {tstart+2*tcode-tl/2} {tl} {tl} {29*tcode-tl} {32*tcode})
 vthi2  sthi2  0 pulse(0 {vdd} {tstart+3*tcode-tl/2} {tl} {tl} {27*tcode-tl} {32*tcode})
@@ -153,6 +165,9 @@ xpi cki_p cki_n ckq_p ckq_n
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
 + ib_pi_i ib_pi_q en pii_p pii_n piq_p piq_n vdd_pi 0 phase_interp
 
+* route estimates on the receiver and interpolator outputs, as in the lane
+xwires cki_p cki_n ckq_p ckq_n pii_p pii_n piq_p piq_n 0 clock_wires
+
 * ------------------------------------------------------------------------------
 * Sampler bank and its loads, as in the sampler bench
 * ------------------------------------------------------------------------------
@@ -180,7 +195,13 @@ xld_ckq ckq 0 0 vdd vdd q_ckq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 10p $&tstop
+
+* A 20 ps step cap halves the time points of a 10 ps run. Against one it
+* moved a code's phase by at most 0.3 degree and its swing by at most 8.3 mV,
+* and the printed figures by far less. Only the outputs and the slices'
+* supply are kept, because the figures read nothing else.
+save pii_p pii_n piq_p piq_n vpi#branch
+tran 20p $&tstop
 
 let di = v(pii_p) - v(pii_n)
 let dq = v(piq_p) - v(piq_n)
@@ -364,6 +385,7 @@ echo "cm_max_v = $&cm_max_v"
 echo "dq_spacing_deg = $&dq_spacing_deg"
 echo "settle_deg = $&settle_deg"
 echo "idd_slice_ma = $&idd_slice_ma"
+rusage totiter tranpoints
 .endc
 
 .end
