@@ -23,12 +23,15 @@ from bonedge.spiceio import read_wrdata
 # ------------------------------------------------------------------------------
 
 LENGTH         = 0.400      # m, trace
-EPSILON_EFF    = 4.0        # stripline, both modes
-Z_ODD          = 50.0       # ohm
-Z_EVEN         = 62.0       # ohm
+EPSILON_EFF    = 4.0        # stripline, both modes, at DIELECTRIC_AT
+Z_ODD          = 50.0       # ohm, at DIELECTRIC_AT
+Z_EVEN         = 62.0       # ohm, at DIELECTRIC_AT
 R_DC           = 20.0       # ohm/m, each line
 SKIN           = 1.22e-2    # ohm/(m sqrt(Hz)), roughness included
-LOSS_TANGENT   = 0.022
+LOSS_TANGENT   = 0.022      # at DIELECTRIC_AT
+DIELECTRIC_AT  = 1e9        # Hz
+DEBYE_LOW      = 1e3        # Hz, lowest pole of the wideband Debye dielectric
+DEBYE_HIGH     = 1e12       # Hz, highest pole
 
 VIA_L          = 0.30e-9    # H, barrel
 VIA_C          = 0.40e-12   # F, pad and antipad
@@ -54,11 +57,14 @@ PULSE_STEP     = 2e-12      # s
 PULSE_POINTS   = 1 << 17    # 262 ns, so the skin tail has died before it wraps
 PULSE_STOP     = 15e-9      # s, transient
 
+LEAD_SPAN      = 2          # UI compared before the arrival
 SPAN           = 20         # UI compared after the arrival
 TAIL_START     = 3          # UI after the peak
+PRECURSORS     = 2          # cursors checked before the main one
 TIMING_LIMIT   = 10e-12     # s, 50 % crossing
 PEAK_LIMIT     = 0.02       # of the peak
 MAIN_LIMIT     = 0.03       # of the peak, any instant before the tail
+CURSOR_LIMIT   = 0.01       # of the peak, each precursor
 TAIL_LIMIT     = 0.005      # of the peak, any instant in the tail
 TAIL_SUM_LIMIT = 0.02       # of the tail's own sum
 
@@ -109,6 +115,23 @@ def skin_impedance(freq):
     return R_DC * np.sqrt(1 + 1j * freq / corner)
 
 
+def debye_shape(freq):
+    return (np.log10((DEBYE_HIGH + 1j * freq) / (DEBYE_LOW + 1j * freq))
+            / np.log10(DEBYE_HIGH / DEBYE_LOW))
+
+
+# A loss tangent held constant over frequency is not causal: the trace's pulse
+# then rises well before the earliest arrival and shows a precursor twice the
+# real one. The wideband Debye (Djordjevic-Sarkar) form keeps EPSILON_EFF and
+# LOSS_TANGENT at DIELECTRIC_AT and lets the permittivity fall with frequency
+# as causality requires.
+def permittivity(freq):
+    """Complex relative permittivity, EPSILON_EFF (1 - j LOSS_TANGENT) at DIELECTRIC_AT."""
+    at = debye_shape(DIELECTRIC_AT)
+    spread = -EPSILON_EFF * LOSS_TANGENT / at.imag
+    return EPSILON_EFF - spread * at.real + spread * debye_shape(np.asarray(freq, dtype=float))
+
+
 # Written with sinh(gamma) / gamma so that DC, where the shunt admittance is
 # zero, gives the plain series resistance.
 def line_abcd(freq):
@@ -117,7 +140,7 @@ def line_abcd(freq):
     v = velocity()
     series = skin_impedance(freq) + 1j * omega * Z_ODD / v
     c_odd = 1 / (Z_ODD * v)
-    shunt = omega * c_odd * LOSS_TANGENT + 1j * omega * c_odd
+    shunt = 1j * omega * c_odd * permittivity(freq) / EPSILON_EFF
     gamma = np.sqrt(series * shunt) * LENGTH
     with np.errstate(divide="ignore", invalid="ignore"):
         shape = np.where(gamma == 0, 1.0, np.sinh(gamma) / gamma)
@@ -271,18 +294,20 @@ def from_loss_branches(pair_r, corners, delay, exact=False):
 
 
 # The fit is made on the pulse response rather than on S21, because a fit of
-# log S21 spent its freedom above 1 GHz and left the tail 60 % too large. The
-# tail after TAIL_START is weighted up, and the fit runs to twice the checked
-# span to hold the slow skin tail that the lane sees over its 170 ns. The pulse
-# has little energy above 2 GHz, so the loss at 1 GHz and, more loosely, over
-# BAND is held to the trace's to keep the edges.
+# log S21 spent its freedom above 1 GHz and left the tail 60 % too large. It
+# starts LEAD_SPAN before the arrival so that the precursors are fitted with
+# the rest. The tail after TAIL_START is weighted up, and the fit runs to twice
+# the checked span to hold the slow skin tail that the lane sees over its
+# 170 ns. The pulse has little energy above 2 GHz, so the loss at 1 GHz and,
+# more loosely, over BAND is held to the trace's to keep the edges.
 def fit_trace():
     """Fit the loss branches and the T line delay to the distributed trace's pulse."""
     freq = np.fft.rfftfreq(FIT_POINTS, FIT_STEP)
     time, target = pulse_response(trace_s21(freq), FIT_STEP, FIT_POINTS)
     peak = target.max()
     arrival = crossings(time, target, peak / 2, direction=1)[0]
-    window = (time >= arrival) & (time <= arrival + FIT_SPAN * UNIT_INTERVAL)
+    window = ((time >= arrival - LEAD_SPAN * UNIT_INTERVAL)
+              & (time <= arrival + FIT_SPAN * UNIT_INTERVAL))
     tail = time[window] >= time[target.argmax()] + TAIL_START * UNIT_INTERVAL
     weight = np.where(tail, TAIL_WEIGHT, 1.0) / peak
 
@@ -353,12 +378,13 @@ class PulseComparison:
     arrival: float            # s, reference's 50 % crossing
     shift: float              # s, 50 % crossing against the reference's
     peak_error: float         # of the reference peak
-    main_error: float         # worst from the arrival to the tail, of the peak
+    main_error: float         # worst from LEAD_SPAN before the arrival to the tail, of the peak
     main_time: float          # s after the reference peak
     tail_error: float         # worst in the tail, of the peak
     tail_time: float          # s after the reference peak
     tail_sum_error: float     # of the reference tail's sum
-    cursors: np.ndarray       # error at 1, 2, ... UI after the reference peak, of the peak
+    precursors: np.ndarray    # error at -PRECURSORS .. -1 UI from each main cursor, of the peak
+    cursors: np.ndarray       # error at 1, 2, ... UI after each main cursor, of the peak
     failures: list = field(default_factory=list)
 
     @property
@@ -371,22 +397,46 @@ def _worst(time, error, mask, peak_time):
     return float(error[mask][index]), float(time[mask][index] - peak_time)
 
 
+def main_cursor(time, voltage):
+    """Instant and value of a pulse's peak, from a parabola through the three samples around it."""
+    index, value = worst(voltage, "max")
+    if index == 0 or index == len(voltage) - 1:
+        return float(time[index]), value
+    before, after = voltage[index - 1], voltage[index + 1]
+    curvature = before - 2 * value + after
+    if not curvature < 0:
+        return float(time[index]), value
+    offset = 0.5 * (before - after) / curvature
+    step = 0.5 * (time[index + 1] - time[index - 1])
+    return float(time[index] + offset * step), float(value - 0.25 * (before - after) * offset)
+
+
+def cursor_values(time, voltage, first, last):
+    """Pulse at whole UIs from its own main cursor, cursors first .. last, of its main cursor."""
+    instant, value = main_cursor(time, voltage)
+    return sample(time, voltage, instant + UNIT_INTERVAL * np.arange(first, last + 1)) / value
+
+
+# Each pulse is sampled at whole UIs from its own main cursor, as an eye
+# centred on that pulse sees it, so a pure shift leaves the cursors alone and
+# only the 50 % crossing check sees it.
 def compare_pulse(time, voltage, reference_time, reference_voltage):
-    """Pulse response against a reference over SPAN unit intervals after its arrival."""
+    """Pulse response against a reference from LEAD_SPAN before its arrival to SPAN after."""
     peak_index, peak = worst(reference_voltage, "max")
     if not peak > 0:
         raise MeasurementError(f"reference peak {peak:.6g} V is not positive")
     peak_time = float(reference_time[peak_index])
     arrival = crossings(reference_time, reference_voltage, peak / 2, direction=1)[0]
+    start = arrival - LEAD_SPAN * UNIT_INTERVAL
     end = arrival + SPAN * UNIT_INTERVAL
 
     # Common grid
     reference_time = np.asarray(reference_time, dtype=float)
-    if reference_time[-1] < end:
-        raise MeasurementError(f"reference ends at {reference_time[-1]:.4g} s, "
-                               f"before the window's end at {end:.4g} s")
-    sample(time, voltage, [arrival - UNIT_INTERVAL, end])
-    inside = (reference_time >= arrival) & (reference_time <= end)
+    if reference_time[0] > start or reference_time[-1] < end:
+        raise MeasurementError(f"reference spans {reference_time[0]:.4g} to {reference_time[-1]:.4g} s, "
+                               f"not the window's {start:.4g} to {end:.4g} s")
+    sample(time, voltage, [start, end])
+    inside = (reference_time >= start) & (reference_time <= end)
     grid = reference_time[inside]
     reference = np.asarray(reference_voltage, dtype=float)[inside]
     measured = sample(time, voltage, grid)
@@ -408,13 +458,17 @@ def compare_pulse(time, voltage, reference_time, reference_voltage):
     tail_sum_error = float(np.trapezoid(measured[tail] - reference[tail], grid[tail])
                            / abs(np.trapezoid(reference[tail], grid[tail])))
 
+    # Cursors
+    own_main, _ = main_cursor(grid, measured)
+    reference_main, _ = main_cursor(grid, reference)
     count = int((end - peak_time) // UNIT_INTERVAL)
-    instants = peak_time + UNIT_INTERVAL * np.arange(1, count + 1)
-    cursors = (sample(time, voltage, instants)
-               - sample(reference_time, reference_voltage, instants)) / peak
+    offsets = UNIT_INTERVAL * np.concatenate([np.arange(-PRECURSORS, 0), np.arange(1, count + 1)])
+    errors = (sample(time, voltage, own_main + offsets)
+              - sample(reference_time, reference_voltage, reference_main + offsets)) / peak
+    precursors, cursors = errors[:PRECURSORS], errors[PRECURSORS:]
 
     comparison = PulseComparison(peak, arrival, shift, peak_error, main_error, main_time,
-                                 tail_error, tail_time, tail_sum_error, cursors)
+                                 tail_error, tail_time, tail_sum_error, precursors, cursors)
     checks = [
         ("50 % crossing moved", abs(shift), TIMING_LIMIT, 1e12, "ps"),
         ("peak off", abs(peak_error), PEAK_LIMIT, 100, "%"),
@@ -422,6 +476,8 @@ def compare_pulse(time, voltage, reference_time, reference_voltage):
         ("tail off", abs(tail_error), TAIL_LIMIT, 100, "% of the peak"),
         ("tail sum off", abs(tail_sum_error), TAIL_SUM_LIMIT, 100, "%"),
     ]
+    checks += [(f"cursor {number} off", abs(value), CURSOR_LIMIT, 100, "% of the peak")
+               for number, value in zip(range(-PRECURSORS, 0), precursors)]
     for label, found, limit, scale, unit in checks:
         if not found <= limit:
             comparison.failures.append(
@@ -526,7 +582,7 @@ def netlist(channel=None):
     self_l, mutual_l, ground_c, mutual_c = line_matrices()
     rule = "* " + "-" * 78
     lines = [
-        "* Generated by `python3 -m bonedge.channel`. Do not edit by hand.",
+        "* Generated by bonedge/channel.py (`python3 -m bonedge.channel`). Do not edit by hand.",
         rule,
         "* channel.spice  Differential board channel, coupled RLGC",
         rule,
@@ -535,6 +591,8 @@ def netlist(channel=None):
         f" C1g {ground_c * 1e12:.1f} pF/m, C12 {mutual_c * 1e12:.1f} pF/m",
         f"* loss {loss_db(1e9, channel)[0]:.2f} dB at 1 GHz, {loss_db(0.0, channel)[0]:.2f} dB at DC,"
         f" 50 ohm per side",
+        "* fitted to the pulse of the distributed trace (wideband Debye dielectric)",
+        f"* from {LEAD_SPAN} UI before its 50 % crossing to {FIT_SPAN} UI after it",
         "*",
         "* The T lines hold the trace's delay and coupling in modal form: one",
         "* odd-mode line per side over a floating node, and the common-mode line",
@@ -633,8 +691,10 @@ def report(comparison):
              f"{comparison.tail_time / UNIT_INTERVAL:+.2f} UI",
              f"tail sum        {comparison.tail_sum_error:+.2%}",
              "cursor errors, % of the peak"]
-    for number, error in enumerate(comparison.cursors, 1):
-        lines.append(f"  {number:2d} UI        {error * 100:+7.3f}")
+    numbered = [*zip(range(-PRECURSORS, 0), comparison.precursors),
+                *enumerate(comparison.cursors, 1)]
+    for number, error in numbered:
+        lines.append(f"  {number:+3d} UI       {error * 100:+7.3f}")
     lines.append("PASS" if comparison.passed else "FAIL: " + "; ".join(comparison.failures))
     return "\n".join(lines)
 
