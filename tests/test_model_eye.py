@@ -98,9 +98,53 @@ def test_waveform_of_a_triangle_pulse_and_the_held_first_bit():
         eye.linear_waveform(time, values, bits, [np.nan])
 
 
+def rc_pulse(time, tau):
+    """One-UI rectangular bit from t = 0 through a first-order low pass of unit DC gain."""
+    rising = 1 - np.exp(-np.clip(time, 0, UI) / tau)
+    falling = (np.exp(UI / tau) - 1) * np.exp(-np.maximum(time, UI) / tau)
+    return np.where(time < 0, 0.0, np.where(time < UI, rising, falling))
+
+
+@pytest.mark.parametrize("bits", [[1, 0, 0, 1, 1, 0, 1], [0, 1, 1, 0, 0, 1, 0]])
+def test_level_before_bit_0_holds_the_settled_value(bits):
+    # The stored pulse stops at 4 UI, where 2 % of a unit level's step is still
+    # to come, so the held level must come from the settled value given.
+    tau = 1.0 * UI
+    time = np.arange(0.0, 4 * UI, 0.1e-12)
+    instants = UI * np.array([0.25, 0.9, 1.5, 2.2, 3.1, 3.9])
+    levels = 2.0 * np.array(bits) - 1.0
+    expected = levels[0] + sum((level - levels[0]) * rc_pulse(instants - k * UI, tau)
+                               for k, level in enumerate(levels))
+    found = eye.linear_waveform(time, rc_pulse(time, tau), bits, instants, settled=1.0)
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert abs(found[0] - levels[0]) < 1e-6
+
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_model_waveform_starts_at_the_dc_divider(first):
+    # Far end 2 x 50 ohm, trace 2 x 8 ohm at DC, ideal 100 ohm termination
+    parameters = nominal()
+    divider = 100.0 / (100.0 + 2 * pulse.SOURCE_R + 2 * board.R_DC * board.LENGTH)
+    held = divider * abs(parameters.ctle_transfer[0]) * pulse.SWING
+    found = eye.waveform(parameters, [first, 1 - first, first], [0.5 * UI])[0]
+    assert found == pytest.approx((2 * first - 1) * held, rel=1e-6)
+
+
 # ------------------------------------------------------------------------------
 # Large-signal CTLE
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sweep", [
+    np.linspace(-1.0, 1.0, 201),
+    np.arange(-1.0, 1.0 + 1e-9, 0.01),
+    np.linspace(-0.995, 0.995, 200),
+])
+def test_slope_at_zero_is_centred(sweep):
+    # Slope 2 with a square-law bend: one-sided differences over two steps read 2.05 or 1.95.
+    output = 2.0 * sweep + 5.0 * sweep ** 2 + 0.1
+    assert ctle.slope_at_zero(sweep, output) == pytest.approx(2.0, rel=1e-9)
+    assert ctle.slope_at_zero(sweep, -output) == pytest.approx(-2.0, rel=1e-9)
+
 
 def test_compression_normalised_to_the_ac_gain():
     u = np.linspace(-1, 1, 201)

@@ -32,13 +32,23 @@ def design_transfer(freq):
 # ------------------------------------------------------------------------------
 
 def slope_at_zero(dc_input, dc_output):
-    """Small-signal slope of a DC sweep at zero input, from the two points around it."""
+    """Small-signal slope of a DC sweep at zero input, a centred difference.
+
+    The span either side is the distance to the nearer of the closest points
+    below and above zero, and the output is interpolated at both ends, so on a
+    sweep symmetric about zero the square-law part of the curve cancels.
+    """
     dc_input, dc_output = _sweep(dc_input, dc_output)
-    above = int(np.searchsorted(dc_input, 0.0, side="right"))
-    if above == 0 or above == dc_input.size:
+
+    # A simulator's sweep lands near zero rather than on it (1e-16 V, say), and
+    # such a point would shrink the span to nothing, so it is not taken as an end.
+    away = np.abs(dc_input) > 1e-3 * float(np.median(np.diff(dc_input)))
+    below, above = dc_input[away & (dc_input < 0)], dc_input[away & (dc_input > 0)]
+    if below.size == 0 or above.size == 0:
         raise MeasurementError("the DC sweep does not span zero input")
-    lower, upper = max(above - 2, 0), min(above + 1, dc_input.size - 1)
-    return float((dc_output[upper] - dc_output[lower]) / (dc_input[upper] - dc_input[lower]))
+    span = min(-below[-1], above[0])
+    ends = np.interp([-span, span], dc_input, dc_output)
+    return float((ends[1] - ends[0]) / (2 * span))
 
 
 def compression_curve(dc_input, dc_output, gain_low):

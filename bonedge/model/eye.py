@@ -25,11 +25,13 @@ def levels(bits):
 # Superposition
 # ------------------------------------------------------------------------------
 
-def linear_waveform(pulse_time, pulse_values, bits, time):
-    """sum_i b_i p(t - i UI), b = +1 or -1, bit 0 sent from t = 0.
+def linear_waveform(pulse_time, pulse_values, bits, time, settled=None):
+    """b_0 s + sum_i (b_i - b_0) p(t - i UI), b = +1 or -1, bit 0 sent from t = 0.
 
-    Bits before the first hold its level and bits after the last hold that
-    one, as the lane's far end does before and after its PWL.
+    The far end holds bit 0's level for ever before bit 0 and the last bit's
+    level after the last, as the lane's far end does around its PWL. `settled`
+    is the response s to a unit level held for ever, the stored pulse's area
+    over one UI when not given.
     """
     pulse_time = np.asarray(pulse_time, dtype=float)
     pulse_values = np.asarray(pulse_values, dtype=float)
@@ -37,6 +39,8 @@ def linear_waveform(pulse_time, pulse_values, bits, time):
     time = np.atleast_1d(np.asarray(time, dtype=float))
     if not np.all(np.isfinite(time)):
         raise MeasurementError("time holds NaN or infinity")
+    if settled is None:
+        settled = np.sum(pulse_values) * pulse_time_step(pulse_time) / UI
     start, span = pulse_time[0], pulse_time[-1] - pulse_time[0]
     taps = int(np.ceil(span / UI)) + 1
 
@@ -44,18 +48,13 @@ def linear_waveform(pulse_time, pulse_values, bits, time):
     index = newest[:, None] - np.arange(taps)[None, :]
     delay = time[:, None] - index * UI
     weight = np.interp(delay, pulse_time, pulse_values, left=0.0, right=0.0)
-    held = symbols[np.clip(index, 0, symbols.size - 1)]
-    total = np.sum(weight * held, axis=1)
+    change = np.where(index >= 0, symbols[np.clip(index, 0, symbols.size - 1)] - symbols[0], 0.0)
 
-    # Bits older than the window still hold the first level where they come
-    # before bit 0, through the part of the step response not yet settled.
-    before = index[:, -1] > 0
-    settled = np.sum(pulse_values) * pulse_time_step(pulse_time)
-    if np.any(~before):
-        oldest = index[~before, -1]
-        past = np.array([_early_sum(pulse_time, pulse_values, t, i) for t, i in zip(time[~before], oldest)])
-        total[~before] += symbols[0] * past
-    return total
+    # The level held before bit 0 enters at its settled value and is then
+    # moved by the steps from bit 0 on. Summing the held bits through a pulse
+    # cut off after its stored span instead drops the rest of its tail, which
+    # the lane's operating point holds in full.
+    return symbols[0] * settled + np.sum(weight * change, axis=1)
 
 
 def sample_uniform(values, start, step, time):
@@ -72,15 +71,16 @@ def pulse_time_step(pulse_time):
     return (pulse_time[-1] - pulse_time[0]) / (len(pulse_time) - 1)
 
 
-def _early_sum(pulse_time, pulse_values, t, oldest):
-    """Contribution of bits -inf .. oldest-1 at time t, per unit level, within the stored pulse."""
-    index = oldest - 1 - np.arange(int(np.ceil((pulse_time[-1] - pulse_time[0]) / UI)) + 2)
-    return float(np.sum(np.interp(t - index * UI, pulse_time, pulse_values, left=0.0, right=0.0)))
+def settled_level(parameters, channel=None):
+    """Slicer input for a unit far-end level held for ever, from the transfer at DC."""
+    transfer = pulse.slicer_transfer(np.zeros(1), parameters, channel or pulse.committed_channel())
+    return float(pulse.SWING * transfer[0].real)
 
 
 def waveform(parameters, bits, time):
     """The model's differential slicer input at absolute times for the far end's bits."""
-    linear = linear_waveform(parameters.pulse_time(), parameters.pulse, bits, time)
+    linear = linear_waveform(parameters.pulse_time(), parameters.pulse, bits, time,
+                             settled_level(parameters))
     return ctle.compress(parameters.curve(), linear)
 
 
