@@ -735,9 +735,14 @@ def main():
     if args.compare:
         with tempfile.TemporaryDirectory() as folder:
             time, voltage = simulate_pulse(output, folder)
-        comparison = compare_pulse(time, voltage, *trace_pulse())
+        trace = trace_pulse()
+        comparison = compare_pulse(time, voltage, *trace)
         print(f"ngspice pulse of {output.name} against the distributed trace")
         print(report(comparison))
+        print("cursors -2 .. +2, of each main cursor")
+        for label, pulse in (("netlist", (time, voltage)), ("trace", trace)):
+            values = " ".join(f"{value:+.4f}" for value in cursor_values(*pulse, -PRECURSORS, 2))
+            print(f"  {label:8s}      {values}")
         if not comparison.passed:
             raise SystemExit(1)
 

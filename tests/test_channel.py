@@ -117,6 +117,35 @@ def test_netlist_elements():
 
 
 # ------------------------------------------------------------------------------
+# Cursors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("heights", [[0.02, 0.1, 1.0, 0.4, 0.2], [0.1, 0.02, 1.0, 0.2, 0.4]])
+def test_cursor_values_of_separate_bumps(heights):
+    time = np.arange(0.0, 6e-9, 2e-12)
+    centre = 2e-9
+    voltage = sum(bump(time, centre + (k - 2) * UI, height, width=60e-12)
+                  for k, height in enumerate(heights))
+    assert channel.cursor_values(time, voltage, -2, 2) == pytest.approx(heights, abs=1e-9)
+
+
+def test_main_cursor_between_samples():
+    time = np.arange(0.0, 2e-9, 2e-12)
+    voltage = 0.3 * np.cos((time - 1.0007e-9) / 200e-12) ** 2 * (np.abs(time - 1.0007e-9) < 314e-12)
+    instant, value = channel.main_cursor(time, voltage)
+    assert instant == pytest.approx(1.0007e-9, abs=0.02e-12)
+    assert value == pytest.approx(0.3, rel=1e-5)
+
+
+def test_main_cursor_rejects_non_numbers():
+    time = np.arange(0.0, 1e-9, 2e-12)
+    voltage = np.sin(time / 1e-10)
+    voltage[10] = np.nan
+    with pytest.raises(MeasurementError):
+        channel.main_cursor(time, voltage)
+
+
+# ------------------------------------------------------------------------------
 # Pulse comparison, known answers
 # ------------------------------------------------------------------------------
 
