@@ -40,8 +40,9 @@ def slope_at_zero(dc_input, dc_output):
     """
     dc_input, dc_output = _sweep(dc_input, dc_output)
 
-    # A simulator's sweep lands near zero rather than on it (1e-16 V, say), and
-    # such a point would shrink the span to nothing, so it is not taken as an end.
+    # The simulator's sweep lands beside zero rather than on it (8.9e-16 V in
+    # the CTLE deck at tt), and such a point would shrink the span to nothing,
+    # so it is not taken as an end.
     away = np.abs(dc_input) > 1e-3 * float(np.median(np.diff(dc_input)))
     below, above = dc_input[away & (dc_input < 0)], dc_input[away & (dc_input > 0)]
     if below.size == 0 or above.size == 0:
