@@ -41,7 +41,7 @@ The check of the refitted netlist against the causal trace is given below, from 
 
 The loss at 1 GHz is 14.128 dB (channel bench at tt, `signoff sim signoff/lane.toml channel --corner tt`, this revision), against 14.114 dB for the ladder of main.
 
-The model was run at each corner on this revision with `signoff sim signoff/lane.toml model --corner CORNER` (runs model-tt, model-ss_hot, model-ss_cold and model-ff_cold), with the bench's thread pool replaced, through a Python site hook outside the repository, by one that runs each block deck in turn, so that one simulator ran at a time. Each run's block parameters were then replayed with `python3 -m bonedge.model --parameters`, with the pulse of another channel in place. The eyes at tt are listed below. The first row was replayed on the code of main and the others on this revision. All are model figures from schematic block runs (trim 15, lock code 3).
+The model was run at each corner on this revision with `signoff sim signoff/lane.toml model --corner CORNER` (runs model-tt, model-ss_hot, model-ss_cold and model-ff_cold), with the bench's thread pool replaced, through a Python site hook outside the repository, by one that runs each block deck in turn, so that one simulator ran at a time. Each run's block parameters were then replayed with `python3 -m bonedge.model --parameters`, with the pulse of the ladder of main in place, on the code of main. The trace rows take the same run's parameters through the model bench's own lock point, budgets and PRBS7 eye from a script, with the trace's S21 in place of the netlist's. The eyes at tt are listed below. All are model figures from schematic block runs (trim 15, lock code 3).
 
 | Channel in the model | Peak-distortion eye | PRBS7 eye |
 |---|---|---|
