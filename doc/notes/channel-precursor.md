@@ -63,4 +63,4 @@ The model rows that the channel moves are listed below for every corner, with th
 
 Tracking and errors after relock stay at 0 errors at every corner. The relock figure at ff_cold comes from the channel alone: the code of main with the refitted ladder also gives 60, and this revision's code with the ladder of main gives 121. The worst wake at ff_cold is now at -300 ppm after 150 word clocks of idle, and the wake at +300 ppm after 3000 word clocks that stayed near the anti-lock point no longer sets the figure. The loop's handling of that point is unchanged, so the margin rests on the eye's shape at that corner.
 
-The transistor lane was not run with the refitted ladder, so its eye, error and model agreement rows still stand on the ladder of main.
+The transistor lane was run once at tt with the refitted ladder (`signoff sim signoff/lane.toml lane --corner tt`, run lane-tt, this revision, schematic, block decks one at a time as above). It locked at code_i 3 with trim 15 and gave 0 errors in 296 bits, an eye of 630.6 mV and 0.731 UI at the data sampling instant, a model eye of 663.0 mV over the same bits and instants (5.14 % model agreement) and 13.21 pJ/bit, at 4.94 CPU seconds a bit. The project's results from the CI run of commit 8b004f2, on the ladder of main, were 620.6 mV, 0.708 UI and 5.27 % at code_i 2. The lane was not run at the other corners.
