@@ -63,7 +63,7 @@ def block_figures(parameters):
 
 def compression_figures(parameters, bits, time):
     curve = parameters.curve()
-    linear = eye.linear_waveform(parameters.pulse_time(), parameters.pulse, bits, time)
+    linear = eye.linear_waveform(parameters.pulse_time(), parameters.pulse, bits, time, eye.settled_level(parameters))
     peak = float(np.max(np.abs(linear)))
     compressed = float(np.abs(ctle.compress(curve, np.array([peak])))[0])
     return {"ctle_linear_peak_mv": peak * 1e3, "ctle_compressed_peak_mv": compressed * 1e3,

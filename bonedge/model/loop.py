@@ -92,6 +92,7 @@ class FrontEnd:
         self.curve = self.parameters.curve()
         self.eye = eye.peak_distortion_eye(self.pulse_time, self.pulse_values, self.curve)
         self.taps = int(np.ceil((self.pulse_time[-1] - self.pulse_time[0]) / UI)) + 1
+        self.settled = eye.settled_level(self.parameters)
         self.offsets = np.array([self.parameters.offset[slicer] for slicer in SLICERS])
 
         self.cycle = 0                  # local 1 GHz cycles so far
@@ -142,7 +143,11 @@ class FrontEnd:
         newest = np.floor((instants - start) / UI).astype(np.int64)
         index = newest[:, None] - np.arange(self.taps)[None, :]
         weight = eye.sample_uniform(self.pulse_values, start, step, instants[:, None] - index * UI)
-        linear = np.sum(weight * self.bit_levels(index), axis=1)
+
+        # The level held before bit 0 enters at its settled value, as in the
+        # eye's waveform, so the stored pulse's cut-off tail does not drop it.
+        first = self.bit_levels(np.zeros(1, dtype=np.int64))[0]
+        linear = first * self.settled + np.sum(weight * (self.bit_levels(index) - first), axis=1)
         return ctle.compress(self.curve, linear)
 
     def _advance_phases(self, lines_i, lines_q):
