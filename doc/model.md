@@ -17,19 +17,19 @@ The package is organised as below.
 | eye | superposition, the peak-distortion eye, the PRBS eye and the budget items |
 | loop | the front end, ee_vote, cdr_filter, pi_code, the sequencer timing and the runs behind the loop figures |
 
-`block_parameters(setup, trim)` runs the block simulations for a set-up of `bonedge.lane` and returns the parameters, and `waveform(parameters, bits, time)` gives the slicer input at absolute times for bits sent from t = 0, as the lane's far end sends them. The lane bench uses both.
+`block_parameters(setup, trim)` runs the block simulations for a set-up of `bonedge.decks` and returns the parameters, and `waveform(parameters, bits, time)` gives the slicer input at absolute times for bits sent from t = 0, as the lane's far end sends them. The lane bench uses both.
 
 ## 2. Parameters from the blocks
 
-Every parameter is taken from a deck that the run writes and simulates at its corner through the lane's set-up, with the corner's header and the leaf netlists. The decks are listed below with their CPU time at tt (run model, `signoff sim signoff/lane.toml model --corner tt`, schematic). At most two decks run at once, one thread each.
+Every parameter is taken from a deck that the run writes and simulates at its corner through the shared set-up of `bonedge.decks`, with the corner's header and the leaf netlists. The decks are listed below with their CPU time at tt (run model-tt, `signoff sim signoff/lane.toml model --corner tt`, schematic, with other runs on the machine). The decks run one after another, one thread each, and the bench prints the CPU of each.
 
 | Deck | Circuit | Gives | CPU at tt |
 |---|---|---|---|
 | calibration | the term bench's deck: term_cal in d_cosim against term_replica and cal_comparator, then the legs at the code found | trim code, Rdiff at the code | about 40 s |
-| input | rx_term with the CTLE, its bias and four slicers as load, AC 10 MHz to 4 GHz through a 100 ohm port at 1.2 V | differential input impedance, core over pad voltage | about 10 s |
-| ctle | CTLE driven at its core nodes at 1.2 V common mode, 30 fF per side and four slicers as load, AC 1 MHz to 20 GHz and a DC sweep of -1 to +1 V differential in 10 mV steps | small-signal transfer, DC transfer | about 15 s |
-| model_table | clock receivers, both interpolator slices and the sampler bank, one I code every 2.5 ns | phase of each slicer's clock pin at I codes 0, 4, 8 to 60 | about 4 minutes |
-| aperture | as model_table at code 0, with a small data step walked through each slicer's edge | sampling instant of each slicer after its clock pin | about 4 minutes |
+| input | rx_term with the CTLE, its bias and four slicers as load, AC 10 MHz to 4 GHz through a 100 ohm port at 1.2 V | differential input impedance, core over pad voltage | about 1.3 s |
+| ctle | CTLE driven at its core nodes at 1.2 V common mode, 30 fF per side and four slicers as load, AC 1 MHz to 20 GHz and a DC sweep of -1 to +1 V differential in 10 mV steps | small-signal transfer, DC transfer | about 6.7 s |
+| model_table | clock receivers, both interpolator slices, the clock-net wire estimates and the sampler bank, one I code every 2.5 ns | phase of each slicer's clock pin at I codes 0, 4, 8 to 60 | about 164 s |
+| aperture | as model_table at code 0, with a small data step walked through each slicer's edge | sampling instant of each slicer after its clock pin | about 111 s |
 
 The trim code is the one that term_cal finds against the replica and comparator at the corner, in the same deck as the lane's and the term bench's calibration, so the model and the lane see the same code. The slicers in the input and ctle decks are unclocked, as in the lane's own front-end run. The phase table is simulated at every fourth code, and the phase at the codes between is taken from a periodic cubic spline of the phase less the ideal code step, which follows an INL that repeats every quadrant within 1.5 ps (unit test). The E slicers' phases are stored against the Q slice's own code, so a Q slice that lags the I slice during a boundary step reads its own phase. The slicer offsets are taken as zero in the loop.
 
@@ -41,7 +41,7 @@ The far end sends one bit as a trapezoid of 1 UI at half height with 100 ps ramp
 
 The product is taken on a 2 ps grid of 2^17 points (262 ns) and brought to time by an inverse FFT, with the bit placed 2 ns into the record so that its precursors do not wrap. The pulse is kept from 2 UI before it first exceeds 10^-4 of its peak to 120 UI after the peak, on absolute time with bit 0 sent from 0 to 1 UI, so it lines up with the transistor lane. Measured responses are interpolated in log magnitude and linear phase. Below their first point the phase falls linearly to zero at DC, and above the last point a transfer follows the slope and group delay of its last decade, while the input impedance continues as the conductance and capacitance of its last point.
 
-The slicer input for a pattern is the sum over bits of b times the pulse delayed by the bit's slot, with b = +1 for a one and -1 for a zero. Bits before the first hold its level, as the lane's far end does from its operating point.
+The slicer input for a pattern is the sum over bits of b times the pulse delayed by the bit's slot, with b = +1 for a one and -1 for a zero. Bits before the first hold its level, as the lane's far end does from its operating point, so that level enters at its settled value s, the slicer input for a unit level held for ever from the transfer at DC, and the waveform is b_0 s plus the sum of (b_i - b_0) times the pulse delayed by slot i. The loop's front end takes the same form.
 
 ## 4. CTLE large-signal transfer
 
