@@ -34,5 +34,7 @@ first, which leaves the line at 0 V before bit 0, and then applies the
 CTLE's compression as the model does.
 
 These figures are from `signoff sim signoff/lane.toml lane --corner tt` on
-the schematic at this revision (trim 15, code_i 1): 0 errors in 256 bits,
-latency 21 bits, 0 wrong edge samples among 126 between equal bits.
+the schematic at commit 4088436, before the channel was refitted (trim 15,
+code_i 1): 0 errors in 256 bits, latency 21 bits, 0 wrong edge samples among
+126 between equal bits. The start-up difference of the model was read from
+the same run's waveforms.
