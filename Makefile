@@ -14,7 +14,7 @@ CROSSED    := term rx_input ctle slicer clocking pi demux sampler
 CROSSINGS  := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low
 CROSS_JOBS ?= 3
 
-.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews crossed plots clean
+.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews crossed plots cpu clean
 
 all: setup xschem channel rtl build/term_cal.vvp
 
@@ -106,6 +106,24 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
+
+# ------------------------------------------------------------------------------
+# CPU of each bench at one corner
+# ------------------------------------------------------------------------------
+
+# One run of each bench at the corner, nominal, timed with its children. The
+# sign-off gives each run one core; the lane's two transistor runs are the
+# exception. Logged under doc/runs/cpu.
+CPU_BENCHES := channel term rx_input ctle slicer sampler pi pi_boundary clocking demux logic model lane
+
+cpu: $(addprefix cpu-,$(CPU_BENCHES))
+
+cpu-%: all
+	@mkdir -p doc/runs/cpu build/cpu
+	@/usr/bin/time -f "$* $(CORNER): %e s wall, %U s user, %S s system" -o build/cpu/$*.time \
+	    signoff sim signoff/lane.toml $* --corner $(CORNER) --samples 0 -j 1 --out build/cpu/$* > build/cpu/$*.log 2>&1; \
+	    status=$$?; cat build/cpu/$*.log build/cpu/$*.time > doc/runs/cpu/$*.$(CORNER).txt; \
+	    echo "exit $$status" >> doc/runs/cpu/$*.$(CORNER).txt; cat build/cpu/$*.time
 
 # ------------------------------------------------------------------------------
 # Benches at one corner while designing
