@@ -333,15 +333,8 @@ def lane_figures(setup, runs, models=None, predicted=None):
 # ------------------------------------------------------------------------------
 
 def model_slicer_input(parameters, bits, time_axis):
-    """The model's slicer input for a far end at rest before bit 0.
-
-    The model's own waveform holds the first bit's level before t = 0. A bit
-    of each sign is put one UI ahead and the two linear sums are averaged,
-    which leaves the line at 0 V before bit 0, as in the runs.
-    """
-    shifted = np.asarray(time_axis, dtype=float) + UI
-    linear = sum(model_eye.linear_waveform(parameters.pulse_time(), parameters.pulse,
-                                           np.concatenate(([level], bits)), shifted) for level in (0, 1)) / 2
+    """The model's slicer input for a far end at rest before bit 0, as in the runs."""
+    linear = model_eye.rest_waveform(parameters.pulse_time(), parameters.pulse, bits, time_axis)
     return model_ctle.compress(parameters.curve(), linear)
 
 
@@ -459,6 +452,8 @@ def main(argv=None):
         parameters, block_cpu = block_parameters(setup, trim)
         for deck, cpu in block_cpu.items():
             print(f"block_cpu_{deck}_s = {cpu:.1f}")
+        print("note: the model's CTLE output carries the delay and gain fitted to a transient of the CTLE with clocked slicers")
+        print(f"ctle_large_signal_delay_ps = {parameters.ctle_delay * 1e12:.2f}\nctle_large_signal_gain = {parameters.ctle_gain:.4f}")
         setup.aperture = dict(parameters.aperture)
         print(f"note: sampling instants are the slicer clock-pin crossings plus the apertures of this corner's sweep at code {APERTURE_CODE}")
         for slicer, value in setup.aperture.items():

@@ -246,3 +246,67 @@ def test_read_table_good_and_garbled():
         blocks.read_table(CASES / "model_ac_good.txt", "v-sweep", ["h_re"])
     with pytest.raises(MeasurementError):
         blocks.read_table(CASES / "missing.txt", "frequency", ["h_re"])
+
+
+# ------------------------------------------------------------------------------
+# CTLE large-signal delay and gain
+# ------------------------------------------------------------------------------
+
+def two_tones(time, delay=0.0):
+    shifted = time - delay
+    return np.sin(2 * np.pi * 0.37e9 * shifted) + 0.5 * np.sin(2 * np.pi * 0.91e9 * shifted + 0.3)
+
+
+@pytest.mark.parametrize("delay, gain", [(12e-12, 0.85), (-7.5e-12, 1.2)])
+def test_delay_and_gain_fit_in_either_direction(delay, gain):
+    time = np.arange(0.0, 20e-9, 5e-12)
+    found_delay, found_gain, before, after = ctle.fit_delay_gain(time, gain * two_tones(time, delay), two_tones(time))
+    assert found_delay == pytest.approx(delay, abs=0.05e-12)
+    assert found_gain == pytest.approx(gain, rel=1e-3)
+    assert after < 1e-3 * before
+
+
+def test_delay_fit_swapped_waveforms_give_the_opposite_delay():
+    time = np.arange(0.0, 20e-9, 5e-12)
+    late = 0.9 * two_tones(time, 10e-12)
+    forward = ctle.fit_delay_gain(time, late, two_tones(time))
+    backward = ctle.fit_delay_gain(time, two_tones(time), late)
+    assert forward[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert backward[0] == pytest.approx(-10e-12, abs=0.05e-12)
+    assert backward[1] == pytest.approx(1 / 0.9, rel=1e-3)
+
+
+def test_delay_fit_rejects_bad_input():
+    time = np.arange(0.0, 20e-9, 5e-12)
+    wave = two_tones(time)
+    with pytest.raises(MeasurementError):
+        ctle.fit_delay_gain(time, two_tones(time, 80e-12), wave)      # beyond the search
+    with pytest.raises(MeasurementError):
+        ctle.fit_delay_gain(time, np.where(time > 1e-8, np.nan, wave), wave)
+    with pytest.raises(MeasurementError):
+        ctle.fit_delay_gain(time[:-1], wave, wave)
+    with pytest.raises(MeasurementError):
+        ctle.fit_delay_gain(time, wave, np.zeros_like(wave))
+    with pytest.raises(MeasurementError):
+        ctle.fit_delay_gain(np.concatenate([time[:100], time[101:]]), wave[1:], wave[1:])
+
+
+def test_waveform_from_rest_has_no_held_level():
+    time = np.arange(0.0, 6 * UI, STEP)
+    values = np.interp(time, [2 * UI, 3 * UI, 4 * UI], [0.0, 0.4, 0.0], left=0.0, right=0.0)
+    bits = [1, 0, 0, 1, 1]
+    centres = 3 * UI + UI * np.arange(5)
+    assert eye.rest_waveform(time, values, bits, centres) == pytest.approx([0.4, -0.4, -0.4, 0.4, 0.4])
+    assert eye.rest_waveform(time, values, bits, [-20 * UI, 0.0, 2 * UI])[:3] == pytest.approx([0.0, 0.0, 0.0])
+
+
+def test_large_signal_delay_and_gain_reach_the_pulse_and_curve():
+    parameters = nominal()
+    base_time, base_curve = parameters.pulse_time().copy(), parameters.curve()
+    parameters.ctle_delay, parameters.ctle_gain = 12e-12, 0.8
+    parameters.with_pulse()
+    assert parameters.pulse_time()[0] - base_time[0] == pytest.approx(12e-12, abs=1e-15)
+    assert parameters.curve()[1] == pytest.approx(0.8 * base_curve[1])
+    parameters.ctle_gain = 3.0
+    with pytest.raises(MeasurementError):
+        parameters.check()

@@ -57,6 +57,8 @@ def block_figures(parameters):
         "ctle_dc_gain_db": float(gain[0]),
         "ctle_gain_1ghz_db": float(np.interp(1e9, parameters.ctle_frequency, gain)),
         "ctle_peak_ghz": float(parameters.ctle_frequency[int(np.argmax(gain))] / 1e9),
+        "ctle_large_signal_delay_ps": parameters.ctle_delay * 1e12,
+        "ctle_large_signal_gain": parameters.ctle_gain,
         **{f"aperture_{slicer}_ps": value * 1e12 for slicer, value in parameters.aperture.items()},
     }
 
@@ -112,7 +114,10 @@ def budgets(parameters, code, dither_codes):
     freq = pulse.grid()
     measured = pulse.time_response(pulse.slicer_transfer(freq, parameters, channel))
     ideal = pulse.ideal_input_pulse(parameters, channel)
-    reflections = max(eye.reflection_sum(measured, ideal, pd.peak + phase) for phase in phases.values())
+    # Both pulses here are before the CTLE's large-signal delay, which the
+    # eye's pulse carries, so the instants are taken back by it.
+    reflections = max(eye.reflection_sum(measured, ideal, pd.peak + phase - parameters.ctle_delay)
+                      for phase in phases.values())
 
     dither = dither_codes * CODE_STEP
     margins = [min(phase - pd.opening[0], pd.opening[1] - phase) - dither / 2 for phase in phases.values()]

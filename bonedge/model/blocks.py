@@ -9,9 +9,10 @@ from types import SimpleNamespace
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from bonedge import decks, interpolator, measure, spiceio
+from bonedge import decks, interpolator, measure, prbs, spiceio
 from bonedge.measure import MeasurementError
 
+from . import ctle, eye, pulse
 from .parameters import CLOCK_PERIOD, CODE_STEP, SLICERS, Parameters
 
 TABLE_CODES    = list(range(0, interpolator.CODES, 4))
@@ -136,6 +137,65 @@ def ctle_response(setup):
     ac = read_table(setup.folder / "ctle_ac.txt", "frequency", ["h_re", "h_im"])
     dc = read_table(setup.folder / "ctle_dc.txt", "v-sweep", ["vin", "vout"])
     return (ac["frequency"], ac["h_re"] + 1j * ac["h_im"], dc["vin"], dc["vout"]), cpu
+
+
+# ------------------------------------------------------------------------------
+# CTLE large-signal delay and gain, clocked slicers as load
+# ------------------------------------------------------------------------------
+
+TRANSIENT_BITS   = 100
+TRANSIENT_SETTLE = 20          # bits left out of the fit
+TRANSIENT_STEP   = 10e-12      # PWL spacing of the core drive
+FIT_STEP         = 5e-12
+
+
+def slicer_clock(name, delay, inverted):
+    """CMOS clock of a slicer pin from the bench, 100 ps edges behind 100 ohm."""
+    sign = "-" if inverted else "+"
+    return "\n".join([f"bck_{name} ck_{name}_s 0 v = {{vdd}} / 2 * (1 {sign} {decks.trapezoid(delay)})",
+                      f"rck_{name} ck_{name}_s ck_{name} 100"])
+
+
+def ctle_transient(setup, parameters, bits=None):
+    """Delay and gain of the CTLE's large-signal output against the model's prediction.
+
+    The core nodes are driven with the model's own linear core waveform for
+    a PRBS7 pattern from rest, and the four slicers are clocked as in the
+    lane, so their kickback and changing input capacitance load the CTLE.
+    The model's slicer input for the same bits, linear transfer then DC
+    compression, is fitted to the transient by a delay and a gain.
+    """
+    bits = prbs.prbs7(TRANSIENT_BITS) if bits is None else np.asarray(bits, dtype=np.uint8)
+    stop = bits.size * decks.UI
+    drive_time = np.arange(0.0, stop + TRANSIENT_STEP / 2, TRANSIENT_STEP)
+    core_time, core_pulse = pulse.core_pulse_response(parameters)
+    core = eye.rest_waveform(core_time, core_pulse, bits, drive_time)
+
+    clocks = [slicer_clock("d0", 0.0, False), slicer_clock("e0", decks.CLOCK_PERIOD / 4, False),
+              slicer_clock("d1", 0.0, True), slicer_clock("e1", decks.CLOCK_PERIOD / 4, True)]
+    loads = [f"xload_{name} din_p din_n ck_{name} out_{name}_p out_{name}_n vdd 0 strongarm_slicer"
+             for name in ("d0", "e0", "d1", "e1")]
+    probes = ["v(din_p)", "v(din_n)"]
+    body = "\n".join([
+        setup.includes("ctle"), decks.supplies(), "ven en 0 {vdd}",
+        "* core nodes driven with the model's core waveform at the line common mode",
+        f"vcm cm 0 dc {decks.LINE_CM}",
+        decks.pwl_lines("vdiff", "vdiff", list(zip(drive_time, core)), 0.0, 1.0),
+        "ecore_p core_p cm vdiff 0 0.5", "ecore_n cm core_n vdiff 0 0.5",
+        "xbias iref en ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd 0 bias_gen",
+        "xctle core_p core_n din_p din_n ib_ctle1 ib_ctle2 en vdd 0 ctle",
+        "cw_din_p din_p 0 30f", "cw_din_n din_n 0 30f",
+        *clocks, *loads,
+        f".tran {decks.TIME_STEP:.0e} {stop:.4e}",
+        decks.waveform_output("ctle_transient.txt", probes)])
+    _, cpu = decks.simulate(setup, "ctle_transient", body, ["ctle_transient.txt"])
+    wave = spiceio.read_wrdata(setup.folder / "ctle_transient.txt", probes)
+
+    time = np.arange(TRANSIENT_SETTLE * decks.UI, stop - decks.UI, FIT_STEP)
+    measured = np.interp(time, wave["time"], wave["v(din_p)"] - wave["v(din_n)"])
+    predicted = ctle.compress(parameters.curve(),
+                              eye.rest_waveform(parameters.pulse_time(), parameters.pulse, bits, time))
+    return ctle.fit_delay_gain(time, measured, predicted), cpu
 
 
 # ------------------------------------------------------------------------------
@@ -330,4 +390,12 @@ def block_parameters(setup, trim):
                f"in steps of {TABLE_CODES[1] - TABLE_CODES[0]}, periodic cubic spline between",
                f"apertures from a sweep at code {APERTURE_CODE}", "slicer offsets zero"])
     parameters.with_pulse()
-    return parameters.check(), {"input": input_cpu, "ctle": ctle_cpu, "table": table_cpu, "aperture": aperture_cpu}
+
+    # The transient's delay and gain are fitted against the uncorrected model.
+    (delay, gain, before, after), transient_cpu = ctle_transient(setup, parameters)
+    parameters.ctle_delay, parameters.ctle_gain = delay, gain
+    parameters.notes.append(f"CTLE large-signal delay {delay * 1e12:.2f} ps and gain {gain:.4f} from a transient with "
+                            f"clocked slicers, rms error {before * 1e3:.1f} mV before and {after * 1e3:.1f} mV after")
+    parameters.with_pulse()
+    return parameters.check(), {"input": input_cpu, "ctle": ctle_cpu, "ctle_transient": transient_cpu,
+                                "table": table_cpu, "aperture": aperture_cpu}

@@ -99,3 +99,57 @@ def _sweep(dc_input, dc_output):
     if np.any(np.diff(dc_input) <= 0):
         raise MeasurementError("the DC sweep's input does not increase")
     return dc_input, dc_output
+
+
+# ------------------------------------------------------------------------------
+# Large-signal delay and gain against a transient
+# ------------------------------------------------------------------------------
+
+DELAY_SPAN = 60e-12     # searched either way
+DELAY_STEP = 0.25e-12
+
+
+def fit_delay_gain(time, measured, predicted, span=DELAY_SPAN, step=DELAY_STEP):
+    """Delay d and gain g that bring g * predicted(t - d) closest to measured(t).
+
+    Both waveforms are on the same time axis, which must be uniform. The
+    delay is searched over plus and minus span and refined by a parabola
+    through the three best points; the gain is the least-squares one at that
+    delay. Returns (delay, gain, rms before, rms after), rms in the
+    waveforms' unit, taken where the shifted prediction exists.
+    """
+    time = np.asarray(time, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if time.ndim != 1 or time.size < 50 or measured.shape != time.shape or predicted.shape != time.shape:
+        raise MeasurementError("delay fit needs one time axis of at least 50 points and two waveforms on it")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasurementError("delay fit input holds NaN or infinity")
+    spacing = np.diff(time)
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-3 * spacing.mean():
+        raise MeasurementError("delay fit needs a uniform, increasing time axis")
+    if time[-1] - time[0] < 10 * span:
+        raise MeasurementError("delay fit window is too short for its search span")
+    if not np.any(predicted):
+        raise MeasurementError("the predicted waveform is zero")
+
+    inner = (time >= time[0] + span) & (time <= time[-1] - span)
+    target = measured[inner]
+
+    def residual(delay):
+        shifted = np.interp(time[inner] - delay, time, predicted)
+        gain = float(np.dot(target, shifted) / np.dot(shifted, shifted))
+        return float(np.sqrt(np.mean((target - gain * shifted) ** 2))), gain
+
+    delays = np.arange(-span, span + step / 2, step)
+    errors = np.array([residual(delay)[0] for delay in delays])
+    best = int(np.argmin(errors))
+    if best in (0, delays.size - 1):
+        raise MeasurementError(f"the best delay lies on the edge of the search, {delays[best] * 1e12:.1f} ps")
+    left, middle, right = errors[best - 1:best + 2]
+    curvature = left - 2 * middle + right
+    delay = delays[best] + (0.5 * step * (left - right) / curvature if curvature > 0 else 0.0)
+    after, gain = residual(delay)
+    before = float(np.sqrt(np.mean((target - predicted[inner]) ** 2)))
+    return float(delay), gain, before, after
+

@@ -57,6 +57,18 @@ def linear_waveform(pulse_time, pulse_values, bits, time, settled=None):
     return symbols[0] * settled + np.sum(weight * change, axis=1)
 
 
+def rest_waveform(pulse_time, pulse_values, bits, time):
+    """sum_i b_i p(t - i UI) for a line at rest (0 V differential) before bit 0.
+
+    A bit of each sign is put one UI ahead and the two held-level waveforms
+    are averaged, so the held level cancels.
+    """
+    shifted = np.asarray(time, dtype=float) + UI
+    bits = measure._bits(bits, "bits")
+    return sum(linear_waveform(pulse_time, pulse_values, np.concatenate(([level], bits)).astype(np.uint8), shifted)
+               for level in (0, 1)) / 2
+
+
 def sample_uniform(values, start, step, time):
     """Linear interpolation of samples on a uniform grid, zero outside it."""
     position = (np.asarray(time, dtype=float) - start) / step

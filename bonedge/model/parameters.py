@@ -40,6 +40,8 @@ class Parameters:
     phase_codes: list                 # codes of the I slice that were simulated
     aperture: dict                    # slicer to sampling instant after its clock pin, s
     offset: dict                      # slicer to input offset, V
+    ctle_delay: float = 0.0           # s, large-signal delay of the CTLE output past the linear model
+    ctle_gain: float = 1.0            # large-signal gain of the CTLE output against the compressed model
     pulse_start: float = 0.0          # s, absolute time of the first pulse sample
     pulse_step: float = pulse.STEP
     pulse: np.ndarray = field(default_factory=lambda: np.zeros(0))
@@ -53,13 +55,15 @@ class Parameters:
         return float(abs(self.ctle_transfer[0]))
 
     def curve(self):
-        return ctle.compression_curve(self.dc_input, self.dc_output, self.ctle_gain_low())
+        axis, output = ctle.compression_curve(self.dc_input, self.dc_output, self.ctle_gain_low())
+        return axis, output * self.ctle_gain
 
     def pulse_time(self):
         return self.pulse_start + self.pulse_step * np.arange(self.pulse.size)
 
     def with_pulse(self, channel=None):
         time, values = pulse.pulse_response(self, channel)
+        time = time + self.ctle_delay
         self.pulse_start, self.pulse_step, self.pulse = float(time[0]), float(time[1] - time[0]), values
         return self
 
@@ -87,6 +91,7 @@ class Parameters:
             "phase_codes": list(self.phase_codes),
             "aperture": {slicer: float(self.aperture[slicer]) for slicer in SLICERS},
             "offset": {slicer: float(self.offset[slicer]) for slicer in SLICERS},
+            "ctle_delay": self.ctle_delay, "ctle_gain": self.ctle_gain,
             "pulse_start": self.pulse_start, "pulse_step": self.pulse_step,
             "pulse": np.asarray(self.pulse).tolist(), "notes": list(self.notes),
         }
@@ -112,6 +117,7 @@ class Parameters:
                 phase_codes=[int(code) for code in data["phase_codes"]],
                 aperture={slicer: float(data["aperture"][slicer]) for slicer in SLICERS},
                 offset={slicer: float(data["offset"][slicer]) for slicer in SLICERS},
+                ctle_delay=float(data.get("ctle_delay", 0.0)), ctle_gain=float(data.get("ctle_gain", 1.0)),
                 pulse_start=float(data["pulse_start"]), pulse_step=float(data["pulse_step"]),
                 pulse=np.asarray(data["pulse"], dtype=float), notes=list(data.get("notes", [])))
         except (KeyError, TypeError, ValueError) as error:
@@ -140,6 +146,8 @@ class Parameters:
                   self.ctle_transfer, self.dc_input, self.dc_output, self.pulse]
         if any(not np.all(np.isfinite(array)) for array in arrays):
             raise MeasurementError("model parameters hold NaN or infinity")
+        if not (abs(self.ctle_delay) < 100e-12 and 0.5 < self.ctle_gain < 1.5):
+            raise MeasurementError(f"CTLE large-signal delay {self.ctle_delay!r} s or gain {self.ctle_gain!r} is out of reason")
         if self.pulse.size < 100 or not self.pulse_step > 0:
             raise MeasurementError("model parameters hold no pulse response")
         if np.shape(self.input_impedance) != np.shape(self.frequency) or np.shape(self.core_ratio) != np.shape(self.frequency):

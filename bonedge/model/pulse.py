@@ -188,6 +188,15 @@ def trimmed(time, values):
     return time[first:last], values[first:last]
 
 
+def core_pulse_response(parameters, channel=None):
+    """The core nodes' linear 1-UI pulse response (CTLE input), on absolute time."""
+    channel = channel or committed_channel()
+    freq = grid()
+    input_impedance = resample_impedance(freq, parameters.frequency, parameters.input_impedance)
+    core = resample_transfer(freq, parameters.frequency, parameters.core_ratio)
+    return trimmed(*time_response(pad_transfer(freq, channel, input_impedance) * core))
+
+
 def pulse_response(parameters, channel=None):
     """The slicer input's linear 1-UI pulse response, on absolute time."""
     channel = channel or committed_channel()
