@@ -126,6 +126,10 @@ def run_lane(setup, trim, code, number, start):
         f"+ {line_nodes('i')}", f"+ {line_nodes('q')}", "+ en_bias en_clk rst cal_strobe",
         "+ " + " ".join(OUTPUTS) + " cal_hi vdd 0 rx_lane",
         *[f"cload_{output} {output} 0 10f" for output in OUTPUTS + ["cal_hi"]],
+        "* At ss_cold every operating-point method failed on the refitted channel, with",
+        "* a resistor expression overflowing at the pads; a 1 Tohm shunt on each node",
+        "* lets gmin stepping converge and draws at most a few picoamperes.",
+        ".options rshunt=1e12",
         f".tran {TIME_STEP:.0e} {RUN_BITS * UI:.4e}",
         waveform_output(f"{name}.txt", LANE_PROBES)])
     _, cpu = simulate(setup, name, body, [f"{name}.txt"])
