@@ -6,8 +6,8 @@ failed, an expression of a resistor model overflowed (7.2e187 squared), and
 the transient's own operating point then stopped with a time step too small
 at the pad's ESD diode (run lane-ss_cold, merge 4ac846c, schematic). The same
 deck with the channel netlist of commit 6f791ef completed dynamic gmin
-stepping, as did the deck with PULSE bench clocks in place of the
-breakpoint-free ones only when the old netlist was used. The new ladder has
+stepping, with PULSE or breakpoint-free bench clocks alike, while PULSE
+clocks with the new netlist failed as before. The new ladder has
 the same elements with other values, so the failure is the fragile operating
 point of the pads and termination at -40 C, which the ladder's values tipped
 over, not a fault of the channel.
