@@ -126,6 +126,10 @@ def run_lane(setup, trim, code, number, start):
         f"+ {line_nodes('i')}", f"+ {line_nodes('q')}", "+ en_bias en_clk rst cal_strobe",
         "+ " + " ".join(OUTPUTS) + " cal_hi vdd 0 rx_lane",
         *[f"cload_{output} {output} 0 10f" for output in OUTPUTS + ["cal_hi"]],
+        "* At ss_cold every operating-point method failed on the refitted channel, with",
+        "* a resistor expression overflowing at the pads; a 1 Tohm shunt on each node",
+        "* lets gmin stepping converge and draws at most a few picoamperes.",
+        ".options rshunt=1e12",
         f".tran {TIME_STEP:.0e} {RUN_BITS * UI:.4e}",
         waveform_output(f"{name}.txt", LANE_PROBES)])
     _, cpu = simulate(setup, name, body, [f"{name}.txt"])
@@ -333,15 +337,8 @@ def lane_figures(setup, runs, models=None, predicted=None):
 # ------------------------------------------------------------------------------
 
 def model_slicer_input(parameters, bits, time_axis):
-    """The model's slicer input for a far end at rest before bit 0.
-
-    The model's own waveform holds the first bit's level before t = 0. A bit
-    of each sign is put one UI ahead and the two linear sums are averaged,
-    which leaves the line at 0 V before bit 0, as in the runs.
-    """
-    shifted = np.asarray(time_axis, dtype=float) + UI
-    linear = sum(model_eye.linear_waveform(parameters.pulse_time(), parameters.pulse,
-                                           np.concatenate(([level], bits)), shifted) for level in (0, 1)) / 2
+    """The model's slicer input for a far end at rest before bit 0, as in the runs."""
+    linear = model_eye.rest_waveform(parameters.pulse_time(), parameters.pulse, bits, time_axis)
     return model_ctle.compress(parameters.curve(), linear)
 
 
@@ -459,6 +456,8 @@ def main(argv=None):
         parameters, block_cpu = block_parameters(setup, trim)
         for deck, cpu in block_cpu.items():
             print(f"block_cpu_{deck}_s = {cpu:.1f}")
+        print("note: the model's CTLE output carries the delay and gain fitted to a transient of the CTLE with clocked slicers")
+        print(f"ctle_large_signal_delay_ps = {parameters.ctle_delay * 1e12:.2f}\nctle_large_signal_gain = {parameters.ctle_gain:.4f}")
         setup.aperture = dict(parameters.aperture)
         print(f"note: sampling instants are the slicer clock-pin crossings plus the apertures of this corner's sweep at code {APERTURE_CODE}")
         for slicer, value in setup.aperture.items():
