@@ -30,6 +30,7 @@ Every parameter is taken from a deck that the run writes and simulates at its co
 | ctle | CTLE driven at its core nodes at 1.2 V common mode, 30 fF per side and four slicers as load, AC 1 MHz to 20 GHz and a DC sweep of -1 to +1 V differential in 10 mV steps | small-signal transfer, DC transfer | about 6.7 s |
 | model_table | clock receivers, both interpolator slices, the clock-net wire estimates and the sampler bank, one I code every 2.5 ns | phase of each slicer's clock pin at I codes 0, 4, 8 to 60 | about 164 s |
 | aperture | as model_table at code 0, with a small data step walked through each slicer's edge | sampling instant of each slicer after its clock pin | about 111 s |
+| ctle_transient | CTLE with four slicers clocked at 1 GHz in quadrature, core nodes driven with the model's core waveform for 100 PRBS7 bits | large-signal delay and gain of the CTLE (section 4) | about 27 s at ss_cold |
 
 The trim code is the one that term_cal finds against the replica and comparator at the corner, in the same deck as the lane's and the term bench's calibration, so the model and the lane see the same code. The slicers in the input and ctle decks are unclocked, as in the lane's own front-end run. The phase table is simulated at every fourth code, and the phase at the codes between is taken from a periodic cubic spline of the phase less the ideal code step, which follows an INL that repeats every quadrant within 1.5 ps (unit test). The E slicers' phases are stored against the Q slice's own code, so a Q slice that lags the I slice during a boundary step reads its own phase. The slicer offsets are taken as zero in the loop.
 
@@ -48,6 +49,8 @@ The slicer input for a pattern is the sum over bits of b times the pulse delayed
 The lane swings the slicer input to about 0.76 V differential, beyond the CTLE's linear range, so the linear waveform x is passed through a compression curve taken from the DC sweep F(u). The sweep is offset to zero at zero input and scaled by G / F'(0), where G is the magnitude of the AC transfer at its lowest frequency, so that its slope at zero equals the AC gain. The slicer input is then y = (G / F'(0)) F(x / G), which leaves small signals unchanged and compresses large ones as the DC sweep does. Beyond the sweep the end slopes continue.
 
 The bench prints the largest linear slicer input over the lane's 340-bit PRBS7 pattern, the same point after compression and the loss between them in dB.
+
+Neither an AC run nor a memoryless DC curve holds the CTLE's delay and loss of gain when it swings about 0.8 V differential into four clocked slicers, whose kickback and input capacitance change with their state. A transient block run therefore drives the CTLE's core nodes with the model's own linear core waveform for 100 PRBS7 bits from rest, with the four slicers clocked at 1 GHz in quadrature, and fits the model's prediction for the same bits to the transient output from bit 20 on by a delay d and a gain g (least squares, delay searched over 60 ps either way). The slicer-input pulse is then delayed by d and the compression curve scaled by g, so every eye, budget and loop figure carries them. At ss_cold the fit gave 13.3 ps and 0.884 and took the rms difference from 87 to 27 mV (note model-ctle-large-signal); the bench prints both as ctle_large_signal_delay_ps and ctle_large_signal_gain.
 
 ## 5. Eyes
 
@@ -123,6 +126,7 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 | block_cpu_s | CPU seconds of the block decks |
 | input_rdiff_ohm, input_cap_ff, input_return_loss_db | input at 10 MHz, capacitance per side at 1 GHz, least return loss from 100 MHz to 2 GHz |
 | ctle_dc_gain_db, ctle_gain_1ghz_db, ctle_peak_ghz | CTLE small-signal transfer into the slicers |
+| ctle_large_signal_delay_ps, ctle_large_signal_gain | delay and gain of the CTLE's transient with clocked slicers against the model |
 | aperture_d0_ps to aperture_e1_ps | sampling instant after each clock pin |
 | ctle_linear_peak_mv, ctle_compressed_peak_mv, ctle_compression_db | compression at the largest slicer input of the lane's PRBS7 pattern |
 | lock_code_i, lock_code_q, dither_codes | lock point at 0 ppm and the span of code_i in track |
