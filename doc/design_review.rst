@@ -584,10 +584,17 @@ the sequencer and are not built yet.
        and every eye, the model's and the lane's alike, is optimistic.
      - serious
      - Fit and check from 2 UI before the 50 % crossing to 20 UI after it,
-       with a limit on the precursor cursors; netlist regenerated.
-     - tests/test_channel.py (a pulse with its precursor halved fails);
-       bench channel; bench lane and bench model at every corner on the
-       refitted channel.
+       with cursors -2 and -1 each within 0.01 of the peak; netlist
+       regenerated. Most of the trace's precursor came from its dielectric:
+       a loss tangent held constant over frequency is not causal, and its
+       pulse rose before a signal could cross the board at the speed of
+       light. With a wideband Debye dielectric of the same permittivity and
+       loss at 1 GHz the trace's cursor -1 is 0.042, which the ladder
+       already nearly held, and the eyes rose slightly instead of falling
+       (note channel-precursor).
+     - tests/test_channel.py (a pulse with its precursor halved fails, the
+       trace is causal); bench channel; bench lane and bench model at every
+       corner on the refitted channel.
    * - S7
      - relock_time misses at ff_cold (121 word clocks against 64) and sits
        at exactly 64 at ss_cold.
