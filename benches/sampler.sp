@@ -6,6 +6,7 @@ sampler bank sampling instants and skew on the real clock path
 .include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
 .include "spice/sampler_bank.spice"
+.include "spice/clock_wires.spice"
 
 .param vcm_data   = 1.2
 .param step       = 0.1
@@ -43,13 +44,27 @@ xbias iref vdd_path ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd_path 0
 * Bench CML clocks, 1.3 V common mode, 0.8 V open circuit, 50 ohm a side
 * ------------------------------------------------------------------------------
 
-* The clocks start from the common mode, so the operating point is balanced
-* and the AC run below finds the converters at their trip point. The I
-* rising crossing falls on every whole nanosecond.
-vck_i_p ck_i_ps 0 pwl(0 1.3 50p 1.7 450p 1.7 550p 0.9 950p 0.9 1050p 1.7) r=50p
-vck_i_n ck_i_ns 0 pwl(0 1.3 50p 0.9 450p 0.9 550p 1.7 950p 1.7 1050p 0.9) r=50p
-vck_q_p ck_q_ps 0 pwl(0 1.3 250p 1.3 300p 1.7 700p 1.7 800p 0.9 1200p 0.9 1300p 1.7) r=300p
-vck_q_n ck_q_ns 0 pwl(0 1.3 250p 1.3 300p 0.9 700p 0.9 800p 1.7 1200p 1.7 1300p 0.9) r=300p
+* The clocks are trapezoids written as B-sources, because the corners of a
+* PULSE or PWL source are breakpoints and cost a third of the Newton
+* iterations. The I rising crossing falls on every whole nanosecond, Q 250 ps
+* later.
+*
+* Each clock holds its common mode and then rises to the middle of its
+* first high phase (t_onset), so the running mean of its first pulse equals
+* the steady one. A square wave started at a crossing leaves a quarter cycle
+* of swing in the converters' coupling, which then takes several
+* nanoseconds to decay. The operating point stays balanced, so the AC run
+* below still finds the converters at their trip point.
+.param t_clock = 1n
+.param t_ramp  = 100p
+.param t_onset = {t_clock/4 - t_ramp/4}
+.func tri(t) {1 - 4 * abs(t / t_clock - floor(t / t_clock + 0.25) - 0.25)}
+.func trap(t) {max(-1, min(1, tri(t) * t_clock / (2 * t_ramp)))}
+.func onset(t) {max(0, min(1, 2 * t / t_ramp))}
+bck_i_p ck_i_ps 0 v = 1.3 + 0.4 * trap(time) * onset(time - t_onset)
+bck_i_n ck_i_ns 0 v = 1.3 - 0.4 * trap(time) * onset(time - t_onset)
+bck_q_p ck_q_ps 0 v = 1.3 + 0.4 * trap(time - 250p) * onset(time - 250p - t_onset)
+bck_q_n ck_q_ns 0 v = 1.3 - 0.4 * trap(time - 250p) * onset(time - 250p - t_onset)
 rck_i_p ck_i_ps ck_i_p 50
 rck_i_n ck_i_ns ck_i_n 50
 rck_q_p ck_q_ps ck_q_p 50
@@ -101,6 +116,8 @@ vthq15 thq15 0 0
 vsgq0  sgq0  0 {vdd}
 vsgq1  sgq1  0 pwl(0 {vdd} 1u {vdd})
 
+xwires cki_p cki_n ckq_p ckq_n pii_p pii_n piq_p piq_n 0 clock_wires
+
 xpi cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
@@ -142,8 +159,13 @@ cw_ckq ckq 0 {c_wire_ck}
 xld_cki cki 0 0 vdd_load vdd_load q_cki sky130_fd_sc_hd__inv_1
 xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 
-* With a 10 ps step the spacings came within 0.25 ps of a 2 ps run at tt.
+* With a 10 ps step the spacings came within 0.25 ps of a 2 ps run at tt,
+* and a 20 ps step moved them by up to 2.7 ps.
 .tran 10p {t_stop}
+
+.save v(xdut.ck_d0) v(xdut.ck_e0) v(xdut.ck_d1) v(xdut.ck_e1) v(xdut.conv_d0)
+.save v(d0) v(e0) v(d1) v(e1) v(cki) v(ckq) v(vdd)
+.save v(pii_p) v(pii_n) v(piq_p) v(piq_n) v(bk_ip) i(vsn_ip) i(vdd)
 
 * ------------------------------------------------------------------------------
 * Search
@@ -153,34 +175,34 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * vdd/2, the D0 and E0 decisions are read, and at B, 500 ps later, those of
 * D1 and E1. A stop places the next data steps of the same two slicers, one
 * bisection pass a cycle. The searched quantity is the step time less the
-* clock-pin crossing of the same cycle, so the search runs while the
-* converters' coupling still settles. The instants are then taken at the
-* first cycle whose spacings move less than settle_step in one cycle.
-* Vector order is D0, E0, D1, E1; D0 and D1 see rising steps, E0 and E1
-* falling ones.
+* clock-pin crossing of the same cycle, so the search runs from the first
+* cycle while the converters' coupling still settles. A step that falls
+* outside the bracket teaches nothing and is placed again, and a slicer's
+* search ends when its bracket is narrower than resolution. The instants are
+* taken at the first cycle after the search whose spacings move less than
+* settle_step.
+* Vector order is D0, E0, D1, E1. Every step reverses the data, and sense
+* keeps the direction of each slicer's last step, because a slicer whose
+* pass is skipped breaks the order of rising and falling steps.
 
 .control
 set num_threads=1
 
-let passes      = 8
-let passes8     = 5
+let resolution  = 0.5p
 let ap_from     = -24p
 let ap_to       = 104p
 let ap_near     = 8p
-let toggles     = 2
 let settle_step = 0.2p
 let t_first     = 3n
+let steps_max   = 100
 
 let lo       = vector(4)*0 + ap_from
 let hi       = vector(4)*0 + ap_to
-let done     = vector(4)*0
 let ts       = vector(4)*0
 let cr       = vector(4)*0
 let crp      = vector(4)*0
 let ok       = vector(4)*0
-let sense    = vector(4)*0 + 1
-let sense[1] = -1
-let sense[3] = -1
+let sense    = vector(4)*0
 let spc      = vector(4)*0
 let spp      = vector(4)*0
 let ap16     = vector(4)*0
@@ -190,17 +212,17 @@ let cr8      = vector(4)*0
 let move16   = 0
 let move8    = 0
 let mode     = 1
-let nt       = 0
 let t_tog    = 0
 let t_jump   = 0
+let t_code8  = 0
 let bad      = 0
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
 let nst      = 0
 let lv       = -1
-let slot     = floor(vector(404) / 2)
-let odd      = vector(404) - 2*slot
+let slot     = floor(vector(4*steps_max + 4) / 2)
+let odd      = vector(4*steps_max + 4) - 2*slot
 let pwp      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data - h)
 let pwn      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data + h)
 let pwp[0]   = 0
@@ -235,17 +257,30 @@ while c0 = 0
     end
   end
 end
-let t_next = c0 + 1900p
+
+* first stop at A of the same cycle when there is time to place steps
+let t_next = c0 + 900p
+if t_next < time[length(time)-1] + 50p
+  let t_next = c0 + 1900p
+end
 let at_a = 1
 
-while mode < 8
+while mode < 6
+  let t_last = time[length(time)-1]
   delete all
   stop when time = $&t_next
   resume
   let now = time[length(time)-1]
   if now > t_stop - 2n
     let bad = 1
-    let mode = 8
+    let mode = 6
+  end
+
+  * A stop that did not move on would read the same crossings again and
+  * pass for a settled cycle.
+  if now < t_last + 100p
+    let bad = 1
+    let mode = 6
   end
 
   * crossings and decisions of the two slicers that just fired
@@ -289,6 +324,7 @@ while mode < 8
         let q = qb
       end
       * a step outside the bracket, or on a missed crossing, teaches nothing
+      * and is placed again
       if ok[s]
         if x > lo[s]
           if x < hi[s]
@@ -308,7 +344,7 @@ while mode < 8
 
   * At B all four crossings of the cycle are known. The spacings must sit
   * within 60 ps of 250 ps and every crossing must move less than 10 ps a
-  * cycle before a search starts.
+  * cycle before the instants are taken.
   let calm = 0
   let moved = 1
   if at_a = 0
@@ -331,84 +367,87 @@ while mode < 8
       let moved = vecmax(abs(spc - spp))
     end
   end
+  let searched = 0
+  if vecmax(hi - lo) <= resolution
+    if pending = 0
+      let searched = 1
+    end
+  end
 
-  * code 16: wait until calm, search, settle, then jump to code 8
+  * code 16: search, then settle and jump to code 8
   if mode = 1
-    if calm
+    if searched
+      let ap16 = (lo + hi) / 2
+      let wd16 = hi - lo
+      let lo = ap16 - ap_near
+      let hi = ap16 + ap_near
+      let searched = 0
       let mode = 2
     end
   end
-  if mode = 2
-    if done[3] >= passes
-      if pending = 0
-        let ap16 = (lo + hi) / 2
-        let wd16 = hi - lo
-        let lo = ap16 - ap_near
-        let hi = ap16 + ap_near
-        let done = vector(4)*0 + passes - passes8
-        let mode = 3
-      end
-    end
-  end
   let jump = 0
-  if mode = 3
+  if mode = 2
     if moved < settle_step
       let cr16 = cr
       let move16 = moved
       let jump = 1
       let t_jump = now + 600p
-      let mode = 4
+      let t_code8 = t_jump + 500p
+      let mode = 3
     end
   end
 
-  * code 8: wait until calm, search, toggle, settle
-  if mode = 4
-    if calm
-      if now > t_jump + 2n
-        let mode = 5
-      end
+  * code 8: search, toggle, settle
+  if mode = 3
+    if searched
+      let mode = 4
     end
   end
   if mode = 5
-    if done[3] >= passes
-      if pending = 0
+    if now > t_tog + 1300p
+      if moved < settle_step
+        let cr8 = cr
+        let move8 = moved
         let mode = 6
       end
     end
   end
-  if mode = 7
-    if now > t_tog + 1500p
-      if moved < settle_step
-        let cr8 = cr
-        let move8 = moved
-        let mode = 8
-      end
-    end
-  end
 
-  * next cycle's steps of the same two slicers, on the extrapolated crossing
+  * next cycle's steps of the same two slicers, on the extrapolated crossing;
+  * at code 8 only in cycles whose clock edges all come after the jump
   let changed = 0
   let search = 0
-  if mode = 2
+  if mode = 1
     let search = 1
   end
-  if mode = 5
+  if mode = 3
     let search = 1
   end
   if search
-    if done[sa] < passes
-      let s = sa
-      while s < sa + 2
+    let s = sa
+    while s < sa + 2
+      if hi[s] - lo[s] > resolution
         let drift = cr[s] - crp[s] - 1n
         if abs(drift) > 10p
           let drift = 0
         end
         let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
-        let done[s] = done[s] + 1
         if ts[s] - t_edge < now
           let ts[s] = 0
-        else
+        end
+        if mode = 3
+          if ts[s] < t_code8 + 900p
+            let ts[s] = 0
+          end
+        end
+        if nst >= steps_max - 2
+          let ts[s] = 0
+          let bad = 1
+          let mode = 6
+        end
+        if ts[s] > 0
           let lv = -lv
+          let sense[s] = lv
           let p = 4*nst
           let pwp[p+2] = ts[s] - t_edge/2
           let pwp[p+4] = ts[s] + t_edge/2
@@ -421,17 +460,24 @@ while mode < 8
           let nst = nst + 1
           let changed = 1
         end
-        let s = s + 1
       end
+      let s = s + 1
     end
   end
 
-  * two changes between E1 and the next D0, placed at B for the cycle after
-  * next, so that every slicer changes its decision in the cycle of t_tog
-  if mode = 6
+  * The search placed its last steps in this cycle at the latest, so every
+  * slicer decides the same level in the next one. The data then changes
+  * once or twice between E1 and the following D0, so that every decision
+  * falls from high to low in the cycle of t_tog.
+  if mode = 4
     if at_a = 0
-      if nt < toggles
-        let t_step = (cr[3] + 1n + lo[3] + cr[0] + 2n + lo[0]) / 2
+      let turns = 1
+      if lv < 0
+        let turns = 2
+      end
+      let k = 1
+      while k <= turns
+        let t_step = (cr[3] + k*1n + lo[3] + cr[0] + (k + 1)*1n + lo[0]) / 2
         let lv = -lv
         let p = 4*nst
         let pwp[p+2] = t_step - t_edge/2
@@ -443,14 +489,11 @@ while mode < 8
         let pwn[p+5] = vcm_data - lv*h
         let pwn[p+7] = vcm_data - lv*h
         let nst = nst + 1
-        let nt = nt + 1
-        let changed = 1
-        if nt = 2
-          let t_tog = cr[0] + 2n
-        end
-      else
-        let mode = 7
+        let k = k + 1
       end
+      let changed = 1
+      let t_tog = cr[0] + (turns + 1)*1n
+      let mode = 5
     end
   end
 
@@ -459,8 +502,11 @@ while mode < 8
     alter @vdata_n[pwl] = pwn
   end
 
-  * Jump to code 8 at once. The signs move first, while their pairs carry
-  * no unit.
+  * Jump to code 8 in two halves of four units a slice, half a cycle apart.
+  * A phase step taken at once leaves the converters' coupling with a
+  * charge error that takes about 6 ns to decay, while two half steps on
+  * opposite edges cancel most of it. The signs move first, while their
+  * pairs carry no unit.
   if jump
     let t_sign = now + 100p
     let fall = vector(8)
@@ -478,27 +524,33 @@ while mode < 8
     let fall[4] = t_jump + t_line
     let rise = vsupply - fall
     let rise[0] = 0
-    let rise[2] = t_jump
-    let rise[4] = t_jump + t_line
+    let rise[2] = fall[2]
+    let rise[4] = fall[4]
     let rise[6] = 1u
     alter @vthi8[pwl] = fall
     alter @vthi9[pwl] = fall
     alter @vthi10[pwl] = fall
     alter @vthi11[pwl] = fall
-    alter @vthi12[pwl] = fall
-    alter @vthi13[pwl] = fall
-    alter @vthi14[pwl] = fall
-    alter @vthi15[pwl] = fall
     alter @vthq0[pwl] = rise
     alter @vthq1[pwl] = rise
     alter @vthq2[pwl] = rise
     alter @vthq3[pwl] = rise
+    let fall[2] = t_code8
+    let fall[4] = t_code8 + t_line
+    let rise = vsupply - fall
+    let rise[0] = 0
+    let rise[2] = fall[2]
+    let rise[4] = fall[4]
+    let rise[6] = 1u
+    alter @vthi12[pwl] = fall
+    alter @vthi13[pwl] = fall
+    alter @vthi14[pwl] = fall
+    alter @vthi15[pwl] = fall
     alter @vthq4[pwl] = rise
     alter @vthq5[pwl] = rise
     alter @vthq6[pwl] = rise
     alter @vthq7[pwl] = rise
   end
-
 
   if at_a
     let t_next = cr[0] + 1400p
