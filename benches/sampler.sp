@@ -193,6 +193,7 @@ let ap_from     = -24p
 let ap_to       = 104p
 let ap_near     = 8p
 let settle_step = 0.2p
+let confirm     = 2p
 let t_first     = 3n
 let steps_max   = 100
 
@@ -216,6 +217,8 @@ let t_tog    = 0
 let t_jump   = 0
 let t_code8  = 0
 let bad      = 0
+let quiet    = 0
+let reopened = vector(4)*0
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
@@ -366,11 +369,17 @@ while mode < 6
     if calm
       let moved = vecmax(abs(spc - spp))
     end
+    let quiet = 0
+    if moved < settle_step
+      let quiet = 1
+    end
   end
   let searched = 0
   if vecmax(hi - lo) <= resolution
     if pending = 0
-      let searched = 1
+      if vecmin(reopened) > 0
+        let searched = 1
+      end
     end
   end
 
@@ -382,6 +391,7 @@ while mode < 6
       let lo = ap16 - ap_near
       let hi = ap16 + ap_near
       let searched = 0
+      let reopened = vector(4)*0
       let mode = 2
     end
   end
@@ -393,6 +403,7 @@ while mode < 6
       let jump = 1
       let t_jump = now + 600p
       let t_code8 = t_jump + 500p
+      let quiet = 0
       let mode = 3
     end
   end
@@ -423,9 +434,24 @@ while mode < 6
   if mode = 3
     let search = 1
   end
+  * The first cycles of a search run while the clock paths still settle,
+  * and the clock-pin edge and so the aperture settle with them. The bracket
+  * of each slicer is therefore opened again to confirm either side of its
+  * middle in the first settled cycle, so that the last passes are all made
+  * on settled paths.
   if search
     let s = sa
     while s < sa + 2
+      if quiet
+        if reopened[s] = 0
+          if hi[s] - lo[s] < 2*confirm
+            let mid = (lo[s] + hi[s]) / 2
+            let lo[s] = mid - confirm
+            let hi[s] = mid + confirm
+          end
+          let reopened[s] = 1
+        end
+      end
       if hi[s] - lo[s] > resolution
         let drift = cr[s] - crp[s] - 1n
         if abs(drift) > 10p
