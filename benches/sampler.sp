@@ -218,7 +218,10 @@ let t_jump   = 0
 let t_code8  = 0
 let bad      = 0
 let quiet    = 0
+let armed    = 0
 let reopened = vector(4)*0
+let wlo      = lo
+let whi      = hi
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
@@ -373,7 +376,40 @@ while mode < 6
     if moved < settle_step
       let quiet = 1
     end
+    if calm
+      if now > t_code8 + 2n
+        let armed = 1
+      end
+    end
   end
+  * A bracket that closed on an edge of its window, other than the outer
+  * limits, is moved to centre on that edge and searched again.
+  let s = 0
+  while s < 4
+    if hi[s] - lo[s] <= resolution
+      let slide = 0
+      if hi[s] > whi[s] - 0.01p
+        if whi[s] < ap_to - 0.01p
+          let slide = 1
+          let edge = whi[s]
+        end
+      end
+      if lo[s] < wlo[s] + 0.01p
+        if wlo[s] > ap_from + 0.01p
+          let slide = 1
+          let edge = wlo[s]
+        end
+      end
+      if slide
+        let lo[s] = edge - confirm
+        let hi[s] = edge + confirm
+        let wlo[s] = lo[s]
+        let whi[s] = hi[s]
+      end
+    end
+    let s = s + 1
+  end
+
   let searched = 0
   if vecmax(hi - lo) <= resolution
     if pending = 0
@@ -390,6 +426,8 @@ while mode < 6
       let wd16 = hi - lo
       let lo = ap16 - ap_near
       let hi = ap16 + ap_near
+      let wlo = lo
+      let whi = hi
       let searched = 0
       let reopened = vector(4)*0
       let mode = 2
@@ -404,6 +442,7 @@ while mode < 6
       let t_jump = now + 600p
       let t_code8 = t_jump + 500p
       let quiet = 0
+      let armed = 0
       let mode = 3
     end
   end
@@ -424,15 +463,17 @@ while mode < 6
     end
   end
 
-  * next cycle's steps of the same two slicers, on the extrapolated crossing;
-  * at code 8 only in cycles whose clock edges all come after the jump
+  * Next cycle's steps of the same two slicers, on the extrapolated
+  * crossing. Each search starts after the first calm cycle of its code.
+  * Passes made while the crossings still moved by more than 10 ps a cycle
+  * gave wrong decisions in mismatch samples at ss_hot.
   let changed = 0
   let search = 0
   if mode = 1
-    let search = 1
+    let search = armed
   end
   if mode = 3
-    let search = 1
+    let search = armed
   end
   * The first cycles of a search run while the clock paths still settle,
   * and the clock-pin edge and so the aperture settle with them. The bracket
@@ -448,6 +489,8 @@ while mode < 6
             let mid = (lo[s] + hi[s]) / 2
             let lo[s] = mid - confirm
             let hi[s] = mid + confirm
+            let wlo[s] = lo[s]
+            let whi[s] = hi[s]
           end
           let reopened[s] = 1
         end
@@ -652,7 +695,7 @@ let settle_c16_ps = 1e12 * move16
 let settle_c8_ps  = 1e12 * move8
 let t_code8_ns    = 1e9 * t_jump
 
-* The search must end inside its first bracket at both codes.
+* The search must end inside the outer limits at both codes.
 let edge_hits = 0
 let s = 0
 while s < 4
@@ -662,7 +705,10 @@ while s < 4
   if ap16[s] + wd16[s] / 2 > ap_to - 0.01p
     let edge_hits = edge_hits + 1
   end
-  if abs(ap8[s] - ap16[s]) + wd8[s] / 2 > ap_near - 0.01p
+  if ap8[s] - wd8[s] / 2 < ap_from + 0.01p
+    let edge_hits = edge_hits + 1
+  end
+  if ap8[s] + wd8[s] / 2 > ap_to - 0.01p
     let edge_hits = edge_hits + 1
   end
   let s = s + 1
