@@ -19,7 +19,7 @@ sampler bank sampling instants and skew on the real clock path
 
 * The search below ends the run once both codes have settled, and t_stop
 * only bounds it.
-.param t_stop     = 60n
+.param t_stop     = 90n
 
 .csparam vcm_data = {vcm_data}
 .csparam h        = {h}
@@ -194,8 +194,10 @@ let ap_to       = 104p
 let ap_near     = 8p
 let settle_step = 0.2p
 let confirm     = 2p
+let tries_max   = 12
+let slides_max  = 2
 let t_first     = 3n
-let steps_max   = 100
+let steps_max   = 250
 
 let lo       = vector(4)*0 + ap_from
 let hi       = vector(4)*0 + ap_to
@@ -222,6 +224,9 @@ let armed    = 0
 let reopened = vector(4)*0
 let wlo      = lo
 let whi      = hi
+let tries    = vector(4)*0
+let slides   = vector(4)*0
+let stuck    = 0
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
@@ -382,11 +387,23 @@ while mode < 6
       end
     end
   end
-  * A bracket that closed on an edge of its window, other than the outer
-  * limits, is moved to centre on that edge and searched again.
+  * A search ends when its bracket is narrower than resolution or after
+  * tries_max steps in one bracket, since a crossing that alternates from
+  * cycle to cycle can keep putting steps outside a narrow bracket. A
+  * bracket that closed on an edge of its window, other than the outer
+  * limits, is moved to centre on that edge and searched again, at most
+  * slides_max times a code.
+  let finished = 0
   let s = 0
   while s < 4
+    let ended = 0
     if hi[s] - lo[s] <= resolution
+      let ended = 1
+    end
+    if tries[s] >= tries_max
+      let ended = 1
+    end
+    if ended
       let slide = 0
       if hi[s] > whi[s] - 0.01p
         if whi[s] < ap_to - 0.01p
@@ -401,17 +418,25 @@ while mode < 6
         end
       end
       if slide
-        let lo[s] = edge - confirm
-        let hi[s] = edge + confirm
-        let wlo[s] = lo[s]
-        let whi[s] = hi[s]
+        if slides[s] < slides_max
+          let lo[s] = edge - confirm
+          let hi[s] = edge + confirm
+          let wlo[s] = lo[s]
+          let whi[s] = hi[s]
+          let tries[s] = 0
+          let slides[s] = slides[s] + 1
+          let ended = 0
+        else
+          let stuck = 1
+        end
       end
     end
+    let finished = finished + ended
     let s = s + 1
   end
 
   let searched = 0
-  if vecmax(hi - lo) <= resolution
+  if finished = 4
     if pending = 0
       if vecmin(reopened) > 0
         let searched = 1
@@ -428,6 +453,8 @@ while mode < 6
       let hi = ap16 + ap_near
       let wlo = lo
       let whi = hi
+      let tries = vector(4)*0
+      let slides = vector(4)*0
       let searched = 0
       let reopened = vector(4)*0
       let mode = 2
@@ -491,13 +518,23 @@ while mode < 6
             let hi[s] = mid + confirm
             let wlo[s] = lo[s]
             let whi[s] = hi[s]
+            let tries[s] = 0
           end
           let reopened[s] = 1
         end
       end
+      let open = 0
       if hi[s] - lo[s] > resolution
+        if tries[s] < tries_max
+          let open = 1
+        end
+      end
+      if open
         let drift = cr[s] - crp[s] - 1n
         if abs(drift) > 10p
+          let drift = 0
+        end
+        if quiet
           let drift = 0
         end
         let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
@@ -517,6 +554,7 @@ while mode < 6
         if ts[s] > 0
           let lv = -lv
           let sense[s] = lv
+          let tries[s] = tries[s] + 1
           let p = 4*nst
           let pwp[p+2] = ts[s] - t_edge/2
           let pwp[p+4] = ts[s] + t_edge/2
@@ -696,7 +734,7 @@ let settle_c8_ps  = 1e12 * move8
 let t_code8_ns    = 1e9 * t_jump
 
 * The search must end inside the outer limits at both codes.
-let edge_hits = 0
+let edge_hits = stuck
 let s = 0
 while s < 4
   if ap16[s] - wd16[s] / 2 < ap_from + 0.01p
