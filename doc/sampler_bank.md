@@ -39,7 +39,7 @@ The clock gate passes en through a latch open while the clock is high and then a
 
 ## 5. Performance
 
-The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.05, 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by the bench's CML clocks and biased from bias_gen with 20 uA into iref. It finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
+The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.05, 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by trapezoidal CML clocks with 100 ps edges and 50 ohm a side, and biased from bias_gen with 20 uA into iref. The clock-net wire estimates of clock_wires (30 fF on each receiver and interpolator output) are placed as in the lane. The testbench finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
 
 The slicer figures are listed below. They come from the slicer testbench without mismatch at the four corners and with 32 mismatch samples at tt (runs slicer105_CORNER and slicer105_mc, after 1.05 V was added), on the schematic, except the sigma row, which is from run sampler-slicer-tt before 1.05 V was added.
 
@@ -50,56 +50,58 @@ The slicer figures are listed below. They come from the slicer testbench without
 | offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
 | input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
-The sampler figures are listed below. At tt and ss_cold they come from runs skew-a3-tt and skew-a3 (the nominal run and 16 mismatch samples), and at ss_hot and ff_cold from run skew-a3-nom, all on the schematic. A positive duty-cycle error is a high time longer than 500 ps.
+The sampler figures are listed below. They come from this revision's runs of the sampler testbench on the schematic with estimated wire loads (section 7), the nominal run at each corner and 16 mismatch samples at tt, ss_hot and ss_cold. A positive duty-cycle error is a high time longer than 500 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|---|
-| skew, no mismatch, code 16 / code 8 | 0.0027 / 0.0014 UI | 0.0024 / 0.0019 UI | 0.0011 / 0.0011 UI | 0.0027 / 0.0018 UI | 0.05 UI |
-| skew, worst of 16 mismatch samples (either code) | 0.0425 UI (sample 13) | 0.0417 UI (sample 13) | not run | not run | 0.05 UI, budget 0.04 UI |
-| aperture (D0 instant after its clock pin's vdd/2 crossing) | 29.6 ps | 41.1 ps | 42.0 ps | 19.5 ps | |
-| clock to output, 100 mV input | 241.9 ps | 293.6 ps | 329.3 ps | 182.2 ps | |
-| bank supply current, toggling data | 3.14 mA | 2.30 mA | 2.80 mA | 3.86 mA | 3.5 mA budget at tt |
-| duty-cycle error of cki | 6.4 ps | 8.7 ps | -1.9 ps | 13.3 ps | 2.5 ps budget |
-| duty-cycle error of the D0 converter out | 3.8 ps | 9.6 ps | -0.8 ps | 8.5 ps | 2.5 ps budget |
-| interpolator output common mode, code 16 / code 8 | 1.347 / 1.346 V | 1.334 / 1.335 V | 1.318 / 1.311 V | 1.381 / 1.383 V | 1.2 to 1.5 V |
-| interpolator output swing, code 16 / code 8 | 1405 / 1034 mVppd | 1186 / 844 mVppd | 1113 / 807 mVppd | 1741 / 1330 mVppd | |
-| interpolator output slope, code 16 / code 8 | 3.79 / 3.57 mV/ps | 3.14 / 2.96 mV/ps | 2.94 / 2.88 mV/ps | 5.15 / 4.47 mV/ps | at least 1.5 mV/ps |
+| skew, no mismatch, code 16 / code 8 | 0.0019 / 0.0019 UI | 0.0014 / 0.0022 UI | 0.0012 / 0.0016 UI | 0.0011 / 0.0016 UI | 0.05 UI |
+| skew, worst of 16 mismatch samples (either code) | 0.0398 UI (sample 13) | 0.0427 UI (sample 16), 13 of 16 samples | 0.0498 UI (sample 13) | not run | 0.05 UI, budget 0.04 UI |
+| aperture (D0 instant after its clock pin's vdd/2 crossing) | 29.6 ps | 40.5 ps | 42.7 ps | 20.1 ps | |
+| clock to output, 100 mV input | 241.7 ps | 293.5 ps | 329.3 ps | 182.3 ps | |
+| bank supply current, toggling data | 3.15 mA | 2.20 mA | 2.76 mA | 3.79 mA | 3.5 mA budget at tt |
+| duty-cycle error of cki | 5.8 ps | 9.5 ps | -1.5 ps | 12.9 ps | 2.5 ps budget |
+| duty-cycle error of the D0 converter out | 3.4 ps | 10.4 ps | -0.4 ps | 7.9 ps | 2.5 ps budget |
+| interpolator output common mode, code 16 / code 8 | 1.352 / 1.348 V | 1.340 / 1.337 V | 1.324 / 1.315 V | 1.386 / 1.385 V | 1.2 to 1.5 V |
+| interpolator output swing, code 16 / code 8 | 1244 / 902 mVppd | 1048 / 747 mVppd | 964 / 707 mVppd | 1603 / 1173 mVppd | |
+| interpolator output slope, code 16 / code 8 | 3.28 / 3.13 mV/ps | 2.76 / 2.61 mV/ps | 2.56 / 2.52 mV/ps | 4.44 / 3.92 mV/ps | at least 1.5 mV/ps |
 
-The sampling instants at tt without mismatch (run skew-a3-tt), taken from the bench I clock's rising crossing, are given below.
+The sampling instants at tt without mismatch (nominal run of sampler-tt-mc), taken from the bench I clock's rising crossing, are given below.
 
 | Slicer | Code 16 (ps) | Spacing to the next | Code 8 (ps) | Spacing to the next |
 |---|---|---|---|---|
-| D0 | 842.5 | 249.6 | 738.5 | 249.5 |
-| E0 | 1092.0 | 251.2 | 988.0 | 249.9 |
-| D1 | 1343.2 | 248.7 | 1237.9 | 249.9 |
-| E1 | 1591.9 | 250.6 | 1487.8 | 250.7 |
+| D0 | 873.5 | 249.5 | 762.1 | 249.5 |
+| E0 | 1123.0 | 251.0 | 1011.6 | 250.9 |
+| D1 | 1374.0 | 249.4 | 1262.5 | 249.6 |
+| E1 | 1623.3 | 250.2 | 1512.1 | 250.0 |
 
-The bisection resolves each instant within 0.33 ps, the instants are read once the spacings move less than 0.2 ps in a cycle, and a run with a 2 ps time step moved no spacing by more than 0.25 ps. The skew figures are therefore good to about 0.002 UI. The data step is 100 mV, so the slicer offset shifts the aperture by several picoseconds in the mismatch samples. A larger signal at the slicer input moves the instant less.
+The clock-net wires delay every instant by about 31 ps at tt and 32 ps at ss_cold, and lower the interpolator's slope at code 8 from 3.57 to 3.13 mV/ps at tt and from 2.96 to 2.61 mV/ps at ss_cold (nominal runs at tt and ss_cold of this revision and of the revision before, whose testbench had no wires).
+
+The bisection ends when each bracket is narrower than 0.5 ps, its last passes are made after the spacings move less than 0.2 ps in a cycle, and the instants are read once they move less than 0.2 ps in a cycle. Runs held 40 ns before the code 16 search and 25 ns after the code change, until the spacings repeated exactly, gave spacings within 0.8 ps (tt) and 1.1 ps (ss_cold) of the nominal runs above, and within 1.3 and 2.4 ps of the testbench before this revision with the wires placed (scratch runs long8_tt, long8_ss_cold, ref_tt and ref_ss_cold, schematic). The skew figures are therefore good to about 0.003 UI. A 2 ps time step moved no spacing by more than 0.25 ps in an earlier revision of the testbench, and that comparison was not repeated. The data step is 100 mV, so the slicer offset shifts the aperture by several picoseconds in the mismatch samples. A larger signal at the slicer input moves the instant less.
 
 ## 6. Interface
 
-The loads and timing that neighbouring blocks see are listed below, at tt with the interpolator at code 8. The slicer loads come from the slicer runs in section 7 and the rest from the nominal run of skew-a3-tt, all on the schematic.
+The loads and timing that neighbouring blocks see are listed below, at tt with the interpolator at code 8. The slicer loads come from the slicer runs in section 7 and the rest from the nominal run of sampler-tt-mc, all on the schematic.
 
 | Item | Value |
 |---|---|
 | din load, per side, one slicer | 7.0 fF in precharge, 18.0 fF after a decision (small signal, 1 GHz) |
 | din load, per side, whole bank | 28 to 72 fF |
-| clock load on pii_p (two converter inputs) | 15.4 fF in parallel with 203 kohm at 1 GHz, converters at their trip point |
-| converter delay, CML crossing to out at vdd/2 | 226 ps |
-| CML crossing to cki and ckq rising | 369 ps |
-| d0, e0, d1, e1 change after the I rising crossing at pii | 562, 812, 1061 and 1311 ps |
+| clock load on pii_p (two converter inputs) | 15.4 fF in parallel with 195 kohm at 1 GHz, converters at their trip point |
+| converter delay, CML crossing to out at vdd/2 | 230 ps |
+| CML crossing to cki and ckq rising | 372 ps |
+| d0, e0, d1, e1 change after the I rising crossing at pii | 566, 815, 1065 and 1315 ps |
 
-Each output holds its value for one whole 1 GHz cycle after it changes. The testbench loads d0 to e1 with 10 fF of wire and a kit latch input each, and cki and ckq with 25 fF of wire and an inv_1.
+Each output holds its value for one whole 1 GHz cycle after it changes. The testbench loads d0 to e1 with 10 fF of wire and a kit latch input each, and cki and ckq with 25 fF of wire and an inv_1. The wire estimates of the CML clock nets come from clock_wires.
 
 ## 7. Verification status
 
-The runs behind the figures above are listed below. All are on the schematic with estimated wire loads, made with `signoff sim signoff/lane.toml BENCH --corner CORNER` (with `--samples` for the mismatch runs).
+The runs behind the figures above are listed below. All are on the schematic with estimated wire loads, made with `signoff sim signoff/lane.toml BENCH --corner CORNER` (with `--samples` for the mismatch runs). The slicer runs are of an earlier revision and the sampler runs of this one.
 
 | Run | Corners | What it gave |
 |---|---|---|
 | slicer, no mismatch | tt, ss_hot, ss_cold, ff_cold | offsets and input capacitance above |
 | slicer, 32 mismatch samples | tt | worst and sigma of the offset above |
-| sampler, no mismatch (skew-a3-tt, skew-a3, skew-a3-nom) | tt, ss_cold, ss_hot, ff_cold | every sampler figure above but the worst skew |
-| sampler, 16 mismatch samples (skew-a3-tt, skew-a3) | tt, ss_cold | worst skew above |
+| sampler, no mismatch (the nominal runs of sampler-tt-mc, sampler-ss_hot-mc and sampler-ss_cold-mc, and sampler-ff_cold) | tt, ss_cold, ss_hot, ff_cold | every sampler figure above but the worst skew |
+| sampler, 16 mismatch samples (sampler-tt-mc, sampler-ss_hot-mc, sampler-ss_cold-mc) | tt, ss_hot, ss_cold | worst skew above |
 
-The sampler mismatch samples at ss_hot and ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. The sign-off run covers sampling_skew and slicer_offset at the corners the specification names. The duty-cycle error of cki and of the converters is within the 2.5 ps budget at ss_hot only. It does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter, and it stands as an open item of the sign-off. No layout is drawn yet.
+The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. At ss_cold, 3 of the 16 mismatch samples gave no skew. Samples 3 and 13 ended with the testbench's error for a missed crossing or a search on its bracket edge, after the code 8 aperture of one slicer had moved 11.6 and 8.2 ps from its code 16 value (code 16 skews 0.0405 and 0.0444 UI). Sample 2 stopped its search 2 ns after the code change (code 16 skew 0.0167 UI). The cause of these three was not found, and the own row at ss_cold is open until they give a value. The worst skew at ss_hot, 0.0498 UI, meets the 0.05 UI limit by less than the testbench's accuracy, and most of it is slicer offset read on the 100 mV step. The duty-cycle error of cki and of the converters is within the 2.5 ps budget at ss_hot only. It does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter, and it stands as an open item of the sign-off. No layout is drawn yet.
