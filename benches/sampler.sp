@@ -175,12 +175,11 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * vdd/2, the D0 and E0 decisions are read, and at B, 500 ps later, those of
 * D1 and E1. A stop places the next data steps of the same two slicers, one
 * bisection pass a cycle. The searched quantity is the step time less the
-* clock-pin crossing of the same cycle, so the search runs from the first
-* cycle while the converters' coupling still settles. A step that falls
-* outside the bracket teaches nothing and is placed again, and a slicer's
-* search ends when its bracket is narrower than resolution. The instants are
-* taken at the first cycle after the search whose spacings move less than
-* settle_step.
+* clock-pin crossing of the same cycle, so the search can run while the
+* converters' coupling still settles. It starts at the first calm cycle of
+* each code, and a step that falls outside the bracket teaches nothing and
+* is placed again. The instants are taken at the first cycle after the
+* search whose spacings move less than settle_step.
 * Vector order is D0, E0, D1, E1. Every step reverses the data, and sense
 * keeps the direction of each slicer's last step, because a slicer whose
 * pass is skipped breaks the order of rising and falling steps.
