@@ -180,9 +180,14 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * each code, and a step that falls outside the bracket teaches nothing and
 * is placed again. The instants are taken at the first cycle after the
 * search whose spacings move less than settle_step.
-* Vector order is D0, E0, D1, E1. Every step reverses the data, and sense
-* keeps the direction of each slicer's last step, because a slicer whose
-* pass is skipped breaks the order of rising and falling steps.
+* Vector order is D0, E0, D1, E1.
+*
+* D0 and D1 are always searched on rising steps and E0 and E1 on falling
+* ones, at both codes. A slicer's offset moves its aperture in opposite
+* directions for the two step directions, by up to 10 ps each way in
+* mismatch samples at ss_cold. Every step reverses the data, so the data is
+* turned over t_turn ahead of a step whenever it already sits at the
+* step's level.
 
 .control
 set num_threads=1
@@ -197,6 +202,12 @@ let tries_max   = 12
 let slides_max  = 2
 let t_first     = 3n
 let steps_max   = 250
+let t_turn      = 100p
+let polarity    = vector(4)*0
+let polarity[0] = 1
+let polarity[1] = -1
+let polarity[2] = 1
+let polarity[3] = -1
 
 let lo       = vector(4)*0 + ap_from
 let hi       = vector(4)*0 + ap_to
@@ -239,7 +250,12 @@ let pwp[0]   = 0
 let pwn[0]   = 0
 
 * wait until the D0 clock pin has toggled over two whole cycles
+*
+* Every stop is given twice. A stop on time = t alone was missed when the
+* simulator put its point a rounding error before t, and the run then
+* went on to t_stop. The second condition stops at the next point.
 stop when time = $&t_first
+stop when time > $&t_first
 run
 let c0 = 0
 while c0 = 0
@@ -263,6 +279,7 @@ while c0 = 0
       let t_next = now + 1n
       delete all
       stop when time = $&t_next
+      stop when time > $&t_next
       resume
     end
   end
@@ -279,6 +296,7 @@ while mode < 6
   let t_last = time[length(time)-1]
   delete all
   stop when time = $&t_next
+  stop when time > $&t_next
   resume
   let now = time[length(time)-1]
   if now > t_stop - 2n
@@ -537,7 +555,11 @@ while mode < 6
           let drift = 0
         end
         let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
-        if ts[s] - t_edge < now
+        let turn = 0
+        if lv = polarity[s]
+          let turn = 1
+        end
+        if ts[s] - turn*t_turn - t_edge < now
           let ts[s] = 0
         end
         if mode = 3
@@ -545,11 +567,29 @@ while mode < 6
             let ts[s] = 0
           end
         end
-        if nst >= steps_max - 2
+        if nst >= steps_max - 3
           let ts[s] = 0
           let bad = 1
           let mode = 6
         end
+
+        * turn the data over first if it already sits at the step's level
+        if ts[s] > 0
+          if turn
+            let lv = -lv
+            let p = 4*nst
+            let pwp[p+2] = ts[s] - t_turn - t_edge/2
+            let pwp[p+4] = ts[s] - t_turn + t_edge/2
+            let pwp[p+5] = vcm_data + lv*h
+            let pwp[p+7] = vcm_data + lv*h
+            let pwn[p+2] = ts[s] - t_turn - t_edge/2
+            let pwn[p+4] = ts[s] - t_turn + t_edge/2
+            let pwn[p+5] = vcm_data - lv*h
+            let pwn[p+7] = vcm_data - lv*h
+            let nst = nst + 1
+          end
+        end
+
         if ts[s] > 0
           let lv = -lv
           let sense[s] = lv
@@ -792,106 +832,116 @@ else
 end
 
 * interpolator outputs at the bank, last cycle of each code
+* Both codes must have settled, or the windows below would open before
+* the start of the run.
 let dpi = v(pii_p) - v(pii_n)
 let dpq = v(piq_p) - v(piq_n)
 let cmi = (v(pii_p) + v(pii_n)) / 2
-let tf = cr16[0] - 1n
-let tg = cr16[0]
-meas tran pii_r16 when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran piq_r16 when dpq=0 rise=1 from=$&tf > /dev/null
-meas tran pii_hi16 max dpi from=$&tf to=$&tg > /dev/null
-meas tran pii_cm16 avg cmi from=$&tf to=$&tg > /dev/null
-meas tran pii_lo16 min dpi from=$&tf to=$&tg > /dev/null
-meas tran piq_hi16 max dpq from=$&tf to=$&tg > /dev/null
-meas tran piq_lo16 min dpq from=$&tf to=$&tg > /dev/null
-let tf = cr8[0] - 1n
-let tg = cr8[0]
-meas tran pii_r8 when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran piq_r8 when dpq=0 rise=1 from=$&tf > /dev/null
-meas tran pii_hi8 max dpi from=$&tf to=$&tg > /dev/null
-meas tran pii_cm8 avg cmi from=$&tf to=$&tg > /dev/null
-meas tran pii_lo8 min dpi from=$&tf to=$&tg > /dev/null
-meas tran piq_hi8 max dpq from=$&tf to=$&tg > /dev/null
-meas tran piq_lo8 min dpq from=$&tf to=$&tg > /dev/null
-let ta = pii_r16 - 10p
-let tb = pii_r16 + 10p
-meas tran pii_a16 find dpi at=$&ta > /dev/null
-meas tran pii_b16 find dpi at=$&tb > /dev/null
-let ta = piq_r16 - 10p
-let tb = piq_r16 + 10p
-meas tran piq_a16 find dpq at=$&ta > /dev/null
-meas tran piq_b16 find dpq at=$&tb > /dev/null
-let ta = pii_r8 - 10p
-let tb = pii_r8 + 10p
-meas tran pii_a8 find dpi at=$&ta > /dev/null
-meas tran pii_b8 find dpi at=$&tb > /dev/null
-let ta = piq_r8 - 10p
-let tb = piq_r8 + 10p
-meas tran piq_a8 find dpq at=$&ta > /dev/null
-meas tran piq_b8 find dpq at=$&tb > /dev/null
-let pii_swing_c16_mv = 1000 * (pii_hi16 - pii_lo16)
-let piq_swing_c16_mv = 1000 * (piq_hi16 - piq_lo16)
-let pii_swing_c8_mv  = 1000 * (pii_hi8 - pii_lo8)
-let piq_swing_c8_mv  = 1000 * (piq_hi8 - piq_lo8)
-let pii_slope_c16_mv_per_ps = 1000 * (pii_b16 - pii_a16) / 20
-let piq_slope_c16_mv_per_ps = 1000 * (piq_b16 - piq_a16) / 20
-let pii_slope_c8_mv_per_ps  = 1000 * (pii_b8 - pii_a8) / 20
-let piq_slope_c8_mv_per_ps  = 1000 * (piq_b8 - piq_a8) / 20
-let pii_cm_c16_v = pii_cm16
-let pii_cm_c8_v = pii_cm8
-echo "pii_cm_c16_v = $&pii_cm_c16_v"
-echo "pii_cm_c8_v = $&pii_cm_c8_v"
-echo "pii_swing_c16_mv = $&pii_swing_c16_mv"
-echo "piq_swing_c16_mv = $&piq_swing_c16_mv"
-echo "pii_swing_c8_mv = $&pii_swing_c8_mv"
-echo "piq_swing_c8_mv = $&piq_swing_c8_mv"
-echo "pii_slope_c16_mv_per_ps = $&pii_slope_c16_mv_per_ps"
-echo "piq_slope_c16_mv_per_ps = $&piq_slope_c16_mv_per_ps"
-echo "pii_slope_c8_mv_per_ps = $&pii_slope_c8_mv_per_ps"
-echo "piq_slope_c8_mv_per_ps = $&piq_slope_c8_mv_per_ps"
+if cr8[0] > 0
+  let tf = cr16[0] - 1n
+  let tg = cr16[0]
+  meas tran pii_r16 when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran piq_r16 when dpq=0 rise=1 from=$&tf > /dev/null
+  meas tran pii_hi16 max dpi from=$&tf to=$&tg > /dev/null
+  meas tran pii_cm16 avg cmi from=$&tf to=$&tg > /dev/null
+  meas tran pii_lo16 min dpi from=$&tf to=$&tg > /dev/null
+  meas tran piq_hi16 max dpq from=$&tf to=$&tg > /dev/null
+  meas tran piq_lo16 min dpq from=$&tf to=$&tg > /dev/null
+  let tf = cr8[0] - 1n
+  let tg = cr8[0]
+  meas tran pii_r8 when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran piq_r8 when dpq=0 rise=1 from=$&tf > /dev/null
+  meas tran pii_hi8 max dpi from=$&tf to=$&tg > /dev/null
+  meas tran pii_cm8 avg cmi from=$&tf to=$&tg > /dev/null
+  meas tran pii_lo8 min dpi from=$&tf to=$&tg > /dev/null
+  meas tran piq_hi8 max dpq from=$&tf to=$&tg > /dev/null
+  meas tran piq_lo8 min dpq from=$&tf to=$&tg > /dev/null
+  let ta = pii_r16 - 10p
+  let tb = pii_r16 + 10p
+  meas tran pii_a16 find dpi at=$&ta > /dev/null
+  meas tran pii_b16 find dpi at=$&tb > /dev/null
+  let ta = piq_r16 - 10p
+  let tb = piq_r16 + 10p
+  meas tran piq_a16 find dpq at=$&ta > /dev/null
+  meas tran piq_b16 find dpq at=$&tb > /dev/null
+  let ta = pii_r8 - 10p
+  let tb = pii_r8 + 10p
+  meas tran pii_a8 find dpi at=$&ta > /dev/null
+  meas tran pii_b8 find dpi at=$&tb > /dev/null
+  let ta = piq_r8 - 10p
+  let tb = piq_r8 + 10p
+  meas tran piq_a8 find dpq at=$&ta > /dev/null
+  meas tran piq_b8 find dpq at=$&tb > /dev/null
+  let pii_swing_c16_mv = 1000 * (pii_hi16 - pii_lo16)
+  let piq_swing_c16_mv = 1000 * (piq_hi16 - piq_lo16)
+  let pii_swing_c8_mv  = 1000 * (pii_hi8 - pii_lo8)
+  let piq_swing_c8_mv  = 1000 * (piq_hi8 - piq_lo8)
+  let pii_slope_c16_mv_per_ps = 1000 * (pii_b16 - pii_a16) / 20
+  let piq_slope_c16_mv_per_ps = 1000 * (piq_b16 - piq_a16) / 20
+  let pii_slope_c8_mv_per_ps  = 1000 * (pii_b8 - pii_a8) / 20
+  let piq_slope_c8_mv_per_ps  = 1000 * (piq_b8 - piq_a8) / 20
+  let pii_cm_c16_v = pii_cm16
+  let pii_cm_c8_v = pii_cm8
+  echo "pii_cm_c16_v = $&pii_cm_c16_v"
+  echo "pii_cm_c8_v = $&pii_cm_c8_v"
+  echo "pii_swing_c16_mv = $&pii_swing_c16_mv"
+  echo "piq_swing_c16_mv = $&piq_swing_c16_mv"
+  echo "pii_swing_c8_mv = $&pii_swing_c8_mv"
+  echo "piq_swing_c8_mv = $&piq_swing_c8_mv"
+  echo "pii_slope_c16_mv_per_ps = $&pii_slope_c16_mv_per_ps"
+  echo "piq_slope_c16_mv_per_ps = $&piq_slope_c16_mv_per_ps"
+  echo "pii_slope_c8_mv_per_ps = $&pii_slope_c8_mv_per_ps"
+  echo "piq_slope_c8_mv_per_ps = $&piq_slope_c8_mv_per_ps"
+else
+  echo "error: the run ended before code 8 settled, so no interpolator figure is given"
+end
 
 * clock-to-q, delays, duty and current in the toggling cycles at code 8
-let tf = t_tog - 1n
-meas tran t_pii when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran t_piq when dpq=0 rise=1 from=$&t_pii > /dev/null
-meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_ck_e0 when v(xdut.ck_e0)='vdd/2' rise=1 from=$&t_ck_d0 > /dev/null
-meas tran t_ck_d1 when v(xdut.ck_d1)='vdd/2' rise=1 from=$&t_ck_e0 > /dev/null
-meas tran t_ck_e1 when v(xdut.ck_e1)='vdd/2' rise=1 from=$&t_ck_d1 > /dev/null
-meas tran t_q_d0 when v(d0)='vdd/2' cross=1 from=$&t_ck_d0 > /dev/null
-meas tran t_q_e0 when v(e0)='vdd/2' cross=1 from=$&t_ck_e0 > /dev/null
-meas tran t_q_d1 when v(d1)='vdd/2' cross=1 from=$&t_ck_d1 > /dev/null
-meas tran t_q_e1 when v(e1)='vdd/2' cross=1 from=$&t_ck_e1 > /dev/null
-meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 from=$&t_conv_rise > /dev/null
-meas tran t_cki when v(cki)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_cki_fall when v(cki)='vdd/2' fall=1 from=$&t_cki > /dev/null
-meas tran t_ckq when v(ckq)='vdd/2' rise=1 from=$&t_piq > /dev/null
-let tf = t_tog - 500p
-let tg = t_tog + 500p
-meas tran idd avg i(vdd) from=$&tf to=$&tg > /dev/null
-let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
-let conv_delay_ps = 1e12 * (t_conv_rise - t_pii)
-let idd_ma = -1000 * idd
-let cki_delay_ps = 1e12 * (t_cki - t_pii)
-let ckq_delay_ps = 1e12 * (t_ckq - t_piq)
-let cki_duty_error_ps = 1e12 * (t_cki_fall - t_cki) - 500
-let conv_duty_error_ps = 1e12 * (t_conv_fall - t_conv_rise) - 500
-let d0_change_ps = 1e12 * (t_q_d0 - t_pii)
-let e0_change_ps = 1e12 * (t_q_e0 - t_pii)
-let d1_change_ps = 1e12 * (t_q_d1 - t_pii)
-let e1_change_ps = 1e12 * (t_q_e1 - t_pii)
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "conv_delay_ps = $&conv_delay_ps"
-echo "idd_ma = $&idd_ma"
-echo "cki_delay_ps = $&cki_delay_ps"
-echo "ckq_delay_ps = $&ckq_delay_ps"
-echo "cki_duty_error_ps = $&cki_duty_error_ps"
-echo "conv_duty_error_ps = $&conv_duty_error_ps"
-echo "d0_change_ps = $&d0_change_ps"
-echo "e0_change_ps = $&e0_change_ps"
-echo "d1_change_ps = $&d1_change_ps"
-echo "e1_change_ps = $&e1_change_ps"
+if t_tog > 0
+  let tf = t_tog - 1n
+  meas tran t_pii when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran t_piq when dpq=0 rise=1 from=$&t_pii > /dev/null
+  meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_ck_e0 when v(xdut.ck_e0)='vdd/2' rise=1 from=$&t_ck_d0 > /dev/null
+  meas tran t_ck_d1 when v(xdut.ck_d1)='vdd/2' rise=1 from=$&t_ck_e0 > /dev/null
+  meas tran t_ck_e1 when v(xdut.ck_e1)='vdd/2' rise=1 from=$&t_ck_d1 > /dev/null
+  meas tran t_q_d0 when v(d0)='vdd/2' cross=1 from=$&t_ck_d0 > /dev/null
+  meas tran t_q_e0 when v(e0)='vdd/2' cross=1 from=$&t_ck_e0 > /dev/null
+  meas tran t_q_d1 when v(d1)='vdd/2' cross=1 from=$&t_ck_d1 > /dev/null
+  meas tran t_q_e1 when v(e1)='vdd/2' cross=1 from=$&t_ck_e1 > /dev/null
+  meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 from=$&t_conv_rise > /dev/null
+  meas tran t_cki when v(cki)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_cki_fall when v(cki)='vdd/2' fall=1 from=$&t_cki > /dev/null
+  meas tran t_ckq when v(ckq)='vdd/2' rise=1 from=$&t_piq > /dev/null
+  let tf = t_tog - 500p
+  let tg = t_tog + 500p
+  meas tran idd avg i(vdd) from=$&tf to=$&tg > /dev/null
+  let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
+  let conv_delay_ps = 1e12 * (t_conv_rise - t_pii)
+  let idd_ma = -1000 * idd
+  let cki_delay_ps = 1e12 * (t_cki - t_pii)
+  let ckq_delay_ps = 1e12 * (t_ckq - t_piq)
+  let cki_duty_error_ps = 1e12 * (t_cki_fall - t_cki) - 500
+  let conv_duty_error_ps = 1e12 * (t_conv_fall - t_conv_rise) - 500
+  let d0_change_ps = 1e12 * (t_q_d0 - t_pii)
+  let e0_change_ps = 1e12 * (t_q_e0 - t_pii)
+  let d1_change_ps = 1e12 * (t_q_d1 - t_pii)
+  let e1_change_ps = 1e12 * (t_q_e1 - t_pii)
+  echo "clk_to_q_ps = $&clk_to_q_ps"
+  echo "conv_delay_ps = $&conv_delay_ps"
+  echo "idd_ma = $&idd_ma"
+  echo "cki_delay_ps = $&cki_delay_ps"
+  echo "ckq_delay_ps = $&ckq_delay_ps"
+  echo "cki_duty_error_ps = $&cki_duty_error_ps"
+  echo "conv_duty_error_ps = $&conv_duty_error_ps"
+  echo "d0_change_ps = $&d0_change_ps"
+  echo "e0_change_ps = $&e0_change_ps"
+  echo "d1_change_ps = $&d1_change_ps"
+  echo "e1_change_ps = $&e1_change_ps"
+else
+  echo "error: the run ended before the toggle cycle, so no delay, duty-cycle or current figure is given"
+end
 
 rusage time totiter tranpoints
 * load of the bank on pii_p at 1 GHz, converters at their trip point

@@ -139,3 +139,83 @@ def test_clock_wires_sit_on_receiver_and_interpolator_outputs():
 def test_bench_clocks_carry_no_breakpoints():
     text = DECK.read_text()
     assert not re.search(r"^v\w*\s+ck_[iq]_[pn]s\s", text, re.M)
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def control_lines(text):
+    """Lines of the deck's .control section, stripped of indentation."""
+    start = text.find("\n.control\n")
+    end = text.find("\n.endc", start)
+    if start < 0 or end < 0:
+        raise ValueError("the deck has no .control section")
+    return [line.strip() for line in text[start:end].splitlines()]
+
+
+def step_polarity(text):
+    """Direction of the data step of D0, E0, D1 and E1, +1 rising."""
+    found = {}
+    for line in control_lines(text):
+        match = re.fullmatch(r"let polarity\[(\d)\]\s*=\s*(-?1)", line)
+        if match:
+            found[int(match.group(1))] = int(match.group(2))
+    if sorted(found) != [0, 1, 2, 3]:
+        raise ValueError("the deck does not set the step direction of all four slicers")
+    return [found[index] for index in range(4)]
+
+
+def unguarded_stops(text):
+    """Stops on time = t that are not followed by a stop on time > t."""
+    lines = control_lines(text)
+    missing = []
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"stop when time = (\S+)", line)
+        if match:
+            following = lines[index + 1] if index + 1 < len(lines) else ""
+            if following != f"stop when time > {match.group(1)}":
+                missing.append(line)
+    return missing
+
+
+def test_data_slicers_see_rising_steps_and_edge_slicers_falling():
+    assert step_polarity(DECK.read_text()) == [1, -1, 1, -1]
+
+
+def test_swapped_step_direction_is_read_as_swapped():
+    text = DECK.read_text().replace("let polarity[0] = 1", "let polarity[0] = -1")
+    assert step_polarity(text) == [-1, -1, 1, -1]
+
+
+def test_missing_step_direction_fails():
+    text = re.sub(r"^\s*let polarity\[3\].*$", "", DECK.read_text(), flags=re.M)
+    with pytest.raises(ValueError, match="all four"):
+        step_polarity(text)
+
+
+def test_every_stop_has_a_fallback():
+    text = DECK.read_text()
+    assert len(re.findall(r"^\s*stop when time = ", text, re.M)) == 3
+    assert unguarded_stops(text) == []
+
+
+def test_a_stop_without_fallback_is_found():
+    text = DECK.read_text().replace("stop when time > $&t_first\n", "", 1)
+    assert unguarded_stops(text) == ["stop when time = $&t_first"]
+
+
+def test_deck_without_control_section_fails():
+    with pytest.raises(ValueError, match="control"):
+        control_lines(DECK.read_text().replace(".control", ".c0ntrol"))
+
+
+def test_toggle_cycle_figures_wait_for_the_toggle_cycle():
+    lines = control_lines(DECK.read_text())
+    guard = lines.index("if t_tog > 0")
+    close = guard + lines[guard:].index("end")
+    for name in ("t_cki_fall", "t_conv_fall", "t_q_d0", "idd"):
+        where = [index for index, line in enumerate(lines)
+                 if line.startswith(f"meas tran {name} ")]
+        assert len(where) == 1
+        assert guard < where[0] < close
