@@ -76,7 +76,7 @@ The sampling instants at tt without mismatch (nominal run of sampler-tt-mc), tak
 
 The clock-net wires delay every instant by about 31 ps at tt and 32 ps at ss_cold, and lower the interpolator's slope at code 8 from 3.57 to 3.13 mV/ps at tt and from 2.96 to 2.61 mV/ps at ss_cold (nominal runs at tt and ss_cold of this revision and of the revision before, whose testbench had no wires).
 
-The bisection ends when each bracket is narrower than 0.5 ps, its last passes are made after the spacings move less than 0.2 ps in a cycle, and the instants are read once they move less than 0.2 ps in a cycle. Runs held 40 ns before the code 16 search and 25 ns after the code change, until the spacings repeated exactly, gave spacings within 0.8 ps (tt) and 1.1 ps (ss_cold) of the nominal runs above, and within 1.3 and 2.4 ps of the testbench before this revision with the wires placed (scratch runs long8_tt, long8_ss_cold, ref_tt and ref_ss_cold, schematic). The skew figures are therefore good to about 0.003 UI. A 2 ps time step moved no spacing by more than 0.25 ps in an earlier revision of the testbench, and that comparison was not repeated. The data step is 100 mV, so the slicer offset shifts the aperture by several picoseconds in the mismatch samples. A larger signal at the slicer input moves the instant less.
+The bisection ends when each bracket is narrower than 0.5 ps, its last passes are made after the spacings move less than 0.2 ps in a cycle, and the instants are read once they move less than 0.2 ps in a cycle. Runs held 40 ns before the code 16 search and 25 ns after the code change, until the spacings repeated exactly, gave spacings within 0.8 ps (tt) and 1.1 ps (ss_cold) of the nominal runs above, and within 1.3 and 2.4 ps of the testbench before this revision with the wires placed (scratch runs long8_tt, long8_ss_cold, ref_tt and ref_ss_cold, schematic). The skew figures are therefore good to about 0.003 UI. A 2 ps time step moved no spacing by more than 0.25 ps in an earlier revision of the testbench, and that comparison was not repeated. D0 and D1 are found on rising data steps and E0 and E1 on falling ones, at both codes. The data step is 100 mV, so a slicer's offset moves its instant in the mismatch samples, by up to about 10 ps at ss_cold and in opposite directions for the two step directions. The mismatch skew includes this term (note "Sampler bench: three ss_cold samples without a skew"). A larger signal at the slicer input moves the instant less.
 
 ## 6. Interface
 

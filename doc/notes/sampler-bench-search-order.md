@@ -19,6 +19,11 @@ Each slicer's bisection now takes the direction of the step it was given
 both searches inside their brackets with an aperture change of 1.4 ps
 between the codes (scratch runs x2 and n1).
 
+The bisection still reads each decision with the direction of its own step,
+but the direction of every slicer's steps is now fixed, because the offset
+moves the aperture in opposite directions for rising and falling steps (note
+"Sampler bench: three ss_cold samples without a skew").
+
 ## 2. Toggle direction
 
 With a single data change before the toggle cycle, the clock-to-output
