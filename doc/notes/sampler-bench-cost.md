@@ -114,5 +114,7 @@ runs long8_tt and long8_ss_cold), the spacings of this revision lie within
 0.8 ps (tt) and 1.1 ps (ss_cold), and those of the deck before it within
 1.3 and 2.4 ps.
 
-At ss_cold, 3 of the 16 mismatch samples gave no skew, and the cause was
-not found in this revision (datasheet of the sampler bank, section 7).
+At ss_cold, 3 of the 16 mismatch samples gave no skew. The causes, a step
+direction that changed between the codes and a missed stop, and the runs and
+CPU times after their fix are given in the note "Sampler bench: three
+ss_cold samples without a skew".

@@ -56,3 +56,7 @@ still moved one aperture by 9.0 ps between the codes and gave 0.0344 UI
 (scratch run h_s16). The window of the deck before this revision (8 ps
 either side of the code 16 aperture) would have stopped that search on its
 edge.
+With the direction of each slicer's steps fixed, sample 16 moves no
+aperture by more than 0.68 ps between the codes and gives 0.0451 UI
+(sampler-ss_hot-mc, nominal and 16 samples at ss_hot, of the revision that
+fixed the directions).

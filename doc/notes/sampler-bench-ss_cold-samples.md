@@ -63,3 +63,31 @@ the worst mismatch samples at ss_cold. It is the same definition as in the
 testbench before the search was shortened. The offset-free instant, the mean
 of a rising-step and a falling-step search, would take about twice the
 search cycles and was not run.
+
+## 4. Runs after the fix
+
+The runs below were made with this revision's testbench by `signoff sim
+signoff/lane.toml sampler --corner CORNER`, with `--samples 16 -j 3` for the
+mismatch runs and `--samples 0 -j 1` at ff_cold, on the schematic with
+estimated wire loads. The CPU time is the user time of `signoff sim` under
+/usr/bin/time, divided by 17 for the mismatch runs (nominal and 16 samples).
+
+| Run | Corner | Worst skew of 16 samples | Nominal skew | CPU per run |
+|-----|--------|--------------------------|--------------|-------------|
+| sampler-tt-mc | tt | 0.0398 UI (sample 13) | 0.0019 UI | 73.2 s |
+| sampler-ss_hot-mc | ss_hot | 0.0503 UI (sample 13) | 0.0016 UI | 87.5 s |
+| sampler-ss_cold-mc | ss_cold | 0.0478 UI (sample 16) | 0.0036 UI | 82.8 s |
+| sampler-ff_cold | ff_cold | not run | 0.0012 UI | 84.5 s |
+
+Every sample gave a skew. The largest aperture change between the codes was
+1.9 ps (nominal run at ss_cold), against 11.6 ps before the fix. Sample 2
+at ss_cold now gives 0.0148 UI, with duty-cycle errors of 23.8 ps (cki) and
+15.4 ps (D0 converter), within the spread of the other samples. At ss_hot,
+sample 13 exceeds the 0.05 UI limit by 0.0003 UI. Against the run before
+the fix, the skew of samples 6 and 9 at ss_hot rose by 0.009 and 0.008 UI
+at code 8 while their code 16 figures did not change, and that of sample 14
+fell by 0.022 UI.
+
+The fix costs nothing measurable. The turn-over steps are only needed after
+a skipped pass, and sample 3 at ss_cold took 17648 iterations against 19875
+before (scratch runs p3 and s3).
