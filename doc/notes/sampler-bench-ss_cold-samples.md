@@ -79,7 +79,7 @@ estimated wire loads. The CPU time is the user time of `signoff sim` under
 | sampler-ss_cold-mc | ss_cold | 0.0478 UI (sample 16) | 0.0036 UI | 82.8 s |
 | sampler-ff_cold | ff_cold | not run | 0.0012 UI | 84.5 s |
 
-Every sample gave a skew. The largest aperture change between the codes was
+Every sample gave a skew, and no fallback stop fired in any of the 52 runs. The largest aperture change between the codes was
 1.9 ps (nominal run at ss_cold), against 11.6 ps before the fix. Sample 2
 at ss_cold now gives 0.0148 UI, with duty-cycle errors of 23.8 ps (cki) and
 15.4 ps (D0 converter), within the spread of the other samples. At ss_hot,
