@@ -79,14 +79,15 @@ estimated wire loads. The CPU time is the user time of `signoff sim` under
 | sampler-ss_cold-mc | ss_cold | 0.0478 UI (sample 16) | 0.0036 UI | 82.8 s |
 | sampler-ff_cold | ff_cold | not run | 0.0012 UI | 84.5 s |
 
-Every sample gave a skew, and no fallback stop fired in any of the 52 runs. The largest aperture change between the codes was
-1.9 ps (nominal run at ss_cold), against 11.6 ps before the fix. Sample 2
-at ss_cold now gives 0.0148 UI, with duty-cycle errors of 23.8 ps (cki) and
-15.4 ps (D0 converter), within the spread of the other samples. At ss_hot,
-sample 13 exceeds the 0.05 UI limit by 0.0003 UI. Against the run before
-the fix, the skew of samples 6 and 9 at ss_hot rose by 0.009 and 0.008 UI
-at code 8 while their code 16 figures did not change, and that of sample 14
-fell by 0.022 UI.
+Every sample gave a skew, and no fallback stop fired in any of the 52 runs.
+The largest aperture change between the codes was 1.9 ps (nominal run at
+ss_cold), against 11.6 ps before the fix. Sample 2 at ss_cold now gives
+0.0148 UI, with duty-cycle errors of 23.8 ps (cki) and 15.4 ps (D0
+converter), within the spread of the other samples. At ss_hot, sample 13
+exceeds the 0.05 UI limit by 0.0003 UI. Against the run before the fix, the
+skew of samples 6 and 9 at ss_hot rose by 0.009 and 0.008 UI at code 8 while
+their code 16 figures did not change, and that of sample 14 fell by 0.022
+UI.
 
 The fix costs nothing measurable. The turn-over steps are only needed after
 a skipped pass, and sample 3 at ss_cold took 17648 iterations against 19875
