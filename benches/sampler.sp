@@ -6,6 +6,7 @@ sampler bank sampling instants and skew on the real clock path
 .include "spice/clocking.spice"
 .include "spice/phase_interp.spice"
 .include "spice/sampler_bank.spice"
+.include "spice/clock_wires.spice"
 
 .param vcm_data   = 1.2
 .param step       = 0.1
@@ -18,7 +19,7 @@ sampler bank sampling instants and skew on the real clock path
 
 * The search below ends the run once both codes have settled, and t_stop
 * only bounds it.
-.param t_stop     = 60n
+.param t_stop     = 90n
 
 .csparam vcm_data = {vcm_data}
 .csparam h        = {h}
@@ -43,13 +44,27 @@ xbias iref vdd_path ib_ctle1 ib_ctle2 ib_pi_i ib_pi_q ib_ck_i ib_ck_q vdd_path 0
 * Bench CML clocks, 1.3 V common mode, 0.8 V open circuit, 50 ohm a side
 * ------------------------------------------------------------------------------
 
-* The clocks start from the common mode, so the operating point is balanced
-* and the AC run below finds the converters at their trip point. The I
-* rising crossing falls on every whole nanosecond.
-vck_i_p ck_i_ps 0 pwl(0 1.3 50p 1.7 450p 1.7 550p 0.9 950p 0.9 1050p 1.7) r=50p
-vck_i_n ck_i_ns 0 pwl(0 1.3 50p 0.9 450p 0.9 550p 1.7 950p 1.7 1050p 0.9) r=50p
-vck_q_p ck_q_ps 0 pwl(0 1.3 250p 1.3 300p 1.7 700p 1.7 800p 0.9 1200p 0.9 1300p 1.7) r=300p
-vck_q_n ck_q_ns 0 pwl(0 1.3 250p 1.3 300p 0.9 700p 0.9 800p 1.7 1200p 1.7 1300p 0.9) r=300p
+* The clocks are trapezoids written as B-sources, because the corners of a
+* PULSE or PWL source are breakpoints and cost a third of the Newton
+* iterations. The I rising crossing falls on every whole nanosecond, Q 250 ps
+* later.
+*
+* Each clock holds its common mode and then rises to the middle of its
+* first high phase (t_onset), so the running mean of its first pulse equals
+* the steady one. A square wave started at a crossing leaves a quarter cycle
+* of swing in the converters' coupling, which then takes several
+* nanoseconds to decay. The operating point stays balanced, so the AC run
+* below still finds the converters at their trip point.
+.param t_clock = 1n
+.param t_ramp  = 100p
+.param t_onset = {t_clock/4 - t_ramp/4}
+.func tri(t) {1 - 4 * abs(t / t_clock - floor(t / t_clock + 0.25) - 0.25)}
+.func trap(t) {max(-1, min(1, tri(t) * t_clock / (2 * t_ramp)))}
+.func onset(t) {max(0, min(1, 2 * t / t_ramp))}
+bck_i_p ck_i_ps 0 v = 1.3 + 0.4 * trap(time) * onset(time - t_onset)
+bck_i_n ck_i_ns 0 v = 1.3 - 0.4 * trap(time) * onset(time - t_onset)
+bck_q_p ck_q_ps 0 v = 1.3 + 0.4 * trap(time - 250p) * onset(time - 250p - t_onset)
+bck_q_n ck_q_ns 0 v = 1.3 - 0.4 * trap(time - 250p) * onset(time - 250p - t_onset)
 rck_i_p ck_i_ps ck_i_p 50
 rck_i_n ck_i_ns ck_i_n 50
 rck_q_p ck_q_ps ck_q_p 50
@@ -101,6 +116,8 @@ vthq15 thq15 0 0
 vsgq0  sgq0  0 {vdd}
 vsgq1  sgq1  0 pwl(0 {vdd} 1u {vdd})
 
+xwires cki_p cki_n ckq_p ckq_n pii_p pii_n piq_p piq_n 0 clock_wires
+
 xpi cki_p cki_n ckq_p ckq_n
 + thi0 thi1 thi2 thi3 thi4 thi5 thi6 thi7 thi8 thi9 thi10 thi11 thi12 thi13 thi14 thi15 sgi0 sgi1
 + thq0 thq1 thq2 thq3 thq4 thq5 thq6 thq7 thq8 thq9 thq10 thq11 thq12 thq13 thq14 thq15 sgq0 sgq1
@@ -142,8 +159,13 @@ cw_ckq ckq 0 {c_wire_ck}
 xld_cki cki 0 0 vdd_load vdd_load q_cki sky130_fd_sc_hd__inv_1
 xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 
-* With a 10 ps step the spacings came within 0.25 ps of a 2 ps run at tt.
+* With a 10 ps step the spacings came within 0.25 ps of a 2 ps run at tt,
+* and a 20 ps step moved them by up to 2.7 ps.
 .tran 10p {t_stop}
+
+.save v(xdut.ck_d0) v(xdut.ck_e0) v(xdut.ck_d1) v(xdut.ck_e1) v(xdut.conv_d0)
+.save v(d0) v(e0) v(d1) v(e1) v(cki) v(ckq) v(vdd)
+.save v(pii_p) v(pii_n) v(piq_p) v(piq_n) v(bk_ip) i(vsn_ip) i(vdd)
 
 * ------------------------------------------------------------------------------
 * Search
@@ -153,34 +175,47 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * vdd/2, the D0 and E0 decisions are read, and at B, 500 ps later, those of
 * D1 and E1. A stop places the next data steps of the same two slicers, one
 * bisection pass a cycle. The searched quantity is the step time less the
-* clock-pin crossing of the same cycle, so the search runs while the
-* converters' coupling still settles. The instants are then taken at the
-* first cycle whose spacings move less than settle_step in one cycle.
-* Vector order is D0, E0, D1, E1; D0 and D1 see rising steps, E0 and E1
-* falling ones.
+* clock-pin crossing of the same cycle, so the search can run while the
+* converters' coupling still settles. It starts at the first calm cycle of
+* each code, and a step that falls outside the bracket teaches nothing and
+* is placed again. The instants are taken at the first cycle after the
+* search whose spacings move less than settle_step.
+* Vector order is D0, E0, D1, E1.
+*
+* D0 and D1 are always searched on rising steps and E0 and E1 on falling
+* ones, at both codes. A slicer's offset moves its aperture in opposite
+* directions for the two step directions, by up to 10 ps each way in
+* mismatch samples at ss_cold. Every step reverses the data, so the data is
+* turned over t_turn ahead of a step whenever it already sits at the
+* step's level.
 
 .control
 set num_threads=1
 
-let passes      = 8
-let passes8     = 5
+let resolution  = 0.5p
 let ap_from     = -24p
 let ap_to       = 104p
 let ap_near     = 8p
-let toggles     = 2
 let settle_step = 0.2p
+let confirm     = 2p
+let tries_max   = 12
+let slides_max  = 2
 let t_first     = 3n
+let steps_max   = 250
+let t_turn      = 100p
+let polarity    = vector(4)*0
+let polarity[0] = 1
+let polarity[1] = -1
+let polarity[2] = 1
+let polarity[3] = -1
 
 let lo       = vector(4)*0 + ap_from
 let hi       = vector(4)*0 + ap_to
-let done     = vector(4)*0
 let ts       = vector(4)*0
 let cr       = vector(4)*0
 let crp      = vector(4)*0
 let ok       = vector(4)*0
-let sense    = vector(4)*0 + 1
-let sense[1] = -1
-let sense[3] = -1
+let sense    = vector(4)*0
 let spc      = vector(4)*0
 let spp      = vector(4)*0
 let ap16     = vector(4)*0
@@ -190,24 +225,37 @@ let cr8      = vector(4)*0
 let move16   = 0
 let move8    = 0
 let mode     = 1
-let nt       = 0
 let t_tog    = 0
 let t_jump   = 0
+let t_code8  = 0
 let bad      = 0
+let quiet    = 0
+let armed    = 0
+let reopened = vector(4)*0
+let wlo      = lo
+let whi      = hi
+let tries    = vector(4)*0
+let slides   = vector(4)*0
+let stuck    = 0
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
 let nst      = 0
 let lv       = -1
-let slot     = floor(vector(404) / 2)
-let odd      = vector(404) - 2*slot
+let slot     = floor(vector(4*steps_max + 4) / 2)
+let odd      = vector(4*steps_max + 4) - 2*slot
 let pwp      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data - h)
 let pwn      = (1 - odd)*(1u + slot*1n) + odd*(vcm_data + h)
 let pwp[0]   = 0
 let pwn[0]   = 0
 
 * wait until the D0 clock pin has toggled over two whole cycles
+*
+* Every stop is given twice. A stop on time = t alone was missed when the
+* simulator put its point a rounding error before t, and the run then
+* went on to t_stop. The second condition stops at the next point.
 stop when time = $&t_first
+stop when time > $&t_first
 run
 let c0 = 0
 while c0 = 0
@@ -231,21 +279,36 @@ while c0 = 0
       let t_next = now + 1n
       delete all
       stop when time = $&t_next
+      stop when time > $&t_next
       resume
     end
   end
 end
-let t_next = c0 + 1900p
+
+* first stop at A of the same cycle when there is time to place steps
+let t_next = c0 + 900p
+if t_next < time[length(time)-1] + 50p
+  let t_next = c0 + 1900p
+end
 let at_a = 1
 
-while mode < 8
+while mode < 6
+  let t_last = time[length(time)-1]
   delete all
   stop when time = $&t_next
+  stop when time > $&t_next
   resume
   let now = time[length(time)-1]
   if now > t_stop - 2n
     let bad = 1
-    let mode = 8
+    let mode = 6
+  end
+
+  * A stop that did not move on would read the same crossings again and
+  * pass for a settled cycle.
+  if now < t_last + 100p
+    let bad = 1
+    let mode = 6
   end
 
   * crossings and decisions of the two slicers that just fired
@@ -289,6 +352,7 @@ while mode < 8
         let q = qb
       end
       * a step outside the bracket, or on a missed crossing, teaches nothing
+      * and is placed again
       if ok[s]
         if x > lo[s]
           if x < hi[s]
@@ -308,7 +372,7 @@ while mode < 8
 
   * At B all four crossings of the cycle are known. The spacings must sit
   * within 60 ps of 250 ps and every crossing must move less than 10 ps a
-  * cycle before a search starts.
+  * cycle before the instants are taken.
   let calm = 0
   let moved = 1
   if at_a = 0
@@ -330,85 +394,206 @@ while mode < 8
     if calm
       let moved = vecmax(abs(spc - spp))
     end
-  end
-
-  * code 16: wait until calm, search, settle, then jump to code 8
-  if mode = 1
-    if calm
-      let mode = 2
+    let quiet = 0
+    if moved < settle_step
+      let quiet = 1
     end
-  end
-  if mode = 2
-    if done[3] >= passes
-      if pending = 0
-        let ap16 = (lo + hi) / 2
-        let wd16 = hi - lo
-        let lo = ap16 - ap_near
-        let hi = ap16 + ap_near
-        let done = vector(4)*0 + passes - passes8
-        let mode = 3
+    if calm
+      if now > t_code8 + 2n
+        let armed = 1
       end
     end
   end
+  * A search ends when its bracket is narrower than resolution or after
+  * tries_max steps in one bracket, since a crossing that alternates from
+  * cycle to cycle can keep putting steps outside a narrow bracket. A
+  * bracket that closed on an edge of its window, other than the outer
+  * limits, is moved to centre on that edge and searched again, at most
+  * slides_max times a code.
+  let finished = 0
+  let s = 0
+  while s < 4
+    let ended = 0
+    if hi[s] - lo[s] <= resolution
+      let ended = 1
+    end
+    if tries[s] >= tries_max
+      let ended = 1
+    end
+    if ended
+      let slide = 0
+      if hi[s] > whi[s] - 0.01p
+        if whi[s] < ap_to - 0.01p
+          let slide = 1
+          let edge = whi[s]
+        end
+      end
+      if lo[s] < wlo[s] + 0.01p
+        if wlo[s] > ap_from + 0.01p
+          let slide = 1
+          let edge = wlo[s]
+        end
+      end
+      if slide
+        if slides[s] < slides_max
+          let lo[s] = edge - confirm
+          let hi[s] = edge + confirm
+          let wlo[s] = lo[s]
+          let whi[s] = hi[s]
+          let tries[s] = 0
+          let slides[s] = slides[s] + 1
+          let ended = 0
+        else
+          let stuck = 1
+        end
+      end
+    end
+    let finished = finished + ended
+    let s = s + 1
+  end
+
+  let searched = 0
+  if finished = 4
+    if pending = 0
+      if vecmin(reopened) > 0
+        let searched = 1
+      end
+    end
+  end
+
+  * code 16: search, then settle and jump to code 8
+  if mode = 1
+    if searched
+      let ap16 = (lo + hi) / 2
+      let wd16 = hi - lo
+      let lo = ap16 - ap_near
+      let hi = ap16 + ap_near
+      let wlo = lo
+      let whi = hi
+      let tries = vector(4)*0
+      let slides = vector(4)*0
+      let searched = 0
+      let reopened = vector(4)*0
+      let mode = 2
+    end
+  end
   let jump = 0
-  if mode = 3
+  if mode = 2
     if moved < settle_step
       let cr16 = cr
       let move16 = moved
       let jump = 1
       let t_jump = now + 600p
-      let mode = 4
+      let t_code8 = t_jump + 500p
+      let quiet = 0
+      let armed = 0
+      let mode = 3
     end
   end
 
-  * code 8: wait until calm, search, toggle, settle
-  if mode = 4
-    if calm
-      if now > t_jump + 2n
-        let mode = 5
-      end
+  * code 8: search, toggle, settle
+  if mode = 3
+    if searched
+      let mode = 4
     end
   end
   if mode = 5
-    if done[3] >= passes
-      if pending = 0
+    if now > t_tog + 1300p
+      if moved < settle_step
+        let cr8 = cr
+        let move8 = moved
         let mode = 6
       end
     end
   end
-  if mode = 7
-    if now > t_tog + 1500p
-      if moved < settle_step
-        let cr8 = cr
-        let move8 = moved
-        let mode = 8
-      end
-    end
-  end
 
-  * next cycle's steps of the same two slicers, on the extrapolated crossing
+  * Next cycle's steps of the same two slicers, on the extrapolated
+  * crossing. Each search starts after the first calm cycle of its code.
+  * Passes made while the crossings still moved by more than 10 ps a cycle
+  * gave wrong decisions in mismatch samples at ss_hot.
   let changed = 0
   let search = 0
-  if mode = 2
-    let search = 1
+  if mode = 1
+    let search = armed
   end
-  if mode = 5
-    let search = 1
+  if mode = 3
+    let search = armed
   end
+  * The first cycles of a search run while the clock paths still settle,
+  * and the clock-pin edge and so the aperture settle with them. The bracket
+  * of each slicer is therefore opened again to confirm either side of its
+  * middle in the first settled cycle, so that the last passes are all made
+  * on settled paths.
   if search
-    if done[sa] < passes
-      let s = sa
-      while s < sa + 2
+    let s = sa
+    while s < sa + 2
+      if quiet
+        if reopened[s] = 0
+          if hi[s] - lo[s] < 2*confirm
+            let mid = (lo[s] + hi[s]) / 2
+            let lo[s] = mid - confirm
+            let hi[s] = mid + confirm
+            let wlo[s] = lo[s]
+            let whi[s] = hi[s]
+            let tries[s] = 0
+          end
+          let reopened[s] = 1
+        end
+      end
+      let open = 0
+      if hi[s] - lo[s] > resolution
+        if tries[s] < tries_max
+          let open = 1
+        end
+      end
+      if open
         let drift = cr[s] - crp[s] - 1n
         if abs(drift) > 10p
           let drift = 0
         end
+        if quiet
+          let drift = 0
+        end
         let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
-        let done[s] = done[s] + 1
-        if ts[s] - t_edge < now
+        let turn = 0
+        if lv = polarity[s]
+          let turn = 1
+        end
+        if ts[s] - turn*t_turn - t_edge < now
           let ts[s] = 0
-        else
+        end
+        if mode = 3
+          if ts[s] < t_code8 + 900p
+            let ts[s] = 0
+          end
+        end
+        if nst >= steps_max - 3
+          let ts[s] = 0
+          let bad = 1
+          let mode = 6
+        end
+
+        * turn the data over first if it already sits at the step's level
+        if ts[s] > 0
+          if turn
+            let lv = -lv
+            let p = 4*nst
+            let pwp[p+2] = ts[s] - t_turn - t_edge/2
+            let pwp[p+4] = ts[s] - t_turn + t_edge/2
+            let pwp[p+5] = vcm_data + lv*h
+            let pwp[p+7] = vcm_data + lv*h
+            let pwn[p+2] = ts[s] - t_turn - t_edge/2
+            let pwn[p+4] = ts[s] - t_turn + t_edge/2
+            let pwn[p+5] = vcm_data - lv*h
+            let pwn[p+7] = vcm_data - lv*h
+            let nst = nst + 1
+          end
+        end
+
+        if ts[s] > 0
           let lv = -lv
+          let sense[s] = lv
+          let tries[s] = tries[s] + 1
           let p = 4*nst
           let pwp[p+2] = ts[s] - t_edge/2
           let pwp[p+4] = ts[s] + t_edge/2
@@ -421,17 +606,24 @@ while mode < 8
           let nst = nst + 1
           let changed = 1
         end
-        let s = s + 1
       end
+      let s = s + 1
     end
   end
 
-  * two changes between E1 and the next D0, placed at B for the cycle after
-  * next, so that every slicer changes its decision in the cycle of t_tog
-  if mode = 6
+  * The search placed its last steps in this cycle at the latest, so every
+  * slicer decides the same level in the next one. The data then changes
+  * once or twice between E1 and the following D0, so that every decision
+  * falls from high to low in the cycle of t_tog.
+  if mode = 4
     if at_a = 0
-      if nt < toggles
-        let t_step = (cr[3] + 1n + lo[3] + cr[0] + 2n + lo[0]) / 2
+      let turns = 1
+      if lv < 0
+        let turns = 2
+      end
+      let k = 1
+      while k <= turns
+        let t_step = (cr[3] + k*1n + lo[3] + cr[0] + (k + 1)*1n + lo[0]) / 2
         let lv = -lv
         let p = 4*nst
         let pwp[p+2] = t_step - t_edge/2
@@ -443,14 +635,11 @@ while mode < 8
         let pwn[p+5] = vcm_data - lv*h
         let pwn[p+7] = vcm_data - lv*h
         let nst = nst + 1
-        let nt = nt + 1
-        let changed = 1
-        if nt = 2
-          let t_tog = cr[0] + 2n
-        end
-      else
-        let mode = 7
+        let k = k + 1
       end
+      let changed = 1
+      let t_tog = cr[0] + (turns + 1)*1n
+      let mode = 5
     end
   end
 
@@ -459,8 +648,11 @@ while mode < 8
     alter @vdata_n[pwl] = pwn
   end
 
-  * Jump to code 8 at once. The signs move first, while their pairs carry
-  * no unit.
+  * Jump to code 8 in two halves of four units a slice, half a cycle apart.
+  * A phase step taken at once leaves the converters' coupling with a
+  * charge error that takes about 6 ns to decay, while two half steps on
+  * opposite edges cancel most of it. The signs move first, while their
+  * pairs carry no unit.
   if jump
     let t_sign = now + 100p
     let fall = vector(8)
@@ -478,27 +670,33 @@ while mode < 8
     let fall[4] = t_jump + t_line
     let rise = vsupply - fall
     let rise[0] = 0
-    let rise[2] = t_jump
-    let rise[4] = t_jump + t_line
+    let rise[2] = fall[2]
+    let rise[4] = fall[4]
     let rise[6] = 1u
     alter @vthi8[pwl] = fall
     alter @vthi9[pwl] = fall
     alter @vthi10[pwl] = fall
     alter @vthi11[pwl] = fall
-    alter @vthi12[pwl] = fall
-    alter @vthi13[pwl] = fall
-    alter @vthi14[pwl] = fall
-    alter @vthi15[pwl] = fall
     alter @vthq0[pwl] = rise
     alter @vthq1[pwl] = rise
     alter @vthq2[pwl] = rise
     alter @vthq3[pwl] = rise
+    let fall[2] = t_code8
+    let fall[4] = t_code8 + t_line
+    let rise = vsupply - fall
+    let rise[0] = 0
+    let rise[2] = fall[2]
+    let rise[4] = fall[4]
+    let rise[6] = 1u
+    alter @vthi12[pwl] = fall
+    alter @vthi13[pwl] = fall
+    alter @vthi14[pwl] = fall
+    alter @vthi15[pwl] = fall
     alter @vthq4[pwl] = rise
     alter @vthq5[pwl] = rise
     alter @vthq6[pwl] = rise
     alter @vthq7[pwl] = rise
   end
-
 
   if at_a
     let t_next = cr[0] + 1400p
@@ -574,8 +772,8 @@ let settle_c16_ps = 1e12 * move16
 let settle_c8_ps  = 1e12 * move8
 let t_code8_ns    = 1e9 * t_jump
 
-* The search must end inside its first bracket at both codes.
-let edge_hits = 0
+* The search must end inside the outer limits at both codes.
+let edge_hits = stuck
 let s = 0
 while s < 4
   if ap16[s] - wd16[s] / 2 < ap_from + 0.01p
@@ -584,7 +782,10 @@ while s < 4
   if ap16[s] + wd16[s] / 2 > ap_to - 0.01p
     let edge_hits = edge_hits + 1
   end
-  if abs(ap8[s] - ap16[s]) + wd8[s] / 2 > ap_near - 0.01p
+  if ap8[s] - wd8[s] / 2 < ap_from + 0.01p
+    let edge_hits = edge_hits + 1
+  end
+  if ap8[s] + wd8[s] / 2 > ap_to - 0.01p
     let edge_hits = edge_hits + 1
   end
   let s = s + 1
@@ -631,106 +832,116 @@ else
 end
 
 * interpolator outputs at the bank, last cycle of each code
+* Both codes must have settled, or the windows below would open before
+* the start of the run.
 let dpi = v(pii_p) - v(pii_n)
 let dpq = v(piq_p) - v(piq_n)
 let cmi = (v(pii_p) + v(pii_n)) / 2
-let tf = cr16[0] - 1n
-let tg = cr16[0]
-meas tran pii_r16 when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran piq_r16 when dpq=0 rise=1 from=$&tf > /dev/null
-meas tran pii_hi16 max dpi from=$&tf to=$&tg > /dev/null
-meas tran pii_cm16 avg cmi from=$&tf to=$&tg > /dev/null
-meas tran pii_lo16 min dpi from=$&tf to=$&tg > /dev/null
-meas tran piq_hi16 max dpq from=$&tf to=$&tg > /dev/null
-meas tran piq_lo16 min dpq from=$&tf to=$&tg > /dev/null
-let tf = cr8[0] - 1n
-let tg = cr8[0]
-meas tran pii_r8 when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran piq_r8 when dpq=0 rise=1 from=$&tf > /dev/null
-meas tran pii_hi8 max dpi from=$&tf to=$&tg > /dev/null
-meas tran pii_cm8 avg cmi from=$&tf to=$&tg > /dev/null
-meas tran pii_lo8 min dpi from=$&tf to=$&tg > /dev/null
-meas tran piq_hi8 max dpq from=$&tf to=$&tg > /dev/null
-meas tran piq_lo8 min dpq from=$&tf to=$&tg > /dev/null
-let ta = pii_r16 - 10p
-let tb = pii_r16 + 10p
-meas tran pii_a16 find dpi at=$&ta > /dev/null
-meas tran pii_b16 find dpi at=$&tb > /dev/null
-let ta = piq_r16 - 10p
-let tb = piq_r16 + 10p
-meas tran piq_a16 find dpq at=$&ta > /dev/null
-meas tran piq_b16 find dpq at=$&tb > /dev/null
-let ta = pii_r8 - 10p
-let tb = pii_r8 + 10p
-meas tran pii_a8 find dpi at=$&ta > /dev/null
-meas tran pii_b8 find dpi at=$&tb > /dev/null
-let ta = piq_r8 - 10p
-let tb = piq_r8 + 10p
-meas tran piq_a8 find dpq at=$&ta > /dev/null
-meas tran piq_b8 find dpq at=$&tb > /dev/null
-let pii_swing_c16_mv = 1000 * (pii_hi16 - pii_lo16)
-let piq_swing_c16_mv = 1000 * (piq_hi16 - piq_lo16)
-let pii_swing_c8_mv  = 1000 * (pii_hi8 - pii_lo8)
-let piq_swing_c8_mv  = 1000 * (piq_hi8 - piq_lo8)
-let pii_slope_c16_mv_per_ps = 1000 * (pii_b16 - pii_a16) / 20
-let piq_slope_c16_mv_per_ps = 1000 * (piq_b16 - piq_a16) / 20
-let pii_slope_c8_mv_per_ps  = 1000 * (pii_b8 - pii_a8) / 20
-let piq_slope_c8_mv_per_ps  = 1000 * (piq_b8 - piq_a8) / 20
-let pii_cm_c16_v = pii_cm16
-let pii_cm_c8_v = pii_cm8
-echo "pii_cm_c16_v = $&pii_cm_c16_v"
-echo "pii_cm_c8_v = $&pii_cm_c8_v"
-echo "pii_swing_c16_mv = $&pii_swing_c16_mv"
-echo "piq_swing_c16_mv = $&piq_swing_c16_mv"
-echo "pii_swing_c8_mv = $&pii_swing_c8_mv"
-echo "piq_swing_c8_mv = $&piq_swing_c8_mv"
-echo "pii_slope_c16_mv_per_ps = $&pii_slope_c16_mv_per_ps"
-echo "piq_slope_c16_mv_per_ps = $&piq_slope_c16_mv_per_ps"
-echo "pii_slope_c8_mv_per_ps = $&pii_slope_c8_mv_per_ps"
-echo "piq_slope_c8_mv_per_ps = $&piq_slope_c8_mv_per_ps"
+if cr8[0] > 0
+  let tf = cr16[0] - 1n
+  let tg = cr16[0]
+  meas tran pii_r16 when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran piq_r16 when dpq=0 rise=1 from=$&tf > /dev/null
+  meas tran pii_hi16 max dpi from=$&tf to=$&tg > /dev/null
+  meas tran pii_cm16 avg cmi from=$&tf to=$&tg > /dev/null
+  meas tran pii_lo16 min dpi from=$&tf to=$&tg > /dev/null
+  meas tran piq_hi16 max dpq from=$&tf to=$&tg > /dev/null
+  meas tran piq_lo16 min dpq from=$&tf to=$&tg > /dev/null
+  let tf = cr8[0] - 1n
+  let tg = cr8[0]
+  meas tran pii_r8 when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran piq_r8 when dpq=0 rise=1 from=$&tf > /dev/null
+  meas tran pii_hi8 max dpi from=$&tf to=$&tg > /dev/null
+  meas tran pii_cm8 avg cmi from=$&tf to=$&tg > /dev/null
+  meas tran pii_lo8 min dpi from=$&tf to=$&tg > /dev/null
+  meas tran piq_hi8 max dpq from=$&tf to=$&tg > /dev/null
+  meas tran piq_lo8 min dpq from=$&tf to=$&tg > /dev/null
+  let ta = pii_r16 - 10p
+  let tb = pii_r16 + 10p
+  meas tran pii_a16 find dpi at=$&ta > /dev/null
+  meas tran pii_b16 find dpi at=$&tb > /dev/null
+  let ta = piq_r16 - 10p
+  let tb = piq_r16 + 10p
+  meas tran piq_a16 find dpq at=$&ta > /dev/null
+  meas tran piq_b16 find dpq at=$&tb > /dev/null
+  let ta = pii_r8 - 10p
+  let tb = pii_r8 + 10p
+  meas tran pii_a8 find dpi at=$&ta > /dev/null
+  meas tran pii_b8 find dpi at=$&tb > /dev/null
+  let ta = piq_r8 - 10p
+  let tb = piq_r8 + 10p
+  meas tran piq_a8 find dpq at=$&ta > /dev/null
+  meas tran piq_b8 find dpq at=$&tb > /dev/null
+  let pii_swing_c16_mv = 1000 * (pii_hi16 - pii_lo16)
+  let piq_swing_c16_mv = 1000 * (piq_hi16 - piq_lo16)
+  let pii_swing_c8_mv  = 1000 * (pii_hi8 - pii_lo8)
+  let piq_swing_c8_mv  = 1000 * (piq_hi8 - piq_lo8)
+  let pii_slope_c16_mv_per_ps = 1000 * (pii_b16 - pii_a16) / 20
+  let piq_slope_c16_mv_per_ps = 1000 * (piq_b16 - piq_a16) / 20
+  let pii_slope_c8_mv_per_ps  = 1000 * (pii_b8 - pii_a8) / 20
+  let piq_slope_c8_mv_per_ps  = 1000 * (piq_b8 - piq_a8) / 20
+  let pii_cm_c16_v = pii_cm16
+  let pii_cm_c8_v = pii_cm8
+  echo "pii_cm_c16_v = $&pii_cm_c16_v"
+  echo "pii_cm_c8_v = $&pii_cm_c8_v"
+  echo "pii_swing_c16_mv = $&pii_swing_c16_mv"
+  echo "piq_swing_c16_mv = $&piq_swing_c16_mv"
+  echo "pii_swing_c8_mv = $&pii_swing_c8_mv"
+  echo "piq_swing_c8_mv = $&piq_swing_c8_mv"
+  echo "pii_slope_c16_mv_per_ps = $&pii_slope_c16_mv_per_ps"
+  echo "piq_slope_c16_mv_per_ps = $&piq_slope_c16_mv_per_ps"
+  echo "pii_slope_c8_mv_per_ps = $&pii_slope_c8_mv_per_ps"
+  echo "piq_slope_c8_mv_per_ps = $&piq_slope_c8_mv_per_ps"
+else
+  echo "error: the run ended before code 8 settled, so no interpolator figure is given"
+end
 
 * clock-to-q, delays, duty and current in the toggling cycles at code 8
-let tf = t_tog - 1n
-meas tran t_pii when dpi=0 rise=1 from=$&tf > /dev/null
-meas tran t_piq when dpq=0 rise=1 from=$&t_pii > /dev/null
-meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_ck_e0 when v(xdut.ck_e0)='vdd/2' rise=1 from=$&t_ck_d0 > /dev/null
-meas tran t_ck_d1 when v(xdut.ck_d1)='vdd/2' rise=1 from=$&t_ck_e0 > /dev/null
-meas tran t_ck_e1 when v(xdut.ck_e1)='vdd/2' rise=1 from=$&t_ck_d1 > /dev/null
-meas tran t_q_d0 when v(d0)='vdd/2' cross=1 from=$&t_ck_d0 > /dev/null
-meas tran t_q_e0 when v(e0)='vdd/2' cross=1 from=$&t_ck_e0 > /dev/null
-meas tran t_q_d1 when v(d1)='vdd/2' cross=1 from=$&t_ck_d1 > /dev/null
-meas tran t_q_e1 when v(e1)='vdd/2' cross=1 from=$&t_ck_e1 > /dev/null
-meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 from=$&t_conv_rise > /dev/null
-meas tran t_cki when v(cki)='vdd/2' rise=1 from=$&t_pii > /dev/null
-meas tran t_cki_fall when v(cki)='vdd/2' fall=1 from=$&t_cki > /dev/null
-meas tran t_ckq when v(ckq)='vdd/2' rise=1 from=$&t_piq > /dev/null
-let tf = t_tog - 500p
-let tg = t_tog + 500p
-meas tran idd avg i(vdd) from=$&tf to=$&tg > /dev/null
-let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
-let conv_delay_ps = 1e12 * (t_conv_rise - t_pii)
-let idd_ma = -1000 * idd
-let cki_delay_ps = 1e12 * (t_cki - t_pii)
-let ckq_delay_ps = 1e12 * (t_ckq - t_piq)
-let cki_duty_error_ps = 1e12 * (t_cki_fall - t_cki) - 500
-let conv_duty_error_ps = 1e12 * (t_conv_fall - t_conv_rise) - 500
-let d0_change_ps = 1e12 * (t_q_d0 - t_pii)
-let e0_change_ps = 1e12 * (t_q_e0 - t_pii)
-let d1_change_ps = 1e12 * (t_q_d1 - t_pii)
-let e1_change_ps = 1e12 * (t_q_e1 - t_pii)
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "conv_delay_ps = $&conv_delay_ps"
-echo "idd_ma = $&idd_ma"
-echo "cki_delay_ps = $&cki_delay_ps"
-echo "ckq_delay_ps = $&ckq_delay_ps"
-echo "cki_duty_error_ps = $&cki_duty_error_ps"
-echo "conv_duty_error_ps = $&conv_duty_error_ps"
-echo "d0_change_ps = $&d0_change_ps"
-echo "e0_change_ps = $&e0_change_ps"
-echo "d1_change_ps = $&d1_change_ps"
-echo "e1_change_ps = $&e1_change_ps"
+if t_tog > 0
+  let tf = t_tog - 1n
+  meas tran t_pii when dpi=0 rise=1 from=$&tf > /dev/null
+  meas tran t_piq when dpq=0 rise=1 from=$&t_pii > /dev/null
+  meas tran t_ck_d0 when v(xdut.ck_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_ck_e0 when v(xdut.ck_e0)='vdd/2' rise=1 from=$&t_ck_d0 > /dev/null
+  meas tran t_ck_d1 when v(xdut.ck_d1)='vdd/2' rise=1 from=$&t_ck_e0 > /dev/null
+  meas tran t_ck_e1 when v(xdut.ck_e1)='vdd/2' rise=1 from=$&t_ck_d1 > /dev/null
+  meas tran t_q_d0 when v(d0)='vdd/2' cross=1 from=$&t_ck_d0 > /dev/null
+  meas tran t_q_e0 when v(e0)='vdd/2' cross=1 from=$&t_ck_e0 > /dev/null
+  meas tran t_q_d1 when v(d1)='vdd/2' cross=1 from=$&t_ck_d1 > /dev/null
+  meas tran t_q_e1 when v(e1)='vdd/2' cross=1 from=$&t_ck_e1 > /dev/null
+  meas tran t_conv_rise when v(xdut.conv_d0)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_conv_fall when v(xdut.conv_d0)='vdd/2' fall=1 from=$&t_conv_rise > /dev/null
+  meas tran t_cki when v(cki)='vdd/2' rise=1 from=$&t_pii > /dev/null
+  meas tran t_cki_fall when v(cki)='vdd/2' fall=1 from=$&t_cki > /dev/null
+  meas tran t_ckq when v(ckq)='vdd/2' rise=1 from=$&t_piq > /dev/null
+  let tf = t_tog - 500p
+  let tg = t_tog + 500p
+  meas tran idd avg i(vdd) from=$&tf to=$&tg > /dev/null
+  let clk_to_q_ps = 1e12 * (t_q_d0 - t_ck_d0)
+  let conv_delay_ps = 1e12 * (t_conv_rise - t_pii)
+  let idd_ma = -1000 * idd
+  let cki_delay_ps = 1e12 * (t_cki - t_pii)
+  let ckq_delay_ps = 1e12 * (t_ckq - t_piq)
+  let cki_duty_error_ps = 1e12 * (t_cki_fall - t_cki) - 500
+  let conv_duty_error_ps = 1e12 * (t_conv_fall - t_conv_rise) - 500
+  let d0_change_ps = 1e12 * (t_q_d0 - t_pii)
+  let e0_change_ps = 1e12 * (t_q_e0 - t_pii)
+  let d1_change_ps = 1e12 * (t_q_d1 - t_pii)
+  let e1_change_ps = 1e12 * (t_q_e1 - t_pii)
+  echo "clk_to_q_ps = $&clk_to_q_ps"
+  echo "conv_delay_ps = $&conv_delay_ps"
+  echo "idd_ma = $&idd_ma"
+  echo "cki_delay_ps = $&cki_delay_ps"
+  echo "ckq_delay_ps = $&ckq_delay_ps"
+  echo "cki_duty_error_ps = $&cki_duty_error_ps"
+  echo "conv_duty_error_ps = $&conv_duty_error_ps"
+  echo "d0_change_ps = $&d0_change_ps"
+  echo "e0_change_ps = $&e0_change_ps"
+  echo "d1_change_ps = $&d1_change_ps"
+  echo "e1_change_ps = $&e1_change_ps"
+else
+  echo "error: the run ended before the toggle cycle, so no delay, duty-cycle or current figure is given"
+end
 
 rusage time totiter tranpoints
 * load of the bank on pii_p at 1 GHz, converters at their trip point
