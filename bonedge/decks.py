@@ -159,9 +159,11 @@ def pwl_lines(name, node, points, offset, scale):
 
 
 def far_end(bits):
+    """Far end at 0 V differential at t = 0, then the first bit's edge, 50 ohm per side."""
     points = prbs.pwl_differential(bits, UI, LINE_EDGE, LINE_SWING)
+    points = [(0.0, 0.0), (LINE_EDGE / 2, points[0][1])] + points[1:]
     return "\n".join([
-        "* far end, 50 ohm per side",
+        "* far end, 50 ohm per side, from rest",
         pwl_lines("vfar_p", "far_p", points, LINE_CM, 1.0),
         pwl_lines("vfar_n", "far_n", points, LINE_CM, -1.0),
         "rfar_p far_p tx_p 50",

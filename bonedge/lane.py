@@ -13,9 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from . import calibration, interpolator, measure, prbs, spiceio
-from .decks import (BIT_RATE, CLOCK_PERIOD, LEVELS, LINE_CM, LINE_EDGE, LINE_SWING, SETTLE_BITS, SLICER_CLOCKS,
-                    TIME_STEP, UI, DeckError, Setup, bench_clocks, line_nodes, line_sources, logic_levels,
-                    probe_names, pwl_lines, simulate, supplies, waveform_output)
+from .decks import (BIT_RATE, CLOCK_PERIOD, LEVELS, SETTLE_BITS, SLICER_CLOCKS, TIME_STEP, UI, DeckError, Setup,
+                    bench_clocks, far_end, line_nodes, line_sources, logic_levels, probe_names, simulate, supplies,
+                    waveform_output)
 from .model import ctle as model_ctle
 from .model import eye as model_eye
 from .model.blocks import APERTURE_CODE, block_parameters
@@ -99,25 +99,11 @@ class LaneRun:
     cpu: float = 0.0
 
 
-def far_end_from_rest(bits):
-    """Far end at 0 V differential at t = 0, then the first bit's edge."""
-    points = prbs.pwl_differential(bits, UI, LINE_EDGE, LINE_SWING)
-    points = [(0.0, 0.0), (LINE_EDGE / 2, points[0][1])] + points[1:]
-    return "\n".join([
-        "* far end, 50 ohm per side, from rest",
-        pwl_lines("vfar_p", "far_p", points, LINE_CM, 1.0),
-        pwl_lines("vfar_n", "far_n", points, LINE_CM, -1.0),
-        "rfar_p far_p tx_p 50",
-        "rfar_n far_n tx_n 50",
-        "xchannel tx_p tx_n pad_p pad_n channel",
-    ])
-
-
 def run_lane(setup, trim, code, number, start):
     bits = run_bits(start)
     name = f"lane{number}"
     body = "\n".join([
-        setup.includes("channel", *LEVELS), supplies(), far_end_from_rest(bits), bench_clocks(),
+        setup.includes("channel", *LEVELS), supplies(), far_end(bits), bench_clocks(),
         logic_levels("trim", trim, 5), line_sources("i", [code]), line_sources("q", [interpolator.q_code(code)]),
         "ven_bias en_bias 0 {vdd}", "ven_clk en_clk 0 {vdd}",
         f"vrst rst 0 PWL(0 {{vdd}} {RESET_RELEASE - 50e-12:.4e} {{vdd}} {RESET_RELEASE:.4e} 0)",
