@@ -613,7 +613,11 @@ the sequencer and are not built yet.
        table and aperture decks and the pi, pi_boundary and sampler
        benches; the lane prints the early and late votes of its own edge
        samples.
-     - Benches pi, sampler and lane at every corner.
+     - Benches pi, sampler and lane at every corner. With the loads the
+       lane's votes were 49 early against 81 late at tt and 45 against 85
+       at ss_cold (row vote_imbalance, within 0.5 either way), and the
+       model's data phase lay within 5.8 ps of the lane's crossings (row
+       model_phase_error).
    * - S9
      - The lane read neither its edge words nor its demux margins, and its
        energy left out the 3.2 mW that the on-chip clock terminations and
@@ -622,15 +626,19 @@ the sequencer and are not built yet.
      - The lane compares every edge bit between two equal data bits,
        prints the least latch margins, and counts the clock power in the
        energy rows.
-     - Bench lane at every corner (edge errors, latch margins,
-       energy_pj_per_bit with its vdd and clock parts).
+     - Bench lane at every corner: 0 wrong edge bits of 126 (row
+       edge_errors), least latch margins 214.5 ps of setup (tt) and 180.6
+       ps of hold (ff_cold), and 14.59 pJ/bit at tt, 1.39 of it from the
+       bench clocks (rows energy, energy_stretch).
    * - S10
      - Sampling skew under mismatch reached 0.0471 UI at ss_hot, where the
        interpolator's slope is least and no mismatch run was made.
      - serious
      - The own mismatch row also runs at ss_hot; a slicer offset trim is
        the later fix.
-     - Own row sampling_skew_mismatch_ss_hot, 16 samples.
+     - Own row sampling_skew_mismatch_ss_hot, 16 samples: 0.0503 UI, so
+       the row stands in signoff/pending; ss_cold gives 0.0478 UI and tt
+       0.0398 UI.
    * - S11
      - CI took 76 to 83 minutes on 8 cores and was forecast at 128 to 147
        minutes with the layout, the flow and the idle run.
@@ -639,21 +647,31 @@ the sequencer and are not built yet.
        block decks, the lane in two runs side by side, a CPU budget for
        each bench.
      - doc/runs/ci-budget.md (budget against measured CPU); CI wall time;
-       bench lane prints cpu_seconds_per_bit.
+       bench lane prints cpu_seconds_per_bit (4.0 to 4.5 s, own pending
+       row lane_cost).
    * - S12
      - model_agreement compares amplitudes only, at instants taken from
        the transistor run, and doc/model.md gave stale figures.
      - minor
      - Own rows for the rms difference of the samples and the model's data
        phase against the lane's crossings; doc/model.md regenerated.
-     - Bench lane at every corner (own rows); doc/model.md.
+     - Bench lane at every corner (own rows model_rms_error, 26.6 to 33.3
+       mV against 60 mV, and model_phase_error). The first run of the rows
+       found the model's slicer input 10 to 14 ps early and up to 13 %
+       high, because the CTLE's delay and compression under large signal
+       with clocked slicers were missing, and model_agreement reached
+       21.8 % at ss_cold; the model now fits both from a transient of the
+       CTLE at the corner (note model-ctle-large-signal), and agreement is
+       0.57 to 6.83 %.
    * - S13
      - The converter duty-cycle budget of 2.5 ps was missed, and the demux
        margin that it threatens was measured with cki from kit inverters.
      - minor
      - The duty budget is set from the demux's least latch margin, with the
        demux bench driven by the converter's own output.
-     - Bench demux at every corner (doc/demux.md).
+     - Bench demux at every corner (doc/demux.md, own row
+       demux_latch_margin): 225.8 ps least, which leaves cki a duty error
+       of -200.9 to +206.8 ps against 3.3 to 16.8 ps measured.
 
 The plan as changed for these findings was read once more, with nothing
 simulated. Its five findings are listed in the table below.
