@@ -12,12 +12,14 @@ Bonedge places its samplers where the loop locks them, not at eye centre. The
 lane run first calibrates the termination with the calibration logic in
 d_cosim against the replica and comparator on transistors. It then builds the
 model of the lane from block runs at the same corner (the input impedance of
-pads and termination, the CTLE's transfer and large-signal curve, the
-interpolator's phase table at the slicers' clock pins and each slicer's
+pads and termination, the CTLE's transfer, its DC curve and its delay and
+gain under large signal into clocked slicers, the interpolator's phase table
+at the slicers' clock pins with the clock-net wire loads and each slicer's
 aperture), closes the RTL of the clock recovery in Icarus around that model,
 and takes the code the loop settles at. The whole lane then runs on
-transistors at that code, and the model's eye is read at the same instants
-for comparison. The pad capacitance, the termination's trim error and the
+transistors at that code, as two runs side by side that continue one PRBS7
+stream, and the model's slicer input is read at the same instants for
+comparison. The pad capacitance, the termination's trim error and the
 data-to-edge skew of the sampler bank all act on the lock point, so all of
 them are designed and measured rather than assumed ideal.
 
@@ -74,42 +76,51 @@ the RTL in Icarus.
 At each corner the lane bench first runs term_cal in d_cosim against the
 replica and comparator on transistors (trim codes 15 at tt, 25 at ss_hot, 22
 at ss_cold and 4 at ff_cold). It then simulates the blocks for the model
-(input impedance, CTLE transfer and DC curve, the interpolator's phase table
-at the slicers' clock pins and each slicer's aperture, 37.3 ps for D0 at tt),
-and closes rx_logic in Icarus around that model. The loop locked within 7
-word clocks of its first update at every corner, at code_i 2 (tt), 58
-(ss_hot), 56 (ss_cold) and 8 (ff_cold), the median over 256 tracking words.
-The whole transistor lane then runs with PRBS7 for 340 bits at that code, and
-the bits are compared after settling. The eye is read at the data slicers'
-sampling instant, the clock-pin crossing plus the aperture, and the model's
-eye is read by the same method at the same instants over the same bits. A
-transient run shows no low error rate: it proves only that the 296 bits it
-compared were right, and ngspice's devices add no noise in a transient. The
-model's error-rate estimate is an estimate under the noise and jitter it
-states.
+(input impedance, CTLE transfer and DC curve, a transient of the CTLE into
+four clocked slicers, which gave a delay of 9.2 to 14.9 ps and a gain of
+0.884 to 0.998 against the model's linear and DC prediction, the
+interpolator's phase table at the slicers' clock pins and each slicer's
+aperture, 38.1 ps for D0 at tt), and closes rx_logic in Icarus around that
+model. The loop locked within 7 word clocks of its first update at every
+corner, at code_i 2 (tt), 58 (ss_hot), 56 (ss_cold) and 8 (ff_cold), the
+median over 256 tracking words. The transistor lane then runs as two runs
+of 192 bits side by side, each from a far end at rest. The second continues
+the PRBS7 stream from bit 128, so the 128 bits that each run compares after
+40 bits of settling are 256 distinct bits, found at one latency. The eye is
+read at the data slicers' sampling instant, the clock-pin crossing plus the
+aperture, and the model's eye is read by the same method at the same
+instants over the same bits. Every edge bit between two equal data bits is
+checked, and the early and late votes of the lane's own edge samples, the
+demux latches' least margins and the power that the chip takes from the
+bench clocks are printed. A transient run shows no low error rate: it
+proves only that the 256 bits it compared were right, and ngspice's devices
+add no noise in a transient. The model's error-rate estimate is an estimate
+under the noise and jitter it states.
 
-The relock row is missed at ff_cold. A wake that lands at the anti-lock
-point, half a UI from lock, gets mixed votes and can stay there through the
-acquire gears. The loop now detects that point from the edge samples that
-differ from two equal neighbouring bits and hops half a UI while acquiring,
-which brought ss_hot from 208 to 61 word clocks, but at ff_cold the eye is so
-wide that exactly at anti-lock almost no such sample appears and the worst
-case took no hop. doc/notes/model-relock-figure.md traces the worst cases and
-doc/notes/cdr_filter-relock-acquisition.md records the settings tried. The
-row stands in signoff/pending with those figures. The design review's
+The channel ladder is fitted and checked from 2 UI before its pulse's 50 %
+crossing, against a trace with a causal (wideband Debye) dielectric; a loss
+tangent held constant over frequency had given the trace a precursor that
+arrived before light could cross the board (doc/notes/channel-precursor.md).
+The model's slicer input was 10 to 14 ps early and up to 13 % high against
+the transistors until its CTLE carried the delay and gain of the transient
+block run (doc/notes/model-ctle-large-signal.md).
+
+The design review's
 findings and the runs of their benches are in doc/design_review.rst, the
 crossed corners in doc/crossed_corners.md, and the datasheet sections are
 doc/logic.md, doc/model.md, doc/termination.md, doc/sampler_bank.md,
 doc/phase_interp.md and doc/demux.md.
 
-The slicer-input eye at tt (doc/plots/eye_tt.png) is from a run of the lane
-at tt outside the sign-off (`python3 -m bonedge.lane`) with trim 14 given on
-the command line, the code calibration gives at tt, before the last change of
-the loop's gains; it locked at code_i 2 and gave 0 errors in 296 bits and a
-625.2 mV, 0.708 UI eye.
+The slicer-input eyes at tt and ss_cold (doc/plots/eye_tt.png and
+doc/plots/eye_ss_cold.png) are replots (`python3 -m bonedge.lane --from-run`)
+of the lane runs lane-tt and lane-ss_cold of commit eaf54ac, `signoff sim
+signoff/lane.toml lane`, on the schematic: 652.3 mV and 0.735 UI at tt,
+757.6 mV and 0.677 UI at ss_cold, 0 errors in 256 bits each.
 
 The simulations use KLU, trapezoidal integration with `xmu = 0.48` and a 10
-ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared).
+ps step (doc/notes/lane-trapezoidal-ringing.md gives the settings compared),
+with bench clocks written as breakpoint-free sources
+(doc/notes/lane-breakpoint-free-clocks.md).
 
 ## 3. Use
 
@@ -128,8 +139,10 @@ machine lacks and then calls `make test`. Other targets are `make bench-NAME`
 (one bench at one corner, `CORNER=ss_cold` for another), `make reviews` (the
 benches of the design review at one corner, logged under doc/runs), `make
 crossed` (every block's bench at the five crossed corners of
-doc/crossed_corners.md, about an hour, logged under doc/runs/crossed) and
-`make plots`.
+doc/crossed_corners.md, about an hour, logged under doc/runs/crossed), `make
+cpu` (one nominal run of each bench at one corner, timed with its child
+processes, logged under doc/runs/cpu; doc/runs/ci-budget.md sets the CPU
+budget of the sign-off run against it) and `make plots`.
 
 ## 4. Sign-off
 
