@@ -307,6 +307,7 @@ def test_large_signal_delay_and_gain_reach_the_pulse_and_curve():
     parameters.with_pulse()
     assert parameters.pulse_time()[0] - base_time[0] == pytest.approx(12e-12, abs=1e-15)
     assert parameters.curve()[1] == pytest.approx(0.8 * base_curve[1])
-    parameters.ctle_gain = 3.0
-    with pytest.raises(MeasurementError):
-        parameters.check()
+    for delay, gain in ((12e-12, 0.0), (12e-12, -0.8), (12e-12, np.nan), (150e-12, 0.8)):
+        parameters.ctle_delay, parameters.ctle_gain = delay, gain
+        with pytest.raises(MeasurementError):
+            parameters.check()

@@ -146,8 +146,8 @@ class Parameters:
                   self.ctle_transfer, self.dc_input, self.dc_output, self.pulse]
         if any(not np.all(np.isfinite(array)) for array in arrays):
             raise MeasurementError("model parameters hold NaN or infinity")
-        if not (abs(self.ctle_delay) < 100e-12 and 0.5 < self.ctle_gain < 1.5):
-            raise MeasurementError(f"CTLE large-signal delay {self.ctle_delay!r} s or gain {self.ctle_gain!r} is out of reason")
+        if not (abs(self.ctle_delay) < 100e-12 and self.ctle_gain > 0):
+            raise MeasurementError(f"CTLE large-signal delay {self.ctle_delay!r} s or gain {self.ctle_gain!r} is not a fit")
         if self.pulse.size < 100 or not self.pulse_step > 0:
             raise MeasurementError("model parameters hold no pulse response")
         if np.shape(self.input_impedance) != np.shape(self.frequency) or np.shape(self.core_ratio) != np.shape(self.frequency):

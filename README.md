@@ -40,38 +40,42 @@ them are designed and measured rather than assumed ideal.
 ## 2. Results
 
 The figures below come from one CI run of `signoff run signoff/lane.toml` on a
-clean clone of commit 8b004f2 (83 minutes of wall time on eight cores, 20 of
-them the planted faults), at the
-corners tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C)
-and ff_cold (1.89 V, -40 C). Circuit figures are from the schematics with
-estimated wire loads; no layout is drawn or extracted yet. Model figures come
-from the Python model, whose parameters are block simulations of the
-schematics made by the same bench at the same corner. Logic figures come from
-the RTL in Icarus.
+clean clone of commit faf70e4 (CI_MINUTES minutes of wall time on eight
+cores, 32 of them the benches), at the corners tt (1.80 V, 27 C), ss_hot
+(1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+Circuit figures are from the schematics with estimated wire loads; no layout
+is drawn or extracted yet. Model figures come from the Python model, whose
+parameters are block simulations of the schematics made by the same bench at
+the same corner. Logic figures come from the RTL in Icarus.
 
 | Row                    | Limit          | Result                                              | From, bench, corners            | Status |
 |------------------------|----------------|-----------------------------------------------------|---------------------------------|--------|
-| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.11 dB                                            | channel model, channel, tt      | met    |
+| Channel loss at 1 GHz  | 14.0 to 14.5 dB| 14.13 dB                                            | channel model, channel, tt      | met    |
 | Termination after calibration | 90 to 110 ohm | 99.07 to 103.69 ohm at -40, 27 and 105 C     | schematic, term, 4 corners      | met    |
 | Return loss, 0.1 to 2 GHz | at least 12 dB | 16.06 dB worst (ff_cold, -40 C), real CTLE load | schematic, rx_input, 4 corners  | met    |
-| Interpolator INL       | at most 18 deg | 3.06 to 7.05 deg (ff_cold worst)                    | schematic, pi, 4 corners        | met    |
-| Interpolator monotonic | step above 0   | 2.50 deg least (ff_cold)                            | schematic, pi, 4 corners        | met    |
-| Interpolator slope (own row) | at least 1.5 mV/ps | 2.53 mV/ps least over 64 codes (ss_hot)   | schematic, pi, 4 corners        | met    |
-| Sampling skew          | at most 0.05 UI| 0.0027 UI worst (ff_cold), codes 16 and 8           | schematic, sampler, 4 corners   | met    |
-| Sampling skew, mismatch| at most 0.05 UI| 0.0425 UI (tt), 0.0418 UI (ss_cold, own row), worst of 16 samples | schematic, sampler | met |
-| Slicer offset          | at most 60 mV  | 17.7 mV worst of 32 samples at 1.05, 1.10, 1.20 and 1.45 V | schematic, slicer, tt           | met    |
-| PRBS7 errors           | 0              | 0 errors in 296 bits at each corner                 | schematic, lane, 4 corners      | met    |
-| Eye height at the sampling instant | at least 120 mV | 620.6 (tt), 767.2 (ss_hot), 765.7 (ss_cold), 566.1 mV (ff_cold) | schematic, lane | met |
-| Eye width              | at least 0.45 UI | 0.708 (tt), 0.678 (ss_hot), 0.658 (ss_cold), 0.786 UI (ff_cold) | schematic, lane | met |
-| Energy                 | at most 38 pJ/bit (tt), stretch 24 | 13.21 pJ/bit at tt                     | schematic, lane, tt             | met, stretch met |
-| Model agreement, eye height | at most 20 % | 5.27 (tt), 13.68 (ss_hot), 5.76 (ss_cold), 7.18 % (ff_cold) | model against schematic, lane | met |
+| Interpolator INL       | at most 18 deg | 1.86 to 5.83 deg (ff_cold worst)                    | schematic, pi, 4 corners        | met    |
+| Interpolator monotonic | step above 0   | 3.17 deg least (ff_cold)                            | schematic, pi, 4 corners        | met    |
+| Interpolator slope (own row) | at least 1.5 mV/ps | 2.38 mV/ps least over 64 codes (ss_hot)   | schematic, pi, 4 corners        | met    |
+| Sampling skew          | at most 0.05 UI| 0.0036 UI worst (ss_cold), codes 16 and 8           | schematic, sampler, 4 corners   | met    |
+| Sampling skew, mismatch| at most 0.05 UI| 0.0398 UI (tt), 0.0478 UI (ss_cold, own row), 0.0503 UI (ss_hot, own row), worst of 16 samples | schematic, sampler | missed at ss_hot, pending |
+| Slicer offset          | at most 60 mV  | 17.97 mV worst of 32 samples at 1.05, 1.10, 1.20 and 1.45 V | schematic, slicer, tt           | met    |
+| Demux latch margin (own row) | at least 150 ps | 225.8 ps least (ff_cold), clocked by the converter | schematic, demux, 4 corners    | met    |
+| PRBS7 errors           | 0              | 0 errors in 256 bits at each corner                 | schematic, lane, 4 corners      | met    |
+| Edge errors (own row)  | 0              | 0 wrong of 126 edge bits between equal bits at each corner | schematic, lane, 4 corners | met |
+| Vote balance (own row) | within 0.5     | 0.246 (tt), 0.462 (ss_hot), 0.308 (ss_cold), -0.015 (ff_cold), late minus early over the sum | schematic, lane | met |
+| Eye height at the sampling instant | at least 120 mV | 652.3 (tt), 755.8 (ss_hot), 757.6 (ss_cold), 587.5 mV (ff_cold) | schematic, lane | met |
+| Eye width              | at least 0.45 UI | 0.735 (tt), 0.702 (ss_hot), 0.677 (ss_cold), 0.816 UI (ff_cold) | schematic, lane | met |
+| Energy                 | at most 38 pJ/bit (tt), stretch 24 | 14.59 pJ/bit at tt, 13.20 from vdd and 1.39 from the bench clocks | schematic, lane, tt | met, stretch met |
+| Model agreement, eye height | at most 20 % | 2.43 (tt), 2.44 (ss_hot), 0.57 (ss_cold), 6.83 % (ff_cold) | model against schematic, lane | met |
+| Model rms error (own row) | at most 60 mV | 26.9 (tt), 26.6 (ss_hot), 33.3 (ss_cold), 27.1 mV (ff_cold) | model against schematic, lane | met |
+| Model data phase (own row) | at most 15.6 ps | 5.8 (tt), 1.4 (ss_hot), 2.7 (ss_cold), 3.3 ps (ff_cold) | model against schematic, lane | met |
 | Tracking 300 ppm either way | 0 errors, at least 200000 bits | 0 errors in 204800 bits at each corner | model, model, 4 corners   | met    |
-| Relock from idle       | at most 64 word clocks | 59 (tt), 61 (ss_hot), 64 (ss_cold), 121 (ff_cold), with the anti-lock hop | model, model, 4 corners | missed at ff_cold, pending |
+| Relock from idle       | at most 64 word clocks | 57 (tt), 61 (ss_hot), 57 (ss_cold), 58 (ff_cold), with the anti-lock hop | model, model, 4 corners | met |
 | Errors after relock    | 0              | 0 at each corner                                    | model, model, 4 corners         | met    |
-| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.344 (tt) to 0.406 UIpp; error-rate estimate at most 3.2e-6, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
+| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.375 (ss_cold) to 0.406 UIpp; error-rate estimate at most 1.3e-13, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
 | Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 11 cases; 0 unknown outputs | RTL, logic | met |
 | Logic flow slack and routing | at least 0 ns, 0 violations | not built                          | flow                            | pending |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 6.69 to 8.18 CPU s/bit                       | lane, 4 corners                 | open   |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 3.95 (ss_cold) to 4.47 (ss_hot) CPU s a simulated bit, 5.9 to 6.7 a compared bit; 24 to 25.5 minutes of wall time a corner, 19.6 to 20.6 of them the two runs side by side | lane, 4 corners | open |
 
 At each corner the lane bench first runs term_cal in d_cosim against the
 replica and comparator on transistors (trim codes 15 at tt, 25 at ss_hot, 22

@@ -60,14 +60,14 @@ The PRBS7 eye is read exactly as the lane reads its own: the model's waveform ov
 
 ## 6. Budgets
 
-The budgets are taken at the lock point that the loop model finds at 0 ppm, each data slicer at its own sampling phase. The vertical budget at tt is shown below (run relock_tt, tt, schematic, model figures).
+The budgets are taken at the lock point that the loop model finds at 0 ppm, each data slicer at its own sampling phase. The vertical budget at tt is shown below (model bench of the CI run of commit faf70e4, tt, schematic block runs, model figures).
 
 | Item | Model at tt | Target or limit |
 |---|---|---|
-| inner eye, peak distortion, at the lock point | 574 mVppd | 220 mVppd target, 120 mVppd limit |
-| reflections | 14.9 mV | below 15 mV |
+| inner eye, peak distortion, at the lock point | 578 mVppd | 220 mVppd target, 120 mVppd limit |
+| reflections | 12.2 mV | below 15 mV |
 | slicer offset, assumed | 20 mV | the specification's worst of 32 samples |
-| inner eye less twice the offset | 534 mV | |
+| inner eye less twice the offset | 538 mV | |
 
 The reflection figure is the peak distortion of the difference between the pulse with the measured input and the pulse with an ideal 100 ohm termination and no pad, with the main cursor left out, on the linear waveform. The slicer offset is an assumption of the budget at the specification's worst untrimmed figure, since the model bench runs no mismatch samples.
 
@@ -75,11 +75,11 @@ The timing budget at tt is shown below (same run).
 
 | Item | Model at tt | Target or limit |
 |---|---|---|
-| inner eye width, peak distortion | 0.662 UI | 0.60 UI target, 0.45 UI limit |
-| dither of code_i in track at 0 ppm | 3 codes (0.094 UI) peak to peak | within 2 codes either way |
-| skew of the four spacings from 90 degrees at the lock codes | 0.011 UI | 0.04 UI target, 0.05 UI limit |
-| lock point against the eye centre | +0.011 UI | |
-| margin, nearer eye edge less half the dither | 0.273 UI | |
+| inner eye width, peak distortion | 0.686 UI | 0.60 UI target, 0.45 UI limit |
+| dither of code_i in track at 0 ppm | 2 codes (0.063 UI) peak to peak | within 4 codes |
+| skew of the four spacings from 90 degrees at the lock codes | 0.007 UI | 0.04 UI target, 0.05 UI limit |
+| lock point against the eye centre | -0.011 UI | |
+| margin, nearer eye edge less half the dither | 0.301 UI | |
 
 The dither is the span of code_i over 2000 words after lock, and the lock code is the circular median of the applied I code over the same words. The skew takes the phase table and apertures at the lock code of each slice.
 
@@ -147,34 +147,32 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 
 ## 9. Results
 
-The figures below come from runs model_tt, model_ss_hot, model_ss_cold and model_ff_cold (`signoff sim signoff/lane.toml model --corner CORNER --out build/sim/model_CORNER`), one at a time, each about 10 to 12 minutes with other benches on the machine, with blocks on the schematic and every figure but the trim code from the model. The logic ran with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of section 7.3.
+The figures below come from the model bench of one CI run of `signoff run signoff/lane.toml` on a clean clone of commit faf70e4, at the four corners side by side with the other benches, with blocks on the schematic and every figure but the trim code and the CTLE's large-signal fit from the model. The logic ran with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of section 7.3.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| trim code | 14 | 26 | 23 | 5 | |
-| lock code_i | 3 | 58 | 56 | 8 | |
-| PRBS7 eye at the lock point | 667 mV, 0.717 UI | 825 mV, 0.665 UI | 821 mV, 0.659 UI | 604 mV, 0.792 UI | |
-| peak-distortion eye at the lock point | 574 mV, 0.662 UI | 691 mV, 0.604 UI | 696 mV, 0.606 UI | 515 mV, 0.731 UI | 120 mV, 0.45 UI |
-| CTLE compression at the largest PRBS7 input | 0.45 dB (824 to 782 mV) | 1.30 dB (1073 to 924 mV) | 1.08 dB (1065 to 940 mV) | 0.62 dB (664 to 618 mV) | |
-| dither of code_i at 0 ppm, span over 2000 words | 3 codes | 3 codes | 3 codes | 3 codes | |
+| trim code | 15 | 25 | 22 | 4 | |
+| CTLE large-signal delay and gain | 10.5 ps, 0.965 | 14.9 ps, 0.910 | 13.3 ps, 0.884 | 9.2 ps, 0.998 | |
+| lock code_i | 2 | 58 | 56 | 8 | |
+| PRBS7 eye at the lock point | 660 mV, 0.737 UI | 770 mV, 0.687 UI | 750 mV, 0.679 UI | 622 mV, 0.808 UI | |
+| peak-distortion eye at the lock point | 578 mV, 0.686 UI | 653 mV, 0.630 UI | 648 mV, 0.630 UI | 540 mV, 0.752 UI | 120 mV, 0.45 UI |
+| reflections | 12.2 mV | 15.1 mV | 16.3 mV | 11.7 mV | below 15 mV, target |
+| CTLE compression at the largest PRBS7 input | 0.61 dB (793 to 739 mV) | 1.95 dB (1048 to 837 mV) | 1.98 dB (1041 to 829 mV) | 0.59 dB (648 to 606 mV) | |
+| dither of code_i at 0 ppm, span over 2000 words | 2 codes | 3 codes | 3 codes | 3 codes | |
 | tracking errors, bits | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0, at least 200,000 |
-| code-error band in track at 300 ppm | 4.47 codes | 4.34 codes | 4.60 codes | 6.65 codes | |
-| relock, worst of 50 cases | 59 word clocks | 59 word clocks | 59 word clocks | 59 word clocks | 64 |
-| cases with a hop after the wake | 12 | 13 | 17 | 6 | |
+| code-error band in track at 300 ppm | 4.45 codes | 4.16 codes | 4.42 codes | 5.57 codes | 4 codes, budget |
+| relock, worst of 50 cases | 57 word clocks | 61 word clocks | 57 word clocks | 58 word clocks | 64 |
+| cases with a hop after the wake | 12 | 13 | 15 | 9 | |
 | errors after relock | 0 | 0 | 0 | 0 | 0 |
-| jitter tolerance at 1 MHz | 0.375 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.438 UIpp (-300 ppm) | 0.3 UIpp, stretch |
-| error-rate estimate at the tolerated jitter | 8e-11 | 4e-6 | 5e-7 | 5e-7 | |
-| errors and estimate at 0.3 UIpp | 0, 10^-135 | 0, 10^-63 | 0, 10^-36 | 0, 10^-92 | |
+| jitter tolerance at 1 MHz | 0.406 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.375 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.3 UIpp, stretch |
+| error-rate estimate at the tolerated jitter | 2e-16 | 1e-13 | 9e-31 | 3e-29 | |
+| errors and estimate at 0.3 UIpp | 0, 10^-138 | 0, 10^-83 | 0, 10^-42 | 0, 10^-137 | |
 
-Over 59 ns of the lane's own front-end run at tt (channel, termination at code 14, CTLE and unclocked slicers, run lane-tt), the model's waveform for the same PRBS7 bits differs from the transient by 15.6 mV rms with no time shift, and its peaks are 749 and -782 mV against 727 and -778 mV. The comparison on the whole lane is the lane bench's row model_agreement.
+The lane bench of the same CI run compared the model's slicer input with the transistors' at the lane's own instants over 256 bits: the eye heights agree within 0.57 to 6.83 % (row model_agreement), the samples within 26.6 to 33.3 mV rms (own row model_rms_error) and the data sampling phase that the model's table and apertures give within 1.4 to 5.8 ps of the transistors' crossings (own row model_phase_error). Before the CTLE carried its large-signal delay and gain, the same comparison at ss_cold gave 21.8 % and 116.5 mV (note model-ctle-large-signal).
 
-The relock row is met at every corner. Most cases relock in about 50 word clocks from the wake request: 22 pass before the first update (16 of bias settle, the synchroniser and the hold), and the coarse gear at a code a word overshoots lock by a few codes, which the medium and fine gears take out. The worst case at tt, ss_hot and ss_cold is now a wake 12 to 13 codes from lock that acquires without a hop (at ss_cold, -300 ppm after 104 word clocks of idle with the far end at 0.2 UI), and at ff_cold a wake 4.3 codes from lock (+300 ppm after 150 word clocks, far end at 0.4 UI) whose acquisition swings outside the band until word clock 59. The cases that wake within 1.5 codes of the anti-lock point, which gave 208 word clocks at ss_hot and 77 at ss_cold before the hop, hop within 8 updates of the release and relock in 35 to 55 word clocks at tt, ss_hot and ss_cold (the same cases rerun outside the bench with the block parameters of these runs). The limit has 5 word clocks of margin, and the figure moves by several word clocks with the lengths of the medium and fine gears, as the notes on the acquire gears record.
+The relock row is met at every corner, with 3 to 7 word clocks of margin. The worst case at ff_cold is the one that set 121 word clocks before the channel was refitted: a wake at +300 ppm after 3000 word clocks of idle with the far end at 0.4 UI, close to the anti-lock point, which takes no hop. With the refitted channel it settles at word clock 58, so the margin there rests on the eye's shape and not on the hop (note channel-precursor).
 
-The code-error band at ff_cold is 6.65 codes, from the run at -300 ppm. With the acquire gears of 24, 12 and 12 the same run gave 5.88 codes and the run at +300 ppm 6.14 with either gears (model, block parameters of run model_ff_cold), so the gears, which end 400 words before the tracking bits are counted, leave the noise-free loop in a different limit cycle at -300 ppm. The tracking itself made no error with either.
-
-The jitter tolerance at tt reads 0.375 UIpp against 0.406 in an earlier run at tt with other block parameters. The loop of the commit before the hop, run outside the bench with the block parameters of run model_tt, also makes errors at 0.406 and 0.391 UIpp and -300 ppm, so the change comes from the block parameters and not from the hop, which is off in track.
-
-The tracking gains trade the dither against the jitter tolerance. kp_track_shift 4 and ki_shift 9 gave a band of 3.58 codes and 61 word clocks of relock at tt (run relock_tt_first), but 0.25 UIpp of tolerance, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word and 1/16 code a word of proportional gain cannot follow. kp_track_shift 3 and ki_shift 8 keep the tolerance above 0.3 UIpp. The dither of 2 codes in the timing budget is not reached with about six words of loop delay.
+The tracking gains trade the dither against the jitter tolerance. kp_track_shift 4 and ki_shift 9 gave a band of 3.58 codes and 61 word clocks of relock at tt (run relock_tt_first), but 0.25 UIpp of tolerance, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word and 1/16 code a word of proportional gain cannot follow. kp_track_shift 3 and ki_shift 8 keep the tolerance above 0.3 UIpp. The dither budget of 4 codes is not reached at any corner (4.16 to 5.57 codes in the CI run above), and the gains are to be chosen again against tracking and jitter tolerance with the loop's pipelining.
 
 ## 10. Assumptions and limits
 
