@@ -27,3 +27,10 @@ that gain. At ss_cold (run model-ss_cold on branch ctlefit, schematic) the
 fit gave 13.26 ps and 0.884, the rms difference of the transient and the
 model fell from 87.0 to 27.0 mV, the lock code moved from 55 to 56, and the
 run cost 26.6 CPU seconds more.
+
+A first version held the fitted gain between 0.5 and 1.5 as a check of the
+fit. Under the planted fault that draws the CTLE's degeneration resistor ten
+times too long, the fit gave 0.419 at tt in the CI run of commit faf70e4,
+the check stopped the model bench, and a stopped bench catches no fault. The
+parameters now refuse only a gain that is not positive and a delay of 100 ps
+or more, which no fit within the 60 ps search can give.
