@@ -44,3 +44,16 @@ minutes to two 192-bit runs side by side, and the sampler deck from 3.1 to
 3.7 CPU minutes a run to 1.2 to 1.5. The first budget gave the sampler 1.0
 CPU minute a run and the pi bench 4, which the decks did not reach, so the
 table carries 1.5 and 5.
+
+## 2. Measured in CI
+
+A clean-clone CI run of commit faf70e4 on eight cores (`CI=true bash
+.ci/run` with an empty HOME, beside the shared folder) took 40.4 minutes of
+wall time: about a minute of set-up and tests, 32.4 minutes of benches and
+7.6 minutes of planted faults. The four lane benches started first and took
+24 to 25.5 minutes each, 19.6 to 20.6 of them the two transistor runs side by
+side with the sampler's mismatch runs on the other cores. That run failed on
+its faults, because a check on the model's new CTLE fit stopped the model
+bench under the CTLE fault; the wall time of the run after the mend is given
+in the README.
+
