@@ -58,7 +58,7 @@ The calibration lands at least four codes from either rail at every crossing, an
 
 The CTLE output common mode at ff_hot_rc_high is 1.093 V on average and 1.081 V at its least, below the 1.10 V floor that the slicer input range then had. No row failed, and the slicer still decided correctly at 1.00 to 1.08 V in a scratch run at this corner without mismatch. The cause is a tail current that does not track the load resistors (note "ctle: output common mode below the slicer range at ff_hot_rc_high"). The slicer range now starts at 1.05 V, and after this target had run, the slicer testbench was extended to 1.05 V and run again at the four sign-off corners, at ff_hot_rc_high (0.16 mV without mismatch) and with 32 mismatch samples at tt (17.66 mV worst), so the table's slicer row predates that change (note "strongarm_slicer: input common mode range at the crossed corners").
 
-The duty-cycle error of cki exceeds the 2.5 ps budget at four of the five crossings and that of the D0 converter at three, as both do at the locked corners other than ss_hot (Sampler bank, section 5). It does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter, and the skew stays below 0.0035 UI. The largest converter error, 11.6 ps at ss_cold_rc_low, is 2.0 ps above a scratch run at ss_cold, and the note "cml_to_cmos: duty-cycle error at the crossed corners" lists the figures.
+The duty-cycle error of cki exceeds the 2.5 ps budget at four of the five crossings and that of the D0 converter at three, as both do at the locked corners other than ss_hot (Sampler bank, section 5). It does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter, and the skew stays below 0.0035 UI. The largest converter error, 11.6 ps at ss_cold_rc_low, is 2.0 ps above a scratch run at ss_cold, and the note "cml_to_cmos: duty-cycle error at the crossed corners" lists the figures. The budget of cki has since been set from the demux's latch margins on its falling edge, -200.9 to +206.8 ps at the locked corners (Demux, section 5), which every figure of these crossings meets.
 
 ## 5. Run times
 
