@@ -40,8 +40,9 @@ them are designed and measured rather than assumed ideal.
 ## 2. Results
 
 The figures below come from one CI run of `signoff run signoff/lane.toml` on a
-clean clone of commit faf70e4 (CI_MINUTES minutes of wall time on eight
-cores, 32 of them the benches), at the corners tt (1.80 V, 27 C), ss_hot
+clean clone of commit faf70e4, whose figures a second CI run on a clean
+clone of commit 92d418a repeated (40.6 minutes of wall time on eight cores:
+31.1 of them the benches and 9.1 the planted faults), at the corners tt (1.80 V, 27 C), ss_hot
 (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
 Circuit figures are from the schematics with estimated wire loads; no layout
 is drawn or extracted yet. Model figures come from the Python model, whose
@@ -161,13 +162,13 @@ Three planted faults, each a slip that a designer could make, are [[fault]]
 entries of the configuration. The sign-off applies each patch to a copy of the
 project, rebuilds what it touches and runs the row it names at every corner of
 that row, and the fault must turn the row from met to missed. The figures
-below are from the CI run of commit 8b004f2, on the schematic or the RTL, and
+below are from the CI run of commit 92d418a, on the schematic or the RTL, and
 all three faults were caught.
 
 | Fault | Slip | Row | With the fault |
 |---|---|---|---|
 | pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 15 failed checks |
-| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 449 (ss_hot) to 27764 (ff_cold) errors in 204800 bits |
+| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 228 (ss_hot) to 23506 (ff_cold) errors in 204800 bits |
 | pad_diode_area | both pad ESD diodes given 400 instead of 40 of junction area | return_loss | 10.49 to 10.98 dB at every corner and temperature |
 
 ## 5. Layout of the repository

@@ -54,6 +54,7 @@ wall time: about a minute of set-up and tests, 32.4 minutes of benches and
 24 to 25.5 minutes each, 19.6 to 20.6 of them the two transistor runs side by
 side with the sampler's mismatch runs on the other cores. That run failed on
 its faults, because a check on the model's new CTLE fit stopped the model
-bench under the CTLE fault; the wall time of the run after the mend is given
-in the README.
+bench under the CTLE fault. After the mend, a clean-clone CI run of commit
+92d418a passed in 40.6 minutes: 31.1 minutes of benches and 9.1 of faults,
+with the same figures.
 
