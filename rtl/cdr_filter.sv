@@ -22,76 +22,194 @@ module cdr_filter (
   output logic        freeze_ack
 );
 
-  localparam int FRACTION = 12;
-  localparam logic signed [17:0] INTEGRAL_LIMIT = 18'sd2047;
-  localparam logic signed [17:0] DELTA_LIMIT    = 18'sd4095;
-  localparam logic [17:0]        ONE_CODE       = 18'd1 << FRACTION;
-  localparam logic [17:0]        HOP_STEP       = 18'd16 << FRACTION;
+  localparam int                 FRACTION       = 12;
+  localparam int                 WIDTH          = 6 + FRACTION;
+  localparam int                 SUM            = FRACTION + 3;
+  localparam logic signed [14:0] INTEGRAL_LIMIT = 15'sd2047;
+  localparam logic [12:0]        DELTA_LIMIT    = 13'd4095;
   localparam int                 HOP_WINDOW     = 8;
-  localparam int                 HOP_HOLD       = 22;
   localparam logic signed [4:0]  HOP_NET_LIMIT  = 5'sd3;
+  localparam int                 GEARS          = 5;
 
-  logic [17:0]        phase;
-  logic signed [17:0] vote_step, integral_step, integral_sum, delta_sum;
+  // Loop latency, word clocks from the last sample of a word to the line
+  // change that answers it. After a hop the vote is held while pi_code walks
+  // 16 codes (17 updates, one quadrant boundary among them) and while the
+  // words sampled on the way leave the pipeline.
+  localparam int LATENCY_WORDS = 5;
+  localparam int HOP_WALK      = 17;
+  localparam int HOP_HOLD      = HOP_WALK + LATENCY_WORDS;
+
+  logic [WIDTH-1:0]   phase, phase_next;
+  logic [SUM-1:0]     fraction, integral_wide, integral_up, integral_down;
+  logic [SUM-1:0]     sum_none, sum_high, sum_low;
+  logic [SUM-1:0]     sum_up [GEARS];
+  logic [SUM-1:0]     sum_down [GEARS];
+  logic [SUM-1:0]     threshold_sum;
+  logic [5:0]         code_now, code_next, code_last;
   logic signed [15:0] integral_next;
-  logic signed [17:0] delta;
-  logic [4:0]         kp_shift;
-  logic               vote_up, vote_down, early_vote, late_vote;
+  logic [12:0]        gain [GEARS];
+  logic [12:0]        acquire_gain, ki_gain;
+  logic [GEARS-1:0]   gear, full_gain;
+  logic               integral_negative, integral_positive, up_clamped, down_clamped;
+  logic               early_vote, late_vote, take_up, take_down, take_hop, take_none;
   logic signed [4:0]  window_net, net_total;
   logic [7:0]         window_sum, window_total;
   logic [2:0]         window_words;
   logic [4:0]         hold;
-  logic               hop, holding, window_clear;
+  logic               hop, holding, window_clear, net_small;
+
+  // ---------------------------------------------------------------------------
+  // Adders
+  // ---------------------------------------------------------------------------
+
+  // Kogge-Stone carries written out, so that synthesis neither shares one
+  // adder behind the selection nor maps a ripple chain.
+  function automatic logic [SUM-1:0] prefix_add(input logic [SUM-1:0] a, input logic [SUM-1:0] b,
+                                                 input logic carry_in);
+    logic [SUM-1:0] generate_bits, propagate_bits, sum_bits, carry;
+    sum_bits       = a ^ b;
+    generate_bits  = a & b;
+    propagate_bits = a ^ b;
+    generate_bits[0] = generate_bits[0] | (propagate_bits[0] & carry_in);
+    for (int span = 1; span < SUM; span = span * 2) begin
+      for (int bit_index = SUM - 1; bit_index >= span; bit_index--) begin
+        generate_bits[bit_index]  = generate_bits[bit_index]
+                                    | (propagate_bits[bit_index] & generate_bits[bit_index - span]);
+        propagate_bits[bit_index] = propagate_bits[bit_index] & propagate_bits[bit_index - span];
+      end
+    end
+    carry = {generate_bits[SUM-2:0], carry_in};
+    return sum_bits ^ carry;
+  endfunction
+
+  // Three terms: one carry-save level, then one carry-propagate adder
+  function automatic logic [SUM-1:0] add3(input logic [SUM-1:0] a, input logic [SUM-1:0] b,
+                                           input logic [SUM-1:0] c, input logic carry_in);
+    logic [SUM-2:0] majority;
+    majority = (a[SUM-2:0] & b[SUM-2:0]) | (a[SUM-2:0] & c[SUM-2:0]) | (b[SUM-2:0] & c[SUM-2:0]);
+    return prefix_add(a ^ b ^ c, {majority, carry_in}, 1'b0);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Votes and anti-lock hop
+  // ---------------------------------------------------------------------------
 
   assign early_vote = early_count > late_count;
   assign late_vote  = late_count > early_count;
 
-  // Anti-lock hop: while acquiring, hop_threshold mismatches within one
-  // window move the phase half a UI, unless the window's votes already pull
-  // one way. The vote is then held while pi_code walks there and the words
-  // sampled on the way leave the pipeline.
-  assign holding      = hold != '0;
-  assign window_total = window_sum + 8'(mismatch_count);
-  assign net_total    = window_net + (early_vote ? 5'sd1 : late_vote ? -5'sd1 : 5'sd0);
-  assign hop          = acquire && !holding && !freeze && !override_enable && hop_threshold != '0
-                        && window_total >= 8'(hop_threshold)
-                        && net_total <= HOP_NET_LIMIT && net_total >= -HOP_NET_LIMIT;
-  assign window_clear = hop || holding || !acquire || window_words == 3'(HOP_WINDOW - 1);
+  // While acquiring, hop_threshold mismatches within one window move the
+  // phase half a UI, unless the window's votes already pull one way. The
+  // vote is then held for HOP_HOLD updates.
+  assign holding       = hold != '0;
+  assign window_total  = window_sum + 8'(mismatch_count);
+  assign threshold_sum = add3(SUM'(window_sum), SUM'(mismatch_count), ~SUM'(hop_threshold), 1'b1);
+  assign net_small     = early_vote ? window_net <= HOP_NET_LIMIT - 5'sd1 && window_net >= -HOP_NET_LIMIT - 5'sd1
+                       : late_vote  ? window_net <= HOP_NET_LIMIT + 5'sd1 && window_net >= -HOP_NET_LIMIT + 5'sd1
+                       :              window_net <= HOP_NET_LIMIT && window_net >= -HOP_NET_LIMIT;
+  assign net_total     = window_net + (early_vote ? 5'sd1 : late_vote ? -5'sd1 : 5'sd0);
+  assign hop           = acquire && !holding && !freeze && !override_enable && hop_threshold != '0
+                         && !threshold_sum[SUM-1] && net_small;
+  assign window_clear  = hop || holding || !acquire || window_words == 3'(HOP_WINDOW - 1);
 
-  assign vote_up   = !hop && !holding && early_vote;
-  assign vote_down = !hop && !holding && late_vote;
+  // ---------------------------------------------------------------------------
+  // Gains
+  // ---------------------------------------------------------------------------
 
-  // Acquire gears: each step halves the acquire gain
-  assign kp_shift  = acquire ? 5'(kp_acq_shift) + 5'(acquire_step) : 5'(kp_track_shift);
+  // A shift beyond 12 gives no gain
+  function automatic logic [12:0] one_code_shifted(input logic [4:0] shift);
+    return shift > 5'd12 ? 13'd0 : 13'd4096 >> shift;
+  endfunction
+
+  // Each acquire gear halves the gain of the one before, so the gears' gains
+  // are wires of one decode. The sums of every gear are formed in parallel
+  // and the gear only selects among them.
+  assign acquire_gain = one_code_shifted(5'(kp_acq_shift));
+  for (genvar g = 0; g < GEARS - 1; g++) begin : acquire_gains
+    assign gain[g] = acquire_gain >> g;
+  end
+  assign gain[GEARS-1] = one_code_shifted(5'(kp_track_shift));
+
+  assign ki_gain = one_code_shifted(5'(ki_shift));
+  assign gear    = acquire ? GEARS'(1) << acquire_step : GEARS'(1) << (GEARS - 1);
+
+  // ---------------------------------------------------------------------------
+  // Candidate sums
+  // ---------------------------------------------------------------------------
+
+  // The phase adds the proportional step and the integral from before this
+  // update, while the integral takes its own step in parallel. A step of a
+  // whole code is clamped to 4095 when the integral pulls the same way, so
+  // the code moves at most one step an update. Each sum is formed on the
+  // fraction alone, and its carry of -1, 0 or +1 picks the code from
+  // code - 1, code and code + 1, all formed from the register.
+  assign integral_wide     = SUM'(integral);
+  assign integral_negative = integral[15];
+  assign integral_positive = !integral[15] && integral != '0;
+  assign fraction          = SUM'(phase[FRACTION-1:0]);
+
+  assign sum_none = add3(fraction, integral_wide, '0, 1'b0);
+  assign sum_high = add3(fraction, SUM'(DELTA_LIMIT), '0, 1'b0);
+  assign sum_low  = add3(fraction, ~SUM'(DELTA_LIMIT), '0, 1'b1);
+
+  for (genvar g = 0; g < GEARS; g++) begin : gear_sums
+    assign sum_up[g]   = add3(fraction, integral_wide, SUM'(gain[g]), 1'b0);
+    assign sum_down[g] = add3(fraction, integral_wide, ~SUM'(gain[g]), 1'b1);
+  end
+
+  assign code_now  = phase[WIDTH-1:FRACTION];
+  assign code_next = code_now + 6'd1;
+  assign code_last = code_now - 6'd1;
+
+  function automatic logic [WIDTH-1:0] with_code(input logic [SUM-1:0] sum, input logic [5:0] code,
+                                                 input logic [5:0] above, input logic [5:0] below);
+    logic [5:0] chosen;
+    chosen = sum[SUM-1] ? below : sum[FRACTION] ? above : code;
+    return {chosen, sum[FRACTION-1:0]};
+  endfunction
+
+  assign integral_up   = add3(integral_wide, SUM'(ki_gain), '0, 1'b0);
+  assign integral_down = add3(integral_wide, ~SUM'(ki_gain), '0, 1'b1);
+
+  // ---------------------------------------------------------------------------
+  // Selection by the gear, the vote and the hop
+  // ---------------------------------------------------------------------------
+
+  assign take_hop  = hop;
+  assign take_up   = !hop && !holding && early_vote;
+  assign take_down = !hop && !holding && late_vote;
+  assign take_none = !take_hop && !take_up && !take_down;
 
   always_comb begin
-    // Gains
-    vote_step     = $signed(ONE_CODE >> kp_shift);
-    integral_step = $signed(ONE_CODE >> ki_shift);
-    if (vote_down) begin
-      vote_step     = -vote_step;
-      integral_step = -integral_step;
-    end else if (!vote_up) begin
-      vote_step     = '0;
-      integral_step = '0;
-    end
-
-    // Integral path, held while acquiring so that a large pull-in does not
-    // wind it up and the frequency learnt before idle is kept
-    integral_sum = 18'(integral);
-    if (!acquire) begin
-      integral_sum = integral_sum + integral_step;
-      if (integral_sum > INTEGRAL_LIMIT)       integral_sum = INTEGRAL_LIMIT;
-      else if (integral_sum < -INTEGRAL_LIMIT) integral_sum = -INTEGRAL_LIMIT;
-    end
-    integral_next = 16'(integral_sum);
-
-    // Phase step, under one code so the code moves at most one step
-    delta_sum = vote_step + integral_sum;
-    if (delta_sum > DELTA_LIMIT)       delta = DELTA_LIMIT;
-    else if (delta_sum < -DELTA_LIMIT) delta = -DELTA_LIMIT;
-    else                               delta = delta_sum;
+    full_gain = '0;
+    for (int g = 0; g < GEARS; g++) full_gain[g] = gain[g][12];
   end
+
+  assign up_clamped   = |(gear & full_gain) && !integral_negative;
+  assign down_clamped = |(gear & full_gain) && !integral_positive;
+
+  always_comb begin
+    phase_next = ({WIDTH{take_none}} & with_code(sum_none, code_now, code_next, code_last))
+               | ({WIDTH{take_hop}}  & with_code(sum_none, code_now + 6'd16, code_next + 6'd16, code_last + 6'd16))
+               | ({WIDTH{take_up && up_clamped}}     & with_code(sum_high, code_now, code_next, code_last))
+               | ({WIDTH{take_down && down_clamped}} & with_code(sum_low, code_now, code_next, code_last));
+    for (int g = 0; g < GEARS; g++) begin
+      phase_next = phase_next
+                 | ({WIDTH{take_up && !up_clamped && gear[g]}}     & with_code(sum_up[g], code_now, code_next, code_last))
+                 | ({WIDTH{take_down && !down_clamped && gear[g]}} & with_code(sum_down[g], code_now, code_next, code_last));
+    end
+
+    // Held while acquiring, so that a large pull-in does not wind it up and
+    // the frequency learnt before idle is kept
+    integral_next = integral;
+    if (!acquire && take_up)
+      integral_next = $signed(integral_up) > INTEGRAL_LIMIT ? 16'(INTEGRAL_LIMIT) : 16'($signed(integral_up));
+    else if (!acquire && take_down)
+      integral_next = $signed(integral_down) < -INTEGRAL_LIMIT ? 16'(-INTEGRAL_LIMIT) : 16'($signed(integral_down));
+  end
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -112,7 +230,7 @@ module cdr_filter (
           window_net   <= '0;
           hold         <= '0;
         end else begin
-          phase    <= phase + 18'(delta) + (hop ? HOP_STEP : 18'd0);
+          phase    <= phase_next;
           integral <= integral_next;
 
           // Detector window and hold-off
@@ -132,6 +250,6 @@ module cdr_filter (
     end
   end
 
-  assign code_i = phase[17:FRACTION];
+  assign code_i = phase[WIDTH-1:FRACTION];
 
 endmodule

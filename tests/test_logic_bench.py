@@ -80,10 +80,11 @@ def test_votes_mixed_in_both_orders():
 def test_filter_known_answers():
     # acquire gain: one code a vote, less one LSB so the code moves one step at most
     assert reference.filter_step(0, 0, 5, 1, kp_shift=0, ki_shift=7) == (4095, 32)
-    # track gain, late, wrapping below zero
-    assert reference.filter_step(0, 0, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1056, -32)
+    # track gain, late, wrapping below zero; the phase takes the integral from before the update
+    assert reference.filter_step(0, 0, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1024, -32)
+    assert reference.filter_step(0, -32, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1056, -64)
     # integral clamp
-    assert reference.filter_step(0, 2040, 3, 0, kp_shift=2, ki_shift=7) == (1024 + 2047, 2047)
+    assert reference.filter_step(0, 2040, 3, 0, kp_shift=2, ki_shift=7) == (1024 + 2040, 2047)
     # tie: integral only
     assert reference.filter_step(100, 50, 3, 3, kp_shift=2, ki_shift=7) == (150, 50)
     # acquiring: integral held, early and late at the second gear

@@ -65,11 +65,14 @@ def test_mismatch_is_an_edge_unlike_the_equal_pair_around_it():
 # ------------------------------------------------------------------------------
 
 def test_filter_track_step_known_value():
+    # The phase takes the integral from before each update
     cdr = loop.CdrFilter()
     cdr.update(early=3, late=1, acquire=False)
-    assert (cdr.integral, cdr.phase) == (16, 512 + 16)
+    assert (cdr.integral, cdr.phase) == (16, 512)
     cdr.update(early=0, late=5, acquire=False)
-    assert (cdr.integral, cdr.phase) == (0, 528 - 512)
+    assert (cdr.integral, cdr.phase) == (0, 512 - 512 + 16)
+    cdr.update(early=0, late=5, acquire=False)
+    assert (cdr.integral, cdr.phase) == (-16, (1 << 18) + 16 - 512)
 
 
 def test_filter_acquire_holds_the_integral_and_each_gear_halves_the_step():

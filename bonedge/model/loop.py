@@ -23,10 +23,22 @@ INTEGRAL_LIMIT = 2047
 DELTA_LIMIT    = 4095
 HOP_STEP       = 16 << FRACTION          # half a UI
 HOP_WINDOW     = 8                       # words a detector window
-HOP_HOLD       = 22                      # updates with the vote held after a hop
 HOP_THRESHOLD  = 2                       # register reset value, 0 turns the hop off
 HOP_NET_LIMIT  = 3                       # net votes in the window, either way, that still allow a hop
 SLOPE_STEP     = 1e-12                   # s, for the slope behind an error-rate estimate
+
+# Loop latency, in word clocks from the last sample of a word to the line
+# change that answers it. The front end (the demux capture and the gearbox)
+# takes two of them, and ee_vote, cdr_filter and pi_code one register each.
+LATENCY_WORDS   = 5
+LOGIC_WORDS     = 3
+FRONT_END_WORDS = LATENCY_WORDS - LOGIC_WORDS
+
+# After a hop the vote is held while pi_code walks 16 codes, 17 updates with
+# one quadrant boundary, and while the words sampled on the way leave the
+# pipeline.
+HOP_WALK       = 17
+HOP_HOLD       = HOP_WALK + LATENCY_WORDS
 
 
 # ------------------------------------------------------------------------------
@@ -69,7 +81,7 @@ class FrontEnd:
     """
 
     def __init__(self, ppm=0.0, sj_amplitude_ui=0.0, sj_frequency_hz=1e6, pattern="prbs31",
-                 seed=1, latency_words=2, initial_phase_ui=0.0, parameters=None):
+                 seed=1, latency_words=FRONT_END_WORDS, initial_phase_ui=0.0, parameters=None):
         if pattern not in ("prbs7", "prbs31"):
             raise MeasurementError(f"pattern must be prbs7 or prbs31, got {pattern!r}")
         if latency_words < 0 or int(latency_words) != latency_words:
@@ -291,6 +303,10 @@ class CdrFilter:
     def update(self, early, late, acquire, gear=0, mismatches=0):
         """One update; while acquiring, gear halves the acquire gain and the integral is held.
 
+        The phase takes the proportional step and the integral from before
+        the update, and the integral takes its own step alongside, as the
+        logic forms both sums in parallel.
+
         While acquiring, hop_threshold mismatches within a window of
         HOP_WINDOW updates move the phase half a UI at once, unless the votes
         of the window already pull one way, which means the loop is leaving
@@ -306,10 +322,10 @@ class CdrFilter:
                    and abs(net) <= HOP_NET_LIMIT)
         vote = 0 if hop or holding else raw_vote
         shift = self.kp_acq_shift + gear if acquire else self.kp_track_shift
-        if not acquire:
-            self.integral = clamp(self.integral + vote * (ONE_CODE >> self.ki_shift), INTEGRAL_LIMIT)
         delta = clamp(vote * (ONE_CODE >> shift) + self.integral, DELTA_LIMIT)
         self.phase = (self.phase + delta + (HOP_STEP if hop else 0)) & PHASE_MASK
+        if not acquire:
+            self.integral = clamp(self.integral + vote * (ONE_CODE >> self.ki_shift), INTEGRAL_LIMIT)
 
         # Detector window and hold-off
         if hop or holding or not acquire or self.window_words == HOP_WINDOW - 1:
@@ -456,10 +472,13 @@ class Loop:
 
 # clk_ref and clk_word both run at 125 MHz, so a clk_ref count is taken as
 # the same count of word clocks. A two-flop synchroniser takes two or three
-# edges of the receiving clock; the model takes three.
+# edges of the receiving clock; the model takes three. The hold after the
+# release keeps the first update off any word sampled before the clocks
+# started, so with the synchroniser's two edges at the earliest it covers
+# the latency.
 WAKE_SETTLE     = 16
 SYNCHRONISER    = 3
-HOLD_WORDS      = 3
+HOLD_WORDS      = LATENCY_WORDS - 2
 FROZEN_WORDS    = SYNCHRONISER + HOLD_WORDS
 ACQUIRE_GEARS   = (24, 9, 15)              # word clocks at kp_acq_shift + 0, 1 and 2
 ACQUIRE_WORDS   = sum(ACQUIRE_GEARS)

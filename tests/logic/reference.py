@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from bonedge import interpolator
+from bonedge.model.loop import HOP_WALK, LATENCY_WORDS
 
 CODES          = interpolator.CODES
 UNITS          = interpolator.UNITS
@@ -13,7 +14,7 @@ INTEGRAL_LIMIT = 2047
 DELTA_LIMIT    = 4095
 HOP_STEP       = 16 << FRACTION
 HOP_WINDOW     = 8
-HOP_HOLD       = 22
+HOP_HOLD       = HOP_WALK + LATENCY_WORDS
 HOP_NET_LIMIT  = 3
 
 
@@ -88,13 +89,15 @@ def filter_step(phase, integral, early, late, kp_shift, ki_shift, hold=False, ho
     """One unfrozen update of the phase accumulator; returns (phase, integral).
 
     hold keeps the integral, as while acquiring. hop adds half a UI, and both
-    hop and vote_held count the vote as a tie.
+    hop and vote_held count the vote as a tie. The phase takes the integral
+    from before the update, and the integral steps alongside.
     """
     vote = 0 if hop or vote_held else (early > late) - (late > early)
+    delta = clamp(vote * (ONE_CODE >> kp_shift) + integral, DELTA_LIMIT)
+    phase = (phase + delta + (HOP_STEP if hop else 0)) % PHASE_MODULUS
     if not hold:
         integral = clamp(integral + vote * (ONE_CODE >> ki_shift), INTEGRAL_LIMIT)
-    delta = clamp(vote * (ONE_CODE >> kp_shift) + integral, DELTA_LIMIT)
-    return (phase + delta + (HOP_STEP if hop else 0)) % PHASE_MODULUS, integral
+    return phase, integral
 
 
 def detector_step(window, hold, early, late, mismatch_count, acquire, threshold):

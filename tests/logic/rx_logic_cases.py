@@ -19,13 +19,13 @@ from bonedge.model.loop import FrontEnd
 # that the gearbox presents at edge n+1, one edge later than the model loop
 # does, so the bench's front end carries one word less of the latency.
 CAPTURE_WORDS     = 1
-FRONT_END_LATENCY = 2
+FRONT_END_LATENCY = model_loop.FRONT_END_WORDS
 
 LOCK_BOUND_WORDS  = 160       # first loop update to the checker's lock
 RELOCK_BOUND      = 64        # word clocks from the wake request
 SETTLED_CODES     = 2         # lock dither allowed around the final code
 BRINGUP_SETTLE    = 64
-FROZEN_WORDS      = 4         # whole word clocks before the freeze is lifted
+FROZEN_WORDS      = model_loop.LATENCY_WORDS - 1   # whole word clocks before the freeze is lifted
 
 
 def front_end(**options):
