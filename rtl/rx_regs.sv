@@ -29,11 +29,14 @@ module rx_regs (
   input  logic        cal_timed_out,
   input  logic        idle,
   input  logic [3:0]  state_code,
+  input  logic        handshake_timeout,
+  input  logic        settings_open,
   output logic [4:0]  trim,
 
   // Loop settings and status on clk_word
   input  logic        clk_word,
   input  logic        rst_word_n,
+  input  logic        settings_load,
   output logic [3:0]  kp_acq_shift,
   output logic [3:0]  kp_track_shift,
   output logic [3:0]  ki_shift,
@@ -156,8 +159,18 @@ module rx_regs (
   assign trim = trim_override_enable ? trim_override : cal_trim;
 
   // ---------------------------------------------------------------------------
-  // Settings into clk_word: toggle handshake
+  // Settings into clk_word: release copy and toggle handshake
   // ---------------------------------------------------------------------------
+
+  // Release copy, static from the cycle the freeze request falls until the
+  // clocks are stopped again. The word side takes it with the release of
+  // the freeze, so settings written while frozen reach the first update.
+  settings_t settings_release;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)         settings_release <= SETTINGS_RESET;
+    else if (settings_open) settings_release <= settings;
+  end
 
   // The shadow changes only after the word side has taken the last copy, so
   // it is quiet whenever the word side samples it.
@@ -181,11 +194,17 @@ module rx_regs (
     end
   end
 
+  // A transfer pending at the release carries an older copy, so the release
+  // acknowledges it unread and the clk_ref side sends a fresh one.
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin
       settings_word        <= SETTINGS_RESET;
       settings_acknowledge <= 1'b0;
       clear_errors         <= 1'b0;
+    end else if (settings_load) begin
+      settings_word        <= settings_release;
+      settings_acknowledge <= settings_request_word;
+      clear_errors         <= settings_release.clear_toggle != settings_word.clear_toggle;
     end else if (settings_request_word != settings_acknowledge) begin
       settings_word        <= settings_shadow;
       settings_acknowledge <= settings_request_word;
@@ -251,8 +270,8 @@ module rx_regs (
         CODE_OVERRIDE: prdata <= {23'd0, settings.override_enable, 2'd0, settings.override_code};
         TRIM_OVERRIDE: prdata <= {23'd0, trim_override_enable, 3'd0, trim_override};
         CAL_TIMING:    prdata <= {6'd0, cal_timeout, 8'd0, cal_settle};
-        STATUS:        prdata <= {20'd0, state_code, 2'd0, status_ref.acquire, idle, status_ref.lock,
-                                  cal_timed_out, cal_fail, cal_done};
+        STATUS:        prdata <= {20'd0, state_code, 1'b0, handshake_timeout, status_ref.acquire, idle,
+                                  status_ref.lock, cal_timed_out, cal_fail, cal_done};
         ERRORS:        prdata <= {16'd0, status_ref.error_count};
         CODES:         prdata <= {2'd0, status_ref.applied_q, 2'd0, status_ref.applied_i,
                                   3'd0, trim, 2'd0, status_ref.code_i};

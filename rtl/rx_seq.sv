@@ -25,15 +25,21 @@ module rx_seq #(
   output logic       div_rst,
   output logic       idle,
   output logic [3:0] state_code,
+  output logic       handshake_timeout,
+  output logic       settings_open,
 
   // clk_word side
   input  logic       clk_word,
   input  logic       rst_word_n,
   input  logic       freeze_ack,
   output logic       freeze,
+  output logic       settings_load,
   output logic       acquire,
   output logic [1:0] acquire_step
 );
+
+  // clk_ref cycles that the freeze and its release wait for freeze_ack
+  localparam int unsigned HANDSHAKE_WAIT = 64;
 
   typedef enum logic [3:0] {
     START     = 4'd0,
@@ -48,15 +54,25 @@ module rx_seq #(
 
   state_t     state;
   logic [6:0] count;
-  logic       freeze_request, freeze_synced, acknowledged, released;
+  logic       freeze_request, freeze_synced, freeze_reset_n, acknowledged;
+  logic       acknowledge_seen, released, release_given_up;
   logic       restart_pending, busy_seen, calibrate_next;
 
   assign idle       = state == IDLE;
   assign state_code = state;
 
-  // Handshake crossings
+  // The release copy of the settings follows the registers only while the
+  // word clock cannot take it.
+  assign settings_open = state == START || state == BIAS || state == CALIBRATE
+                         || state == CLOCKS || state == IDLE;
+
+  // Handshake crossings. div_rst presets the freeze while the clocks are
+  // held, so a wake after a freeze that timed out still starts frozen. It
+  // rises and falls only while clk_word is stopped.
+  assign freeze_reset_n = rst_word_n && !div_rst;
+
   rx_sync #(.RESET_VALUE(1'b1)) freeze_sync (
-    .clk(clk_word), .rst_n(rst_word_n), .d(freeze_request), .q(freeze_synced));
+    .clk(clk_word), .rst_n(freeze_reset_n), .d(freeze_request), .q(freeze_synced));
 
   rx_sync #(.RESET_VALUE(1'b1)) ack_sync (
     .clk(clk_ref), .rst_n(rst_ref_n), .d(freeze_ack), .q(acknowledged));
@@ -64,20 +80,34 @@ module rx_seq #(
   // Sequence
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      state           <= START;
-      count           <= '0;
-      en_bias         <= 1'b0;
-      en_clk          <= 1'b0;
-      div_rst         <= 1'b1;
-      freeze_request  <= 1'b1;
-      cal_start       <= 1'b0;
-      released        <= 1'b0;
-      restart_pending <= 1'b0;
-      busy_seen       <= 1'b0;
-      calibrate_next  <= 1'b1;
+      state             <= START;
+      count             <= '0;
+      en_bias           <= 1'b0;
+      en_clk            <= 1'b0;
+      div_rst           <= 1'b1;
+      freeze_request    <= 1'b1;
+      cal_start         <= 1'b0;
+      acknowledge_seen  <= 1'b0;
+      released          <= 1'b0;
+      release_given_up  <= 1'b0;
+      handshake_timeout <= 1'b0;
+      restart_pending   <= 1'b0;
+      busy_seen         <= 1'b0;
+      calibrate_next    <= 1'b1;
     end else begin
-      if (restart) restart_pending <= 1'b1;
+      if (restart) begin
+        restart_pending   <= 1'b1;
+        handshake_timeout <= 1'b0;
+      end
       if (count != '0) count <= count - 7'd1;
+
+      // Release: freeze_ack seen high and then low since the clocks started.
+      // A low that was never preceded by a high is left over from a loop
+      // whose clock stopped unfrozen.
+      if (state == RUN || state == FREEZE) begin
+        if (acknowledged)          acknowledge_seen <= 1'b1;
+        else if (acknowledge_seen) released         <= 1'b1;
+      end
 
       case (state)
         START: begin
@@ -114,22 +144,33 @@ module rx_seq #(
 
         // The whole word clocks that run frozen are counted on clk_word.
         CLOCKS: begin
-          freeze_request <= 1'b0;
-          released       <= 1'b0;
-          state          <= RUN;
+          freeze_request   <= 1'b0;
+          acknowledge_seen <= 1'b0;
+          released         <= 1'b0;
+          release_given_up <= 1'b0;
+          count            <= 7'(HANDSHAKE_WAIT - 1);
+          state            <= RUN;
         end
 
-        // Idle is entered only once the release has been acknowledged, so a
-        // stale acknowledge cannot stop the clocks of a running loop.
+        // A release not acknowledged in time is given up, so that idle and
+        // restart still work with no word clock.
         RUN: begin
-          if (!acknowledged) released <= 1'b1;
-          if (released && (idle_request || restart_pending)) begin
+          if (!released && !release_given_up && count == '0) begin
+            release_given_up  <= 1'b1;
+            handshake_timeout <= 1'b1;
+          end
+          if ((released || release_given_up) && (idle_request || restart_pending)) begin
             freeze_request <= 1'b1;
+            count          <= 7'(HANDSHAKE_WAIT - 1);
             state          <= FREEZE;
           end
         end
 
-        FREEZE: if (acknowledged) begin
+        // Only an acknowledge after a seen release stops the clocks, so a
+        // stale one cannot stop a running loop. Without it the clocks stop
+        // at the time-out.
+        FREEZE: if ((released && acknowledged) || count == '0) begin
+          if (!(released && acknowledged)) handshake_timeout <= 1'b1;
           en_clk <= 1'b0;
           count  <= 7'(STOP_CYCLES - 1);
           state  <= CLOCK_OFF;
@@ -177,6 +218,18 @@ module rx_seq #(
   end
 
   assign freeze = freeze_synced || hold_left != '0;
+
+  // Settings load on the word clock after the synchronised freeze falls.
+  // The release copy has been static since the request fell, and the hold
+  // keeps the loop frozen for that word clock, so HOLD_WORDS must be 1 or more.
+  logic freeze_synced_last;
+
+  always_ff @(posedge clk_word or negedge freeze_reset_n) begin
+    if (!freeze_reset_n) freeze_synced_last <= 1'b1;
+    else                 freeze_synced_last <= freeze_synced;
+  end
+
+  assign settings_load = freeze_synced_last && !freeze_synced;
 
   // Acquire gears, counted in word clocks from the release
   localparam int unsigned ACQUIRE_WORDS = COARSE_WORDS + MEDIUM_WORDS + FINE_WORDS;
