@@ -104,9 +104,10 @@ def signed(value, width):
 class Lane:
     """The analog lane as rx_logic sees it.
 
-    clk_250 runs only while en_clk is high and div_rst is low. The front end
-    is asked for one word every word clock, running or not, because the far
-    end keeps sending while the clocks are stopped.
+    clk_250 runs only while en_clk is high and div_rst is low, and never
+    while clock_failed is set. The front end is asked for one word every word
+    clock, running or not, because the far end keeps sending while the clocks
+    are stopped.
     """
 
     def __init__(self, dut, front_end, monitor, r_ext=100.0):
@@ -123,6 +124,9 @@ class Lane:
         self.far_end_steps = []    # (front-end call, far-end delay in UI from that call on)
         self.strobes = []          # (time ps, trim, cal_hi)
         self.clock_starts = []     # time ps of each clk_250 start
+        self.clock_failed = False
+        self.armed_mismatches = []     # per word from the next clock start: edge samples to flip
+        self.mismatch_queue = []
 
     def lines(self):
         dut = self.dut
@@ -135,15 +139,29 @@ class Lane:
         self.front_end.initial_phase_ui += delay_ui
         self.far_end_steps.append((self.calls, self.front_end.initial_phase_ui))
 
-    def _call(self):
+    def force_mismatches(self, per_word, words):
+        """From the next clock start, flips per_word edge samples between equal bits in each of words words."""
+        self.armed_mismatches = [per_word] * words
+
+    def _call(self, running=False):
         lines_i, lines_q = self.lines()
         self.calls_before_edge.append(len(self.monitor.edges))
         self.lines_given.append((lines_i, lines_q))
         data, edge = self.front_end.word(lines_i, lines_q)
-        data = list(data)
+        data, edge = list(data), list(edge)
         for position in self.flips.pop(self.calls, ()):
             data[position] ^= 1
-        self.current = (data, list(edge))
+
+        # Edge samples 0 to 14 only, because edge 15 is voted with the next word's bit 0
+        if running and self.mismatch_queue:
+            wanted = self.mismatch_queue.pop(0)
+            for position in range(15):
+                if wanted == 0:
+                    break
+                if data[position] == data[position + 1] and edge[position] == data[position]:
+                    edge[position] ^= 1
+                    wanted -= 1
+        self.current = (data, edge)
         self.calls += 1
 
     async def run(self):
@@ -154,14 +172,16 @@ class Lane:
         stopped = 0
         was_running = False
         while True:
-            running = str(dut.en_clk.value) == "1" and str(dut.div_rst.value) == "0"
+            running = (str(dut.en_clk.value) == "1" and str(dut.div_rst.value) == "0"
+                       and not self.clock_failed)
             if running:
                 if not was_running:
                     self.clock_starts.append(get_sim_time("ps"))
+                    self.mismatch_queue, self.armed_mismatches = self.armed_mismatches, []
                 # First half-word on the edge that raises clk_word
                 first = str(dut.gearbox.divider.value) == "0"
                 if first:
-                    self._call()
+                    self._call(running=True)
                     self.running_calls += 1
                 half = 0 if first else 8
                 data, edge = self.current
@@ -180,11 +200,17 @@ class Lane:
             was_running = running
 
     async def comparator(self):
-        """Clocked comparator: cal_hi is high when the replica is above rext."""
+        """Clocked comparator: decides on the falling edge of strobe, high when the replica is above rext."""
         dut = self.dut
         dut.cal_hi.value = 0
         while True:
-            await RisingEdge(dut.cal_strobe)
+            await FallingEdge(dut.cal_strobe)
+
+            # Icarus shows term_cal's default and held assignments of strobe as
+            # a zero-width pulse low, which the flop's output never makes.
+            await ReadOnly()
+            if str(dut.cal_strobe.value) != "0":
+                continue
             trim = int(dut.trim.value)
             decision = int(replica_ohms(trim) > self.r_ext)
             await Timer(1000, "ps")
@@ -277,14 +303,25 @@ class Edge:
     hold: int = 0
     hop_threshold: int = 0
     hop: int = 0
+    preset: int = 0
 
 
 class Monitor:
-    """Records the loop's registers after every rising edge of clk_word."""
+    """Records the loop's registers after every rising edge of clk_word.
+
+    preset marks an edge before which div_rst forced the freeze while the
+    clock was stopped, so that the edge saw the loop frozen.
+    """
 
     def __init__(self, dut):
         self.dut = dut
         self.edges = []
+        self.preset = False
+
+    async def watch_preset(self):
+        while True:
+            await FallingEdge(self.dut.sequencer.freeze_reset_n)
+            self.preset = True
 
     async def run(self):
         dut = self.dut
@@ -310,7 +347,9 @@ class Monitor:
                 (tuple(bits(therm_i, 16)), tuple(bits(sign_i, 2))),
                 (tuple(bits(therm_q, 16)), tuple(bits(sign_q, 2))),
                 applied_i, applied_q, lock, error_count, acquire_step,
-                mismatches, window_sum, window_words, signed(window_net, 5), hold, hop_threshold, hop))
+                mismatches, window_sum, window_words, signed(window_net, 5), hold, hop_threshold, hop,
+                int(self.preset)))
+            self.preset = False
 
 
 # ------------------------------------------------------------------------------
@@ -334,7 +373,7 @@ class OneLine:
 
     def add(self, case, edges):
         for before, after in zip(edges, edges[1:]):
-            if before.freeze:
+            if before.freeze or after.preset:
                 continue
             self.updates += 1
             slices = (("I", before.lines_i, after.lines_i, before.applied_i, before.code_i),
@@ -374,6 +413,7 @@ def score(checks, edges, one_line=ONE_LINE):
     differences = {"vote": 0, "filter": 0, "detector": 0, "freeze_ack": 0, "pi_code": 0}
     first = {}
     for before, after in zip(edges, edges[1:]):
+        frozen = before.freeze or after.preset
         data = bits(before.word_data, 16)
         edge_bits = bits(before.word_edges, 16)
         expected = (*reference.votes(data, edge_bits, before.last_data, before.last_edge),
@@ -387,7 +427,7 @@ def score(checks, edges, one_line=ONE_LINE):
         window = (before.window_sum, before.window_words, before.window_net)
         hold = before.hold
         hop = False
-        if before.freeze:
+        if frozen:
             expected = (before.phase, before.integral)
         elif before.override_enable:
             expected = (before.override_code << reference.FRACTION, before.integral)
@@ -409,11 +449,11 @@ def score(checks, edges, one_line=ONE_LINE):
                                          f"{after.window_net}, hold {after.hold}, hop {before.hop}, expected {window}, "
                                          f"{hold} and {hop}")
 
-        if after.freeze_ack != before.freeze:
+        if after.freeze_ack != frozen:
             differences["freeze_ack"] += 1
-            first.setdefault("freeze_ack", f"at {after.time / 1e3:.1f} ns freeze_ack {after.freeze_ack} after freeze {before.freeze}")
+            first.setdefault("freeze_ack", f"at {after.time / 1e3:.1f} ns freeze_ack {after.freeze_ack} after freeze {frozen}")
 
-        if before.freeze:
+        if frozen:
             expected_i = (before.applied_i, before.lines_i)
             expected_q = (before.applied_q, before.lines_q)
         else:
@@ -456,7 +496,7 @@ class Bench:
         self.check_reset_outputs()
         dut.rst_n.value = 1
         self.released_at = int(get_sim_time("ps"))
-        coroutines = [self.lane.run(), self.lane.comparator(), self.monitor.run()]
+        coroutines = [self.lane.run(), self.lane.comparator(), self.monitor.run(), self.monitor.watch_preset()]
         coroutines += [self.watch(name) for name in ("en_bias", "en_clk", "div_rst", "freeze_ack")]
         for coroutine in coroutines:
             self.tasks.append(cocotb.start_soon(coroutine))
