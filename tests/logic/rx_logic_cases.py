@@ -9,8 +9,8 @@ import cocotb
 from cocotb.utils import get_sim_time
 
 import reference
-from bench import (BIAS, CLEAR_ERRORS, CLK_REF_PERIOD_PS, IDLE, IDLE_REQUEST, ONE_LINE, PRBS31,
-                   RECAL_AT_WAKE, RESTART, RUN, WORD_PS, Bench, Checks)
+from bench import (BIAS, CALIBRATE, CLEAR_ERRORS, CLK_REF_PERIOD_PS, FREEZE, IDLE, IDLE_REQUEST, ONE_LINE,
+                   PRBS31, RECAL_AT_WAKE, RESTART, RUN, WORD_PS, Bench, Checks)
 from reference import replica_ohms, transition_code
 from bonedge.model import loop as model_loop
 from bonedge.model.loop import FrontEnd
@@ -114,7 +114,7 @@ async def status(bench):
     value = await bench.registers.read("status")
     return {"done": value & 1, "fail": (value >> 1) & 1, "timed_out": (value >> 2) & 1,
             "lock": (value >> 3) & 1, "idle": (value >> 4) & 1, "acquire": (value >> 5) & 1,
-            "state": (value >> 8) & 0xF}
+            "handshake_timeout": (value >> 6) & 1, "state": (value >> 8) & 0xF}
 
 
 # ------------------------------------------------------------------------------
@@ -481,7 +481,8 @@ async def case_05_registers(dut):
         checks.check(count == 0, f"errors cleared, read {count}")
 
         result = await status(bench)
-        checks.check(result == {"done": 1, "fail": 0, "timed_out": 0, "lock": 1, "idle": 0, "acquire": 0, "state": RUN},
+        checks.check(result == {"done": 1, "fail": 0, "timed_out": 0, "lock": 1, "idle": 0, "acquire": 0,
+                                "handshake_timeout": 0, "state": RUN},
                      f"status while tracking {result}")
         read = await registers.read("control")
         checks.check(read == PRBS31, f"control read back {read:#x}")
@@ -774,3 +775,358 @@ async def case_11_antilock_wake(dut):
         compared, _ = compare_with_model(bench, checks, ANTILOCK_OPTIONS, released, load_state=True)
         checks.check(compared >= 200, f"{compared} words compared with the model loop, at least 200")
         checks.figure("words_compared", compared)
+
+
+# ------------------------------------------------------------------------------
+# 12, 13. clk_250 stopped
+# ------------------------------------------------------------------------------
+
+HANDSHAKE_WAIT = 64           # clk_ref cycles a handshake waits for its acknowledge
+
+
+def level(signal):
+    return str(signal.value)
+
+
+def relock_after(bench, checks, label, restart, wake_time):
+    """Word clocks from the wake to the word after which the checker stays locked and clean."""
+    window = bench.monitor.edges[restart:]
+    monitor = reference.PrbsMonitor("prbs31")
+    flags = [max(monitor.word(reference_bits(edge.word_data)), 0) for edge in window]
+    relock = len(window)
+    for position in range(len(window) - 1, -1, -1):
+        if flags[position] or not window[position].lock:
+            break
+        relock = position
+    if not checks.check(relock < len(window) - 100, f"{label}: settles with at least 100 clean word clocks after"):
+        return None
+    return (window[relock].time - wake_time) / WORD_PS
+
+
+async def stopped_request(bench, checks, label, control, state):
+    """Writes control with clk_250 stopped and waits for state; True when reached after the freeze time-out."""
+    dut = bench.dut
+    request = get_sim_time("ps")
+    await bench.registers.write("control", control)
+    if not await bench.wait_for(lambda: bench.state() == state, (HANDSHAKE_WAIT + 40) * CLK_REF_PERIOD_PS,
+                                f"{label}: state {state} reached with no word clock"):
+        return False
+    checks.check(level(dut.en_clk) == "0" and level(dut.div_rst) == "1",
+                 f"{label}: en_clk low and divider held, en_clk {level(dut.en_clk)}, div_rst {level(dut.div_rst)}")
+    clock_off = bench.event_times("en_clk", "0", after=request)
+    waited = (clock_off[0] - request) / CLK_REF_PERIOD_PS if clock_off else 0
+    checks.check(waited >= HANDSHAKE_WAIT,
+                 f"{label}: en_clk lowered {waited:.1f} clk_ref cycles after the request, "
+                 f"only after the freeze time-out of {HANDSHAKE_WAIT}")
+    return True
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def case_12_clock_stop_bring_up(dut):
+    async with Case(dut, "case_12_clock_stop_bring_up", ppm=0.0, seed=121, initial_phase_ui=0.3) as (bench, checks):
+        lane = bench.lane
+        lane.clock_failed = True
+        if not await bring_up(bench):
+            return
+
+        # Release never acknowledged: time-out, and RUN goes on with bias and clocks on
+        await bench.words(HANDSHAKE_WAIT + 8)
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1 and result["state"] == RUN,
+                     f"release time-out with no word clock, status {result}")
+        checks.check(level(dut.en_bias) == "1" and level(dut.en_clk) == "1", "bias and clocks on in RUN")
+        checks.check(lane.running_calls == 0 and not bench.monitor.edges, "no word clock while clk_250 is stopped")
+
+        # Restart through bias settle and calibration
+        strobes = len(lane.strobes)
+        if not await stopped_request(bench, checks, "restart", PRBS31 | RESTART, BIAS):
+            return
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1 and level(dut.en_bias) == "1",
+                     f"restart: time-out status set again and bias on, status {result}")
+        if not await bench.wait_for(lambda: bench.state() == RUN, 600 * CLK_REF_PERIOD_PS, "RUN after restart"):
+            return
+        checks.check(len(lane.strobes) > strobes, "calibration ran at restart")
+
+        # Idle with no word clock: clocks and bias off
+        await bench.words(HANDSHAKE_WAIT + 8)
+        if not await stopped_request(bench, checks, "idle", PRBS31 | IDLE_REQUEST, IDLE):
+            return
+        checks.check(level(dut.en_bias) == "0", "idle: en_bias low")
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1 and result["idle"] == 1 and result["state"] == IDLE,
+                     f"idle: status {result}")
+
+        # Clock repaired: a restart from idle brings the lane up cleanly
+        lane.clock_failed = False
+        await bench.registers.write("control", PRBS31 | RESTART)
+        if not await bench.wait_for(lambda: bench.state() == RUN, 800 * CLK_REF_PERIOD_PS, "RUN after repair"):
+            return
+        first, locked = await wait_lock(bench, checks)
+        if first is not None:
+            checks.check(first - 1 >= FROZEN_WORDS,
+                         f"repair: {first - 1} whole word clocks frozen before the first update, at least {FROZEN_WORDS}")
+        if locked is None:
+            return
+        await bench.words(200)
+        edges = bench.monitor.edges
+        errors = stream_errors(edges, locked)
+        checks.check(errors == 0, f"repair: {errors} pattern errors after lock")
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 0 and result["lock"] == 1,
+                     f"repair: time-out status cleared by the restart, status {result}")
+
+        # The idle entry then takes a fresh acknowledge
+        await idle_and_wake(bench, checks, PRBS31, "idle after repair")
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 0, f"idle after repair: no time-out, status {result}")
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def case_13_clock_stop_idle_entry(dut):
+    async with Case(dut, "case_13_clock_stop_idle_entry", ppm=-100.0, seed=131, initial_phase_ui=0.2) as (bench, checks):
+        lane = bench.lane
+        await bring_up(bench)
+        first, locked = await wait_lock(bench, checks)
+        if locked is None:
+            return
+        await bench.words(100)
+        edges = bench.monitor.edges
+
+        # clk_250 fails as idle is requested, so the freeze never reaches clk_word
+        lane.clock_failed = True
+        stopped_at = len(edges)
+        if not await stopped_request(bench, checks, "idle", PRBS31 | IDLE_REQUEST, IDLE):
+            return
+        checks.check(not any(edge.freeze for edge in edges[stopped_at - 1:]), "idle: loop never frozen before the stop")
+        checks.check(level(dut.en_bias) == "0", "idle: en_bias low")
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1 and result["idle"] == 1 and result["state"] == IDLE,
+                     f"idle: status {result}")
+
+        # Clock repaired: the wake runs frozen and relocks
+        lane.clock_failed = False
+        await bench.words(40)
+        await bench.registers.write("control", PRBS31)
+        wake_time = get_sim_time("ps") - CLK_REF_PERIOD_PS // 2
+        restart = len(edges)
+        if not await bench.wait_for(lambda: bench.unfrozen_from(restart + 1) is not None, 200 * WORD_PS,
+                                    "wake: loop released"):
+            return
+        released = bench.unfrozen_from(restart + 1)
+        checks.check(released - 1 - restart >= FROZEN_WORDS,
+                     f"wake: {released - 1 - restart} whole word clocks frozen, at least {FROZEN_WORDS}")
+        await bench.words(250)
+        relock = relock_after(bench, checks, "wake", restart, wake_time)
+        if relock is not None:
+            checks.check(relock <= RELOCK_BOUND, f"wake: relock {relock:.1f} word clocks, bound {RELOCK_BOUND}")
+            checks.figure("relock_word_clocks", round(relock, 1))
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1 and result["state"] == RUN,
+                     f"wake: time-out status held until a restart, status {result}")
+
+        # clk_250 fails while running, then a restart
+        lane.clock_failed = True
+        await bench.words(4)
+        strobes = len(lane.strobes)
+        if not await stopped_request(bench, checks, "restart", PRBS31 | RESTART, BIAS):
+            return
+        if not await bench.wait_for(lambda: bench.state() == RUN, 600 * CLK_REF_PERIOD_PS, "RUN after restart"):
+            return
+        checks.check(len(lane.strobes) > strobes, "calibration ran at restart")
+
+        # Clock repaired after the release time-out: the next idle entry waits for a fresh acknowledge
+        await bench.words(HANDSHAKE_WAIT + 8)
+        result = await status(bench)
+        checks.check(result["handshake_timeout"] == 1, f"restart: release time-out, status {result}")
+        lane.clock_failed = False
+        repaired = len(edges)
+        if not await bench.wait_for(lambda: bench.unfrozen_from(repaired + 1) is not None, 200 * WORD_PS,
+                                    "repair: loop released"):
+            return
+        await bench.wait_for(lambda: int(dut.lock.value) == 1, 400 * WORD_PS, "repair: checker locked")
+        await bench.words(100)
+        await idle_and_wake(bench, checks, PRBS31, "idle after repair")
+
+
+# ------------------------------------------------------------------------------
+# 14. Settings written while frozen
+# ------------------------------------------------------------------------------
+
+WRITTEN_GAINS    = 0x943      # ki_shift 9, kp_track_shift 4, kp_acq_shift 3
+RESET_GAINS      = 0x830
+FORCED_PER_WORD  = 3          # mismatches in each forced word, over any hop threshold used here
+FORCED_WORDS     = 24
+FIRST_UPDATES    = 8
+WAKE_STEP_UI     = 0.15
+
+
+def gains_of(value):
+    return value & 0xF, (value >> 4) & 0xF, (value >> 8) & 0xF
+
+
+def settings_at(edge):
+    return edge.kp_acq, edge.kp_track, edge.ki, edge.hop_threshold
+
+
+def first_updates(edges, released, gains, threshold, count=FIRST_UPDATES):
+    """Replays the first updates with the written settings; returns (differing, voted, hops, hops at threshold)."""
+    kp_acq, kp_track, ki = gains_of(gains)
+    differing, voted, hops = [], 0, []
+    for position in range(released, min(released + count, len(edges))):
+        before, after = edges[position - 1], edges[position]
+        if before.freeze:
+            continue
+        window = (before.window_sum, before.window_words, before.window_net)
+        hop, _, _ = reference.detector_step(window, before.hold, before.early, before.late, before.mismatches,
+                                            bool(before.acquire), threshold)
+        kp = kp_acq + before.acquire_step if before.acquire else kp_track
+        expected = reference.filter_step(before.phase, before.integral, before.early, before.late, kp, ki,
+                                         hold=bool(before.acquire), hop=hop, vote_held=before.hold != 0)
+        if (after.phase, after.integral) != expected:
+            differing.append(position - released)
+        voted += before.early != before.late and not hop and before.hold == 0
+        if before.hop:
+            hops.append(position - released)
+    return differing, voted, hops
+
+
+def would_hop(edges, released, threshold, count=FIRST_UPDATES):
+    """Whether the detector, from the frozen window, hops within count updates at threshold."""
+    start = edges[released - 1]
+    window, hold = (start.window_sum, start.window_words, start.window_net), start.hold
+    for before in edges[released - 1:released - 1 + count]:
+        hop, window, hold = reference.detector_step(window, hold, before.early, before.late, before.mismatches,
+                                                    bool(before.acquire), threshold)
+        if hop:
+            return True
+    return False
+
+
+async def idle_writes_wake(bench, label, writes, while_idle=None):
+    """Idle, register writes with the clocks stopped, then wake; returns the index of the first updated edge."""
+    edges = bench.monitor.edges
+    await bench.registers.write("control", PRBS31 | IDLE_REQUEST)
+    if not await bench.wait_for(lambda: bench.state() == IDLE, 400 * CLK_REF_PERIOD_PS, f"{label}: idle reached"):
+        return None
+    for name, value in writes:
+        await bench.registers.write(name, value)
+    if while_idle is not None:
+        while_idle()
+    await bench.words(20)
+    restart = len(edges)
+    await bench.registers.write("control", PRBS31)
+    if not await bench.wait_for(lambda: bench.unfrozen_from(restart + 1) is not None, 200 * WORD_PS,
+                                f"{label}: loop released after wake"):
+        return None
+    return bench.unfrozen_from(restart + 1)
+
+
+def check_settings(checks, label, edge, gains, threshold):
+    expected = (*gains_of(gains), threshold)
+    checks.check(settings_at(edge) == expected,
+                 f"{label}: kp_acq, kp_track, ki and hop threshold {settings_at(edge)} at the first update, "
+                 f"written {expected}")
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def case_14_settings_in_idle(dut):
+    async with Case(dut, "case_14_settings_in_idle", ppm=0.0, seed=141, initial_phase_ui=0.05) as (bench, checks):
+        lane = bench.lane
+
+        # Written during bias settle at bring-up
+        await bench.reset()
+        await bench.registers.write("control", PRBS31)
+        await bench.registers.write("gains", WRITTEN_GAINS)
+        await bench.registers.write("hop", 0)
+        if not await bench.wait_for(lambda: bench.unfrozen_from() is not None, 4000 * CLK_REF_PERIOD_PS,
+                                    "bring-up: first loop update"):
+            return
+        edges = bench.monitor.edges
+        check_settings(checks, "bring-up", edges[bench.unfrozen_from() - 1], WRITTEN_GAINS, 0)
+        await bench.registers.write("gains", RESET_GAINS)
+        await bench.registers.write("hop", model_loop.HOP_THRESHOLD)
+        if not await bench.wait_for(lambda: int(dut.lock.value) == 1, 400 * WORD_PS, "bring-up: checker locked"):
+            return
+        await bench.words(200)
+
+        # Gains and HOP = 0 written in idle. The far end moves so that the
+        # first updates vote, and forced mismatches would hop at the old threshold.
+        def far_end_and_mismatches():
+            lane.step_far_end(WAKE_STEP_UI)
+            lane.force_mismatches(FORCED_PER_WORD, FORCED_WORDS)
+
+        released = await idle_writes_wake(bench, "wake 1", (("gains", WRITTEN_GAINS), ("hop", 0)),
+                                          far_end_and_mismatches)
+        if released is None:
+            return
+        await bench.words(FIRST_UPDATES + 4)
+        check_settings(checks, "wake 1", edges[released - 1], WRITTEN_GAINS, 0)
+        checks.check(would_hop(edges, released, model_loop.HOP_THRESHOLD),
+                     "wake 1: the first updates would hop at the threshold before the write")
+        differing, voted, hops = first_updates(edges, released, WRITTEN_GAINS, 0)
+        checks.check(not differing, f"wake 1: updates {differing} differ from the reference at the written gains")
+        checks.check(voted >= FIRST_UPDATES // 2, f"wake 1: {voted} of the first {FIRST_UPDATES} updates voted, "
+                                                  f"at least {FIRST_UPDATES // 2}")
+        checks.check(not hops, f"wake 1: hops at updates {hops} with HOP = 0")
+        first = edges[released]
+        step = (first.phase - edges[released - 1].phase) % reference.PHASE_MODULUS
+        checks.figure("wake_1_first_step", round(min(step, reference.PHASE_MODULUS - step) / reference.ONE_CODE, 4))
+        if not await bench.wait_for(lambda: int(dut.lock.value) == 1, 600 * WORD_PS, "wake 1: checker locked"):
+            return
+        await bench.words(200)
+
+        # Reset gains and HOP = 2 written in idle: the first update hops
+        def mismatches():
+            lane.force_mismatches(FORCED_PER_WORD, FORCED_WORDS)
+
+        released = await idle_writes_wake(bench, "wake 2", (("gains", RESET_GAINS), ("hop", model_loop.HOP_THRESHOLD)),
+                                          mismatches)
+        if released is None:
+            return
+        await bench.words(FIRST_UPDATES + 4)
+        check_settings(checks, "wake 2", edges[released - 1], RESET_GAINS, model_loop.HOP_THRESHOLD)
+        checks.check(not would_hop(edges, released, 0), "wake 2: no hop at the threshold before the write")
+        differing, voted, hops = first_updates(edges, released, RESET_GAINS, model_loop.HOP_THRESHOLD)
+        checks.check(not differing, f"wake 2: updates {differing} differ from the reference at the written settings")
+        checks.check(hops[:1] == [0], f"wake 2: hops at updates {hops}, expected one at the first")
+
+
+# ------------------------------------------------------------------------------
+# 15. Comparator read after its decision
+# ------------------------------------------------------------------------------
+
+# Codes whose searches alternate their decisions, so that a decision read
+# one strobe late changes the trims presented.
+READ_WAIT_CODES = (21, 10, 15, 16)
+
+
+def search_trims(r_ext):
+    """Trims presented at the strobes: five trials MSB first, then the result."""
+    code, trims = 0, []
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        trims.append(trial)
+        if replica_ohms(trial) > r_ext:
+            code = trial
+    return trims + [code]
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def case_15_calibration_read_wait(dut):
+    async with Case(dut, "case_15_calibration_read_wait", seed=151) as (bench, checks):
+        for code in READ_WAIT_CODES:
+            r_ext = ohms_between(code, code + 1)
+            label = f"{r_ext:.2f} ohm"
+            bench.lane.r_ext = r_ext
+            strobes = len(bench.lane.strobes)
+            if not await bring_up(bench):
+                return
+            presented = [trim for _, trim, _ in bench.lane.strobes[strobes:]]
+            expected = search_trims(r_ext)
+            checks.check(presented == expected, f"{label}: trims at the strobes {presented}, expected {expected}")
+            result = await status(bench)
+            checks.check(result["done"] == 1 and result["fail"] == 0 and result["timed_out"] == 0,
+                         f"{label}: calibration done without failure, status {result}")
+            trim = int(bench.dut.trim.value)
+            checks.check(trim == code, f"{label}: trim {trim}, expected {code}")
