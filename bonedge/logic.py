@@ -39,12 +39,12 @@ class BenchError(RuntimeError):
 # Sources
 # ------------------------------------------------------------------------------
 
-def sources():
-    files = sorted(RTL.glob("*.sv"))
+def sources(rtl=RTL):
+    files = sorted(Path(rtl).glob("*.sv"))
     names = {path.stem for path in files}
     missing = {TOP, "term_cal"} - names
     if missing:
-        raise BenchError(f"rtl/ has no {', '.join(sorted(missing))}")
+        raise BenchError(f"{rtl} has no {', '.join(sorted(missing))}")
     return files
 
 
@@ -113,7 +113,7 @@ def reset_unknowns(log_text):
 # Simulations
 # ------------------------------------------------------------------------------
 
-def run_cases(folder, testcase=None, test_module=TEST_MODULE, extra_env=None):
+def run_cases(folder, testcase=None, test_module=TEST_MODULE, extra_env=None, rtl=RTL):
     from cocotb_tools.runner import get_runner
 
     require("iverilog")
@@ -123,7 +123,7 @@ def run_cases(folder, testcase=None, test_module=TEST_MODULE, extra_env=None):
     results.mkdir(parents=True)
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build",
+        runner.build(sources=sources(rtl), hdl_toplevel=TOP, build_dir=folder / "build",
                      timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"the RTL did not compile, see {folder / 'build.log'}") from error
