@@ -2,6 +2,7 @@
 # rx_logic_cases.py  Self-checking cases of rx_logic around the model
 # ------------------------------------------------------------------------------
 
+import re
 import statistics
 import traceback
 
@@ -1004,11 +1005,12 @@ def would_hop(edges, released, threshold, count=FIRST_UPDATES):
 
 
 async def idle_writes_wake(bench, label, writes, while_idle=None):
-    """Idle, register writes with the clocks stopped, then wake; returns the index of the first updated edge."""
+    """Idle, register writes with the clocks stopped, then wake; returns the indices of the first edge after
+    the wake and of the first updated edge, or None."""
     edges = bench.monitor.edges
     await bench.registers.write("control", PRBS31 | IDLE_REQUEST)
     if not await bench.wait_for(lambda: bench.state() == IDLE, 400 * CLK_REF_PERIOD_PS, f"{label}: idle reached"):
-        return None
+        return None, None
     for name, value in writes:
         await bench.registers.write(name, value)
     if while_idle is not None:
@@ -1018,15 +1020,19 @@ async def idle_writes_wake(bench, label, writes, while_idle=None):
     await bench.registers.write("control", PRBS31)
     if not await bench.wait_for(lambda: bench.unfrozen_from(restart + 1) is not None, 200 * WORD_PS,
                                 f"{label}: loop released after wake"):
-        return None
-    return bench.unfrozen_from(restart + 1)
+        return restart, None
+    return restart, bench.unfrozen_from(restart + 1)
 
 
-def check_settings(checks, label, edge, gains, threshold):
+def check_settings(checks, label, edges, start, released, gains, threshold):
+    """Written settings at the first update; figures count word clocks from the first after the clock start."""
     expected = (*gains_of(gains), threshold)
-    checks.check(settings_at(edge) == expected,
-                 f"{label}: kp_acq, kp_track, ki and hop threshold {settings_at(edge)} at the first update, "
-                 f"written {expected}")
+    checks.check(settings_at(edges[released - 1]) == expected,
+                 f"{label}: kp_acq, kp_track, ki and hop threshold {settings_at(edges[released - 1])} at the first "
+                 f"update, written {expected}")
+    arrived = next((index for index in range(start, len(edges)) if settings_at(edges[index]) == expected), None)
+    checks.figure(re.sub(r"\W+", "_", label) + "_words",
+                  f"settings at {None if arrived is None else arrived - start}, first update at {released - start}")
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
@@ -1043,7 +1049,7 @@ async def case_14_settings_in_idle(dut):
                                     "bring-up: first loop update"):
             return
         edges = bench.monitor.edges
-        check_settings(checks, "bring-up", edges[bench.unfrozen_from() - 1], WRITTEN_GAINS, 0)
+        check_settings(checks, "bring-up", edges, 0, bench.unfrozen_from(), WRITTEN_GAINS, 0)
         await bench.registers.write("gains", RESET_GAINS)
         await bench.registers.write("hop", model_loop.HOP_THRESHOLD)
         if not await bench.wait_for(lambda: int(dut.lock.value) == 1, 400 * WORD_PS, "bring-up: checker locked"):
@@ -1056,12 +1062,12 @@ async def case_14_settings_in_idle(dut):
             lane.step_far_end(WAKE_STEP_UI)
             lane.force_mismatches(FORCED_PER_WORD, FORCED_WORDS)
 
-        released = await idle_writes_wake(bench, "wake 1", (("gains", WRITTEN_GAINS), ("hop", 0)),
-                                          far_end_and_mismatches)
+        restart, released = await idle_writes_wake(bench, "wake 1", (("gains", WRITTEN_GAINS), ("hop", 0)),
+                                                   far_end_and_mismatches)
         if released is None:
             return
         await bench.words(FIRST_UPDATES + 4)
-        check_settings(checks, "wake 1", edges[released - 1], WRITTEN_GAINS, 0)
+        check_settings(checks, "wake 1", edges, restart, released, WRITTEN_GAINS, 0)
         checks.check(would_hop(edges, released, model_loop.HOP_THRESHOLD),
                      "wake 1: the first updates would hop at the threshold before the write")
         differing, voted, hops = first_updates(edges, released, WRITTEN_GAINS, 0)
@@ -1080,12 +1086,13 @@ async def case_14_settings_in_idle(dut):
         def mismatches():
             lane.force_mismatches(FORCED_PER_WORD, FORCED_WORDS)
 
-        released = await idle_writes_wake(bench, "wake 2", (("gains", RESET_GAINS), ("hop", model_loop.HOP_THRESHOLD)),
-                                          mismatches)
+        restart, released = await idle_writes_wake(bench, "wake 2",
+                                                   (("gains", RESET_GAINS), ("hop", model_loop.HOP_THRESHOLD)),
+                                                   mismatches)
         if released is None:
             return
         await bench.words(FIRST_UPDATES + 4)
-        check_settings(checks, "wake 2", edges[released - 1], RESET_GAINS, model_loop.HOP_THRESHOLD)
+        check_settings(checks, "wake 2", edges, restart, released, RESET_GAINS, model_loop.HOP_THRESHOLD)
         checks.check(not would_hop(edges, released, 0), "wake 2: no hop at the threshold before the write")
         differing, voted, hops = first_updates(edges, released, RESET_GAINS, model_loop.HOP_THRESHOLD)
         checks.check(not differing, f"wake 2: updates {differing} differ from the reference at the written settings")
