@@ -65,12 +65,14 @@ build/term_cal.vvp: rtl/term_cal.sv
 # Lane logic
 # ------------------------------------------------------------------------------
 
-RTL := $(wildcard rtl/*.sv)
+RTL     := $(wildcard rtl/*.sv)
+HD_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Synthesis and lint of the whole top. A warning of either tool fails it.
+# read_slang defines SYNTHESIS, so the kit's clock buffer is read as a cell.
 rtl: $(RTL)
 	@mkdir -p build/rtl
-	yosys -q -e '.*' -l build/rtl/yosys.log -p "read_slang $(RTL); hierarchy -top rx_logic; synth -top rx_logic; check -assert" > /dev/null
+	yosys -q -e '.*' -l build/rtl/yosys.log -p "read_liberty -lib $(HD_LIBS)/sky130_fd_sc_hd__tt_025C_1v80.lib; read_slang $(RTL); hierarchy -top rx_logic; synth -top rx_logic; check -assert" > /dev/null
 	verilator --lint-only -Wall --top-module rx_logic $(RTL)
 
 # ------------------------------------------------------------------------------

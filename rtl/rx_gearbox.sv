@@ -17,13 +17,14 @@ module rx_gearbox (
   logic [7:0] first_data, first_edges;
   logic [15:0] joined_data, joined_edges;
 
-  // clk_word is a generated clock, clk_250 divided by two in this flop.
+  // clk_word is a generated clock, clk_250 divided by two in this flop and
+  // declared at the output of the buffer after it.
   always_ff @(posedge clk_250 or negedge rst_250_n) begin
     if (!rst_250_n) divider <= 1'b0;
     else            divider <= ~divider;
   end
 
-  assign clk_word = divider;
+  rx_clock_buffer word_clock_buffer (.clk_in(divider), .clk_out(clk_word));
 
   // The first half arrives on the edge that raises clk_word and the word is
   // joined on the edge that lowers it, so nothing that clk_word samples
