@@ -14,7 +14,7 @@ CROSSED    := term rx_input ctle slicer clocking pi demux sampler
 CROSSINGS  := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low
 CROSS_JOBS ?= 3
 
-.PHONY: all setup tools xschem channel rtl lane test signoff pending reviews crossed plots cpu clean
+.PHONY: all setup tools xschem channel rtl timing lane test signoff pending reviews crossed plots cpu clean
 
 all: setup xschem channel rtl build/term_cal.vvp
 
@@ -74,6 +74,24 @@ rtl: $(RTL)
 	@mkdir -p build/rtl
 	yosys -q -e '.*' -l build/rtl/yosys.log -p "read_liberty -lib $(HD_LIBS)/sky130_fd_sc_hd__tt_025C_1v80.lib; read_slang $(RTL); hierarchy -top rx_logic; synth -top rx_logic; check -assert" > /dev/null
 	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+
+# ------------------------------------------------------------------------------
+# Logic timing estimate
+# ------------------------------------------------------------------------------
+
+FLOW_WORK    := $(CURDIR)/build/flow
+FLOW_MAKE     = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=1
+FLOW_NETLIST := $(FLOW_WORK)/results/sky130hd/rx_logic/base/1_2_yosys.v
+
+# The stock flow's synthesis, then OpenSTA at the slow and fast libraries. The
+# flow's synthesis is cleaned first because it does not follow config.mk.
+timing: | build/setup.stamp
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	@mkdir -p build/timing
+	@$(FLOW_MAKE) clean_synth > build/timing/synth.log 2>&1
+	@echo "synthesis of rx_logic in the flow, log build/timing/synth.log"
+	@$(FLOW_MAKE) synth >> build/timing/synth.log 2>&1 || { tail -20 build/timing/synth.log; exit 1; }
+	$(PYTHON) -m bonedge.timing --netlist $(FLOW_NETLIST) --sdc flow/constraint.sdc --out build/timing
 
 # ------------------------------------------------------------------------------
 # Channel
