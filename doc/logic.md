@@ -79,8 +79,8 @@ The sequencer runs on clk_ref and counts in clk_ref cycles, except the frozen wo
 | BIAS | 1 | en_bias high | 64 cycles at bring-up and restart, 16 at wake |
 | CALIBRATE | 2 | term_cal started | busy has risen and fallen |
 | CLOCKS | 3 | en_clk high, div_rst low | the next cycle, which lowers the freeze request |
-| RUN | 4 | freeze released after the hold, acquire gears for 48 word clocks, then track | idle request or restart, once the release is acknowledged |
-| FREEZE | 5 | freeze requested | freeze_ack arrives through rx_sync |
+| RUN | 4 | freeze released after the hold, acquire gears for 48 word clocks, then track | idle request or restart, once the release is acknowledged or its wait has timed out |
+| FREEZE | 5 | freeze requested | freeze_ack rises after a seen release, or the wait times out |
 | CLOCK_OFF | 6 | en_clk low | 4 cycles |
 | IDLE | 7 | div_rst high, en_bias low | idle request cleared, or restart |
 
@@ -97,9 +97,29 @@ The freeze request crosses into clk_word through rx_sync, which passes its fall 
 
 An anti-lock hop (section 1.2) can come in any of the three gears and does not move the gear count, so its hold can reach into track.
 
-Idle entry takes the freeze request into clk_word through rx_sync, where cdr_filter and pi_code hold every register, and freeze_ack comes back through rx_sync. Only then is en_clk lowered, and four cycles later div_rst is raised and en_bias lowered. The clock gate in the converters finishes its last pulse, and trim, both slices' lines and applied codes, code_i and the integral stay in their registers. RUN honours an idle request only after it has seen the acknowledge of the release fall, so a stale acknowledge cannot stop the clocks of a running loop.
+Idle entry takes the freeze request into clk_word through rx_sync, where cdr_filter and pi_code hold every register, and freeze_ack comes back through rx_sync. Only then is en_clk lowered, and four cycles later div_rst is raised and en_bias lowered. The clock gate in the converters finishes its last pulse, and trim, both slices' lines and applied codes, code_i and the integral stay in their registers.
 
 At wake the sequence is BIAS for 16 cycles, CALIBRATE when RECAL_AT_WAKE is set, CLOCKS and RUN, with the hold and the acquire gears from the held codes and integral. Relock is counted from the wake request. A restart (CONTROL bit 0) from RUN goes through FREEZE and CLOCK_OFF to BIAS for 64 cycles and calibrates again. From IDLE it wakes with calibration.
+
+### 2.1 Handshake time-outs
+
+Every wait of rx_seq on the word-clock domain ends within 64 clk_ref cycles (512 ns), so a lane whose clk_250 has stopped can still be idled or restarted. A time-out sets STATUS bit 6, which stays set until a restart or a reset. The waits are listed below.
+
+| Wait | State | Ends normally when | At the time-out |
+|---|---|---|---|
+| release of the freeze | RUN | freeze_ack falls, having been seen high since CLOCKS | the release is given up, and idle and restart requests are honoured |
+| freeze | FREEZE | freeze_ack rises after a seen release | en_clk is lowered as after an acknowledge, and idle or restart go on |
+| calibration | CALIBRATE | busy rises and falls | term_cal ends its search at its own time-out (CAL_TIMING), and the sequencer goes on after 16 cycles if busy never rises |
+
+freeze_ack is read in order. The release counts only when freeze_ack falls after it has been seen high since the clocks started, because a low left by a loop whose clock stopped unfrozen says nothing about the wake. The freeze counts only after a seen release, so a stale high from before the release cannot lower en_clk under a running loop. With a running word clock both arrive within about ten cycles, and the normal sequences are unchanged.
+
+div_rst presets the freeze synchroniser in clk_word while it is high. A freeze that timed out has left the loop unfrozen when its clock stopped, and the preset makes the next wake or restart start frozen, with the hold and the acquire gears. The preset rises four cycles after en_clk has stopped the clock and falls before the divider can give the first word clock, so it changes only while clk_word is stopped. Its path from div_rst is covered by the asynchronous clock groups of flow/constraint.sdc.
+
+### 2.2 Settings written while frozen
+
+The loop settings (GAINS, HOP, CODE_OVERRIDE, and the pattern and clear bits of CONTROL) reach clk_word by two paths. rx_regs keeps a release copy that follows the registers in START, BIAS, CALIBRATE, CLOCKS and IDLE, while no word clock can take it, and is static from the cycle the freeze request falls until the clocks have stopped again. rx_seq pulses settings_load on the word clock after the synchronised freeze falls, and the word side loads the copy then. The hold keeps the loop frozen for that word clock, so settings written while the loop is frozen apply to the first update after the release, and no word is added to the wake. HOLD_WORDS must be at least 1 for this.
+
+In RUN the toggle handshake of section 5 carries every write, in about five word clocks. A transfer still pending at the release carries an older copy, so the release load acknowledges it unread and the clk_ref side sends a fresh one. A write made after the freeze request has fallen travels by the toggle handshake, and can reach the loop after the first update.
 
 ## 3. Ports
 
@@ -128,7 +148,7 @@ The ports of rx_logic are listed below. `edge` is a SystemVerilog keyword, so th
 
 ## 4. Registers
 
-The registers are 32 bits wide at word addresses on the APB port. Fields not listed read as 0 and ignore writes. Read-only status arrives through a handshake from clk_word and is refreshed about every 7 clk_ref cycles while clk_word runs, and holds its last value while the clocks are stopped. The register map is given below.
+The registers are 32 bits wide at word addresses on the APB port. Fields not listed read as 0 and ignore writes. Read-only status arrives through a handshake from clk_word and is refreshed about every 7 clk_ref cycles while clk_word runs, and holds its last value while the clocks are stopped. Loop settings written while the loop is frozen apply from the first update after the release (section 2.2). The register map is given below.
 
 | Address | Register | Bits | Access | Reset | Description |
 |---|---|---|---|---|---|
@@ -152,6 +172,7 @@ The registers are 32 bits wide at word addresses on the APB port. Fields not lis
 | | | 3 | ro | 0 | checker locked |
 | | | 4 | ro | 0 | idle |
 | | | 5 | ro | 0 | acquire, any gear |
+| | | 6 | ro | 0 | handshake time-out, freeze_ack missed the freeze or its release by 64 clk_ref cycles (section 2.1), cleared by a restart |
 | | | 11:8 | ro | 0 | sequencer state, as in section 2 |
 | 0x18 | ERRORS | 15:0 | ro | 0 | error counter |
 | 0x1C | CODES | 5:0 | ro | 0 | code_i |
@@ -171,6 +192,8 @@ Every signal that changes between clk_ref and clk_word passes an rx_sync. Buses 
 | freeze request | clk_ref (rx_seq) | clk_word | rx_sync, reset high |
 | freeze_ack | clk_word (cdr_filter) | clk_ref | rx_sync, reset high |
 | gains, hop threshold, code override, pattern, clear toggle | clk_ref (rx_regs) | clk_word | 27-bit copy, toggle handshake through two rx_sync |
+| the same, release copy | clk_ref (rx_regs) | clk_word | 27-bit copy static from the fall of the freeze request, loaded on settings_load, which follows the freeze rx_sync |
+| div_rst preset of the freeze rx_sync | clk_ref (rx_seq) | clk_word | asynchronous preset, changing only while clk_word is stopped |
 | error count, code_i, applied codes, integral, lock, acquire | clk_word | clk_ref (rx_regs) | 52-bit copy, toggle handshake through two rx_sync |
 | cal_hi | analog comparator | clk_ref | two flops inside term_cal |
 
@@ -184,9 +207,11 @@ The data path from clk_250 to clk_word is synchronous, clk_word being generated 
 
 `python3 -m bonedge.logic` is the command bench `logic`. It builds rx_logic in Icarus Verilog 13.0, runs the cocotb 2.1.0 cases of tests/logic/rx_logic_cases.py, then the plain SystemVerilog reset test tests/logic/reset_tb.sv, and prints figures as `name = number`. It works in $SIGNOFF_DIR, or build/logic when run by hand, and exits with code 2 when a simulation cannot run (a missing tool, a compile error, a simulator stop, a missing result). A failed check is a figure. `--dump` keeps every word clock of each case as JSON.
 
-The bench drives clk_ref at 8.002 ns, 250 ppm slow of the word clock, from time zero. A lane coroutine stands for the analog lane. It runs clk_250 at 4 ns only while en_clk is high and div_rst low, and every word clock it reads the interpolator lines, asks the model's front end (bonedge.model.loop.FrontEnd at its nominal parameters) for a word and drives its two half-words. It keeps asking for a word every 8 ns while the clocks are stopped, because the far end keeps sending. The bench's front end has a latency of one word and the demux capture adds one, the two words of the loop contract. The comparator samples on each rising edge of cal_strobe and answers 1 ns later with cal_hi high when the replica R(code) = 1 / (7.5 mS + code * 5 mS / 31) is above rext, which spans 133 ohm at code 0 to 80 ohm at code 31.
+The bench drives clk_ref at 8.002 ns, 250 ppm slow of the word clock, from time zero. A lane coroutine stands for the analog lane. It runs clk_250 at 4 ns only while en_clk is high and div_rst low, and every word clock it reads the interpolator lines, asks the model's front end (bonedge.model.loop.FrontEnd at its nominal parameters) for a word and drives its two half-words. It keeps asking for a word every 8 ns while the clocks are stopped, because the far end keeps sending. The bench's front end has a latency of one word and the demux capture adds one, the two words of the loop contract. The comparator decides on each falling edge of cal_strobe, as cal_comparator does, and answers 1 ns later with cal_hi high when the replica R(code) = 1 / (7.5 mS + code * 5 mS / 31) is above rext, which spans 133 ohm at code 0 to 80 ohm at code 31. Icarus shows a zero-width low pulse on cal_strobe in a cycle where term_cal holds it high, which the bench ignores because the flop never makes it.
 
-A monitor records the loop registers after every clk_word edge. At the end of each reset the scoreboard checks every update of ee_vote (votes and mismatch count), cdr_filter (phase, integral, the detector's window and hold, and each hop), freeze_ack and pi_code against a Python reference of the loop contract (tests/logic/reference.py). Over all cases it also checks that no update changes two lines of a slice, that a sign changes only while its pair carries no unit before and after, that the lines always carry the weights of a code, and that the Q slice sits exactly 16 codes after the I slice whenever both have settled (15 to 17 during a step).
+The lane can be told that clk_250 has failed, and it then gives no clock whatever en_clk and div_rst say. It can also flip edge samples between two equal data bits in the first words after a clock start, which gives the anti-lock detector a set number of mismatches without changing a vote.
+
+A monitor records the loop registers after every clk_word edge. At the end of each reset the scoreboard checks every update of ee_vote (votes and mismatch count), cdr_filter (phase, integral, the detector's window and hold, and each hop), freeze_ack and pi_code against a Python reference of the loop contract (tests/logic/reference.py). An edge before which div_rst preset the freeze while the clock was stopped is scored as frozen. Over all cases it also checks that no update changes two lines of a slice, that a sign changes only while its pair carries no unit before and after, that the lines always carry the weights of a code, and that the Q slice sits exactly 16 codes after the I slice whenever both have settled (15 to 17 during a step).
 
 The cases are listed below. Each counts in cases_run only when it runs to its end, and failures sums the failed checks of every case plus one for each case that stopped.
 
@@ -203,6 +228,10 @@ The cases are listed below. Each counts in cases_run only when it runs to its en
 | 9 | model_match | +200 ppm, far end delayed 0.35 UI, 1200 word clocks | code_i and both applied codes equal to bonedge.model.loop.Loop on the same front-end calls, word for word from the first update |
 | 10 | one_line | -300 ppm, 17 code overrides across every boundary both ways | the rules of the scoreboard over every case, at least 10000 updates, boundary steps up and down at codes 0, 16, 32 and 48 in both slices |
 | 11 | antilock_wake | 0 ppm, far end delayed 0.6 UI, then 0.47 UI more during each idle of 40 word clocks, so the loop wakes near the anti-lock point, up to 6 entries until a wake hops | no hop at bring-up, exactly one hop after the last wake, while acquiring, moving the phase by +16 codes besides the integral, the checks of case 4 at that wake with relock within 64 word clocks, code_i and both applied codes equal to bonedge.model.loop.Loop started from the frozen registers, word for word from the release |
+| 12 | clock_stop_bring_up | clk_250 failed from reset, then a restart from RUN, an idle request, and a restart from idle with the clock repaired | RUN with bias and clocks on and the time-out bit set after the release wait, restart reaching BIAS and idle reaching IDLE with en_clk lowered only after the 64-cycle freeze wait (the stale acknowledge not taken), en_clk low and div_rst high there, en_bias low in idle, calibration again at restart, no word clock while failed, and after the repair at least 4 whole word clocks frozen, lock, no pattern error, the bit cleared by the restart, and an idle entry and wake with the checks of case 4 |
+| 13 | clock_stop_idle_entry | -100 ppm, clk_250 failed as idle is requested, a wake with the clock repaired, then clk_250 failed while running and a restart, repaired after the release wait | IDLE reached by the freeze time-out with the loop never frozen, en_clk, en_bias low and div_rst high, the bit set and held through a wake, the wake frozen for at least 4 whole word clocks and relocked within 64 word clocks, the restart through BIAS with calibration, and after the repair an idle entry with a fresh acknowledge and the checks of case 4 |
+| 14 | settings_in_idle | 0 ppm, GAINS 0x943 and HOP 0 written in bias settle at bring-up, the same written in idle with the far end moved 0.15 UI and 3 forced mismatches in each of the first 24 words, then GAINS 0x830 and HOP 2 written in idle with the same mismatches | the written gains and threshold in clk_word at the first update after each release, the first 8 updates after the first wake equal to the reference at the written gains and threshold with at least 4 of them voting and no hop (the threshold before the write would have hopped), and after the second wake a hop at the first update (which the threshold before the write would not have taken) |
+| 15 | calibration_read_wait | rext between codes 21 and 22, 10 and 11, 15 and 16, and 16 and 17, whose searches alternate their decisions | the trims at the six strobes equal to the binary search's trials and result, the trim code, done without failure or time-out |
 
 In case 4 relock is the first word after which the received words break the PRBS31 recurrence no more and the checker stays locked, counted in word clocks from the APB write that clears the idle request.
 
