@@ -239,30 +239,34 @@ The reset test starts rx_logic with every flop unknown and both clocks running, 
 
 ## 8. Results
 
-The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took about a minute.
+The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) of this revision, with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 24.5 CPU seconds.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases_run | 11 |
+| cases_run | 15 |
 | reset_unknown_outputs | 0 |
 | trim at 100 ohm | 15 |
 | locked code, bring-up | 55 |
-| word clocks from the first update to lock | 11 |
+| word clocks from the first update to lock | 7 |
 | bits compared after lock, bring-up | 24112 |
-| frequency offset tracked, +300 and -300 ppm cases | +299.1 and -299.9 ppm |
+| frequency offset tracked, +300 and -300 ppm cases | +299.9 and -299.9 ppm |
 | bits compared after lock, each tracking case | 41616 |
-| relock from the wake request, worst of 18 idle entries of case 4 | 30.8 word clocks |
-| anti-lock wake of case 11: entries, hop after the release, relock | 2, 3 updates, 42.5 word clocks |
+| relock from the wake request, worst of 5 idle entries of case 4 | 30.7 word clocks |
+| anti-lock wake of case 11: entries, hop after the release, relock | 1, at the first update, 40.6 word clocks |
 | words compared with the model loop, differing, cases 9 and 11 | 1201 and 251, 0 |
-| updates checked against the one-line rules | 16309 |
+| updates checked against the one-line rules | 12850 |
+| relock after an idle entry whose freeze timed out, case 13 | 30.2 word clocks |
+| word clock of the first edge with settings written in idle, and of the first update, counted from the first word clock after the wake, case 14 | 3 and 6 (4 and 7 for settings written in bias settle at bring-up) |
 
 No bit error was seen after lock in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
 
-## 9. Planted fault
+## 9. Planted faults
 
-tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of the project with the anti-lock hop, it turned the bench's failures from 0 to 15 (the one-line rules broken 1884 times, pi_code against the loop contract in 10 cases, and the model loop differing in cases 9 and 11), with all 11 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (the one-line rules broken 2052 times, pi_code against the loop contract in 13 cases, and the model loop differing in cases 9 and 11), with all 15 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+
+tests/faults/term_cal_read_wait.patch cuts term_cal's READ_WAIT from 2 to 0, so that each step of the search reads the comparator's decision of the step before. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (trim codes wrong in cases 1, 5, 6, 7 and 15, and the trims at the strobes of case 15 off the search from the second strobe on). tests/test_logic_read_wait.py runs case 15 on term_cal and on a copy with the patch, and expects it to pass and to fail.
 
 ## 10. Not covered
 
-No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at anti-lock, and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
+No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The time-outs of section 2.1 were run with clk_250 stopped altogether, not with a word clock that runs too slowly for a 64-cycle wait, which would stop the clocks of a loop that is still running. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at the anti-lock point itself (case 14 forces the mismatches instead), and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
