@@ -97,6 +97,21 @@ def signed(value, width):
     return value - (1 << width) if value >> (width - 1) else value
 
 
+def mismatched(data, edge, count):
+    """Edge samples with up to count more of them differing from two equal data bits around them.
+
+    Edge 15 is left alone, because it is voted with the next word's bit 0.
+    """
+    edge = list(edge)
+    for position in range(15):
+        if count == 0:
+            break
+        if data[position] == data[position + 1] and edge[position] == data[position]:
+            edge[position] ^= 1
+            count -= 1
+    return edge
+
+
 # ------------------------------------------------------------------------------
 # Lane: demux samples, clk_250 and the calibration comparator
 # ------------------------------------------------------------------------------
@@ -152,15 +167,8 @@ class Lane:
         for position in self.flips.pop(self.calls, ()):
             data[position] ^= 1
 
-        # Edge samples 0 to 14 only, because edge 15 is voted with the next word's bit 0
         if running and self.mismatch_queue:
-            wanted = self.mismatch_queue.pop(0)
-            for position in range(15):
-                if wanted == 0:
-                    break
-                if data[position] == data[position + 1] and edge[position] == data[position]:
-                    edge[position] ^= 1
-                    wanted -= 1
+            edge = mismatched(data, edge, self.mismatch_queue.pop(0))
         self.current = (data, edge)
         self.calls += 1
 
