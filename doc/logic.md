@@ -113,7 +113,7 @@ Every wait of rx_seq on the word-clock domain ends within 64 clk_ref cycles (512
 
 freeze_ack is read in order. The release counts only when freeze_ack falls after it has been seen high since the clocks started, because a low left by a loop whose clock stopped unfrozen says nothing about the wake. The freeze counts only after a seen release, so a stale high from before the release cannot lower en_clk under a running loop. With a running word clock both arrive within about ten cycles, and the normal sequences are unchanged.
 
-div_rst presets the freeze synchroniser in clk_word while it is high. A freeze that timed out has left the loop unfrozen when its clock stopped, and the preset makes the next wake or restart start frozen, with the hold and the acquire gears. The preset rises four cycles after en_clk has stopped the clock and falls before the divider can give the first word clock, so it changes only while clk_word is stopped. Its path from div_rst is covered by the asynchronous clock groups of flow/constraint.sdc.
+div_rst presets the freeze synchroniser in clk_word while it is high. A freeze that timed out has left the loop unfrozen when its clock stopped, and the preset makes the next wake or restart start frozen, with the hold and the acquire gears. The preset rises four cycles after en_clk has stopped the clock and falls before the divider can give the first word clock, so it changes only while clk_word is stopped. The asynchronous clock groups of flow/constraint.sdc leave its path from div_rst untimed.
 
 ### 2.2 Settings written while frozen
 
