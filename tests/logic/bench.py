@@ -563,6 +563,7 @@ class Bench:
             if os.environ.get("LOGIC_DUMP"):
                 self.dump()
         self.monitor.edges = []
+        self.monitor.preset = False
         self.events = []
         self.lane.calls_before_edge = []
         self.lane.lines_given = []
