@@ -239,7 +239,7 @@ The reset test starts rx_logic with every flop unknown and both clocks running, 
 
 ## 8. Results
 
-The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) of this revision, with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 24.5 CPU seconds.
+The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) of this revision, with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 23.7 CPU seconds.
 
 | Figure | Value |
 |---|---|
