@@ -30,6 +30,8 @@ module cdr_filter (
   localparam int                 HOP_WINDOW     = 8;
   localparam logic signed [4:0]  HOP_NET_LIMIT  = 5'sd3;
   localparam int                 GEARS          = 5;
+  localparam logic [5:0]         VOTE_MARGIN    = 6'd4;
+  localparam logic [4:0]         MARGIN_SHIFT   = 5'd1;
 
   // Loop latency, word clocks from the last sample of a word to the line
   // change that answers it. After a hop the vote is held while pi_code walks
@@ -51,7 +53,9 @@ module cdr_filter (
   logic [12:0]        acquire_gain, ki_gain;
   logic [GEARS-1:0]   gear, full_gain;
   logic               integral_negative, integral_positive, up_clamped, down_clamped;
-  logic               early_vote, late_vote, take_up, take_down, take_hop, take_none;
+  logic               early_vote, late_vote, early_strong, late_strong, early_step, late_step;
+  logic               take_up, take_down, take_hop, take_none;
+  logic [GEARS-1:0]   margin_gear;
   logic signed [4:0]  window_net, net_total;
   logic [7:0]         window_sum, window_total;
   logic [2:0]         window_words;
@@ -94,8 +98,10 @@ module cdr_filter (
   // Votes and anti-lock hop
   // ---------------------------------------------------------------------------
 
-  assign early_vote = early_count > late_count;
-  assign late_vote  = late_count > early_count;
+  assign early_vote   = early_count > late_count;
+  assign late_vote    = late_count > early_count;
+  assign early_strong = 6'(early_count) >= 6'(late_count) + VOTE_MARGIN;
+  assign late_strong  = 6'(late_count) >= 6'(early_count) + VOTE_MARGIN;
 
   // While acquiring, hop_threshold mismatches within one window move the
   // phase half a UI, unless the window's votes already pull one way. The
@@ -174,9 +180,20 @@ module cdr_filter (
   // Selection by the gear, the vote and the hop
   // ---------------------------------------------------------------------------
 
+  // A step under a whole code needs a vote of at least VOTE_MARGIN either
+  // way. A word of nearly balanced votes then leaves the phase and the
+  // integral alone, which holds the tracking dither down.
+  always_comb begin
+    for (int g = 0; g < GEARS - 1; g++) margin_gear[g] = 5'(kp_acq_shift) + 5'(g) >= MARGIN_SHIFT;
+    margin_gear[GEARS-1] = 5'(kp_track_shift) >= MARGIN_SHIFT;
+  end
+
+  assign early_step = |(gear & margin_gear) ? early_strong : early_vote;
+  assign late_step  = |(gear & margin_gear) ? late_strong : late_vote;
+
   assign take_hop  = hop;
-  assign take_up   = !hop && !holding && early_vote;
-  assign take_down = !hop && !holding && late_vote;
+  assign take_up   = !hop && !holding && early_step;
+  assign take_down = !hop && !holding && late_step;
   assign take_none = !take_hop && !take_up && !take_down;
 
   always_comb begin

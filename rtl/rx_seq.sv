@@ -6,9 +6,9 @@ module rx_seq #(
   parameter int unsigned BRINGUP_SETTLE = 64,
   parameter int unsigned WAKE_SETTLE    = 16,
   parameter int unsigned STOP_CYCLES    = 4,
-  parameter int unsigned HOLD_WORDS     = 3,
-  parameter int unsigned COARSE_WORDS   = 24,
-  parameter int unsigned MEDIUM_WORDS   = 9,
+  parameter int unsigned HOLD_WORDS     = 5 - 2,   // loop latency less the synchroniser's two word clocks
+  parameter int unsigned COARSE_WORDS   = 21,
+  parameter int unsigned MEDIUM_WORDS   = 12,
   parameter int unsigned FINE_WORDS     = 15,
   parameter int unsigned CAL_START_WAIT = 16
 ) (

@@ -84,7 +84,11 @@ def test_filter_known_answers():
     assert reference.filter_step(0, 0, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1024, -32)
     assert reference.filter_step(0, -32, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1056, -64)
     # integral clamp
-    assert reference.filter_step(0, 2040, 3, 0, kp_shift=2, ki_shift=7) == (1024 + 2040, 2047)
+    assert reference.filter_step(0, 2040, 4, 0, kp_shift=2, ki_shift=7) == (1024 + 2040, 2047)
+    # a step under a whole code needs four votes either way; a whole-code step takes any vote
+    assert reference.filter_step(100, 50, 4, 1, kp_shift=2, ki_shift=7) == (150, 50)
+    assert reference.filter_step(100, 50, 1, 4, kp_shift=2, ki_shift=7) == (150, 50)
+    assert reference.filter_step(100, 50, 2, 1, kp_shift=0, ki_shift=7) == (100 + 4095, 82)
     # tie: integral only
     assert reference.filter_step(100, 50, 3, 3, kp_shift=2, ki_shift=7) == (150, 50)
     # acquiring: integral held, early and late at the second gear

@@ -67,12 +67,32 @@ def test_mismatch_is_an_edge_unlike_the_equal_pair_around_it():
 def test_filter_track_step_known_value():
     # The phase takes the integral from before each update
     cdr = loop.CdrFilter()
-    cdr.update(early=3, late=1, acquire=False)
+    cdr.update(early=5, late=1, acquire=False)
     assert (cdr.integral, cdr.phase) == (16, 512)
     cdr.update(early=0, late=5, acquire=False)
     assert (cdr.integral, cdr.phase) == (0, 512 - 512 + 16)
     cdr.update(early=0, late=5, acquire=False)
     assert (cdr.integral, cdr.phase) == (-16, (1 << 18) + 16 - 512)
+
+
+def test_filter_step_under_a_whole_code_needs_the_vote_margin():
+    for early, late in ((4, 1), (1, 4), (3, 0)):
+        cdr = loop.CdrFilter(integral=20, phase=1000)
+        cdr.update(early=early, late=late, acquire=False)
+        assert (cdr.integral, cdr.phase) == (20, 1020)
+        cdr = loop.CdrFilter(integral=20, phase=1000)
+        cdr.update(early=early, late=late, acquire=True, gear=1)
+        assert (cdr.integral, cdr.phase) == (20, 1020)
+    cdr = loop.CdrFilter(integral=20, phase=1000)
+    cdr.update(early=4, late=0, acquire=True, gear=1)
+    assert cdr.phase == 1000 + 2048 + 20
+    cdr = loop.CdrFilter(integral=20, phase=1000)
+    cdr.update(early=0, late=4, acquire=False)
+    assert (cdr.integral, cdr.phase) == (20 - 16, 1000 - 512 + 20)
+    # The whole-code step of the coarse gear takes a single vote
+    cdr = loop.CdrFilter(phase=1000)
+    cdr.update(early=2, late=1, acquire=True, gear=0)
+    assert cdr.phase == 1000 + 4095
 
 
 def test_filter_acquire_holds_the_integral_and_each_gear_halves_the_step():
@@ -323,9 +343,11 @@ def test_wake_sequence_holds_then_steps_the_gears(nominal):
     assert before == 16
     frozen = [record.freeze for record in records]
     assert frozen == [True] * 6 + [False] * (len(records) - 6)
-    gears = [record.gear for record in records[6:54] if record.acquire]
-    assert gears == [0] * 24 + [1] * 9 + [2] * 15
-    assert not any(record.acquire for record in records[54:])
+    frozen_words = loop.FROZEN_WORDS
+    gears = [record.gear for record in records[frozen_words:frozen_words + loop.ACQUIRE_WORDS] if record.acquire]
+    assert gears == [gear for gear, words in enumerate(loop.ACQUIRE_GEARS) for _ in range(words)]
+    assert len(gears) == 48
+    assert not any(record.acquire for record in records[frozen_words + loop.ACQUIRE_WORDS:])
 
 
 # ------------------------------------------------------------------------------

@@ -25,6 +25,8 @@ HOP_STEP       = 16 << FRACTION          # half a UI
 HOP_WINDOW     = 8                       # words a detector window
 HOP_THRESHOLD  = 2                       # register reset value, 0 turns the hop off
 HOP_NET_LIMIT  = 3                       # net votes in the window, either way, that still allow a hop
+VOTE_MARGIN    = 4                       # early less late, either way, for a step under a whole code
+MARGIN_SHIFT   = 1                       # kp_shift from which VOTE_MARGIN applies
 SLOPE_STEP     = 1e-12                   # s, for the slope behind an error-rate estimate
 
 # Loop latency, in word clocks from the last sample of a word to the line
@@ -282,6 +284,12 @@ def clamp(value, limit):
     return max(-limit, min(limit, value))
 
 
+def step_vote(early, late, shift):
+    """+1, -1 or 0 for the filter; a step under a whole code needs VOTE_MARGIN votes either way."""
+    margin = VOTE_MARGIN if shift >= MARGIN_SHIFT else 1
+    return (early - late >= margin) - (late - early >= margin)
+
+
 @dataclass
 class CdrFilter:
     kp_acq_shift: int = 0
@@ -320,8 +328,8 @@ class CdrFilter:
         net = self.window_net + raw_vote
         hop = bool(acquire and not holding and self.hop_threshold and total >= self.hop_threshold
                    and abs(net) <= HOP_NET_LIMIT)
-        vote = 0 if hop or holding else raw_vote
         shift = self.kp_acq_shift + gear if acquire else self.kp_track_shift
+        vote = 0 if hop or holding else step_vote(early, late, shift)
         delta = clamp(vote * (ONE_CODE >> shift) + self.integral, DELTA_LIMIT)
         self.phase = (self.phase + delta + (HOP_STEP if hop else 0)) & PHASE_MASK
         if not acquire:
@@ -480,7 +488,7 @@ WAKE_SETTLE     = 16
 SYNCHRONISER    = 3
 HOLD_WORDS      = LATENCY_WORDS - 2
 FROZEN_WORDS    = SYNCHRONISER + HOLD_WORDS
-ACQUIRE_GEARS   = (24, 9, 15)              # word clocks at kp_acq_shift + 0, 1 and 2
+ACQUIRE_GEARS   = (21, 12, 15)             # word clocks at kp_acq_shift + 0, 1 and 2
 ACQUIRE_WORDS   = sum(ACQUIRE_GEARS)
 
 
