@@ -22,16 +22,17 @@ module cdr_filter (
   output logic        freeze_ack
 );
 
-  localparam int                 FRACTION       = 12;
-  localparam int                 WIDTH          = 6 + FRACTION;
-  localparam int                 SUM            = FRACTION + 3;
-  localparam logic signed [14:0] INTEGRAL_LIMIT = 15'sd2047;
-  localparam logic [12:0]        DELTA_LIMIT    = 13'd4095;
-  localparam int                 HOP_WINDOW     = 8;
-  localparam logic signed [4:0]  HOP_NET_LIMIT  = 5'sd3;
-  localparam int                 GEARS          = 5;
-  localparam logic [5:0]         VOTE_MARGIN    = 6'd4;
-  localparam logic [4:0]         MARGIN_SHIFT   = 5'd1;
+  localparam int                  FRACTION        = 12;
+  localparam int                  WIDTH           = 6 + FRACTION;
+  localparam int                  SUM             = FRACTION + 3;
+  localparam logic signed [14:0]  INTEGRAL_LIMIT  = 15'sd2047;
+  localparam logic [12:0]         DELTA_LIMIT     = 13'd4095;
+  localparam int                  HOP_WINDOW      = 8;
+  localparam logic signed [4:0]   HOP_NET_LIMIT   = 5'sd3;
+  localparam int                  GEARS           = 5;
+  localparam logic [5:0]          VOTE_MARGIN     = 6'd4;
+  localparam logic [4:0]          MARGIN_SHIFT    = 5'd1;
+  localparam logic [5:0]          INTEGRAL_MARGIN = 6'd5;
 
   // Loop latency, word clocks from the last sample of a word to the line
   // change that answers it. After a hop the vote is held while pi_code walks
@@ -54,6 +55,7 @@ module cdr_filter (
   logic [GEARS-1:0]   gear, full_gain;
   logic               integral_negative, integral_positive, up_clamped, down_clamped;
   logic               early_vote, late_vote, early_strong, late_strong, early_step, late_step;
+  logic               early_integral, late_integral;
   logic               take_up, take_down, take_hop, take_none;
   logic [GEARS-1:0]   margin_gear;
   logic signed [4:0]  window_net, net_total;
@@ -102,6 +104,9 @@ module cdr_filter (
   assign late_vote    = late_count > early_count;
   assign early_strong = 6'(early_count) >= 6'(late_count) + VOTE_MARGIN;
   assign late_strong  = 6'(late_count) >= 6'(early_count) + VOTE_MARGIN;
+
+  assign early_integral = 6'(early_count) >= 6'(late_count) + INTEGRAL_MARGIN;
+  assign late_integral  = 6'(late_count) >= 6'(early_count) + INTEGRAL_MARGIN;
 
   // While acquiring, hop_threshold mismatches within one window move the
   // phase half a UI, unless the window's votes already pull one way. The
@@ -181,8 +186,9 @@ module cdr_filter (
   // ---------------------------------------------------------------------------
 
   // A step under a whole code needs a vote of at least VOTE_MARGIN either
-  // way. A word of nearly balanced votes then leaves the phase and the
-  // integral alone, which holds the tracking dither down.
+  // way, and an integral step one of INTEGRAL_MARGIN. A word of nearly
+  // balanced votes then leaves the phase and the integral alone, which
+  // holds the tracking dither down.
   always_comb begin
     for (int g = 0; g < GEARS - 1; g++) margin_gear[g] = 5'(kp_acq_shift) + 5'(g) >= MARGIN_SHIFT;
     margin_gear[GEARS-1] = 5'(kp_track_shift) >= MARGIN_SHIFT;
@@ -218,9 +224,9 @@ module cdr_filter (
     // Held while acquiring, so that a large pull-in does not wind it up and
     // the frequency learnt before idle is kept
     integral_next = integral;
-    if (!acquire && take_up)
+    if (!acquire && !hop && !holding && early_integral)
       integral_next = $signed(integral_up) > INTEGRAL_LIMIT ? 16'(INTEGRAL_LIMIT) : 16'($signed(integral_up));
-    else if (!acquire && take_down)
+    else if (!acquire && !hop && !holding && late_integral)
       integral_next = $signed(integral_down) < -INTEGRAL_LIMIT ? 16'(-INTEGRAL_LIMIT) : 16'($signed(integral_down));
   end
 

@@ -79,16 +79,19 @@ def test_votes_mixed_in_both_orders():
 
 def test_filter_known_answers():
     # acquire gain: one code a vote, less one LSB so the code moves one step at most
-    assert reference.filter_step(0, 0, 5, 1, kp_shift=0, ki_shift=7) == (4095, 32)
+    assert reference.filter_step(0, 0, 5, 0, kp_shift=0, ki_shift=7) == (4095, 32)
     # track gain, late, wrapping below zero; the phase takes the integral from before the update
-    assert reference.filter_step(0, 0, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1024, -32)
-    assert reference.filter_step(0, -32, 1, 5, kp_shift=2, ki_shift=7) == ((1 << 18) - 1056, -64)
+    assert reference.filter_step(0, 0, 1, 6, kp_shift=2, ki_shift=7) == ((1 << 18) - 1024, -32)
+    assert reference.filter_step(0, -32, 1, 6, kp_shift=2, ki_shift=7) == ((1 << 18) - 1056, -64)
     # integral clamp
-    assert reference.filter_step(0, 2040, 4, 0, kp_shift=2, ki_shift=7) == (1024 + 2040, 2047)
-    # a step under a whole code needs four votes either way; a whole-code step takes any vote
+    assert reference.filter_step(0, 2040, 5, 0, kp_shift=2, ki_shift=7) == (1024 + 2040, 2047)
+    # a step under a whole code needs four votes either way, an integral step five,
+    # and a whole-code step takes any vote
     assert reference.filter_step(100, 50, 4, 1, kp_shift=2, ki_shift=7) == (150, 50)
     assert reference.filter_step(100, 50, 1, 4, kp_shift=2, ki_shift=7) == (150, 50)
-    assert reference.filter_step(100, 50, 2, 1, kp_shift=0, ki_shift=7) == (100 + 4095, 82)
+    assert reference.filter_step(100, 50, 4, 0, kp_shift=2, ki_shift=7) == (100 + 1024 + 50, 50)
+    assert reference.filter_step(100, 50, 0, 4, kp_shift=2, ki_shift=7) == ((1 << 18) + 100 - 1024 + 50, 50)
+    assert reference.filter_step(100, 50, 2, 1, kp_shift=0, ki_shift=7) == (100 + 4095, 50)
     # tie: integral only
     assert reference.filter_step(100, 50, 3, 3, kp_shift=2, ki_shift=7) == (150, 50)
     # acquiring: integral held, early and late at the second gear

@@ -67,7 +67,7 @@ def test_mismatch_is_an_edge_unlike_the_equal_pair_around_it():
 def test_filter_track_step_known_value():
     # The phase takes the integral from before each update
     cdr = loop.CdrFilter()
-    cdr.update(early=5, late=1, acquire=False)
+    cdr.update(early=6, late=1, acquire=False)
     assert (cdr.integral, cdr.phase) == (16, 512)
     cdr.update(early=0, late=5, acquire=False)
     assert (cdr.integral, cdr.phase) == (0, 512 - 512 + 16)
@@ -86,9 +86,13 @@ def test_filter_step_under_a_whole_code_needs_the_vote_margin():
     cdr = loop.CdrFilter(integral=20, phase=1000)
     cdr.update(early=4, late=0, acquire=True, gear=1)
     assert cdr.phase == 1000 + 2048 + 20
+    # Four votes step the phase, five the integral as well
     cdr = loop.CdrFilter(integral=20, phase=1000)
     cdr.update(early=0, late=4, acquire=False)
-    assert (cdr.integral, cdr.phase) == (20 - 16, 1000 - 512 + 20)
+    assert (cdr.integral, cdr.phase) == (20, 1000 - 512 + 20)
+    cdr = loop.CdrFilter(integral=20, phase=1000)
+    cdr.update(early=5, late=0, acquire=False)
+    assert (cdr.integral, cdr.phase) == (20 + 16, 1000 + 512 + 20)
     # The whole-code step of the coarse gear takes a single vote
     cdr = loop.CdrFilter(phase=1000)
     cdr.update(early=2, late=1, acquire=True, gear=0)

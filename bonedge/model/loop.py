@@ -12,22 +12,23 @@ from bonedge.measure import MeasurementError
 from . import ctle, eye
 from .parameters import CLOCK_PERIOD, SLICERS, nominal
 
-UI             = eye.UI
-WORD_BITS      = 16
-CYCLES         = WORD_BITS // 2          # 1 GHz cycles a word
-CODES          = interpolator.CODES
-FRACTION       = 12
-ONE_CODE       = 1 << FRACTION
-PHASE_MASK     = (1 << (6 + FRACTION)) - 1
-INTEGRAL_LIMIT = 2047
-DELTA_LIMIT    = 4095
-HOP_STEP       = 16 << FRACTION          # half a UI
-HOP_WINDOW     = 8                       # words a detector window
-HOP_THRESHOLD  = 2                       # register reset value, 0 turns the hop off
-HOP_NET_LIMIT  = 3                       # net votes in the window, either way, that still allow a hop
-VOTE_MARGIN    = 4                       # early less late, either way, for a step under a whole code
-MARGIN_SHIFT   = 1                       # kp_shift from which VOTE_MARGIN applies
-SLOPE_STEP     = 1e-12                   # s, for the slope behind an error-rate estimate
+UI              = eye.UI
+WORD_BITS       = 16
+CYCLES          = WORD_BITS // 2         # 1 GHz cycles a word
+CODES           = interpolator.CODES
+FRACTION        = 12
+ONE_CODE        = 1 << FRACTION
+PHASE_MASK      = (1 << (6 + FRACTION)) - 1
+INTEGRAL_LIMIT  = 2047
+DELTA_LIMIT     = 4095
+HOP_STEP        = 16 << FRACTION         # half a UI
+HOP_WINDOW      = 8                      # words a detector window
+HOP_THRESHOLD   = 2                      # register reset value, 0 turns the hop off
+HOP_NET_LIMIT   = 3                      # net votes in the window, either way, that still allow a hop
+VOTE_MARGIN     = 4                      # early less late, either way, for a step under a whole code
+MARGIN_SHIFT    = 1                      # kp_shift from which VOTE_MARGIN applies
+INTEGRAL_MARGIN = 5                      # early less late, either way, for an integral step
+SLOPE_STEP      = 1e-12                  # s, for the slope behind an error-rate estimate
 
 # Loop latency, in word clocks from the last sample of a word to the line
 # change that answers it. The front end (the demux capture and the gearbox)
@@ -39,8 +40,8 @@ FRONT_END_WORDS = LATENCY_WORDS - LOGIC_WORDS
 # After a hop the vote is held while pi_code walks 16 codes, 17 updates with
 # one quadrant boundary, and while the words sampled on the way leave the
 # pipeline.
-HOP_WALK       = 17
-HOP_HOLD       = HOP_WALK + LATENCY_WORDS
+HOP_WALK        = 17
+HOP_HOLD        = HOP_WALK + LATENCY_WORDS
 
 
 # ------------------------------------------------------------------------------
@@ -284,10 +285,14 @@ def clamp(value, limit):
     return max(-limit, min(limit, value))
 
 
-def step_vote(early, late, shift):
-    """+1, -1 or 0 for the filter; a step under a whole code needs VOTE_MARGIN votes either way."""
-    margin = VOTE_MARGIN if shift >= MARGIN_SHIFT else 1
+def margin_vote(early, late, margin):
+    """+1, -1 or 0: the votes must differ by at least the margin."""
     return (early - late >= margin) - (late - early >= margin)
+
+
+def step_vote(early, late, shift):
+    """The proportional vote; a step under a whole code needs VOTE_MARGIN votes either way."""
+    return margin_vote(early, late, VOTE_MARGIN if shift >= MARGIN_SHIFT else 1)
 
 
 @dataclass
@@ -330,10 +335,11 @@ class CdrFilter:
                    and abs(net) <= HOP_NET_LIMIT)
         shift = self.kp_acq_shift + gear if acquire else self.kp_track_shift
         vote = 0 if hop or holding else step_vote(early, late, shift)
+        integral_vote = 0 if hop or holding else margin_vote(early, late, INTEGRAL_MARGIN)
         delta = clamp(vote * (ONE_CODE >> shift) + self.integral, DELTA_LIMIT)
         self.phase = (self.phase + delta + (HOP_STEP if hop else 0)) & PHASE_MASK
         if not acquire:
-            self.integral = clamp(self.integral + vote * (ONE_CODE >> self.ki_shift), INTEGRAL_LIMIT)
+            self.integral = clamp(self.integral + integral_vote * (ONE_CODE >> self.ki_shift), INTEGRAL_LIMIT)
 
         # Detector window and hold-off
         if hop or holding or not acquire or self.window_words == HOP_WINDOW - 1:

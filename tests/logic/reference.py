@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from bonedge import interpolator
-from bonedge.model.loop import HOP_WALK, LATENCY_WORDS, MARGIN_SHIFT, VOTE_MARGIN
+from bonedge.model.loop import HOP_WALK, INTEGRAL_MARGIN, LATENCY_WORDS, MARGIN_SHIFT, VOTE_MARGIN
 
 CODES          = interpolator.CODES
 UNITS          = interpolator.UNITS
@@ -90,15 +90,18 @@ def filter_step(phase, integral, early, late, kp_shift, ki_shift, hold=False, ho
 
     hold keeps the integral, as while acquiring. hop adds half a UI, and both
     hop and vote_held count the vote as a tie. A step under a whole code
-    needs a vote margin of VOTE_MARGIN. The phase takes the integral from
-    before the update, and the integral steps alongside.
+    needs a vote margin of VOTE_MARGIN, and an integral step one of
+    INTEGRAL_MARGIN. The phase takes the integral from before the update,
+    and the integral steps alongside.
     """
-    margin = VOTE_MARGIN if kp_shift >= MARGIN_SHIFT else 1
-    vote = 0 if hop or vote_held else (early - late >= margin) - (late - early >= margin)
+    def margin_vote(margin):
+        return 0 if hop or vote_held else (early - late >= margin) - (late - early >= margin)
+
+    vote = margin_vote(VOTE_MARGIN if kp_shift >= MARGIN_SHIFT else 1)
     delta = clamp(vote * (ONE_CODE >> kp_shift) + integral, DELTA_LIMIT)
     phase = (phase + delta + (HOP_STEP if hop else 0)) % PHASE_MODULUS
     if not hold:
-        integral = clamp(integral + vote * (ONE_CODE >> ki_shift), INTEGRAL_LIMIT)
+        integral = clamp(integral + margin_vote(INTEGRAL_MARGIN) * (ONE_CODE >> ki_shift), INTEGRAL_LIMIT)
     return phase, integral
 
 
