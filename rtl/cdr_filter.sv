@@ -33,6 +33,8 @@ module cdr_filter (
   localparam logic [5:0]          VOTE_MARGIN     = 6'd4;
   localparam logic [4:0]          MARGIN_SHIFT    = 5'd1;
   localparam logic [5:0]          INTEGRAL_MARGIN = 6'd5;
+  localparam int                  SUMS            = 3 + 2 * GEARS;
+  localparam int                  LEVELS          = $clog2(SUM);
 
   // Loop latency, word clocks from the last sample of a word to the line
   // change that answers it. After a hop the vote is held while pi_code walks
@@ -45,6 +47,11 @@ module cdr_filter (
   logic [WIDTH-1:0]   phase, phase_next;
   logic [SUM-1:0]     fraction, integral_wide, integral_up, integral_down;
   logic [SUM-1:0]     sum_none, sum_high, sum_low;
+  logic [SUM-1:0]     addend_a [SUMS];
+  logic [SUM-1:0]     addend_b [SUMS];
+  logic [SUM-1:0]     addend_c [SUMS];
+  logic [SUM-1:0]     candidate [SUMS];
+  logic               addend_carry [SUMS];
   logic [SUM-1:0]     sum_up [GEARS];
   logic [SUM-1:0]     sum_down [GEARS];
   logic [SUM-1:0]     threshold_sum;
@@ -158,13 +165,63 @@ module cdr_filter (
   assign integral_positive = !integral[15] && integral != '0;
   assign fraction          = SUM'(phase[FRACTION-1:0]);
 
-  assign sum_none = add3(fraction, integral_wide, '0, 1'b0);
-  assign sum_high = add3(fraction, SUM'(DELTA_LIMIT), '0, 1'b0);
-  assign sum_low  = add3(fraction, ~SUM'(DELTA_LIMIT), '0, 1'b1);
+  assign addend_a[0] = fraction;
+  assign addend_b[0] = integral_wide;
+  assign addend_c[0] = '0;
+  assign addend_a[1] = fraction;
+  assign addend_b[1] = SUM'(DELTA_LIMIT);
+  assign addend_c[1] = '0;
+  assign addend_a[2] = fraction;
+  assign addend_b[2] = ~SUM'(DELTA_LIMIT);
+  assign addend_c[2] = '0;
+  assign addend_carry[0] = 1'b0;
+  assign addend_carry[1] = 1'b0;
+  assign addend_carry[2] = 1'b1;
 
+  for (genvar g = 0; g < GEARS; g++) begin : gear_addends
+    assign addend_a[3 + g]         = fraction;
+    assign addend_b[3 + g]         = integral_wide;
+    assign addend_c[3 + g]         = SUM'(gain[g]);
+    assign addend_a[3 + GEARS + g] = fraction;
+    assign addend_b[3 + GEARS + g] = integral_wide;
+    assign addend_c[3 + GEARS + g] = ~SUM'(gain[g]);
+    assign addend_carry[3 + g]         = 1'b0;
+    assign addend_carry[3 + GEARS + g] = 1'b1;
+  end
+
+  // Each sum is one carry-save level and a Kogge-Stone carry tree. The
+  // levels are kept wires, so that technology mapping cannot fold the tree
+  // back into a carry chain. The top level's propagate bits go unused.
+  /* verilator lint_off UNUSEDSIGNAL */
+  for (genvar n = 0; n < SUMS; n++) begin : sums
+    (* keep *) logic [SUM-1:0] save_sum, save_carry;
+
+    assign save_sum   = addend_a[n] ^ addend_b[n] ^ addend_c[n];
+    assign save_carry = {(addend_a[n][SUM-2:0] & addend_b[n][SUM-2:0]) | (addend_a[n][SUM-2:0] & addend_c[n][SUM-2:0])
+                         | (addend_b[n][SUM-2:0] & addend_c[n][SUM-2:0]), addend_carry[n]};
+
+    for (genvar level = 0; level <= LEVELS; level++) begin : prefix
+      (* keep *) logic [SUM-1:0] carry_generate, carry_propagate;
+      if (level == 0) begin : bits
+        assign carry_generate  = save_sum & save_carry;
+        assign carry_propagate = save_sum ^ save_carry;
+      end else begin : tree
+        assign carry_generate  = prefix[level-1].carry_generate
+                                 | (prefix[level-1].carry_propagate & (prefix[level-1].carry_generate << (1 << (level - 1))));
+        assign carry_propagate = prefix[level-1].carry_propagate & (prefix[level-1].carry_propagate << (1 << (level - 1)));
+      end
+    end
+
+    assign candidate[n] = prefix[0].carry_propagate ^ {prefix[LEVELS].carry_generate[SUM-2:0], 1'b0};
+  end
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign sum_none = candidate[0];
+  assign sum_high = candidate[1];
+  assign sum_low  = candidate[2];
   for (genvar g = 0; g < GEARS; g++) begin : gear_sums
-    assign sum_up[g]   = add3(fraction, integral_wide, SUM'(gain[g]), 1'b0);
-    assign sum_down[g] = add3(fraction, integral_wide, ~SUM'(gain[g]), 1'b1);
+    assign sum_up[g]   = candidate[3 + g];
+    assign sum_down[g] = candidate[3 + GEARS + g];
   end
 
   assign code_now  = phase[WIDTH-1:FRACTION];
