@@ -30,15 +30,30 @@ The gearbox takes the first half-word on the clk_250 edge that raises clk_word a
 
 Word n is the word that the gearbox register holds from edge n of clk_word. ee_vote registers its counts at edge n+1, cdr_filter updates at edge n+2 with them, and pi_code steps at edge n+3 toward the code_i registered at edge n+2. The demux capture and the gearbox take one word clock of the two that the loop contract counts as front-end latency.
 
+The loop latency is 5 word clocks from the last sample of a word to the line change that answers it: 2 in the front end (the demux capture and the gearbox) and one register each in ee_vote, cdr_filter and pi_code. This is the one statement of it. The model loop holds it as LATENCY_WORDS, the bench's reference takes it from there, and cdr_filter holds the same figure. The hold after the release (section 2) and the hop's hold below are derived from it in all three.
+
 ee_vote takes, for k = 0 to 15, the data sample before the bit, the edge sample between and the data sample of the bit, with the previous word's d[15] and e[15] held in flops for k = 0. A transition is voted early when the edge sample equals the old bit, which means the clock is early and the code must rise, and late when it equals the new bit. A pair without a transition whose edge sample differs from it counts as a mismatch. Near a lock point that edge sample lies between two equal bits and agrees with them. Near the anti-lock point, half a UI from lock, the data samples sit on the crossings, and the two around a short bit can both take its neighbours' value while the edge sample, at the bit's centre, keeps its own. The early and late votes are mixed at both points, so only the mismatch count tells them apart.
 
-cdr_filter keeps an 18-bit phase (6 code bits and 12 fraction bits, wrapping every 64 codes) and a signed integral in units of 2^-12 code a word. With vote = +1 when early_count > late_count, -1 when late_count > early_count and 0 otherwise, every unfrozen update computes
+cdr_filter keeps an 18-bit phase (6 code bits and 12 fraction bits, wrapping every 64 codes) and a signed integral in units of 2^-12 code a word. Its votes need a margin of early over late counts, or of late over early, as listed below.
 
-    integral' = clamp(integral + vote * (4096 >> ki_shift), -2047, +2047)
-    delta     = clamp(vote * (4096 >> kp_shift) + integral', -4095, +4095)
+| Vote | Margin | Used for |
+|---|---|---|
+| vote | 1 while kp_shift = 0, else 4 | the proportional step |
+| integral_vote | 5 | the integral step |
+
+Each is +1 when early_count - late_count reaches its margin, -1 when late_count - early_count does, and 0 otherwise. Every unfrozen update computes
+
+    delta     = clamp(vote * (4096 >> kp_shift) + integral, -4095, +4095)
     phase'    = (phase + delta) mod 2^18,   code_i = phase'[17:12]
+    integral' = clamp(integral + integral_vote * (4096 >> ki_shift), -2047, +2047)
 
-so code_i moves at most one step an update. While acquire is high, kp_shift is kp_acq_shift + acquire_step and the integral is held (integral' = integral), so a large pull-in does not wind it up and the frequency learnt before idle is kept. Otherwise kp_shift is kp_track_shift. A code override loads phase = {code, 12'b0} on every word clock while it is enabled and holds the integral. Freeze holds every register of cdr_filter and pi_code, and freeze_ack follows freeze one edge later, after the edge that held them.
+so code_i moves at most one step an update. The phase takes the integral from before the update, and the integral takes its own step in the same update. While acquire is high, kp_shift is kp_acq_shift + acquire_step and the integral is held (integral' = integral), so a large pull-in does not wind it up and the frequency learnt before idle is kept. Otherwise kp_shift is kp_track_shift. A code override loads phase = {code, 12'b0} on every word clock while it is enabled and holds the integral. Freeze holds every register of cdr_filter and pi_code, and freeze_ack follows freeze one edge later, after the edge that held them.
+
+The margins keep a word whose votes nearly balance from moving the phase or the integral. In track the loop then rests within the spread of the edge crossings instead of stepping on every word, and the integral stops hunting on such words. The whole-code step of the coarse gear at reset keeps a margin of 1, so pull-in from far off is unchanged. The note on relock acquisition gives the figures of the rules and gains tried.
+
+The update adds no word of latency. Every candidate is formed in parallel from registers and the static settings: the fraction plus the integral for a tie, the same plus and minus the gain of each of the five gears (kp_acq_shift + 0 to 3, and kp_track_shift), and the fraction plus and minus 4095 for a clamped whole-code step. Each is a 15-bit sum of one carry-save level and a Kogge-Stone carry tree whose levels are kept wires, so that technology mapping cannot fold it back into a carry chain. The carry of the sum, -1, 0 or +1, picks the code from code - 1, code and code + 1, which come from the code register. The gear, the counts' compares and the hop then only select among the candidates. The gains are decoded from the shift settings in the same word clock rather than registered, because a registered gain would apply a GAINS write made while the loop runs one update late, which the logic bench's scoreboard rejects (case 4 writes kp_track_shift in track).
+
+`make timing` (the flow's synthesis with SYNTH_ARGS = -noabc, OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ideal clocks, no wires) gave cdr_filter a worst setup slack of -2.19 ns on clk_word at the slow library on this revision, at the phase register, and -1.30 ns at the integral, so these paths do not close yet. The worst path runs from kp_acq_shift through the gain decode (2.1 ns), the carry-save level (2.8 ns), the carry tree (2.8 ns) and the code selection (2.3 ns). The fast library gives +4.97 ns of setup slack. The note on slow-corner timing of cdr_filter gives the structures tried.
 
 While acquire is high, cdr_filter also sums over windows of 8 updates the mismatch counts (window_sum) and the votes (window_net, +1 for each early vote and -1 for each late one). An update at which the window's mismatches reach hop_threshold while its votes, its own included, add to at most 3 either way hops: it adds 16 codes (half a UI) to the phase in place of its vote, as below.
 
@@ -49,7 +64,7 @@ While acquire is high, cdr_filter also sums over windows of 8 updates the mismat
     phase'    = (phase + delta + (hop ? 16 * 4096 : 0)) mod 2^18
     hold'     = 22 after a hop, else max(hold - 1, 0)
 
-The limit on the votes keeps a loop that already pulls away from the anti-lock point from hopping on the mismatches of a few words before, which would land it up to 8 codes from lock. The hold counts the vote as a tie for the 22 updates after the hop, while pi_code walks to the new code (17 updates, one of them at a quadrant boundary) and the 5 words sampled on the way leave the pipeline, so the stale votes cannot drag the code back. The window is cleared on a hop, while holding, outside acquire and after its 8th update, so a second hop needs a full new count at the new phase. A code override clears the window and the hold. No hop is taken in track, so the tracking loop and its jitter tolerance are those of the loop without it. hop_threshold is 2 at reset (register HOP) and 0 turns the hop off.
+The window's net vote uses the sign of early_count - late_count without the margin. The limit on the votes keeps a loop that already pulls away from the anti-lock point from hopping on the mismatches of a few words before, which would land it up to 8 codes from lock. The hold counts the vote as a tie for the 22 updates after the hop, 17 while pi_code walks to the new code (one of them at a quadrant boundary) and 5, the loop latency, while the words sampled on the way leave the pipeline, so the stale votes cannot drag the code back. The window is cleared on a hop, while holding, outside acquire and after its 8th update, so a second hop needs a full new count at the new phase. A code override clears the window and the hold. No hop is taken in track, so the tracking loop and its jitter tolerance are those of the loop without it. hop_threshold is 2 at reset (register HOP) and 0 turns the hop off.
 
 Because 64 codes span one clock period of two UI, every eye has two lock points 32 codes apart, and a hop of half a UI from either side of an anti-lock point lands within a few codes of one of them.
 
@@ -90,12 +105,27 @@ The freeze request crosses into clk_word through rx_sync, which passes its fall 
 
 | Gear | Word clocks | kp_shift | Integral |
 |---|---|---|---|
-| coarse | 24 | kp_acq_shift (one code a word at reset) | held |
-| medium | 9 | kp_acq_shift + 1 | held |
+| coarse | 21 | kp_acq_shift (one code a word at reset) | held |
+| medium | 12 | kp_acq_shift + 1 | held |
 | fine | 15 | kp_acq_shift + 2 | held |
 | track | from then on | kp_track_shift | ki_shift |
 
 An anti-lock hop (section 1.2) can come in any of the three gears and does not move the gear count, so its hold can reach into track.
+
+The hold of three word clocks is the loop latency (section 1.2) less the synchroniser's two word clocks at the earliest. The first update then acts on a word whose samples were all taken after the clocks started, and a longer latency would lengthen the hold alike in rx_seq (HOLD_WORDS), the model loop and the logic bench.
+
+The wake is budgeted at most 56 word clocks from the wake request to the last acquire gear, which leaves 8 of the specification's 64 for the loop to settle in the fine gear. The lines of the budget are listed below, with clk_ref cycles counted as word clocks and the synchroniser at its longer count.
+
+| Line | Word clocks | From the wake request |
+|---|---|---|
+| bias settle (WAKE_SETTLE) | 16 | 16 |
+| freeze release through rx_sync | 3 | 19 |
+| hold after the release, the loop latency less 2 | 3 | 22 |
+| coarse gear | 21 | 43 |
+| medium gear | 12 | 55 |
+| the fine gear's first step reaches the lines through pi_code | 1 | 56 |
+
+The other four word clocks of the latency lie inside the frozen words. The model loop counts the same lines. With these gears and the margins of section 1.2, the model bench (runs final-model-tt, final-model-ss_hot, final-model-ss_cold and final-model-ff_cold of this revision, model loop on schematic block runs) relocked all 50 wake cases within 55 (tt), 58 (ss_hot), 57 (ss_cold) and 55 (ff_cold) word clocks, the last data error at most 42 word clocks after the wake request, with no error after relock.
 
 Idle entry takes the freeze request into clk_word through rx_sync, where cdr_filter and pi_code hold every register, and freeze_ack comes back through rx_sync. Only then is en_clk lowered, and four cycles later div_rst is raised and en_bias lowered. The clock gate in the converters finishes its last pulse, and trim, both slices' lines and applied codes, code_i and the integral stay in their registers.
 

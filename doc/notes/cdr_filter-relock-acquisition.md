@@ -190,3 +190,158 @@ from 5.88 to 6.65 codes at -300 ppm with the new gears, which leave the
 noise-free tracking loop in another limit cycle; the +300 ppm run kept 6.14.
 At tt the tolerance of 0.375 UIpp is that of the loop before the hop with
 the same block parameters.
+
+## Pipelined filter, vote margins and gears
+
+The filter was restructured to close at the slow corner without a word of
+latency (Lane logic, section 1.2). The phase now takes the integral from
+before the update while the integral takes its own step alongside, which
+delays the integral's effect on the phase by one update. With the gains and
+gears of the section above unchanged, the model loop then gave 57, 60 and 56
+word clocks of relock at tt, ss_hot and ss_cold and 4.38, 4.20, 4.17 and
+5.57 codes of dither at the four corners, close to the CI run of commit
+92d418a (57, 61, 57 and 58 word clocks, 4.45, 4.16, 4.42 and 5.57 codes). The dither stayed above the plan's 4 codes at every
+corner but ss_cold, and the relock figures left no margin against the 64 of
+the specification.
+
+Every trial below is from the model loop in Python with the block
+parameters saved by the model bench runs model-tt, model-ss_hot,
+model-ss_cold and model-ff_cold of commit 4a848e7 (schematic blocks). Relock
+is the worst of the bench's 50 wake cases, the dither is the worse code band
+of the two tracking runs of 102,400 bits at 300 ppm either way, and the
+jitter tolerance is the bench's bisection at 1 MHz, worse of 300 ppm either
+way. Each table says what its cells hold, and a blank cell was not run. Trials marked with an asterisk ran on
+a patched copy of the filter whose hop check left a vote below the margin
+out of the window's net for that update; the rule taken counts every vote
+there, as the logic does.
+
+The tracking gains alone, with no margin, gave the dither and tolerance
+below (codes, UIpp; gears of 24, 9 and 15 word clocks, kp_acq_shift 0).
+
+| Rule | kp_track_shift, ki_shift | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| none | 3, 8 | 4.38, 0.406 | 4.20, 0.406 | 4.17 | 5.57, 0.406 |
+| none | 3, 9 | 3.79, 0.344 | 3.70, 0.406 | | 5.34, 0.406 |
+| none | 3, 10 | 3.56, 0.406 | 3.55, 0.406 | | 5.19, 0.406 |
+| none | 4, 8 | 4.14, 0.281 | 4.03, 0.281 | | 6.01, 0.25 |
+| none | 4, 9 | 3.02, 0.25 | 3.26, 0.281 | | 4.11, 0.281 |
+
+No pair of gains met 4 codes at ff_cold and 0.3 UIpp together. At ff_cold
+the code band includes about 2 codes of the interpolator's nonlinearity,
+but the band of the sampling instant itself, read from the front end's
+instants, was as wide (4.7 and 5.2 codes at kp_track_shift 3 and ki_shift
+9), so the dither there is the loop's own. Near lock the early and late
+counts of a word nearly balance, because the edges of the pattern spread
+over a few codes, and a bang-bang step on every such word walks the phase
+and the integral about. A margin on the votes, so that a word steps only
+when its early and late counts differ by at least the margin, was tried
+next. Applied in track only it gave the dither and tolerance below (codes,
+UIpp; gears of 24, 9 and 15).
+
+| Rule | kp_track_shift, ki_shift | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| margin 2 in track * | 3, 8 | 3.78, 0.375 | | 3.80, 0.406 | 5.88, 0.406 |
+| margin 2 in track * | 3, 9 | 3.63, 0.375 | | 3.57, 0.406 | 4.68, 0.406 |
+| margin 3 in track * | 3, 9 | 2.88, 0.375 | | 2.98, 0.375 | 4.17, 0.406 |
+| margin 3 in track * | 3, 10 | 3.09, 0.375 | 2.84, 0.375 | | 4.14, 0.375 |
+| margin 4 in track * | 3, 9 | 2.87, 0.344 | 2.32, 0.375 | 2.75 | 3.60, 0.375 |
+| margin 4 in track * | 3, 10 | 2.87, 0.375 | 2.27, 0.344 | 2.37 | 3.34, 0.375 |
+| margin 4 in track * | 2, 9 | 3.65, 0.469 | 3.20, 0.469 | | 4.68, 0.531 |
+
+A margin of 4 brought the dither within 4 codes at every corner with the
+tolerance kept, but relock rose to 63, 79, 78 and 81 word clocks at
+kp_track_shift 3 and ki_shift 9 (75, 78, 80 and 78 at ki_shift 10). The relock band
+is the tracking band widened by a code each way, so a smaller dither also
+narrows the band that the wake must enter, and the acquire gears, which had
+no margin, settled the loop where the votes balance and then handed it to
+a track loop that rests anywhere within its margin. The margin was then
+applied from a gear on, and the gear lengths were varied within the wake
+budget (Lane logic, section 2). The relock and dither below (word clocks,
+codes) are with kp_track_shift 3 and ki_shift 9.
+
+| Rule | Gears | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| margin 4 in every gear * | 24, 9, 15 | 58, 3.02 | 64, 2.26 | | 204, 3.52 |
+| margin 4 from the fine gear * | 24, 9, 15 | 64, 3.02 | 63, 2.32 | | 59, 3.60 |
+| margin 4 from the fine gear * | 20, 13, 15 | 62, 2.87 | 63, 2.41 | 62, 2.75 | 62, 3.50 |
+| margin 4 from the medium gear * | 24, 9, 15 | 63, 2.87 | 58, 2.38 | 62, 2.75 | 62, 3.44 |
+| margin 3 from the medium gear * | 24, 9, 15 | 62, 2.88 | 60, 2.94 | | 58, 4.17 |
+| margin 4 from the medium gear * | 24, 6, 18 | 68, 2.87 | 63, 2.38 | | 64, 3.44 |
+| margin 4 from the medium gear * | 22, 9, 17 | 59, 2.87 | 63, 2.38 | | 58, 3.52 |
+| margin 4 from the medium gear * | 28, 5, 15 | 66, 2.87 | 69, 2.26 | 63, 2.75 | 63, 3.44 |
+| margin 4 from the medium gear * | 20, 9, 19 | 61, 2.87 | 66, 2.32 | 63, 2.75 | 58, 3.44 |
+| margin 4 from the medium gear * | 20, 11, 17 | 58, 2.87 | 64, 2.32 | 62, 2.75 | 56, 3.44 |
+| margin 4 from the medium gear * | 18, 12, 18 | 53, 2.87 | 58, 2.38 | 60, 2.75 | 66, 3.52 |
+| margin 4 from the medium gear * | 18, 15, 15 | 53, 2.87 | 62, 2.38 | 57, 2.75 | 61, 3.52 |
+| margin 4 from the medium gear * | 16, 17, 15 | 51, 3.02 | 61, 2.38 | 62, 2.75 | 67, 3.52 |
+| margin 4 from the medium gear * | 20, 13, 15 | 56, 2.87 | 61, 2.38 | 57, 2.75 | 58, 3.52 |
+| margin 4 from the medium gear * | 22, 11, 15 | 58, 2.87 | 58, 2.38 | 56, 2.75 | 61, 3.52 |
+| margin 4 from the medium gear * | 21, 12, 15 | 55, 2.87 | 56, 2.32 | 56, 2.75 | 55, 3.50 |
+| margin 4 from the medium gear *, ki_shift 10 | 24, 9, 15 | 63, 2.87 | 61, 2.27 | | 58, 3.29 |
+| margin 4 from the medium gear *, ki_shift 10 | 20, 13, 15 | 57, 2.71 | 59, 2.27 | 58, 2.37 | 58, 3.34 |
+
+With the margin in every gear the coarse gear stalled near the anti-lock
+point at ff_cold, where the mismatches that trigger the hop are rare, and
+from the fine gear on the medium gear's ringing still left the band late.
+From the medium gear on, with 21, 12 and 15 word clocks, every corner
+relocked within 56. Shorter coarse gears helped some corners and hurt
+others, because the worst case moves between the far wakes that need the
+coarse pull-in and the near wakes that it overshoots by the loop latency.
+
+Two rules that keep a step on weak votes were also tried with
+kp_track_shift 3 and ki_shift 9 and gears of 24, 9 and 15. A weak vote
+(early and late counts within 4 of each other) taking half the step gave
+59, 63 and 68 word clocks at tt, ss_hot and ff_cold with 3.48, 3.29 and
+4.58 codes, and 58, 59 and 60 with 3.02, 3.13 and 3.81 codes when weak
+votes left the integral alone (kp_track_shift 2 gave 57, 61, 72 and 3.71,
+3.41, 5.34). A weak vote halving a whole-code step and dropping a smaller
+one gave 59, 59, 60 and 113 word clocks at tt, ss_hot, ss_cold and ff_cold
+(gears 20, 13 and 15: 57, 58, 62 and 71).
+
+The margin was then put into the model as the logic has it, a function of
+kp_shift so that the bench's reference can check it: 4 votes for any step
+under a whole code, 1 for a whole-code step. The relock, dither and
+tolerance below (word clocks, codes, UIpp) are from that model with gears of
+21, 12 and 15.
+
+| Proportional margin, integral margin | kp_track_shift, ki_shift | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 4, 4 | 3, 9 | 55, 2.87, 0.375 | 56, 2.32, 0.344 | 56, 2.75, 0.344 | 55, 3.50, 0.375 |
+| 4, 4 | 3, 8 | 55, 3.71, 0.344 | 55, 2.69, 0.312 | 56, 3.44, 0.312 | 55, 4.47, 0.375 |
+| 5, 5 | 3, 8 | 60, 2.57, 0.344 | 64, 2.56, 0.312 | 61, 2.96, 0.344 | 79, 3.91, 0.344 |
+| 6, 6 | 3, 8 | 84, 2.63, 0.312 | 88, 2.89, 0.281 | 68, 3.35, 0.312 | 57, 3.83, 0.375 |
+| 4, 5 | 3, 8 | 55, 2.79, 0.344 | 58, 2.36, 0.344 | 57, 2.65, 0.344 | 55, 3.81, 0.375 |
+| 4, 6 | 3, 8 | 56, 2.72, 0.375 | 56, 2.50, 0.375 | 57, 2.47, 0.344 | 63, 3.78, 0.406 |
+| 4, 6 | 3, 8 (gears 20, 13, 15) | 57, 2.72 | 61, 2.50 | 59, 2.60 | 61, 3.78 |
+| 4, 6 | 3, 8 (gears 22, 11, 15) | 56, 2.72 | 57, 2.50 | 57, 2.60 | 63, 3.78 |
+| 4, 8 | 3, 8 | 57, 2.49, 0.375 | 59, 2.24, 0.375 | 59, 2.42, 0.375 | 64, 3.52, 0.406 |
+
+ki_shift 9 with one margin of 4 gave the best relock, but it changes the
+reset value of GAINS, which the logic bench's register case reads back as
+0x830, so the reset gains were kept (kp_acq_shift 0, kp_track_shift 3,
+ki_shift 8) and the integral was given its own margin of 5, which halves
+its steps near lock much as ki_shift 9 does. A proportional margin of 4
+from kp_shift 1, an integral margin of 5 and gears of 21, 12 and 15 were
+taken.
+
+The model bench then gave the figures below on this revision (runs
+final-model-tt, final-model-ss_hot, final-model-ss_cold and
+final-model-ff_cold, `signoff sim signoff/lane.toml model`, schematic block
+runs, every loop figure from the model).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| relock, worst of 50 cases, word clocks | 55 | 58 | 57 | 55 |
+| last data error after the wake request, word clocks | 35 | 35 | 35 | 42 |
+| cases with a hop after the wake | 10 | 11 | 11 | 8 |
+| errors after relock | 0 | 0 | 0 | 0 |
+| tracking errors in 204,800 bits | 0 | 0 | 0 | 0 |
+| tracking dither at 300 ppm, codes | 2.79 | 2.36 | 2.65 | 3.81 |
+| jitter tolerance at 1 MHz, UIpp | 0.344 | 0.344 | 0.344 | 0.375 |
+| error-rate estimate at that jitter | 5e-41 | 3e-75 | 4e-65 | 5e-83 |
+
+The worst cases are near wakes that the coarse gear overshoots by the loop
+latency (+300 ppm after 150 word clocks of idle at tt and ff_cold, -300 ppm
+after 104 word clocks with the far end at 0.4 UI at ss_hot and ss_cold),
+not anti-lock wakes. The jitter tolerance fell from 0.375 to 0.406 UIpp to
+0.344 to 0.375 UIpp, still above the stretch row's 0.3.

@@ -1,0 +1,51 @@
+# cdr_filter: timing at the slow corner
+
+The word-clock paths of cdr_filter did not close at ss_100C_1v60. A Yosys
+and OpenSTA estimate of cdr_filter alone, mapped by ABC to the slow library
+with a 5 % derate, ideal clocks and no wires (commit 4a848e7), needed
+18.6 ns against 8 ns, close to the 18.25 ns of the design review. The path
+ran from the early and late counts through the vote, the gain shift, the
+integral's addition and clamp, the proportional addition and clamp, to the
+phase register.
+
+The filter now forms every candidate from registers and the static
+settings, and the counts' compares, the gear and the hop only select among
+them (Lane logic, section 1.2). The phase takes the integral from before
+the update, so the integral's own step runs alongside, and each sum covers
+the fraction alone, its carry picking the code from code - 1, code and
+code + 1. No word of latency was added. The figures below are the worst
+setup slack of cdr_filter's clk_word endpoints at the slow library with the
+5 % derate from `make timing` (the flow's synthesis with SYNTH_ARGS =
+-noabc, then OpenSTA), each on the working tree of the commit named, with
+the change of the row made on top where it was not kept.
+
+| Structure | Commit | Slack, ns |
+|---|---|---|
+| candidates on the fraction, carry trees written as functions, AND-OR selection, gains decoded in the word | 878759e | -2.85 |
+| the same with the vote margins of the loop | 1a20fc7 | -2.70 |
+| carry-select halves in each sum | on 878759e | -3.68 |
+| every level of each carry tree a kept wire | eec230a | -2.19 |
+| the tie's sum first, each gear's sum stepped from it | on eec230a | -3.88 |
+| the chosen sum's carry picking the code after the selection | on eec230a | -3.99 |
+
+Before the make target existed, the flow's synthesis was run by hand on
+earlier structures. With the candidate sums written with `+` and selected
+through if-else, synthesis shared one adder behind the selection, which put
+the vote, the hop and the gear in front of the carry chain again; the
+AND-OR selection, with no multiplexer, leaves nothing to share. ABC also
+folded the written-out carry trees back into carry chains until their
+levels were kept wires.
+
+Gains registered from the settings would take the decode (2.1 ns of the
+worst path) out of the word, but they were dropped. A gain register lags a
+GAINS write made while the loop runs by one update, and the logic bench's
+scoreboard, which takes each update's gains from the settings of that word,
+reported the update after case 4's write of kp_track_shift (run logic of
+the working tree before commit 60c7a1f).
+
+Not fixed in this revision: the phase endpoints keep -2.19 ns and the
+integral endpoints -1.30 ns. The worst path runs from kp_acq_shift through
+the gain decode, the carry-save level, the carry tree and the code
+selection. Gains decoded and registered a word ahead would remove the
+decode from the path without the lag, but that needs the coming word's
+gear from rx_seq and the settings' load strobe from rx_regs.
