@@ -33,7 +33,15 @@ module cdr_filter (
   localparam logic [5:0]          VOTE_MARGIN     = 6'd4;
   localparam logic [4:0]          MARGIN_SHIFT    = 5'd1;
   localparam logic [5:0]          INTEGRAL_MARGIN = 6'd5;
-  localparam int                  SUMS            = 3 + 2 * GEARS;
+  localparam int                  TIE             = 0;
+  localparam int                  HIGH            = 1;
+  localparam int                  LOW             = 2;
+  localparam int                  UP              = 3;
+  localparam int                  DOWN            = UP + GEARS;
+  localparam int                  INTEGRAL_UP     = DOWN + GEARS;
+  localparam int                  INTEGRAL_DOWN   = INTEGRAL_UP + 1;
+  localparam int                  THRESHOLD       = INTEGRAL_DOWN + 1;
+  localparam int                  SUMS            = THRESHOLD + 1;
   localparam int                  LEVELS          = $clog2(SUM);
 
   // Loop latency, word clocks from the last sample of a word to the line
@@ -72,38 +80,6 @@ module cdr_filter (
   logic               hop, holding, window_clear, net_small;
 
   // ---------------------------------------------------------------------------
-  // Adders
-  // ---------------------------------------------------------------------------
-
-  // Kogge-Stone carries written out, so that synthesis neither shares one
-  // adder behind the selection nor maps a ripple chain.
-  function automatic logic [SUM-1:0] prefix_add(input logic [SUM-1:0] a, input logic [SUM-1:0] b,
-                                                 input logic carry_in);
-    logic [SUM-1:0] generate_bits, propagate_bits, sum_bits, carry;
-    sum_bits       = a ^ b;
-    generate_bits  = a & b;
-    propagate_bits = a ^ b;
-    generate_bits[0] = generate_bits[0] | (propagate_bits[0] & carry_in);
-    for (int span = 1; span < SUM; span = span * 2) begin
-      for (int bit_index = SUM - 1; bit_index >= span; bit_index--) begin
-        generate_bits[bit_index]  = generate_bits[bit_index]
-                                    | (propagate_bits[bit_index] & generate_bits[bit_index - span]);
-        propagate_bits[bit_index] = propagate_bits[bit_index] & propagate_bits[bit_index - span];
-      end
-    end
-    carry = {generate_bits[SUM-2:0], carry_in};
-    return sum_bits ^ carry;
-  endfunction
-
-  // Three terms: one carry-save level, then one carry-propagate adder
-  function automatic logic [SUM-1:0] add3(input logic [SUM-1:0] a, input logic [SUM-1:0] b,
-                                           input logic [SUM-1:0] c, input logic carry_in);
-    logic [SUM-2:0] majority;
-    majority = (a[SUM-2:0] & b[SUM-2:0]) | (a[SUM-2:0] & c[SUM-2:0]) | (b[SUM-2:0] & c[SUM-2:0]);
-    return prefix_add(a ^ b ^ c, {majority, carry_in}, 1'b0);
-  endfunction
-
-  // ---------------------------------------------------------------------------
   // Votes and anti-lock hop
   // ---------------------------------------------------------------------------
 
@@ -120,7 +96,7 @@ module cdr_filter (
   // vote is then held for HOP_HOLD updates.
   assign holding       = hold != '0;
   assign window_total  = window_sum + 8'(mismatch_count);
-  assign threshold_sum = add3(SUM'(window_sum), SUM'(mismatch_count), ~SUM'(hop_threshold), 1'b1);
+  assign threshold_sum = candidate[THRESHOLD];
   assign net_small     = early_vote ? window_net <= HOP_NET_LIMIT - 5'sd1 && window_net >= -HOP_NET_LIMIT - 5'sd1
                        : late_vote  ? window_net <= HOP_NET_LIMIT + 5'sd1 && window_net >= -HOP_NET_LIMIT + 5'sd1
                        :              window_net <= HOP_NET_LIMIT && window_net >= -HOP_NET_LIMIT;
@@ -165,33 +141,31 @@ module cdr_filter (
   assign integral_positive = !integral[15] && integral != '0;
   assign fraction          = SUM'(phase[FRACTION-1:0]);
 
-  assign addend_a[0] = fraction;
-  assign addend_b[0] = integral_wide;
-  assign addend_c[0] = '0;
-  assign addend_a[1] = fraction;
-  assign addend_b[1] = SUM'(DELTA_LIMIT);
-  assign addend_c[1] = '0;
-  assign addend_a[2] = fraction;
-  assign addend_b[2] = ~SUM'(DELTA_LIMIT);
-  assign addend_c[2] = '0;
-  assign addend_carry[0] = 1'b0;
-  assign addend_carry[1] = 1'b0;
-  assign addend_carry[2] = 1'b1;
+  // Phase sums for a tie and for a clamped whole-code step either way
+  assign {addend_a[TIE], addend_b[TIE], addend_c[TIE], addend_carry[TIE]}    = {fraction, integral_wide, SUM'(0), 1'b0};
+  assign {addend_a[HIGH], addend_b[HIGH], addend_c[HIGH], addend_carry[HIGH]} = {fraction, SUM'(DELTA_LIMIT), SUM'(0), 1'b0};
+  assign {addend_a[LOW], addend_b[LOW], addend_c[LOW], addend_carry[LOW]}     = {fraction, ~SUM'(DELTA_LIMIT), SUM'(0), 1'b1};
 
+  // Phase sums for each gear's step either way
   for (genvar g = 0; g < GEARS; g++) begin : gear_addends
-    assign addend_a[3 + g]         = fraction;
-    assign addend_b[3 + g]         = integral_wide;
-    assign addend_c[3 + g]         = SUM'(gain[g]);
-    assign addend_a[3 + GEARS + g] = fraction;
-    assign addend_b[3 + GEARS + g] = integral_wide;
-    assign addend_c[3 + GEARS + g] = ~SUM'(gain[g]);
-    assign addend_carry[3 + g]         = 1'b0;
-    assign addend_carry[3 + GEARS + g] = 1'b1;
+    assign {addend_a[UP + g], addend_b[UP + g], addend_c[UP + g], addend_carry[UP + g]}
+           = {fraction, integral_wide, SUM'(gain[g]), 1'b0};
+    assign {addend_a[DOWN + g], addend_b[DOWN + g], addend_c[DOWN + g], addend_carry[DOWN + g]}
+           = {fraction, integral_wide, ~SUM'(gain[g]), 1'b1};
   end
 
+  // Integral sums, and the window's mismatches less the hop threshold
+  assign {addend_a[INTEGRAL_UP], addend_b[INTEGRAL_UP], addend_c[INTEGRAL_UP], addend_carry[INTEGRAL_UP]}
+         = {integral_wide, SUM'(ki_gain), SUM'(0), 1'b0};
+  assign {addend_a[INTEGRAL_DOWN], addend_b[INTEGRAL_DOWN], addend_c[INTEGRAL_DOWN], addend_carry[INTEGRAL_DOWN]}
+         = {integral_wide, ~SUM'(ki_gain), SUM'(0), 1'b1};
+  assign {addend_a[THRESHOLD], addend_b[THRESHOLD], addend_c[THRESHOLD], addend_carry[THRESHOLD]}
+         = {SUM'(window_sum), SUM'(mismatch_count), ~SUM'(hop_threshold), 1'b1};
+
   // Each sum is one carry-save level and a Kogge-Stone carry tree. The
-  // levels are kept wires, so that technology mapping cannot fold the tree
-  // back into a carry chain. The top level's propagate bits go unused.
+  // levels are kept wires, so that technology mapping can neither share one
+  // adder behind the selection nor fold the tree back into a carry chain.
+  // The top level's propagate bits go unused.
   /* verilator lint_off UNUSEDSIGNAL */
   for (genvar n = 0; n < SUMS; n++) begin : sums
     (* keep *) logic [SUM-1:0] save_sum, save_carry;
@@ -216,12 +190,12 @@ module cdr_filter (
   end
   /* verilator lint_on UNUSEDSIGNAL */
 
-  assign sum_none = candidate[0];
-  assign sum_high = candidate[1];
-  assign sum_low  = candidate[2];
+  assign sum_none = candidate[TIE];
+  assign sum_high = candidate[HIGH];
+  assign sum_low  = candidate[LOW];
   for (genvar g = 0; g < GEARS; g++) begin : gear_sums
-    assign sum_up[g]   = candidate[3 + g];
-    assign sum_down[g] = candidate[3 + GEARS + g];
+    assign sum_up[g]   = candidate[UP + g];
+    assign sum_down[g] = candidate[DOWN + g];
   end
 
   assign code_now  = phase[WIDTH-1:FRACTION];
@@ -235,8 +209,8 @@ module cdr_filter (
     return {chosen, sum[FRACTION-1:0]};
   endfunction
 
-  assign integral_up   = add3(integral_wide, SUM'(ki_gain), '0, 1'b0);
-  assign integral_down = add3(integral_wide, ~SUM'(ki_gain), '0, 1'b1);
+  assign integral_up   = candidate[INTEGRAL_UP];
+  assign integral_down = candidate[INTEGRAL_DOWN];
 
   // ---------------------------------------------------------------------------
   // Selection by the gear, the vote and the hop
@@ -279,11 +253,12 @@ module cdr_filter (
     end
 
     // Held while acquiring, so that a large pull-in does not wind it up and
-    // the frequency learnt before idle is kept
+    // the frequency learnt before idle is kept. A hop comes only while
+    // acquiring, so it needs no term here.
     integral_next = integral;
-    if (!acquire && !hop && !holding && early_integral)
+    if (!acquire && !holding && early_integral)
       integral_next = $signed(integral_up) > INTEGRAL_LIMIT ? 16'(INTEGRAL_LIMIT) : 16'($signed(integral_up));
-    else if (!acquire && !hop && !holding && late_integral)
+    else if (!acquire && !holding && late_integral)
       integral_next = $signed(integral_down) < -INTEGRAL_LIMIT ? 16'(-INTEGRAL_LIMIT) : 16'($signed(integral_down));
   end
 
