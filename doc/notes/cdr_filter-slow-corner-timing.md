@@ -27,6 +27,8 @@ the change of the row made on top where it was not kept.
 | every level of each carry tree a kept wire | eec230a | -2.19 |
 | the tie's sum first, each gear's sum stepped from it | on eec230a | -3.88 |
 | the chosen sum's carry picking the code after the selection | on eec230a | -3.99 |
+| integral and hop-threshold sums on kept trees too, no hop term in the integral's condition | c9d1f76 | -2.36 |
+| the gear's gain selected before one pair of sums | on c9d1f76 | -3.71 |
 
 Before the make target existed, the flow's synthesis was run by hand on
 earlier structures. With the candidate sums written with `+` and selected
@@ -43,8 +45,9 @@ scoreboard, which takes each update's gains from the settings of that word,
 reported the update after case 4's write of kp_track_shift (run logic of
 the working tree before commit 60c7a1f).
 
-Not fixed in this revision: the phase endpoints keep -2.19 ns and the
-integral endpoints -1.30 ns. The worst path runs from kp_acq_shift through
+At commit eec230a the integral endpoints had -1.30 ns, and at c9d1f76
+-0.07 ns. Not fixed in this revision: 9 phase endpoints keep down to
+-2.36 ns and 11 integral endpoints down to -0.07 ns. The worst path runs from kp_acq_shift through
 the gain decode, the carry-save level, the carry tree and the code
 selection. Gains decoded and registered a word ahead would remove the
 decode from the path without the lag, but that needs the coming word's
