@@ -247,7 +247,7 @@ The cases are listed below. Each counts in cases_run only when it runs to its en
 
 | # | Case | Stimulus | What is checked |
 |---|---|---|---|
-| 1 | bring_up | 0 ppm, far end delayed 0.3 UI, 1500 word clocks | outputs in reset, en_bias within 4 cycles of release, first strobe at least 64 cycles after en_bias, trim and calibration status, en_clk after the last strobe, at least 4 whole word clocks frozen, 48 updates of acquire in gears of 24, 9 and 15, checker lock within 160 word clocks of the first update, no PRBS31 error after lock in the received words or the error counter, status |
+| 1 | bring_up | 0 ppm, far end delayed 0.3 UI, 1500 word clocks | outputs in reset, en_bias within 4 cycles of release, first strobe at least 64 cycles after en_bias, trim and calibration status, en_clk after the last strobe, at least 4 whole word clocks frozen, 48 updates of acquire in gears of 21, 12 and 15, checker lock within 160 word clocks of the first update, no PRBS31 error after lock in the received words or the error counter, status |
 | 2 | track_plus_300ppm | +300 ppm, 2600 word clocks | at least 2000 word clocks after lock with no error, code_i falling at 0.1536 codes a word within 10 %, integral within 20 % of it |
 | 3 | track_minus_300ppm | -300 ppm, as case 2 | as case 2, code_i rising |
 | 4 | idle_wake | -100 ppm, up to 32 idle entries of 40 word clocks until each phase has frozen, the last ones at kp_track_shift 0 and ki_shift 7 when only the halfway phase is missing | freeze_ack before en_clk falls, en_bias and div_rst after it, no word clock in idle, phase, integral, lines and applied codes held from freeze to release, at least 4 whole word clocks frozen at wake, trim held, relock within 64 word clocks of the wake request, no counted error across idle, lock after wake, frozen at a mid-quadrant code, at a boundary code, halfway through a boundary step and near the 63 to 0 wrap |
