@@ -12,30 +12,30 @@ module ee_vote (
   output logic [4:0]  mismatch_count
 );
 
-  logic       last_data, last_edge;
-  logic [4:0] early_sum, late_sum, mismatch_sum;
+  logic        last_data, last_edge;
+  logic [15:0] previous, sample, transition, early, late, mismatch;
+
+  // Ones in a word, summed as a tree of pairs to keep the adders shallow
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [1:0] pairs   [8];
+    logic [2:0] fours   [4];
+    logic [3:0] eights  [2];
+    for (int k = 0; k < 8; k++) pairs[k]  = {1'b0, bits[2*k]} + {1'b0, bits[2*k+1]};
+    for (int k = 0; k < 4; k++) fours[k]  = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k+1]};
+    for (int k = 0; k < 2; k++) eights[k] = {1'b0, fours[2*k]} + {1'b0, fours[2*k+1]};
+    return {1'b0, eights[0]} + {1'b0, eights[1]};
+  endfunction
 
   // Bit k is voted on (data[k-1], edges[k-1], data[k]), and bit 0 on the
   // previous word's last data and edge samples. A pair with no transition
   // whose edge sample differs from it is a mismatch, which needs the data
   // samples near the crossings, so it marks the anti-lock point.
-  always_comb begin
-    logic previous, sample, current;
-    early_sum    = '0;
-    late_sum     = '0;
-    mismatch_sum = '0;
-    for (int k = 0; k < 16; k++) begin
-      previous = (k == 0) ? last_data : data[k-1];
-      sample   = (k == 0) ? last_edge : edges[k-1];
-      current  = data[k];
-      if (previous != current) begin
-        if (sample == previous) early_sum = early_sum + 5'd1;
-        else                    late_sum  = late_sum + 5'd1;
-      end else if (sample != previous) begin
-        mismatch_sum = mismatch_sum + 5'd1;
-      end
-    end
-  end
+  assign previous   = {data[14:0], last_data};
+  assign sample     = {edges[14:0], last_edge};
+  assign transition = previous ^ data;
+  assign early      = transition & ~(sample ^ previous);
+  assign late       = transition & (sample ^ previous);
+  assign mismatch   = ~transition & (sample ^ previous);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -47,9 +47,9 @@ module ee_vote (
     end else begin
       last_data      <= data[15];
       last_edge      <= edges[15];
-      early_count    <= early_sum;
-      late_count     <= late_sum;
-      mismatch_count <= mismatch_sum;
+      early_count    <= ones(early);
+      late_count     <= ones(late);
+      mismatch_count <= ones(mismatch);
     end
   end
 

@@ -23,6 +23,12 @@ module pi_code (
     logic [15:0] therm;
   } slice_t;
 
+  typedef struct packed {
+    logic   moved;      // the slice takes the neighbouring code
+    logic   boundary;   // one line of a boundary step
+    slice_t slice;
+  } update_t;
+
   // Lines of a code: therm[j] steers unit j to the Q pair, sign[0] inverts
   // the I pair and sign[1] the Q pair.
   function automatic logic [17:0] lines_of(input logic [5:0] code);
@@ -36,63 +42,148 @@ module pi_code (
     return {sign, therm};
   endfunction
 
-  function automatic logic one_hot(input logic [15:0] value);
-    return value != '0 && (value & (value - 16'd1)) == '0;
+  // Lines of code + offset for a constant offset, chosen from the lines of
+  // all 64 codes so that no adder or comparator lies between a register and
+  // the lines.
+  function automatic logic [17:0] lines_after(input logic [5:0] code, input logic [5:0] offset);
+    logic [17:0] lines;
+    lines = '0;
+    for (int value = 0; value < 64; value++)
+      lines |= {18{code == 6'(value)}} & lines_of(6'(value) + offset);
+    return lines;
   endfunction
 
-  // One update of a slice toward its target code.
-  function automatic slice_t step(input slice_t now, input logic [5:0] target);
-    slice_t      next;
-    logic [5:0]  toward, distance;
-    logic [17:0] goal, lines_toward, lines_applied;
+  // Exactly one bit set, from a tree of any-set and several-set pairs
+  function automatic logic one_hot(input logic [15:0] value);
+    logic [7:0] any2, several2;
+    logic [3:0] any4, several4;
+    logic [1:0] any8, several8;
+    for (int k = 0; k < 8; k++) begin
+      any2[k]     = value[2*k] | value[2*k+1];
+      several2[k] = value[2*k] & value[2*k+1];
+    end
+    for (int k = 0; k < 4; k++) begin
+      any4[k]     = any2[2*k] | any2[2*k+1];
+      several4[k] = several2[2*k] | several2[2*k+1] | (any2[2*k] & any2[2*k+1]);
+    end
+    for (int k = 0; k < 2; k++) begin
+      any8[k]     = any4[2*k] | any4[2*k+1];
+      several8[k] = several4[2*k] | several4[2*k+1] | (any4[2*k] & any4[2*k+1]);
+    end
+    return (any8[0] | any8[1]) & ~(several8[0] | several8[1] | (any8[0] & any8[1]));
+  endfunction
+
+  // One update of a slice toward the neighbouring code and its lines.
+  function automatic update_t advance(input slice_t now, input logic [5:0] toward,
+                                      input logic [17:0] lines_toward);
+    update_t     next;
+    logic [17:0] lines_applied;
     logic [15:0] therm_change;
     logic [1:0]  sign_change;
     logic        pair_empty;
 
-    next = now;
-    goal = lines_of(target);
-    if ({now.sign, now.therm} != goal) begin
-      // Shorter way round, up on a tie
-      distance     = target - now.code;
-      toward       = (distance <= 6'd32) ? now.code + 6'd1 : now.code - 6'd1;
-      lines_toward = lines_of(toward);
-      therm_change = now.therm ^ lines_toward[15:0];
-      sign_change  = now.sign ^ lines_toward[17:16];
-      pair_empty   = sign_change[0] ? &now.therm : ~|now.therm;
+    next         = {2'b00, now};
+    therm_change = now.therm ^ lines_toward[15:0];
+    sign_change  = now.sign ^ lines_toward[17:16];
+    pair_empty   = sign_change[0] ? &now.therm : ~|now.therm;
 
-      if (therm_change == '0 && sign_change == '0) begin
-        next.code = toward;
-      end else if (one_hot(therm_change) && sign_change == '0) begin
-        next.therm = lines_toward[15:0];
-        next.code  = toward;
-      end else if (therm_change == '0 && (sign_change == 2'b01 || sign_change == 2'b10) && pair_empty) begin
-        next.sign = lines_toward[17:16];
-        next.code = toward;
-      end else if (one_hot(therm_change) && (sign_change == 2'b01 || sign_change == 2'b10)) begin
-        // Boundary step: the sign moves only while its pair is empty
-        if (pair_empty) next.sign  = lines_toward[17:16];
-        else            next.therm = lines_toward[15:0];
-      end else begin
-        // Halfway through a boundary step with the target 32 codes away, the
-        // shorter way can turn round. The lines go back to the applied code,
-        // which is one line away.
-        lines_applied = lines_of(now.code);
-        next.sign     = lines_applied[17:16];
-        next.therm    = lines_applied[15:0];
-      end
+    if (therm_change == '0 && sign_change == '0) begin
+      next.moved      = 1'b1;
+      next.slice.code = toward;
+    end else if (one_hot(therm_change) && sign_change == '0) begin
+      next.moved       = 1'b1;
+      next.slice.therm = lines_toward[15:0];
+      next.slice.code  = toward;
+    end else if (therm_change == '0 && (sign_change == 2'b01 || sign_change == 2'b10) && pair_empty) begin
+      next.moved      = 1'b1;
+      next.slice.sign = lines_toward[17:16];
+      next.slice.code = toward;
+    end else if (one_hot(therm_change) && (sign_change == 2'b01 || sign_change == 2'b10)) begin
+      // Boundary step: the sign moves only while its pair is empty
+      next.boundary = 1'b1;
+      if (pair_empty) next.slice.sign  = lines_toward[17:16];
+      else            next.slice.therm = lines_toward[15:0];
+    end else begin
+      // Halfway through a boundary step with the target 32 codes away, the
+      // shorter way can turn round. The lines go back to the applied code,
+      // which is one line away.
+      lines_applied    = lines_after(now.code, 6'd0);
+      next.slice.sign  = lines_applied[17:16];
+      next.slice.therm = lines_applied[15:0];
     end
     return next;
+  endfunction
+
+  // Compare of the low five bits of target and code in groups of two bits,
+  // as {below, equal} of bits 3:2 and of bits 1:0 and the bits themselves
+  function automatic logic [5:0] compare_groups(input logic [4:0] target, input logic [4:0] code);
+    logic [4:0] below, equal;
+    below = ~target & code;
+    equal = ~(target ^ code);
+    return {below[3] | (equal[3] & below[2]), equal[3] & equal[2],
+            below[1] | (equal[1] & below[0]), equal[1] & equal[0],
+            below[4], equal[4]};
+  endfunction
+
+  // The shorter way from code to target is up, up on a tie: (target - code)
+  // mod 64 is at most 32. half_differs is target[5] ^ code[5].
+  function automatic logic goes_up(input logic half_differs, input logic [5:0] groups);
+    logic below_30;
+    below_30 = groups[5] | (groups[4] & groups[3]);
+    return (half_differs == (groups[1] | (groups[0] & below_30)))
+           || (groups[0] & groups[4] & groups[2]);
   endfunction
 
   localparam logic [17:0] RESET_I = 18'b00_0000000000000000;
   localparam logic [17:0] RESET_Q = 18'b01_1111111111111111;
 
-  slice_t slice_i, slice_q, next_i, next_q;
+  // ---------------------------------------------------------------------------
+  // Updates
+  // ---------------------------------------------------------------------------
 
-  assign slice_i = {applied_i, sign_i, therm_i};
-  assign slice_q = {applied_q, sign_q, therm_q};
-  assign next_i  = step(slice_i, code_i);
-  assign next_q  = step(slice_q, code_i + Q_OFFSET);
+  // Both neighbouring updates of a slice come from its own flops, and the
+  // lines of its neighbouring codes are flops too, so that code_i only
+  // chooses among the updates and no decode lies in the long path.
+  slice_t      slice_i, slice_q, next_i, next_q;
+  update_t     up_i, up_q, down_i, down_q;
+  logic [17:0] lines_up_i, lines_up_q, lines_down_i, lines_down_q;
+  logic        settled_i, settled_q, rising_i, rising_q, whole_i, whole_q;
+  logic [5:0]  applied_q_base;
+
+  // The compare groups are kept as nets, because synthesis otherwise builds
+  // the compare as a ripple chain of majority gates, which is the longest
+  // path from code_i.
+  (* keep *) logic [5:0] groups_i, groups_q;
+
+  assign slice_i  = {applied_i, sign_i, therm_i};
+  assign slice_q  = {applied_q, sign_q, therm_q};
+
+  assign up_i   = advance(slice_i, applied_i + 6'd1, lines_up_i);
+  assign down_i = advance(slice_i, applied_i - 6'd1, lines_down_i);
+  assign up_q   = advance(slice_q, applied_q + 6'd1, lines_up_q);
+  assign down_q = advance(slice_q, applied_q - 6'd1, lines_down_q);
+
+  // A slice whose lines equal its target's stays put, else it moves the
+  // shorter way round, up on a tie. Its lines equal a code's lines only when
+  // they are whole (no boundary step half done) and that code is the applied
+  // one, because no reachable half-done state carries the lines of a code.
+  // The whole flag and a compare of codes therefore stand for the compare of
+  // lines, which was the longest path from code_i.
+  assign applied_q_base = applied_q - Q_OFFSET;
+  assign groups_i       = compare_groups(code_i[4:0], applied_i[4:0]);
+  assign groups_q       = compare_groups(code_i[4:0], applied_q_base[4:0]);
+
+  assign settled_i = whole_i && applied_i == code_i;
+  assign settled_q = whole_q && applied_q_base == code_i;
+  assign rising_i  = goes_up(code_i[5] ^ applied_i[5], groups_i);
+  assign rising_q  = goes_up(code_i[5] ^ applied_q_base[5], groups_q);
+
+  assign next_i = settled_i ? slice_i : rising_i ? up_i.slice : down_i.slice;
+  assign next_q = settled_q ? slice_q : rising_q ? up_q.slice : down_q.slice;
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
 
   // Every line is its own flop and drives its port directly.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -104,6 +195,48 @@ module pi_code (
     end else if (!freeze) begin
       {applied_i, sign_i, therm_i} <= next_i;
       {applied_q, sign_q, therm_q} <= next_q;
+    end
+  end
+
+  // Whole lines: one line of a boundary step leaves them half done, and the
+  // next update of either kind makes them whole again.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      whole_i <= 1'b1;
+      whole_q <= 1'b1;
+    end else if (!freeze) begin
+      if (!settled_i) whole_i <= !(rising_i ? up_i.boundary : down_i.boundary) || !whole_i;
+      if (!settled_q) whole_q <= !(rising_q ? up_q.boundary : down_q.boundary) || !whole_q;
+    end
+  end
+
+  // Neighbouring lines, which follow the applied codes
+  localparam logic [17:0] UP_RESET_I   = lines_of(6'd1);
+  localparam logic [17:0] DOWN_RESET_I = lines_of(6'd63);
+  localparam logic [17:0] UP_RESET_Q   = lines_of(Q_OFFSET + 6'd1);
+  localparam logic [17:0] DOWN_RESET_Q = lines_of(Q_OFFSET - 6'd1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lines_up_i   <= UP_RESET_I;
+      lines_down_i <= DOWN_RESET_I;
+      lines_up_q   <= UP_RESET_Q;
+      lines_down_q <= DOWN_RESET_Q;
+    end else if (!freeze) begin
+      if (!settled_i && rising_i && up_i.moved) begin
+        lines_up_i   <= lines_after(applied_i, 6'd2);
+        lines_down_i <= lines_after(applied_i, 6'd0);
+      end else if (!settled_i && !rising_i && down_i.moved) begin
+        lines_up_i   <= lines_after(applied_i, 6'd0);
+        lines_down_i <= lines_after(applied_i, 6'd62);
+      end
+      if (!settled_q && rising_q && up_q.moved) begin
+        lines_up_q   <= lines_after(applied_q, 6'd2);
+        lines_down_q <= lines_after(applied_q, 6'd0);
+      end else if (!settled_q && !rising_q && down_q.moved) begin
+        lines_up_q   <= lines_after(applied_q, 6'd0);
+        lines_down_q <= lines_after(applied_q, 6'd62);
+      end
     end
   end
 

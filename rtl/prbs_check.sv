@@ -18,9 +18,13 @@ module prbs_check #(
 
   logic [30:0] history, history_next;
   logic [15:0] wrong;
+  logic [3:0][2:0] quarter_errors;
   logic [4:0]  word_errors;
   logic [3:0]  clean_words, bad_words;
-  logic        pattern_last, seeded;
+  logic        pattern_last, seeded, counting;
+  logic [4:0]  low_sum;
+  logic        low_carry;
+  (* keep *) logic [10:0] high_next;
 
   // history[0] is the newest bit. Out of lock each bit is predicted from the
   // bits received, so the checker finds its own state; in lock the history
@@ -39,27 +43,50 @@ module prbs_check #(
     return {state, miss};
   endfunction
 
-  assign {history_next, wrong} = check(history, data, pattern, lock);
+  // Each pattern and mode is checked on its own and the results are chosen
+  // after, so that no select lies inside the chain of predictions.
+  logic [46:0] checked_long_locked, checked_long_free, checked_short_locked, checked_short_free;
+  logic [30:0] history_received;
 
-  always_comb begin
-    word_errors = '0;
-    for (int k = 0; k < 16; k++) word_errors = word_errors + 5'(wrong[k]);
-  end
+  assign checked_long_locked  = check(history, data, 1'b1, 1'b1);
+  assign checked_long_free    = check(history, data, 1'b1, 1'b0);
+  assign checked_short_locked = check(history, data, 1'b0, 1'b1);
+  assign checked_short_free   = check(history, data, 1'b0, 1'b0);
 
-  // An all-zero history predicts zeros for ever, which is no lock.
-  assign seeded = pattern ? history_next != '0 : history_next[6:0] != '0;
+  assign {history_next, wrong} = pattern ? (lock ? checked_long_locked  : checked_long_free)
+                                         : (lock ? checked_short_locked : checked_short_free);
+  assign history_received      = checked_long_free[46:16];
+
+  // The error counter runs one word behind the misses, which are counted in
+  // quarters of a word before the register. The word's count is added to the
+  // low five bits, and their carry selects the upper bits or their increment,
+  // which is formed from the counter alone.
+  function automatic logic [2:0] ones(input logic [3:0] bits);
+    return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+  endfunction
+
+  assign word_errors          = 5'({1'b0, quarter_errors[0]} + {1'b0, quarter_errors[1]})
+                              + 5'({1'b0, quarter_errors[2]} + {1'b0, quarter_errors[3]});
+  assign {low_carry, low_sum} = {1'b0, error_count[4:0]} + {1'b0, word_errors};
+  assign high_next            = error_count[15:5] + 11'd1;
+
+  // An all-zero history predicts zeros for ever, which is no lock. It is
+  // needed only out of lock, where the history is the bits received.
+  assign seeded = pattern ? history_received != '0 : history_received[6:0] != '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history      <= '0;
-      pattern_last <= 1'b0;
-      lock         <= 1'b0;
-      clean_words  <= '0;
-      bad_words    <= '0;
-      error_count  <= '0;
+      history        <= '0;
+      pattern_last   <= 1'b0;
+      lock           <= 1'b0;
+      clean_words    <= '0;
+      bad_words      <= '0;
+      quarter_errors <= '0;
+      counting       <= 1'b0;
+      error_count    <= '0;
     end else begin
-      history      <= history_next;
-      pattern_last <= pattern;
+      history        <= history_next;
+      pattern_last   <= pattern;
 
       // Lock
       if (restart || pattern != pattern_last) begin
@@ -67,7 +94,7 @@ module prbs_check #(
         clean_words <= '0;
         bad_words   <= '0;
       end else if (!lock) begin
-        if (word_errors != '0 || !seeded) begin
+        if (wrong != '0 || !seeded) begin
           clean_words <= '0;
         end else if (clean_words == 4'(LOCK_WORDS - 1)) begin
           lock        <= 1'b1;
@@ -76,7 +103,7 @@ module prbs_check #(
         end else begin
           clean_words <= clean_words + 4'd1;
         end
-      end else if (word_errors == '0) begin
+      end else if (wrong == '0) begin
         bad_words <= '0;
       end else if (bad_words == 4'(UNLOCK_WORDS - 1)) begin
         lock      <= 1'b0;
@@ -85,12 +112,18 @@ module prbs_check #(
         bad_words <= bad_words + 4'd1;
       end
 
-      // Error counter, saturating, counting only in lock
+      // Error counter, saturating, counting only in lock. A clear also drops
+      // the word still waiting to be counted, so no error from before the
+      // clear is counted after it.
+      for (int quarter = 0; quarter < 4; quarter++)
+        quarter_errors[quarter] <= ones(wrong[4*quarter +: 4]);
+      counting <= lock && !restart && !clear;
       if (clear) begin
         error_count <= '0;
-      end else if (lock && !restart) begin
-        if ({1'b0, error_count} + 17'(word_errors) > 17'hFFFF) error_count <= '1;
-        else                                                  error_count <= error_count + 16'(word_errors);
+      end else if (counting) begin
+        if (low_carry && &error_count[15:5]) error_count <= '1;
+        else if (low_carry)                  error_count <= {high_next, low_sum};
+        else                                 error_count <= {error_count[15:5], low_sum};
       end
     end
   end

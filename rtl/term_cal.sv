@@ -26,7 +26,8 @@ module term_cal (
 
   state_t     state;
   logic [7:0] count;
-  logic [9:0] elapsed;
+  logic [9:0] remaining;    // cycles left before the time-out
+  logic       expired;      // no cycle left
   logic [4:0] trial;        // bit under test, all zero for the final comparison
   logic       start_seen;
   logic       cal_hi_meta, cal_hi_sync;
@@ -56,7 +57,8 @@ module term_cal (
     if (!rst_n) begin
       state      <= IDLE;
       count      <= '0;
-      elapsed    <= '0;
+      remaining  <= '0;
+      expired    <= 1'b0;
       trial      <= '0;
       start_seen <= 1'b0;
       strobe     <= 1'b0;
@@ -73,7 +75,8 @@ module term_cal (
         if (start && !start_seen) begin
           state     <= SETTLE;
           count     <= settle_cycles;
-          elapsed   <= '0;
+          remaining <= timeout_cycles;
+          expired   <= timeout_cycles == '0;
           trial     <= MID_CODE;
           trim      <= MID_CODE;
           busy      <= 1'b1;
@@ -83,7 +86,7 @@ module term_cal (
         end
 
       // Time-out keeps the bits decided so far and drops the one under test
-      end else if (elapsed >= timeout_cycles) begin
+      end else if (expired) begin
         state     <= IDLE;
         trim      <= trim & ~trial;
         busy      <= 1'b0;
@@ -92,7 +95,12 @@ module term_cal (
         timed_out <= 1'b1;
 
       end else begin
-        elapsed <= elapsed + 10'd1;
+        // The time-out counts down from its setting taken at the start, and
+        // its end is registered a cycle ahead, because a compare with the
+        // setting steered every register of the search and did not fit the
+        // clock period at the slow corner.
+        remaining <= remaining - 10'd1;
+        expired   <= remaining == 10'd1;
         case (state)
           SETTLE:
             if (count <= 8'd1) begin
