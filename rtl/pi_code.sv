@@ -24,7 +24,6 @@ module pi_code (
   } slice_t;
 
   typedef struct packed {
-    logic   moved;      // the slice takes the neighbouring code
     logic   boundary;   // one line of a boundary step
     slice_t slice;
   } update_t;
@@ -82,20 +81,17 @@ module pi_code (
     logic [1:0]  sign_change;
     logic        pair_empty;
 
-    next         = {2'b00, now};
+    next         = {1'b0, now};
     therm_change = now.therm ^ lines_toward[15:0];
     sign_change  = now.sign ^ lines_toward[17:16];
     pair_empty   = sign_change[0] ? &now.therm : ~|now.therm;
 
     if (therm_change == '0 && sign_change == '0) begin
-      next.moved      = 1'b1;
       next.slice.code = toward;
     end else if (one_hot(therm_change) && sign_change == '0) begin
-      next.moved       = 1'b1;
       next.slice.therm = lines_toward[15:0];
       next.slice.code  = toward;
     end else if (therm_change == '0 && (sign_change == 2'b01 || sign_change == 2'b10) && pair_empty) begin
-      next.moved      = 1'b1;
       next.slice.sign = lines_toward[17:16];
       next.slice.code = toward;
     end else if (one_hot(therm_change) && (sign_change == 2'b01 || sign_change == 2'b10)) begin
@@ -147,13 +143,15 @@ module pi_code (
   slice_t      slice_i, slice_q, next_i, next_q;
   update_t     up_i, up_q, down_i, down_q;
   logic [17:0] lines_up_i, lines_up_q, lines_down_i, lines_down_q;
-  logic        settled_i, settled_q, rising_i, rising_q, whole_i, whole_q;
+  logic        whole_i, whole_q;
   logic [5:0]  applied_q_base;
 
-  // The compare groups are kept as nets, because synthesis otherwise builds
-  // the compare as a ripple chain of majority gates, which is the longest
-  // path from code_i.
+  // The compare groups and the selects are kept as nets. Synthesis otherwise
+  // builds the compare as a ripple chain of majority gates and folds the
+  // selects into deep gates with the updates, which made the longest paths
+  // from code_i.
   (* keep *) logic [5:0] groups_i, groups_q;
+  (* keep *) logic       settled_i, settled_q, rising_i, rising_q;
 
   assign slice_i  = {applied_i, sign_i, therm_i};
   assign slice_q  = {applied_q, sign_q, therm_q};
@@ -210,11 +208,22 @@ module pi_code (
     end
   end
 
-  // Neighbouring lines, which follow the applied codes
+  // Neighbouring lines, which follow the applied codes. A slice takes the
+  // neighbouring code unless its lines are whole and the step crosses a
+  // quadrant boundary, or they are half done and the step turns away from
+  // the boundary. This holds in every state reachable from reset, and it
+  // keeps the long decode of an update out of these enables.
   localparam logic [17:0] UP_RESET_I   = lines_of(6'd1);
   localparam logic [17:0] DOWN_RESET_I = lines_of(6'd63);
   localparam logic [17:0] UP_RESET_Q   = lines_of(Q_OFFSET + 6'd1);
   localparam logic [17:0] DOWN_RESET_Q = lines_of(Q_OFFSET - 6'd1);
+
+  logic steps_up_i, steps_up_q, steps_down_i, steps_down_q;
+
+  assign steps_up_i   = whole_i ^ (applied_i[3:0] == 4'd15);
+  assign steps_down_i = whole_i ^ (applied_i[3:0] == 4'd0);
+  assign steps_up_q   = whole_q ^ (applied_q[3:0] == 4'd15);
+  assign steps_down_q = whole_q ^ (applied_q[3:0] == 4'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -223,17 +232,17 @@ module pi_code (
       lines_up_q   <= UP_RESET_Q;
       lines_down_q <= DOWN_RESET_Q;
     end else if (!freeze) begin
-      if (!settled_i && rising_i && up_i.moved) begin
+      if (!settled_i && rising_i && steps_up_i) begin
         lines_up_i   <= lines_after(applied_i, 6'd2);
         lines_down_i <= lines_after(applied_i, 6'd0);
-      end else if (!settled_i && !rising_i && down_i.moved) begin
+      end else if (!settled_i && !rising_i && steps_down_i) begin
         lines_up_i   <= lines_after(applied_i, 6'd0);
         lines_down_i <= lines_after(applied_i, 6'd62);
       end
-      if (!settled_q && rising_q && up_q.moved) begin
+      if (!settled_q && rising_q && steps_up_q) begin
         lines_up_q   <= lines_after(applied_q, 6'd2);
         lines_down_q <= lines_after(applied_q, 6'd0);
-      end else if (!settled_q && !rising_q && down_q.moved) begin
+      end else if (!settled_q && !rising_q && steps_down_q) begin
         lines_up_q   <= lines_after(applied_q, 6'd0);
         lines_down_q <= lines_after(applied_q, 6'd62);
       end

@@ -18,10 +18,11 @@ module prbs_check #(
 
   logic [30:0] history, history_next;
   logic [15:0] wrong;
-  logic [3:0][2:0] quarter_errors;
+  logic [1:0][3:0] half_errors;
   logic [4:0]  word_errors;
   logic [3:0]  clean_words, bad_words;
   logic        pattern_last, seeded, counting;
+  logic        word_missed, word_seeded, word_resynced;
   logic [4:0]  low_sum;
   logic        low_carry;
   (* keep *) logic [10:0] high_next;
@@ -58,15 +59,17 @@ module prbs_check #(
   assign history_received      = checked_long_free[46:16];
 
   // The error counter runs one word behind the misses, which are counted in
-  // quarters of a word before the register. The word's count is added to the
+  // halves of a word before the register. The word's count is added to the
   // low five bits, and their carry selects the upper bits or their increment,
   // which is formed from the counter alone.
-  function automatic logic [2:0] ones(input logic [3:0] bits);
-    return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    logic [2:0] low, high;
+    low  = 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    high = 3'(bits[4]) + 3'(bits[5]) + 3'(bits[6]) + 3'(bits[7]);
+    return {1'b0, low} + {1'b0, high};
   endfunction
 
-  assign word_errors          = 5'({1'b0, quarter_errors[0]} + {1'b0, quarter_errors[1]})
-                              + 5'({1'b0, quarter_errors[2]} + {1'b0, quarter_errors[3]});
+  assign word_errors          = {1'b0, half_errors[0]} + {1'b0, half_errors[1]};
   assign {low_carry, low_sum} = {1'b0, error_count[4:0]} + {1'b0, word_errors};
   assign high_next            = error_count[15:5] + 11'd1;
 
@@ -78,23 +81,32 @@ module prbs_check #(
     if (!rst_n) begin
       history        <= '0;
       pattern_last   <= 1'b0;
+      word_missed    <= 1'b0;
+      word_seeded    <= 1'b0;
+      word_resynced  <= 1'b0;
       lock           <= 1'b0;
       clean_words    <= '0;
       bad_words      <= '0;
-      quarter_errors <= '0;
+      half_errors    <= '0;
       counting       <= 1'b0;
       error_count    <= '0;
     end else begin
       history        <= history_next;
       pattern_last   <= pattern;
 
-      // Lock
-      if (restart || pattern != pattern_last) begin
+      // Lock, a word behind the words checked. The check of a word, the OR
+      // of its misses and the lock's counters do not fit one word clock at
+      // the slow corner, so the word's flags are registered first.
+      word_missed   <= wrong != '0;
+      word_seeded   <= seeded;
+      word_resynced <= restart || pattern != pattern_last;
+
+      if (word_resynced) begin
         lock        <= 1'b0;
         clean_words <= '0;
         bad_words   <= '0;
       end else if (!lock) begin
-        if (wrong != '0 || !seeded) begin
+        if (word_missed || !word_seeded) begin
           clean_words <= '0;
         end else if (clean_words == 4'(LOCK_WORDS - 1)) begin
           lock        <= 1'b1;
@@ -103,7 +115,7 @@ module prbs_check #(
         end else begin
           clean_words <= clean_words + 4'd1;
         end
-      end else if (wrong == '0) begin
+      end else if (!word_missed) begin
         bad_words <= '0;
       end else if (bad_words == 4'(UNLOCK_WORDS - 1)) begin
         lock      <= 1'b0;
@@ -115,9 +127,9 @@ module prbs_check #(
       // Error counter, saturating, counting only in lock. A clear also drops
       // the word still waiting to be counted, so no error from before the
       // clear is counted after it.
-      for (int quarter = 0; quarter < 4; quarter++)
-        quarter_errors[quarter] <= ones(wrong[4*quarter +: 4]);
-      counting <= lock && !restart && !clear;
+      half_errors[0] <= ones(wrong[7:0]);
+      half_errors[1] <= ones(wrong[15:8]);
+      counting       <= lock && !restart && !clear;
       if (clear) begin
         error_count <= '0;
       end else if (counting) begin
