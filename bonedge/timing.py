@@ -23,6 +23,7 @@ CLOCKS = ("clk_250", "clk_word", "clk_ref")
 GENERATED_CLOCK = "clk_word"
 CLOCK_BUFFER_PREFIX = "sky130_fd_sc_hd__clkbuf"
 RESET_GROUP = "asynchronous"
+LINE_PORTS = 36
 ENDPOINTS_LISTED = 10
 STA_SECONDS = 900
 
@@ -98,6 +99,8 @@ def read_report(text):
             words = line.split()
             if words[0] in ("cells", "registers") and len(words) == 2 and words[1].isdigit():
                 design[words[0]] = int(words[1])
+            elif words[0] == "lines" and len(words) == 3 and words[1].isdigit() and words[2].isdigit():
+                design["lines"] = (int(words[1]), int(words[2]))
             elif words[0] == "clock" and len(words) == 5:
                 design["clocks"][words[1]] = {"source": words[3], "cell": words[4]}
             else:
@@ -106,9 +109,11 @@ def read_report(text):
         elif section != "end":
             raise TimingError(f"line outside any section: {line!r}")
 
-    for name in ("cells", "registers"):
+    for name in ("cells", "registers", "lines"):
         if name not in design:
             raise TimingError(f"report gives no {name} count")
+    if design["lines"][1] != LINE_PORTS:
+        raise TimingError(f"report finds {design['lines'][1]} interpolator line ports, not {LINE_PORTS}")
     for check, groups in checks.items():
         for name, rows in groups.items():
             if not rows:
@@ -218,7 +223,8 @@ def summary_lines(reports):
     source = check_generated_clock(slow)
     check_generated_clock(reports["fast"])
     lines = [f"rx_logic: {design['cells']} cells, {design['registers']} registers, "
-             f"{GENERATED_CLOCK} on {source['source']} ({source['cell']})"]
+             f"{GENERATED_CLOCK} on {source['source']} ({source['cell']})",
+             f"interpolator line ports driven by a flop: {design['lines'][0]} of {design['lines'][1]}"]
 
     for clock in CLOCKS:
         for corner, report in reports.items():

@@ -19,9 +19,12 @@ export SDC_FILE      = $(BONEDGE_FLOW)/constraint.sdc
 
 export SYNTH_HDL_FRONTEND = slang
 
-# Both settings were timed at the slow library, and the one kept is the one
-# with the better slack.
-export SYNTH_ARGS ?= -noabc
+# The platform's adder map turns every sum and count into chains of its full
+# and half adder cells, which are slow at the slow corner. Without it, and
+# without the generic ABC pass, the slow corner had the best slack of the
+# four settings tried.
+export ADDER_MAP_FILE :=
+export SYNTH_ARGS     ?= -noabc
 
 # ------------------------------------------------------------------------------
 # Corners

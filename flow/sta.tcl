@@ -40,4 +40,28 @@ foreach clock [all_clocks] {
   }
 }
 
+# Interpolator line ports that a flop drives, through buffers and inverters
+# at most
+set register_outputs {}
+foreach pin [all_registers -output_pins] { dict set register_outputs [get_full_name $pin] 1 }
+
+set flop_lines 0
+set all_lines  0
+foreach port [get_ports {therm_i[*] sign_i[*] therm_q[*] sign_q[*]}] {
+  incr all_lines
+  set net    [get_nets [string map {[ \[ ] \]} [get_full_name $port]]]
+  set driver [get_pins -of_objects $net -filter "direction == output"]
+  for {set stage 0} {$stage < 4 && [llength $driver] == 1} {incr stage} {
+    if {[dict exists $register_outputs [get_full_name $driver]]} break
+    set cell [get_cells -of_objects $driver]
+    if {![regexp {__(buf|clkbuf|inv|clkinv)_[0-9]+$} [get_property $cell ref_name]]} break
+    set input  [get_pins -of_objects $cell -filter "direction == input"]
+    set driver [get_pins -of_objects [get_nets -of_objects $input] -filter "direction == output"]
+  }
+  if {[llength $driver] == 1 && [dict exists $register_outputs [get_full_name $driver]]} {
+    incr flop_lines
+  }
+}
+puts "lines $flop_lines $all_lines"
+
 puts "== end"

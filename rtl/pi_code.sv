@@ -41,16 +41,18 @@ module pi_code (
     return {sign, therm};
   endfunction
 
-  // Lines of code + offset for a constant offset, chosen from the lines of
-  // all 64 codes so that no adder or comparator lies between a register and
-  // the lines.
-  function automatic logic [17:0] lines_after(input logic [5:0] code, input logic [5:0] offset);
-    logic [17:0] lines;
-    lines = '0;
-    for (int value = 0; value < 64; value++)
-      lines |= {18{code == 6'(value)}} & lines_of(6'(value) + offset);
-    return lines;
+  // Lines of every code + offset, as tables that a register indexes, so that
+  // no adder or comparator lies between the register and the lines. Entry
+  // code of a table is bits 18 * code + 17 to 18 * code.
+  function automatic logic [64*18-1:0] lines_table(input logic [5:0] offset);
+    logic [64*18-1:0] table_lines;
+    for (int value = 0; value < 64; value++) table_lines[18*value +: 18] = lines_of(6'(value) + offset);
+    return table_lines;
   endfunction
+
+  localparam logic [64*18-1:0] LINES_AT       = lines_table(6'd0);
+  localparam logic [64*18-1:0] LINES_TWO_UP   = lines_table(6'd2);
+  localparam logic [64*18-1:0] LINES_TWO_DOWN = lines_table(6'd62);
 
   // Exactly one bit set, from a tree of any-set and several-set pairs
   function automatic logic one_hot(input logic [15:0] value);
@@ -103,7 +105,7 @@ module pi_code (
       // Halfway through a boundary step with the target 32 codes away, the
       // shorter way can turn round. The lines go back to the applied code,
       // which is one line away.
-      lines_applied    = lines_after(now.code, 6'd0);
+      lines_applied    = LINES_AT[18*now.code +: 18];
       next.slice.sign  = lines_applied[17:16];
       next.slice.therm = lines_applied[15:0];
     end
@@ -148,8 +150,8 @@ module pi_code (
 
   // The compare groups and the selects are kept as nets. Synthesis otherwise
   // builds the compare as a ripple chain of majority gates and folds the
-  // selects into deep gates with the updates, which made the longest paths
-  // from code_i.
+  // selects into deep gates with the updates, both on the longest paths from
+  // code_i.
   (* keep *) logic [5:0] groups_i, groups_q;
   (* keep *) logic       settled_i, settled_q, rising_i, rising_q;
 
@@ -166,7 +168,7 @@ module pi_code (
   // they are whole (no boundary step half done) and that code is the applied
   // one, because no reachable half-done state carries the lines of a code.
   // The whole flag and a compare of codes therefore stand for the compare of
-  // lines, which was the longest path from code_i.
+  // lines, which is much longer from code_i.
   assign applied_q_base = applied_q - Q_OFFSET;
   assign groups_i       = compare_groups(code_i[4:0], applied_i[4:0]);
   assign groups_q       = compare_groups(code_i[4:0], applied_q_base[4:0]);
@@ -233,18 +235,18 @@ module pi_code (
       lines_down_q <= DOWN_RESET_Q;
     end else if (!freeze) begin
       if (!settled_i && rising_i && steps_up_i) begin
-        lines_up_i   <= lines_after(applied_i, 6'd2);
-        lines_down_i <= lines_after(applied_i, 6'd0);
+        lines_up_i   <= LINES_TWO_UP[18*applied_i +: 18];
+        lines_down_i <= LINES_AT[18*applied_i +: 18];
       end else if (!settled_i && !rising_i && steps_down_i) begin
-        lines_up_i   <= lines_after(applied_i, 6'd0);
-        lines_down_i <= lines_after(applied_i, 6'd62);
+        lines_up_i   <= LINES_AT[18*applied_i +: 18];
+        lines_down_i <= LINES_TWO_DOWN[18*applied_i +: 18];
       end
       if (!settled_q && rising_q && steps_up_q) begin
-        lines_up_q   <= lines_after(applied_q, 6'd2);
-        lines_down_q <= lines_after(applied_q, 6'd0);
+        lines_up_q   <= LINES_TWO_UP[18*applied_q +: 18];
+        lines_down_q <= LINES_AT[18*applied_q +: 18];
       end else if (!settled_q && !rising_q && steps_down_q) begin
-        lines_up_q   <= lines_after(applied_q, 6'd0);
-        lines_down_q <= lines_after(applied_q, 6'd62);
+        lines_up_q   <= LINES_AT[18*applied_q +: 18];
+        lines_down_q <= LINES_TWO_DOWN[18*applied_q +: 18];
       end
     end
   end

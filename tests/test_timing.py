@@ -65,6 +65,7 @@ def test_design_lines_and_generated_clock():
     slow = report("timing_slow.rpt")
     assert slow["design"]["cells"] == 4292
     assert slow["design"]["registers"] == 593
+    assert slow["design"]["lines"] == (36, 36)
     source = timing.check_generated_clock(slow)
     assert source["source"] == "gearbox.word_clock_buffer.buffer/X"
 
@@ -72,6 +73,7 @@ def test_design_lines_and_generated_clock():
 def test_summary_lines():
     lines = timing.summary_lines({"slow": report("timing_slow.rpt"), "fast": report("timing_fast.rpt")})
     assert "clk_word slow (ss_100C_1v60): setup slack -20.685 ns, worst at filter.phase[17]$_DFFE_PN0N_/D" in lines
+    assert "interpolator line ports driven by a flop: 36 of 36" in lines
     assert any(line.startswith("clk_word fast (ff_n40C_1v95): setup slack -0.725 ns, hold slack 0.083 ns")
                for line in lines)
 
@@ -95,6 +97,8 @@ def test_cut_garbled_or_swapped_report_fails(name):
     "== end\n",
     (CASES / "timing_slow.rpt").read_text().replace("== setup\n", "== setup\nWarning: constraint.sdc line 16, object not found.\n"),
     (CASES / "timing_slow.rpt").read_text().replace("cells 4292\n", "cells\n"),
+    (CASES / "timing_slow.rpt").read_text().replace("lines 36 36\n", ""),
+    (CASES / "timing_slow.rpt").read_text().replace("lines 36 36\n", "lines 18 18\n"),
     (CASES / "timing_slow.rpt").read_text().replace("   -7.923 (VIOLATED)", "    7.923 (VIOLATED)"),
 ])
 def test_empty_warned_or_inconsistent_report_fails(text):
