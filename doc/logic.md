@@ -9,6 +9,7 @@ The modules are listed below.
 | Module | Clock | Function |
 |---|---|---|
 | rx_gearbox | clk_250, clk_word | 8 + 8 bits at 250 MHz to 16 + 16 bits, time order kept, and clk_word = clk_250 / 2 |
+| rx_clock_buffer | clk_word | kept kit clock buffer (sky130_fd_sc_hd__clkbuf_4) in synthesis, a plain assignment in simulation |
 | ee_vote | clk_word | early and late counts of a word's transitions, and its mismatch count |
 | cdr_filter | clk_word | proportional plus integral filter on an 18-bit phase accumulator, anti-lock hop while acquiring |
 | pi_code | clk_word | one flop for every interpolator line, one line a slice moved per update |
@@ -20,7 +21,7 @@ The modules are listed below.
 
 ### 1.1 Clocks and resets
 
-clk_250 comes from the demux and runs only while en_clk is high and div_rst is low. clk_word is clk_250 divided by two in the flop `gearbox.divider`, a generated clock that the flow must declare as such. clk_ref is the 125 MHz output of the clock receivers, which run on ibias_on, so it runs from reset whatever en_bias does. clk_ref and clk_word are plesiochronous.
+clk_250 comes from the demux and runs only while en_clk is high and div_rst is low. clk_word is clk_250 divided by two in the flop `gearbox.divider` and leaves it through the kept clock buffer `gearbox.word_clock_buffer`. The generated clock is declared on that buffer's output pin (gearbox.word_clock_buffer.buffer/X in the flat netlist), because clock-tree synthesis fails on a generated clock declared at a divider's own output. The buffer is instantiated only under SYNTHESIS, which the flow's slang front end and read_slang define, and is a plain assignment in Icarus and Verilator. clk_ref is the 125 MHz output of the clock receivers, which run on ibias_on, so it runs from reset whatever en_bias does. clk_ref and clk_word are plesiochronous.
 
 rst_n resets every flop at once. Each domain leaves reset through its own rx_sync on its own clock, so the word-clock domain stays in reset until clk_word first runs, after the first en_clk.
 
@@ -59,15 +60,19 @@ pi_code keeps each slice's applied code and its 18 lines, every line a flop that
 
 One case lies outside that rule. When a slice is halfway through a boundary step and its target is 32 codes away, the shorter way round can turn, and the next code then differs in two thermometer lines. pi_code then returns the lines to the applied code, which is one line away. This needs a target running a whole half turn ahead of the slice, which a code override, or kp_track_shift at 0 with a lasting frequency offset, can produce.
 
-The line ports were checked on the Yosys generic netlist of rx_logic (synth -top rx_logic): every one of the 36 line bits is the Q output of a flop.
+The line ports were checked on the Yosys generic netlist of rx_logic (synth -top rx_logic): every one of the 36 line bits is the Q output of a flop. `make timing` counts them again on the flow's netlist (section 9).
+
+Both neighbouring updates of a slice are formed from its own flops, and code_i only selects among staying put, the update up and the update down. The lines of the two codes next to the applied code are kept in flops (lines_up, lines_down) and follow the applied code. Two facts of the reachable states keep the selects short. Lines that are whole, with no boundary step half done, belong to the applied code, and no half-done state carries the lines of any code, so a slice has settled exactly when its lines are whole and its applied code is the target. A slice takes the neighbouring code unless its lines are whole and the step crosses a quadrant boundary, or they are half done and the step turns away from the boundary. An exhaustive search of the 72 states reachable from reset, under all 64 targets, confirmed both facts, and tests/logic/pi_code_equivalence_tb.sv runs pi_code against its first form, which compared lines directly, for 20000 cycles of steps, hops, jumps and freezes with no difference in any output.
 
 ### 1.4 PRBS checker
 
 prbs_check predicts each bit from the 31 bits before it, s[n] = s[n-7] xor s[n-6] for PRBS7 and s[n-31] xor s[n-28] for PRBS31, in time order with bit 0 of a word first. Out of lock the history is the received bits, so the checker finds the pattern's state by itself. After 8 words without a wrong prediction and with a non-zero history it locks, and from then on the history runs on its own predictions, so one wrong bit counts once. Four words in a row with errors drop the lock, and the checker resynchronises on its own. Freeze and a change of pattern also drop it. The 16-bit error counter saturates and counts only in lock.
 
+The lock runs one word behind the words checked. Each word's miss, seed and restart flags are registered first, and the lock's counters act on them at the next word clock, so the lock rises on the word clock after the eighth clean word. The error counter also runs one word behind. Each word's misses are counted in halves into flops and added at the next word clock, and a clear drops the word waiting to be counted as well.
+
 ### 1.5 Calibration
 
-term_cal is started by a rising edge of its start input and searches the trim code MSB first with cal_hi through its own two-flop synchroniser, then makes one more comparison at the result. The result is the highest code whose replica is above rext, and failure is set only when code 31 still asks for a higher code or code 0 still asks for a lower one, with the rail code kept. A termination whose nearest code is 31 therefore calibrates to 30 without failure, one step (about 1.6 %) high. The sequencer waits for busy to rise and fall, and gives up after 16 clk_ref cycles if busy never rises. The trim output is term_cal's own trim flops unless the trim override is enabled, so the settle count applies to the replica exactly.
+term_cal is started by a rising edge of its start input and searches the trim code MSB first with cal_hi through its own two-flop synchroniser, then makes one more comparison at the result. The result is the highest code whose replica is above rext, and failure is set only when code 31 still asks for a higher code or code 0 still asks for a lower one, with the rail code kept. A termination whose nearest code is 31 therefore calibrates to 30 without failure, one step (about 1.6 %) high. The time-out of CAL_TIMING is taken when a search starts and counted down, so a new setting applies from the next search. The sequencer waits for busy to rise and fall, and gives up after 16 clk_ref cycles if busy never rises. The trim output is term_cal's own trim flops unless the trim override is enabled, so the settle count applies to the replica exactly.
 
 ## 2. Sequences
 
@@ -145,7 +150,7 @@ The registers are 32 bits wide at word addresses on the APB port. Fields not lis
 | 0x0C | TRIM_OVERRIDE | 4:0 | rw | 16 | trim driven in place of the search result |
 | | | 8 | rw | 0 | enable |
 | 0x10 | CAL_TIMING | 7:0 | rw | 8 | settle cycles between a trim change and its strobe |
-| | | 25:16 | rw | 1023 | time-out of the whole search, clk_ref cycles |
+| | | 25:16 | rw | 1023 | time-out of the whole search, clk_ref cycles, taken at the start of a search |
 | 0x14 | STATUS | 0 | ro | 0 | calibration done |
 | | | 1 | ro | 0 | calibration failed |
 | | | 2 | ro | 0 | calibration timed out |
@@ -178,7 +183,7 @@ The data path from clk_250 to clk_word is synchronous, clk_word being generated 
 
 ## 6. Lint
 
-`make rtl`, part of `make all`, synthesises the whole top with Yosys (read_slang, hierarchy, synth and check -assert, every warning an error) and lints it with `verilator --lint-only -Wall`. Both are clean with rtl/term_cal.sv in place.
+`make rtl`, part of `make all`, synthesises the whole top with Yosys (read_slang, hierarchy, synth and check -assert, every warning an error) and lints it with `verilator --lint-only -Wall`. Yosys first reads the kit's typical library as cells, because read_slang defines SYNTHESIS and the clock buffer is then a kit cell. Both are clean with rtl/term_cal.sv in place.
 
 ## 7. Bench
 
@@ -230,10 +235,71 @@ The figures below come from the logic bench (`signoff sim signoff/lane.toml logi
 
 No bit error was seen after lock in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
 
-## 9. Planted fault
+The same command on this revision gave 0 failures in 11 cases, 0 unknown outputs, trim 15, lock at code 55 after 12 word clocks from the first update (one more than before, because the checker's lock runs a word behind), +300.7 and -299.9 ppm tracked, a worst relock of 32 word clocks in case 4 and 18873 updates checked against the one-line rules. It took 27.5 s of wall time, against 22.1 s for the RTL of commit 4a848e7 run by hand in a copy (`python3 -m bonedge.logic`), because the bench now simulates the restructured pi_code and prbs_check.
 
-tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of the project with the anti-lock hop, it turned the bench's failures from 0 to 15 (the one-line rules broken 1884 times, pi_code against the loop contract in 10 cases, and the model loop differing in cases 9 and 11), with all 11 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+## 9. Timing estimate
 
-## 10. Not covered
+`make timing` synthesises rx_logic with the stock OpenROAD flow's own Yosys script (platform sky130hd, slang front end, flow/config.mk) and times the netlist in OpenSTA (flow/sta.tcl) once with the slow library (ss_100C_1v60) and once with the fast one (ff_n40C_1v95), one library loaded at a time. Clocks are ideal, no wire load is applied, and the derate is 1.05 late and 0.95 early. `python3 -m bonedge.timing` reads the reports and prints the worst setup slack of each clock at both corners, the worst hold slack at the fast corner, the recovery slack of the resets, the ten worst setup endpoints and the worst endpoint of each instance at the slow corner, and the number of interpolator line ports that a flop drives. It exits with code 2 when a tool, library, netlist or report is missing or cannot be read. The estimate is a design aid and no sign-off row. The whole run takes about 19 s of wall time, 12 s of them synthesis.
 
-No gate-level netlist was simulated, and timing belongs to the flow bench, which is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at anti-lock, and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
+The constraints of flow/constraint.sdc are listed below. config.mk also sets CORNERS = slow fast with the same two libraries, for the flow's later steps.
+
+| Constraint | Setting |
+|---|---|
+| clk_250 | 4 ns period on port clk_250 |
+| clk_word | clk_250 divided by 2, on pin gearbox.word_clock_buffer.buffer/X |
+| clk_ref | 8 ns period on port clk_ref |
+| Asynchronous clock groups | clk_250 with clk_word, and clk_ref |
+| False paths | from rst_n and cal_hi, to therm_i, sign_i, therm_q and sign_q |
+| Input delay | 1 ns to clk_250 on data and edges, 2 ns to clk_ref on the APB inputs |
+| Output delay | 2 ns to clk_ref on prdata, pready, trim, en_bias, en_clk, div_rst and cal_strobe |
+| Drive and load | sky130_fd_sc_hd__buf_2 on every input, 5 fF on every output |
+
+### 9.1 Synthesis settings
+
+The flow is run with SYNTH_ARGS = -noabc and ADDER_MAP_FILE empty. The four settings below were compared on the RTL of this revision by the same command with the settings given on its command line. With the platform's adder map every sum and count becomes a chain of full and half adder cells (about 1.1 ns each at the slow corner for sky130_fd_sc_hd__fa_1), which failed the popcounts of ee_vote and prbs_check. The table gives the slow-corner setup slack.
+
+| Adder map | Generic ABC pass | Cells | clk_word, whole | Worst of ee_vote, pi_code, prbs_check | term_cal | clk_ref, whole |
+|---|---|---|---|---|---|---|
+| platform's | run | 3986 | -24.244 ns | -1.429 ns (ee_vote) | 2.728 ns | 1.846 ns |
+| platform's | -noabc | 4027 | -17.403 ns | -1.386 ns (ee_vote) | 2.950 ns | 1.045 ns |
+| none | run | 4492 | -11.214 ns | 0.742 ns (pi_code) | 2.965 ns | 1.836 ns |
+| none | -noabc (kept) | 4649 | -10.543 ns | 0.817 ns (pi_code) | 3.396 ns | 1.247 ns |
+
+The whole design is flattened and mapped in one ABC run, so a change in one module moves the worst slack of the others. During this work the worst pi_code endpoint moved from 0.73 to 0.04 ns when only prbs_check changed, and a margin below about 1 ns is therefore no guarantee.
+
+### 9.2 Slack before and after
+
+The RTL before is that of commit 4a848e7 with the clock buffer added (commit cc30cb7), timed by `make timing ADDER_MAP_FILE=` on a copy of that commit so that both use the settings of section 9.1. The RTL after is this revision, timed by `make timing`. Both are the synthesised netlist with ideal clocks, not a placed or extracted layout. The slack of each clock is given below.
+
+| Clock | Corner | Before | After | Worst endpoint after |
+|---|---|---|---|---|
+| clk_250 | slow, setup | 0.916 ns | 0.916 ns | gearbox.joined_data[11] |
+| clk_word | slow, setup | -9.361 ns | -10.543 ns | filter.phase[16] |
+| clk_ref | slow, setup | -1.359 ns | 1.247 ns | registers.cal_settle[6] |
+| clk_250 | fast, setup and hold | 2.775 and 0.195 ns | 2.775 and 0.195 ns | |
+| clk_word | fast, setup and hold | 2.778 and 0.195 ns | 2.630 and 0.195 ns | |
+| clk_ref | fast, setup and hold | 4.585 and 0.195 ns | 4.515 and 0.195 ns | |
+
+The netlist before has 4294 cells and 593 flops, and after 4649 cells and 680 flops. cdr_filter still fails on clk_word, and its restructuring is separate work. The worst setup endpoint of each instance at the slow corner is listed below.
+
+| Instance | Clock | Before | After | Change |
+|---|---|---|---|---|
+| filter (cdr_filter) | clk_word | -9.361 ns | -10.543 ns | none |
+| interpolator (pi_code) | clk_word | -5.130 ns | 0.817 ns | section 1.3 |
+| prbs (prbs_check) | clk_word | -5.034 ns | 1.458 ns | section 1.4 |
+| vote (ee_vote) | clk_word | -1.042 ns | 1.040 ns | flags of each bit counted in trees of pairs |
+| gearbox (rx_gearbox) | clk_word | 2.947 ns | 2.947 ns | clock buffer |
+| gearbox (rx_gearbox) | clk_250 | 0.916 ns | 0.916 ns | none |
+| calibration (term_cal) | clk_ref | -1.359 ns | 3.396 ns | time-out counted down, section 1.5 |
+| registers (rx_regs) | clk_ref | 1.331 ns | 1.247 ns | none |
+| sequencer (rx_seq) | clk_ref | 2.332 ns | 1.952 ns | none |
+
+ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to the loop. The recovery checks of the resets fail by 11.082 ns at the slow corner and by 0.462 ns at the fast corner at filter.hold[0] (by 6.995 ns and not at all before). The synchronised word reset drives 393 reset pins from one flop with no buffer, which gives it a slew of 17 ns and a delay of 13 ns at the slow corner. The flow's design repair buffers such a net, so the estimate does not judge it.
+
+## 10. Planted fault
+
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 98 (the one-line rules broken 744 times, pi_code against the loop contract in 9 cases, the tracking cases off by hundreds of ppm and relock up to 273.6 word clocks), with all 11 cases still running to their end. In this revision the neighbour lines then fall out of step with the applied code as well, which adds to the failures. The equivalence test of tests/test_pi_code_equivalence.py also applies the patch and requires pi_code to differ from its first form. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+
+## 11. Not covered
+
+No gate-level netlist was simulated. Timing is estimated on the synthesised netlist with ideal clocks and no wires (section 9), and the flow bench with placement, clock tree and extracted wires is not built yet. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at anti-lock, and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
