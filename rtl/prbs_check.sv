@@ -16,15 +16,16 @@ module prbs_check #(
   output logic [15:0] error_count
 );
 
-  logic [30:0] history, history_next;
-  logic [15:0] wrong;
+  logic [30:0]     history, history_next;
+  logic [15:0]     wrong;
   logic [1:0][3:0] half_errors;
-  logic [4:0]  word_errors;
-  logic [3:0]  clean_words, bad_words;
-  logic        pattern_last, seeded, counting;
-  logic        word_missed, word_seeded, word_resynced;
-  logic [4:0]  low_sum;
-  logic        low_carry;
+  logic [4:0]      word_errors, low_sum;
+  logic [3:0]      clean_words, bad_words;
+  logic            pattern_last, seeded, counting, low_carry;
+  logic            word_missed, word_seeded, word_resynced;
+
+  // Kept as a net, so that synthesis forms the increment from the counter
+  // alone and does not ripple the low bits' carry through it.
   (* keep *) logic [10:0] high_next;
 
   // history[0] is the newest bit. Out of lock each bit is predicted from the
@@ -97,9 +98,9 @@ module prbs_check #(
       // Lock, a word behind the words checked. The check of a word, the OR
       // of its misses and the lock's counters do not fit one word clock at
       // the slow corner, so the word's flags are registered first.
-      word_missed   <= wrong != '0;
-      word_seeded   <= seeded;
-      word_resynced <= restart || pattern != pattern_last;
+      word_missed    <= wrong != '0;
+      word_seeded    <= seeded;
+      word_resynced  <= restart || pattern != pattern_last;
 
       if (word_resynced) begin
         lock        <= 1'b0;

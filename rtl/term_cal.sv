@@ -97,8 +97,8 @@ module term_cal (
       end else begin
         // The time-out counts down from its setting taken at the start, and
         // its end is registered a cycle ahead, because a compare with the
-        // setting steered every register of the search and did not fit the
-        // clock period at the slow corner.
+        // setting would steer every register of the search and does not fit
+        // the clock period at the slow corner.
         remaining <= remaining - 10'd1;
         expired   <= remaining == 10'd1;
         case (state)
