@@ -62,7 +62,7 @@ One case lies outside that rule. When a slice is halfway through a boundary step
 
 The line ports were checked on the Yosys generic netlist of rx_logic (synth -top rx_logic): every one of the 36 line bits is the Q output of a flop. `make timing` counts them again on the flow's netlist (section 9).
 
-Both neighbouring updates of a slice are formed from its own flops, and code_i only selects among staying put, the update up and the update down. The lines of the two codes next to the applied code are kept in flops (lines_up, lines_down) and follow the applied code. Two facts of the reachable states keep the selects short. Lines that are whole, with no boundary step half done, belong to the applied code, and no half-done state carries the lines of any code, so a slice has settled exactly when its lines are whole and its applied code is the target. A slice takes the neighbouring code unless its lines are whole and the step crosses a quadrant boundary, or they are half done and the step turns away from the boundary. An exhaustive search of the 72 states reachable from reset, under all 64 targets, confirmed both facts, and tests/logic/pi_code_equivalence_tb.sv runs pi_code against its first form, which compared lines directly, for 20000 cycles of steps, hops, jumps and freezes with no difference in any output.
+Both neighbouring updates of a slice are formed from its own flops, and code_i only selects among staying put, the update up and the update down. The lines of the two codes next to the applied code are kept in flops (lines_up, lines_down) and follow the applied code. Two facts of the reachable states keep the selects short. Lines that are whole, with no boundary step half done, belong to the applied code, and no half-done state carries the lines of any code, so a slice has settled exactly when its lines are whole and its applied code is the target. A slice takes the neighbouring code unless its lines are whole and the step crosses a quadrant boundary, or they are half done and the step turns away from the boundary. An exhaustive search of the 72 states reachable from reset under all 64 targets, in the Python reference of the loop contract (tests/test_pi_code_states.py), confirms both facts, and tests/logic/pi_code_equivalence_tb.sv runs pi_code against its first form, which compared lines directly, for 20000 cycles of steps, hops, jumps and freezes with no difference in any output.
 
 ### 1.4 PRBS checker
 

@@ -19,8 +19,9 @@ only when they are whole and the code is the applied one, so a whole flag and
 a compare of six bits replace it. The neighbour lines' enables used the
 update's own decision and missed by 0.7 ns. They now follow from the whole
 flag and the applied code's position in its quadrant, which gives the same
-decision in every reachable state. An exhaustive search in Python of the 72
-reachable states under all 64 targets confirmed both shortcuts.
+decision in every reachable state. An exhaustive search of the 72 reachable
+states under all 64 targets in the Python reference of the loop contract
+(tests/test_pi_code_states.py) confirms both shortcuts.
 
 Synthesis still rebuilt the compare of code_i with the applied code as a
 ripple of majority gates and folded the selects into deep gates with the
