@@ -45,5 +45,10 @@ set_input_delay  1.000 -clock clk_250 $lane_inputs
 set_input_delay  2.000 -clock clk_ref $register_ports
 set_output_delay 2.000 -clock clk_ref $ref_outputs
 
+# The asynchronous inputs and the line outputs get a delay as well, so that
+# the flow finds no port left without one. Their false paths still hold.
+set_input_delay  0.000 -clock clk_ref  [get_ports {rst_n cal_hi}]
+set_output_delay 0.000 -clock clk_word [get_ports {therm_i[*] sign_i[*] therm_q[*] sign_q[*]}]
+
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.005 [all_outputs]

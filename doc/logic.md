@@ -241,7 +241,7 @@ The same command on this revision gave 0 failures in 11 cases, 0 unknown outputs
 
 `make timing` synthesises rx_logic with the stock OpenROAD flow's own Yosys script (platform sky130hd, slang front end, flow/config.mk) and times the netlist in OpenSTA (flow/sta.tcl) once with the slow library (ss_100C_1v60) and once with the fast one (ff_n40C_1v95), one library loaded at a time. Clocks are ideal, no wire load is applied, and the derate is 1.05 late and 0.95 early. `python3 -m bonedge.timing` reads the reports and prints the worst setup slack of each clock at both corners, the worst hold slack at the fast corner, the recovery slack of the resets, the ten worst setup endpoints and the worst endpoint of each instance at the slow corner, and the number of interpolator line ports that a flop drives. It exits with code 2 when a tool, library, netlist or report is missing or cannot be read. The estimate is a design aid and no sign-off row. The whole run takes about 19 s of wall time, 12 s of them synthesis.
 
-The constraints of flow/constraint.sdc are listed below. config.mk also sets CORNERS = slow fast with the same two libraries, for the flow's later steps.
+The constraints of flow/constraint.sdc are listed below. The delays on rst_n, cal_hi and the line ports only leave the flow no port without one, and their false paths still hold. config.mk also sets CORNERS = slow fast with the same two libraries for the flow's later steps. The flow's floorplan step ran with these settings on this revision as a check of the settings, and its only unconstrained endpoint is the first flop of the cal_hi synchroniser.
 
 | Constraint | Setting |
 |---|---|
@@ -250,8 +250,8 @@ The constraints of flow/constraint.sdc are listed below. config.mk also sets COR
 | clk_ref | 8 ns period on port clk_ref |
 | Asynchronous clock groups | clk_250 with clk_word, and clk_ref |
 | False paths | from rst_n and cal_hi, to therm_i, sign_i, therm_q and sign_q |
-| Input delay | 1 ns to clk_250 on data and edges, 2 ns to clk_ref on the APB inputs |
-| Output delay | 2 ns to clk_ref on prdata, pready, trim, en_bias, en_clk, div_rst and cal_strobe |
+| Input delay | 1 ns to clk_250 on data and edges, 2 ns to clk_ref on the APB inputs, 0 ns to clk_ref on rst_n and cal_hi |
+| Output delay | 2 ns to clk_ref on prdata, pready, trim, en_bias, en_clk, div_rst and cal_strobe, 0 ns to clk_word on the line ports |
 | Drive and load | sky130_fd_sc_hd__buf_2 on every input, 5 fF on every output |
 
 ### 9.1 Synthesis settings
