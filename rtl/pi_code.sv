@@ -24,7 +24,8 @@ module pi_code (
   } slice_t;
 
   typedef struct packed {
-    logic   boundary;   // one line of a boundary step
+    logic   whole;      // lines of the applied code after the update
+    logic   moved;      // the slice takes the neighbouring code
     slice_t slice;
   } update_t;
 
@@ -50,64 +51,49 @@ module pi_code (
     return table_lines;
   endfunction
 
+  // Lines after the first update of a boundary step from every code: the
+  // sign moves first when its pair is empty, else the thermometer line does.
+  function automatic logic [64*18-1:0] half_step_table(input logic [5:0] offset);
+    logic [64*18-1:0] table_lines;
+    logic [17:0]      from, to;
+    logic             pair_empty;
+    for (int value = 0; value < 64; value++) begin
+      from       = lines_of(6'(value));
+      to         = lines_of(6'(value) + offset);
+      pair_empty = (from[16] ^ to[16]) ? &from[15:0] : ~|from[15:0];
+      table_lines[18*value +: 18] = pair_empty ? {to[17:16], from[15:0]} : {from[17:16], to[15:0]};
+    end
+    return table_lines;
+  endfunction
+
   localparam logic [64*18-1:0] LINES_AT       = lines_table(6'd0);
   localparam logic [64*18-1:0] LINES_TWO_UP   = lines_table(6'd2);
   localparam logic [64*18-1:0] LINES_TWO_DOWN = lines_table(6'd62);
+  localparam logic [64*18-1:0] HALF_STEP_UP   = half_step_table(6'd1);
+  localparam logic [64*18-1:0] HALF_STEP_DOWN = half_step_table(6'd63);
 
-  // Exactly one bit set, from a tree of any-set and several-set pairs
-  function automatic logic one_hot(input logic [15:0] value);
-    logic [7:0] any2, several2;
-    logic [3:0] any4, several4;
-    logic [1:0] any8, several8;
-    for (int k = 0; k < 8; k++) begin
-      any2[k]     = value[2*k] | value[2*k+1];
-      several2[k] = value[2*k] & value[2*k+1];
-    end
-    for (int k = 0; k < 4; k++) begin
-      any4[k]     = any2[2*k] | any2[2*k+1];
-      several4[k] = several2[2*k] | several2[2*k+1] | (any2[2*k] & any2[2*k+1]);
-    end
-    for (int k = 0; k < 2; k++) begin
-      any8[k]     = any4[2*k] | any4[2*k+1];
-      several8[k] = several4[2*k] | several4[2*k+1] | (any4[2*k] & any4[2*k+1]);
-    end
-    return (any8[0] | any8[1]) & ~(several8[0] | several8[1] | (any8[0] & any8[1]));
-  endfunction
-
-  // One update of a slice toward the neighbouring code and its lines.
-  function automatic update_t advance(input slice_t now, input logic [5:0] toward,
-                                      input logic [17:0] lines_toward);
-    update_t     next;
-    logic [17:0] lines_applied;
-    logic [15:0] therm_change;
-    logic [1:0]  sign_change;
-    logic        pair_empty;
-
-    next         = {1'b0, now};
-    therm_change = now.therm ^ lines_toward[15:0];
-    sign_change  = now.sign ^ lines_toward[17:16];
-    pair_empty   = sign_change[0] ? &now.therm : ~|now.therm;
-
-    if (therm_change == '0 && sign_change == '0) begin
-      next.slice.code = toward;
-    end else if (one_hot(therm_change) && sign_change == '0) begin
-      next.slice.therm = lines_toward[15:0];
-      next.slice.code  = toward;
-    end else if (therm_change == '0 && (sign_change == 2'b01 || sign_change == 2'b10) && pair_empty) begin
-      next.slice.sign = lines_toward[17:16];
-      next.slice.code = toward;
-    end else if (one_hot(therm_change) && (sign_change == 2'b01 || sign_change == 2'b10)) begin
+  // One update of a slice toward the neighbouring code. In every state
+  // reachable from reset the update follows from whether the lines are whole
+  // (no boundary step half done) and whether the step crosses a quadrant
+  // boundary, so no compare of lines is needed.
+  function automatic update_t advance(input slice_t now, input logic whole, input logic crossing,
+                                      input logic [5:0] toward, input logic [17:0] lines_toward,
+                                      input logic [17:0] lines_half, input logic [17:0] lines_applied);
+    update_t next;
+    next = {2'b10, now};
+    if (whole != crossing) begin
+      // A step inside a quadrant, or the second line of a boundary step
+      next.moved = 1'b1;
+      next.slice = {toward, lines_toward};
+    end else if (whole) begin
       // Boundary step: the sign moves only while its pair is empty
-      next.boundary = 1'b1;
-      if (pair_empty) next.slice.sign  = lines_toward[17:16];
-      else            next.slice.therm = lines_toward[15:0];
+      next.whole                          = 1'b0;
+      {next.slice.sign, next.slice.therm} = lines_half;
     end else begin
       // Halfway through a boundary step with the target 32 codes away, the
       // shorter way can turn round. The lines go back to the applied code,
       // which is one line away.
-      lines_applied    = LINES_AT[18*now.code +: 18];
-      next.slice.sign  = lines_applied[17:16];
-      next.slice.therm = lines_applied[15:0];
+      {next.slice.sign, next.slice.therm} = lines_applied;
     end
     return next;
   endfunction
@@ -158,10 +144,14 @@ module pi_code (
   assign slice_i  = {applied_i, sign_i, therm_i};
   assign slice_q  = {applied_q, sign_q, therm_q};
 
-  assign up_i   = advance(slice_i, applied_i + 6'd1, lines_up_i);
-  assign down_i = advance(slice_i, applied_i - 6'd1, lines_down_i);
-  assign up_q   = advance(slice_q, applied_q + 6'd1, lines_up_q);
-  assign down_q = advance(slice_q, applied_q - 6'd1, lines_down_q);
+  assign up_i   = advance(slice_i, whole_i, applied_i[3:0] == 4'd15, applied_i + 6'd1, lines_up_i,
+                          HALF_STEP_UP[18*applied_i +: 18], LINES_AT[18*applied_i +: 18]);
+  assign down_i = advance(slice_i, whole_i, applied_i[3:0] == 4'd0, applied_i - 6'd1, lines_down_i,
+                          HALF_STEP_DOWN[18*applied_i +: 18], LINES_AT[18*applied_i +: 18]);
+  assign up_q   = advance(slice_q, whole_q, applied_q[3:0] == 4'd15, applied_q + 6'd1, lines_up_q,
+                          HALF_STEP_UP[18*applied_q +: 18], LINES_AT[18*applied_q +: 18]);
+  assign down_q = advance(slice_q, whole_q, applied_q[3:0] == 4'd0, applied_q - 6'd1, lines_down_q,
+                          HALF_STEP_DOWN[18*applied_q +: 18], LINES_AT[18*applied_q +: 18]);
 
   // A slice whose lines equal its target's stays put, else it moves the
   // shorter way round, up on a tie. Its lines equal a code's lines only when
@@ -205,27 +195,16 @@ module pi_code (
       whole_i <= 1'b1;
       whole_q <= 1'b1;
     end else if (!freeze) begin
-      if (!settled_i) whole_i <= !(rising_i ? up_i.boundary : down_i.boundary) || !whole_i;
-      if (!settled_q) whole_q <= !(rising_q ? up_q.boundary : down_q.boundary) || !whole_q;
+      if (!settled_i) whole_i <= rising_i ? up_i.whole : down_i.whole;
+      if (!settled_q) whole_q <= rising_q ? up_q.whole : down_q.whole;
     end
   end
 
-  // Neighbouring lines, which follow the applied codes. A slice takes the
-  // neighbouring code unless its lines are whole and the step crosses a
-  // quadrant boundary, or they are half done and the step turns away from
-  // the boundary. This holds in every state reachable from reset, and it
-  // keeps the long decode of an update out of these enables.
+  // Neighbouring lines, which follow the applied codes
   localparam logic [17:0] UP_RESET_I   = lines_of(6'd1);
   localparam logic [17:0] DOWN_RESET_I = lines_of(6'd63);
   localparam logic [17:0] UP_RESET_Q   = lines_of(Q_OFFSET + 6'd1);
   localparam logic [17:0] DOWN_RESET_Q = lines_of(Q_OFFSET - 6'd1);
-
-  logic steps_up_i, steps_up_q, steps_down_i, steps_down_q;
-
-  assign steps_up_i   = whole_i ^ (applied_i[3:0] == 4'd15);
-  assign steps_down_i = whole_i ^ (applied_i[3:0] == 4'd0);
-  assign steps_up_q   = whole_q ^ (applied_q[3:0] == 4'd15);
-  assign steps_down_q = whole_q ^ (applied_q[3:0] == 4'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -234,17 +213,17 @@ module pi_code (
       lines_up_q   <= UP_RESET_Q;
       lines_down_q <= DOWN_RESET_Q;
     end else if (!freeze) begin
-      if (!settled_i && rising_i && steps_up_i) begin
+      if (!settled_i && rising_i && up_i.moved) begin
         lines_up_i   <= LINES_TWO_UP[18*applied_i +: 18];
         lines_down_i <= LINES_AT[18*applied_i +: 18];
-      end else if (!settled_i && !rising_i && steps_down_i) begin
+      end else if (!settled_i && !rising_i && down_i.moved) begin
         lines_up_i   <= LINES_AT[18*applied_i +: 18];
         lines_down_i <= LINES_TWO_DOWN[18*applied_i +: 18];
       end
-      if (!settled_q && rising_q && steps_up_q) begin
+      if (!settled_q && rising_q && up_q.moved) begin
         lines_up_q   <= LINES_TWO_UP[18*applied_q +: 18];
         lines_down_q <= LINES_AT[18*applied_q +: 18];
-      end else if (!settled_q && !rising_q && steps_down_q) begin
+      end else if (!settled_q && !rising_q && down_q.moved) begin
         lines_up_q   <= LINES_AT[18*applied_q +: 18];
         lines_down_q <= LINES_TWO_DOWN[18*applied_q +: 18];
       end

@@ -85,3 +85,45 @@ def test_short_rule_in_both_directions():
     assert steps(15, False, True) and not steps(15, False, False)
     # whole at 16: down crosses the boundary
     assert not steps(16, True, False) and steps(16, True, True)
+
+
+# ------------------------------------------------------------------------------
+# The whole update as pi_code forms it
+# ------------------------------------------------------------------------------
+
+def half_step(code, toward):
+    start, goal = reference.lines_of(code), reference.lines_of(toward)
+    pair_empty = all(start[0]) if start[1][0] != goal[1][0] else not any(start[0])
+    return (start[0], goal[1]) if pair_empty else (goal[0], start[1])
+
+
+def short_update(applied, lines, target):
+    whole_lines = whole(applied, lines)
+    if whole_lines and applied == target:
+        return applied, lines
+    up = (target - applied) % CODES <= CODES // 2
+    toward = (applied + 1) % CODES if up else (applied - 1) % CODES
+    if steps(applied, whole_lines, up):
+        return toward, reference.lines_of(toward)
+    if whole_lines:
+        return applied, half_step(applied, toward)
+    return applied, reference.lines_of(applied)
+
+
+def test_short_update_equals_the_reference_in_every_reachable_state():
+    compared = 0
+    for applied, lines in STATES:
+        for target in range(CODES):
+            assert short_update(applied, lines, target) == reference.pi_step(applied, lines, target)
+            compared += 1
+    assert compared == 72 * 64
+
+
+def test_short_update_differs_from_the_reference_outside_the_reachable_states():
+    # Code 6's lines with code 5 applied are not reachable. The reference
+    # takes code 6 without a line change, the short rule restores code 5.
+    therm = list(reference.lines_of(5)[0])
+    therm[5] = 1
+    lines = (tuple(therm), reference.lines_of(5)[1])
+    assert (5, lines) not in STATES
+    assert short_update(5, lines, 9) != reference.pi_step(5, lines, 9)
