@@ -20,9 +20,9 @@ export SDC_FILE      = $(BONEDGE_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The platform's adder map turns every sum and count into chains of its full
-# and half adder cells, which are slow at the slow corner. Without it, and
-# without the generic ABC pass, the slow corner had the best slack of the
-# four settings tried.
+# and half adder cells, which are slow at the slow corner. Without it the
+# word-clock counts close there, and -noabc gave the better clk_ref slack of
+# the two ABC settings.
 export ADDER_MAP_FILE :=
 export SYNTH_ARGS     ?= -noabc
 

@@ -62,7 +62,7 @@ One case lies outside that rule. When a slice is halfway through a boundary step
 
 The line ports were checked on the Yosys generic netlist of rx_logic (synth -top rx_logic): every one of the 36 line bits is the Q output of a flop. `make timing` counts them again on the flow's netlist (section 9).
 
-Both neighbouring updates of a slice are formed from its own flops, and code_i only selects among staying put, the update up and the update down. The lines of the two codes next to the applied code are kept in flops (lines_up, lines_down) and follow the applied code. Two facts of the reachable states keep the selects short. Lines that are whole, with no boundary step half done, belong to the applied code, and no half-done state carries the lines of any code, so a slice has settled exactly when its lines are whole and its applied code is the target. A slice takes the neighbouring code unless its lines are whole and the step crosses a quadrant boundary, or they are half done and the step turns away from the boundary. An exhaustive search of the 72 states reachable from reset under all 64 targets, in the Python reference of the loop contract (tests/test_pi_code_states.py), confirms both facts, and tests/logic/pi_code_equivalence_tb.sv runs pi_code against its first form, which compared lines directly, for 20000 cycles of steps, hops, jumps and freezes with no difference in any output.
+Both neighbouring updates of a slice are formed from its own flops, and code_i only selects among staying put, the update up and the update down. The lines of the two codes next to the applied code are kept in flops (lines_up, lines_down) and follow the applied code, and a flag records whether the lines are whole, with no boundary step half done. Three facts of the reachable states make the updates short. Whole lines belong to the applied code, and no half-done state carries the lines of any code, so a slice has settled exactly when its lines are whole and its applied code is the target. A slice takes the neighbouring code unless its lines are whole and the step crosses a quadrant boundary, or they are half done and the step turns away from the boundary. In the first case it takes the first line of the boundary step, from a table of the 64 codes, and in the second its lines return to the applied code's. An exhaustive search of the 72 states reachable from reset under all 64 targets, in the Python reference of the loop contract (tests/test_pi_code_states.py), confirms all three, and tests/logic/pi_code_equivalence_tb.sv runs pi_code against its first form, which compared lines directly, for 20000 cycles of steps, hops, jumps and freezes with no difference in any output.
 
 ### 1.4 PRBS checker
 
@@ -235,7 +235,7 @@ The figures below come from the logic bench (`signoff sim signoff/lane.toml logi
 
 No bit error was seen after lock in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
 
-The same command on this revision gave 0 failures in 11 cases, 0 unknown outputs, trim 15, lock at code 55 after 12 word clocks from the first update (one more than before, because the checker's lock runs a word behind), +300.7 and -299.9 ppm tracked, a worst relock of 32 word clocks in case 4 and 18873 updates checked against the one-line rules. It took 27.5 s of wall time, against 22.1 s for the RTL of commit 4a848e7 run by hand in a copy (`python3 -m bonedge.logic`), because the bench now simulates the restructured pi_code and prbs_check.
+The same command on this revision gave 0 failures in 11 cases, 0 unknown outputs, trim 15, lock at code 55 after 12 word clocks from the first update (one more than before, because the checker's lock runs a word behind), +300.7 and -299.9 ppm tracked, a worst relock of 32 word clocks in case 4 and 18873 updates checked against the one-line rules. It took 29.1 s of wall time, against 22.1 s for the RTL of commit 4a848e7 run by hand in a copy (`python3 -m bonedge.logic`), because the restructured pi_code and prbs_check cost more in Icarus.
 
 ## 9. Timing estimate
 
@@ -256,14 +256,14 @@ The constraints of flow/constraint.sdc are listed below. The delays on rst_n, ca
 
 ### 9.1 Synthesis settings
 
-The flow is run with SYNTH_ARGS = -noabc and ADDER_MAP_FILE empty. The four settings below were compared on the RTL of this revision by the same command with the settings given on its command line. With the platform's adder map every sum and count becomes a chain of full and half adder cells (about 1.1 ns each at the slow corner for sky130_fd_sc_hd__fa_1), which failed the popcounts of ee_vote and prbs_check. The table gives the slow-corner setup slack.
+The flow is run with SYNTH_ARGS = -noabc and ADDER_MAP_FILE empty. The four settings below were compared on the RTL of this revision by the same command with the settings given on its command line. With the platform's adder map every sum and count becomes a chain of full and half adder cells (about 1.1 ns each at the slow corner for sky130_fd_sc_hd__fa_1), which failed the popcounts of ee_vote and prbs_check. Without it, the two ABC settings give the same worst slack in ee_vote, pi_code and prbs_check (1.108 and 1.105 ns). -noabc is kept for its better clk_ref slack. Its worse clk_word figure comes from cdr_filter alone. The table gives the slow-corner setup slack.
 
 | Adder map | Generic ABC pass | Cells | clk_word, whole | Worst of ee_vote, pi_code, prbs_check | term_cal | clk_ref, whole |
 |---|---|---|---|---|---|---|
-| platform's | run | 3986 | -24.244 ns | -1.429 ns (ee_vote) | 2.728 ns | 1.846 ns |
-| platform's | -noabc | 4027 | -17.403 ns | -1.386 ns (ee_vote) | 2.950 ns | 1.045 ns |
-| none | run | 4492 | -11.214 ns | 0.742 ns (pi_code) | 2.965 ns | 1.836 ns |
-| none | -noabc (kept) | 4649 | -10.543 ns | 0.817 ns (pi_code) | 3.396 ns | 1.247 ns |
+| platform's | run | 3862 | -25.534 ns | -1.854 ns (prbs_check) | 2.427 ns | 1.710 ns |
+| platform's | -noabc | 3890 | -18.246 ns | -1.383 ns (ee_vote) | 3.464 ns | 1.826 ns |
+| none | run | 4539 | -10.107 ns | 1.105 ns (ee_vote) | 1.753 ns | 1.746 ns |
+| none | -noabc (kept) | 4510 | -10.927 ns | 1.108 ns (ee_vote) | 3.711 ns | 2.364 ns |
 
 The whole design is flattened and mapped in one ABC run, so a change in one module moves the worst slack of the others. During this work the worst pi_code endpoint moved from 0.73 to 0.04 ns when only prbs_check changed, and a margin below about 1 ns is therefore no guarantee.
 
@@ -274,31 +274,31 @@ The RTL before is that of commit 4a848e7 with the clock buffer added (commit cc3
 | Clock | Corner | Before | After | Worst endpoint after |
 |---|---|---|---|---|
 | clk_250 | slow, setup | 0.916 ns | 0.916 ns | gearbox.joined_data[11] |
-| clk_word | slow, setup | -9.361 ns | -10.543 ns | filter.phase[16] |
-| clk_ref | slow, setup | -1.359 ns | 1.247 ns | registers.cal_settle[6] |
+| clk_word | slow, setup | -9.361 ns | -10.927 ns | filter.phase[17] |
+| clk_ref | slow, setup | -1.359 ns | 2.364 ns | registers.trim_override[1] |
 | clk_250 | fast, setup and hold | 2.775 and 0.195 ns | 2.775 and 0.195 ns | |
-| clk_word | fast, setup and hold | 2.778 and 0.195 ns | 2.630 and 0.195 ns | |
-| clk_ref | fast, setup and hold | 4.585 and 0.195 ns | 4.515 and 0.195 ns | |
+| clk_word | fast, setup and hold | 2.778 and 0.195 ns | 2.387 and 0.195 ns | |
+| clk_ref | fast, setup and hold | 4.585 and 0.195 ns | 4.845 and 0.195 ns | |
 
-The netlist before has 4294 cells and 593 flops, and after 4649 cells and 680 flops. cdr_filter still fails on clk_word, and its restructuring is separate work. The worst setup endpoint of each instance at the slow corner is listed below.
+The netlist before has 4294 cells and 593 flops, and after 4510 cells and 680 flops. cdr_filter still fails on clk_word, and its restructuring is separate work. The worst setup endpoint of each instance at the slow corner is listed below.
 
 | Instance | Clock | Before | After | Change |
 |---|---|---|---|---|
-| filter (cdr_filter) | clk_word | -9.361 ns | -10.543 ns | none |
-| interpolator (pi_code) | clk_word | -5.130 ns | 0.817 ns | section 1.3 |
-| prbs (prbs_check) | clk_word | -5.034 ns | 1.458 ns | section 1.4 |
-| vote (ee_vote) | clk_word | -1.042 ns | 1.040 ns | flags of each bit counted in trees of pairs |
+| filter (cdr_filter) | clk_word | -9.361 ns | -10.927 ns | none |
+| interpolator (pi_code) | clk_word | -5.130 ns | 1.433 ns | section 1.3 |
+| prbs (prbs_check) | clk_word | -5.034 ns | 1.514 ns | section 1.4 |
+| vote (ee_vote) | clk_word | -1.042 ns | 1.108 ns | flags of each bit counted in trees of pairs |
 | gearbox (rx_gearbox) | clk_word | 2.947 ns | 2.947 ns | clock buffer |
 | gearbox (rx_gearbox) | clk_250 | 0.916 ns | 0.916 ns | none |
-| calibration (term_cal) | clk_ref | -1.359 ns | 3.396 ns | time-out counted down, section 1.5 |
-| registers (rx_regs) | clk_ref | 1.331 ns | 1.247 ns | none |
-| sequencer (rx_seq) | clk_ref | 2.332 ns | 1.952 ns | none |
+| calibration (term_cal) | clk_ref | -1.359 ns | 3.711 ns | time-out counted down, section 1.5 |
+| registers (rx_regs) | clk_ref | 1.331 ns | 2.364 ns | none |
+| sequencer (rx_seq) | clk_ref | 2.332 ns | 2.668 ns | none |
 
 ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to the loop. The recovery checks of the resets fail by 11.082 ns at the slow corner and by 0.462 ns at the fast corner at filter.hold[0] (by 6.995 ns and not at all before). The synchronised word reset drives 393 reset pins from one flop with no buffer, which gives it a slew of 17 ns and a delay of 13 ns at the slow corner. The flow's design repair buffers such a net, so the estimate does not judge it.
 
 ## 10. Planted fault
 
-tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 98 (the one-line rules broken 744 times, pi_code against the loop contract in 9 cases, the tracking cases off by hundreds of ppm and relock up to 273.6 word clocks), with all 11 cases still running to their end. In this revision the neighbour lines then fall out of step with the applied code as well, which adds to the failures. The equivalence test of tests/test_pi_code_equivalence.py also applies the patch and requires pi_code to differ from its first form. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 15 (the one-line rules broken 2152 times, pi_code against the loop contract in 10 cases, and the model loop differing in cases 9 and 11), with all 11 cases still running to their end. The equivalence test of tests/test_pi_code_equivalence.py also applies the patch and requires pi_code to differ from its first form. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
 
 ## 11. Not covered
 

@@ -16,21 +16,25 @@ several-set pairs replaced the subtraction in the single-line test. The
 compare of lines with the target's lines was then the longest path from
 code_i. In every state reachable from reset the lines equal a code's lines
 only when they are whole and the code is the applied one, so a whole flag and
-a compare of six bits replace it. The neighbour lines' enables used the
-update's own decision and missed by 0.7 ns. They now follow from the whole
-flag and the applied code's position in its quadrant, which gives the same
-decision in every reachable state. An exhaustive search of the 72 reachable
-states under all 64 targets in the Python reference of the loop contract
-(tests/test_pi_code_states.py) confirms both shortcuts.
+a compare of six bits replace it. Synthesis still rebuilt the compare of
+code_i with the applied code as a ripple of majority gates and folded the
+selects into deep gates with the updates, so the compare groups and the
+selects are kept as nets.
 
-Synthesis still rebuilt the compare of code_i with the applied code as a
-ripple of majority gates and folded the selects into deep gates with the
-updates. The compare groups and the selects are kept as nets, which gave
-0.817 ns of slack on this revision.
+That left 0.04 to 0.8 ns of slack, depending on changes elsewhere in the
+design, with the single-line test on the slice's lines the longest path. In
+every reachable state the update itself also follows from the whole flag and
+whether the step crosses a quadrant boundary. The slice then takes the
+neighbouring code, the first line of a boundary step from a table, or the
+applied code's lines, and no test of lines remains. An exhaustive search of
+the 72 reachable states under all 64 targets in the Python reference of the
+loop contract (tests/test_pi_code_states.py) confirms the rule, and the
+slack on commit 68b0038 is 1.433 ns.
 
 The first table form looped over all 64 codes in a function, which made the
 logic bench and the equivalence test about ten times slower in Icarus (25 s
 for 5000 cycles of the test). The tables are now constants indexed by the
-registers, and 20000 cycles take about 8 s. tests/logic/pi_code_equivalence_tb.sv
-runs pi_code against its first form, and the logic bench passed with 0
-failures in 11 cases and 18873 updates checked against the one-line rules.
+registers. tests/logic/pi_code_equivalence_tb.sv runs pi_code against its
+first form for 20000 cycles with no difference, and the logic bench passed
+with 0 failures in 11 cases and 18873 updates checked against the one-line
+rules.

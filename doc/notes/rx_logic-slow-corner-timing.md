@@ -28,5 +28,6 @@ so the behaviour at the ports is unchanged for a setting held during the
 search.
 
 pi_code is described in its own note. After these changes the same command
-gave 0.817 ns (pi_code), 1.458 ns (prbs_check), 1.040 ns (ee_vote) and
-3.396 ns (term_cal), and the logic bench passed with 0 failures in 11 cases.
+gave 1.433 ns (pi_code), 1.514 ns (prbs_check), 1.108 ns (ee_vote) and
+3.711 ns (term_cal) on commit 68b0038, and the logic bench passed with 0
+failures in 11 cases.
