@@ -330,6 +330,7 @@ ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to
 tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (the one-line rules broken 2052 times, pi_code against the loop contract in 13 cases, and the model loop differing in cases 9 and 11), with all 15 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
 
 tests/faults/term_cal_read_wait.patch cuts term_cal's READ_WAIT from 2 to 0, so that each step of the search reads the comparator's decision of the step before. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (trim codes wrong in cases 1, 5, 6, 7 and 15, and the trims at the strobes of case 15 off the search from the second strobe on). tests/test_logic_read_wait.py runs case 15 on term_cal and on a copy with the patch, and expects it to pass and to fail.
+
 ## 11. Not covered
 
 No gate-level netlist was simulated. Timing is estimated on the synthesised netlist with ideal clocks and no wires (section 9), and the flow bench with placement, clock tree and extracted wires is not built yet. The time-outs of section 2.1 were run with clk_250 stopped altogether, not with a word clock that runs too slowly for a 64-cycle wait, which would stop the clocks of a loop that is still running. The bench runs the model's front end at its nominal parameters only, not at the parameters of a corner's block runs. Those nominal parameters give few mismatches exactly at the anti-lock point (0.17 a word, against 0.56 to 0.78 at tt, ss_hot and ss_cold), so case 11 may need several wakes to see a hop, and the hop at the corners is shown by the model bench alone. No case sets hop_threshold to 0 and wakes at the anti-lock point itself (case 14 forces the mismatches instead), and no hop in the medium or fine gear is checked in the RTL beyond the scoreboard's word-by-word contract. No case is arranged to reach the turn-round exception of section 1.3, because a register write cannot land inside the one update that a boundary step spends halfway. The exception is covered in the Python reference only, by a known-answer test and by an exhaustive search of the reachable states.
