@@ -54,7 +54,7 @@ The margins keep a word whose votes nearly balance from moving the phase or the 
 
 The update adds no word of latency. Every candidate is formed in parallel from registers and the static settings: the fraction plus the integral for a tie, the same plus and minus the gain of each of the five gears (kp_acq_shift + 0 to 3, and kp_track_shift), and the fraction plus and minus 4095 for a clamped whole-code step. Each is a 15-bit sum of one carry-save level and a Kogge-Stone carry tree whose levels are kept wires, so that technology mapping cannot fold it back into a carry chain. The carry of the sum, -1, 0 or +1, picks the code from code - 1, code and code + 1, which come from the code register. The gear, the counts' compares and the hop then only select among the candidates. The gains are decoded from the shift settings in the same word clock rather than registered, because a registered gain would apply a GAINS write made while the loop runs one update late, which the logic bench's scoreboard rejects (case 4 writes kp_track_shift in track).
 
-`make timing` (the flow's synthesis with SYNTH_ARGS = -noabc, OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ideal clocks, no wires) gave cdr_filter a worst setup slack of -2.36 ns on clk_word at the slow library on this revision, at the phase register, and -0.07 ns at the integral, so these paths do not close yet (9 phase and 11 integral endpoints below zero). The worst path runs from kp_acq_shift through the gain decode (2.1 ns), the carry-save level (2.8 ns), the carry tree (2.6 ns) and the code selection (2.6 ns). The fast library gives +4.96 ns of setup slack and cdr_filter's hold slack is positive there. The note on slow-corner timing of cdr_filter gives the structures tried.
+`make timing` (section 9) gave cdr_filter a worst setup slack of -0.335 ns on clk_word at the slow library on this revision, at six of the phase register's code bits (phase[17:12], -0.126 to -0.335 ns), so these paths do not close yet. The integral endpoints have +0.043 ns, and every other clk_word endpoint of rx_logic is positive. The worst path runs from kp_acq_shift through the gain decode, the carry-save level, the carry tree of a candidate sum and the selection of the code by its carry. The fast library gives +5.46 ns of setup slack. The note on slow-corner timing of cdr_filter gives the structures tried.
 
 While acquire is high, cdr_filter also sums over windows of 8 updates the mismatch counts (window_sum) and the votes (window_net, +1 for each early vote and -1 for each late one). An update at which the window's mismatches reach hop_threshold while its votes, its own included, add to at most 3 either way hops: it adds 16 codes (half a UI) to the phase in place of its vote, as below.
 

@@ -17,7 +17,10 @@ code + 1. No word of latency was added. The figures below are the worst
 setup slack of cdr_filter's clk_word endpoints at the slow library with the
 5 % derate from `make timing` (the flow's synthesis with SYNTH_ARGS =
 -noabc, then OpenSTA), each on the working tree of the commit named, with
-the change of the row made on top where it was not kept.
+the change of the row made on top where it was not kept. Up to commit
+c9d1f76 the flow mapped sums to the platform's full and half adder cells;
+from the merge d862c2f on, as the make target now runs it, it leaves the
+adders to ABC (Lane logic, section 9.1).
 
 | Structure | Commit | Slack, ns |
 |---|---|---|
@@ -29,6 +32,12 @@ the change of the row made on top where it was not kept.
 | the chosen sum's carry picking the code after the selection | on eec230a | -3.99 |
 | integral and hop-threshold sums on kept trees too, no hop term in the integral's condition | c9d1f76 | -2.36 |
 | the gear's gain selected before one pair of sums | on c9d1f76 | -3.71 |
+| commit c9d1f76's filter, adders left to ABC | d862c2f | -0.335 |
+| the gain decode written as one comparison a bit | on d862c2f | -0.93 |
+| the gear's gain selected before one pair of sums | on d862c2f | -0.69 |
+| the same with the decode of the row above | on d862c2f | -0.87 |
+| the chosen sum's carry picking the code after the selection | on d862c2f | -1.13 |
+| the unused fourth acquire gear (acquire_step 3) dropped | on d862c2f | -0.96 |
 
 Before the make target existed, the flow's synthesis was run by hand on
 earlier structures. With the candidate sums written with `+` and selected
@@ -46,9 +55,15 @@ reported the update after case 4's write of kp_track_shift (run logic of
 the working tree before commit 60c7a1f).
 
 At commit eec230a the integral endpoints had -1.30 ns, and at c9d1f76
--0.07 ns. Not fixed in this revision: 9 phase endpoints keep down to
--2.36 ns and 11 integral endpoints down to -0.07 ns. The worst path runs from kp_acq_shift through
-the gain decode, the carry-save level, the carry tree and the code
-selection. Gains decoded and registered a word ahead would remove the
-decode from the path without the lag, but that needs the coming word's
-gear from rx_seq and the settings' load strobe from rx_regs.
+-0.07 ns. With the adders left to ABC the integral endpoints have
++0.043 ns. Every change of structure moved the worst slack by 0.3 to
+0.8 ns either way, because the whole design is mapped in one ABC run, so
+the rows below the merge are not a ranking of the structures.
+
+Not fixed in this revision: six code bits of the phase register,
+phase[17:12], keep -0.126 to -0.335 ns (make timing on this revision). The
+worst path runs from kp_acq_shift through the gain decode, the carry-save
+level, the carry tree and the selection of the code by the carry. Gains
+decoded and registered a word ahead would remove the decode from the path
+without the lag, but that needs the coming word's gear from rx_seq and the
+settings' load strobe from rx_regs.
