@@ -38,6 +38,7 @@ adders to ABC (Lane logic, section 9.1).
 | the same with the decode of the row above | on d862c2f | -0.87 |
 | the chosen sum's carry picking the code after the selection | on d862c2f | -1.13 |
 | the unused fourth acquire gear (acquire_step 3) dropped | on d862c2f | -0.96 |
+| the decode's test of a shift beyond 12 left to the shift itself | on 3070fde | -1.10 |
 
 Before the make target existed, the flow's synthesis was run by hand on
 earlier structures. With the candidate sums written with `+` and selected
