@@ -61,7 +61,7 @@ While acquire is high, cdr_filter also sums over windows of 8 updates the mismat
     hop       = acquire and hold = 0 and hop_threshold != 0
                 and window_sum + mismatch_count >= hop_threshold
                 and |window_net + sign(early_count - late_count)| <= 3
-    vote      = 0 while hop or hold != 0
+    vote      = 0 while hop or hold != 0, and integral_vote alike
     phase'    = (phase + delta + (hop ? 16 * 4096 : 0)) mod 2^18
     hold'     = 22 after a hop, else max(hold - 1, 0)
 
