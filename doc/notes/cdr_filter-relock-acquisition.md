@@ -200,20 +200,21 @@ delays the integral's effect on the phase by one update. With the gains and
 gears of the section above unchanged, the model loop then gave 57, 60 and 56
 word clocks of relock at tt, ss_hot and ss_cold and 4.38, 4.20, 4.17 and
 5.57 codes of dither at the four corners, close to the CI run of commit
-92d418a (57, 61, 57 and 58 word clocks, 4.45, 4.16, 4.42 and 5.57 codes). The dither stayed above the plan's 4 codes at every
-corner but ss_cold, and the relock figures left no margin against the 64 of
-the specification.
+92d418a (57, 61, 57 and 58 word clocks, 4.45, 4.16, 4.42 and 5.57 codes).
+The dither stayed above the plan's 4 codes at every corner but ss_cold, and
+the relock figures were above the wake budget's 56 word clocks at tt and
+ss_hot.
 
-Every trial below is from the model loop in Python with the block
-parameters saved by the model bench runs model-tt, model-ss_hot,
-model-ss_cold and model-ff_cold of commit 4a848e7 (schematic blocks). Relock
-is the worst of the bench's 50 wake cases, the dither is the worse code band
-of the two tracking runs of 102,400 bits at 300 ppm either way, and the
-jitter tolerance is the bench's bisection at 1 MHz, worse of 300 ppm either
-way. Each table says what its cells hold, and a blank cell was not run. Trials marked with an asterisk ran on
-a patched copy of the filter whose hop check left a vote below the margin
-out of the window's net for that update; the rule taken counts every vote
-there, as the logic does.
+Every trial below is from the model loop in Python with the block parameters
+saved by the model bench runs model-tt, model-ss_hot, model-ss_cold and
+model-ff_cold of commit 4a848e7 (schematic blocks). Relock is the worst of
+the bench's 50 wake cases, the dither is the worse code band of the two
+tracking runs of 102,400 bits at 300 ppm either way, and the jitter
+tolerance is the bench's bisection at 1 MHz, worse of 300 ppm either way.
+Each table says what its cells hold, and a blank cell was not run. Trials
+marked with an asterisk ran on a patched copy of the filter whose hop check
+left a vote below the margin out of the window's net for that update; the
+rule taken counts every vote there, as the logic does.
 
 The tracking gains alone, with no margin, gave the dither and tolerance
 below (codes, UIpp; gears of 24, 9 and 15 word clocks, kp_acq_shift 0).
@@ -227,16 +228,16 @@ below (codes, UIpp; gears of 24, 9 and 15 word clocks, kp_acq_shift 0).
 | none | 4, 9 | 3.02, 0.25 | 3.26, 0.281 | | 4.11, 0.281 |
 
 No pair of gains met 4 codes at ff_cold and 0.3 UIpp together. At ff_cold
-the code band includes about 2 codes of the interpolator's nonlinearity,
-but the band of the sampling instant itself, read from the front end's
-instants, was as wide (4.7 and 5.2 codes at kp_track_shift 3 and ki_shift
-9), so the dither there is the loop's own. Near lock the early and late
-counts of a word nearly balance, because the edges of the pattern spread
-over a few codes, and a bang-bang step on every such word walks the phase
-and the integral about. A margin on the votes, so that a word steps only
-when its early and late counts differ by at least the margin, was tried
-next. Applied in track only it gave the dither and tolerance below (codes,
-UIpp; gears of 24, 9 and 15).
+the code band includes about 2 codes of the interpolator's nonlinearity, but
+the band of the sampling instant itself, read from the front end's instants,
+was as wide (4.7 and 5.2 codes at kp_track_shift 3 and ki_shift 9), so the
+dither there is the loop's own. Near lock the early and late counts of a
+word nearly balance, because the edges of the pattern spread over a few
+codes, and a bang-bang step on every such word walks the phase and the
+integral about. A margin on the votes, so that a word steps only when its
+early and late counts differ by at least the margin, was tried next. Applied
+in track only it gave the dither and tolerance below (codes, UIpp; gears of
+24, 9 and 15).
 
 | Rule | kp_track_shift, ki_shift | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -250,14 +251,14 @@ UIpp; gears of 24, 9 and 15).
 
 A margin of 4 brought the dither within 4 codes at every corner with the
 tolerance kept, but relock rose to 63, 79, 78 and 81 word clocks at
-kp_track_shift 3 and ki_shift 9 (75, 78, 80 and 78 at ki_shift 10). The relock band
-is the tracking band widened by a code each way, so a smaller dither also
-narrows the band that the wake must enter, and the acquire gears, which had
-no margin, settled the loop where the votes balance and then handed it to
-a track loop that rests anywhere within its margin. The margin was then
-applied from a gear on, and the gear lengths were varied within the wake
-budget (Lane logic, section 2). The relock and dither below (word clocks,
-codes) are with kp_track_shift 3 and ki_shift 9.
+kp_track_shift 3 and ki_shift 9 (75, 78, 80 and 78 at ki_shift 10). The
+relock band is the tracking band widened by a code each way, so a smaller
+dither also narrows the band that the wake must enter, and the acquire
+gears, which had no margin, settled the loop where the votes balance and
+then handed it to a track loop that rests anywhere within its margin. The
+margin was then applied from a gear on, and the gear lengths were varied
+within the wake budget (Lane logic, section 2). The relock and dither below
+(word clocks, codes) are with kp_track_shift 3 and ki_shift 9.
 
 | Rule | Gears | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -288,15 +289,15 @@ relocked within 56. Shorter coarse gears helped some corners and hurt
 others, because the worst case moves between the far wakes that need the
 coarse pull-in and the near wakes that it overshoots by the loop latency.
 
-Two rules that keep a step on weak votes were also tried with
-kp_track_shift 3 and ki_shift 9 and gears of 24, 9 and 15. A weak vote
-(early and late counts within 4 of each other) taking half the step gave
-59, 63 and 68 word clocks at tt, ss_hot and ff_cold with 3.48, 3.29 and
-4.58 codes, and 58, 59 and 60 with 3.02, 3.13 and 3.81 codes when weak
-votes left the integral alone (kp_track_shift 2 gave 57, 61, 72 and 3.71,
-3.41, 5.34). A weak vote halving a whole-code step and dropping a smaller
-one gave 59, 59, 60 and 113 word clocks at tt, ss_hot, ss_cold and ff_cold
-(gears 20, 13 and 15: 57, 58, 62 and 71).
+Two rules that keep a step on weak votes were also tried with kp_track_shift
+3 and ki_shift 9 and gears of 24, 9 and 15. A weak vote (early and late
+counts within 4 of each other) taking half the step gave 59, 63 and 68 word
+clocks at tt, ss_hot and ff_cold with 3.48, 3.29 and 4.58 codes, and 58, 59
+and 60 with 3.02, 3.13 and 3.81 codes when weak votes left the integral
+alone (kp_track_shift 2 gave 57, 61, 72 and 3.71, 3.41, 5.34). A weak vote
+halving a whole-code step and dropping a smaller one gave 59, 59, 60 and 113
+word clocks at tt, ss_hot, ss_cold and ff_cold (gears 20, 13 and 15: 57, 58,
+62 and 71).
 
 The margin was then put into the model as the logic has it, a function of
 kp_shift so that the bench's reference can check it: 4 votes for any step
@@ -319,10 +320,9 @@ tolerance below (word clocks, codes, UIpp) are from that model with gears of
 ki_shift 9 with one margin of 4 gave the best relock, but it changes the
 reset value of GAINS, which the logic bench's register case reads back as
 0x830, so the reset gains were kept (kp_acq_shift 0, kp_track_shift 3,
-ki_shift 8) and the integral was given its own margin of 5, which halves
-its steps near lock much as ki_shift 9 does. A proportional margin of 4
-from kp_shift 1, an integral margin of 5 and gears of 21, 12 and 15 were
-taken.
+ki_shift 8) and the integral was given its own margin of 5, which halves its
+steps near lock much as ki_shift 9 does. A proportional margin of 4 from
+kp_shift 1, an integral margin of 5 and gears of 21, 12 and 15 were taken.
 
 The model bench then gave the figures below on this revision (runs
 final-model-tt, final-model-ss_hot, final-model-ss_cold and
@@ -342,6 +342,6 @@ runs, every loop figure from the model).
 
 The worst cases are near wakes that the coarse gear overshoots by the loop
 latency (+300 ppm after 150 word clocks of idle at tt and ff_cold, -300 ppm
-after 104 word clocks with the far end at 0.4 UI at ss_hot and ss_cold),
-not anti-lock wakes. The jitter tolerance fell from 0.375 to 0.406 UIpp to
-0.344 to 0.375 UIpp, still above the stretch row's 0.3.
+after 104 word clocks with the far end at 0.4 UI at ss_hot and ss_cold), not
+anti-lock wakes. The jitter tolerance fell from 0.375 to 0.406 UIpp to 0.344
+to 0.375 UIpp, still above the stretch row's 0.3.
