@@ -202,8 +202,7 @@ word clocks of relock at tt, ss_hot and ss_cold and 4.38, 4.20, 4.17 and
 5.57 codes of dither at the four corners, close to the CI run of commit
 92d418a (57, 61, 57 and 58 word clocks, 4.45, 4.16, 4.42 and 5.57 codes).
 The dither stayed above the plan's 4 codes at every corner but ss_cold, and
-the relock figures were above the wake budget's 56 word clocks at tt and
-ss_hot.
+relock left only 4 to 8 word clocks of the specification's 64.
 
 Every trial below is from the model loop in Python with the block parameters
 saved by the model bench runs model-tt, model-ss_hot, model-ss_cold and
