@@ -10,9 +10,9 @@ module cdr_filter (
   input  logic [4:0]  mismatch_count,
   input  logic        acquire,
   input  logic [1:0]  acquire_step,
-  input  logic [3:0]  kp_acq_shift,
-  input  logic [3:0]  kp_track_shift,
-  input  logic [3:0]  ki_shift,
+  input  logic [12:0] kp_acq_gain,
+  input  logic [12:0] kp_track_gain,
+  input  logic [12:0] ki_gain,
   input  logic [5:0]  hop_threshold,
   input  logic        freeze,
   input  logic        override_enable,
@@ -31,7 +31,6 @@ module cdr_filter (
   localparam logic signed [4:0]   HOP_NET_LIMIT   = 5'sd3;
   localparam int                  GEARS           = 5;
   localparam logic [5:0]          VOTE_MARGIN     = 6'd4;
-  localparam logic [4:0]          MARGIN_SHIFT    = 5'd1;
   localparam logic [5:0]          INTEGRAL_MARGIN = 6'd5;
   localparam int                  TIE             = 0;
   localparam int                  HIGH            = 1;
@@ -66,7 +65,6 @@ module cdr_filter (
   logic [5:0]         code_now, code_next, code_last;
   logic signed [15:0] integral_next;
   logic [12:0]        gain [GEARS];
-  logic [12:0]        acquire_gain, ki_gain;
   logic [GEARS-1:0]   gear, full_gain;
   logic               integral_negative, integral_positive, up_clamped, down_clamped;
   logic               early_vote, late_vote, early_strong, late_strong, early_step, late_step;
@@ -109,22 +107,15 @@ module cdr_filter (
   // Gains
   // ---------------------------------------------------------------------------
 
-  // A shift beyond 12 gives no gain
-  function automatic logic [12:0] one_code_shifted(input logic [4:0] shift);
-    return shift > 5'd12 ? 13'd0 : 13'd4096 >> shift;
-  endfunction
-
-  // Each acquire gear halves the gain of the one before, so the gears' gains
-  // are wires of one decode. The sums of every gear are formed in parallel
-  // and the gear only selects among them.
-  assign acquire_gain = one_code_shifted(5'(kp_acq_shift));
+  // The gains come decoded from the settings registers. Each acquire gear
+  // halves the gain of the one before, so the gears' gains are wires, and
+  // the sums of every gear are formed in parallel for the gear to select.
   for (genvar g = 0; g < GEARS - 1; g++) begin : acquire_gains
-    assign gain[g] = acquire_gain >> g;
+    assign gain[g] = kp_acq_gain >> g;
   end
-  assign gain[GEARS-1] = one_code_shifted(5'(kp_track_shift));
+  assign gain[GEARS-1] = kp_track_gain;
 
-  assign ki_gain = one_code_shifted(5'(ki_shift));
-  assign gear    = acquire ? GEARS'(1) << acquire_step : GEARS'(1) << (GEARS - 1);
+  assign gear = acquire ? GEARS'(1) << acquire_step : GEARS'(1) << (GEARS - 1);
 
   // ---------------------------------------------------------------------------
   // Candidate sums
@@ -219,11 +210,8 @@ module cdr_filter (
   // A step under a whole code needs a vote of at least VOTE_MARGIN either
   // way, and an integral step one of INTEGRAL_MARGIN. A word of nearly
   // balanced votes then leaves the phase and the integral alone, which
-  // holds the tracking dither down.
-  always_comb begin
-    for (int g = 0; g < GEARS - 1; g++) margin_gear[g] = 5'(kp_acq_shift) + 5'(g) >= MARGIN_SHIFT;
-    margin_gear[GEARS-1] = 5'(kp_track_shift) >= MARGIN_SHIFT;
-  end
+  // holds the tracking dither down. A whole-code gain steps on any vote.
+  assign margin_gear = ~full_gain;
 
   assign early_step = |(gear & margin_gear) ? early_strong : early_vote;
   assign late_step  = |(gear & margin_gear) ? late_strong : late_vote;

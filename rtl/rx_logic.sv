@@ -59,7 +59,11 @@ module rx_logic (
   logic signed [15:0] integral;
   logic        freeze, freeze_ack, acquire;
   logic [1:0]  acquire_step;
+  // The loop takes the decoded gains; the shifts stay visible to the bench.
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [3:0]  kp_acq_shift, kp_track_shift, ki_shift;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [12:0] kp_acq_gain, kp_track_gain, ki_gain;
   logic [5:0]  hop_threshold;
   logic        override_enable, pattern, clear_errors, lock;
   logic [5:0]  override_code;
@@ -92,9 +96,9 @@ module rx_logic (
     .mismatch_count  (mismatch_count),
     .acquire         (acquire),
     .acquire_step    (acquire_step),
-    .kp_acq_shift    (kp_acq_shift),
-    .kp_track_shift  (kp_track_shift),
-    .ki_shift        (ki_shift),
+    .kp_acq_gain     (kp_acq_gain),
+    .kp_track_gain   (kp_track_gain),
+    .ki_gain         (ki_gain),
     .hop_threshold   (hop_threshold),
     .freeze          (freeze),
     .override_enable (override_enable),
@@ -205,6 +209,9 @@ module rx_logic (
     .kp_acq_shift      (kp_acq_shift),
     .kp_track_shift    (kp_track_shift),
     .ki_shift          (ki_shift),
+    .kp_acq_gain       (kp_acq_gain),
+    .kp_track_gain     (kp_track_gain),
+    .ki_gain           (ki_gain),
     .hop_threshold     (hop_threshold),
     .override_enable   (override_enable),
     .override_code     (override_code),

@@ -40,6 +40,9 @@ module rx_regs (
   output logic [3:0]  kp_acq_shift,
   output logic [3:0]  kp_track_shift,
   output logic [3:0]  ki_shift,
+  output logic [12:0] kp_acq_gain,
+  output logic [12:0] kp_track_gain,
+  output logic [12:0] ki_gain,
   output logic [5:0]  hop_threshold,
   output logic        override_enable,
   output logic [5:0]  override_code,
@@ -93,6 +96,23 @@ module rx_regs (
   // kp_acq_shift 0, kp_track_shift 3, ki_shift 8, hop at 2 mismatches,
   // no override, PRBS7
   localparam settings_t SETTINGS_RESET = {4'd0, 4'd3, 4'd8, 6'd2, 1'b0, 6'd0, 1'b0, 1'b0};
+
+  // The loop takes its gains decoded, one code shifted right, so that no
+  // shift lies in its update path. A shift beyond 12 gives no gain.
+  typedef struct packed {
+    logic [12:0] kp_acq_gain;
+    logic [12:0] kp_track_gain;
+    logic [12:0] ki_gain;
+  } gains_t;
+
+  function automatic logic [12:0] one_code_shifted(input logic [3:0] shift);
+    return shift > 4'd12 ? 13'd0 : 13'd4096 >> shift;
+  endfunction
+
+  function automatic gains_t gains_of(input logic [3:0] kp_acq, input logic [3:0] kp_track,
+                                      input logic [3:0] ki);
+    return {one_code_shifted(kp_acq), one_code_shifted(kp_track), one_code_shifted(ki)};
+  endfunction
 
   settings_t  settings;
   logic       trim_override_enable;
@@ -175,6 +195,14 @@ module rx_regs (
   // The shadow changes only after the word side has taken the last copy, so
   // it is quiet whenever the word side samples it.
   settings_t settings_shadow, settings_word;
+  gains_t    gains_word;
+
+  // Icarus reads no member of a parameter, so the reset gains come from a wire
+  /* verilator lint_off UNUSEDSIGNAL */
+  settings_t settings_reset;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign settings_reset = SETTINGS_RESET;
   logic      settings_request, settings_acknowledge;
   logic      settings_request_word, settings_acknowledge_ref;
 
@@ -199,14 +227,17 @@ module rx_regs (
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin
       settings_word        <= SETTINGS_RESET;
+      gains_word           <= gains_of(settings_reset.kp_acq_shift, settings_reset.kp_track_shift, settings_reset.ki_shift);
       settings_acknowledge <= 1'b0;
       clear_errors         <= 1'b0;
     end else if (settings_load) begin
       settings_word        <= settings_release;
+      gains_word           <= gains_of(settings_release.kp_acq_shift, settings_release.kp_track_shift, settings_release.ki_shift);
       settings_acknowledge <= settings_request_word;
       clear_errors         <= settings_release.clear_toggle != settings_word.clear_toggle;
     end else if (settings_request_word != settings_acknowledge) begin
       settings_word        <= settings_shadow;
+      gains_word           <= gains_of(settings_shadow.kp_acq_shift, settings_shadow.kp_track_shift, settings_shadow.ki_shift);
       settings_acknowledge <= settings_request_word;
       clear_errors         <= settings_shadow.clear_toggle != settings_word.clear_toggle;
     end else begin
@@ -217,6 +248,9 @@ module rx_regs (
   assign kp_acq_shift    = settings_word.kp_acq_shift;
   assign kp_track_shift  = settings_word.kp_track_shift;
   assign ki_shift        = settings_word.ki_shift;
+  assign kp_acq_gain     = gains_word.kp_acq_gain;
+  assign kp_track_gain   = gains_word.kp_track_gain;
+  assign ki_gain         = gains_word.ki_gain;
   assign hop_threshold   = settings_word.hop_threshold;
   assign override_enable = settings_word.override_enable;
   assign override_code   = settings_word.override_code;
