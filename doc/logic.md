@@ -52,9 +52,9 @@ so code_i moves at most one step an update. The phase takes the integral from be
 
 The margins keep a word whose votes nearly balance from moving the phase or the integral. In track the loop then rests within the spread of the edge crossings instead of stepping on every word, and the integral stops hunting on such words. The whole-code step of the coarse gear at reset keeps a margin of 1, so pull-in from far off is unchanged. The note on relock acquisition gives the figures of the rules and gains tried.
 
-The update adds no word of latency. Every candidate is formed in parallel from registers and the static settings: the fraction plus the integral for a tie, the same plus and minus the gain of each of the five gears (kp_acq_shift + 0 to 3, and kp_track_shift), and the fraction plus and minus 4095 for a clamped whole-code step. Each is a 15-bit sum of one carry-save level and a Kogge-Stone carry tree whose levels are kept wires, so that technology mapping cannot fold it back into a carry chain. The carry of the sum, -1, 0 or +1, picks the code from code - 1, code and code + 1, which come from the code register. The gear, the counts' compares and the hop then only select among the candidates. The gains are decoded from the shift settings in the same word clock rather than registered, because a registered gain would apply a GAINS write made while the loop runs one update late, which the logic bench's scoreboard rejects (case 4 writes kp_track_shift in track).
+The update adds no word of latency. Every candidate is formed in parallel from registers: the fraction plus the integral for a tie, the same plus and minus the gain of each of the five gears (4096 >> (kp_acq_shift + 0 to 3), and 4096 >> kp_track_shift), and the fraction plus and minus 4095 for a clamped whole-code step. Each is a 15-bit sum of one carry-save level and a Kogge-Stone carry tree whose levels are kept wires, so that technology mapping cannot fold it back into a carry chain. The carry of the sum, -1, 0 or +1, picks the code from code - 1, code and code + 1, which come from the code register. The gear, the counts' compares and the hop then only select among the candidates. rx_regs decodes the gains (4096 >> kp_acq_shift, 4096 >> kp_track_shift and 4096 >> ki_shift, zero beyond a shift of 12) into clk_word registers loaded on the same edge as the shifts themselves, so no shift lies in the update path and a GAINS write made while the loop runs still reaches the next update (case 4 writes kp_track_shift in track). A gain register inside cdr_filter would have applied that write one update late. The acquire gears' gains are the first gain shifted by 1 to 3, which costs only wires, and a gear keeps the margin of 1 exactly when its gain is a whole code.
 
-`make timing` (section 9) gave cdr_filter a worst setup slack of -0.335 ns on clk_word at the slow library on this revision, at six of the phase register's code bits (phase[17:12], -0.126 to -0.335 ns), so these paths do not close yet. The integral endpoints have +0.043 ns, and every other clk_word endpoint of rx_logic is positive. The worst path runs from kp_acq_shift through the gain decode, the carry-save level, the carry tree of a candidate sum and the selection of the code by its carry. The fast library gives +5.46 ns of setup slack. The note on slow-corner timing of cdr_filter gives the structures tried.
+`make timing` (section 9) gives cdr_filter a worst setup slack of +0.291 ns on clk_word at the slow library with the 5 % derate at commit 784bd00, at phase[13]. The worst path runs from the phase register's fraction through the carry-save level, the carry tree of a candidate sum and the selection of the code by its carry. With the gains decoded inside cdr_filter from the shift settings (commit c00d0d1) it was -0.335 ns, at six of the phase register's code bits, and that path began at kp_acq_shift. The note on slow-corner timing of cdr_filter gives the structures tried.
 
 While acquire is high, cdr_filter also sums over windows of 8 updates the mismatch counts (window_sum) and the votes (window_net, +1 for each early vote and -1 for each late one). An update at which the window's mismatches reach hop_threshold while its votes, its own included, add to at most 3 either way hops: it adds 16 codes (half a UI) to the phase in place of its vote, as below.
 
@@ -324,36 +324,38 @@ The flow is run with SYNTH_ARGS = -noabc and ADDER_MAP_FILE empty. The four sett
 | none | run | 4539 | -10.107 ns | 1.105 ns (ee_vote) | 1.753 ns | 1.746 ns |
 | none | -noabc (kept) | 4510 | -10.927 ns | 1.108 ns (ee_vote) | 3.711 ns | 2.364 ns |
 
+These four were run before cdr_filter was restructured (commit c30c679), so its -10.927 ns is that of the first loop filter.
+
 The whole design is flattened and mapped in one ABC run, so a change in one module moves the worst slack of the others. During this work the worst pi_code endpoint moved from 0.73 to 0.04 ns when only prbs_check changed, and a margin below about 1 ns is therefore no guarantee.
 
 ### 9.2 Slack before and after
 
-The RTL before is that of commit 4a848e7 with the clock buffer added (commit cc30cb7), timed by `make timing ADDER_MAP_FILE=` on a copy of that commit so that both use the settings of section 9.1. The RTL after is this revision, timed by `make timing`. Both are the synthesised netlist with ideal clocks, not a placed or extracted layout. The slack of each clock is given below.
+The RTL before is that of commit 4a848e7 with the clock buffer added (commit cc30cb7), timed by `make timing ADDER_MAP_FILE=` on a copy of that commit so that both use the settings of section 9.1. The RTL after is that of commit 784bd00, timed by `make timing`. Both are the synthesised netlist with ideal clocks, not a placed or extracted layout. The slack of each clock is given below.
 
 | Clock | Corner | Before | After | Worst endpoint after |
 |---|---|---|---|---|
 | clk_250 | slow, setup | 0.916 ns | 0.916 ns | gearbox.joined_data[11] |
-| clk_word | slow, setup | -9.361 ns | -10.927 ns | filter.phase[17] |
-| clk_ref | slow, setup | -1.359 ns | 2.364 ns | registers.trim_override[1] |
+| clk_word | slow, setup | -9.361 ns | 0.291 ns | filter.phase[13] |
+| clk_ref | slow, setup | -1.359 ns | 2.042 ns | registers.cal_settle[6] |
 | clk_250 | fast, setup and hold | 2.775 and 0.195 ns | 2.775 and 0.195 ns | |
-| clk_word | fast, setup and hold | 2.778 and 0.195 ns | 2.387 and 0.195 ns | |
-| clk_ref | fast, setup and hold | 4.585 and 0.195 ns | 4.845 and 0.195 ns | |
+| clk_word | fast, setup and hold | 2.778 and 0.195 ns | 3.695 and 0.195 ns | |
+| clk_ref | fast, setup and hold | 4.585 and 0.195 ns | 4.729 and 0.195 ns | |
 
-The netlist before has 4294 cells and 593 flops, and after 4510 cells and 680 flops. cdr_filter still fails on clk_word, and its restructuring is separate work. The worst setup endpoint of each instance at the slow corner is listed below.
+The netlist before has 4294 cells and 593 flops, and after 8786 cells and 735 flops, most of the growth in cdr_filter's parallel candidate sums. The worst setup endpoint of each instance at the slow corner is listed below.
 
 | Instance | Clock | Before | After | Change |
 |---|---|---|---|---|
-| filter (cdr_filter) | clk_word | -9.361 ns | -10.927 ns | none |
-| interpolator (pi_code) | clk_word | -5.130 ns | 1.433 ns | section 1.3 |
-| prbs (prbs_check) | clk_word | -5.034 ns | 1.514 ns | section 1.4 |
-| vote (ee_vote) | clk_word | -1.042 ns | 1.108 ns | flags of each bit counted in trees of pairs |
+| filter (cdr_filter) | clk_word | -9.361 ns | 0.291 ns | candidate sums in parallel, gains decoded in rx_regs, section 1.2 |
+| interpolator (pi_code) | clk_word | -5.130 ns | 1.260 ns | section 1.3 |
+| prbs (prbs_check) | clk_word | -5.034 ns | 1.544 ns | section 1.4 |
+| vote (ee_vote) | clk_word | -1.042 ns | 1.157 ns | flags of each bit counted in trees of pairs |
 | gearbox (rx_gearbox) | clk_word | 2.947 ns | 2.947 ns | clock buffer |
 | gearbox (rx_gearbox) | clk_250 | 0.916 ns | 0.916 ns | none |
-| calibration (term_cal) | clk_ref | -1.359 ns | 3.711 ns | time-out counted down, section 1.5 |
-| registers (rx_regs) | clk_ref | 1.331 ns | 2.364 ns | none |
-| sequencer (rx_seq) | clk_ref | 2.332 ns | 2.668 ns | none |
+| calibration (term_cal) | clk_ref | -1.359 ns | 3.386 ns | time-out counted down, section 1.5 |
+| registers (rx_regs) | clk_ref | 1.331 ns | 2.042 ns | release copy of the settings, section 2.2 |
+| sequencer (rx_seq) | clk_ref | 2.332 ns | 3.089 ns | handshake time-outs, section 2.1 |
 
-ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to the loop. The recovery checks of the resets fail by 11.082 ns at the slow corner and by 0.462 ns at the fast corner at filter.hold[0] (by 6.995 ns and not at all before). The synchronised word reset drives 393 reset pins from one flop with no buffer, which gives it a slew of 17 ns and a delay of 13 ns at the slow corner. The flow's design repair buffers such a net, so the estimate does not judge it.
+ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to the loop. The recovery checks of the resets fail by 12.227 ns at the slow corner and by 0.968 ns at the fast corner at filter.hold[0] (by 6.995 ns and not at all before). The synchronised word reset drives several hundred reset pins from one flop with no buffer, which gives it a slew of 17 ns and a delay of 13 ns at the slow corner. The flow's design repair buffers such a net, so the estimate does not judge it.
 
 ## 10. Planted faults
 

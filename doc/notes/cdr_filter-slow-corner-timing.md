@@ -61,10 +61,13 @@ At commit eec230a the integral endpoints had -1.30 ns, and at c9d1f76
 0.8 ns either way, because the whole design is mapped in one ABC run, so
 the rows below the merge are not a ranking of the structures.
 
-Not fixed in this revision: six code bits of the phase register,
-phase[17:12], keep -0.126 to -0.335 ns (make timing on this revision). The
-worst path runs from kp_acq_shift through the gain decode, the carry-save
-level, the carry tree and the selection of the code by the carry. Gains
-decoded and registered a word ahead would remove the decode from the path
-without the lag, but that needs the coming word's gear from rx_seq and the
-settings' load strobe from rx_regs.
+At commit c00d0d1 six code bits of the phase register, phase[17:12], kept
+-0.126 to -0.335 ns, on a path from kp_acq_shift through the gain decode,
+the carry-save level, the carry tree and the selection of the code by the
+carry. The fix moves the decode into rx_regs: the gains are clk_word
+registers loaded on the same edge as the shifts, from the same release copy
+or handshake shadow, so a GAINS write made while the loop runs still
+reaches the next update and the scoreboard finds no lag. `make timing` at
+commit 784bd00 gives +0.291 ns at phase[13], the worst path now starting at
+the phase register's fraction, and the logic bench passes with 0 failures in
+15 cases.
