@@ -93,7 +93,7 @@ Cycle k of the local clock starts at k times 1 ns times (1 + ppm 10^-6) on the f
 
 ### 7.2 Logic
 
-`Loop` follows the registers of the logic (ee_vote, cdr_filter and pi_code, described in Lane logic, section 1.2) word for word, so the logic bench can compare code trajectories with it. At step n the front end is given the lines held before clock edge n and returns word n. At that edge ee_vote registers the counts of word n-1 with the previous word's d[15] and e[15], cdr_filter updates with the counts of word n-2, and each slice of pi_code steps toward the code_i registered at edge n-1 (the Q slice toward code_i + 16). The votes and mismatch count, the proportional and integral arithmetic in 2^-12 code, the clamps of the integral (2047) and the step (4095), the acquire gears with the integral held, the anti-lock hop with its window, net-vote limit and hold, freeze, code override and pi_code's one line per update are those of the RTL, including the case halfway through a boundary step where the shorter way turns round and the lines go back to the applied code. Every step records code_i, both applied codes, the lines, the counts, whether the update hopped and the data errors against the bits sent.
+`Loop` follows the registers of the logic (ee_vote, cdr_filter and pi_code, described in Lane logic, section 1.2) word for word, so the logic bench can compare code trajectories with it. At step n the front end is given the lines held before clock edge n and returns word n. At that edge ee_vote registers the counts of word n-1 with the previous word's d[15] and e[15], cdr_filter updates with the counts of word n-2, and each slice of pi_code steps toward the code_i registered at edge n-1 (the Q slice toward code_i + 16). The votes and mismatch count, the vote margins (early and late counts must differ by 4 for a step under a whole code and by 5 for an integral step), the proportional and integral arithmetic in 2^-12 code with the phase taking the integral from before the update, the clamps of the integral (2047) and the step (4095), the acquire gears with the integral held, the anti-lock hop with its window, net-vote limit and hold, freeze, code override and pi_code's one line per update are those of the RTL, including the case halfway through a boundary step where the shorter way turns round and the lines go back to the applied code. Every step records code_i, both applied codes, the lines, the counts, whether the update hopped and the data errors against the bits sent.
 
 ### 7.3 Sequencer timing
 
@@ -102,11 +102,11 @@ The model counts clk_ref cycles as word clocks, because both run at 125 MHz, and
 | Step | Word clocks |
 |---|---|
 | wake settle, clock stopped | 16 |
-| freeze release through the synchroniser, then the hold | 3 and 3 |
-| coarse acquire, one code a word, integral held | 24 |
-| medium acquire, half a code a word, integral held | 9 |
+| freeze release through the synchroniser, then the hold (the loop latency of 5 words less 2) | 3 and 3 |
+| coarse acquire, one code a word, integral held | 21 |
+| medium acquire, half a code a word, integral held | 12 |
 | fine acquire, a quarter code a word, integral held | 15 |
-| anti-lock hop in any acquire gear, 16 codes, then the vote held | 22 |
+| anti-lock hop in any acquire gear, 16 codes, then the vote held (17 walk updates and the latency of 5 words) | 22 |
 | track, 1/8 code a word and 1/256 code a word of integral per vote | from then on |
 | idle entry: freeze request through the synchroniser, then frozen until the acknowledge returns | 3 and 3 |
 
