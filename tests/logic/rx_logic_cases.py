@@ -335,16 +335,7 @@ async def idle_and_wake(bench, checks, control, label, idle_words=IDLE_WORDS, ch
     # Relocked from the word after which the checker stays locked and the
     # received words break the pattern no more.
     await bench.words(250)
-    window = edges[restart:]
-    monitor = reference.PrbsMonitor("prbs31")
-    flags = [max(monitor.word(reference_bits(edge.word_data)), 0) for edge in window]
-    relock = len(window)
-    for position in range(len(window) - 1, -1, -1):
-        if flags[position] or not window[position].lock:
-            break
-        relock = position
-    checks.check(relock < len(window) - 100, f"{label}: settles with at least 100 clean word clocks after")
-    relock_words = (window[relock].time - wake_time) / WORD_PS if relock < len(window) else None
+    relock_words = relock_after(bench, checks, label, restart, wake_time)
     if check_relock and relock_words is not None:
         checks.check(relock_words <= RELOCK_BOUND,
                      f"{label}: relock {relock_words:.1f} word clocks after the wake request, bound {RELOCK_BOUND}")
