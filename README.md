@@ -40,9 +40,8 @@ them are designed and measured rather than assumed ideal.
 ## 2. Results
 
 The figures below come from one CI run of `signoff run signoff/lane.toml` on a
-clean clone of commit faf70e4, whose figures a second CI run on a clean
-clone of commit 92d418a repeated (40.6 minutes of wall time on eight cores:
-31.1 of them the benches and 9.1 the planted faults), at the corners tt (1.80 V, 27 C), ss_hot
+clean clone of commit c44baaf (36.1 minutes of wall time on eight cores:
+27.6 of them the benches and 7.9 the planted faults), at the corners tt (1.80 V, 27 C), ss_hot
 (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
 Circuit figures are from the schematics with estimated wire loads; no layout
 is drawn or extracted yet. Model figures come from the Python model, whose
@@ -71,12 +70,14 @@ the same corner. Logic figures come from the RTL in Icarus.
 | Model rms error (own row) | at most 60 mV | 26.9 (tt), 26.6 (ss_hot), 33.3 (ss_cold), 27.1 mV (ff_cold) | model against schematic, lane | met |
 | Model data phase (own row) | at most 15.6 ps | 5.8 (tt), 1.4 (ss_hot), 2.7 (ss_cold), 3.3 ps (ff_cold) | model against schematic, lane | met |
 | Tracking 300 ppm either way | 0 errors, at least 200000 bits | 0 errors in 204800 bits at each corner | model, model, 4 corners   | met    |
-| Relock from idle       | at most 64 word clocks | 57 (tt), 61 (ss_hot), 57 (ss_cold), 58 (ff_cold), with the anti-lock hop | model, model, 4 corners | met |
+| Relock from idle       | at most 64 word clocks | 55 (tt), 58 (ss_hot), 57 (ss_cold), 55 (ff_cold), with the anti-lock hop and vote margins | model, model, 4 corners | met |
 | Errors after relock    | 0              | 0 at each corner                                    | model, model, 4 corners         | met    |
-| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.375 (ss_cold) to 0.406 UIpp; error-rate estimate at most 1.3e-13, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
-| Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 11 cases; 0 unknown outputs | RTL, logic | met |
+| Tracking dither (own row) | at most 4 codes | 2.79 (tt), 2.36 (ss_hot), 2.65 (ss_cold), 3.81 (ff_cold), code-error band at 300 ppm | model, model, 4 corners | met |
+| Jitter tolerance at 1 MHz (stretch) | at least 0.3 UIpp | 0.344 (tt, ss_hot, ss_cold) and 0.375 UIpp (ff_cold), 40000 bits a step; error-rate estimate at most 5e-41, with 2 mV rms noise and 2 ps rms jitter assumed | model, model, 4 corners | met |
+| Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 15 cases; 0 unknown outputs | RTL, logic | met |
+| Logic timing estimate (design aid) | 8 ns for clk_word and clk_ref at ss_100C_1v60 with 5 % derate | +0.291 ns (clk_word), +2.042 ns (clk_ref) setup slack, synthesised netlist, ideal clocks (`make timing`, commit 784bd00) | synthesis, not in CI | met |
 | Logic flow slack and routing | at least 0 ns, 0 violations | not built                          | flow                            | pending |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 3.95 (ss_cold) to 4.47 (ss_hot) CPU s a simulated bit, 5.9 to 6.7 a compared bit; 24 to 25.5 minutes of wall time a corner, 19.6 to 20.6 of them the two runs side by side | lane, 4 corners | open |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 3.30 (ss_cold) to 3.83 (ss_hot) CPU s a simulated bit; 16.3 to 18.0 minutes of wall time a corner for the two runs side by side | lane, 4 corners | met |
 
 At each corner the lane bench first runs term_cal in d_cosim against the
 replica and comparator on transistors (trim codes 15 at tt, 25 at ss_hot, 22
@@ -86,7 +87,7 @@ four clocked slicers, which gave a delay of 9.2 to 14.9 ps and a gain of
 0.884 to 0.998 against the model's linear and DC prediction, the
 interpolator's phase table at the slicers' clock pins and each slicer's
 aperture, 38.1 ps for D0 at tt), and closes rx_logic in Icarus around that
-model. The loop locked within 7 word clocks of its first update at every
+model. The loop locked within 8 word clocks of its first update at every
 corner, at code_i 2 (tt), 58 (ss_hot), 56 (ss_cold) and 8 (ff_cold), the
 median over 256 tracking words. The transistor lane then runs as two runs
 of 192 bits side by side, each from a far end at rest. The second continues
@@ -162,13 +163,13 @@ Three planted faults, each a slip that a designer could make, are [[fault]]
 entries of the configuration. The sign-off applies each patch to a copy of the
 project, rebuilds what it touches and runs the row it names at every corner of
 that row, and the fault must turn the row from met to missed. The figures
-below are from the CI run of commit 92d418a, on the schematic or the RTL, and
+below are from the CI run of commit c44baaf, on the schematic or the RTL, and
 all three faults were caught.
 
 | Fault | Slip | Row | With the fault |
 |---|---|---|---|
-| pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 15 failed checks |
-| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 228 (ss_hot) to 23506 (ff_cold) errors in 204800 bits |
+| pi_code_sign_early | pi_code changes a sign line and a thermometer line in one update | logic_failures | 18 failed checks |
+| ctle_degeneration_resistor | the CTLE's DC degeneration resistor drawn 35 um long instead of 3.5 um | track_errors (model) | 232 to 24230 (ff_cold) errors in 204800 bits |
 | pad_diode_area | both pad ESD diodes given 400 instead of 40 of junction area | return_loss | 10.49 to 10.98 dB at every corner and temperature |
 
 ## 5. Layout of the repository

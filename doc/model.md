@@ -147,7 +147,7 @@ The bench `python3 -m bonedge.model` prints the figures below, each as `name = n
 
 ## 9. Results
 
-The figures below come from the model bench of one CI run of `signoff run signoff/lane.toml` on a clean clone of commit faf70e4, at the four corners side by side with the other benches, with blocks on the schematic and every figure but the trim code and the CTLE's large-signal fit from the model. The logic ran with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of section 7.3.
+The figures below come from the model bench of one CI run of `signoff run signoff/lane.toml` on a clean clone of commit c44baaf, at the four corners side by side with the other benches, with blocks on the schematic and every figure but the trim code and the CTLE's large-signal fit from the model. The trim code, fit, eyes, reflections and compression are the same as in the CI run of commit faf70e4. The logic ran with the vote margins, the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 7.2 and 7.3.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -158,21 +158,21 @@ The figures below come from the model bench of one CI run of `signoff run signof
 | peak-distortion eye at the lock point | 578 mV, 0.686 UI | 653 mV, 0.630 UI | 648 mV, 0.630 UI | 540 mV, 0.752 UI | 120 mV, 0.45 UI |
 | reflections | 12.2 mV | 15.1 mV | 16.3 mV | 11.7 mV | below 15 mV, target |
 | CTLE compression at the largest PRBS7 input | 0.61 dB (793 to 739 mV) | 1.95 dB (1048 to 837 mV) | 1.98 dB (1041 to 829 mV) | 0.59 dB (648 to 606 mV) | |
-| dither of code_i at 0 ppm, span over 2000 words | 2 codes | 3 codes | 3 codes | 3 codes | |
+| dither of code_i at 0 ppm, span over 2000 words | 2 codes | 1 code | 2 codes | 2 codes | |
 | tracking errors, bits | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0 in 204,800 | 0, at least 200,000 |
-| code-error band in track at 300 ppm | 4.45 codes | 4.16 codes | 4.42 codes | 5.57 codes | 4 codes, budget |
-| relock, worst of 50 cases | 57 word clocks | 61 word clocks | 57 word clocks | 58 word clocks | 64 |
-| cases with a hop after the wake | 12 | 13 | 15 | 9 | |
+| code-error band in track at 300 ppm | 2.79 codes | 2.36 codes | 2.65 codes | 3.81 codes | 4 codes, own row |
+| relock, worst of 50 cases | 55 word clocks | 58 word clocks | 57 word clocks | 55 word clocks | 64 |
+| cases with a hop after the wake | 10 | 11 | 11 | 8 | |
 | errors after relock | 0 | 0 | 0 | 0 | 0 |
-| jitter tolerance at 1 MHz | 0.406 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.375 UIpp (-300 ppm) | 0.406 UIpp (-300 ppm) | 0.3 UIpp, stretch |
-| error-rate estimate at the tolerated jitter | 2e-16 | 1e-13 | 9e-31 | 3e-29 | |
-| errors and estimate at 0.3 UIpp | 0, 10^-138 | 0, 10^-83 | 0, 10^-42 | 0, 10^-137 | |
+| jitter tolerance at 1 MHz | 0.344 UIpp (-300 ppm) | 0.344 UIpp (-300 ppm) | 0.344 UIpp (-300 ppm) | 0.375 UIpp (-300 ppm) | 0.3 UIpp, stretch |
+| error-rate estimate at the tolerated jitter | 5e-41 | 3e-75 | 4e-65 | 5e-83 | |
+| errors and estimate at 0.3 UIpp | 0, 10^-177 | 0, 10^-127 | 0, 10^-105 | 0, 10^-181 | |
 
 The lane bench of the same CI run compared the model's slicer input with the transistors' at the lane's own instants over 256 bits: the eye heights agree within 0.57 to 6.83 % (row model_agreement), the samples within 26.6 to 33.3 mV rms (own row model_rms_error) and the data sampling phase that the model's table and apertures give within 1.4 to 5.8 ps of the transistors' crossings (own row model_phase_error). Before the CTLE carried its large-signal delay and gain, the same comparison at ss_cold gave 21.8 % and 116.5 mV (note model-ctle-large-signal).
 
-The relock row is met at every corner, with 3 to 7 word clocks of margin. The worst case at ff_cold is the one that set 121 word clocks before the channel was refitted: a wake at +300 ppm after 3000 word clocks of idle with the far end at 0.4 UI, close to the anti-lock point, which takes no hop. With the refitted channel it settles at word clock 58, so the margin there rests on the eye's shape and not on the hop (note channel-precursor).
+The relock row is met at every corner with 6 to 9 word clocks of margin. The worst cases wake near a lock point at 300 ppm and take no hop; the anti-lock wakes hop and relock sooner. Every rule and gain setting tried is listed in the note on relock acquisition (doc/notes/cdr_filter-relock-acquisition.md).
 
-The tracking gains trade the dither against the jitter tolerance. kp_track_shift 4 and ki_shift 9 gave a band of 3.58 codes and 61 word clocks of relock at tt (run relock_tt_first), but 0.25 UIpp of tolerance, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word and 1/16 code a word of proportional gain cannot follow. kp_track_shift 3 and ki_shift 8 keep the tolerance above 0.3 UIpp. The dither budget of 4 codes is not reached at any corner (4.16 to 5.57 codes in the CI run above), and the gains are to be chosen again against tracking and jitter tolerance with the loop's pipelining.
+The tracking gains trade the dither against the jitter tolerance. Without vote margins, kp_track_shift 3 and ki_shift 8 gave a band of 4.16 to 5.57 codes (CI run of commit faf70e4), and kp_track_shift 4 with ki_shift 9 brought it to 3.58 codes at tt but dropped the tolerance to 0.25 UIpp, because at 1 MHz, 0.3 UIpp and 300 ppm the far end moves up to 0.39 codes a word. The margins keep the gains and the tolerance's headroom: a word whose early and late counts differ by less than 4 moves no phase and by less than 5 no integral, so the loop rests within the spread of the crossings in track, while a sinusoidal excursion still gives full votes. The tolerance fell from 0.375 to 0.406 UIpp to 0.344 to 0.375 UIpp.
 
 ## 10. Assumptions and limits
 
