@@ -274,7 +274,7 @@ The reset test starts rx_logic with every flop unknown and both clocks running, 
 
 ## 8. Results
 
-The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) of this revision, with the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took 23.7 CPU seconds.
+The figures below come from the logic bench (`signoff sim signoff/lane.toml logic --out build/sim/logic`, run logic) of commit 784bd00, with the vote margins, the acquire gears, the anti-lock hop, the word-clock hold and the tracking gains of sections 1.2 and 2, RTL in Icarus against the model's front end at its nominal parameters, with no noise, jitter or slicer offset beyond what that front end holds. The run took about 35 s of wall time.
 
 | Figure | Value |
 |---|---|
@@ -282,16 +282,16 @@ The figures below come from the logic bench (`signoff sim signoff/lane.toml logi
 | cases_run | 15 |
 | reset_unknown_outputs | 0 |
 | trim at 100 ohm | 15 |
-| locked code, bring-up | 55 |
-| word clocks from the first update to lock | 7 |
+| locked code, bring-up | 56 |
+| word clocks from the first update to lock | 8 |
 | bits compared after lock, bring-up | 24112 |
-| frequency offset tracked, +300 and -300 ppm cases | +299.9 and -299.9 ppm |
+| frequency offset tracked, +300 and -300 ppm cases | +299.1 and -299.9 ppm |
 | bits compared after lock, each tracking case | 41616 |
-| relock from the wake request, worst of 5 idle entries of case 4 | 30.7 word clocks |
+| relock from the wake request, worst of the idle entries of case 4 | 31.9 word clocks |
 | anti-lock wake of case 11: entries, hop after the release, relock | 1, at the first update, 40.6 word clocks |
 | words compared with the model loop, differing, cases 9 and 11 | 1201 and 251, 0 |
-| updates checked against the one-line rules | 12850 |
-| relock after an idle entry whose freeze timed out, case 13 | 30.2 word clocks |
+| updates checked against the one-line rules | 20694 |
+| relock after an idle entry whose freeze timed out, case 13 | 31.2 word clocks |
 | word clock of the first edge with settings written in idle, and of the first update, counted from the first word clock after the wake, case 14 | 3 and 6 (4 and 7 for settings written in bias settle at bring-up) |
 
 No bit error was seen after lock in these runs. They are too short to show a low error rate, and the model's front end carries no random noise or jitter.
@@ -359,7 +359,7 @@ ee_vote and pi_code keep their behaviour cycle for cycle, so no word is added to
 
 ## 10. Planted faults
 
-tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (the one-line rules broken 2052 times, pi_code against the loop contract in 13 cases, and the model loop differing in cases 9 and 11), with all 15 cases still running to their end. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
+tests/faults/pi_code_sign_early.patch makes pi_code take a boundary step in one update, changing the sign and the thermometer line together. In the CI run of commit c44baaf it turned the bench's failures from 0 to 18, with all 15 cases running to their end. The equivalence test of tests/test_pi_code_equivalence.py also applies the patch and requires pi_code to differ from its first form. The [[fault]] entry pi_code_sign_early in signoff/lane.toml expects the row logic_failures to fail.
 
 tests/faults/term_cal_read_wait.patch cuts term_cal's READ_WAIT from 2 to 0, so that each step of the search reads the comparator's decision of the step before. Applied to a copy of this revision, it turned the bench's failures from 0 to 18 (trim codes wrong in cases 1, 5, 6, 7 and 15, and the trims at the strobes of case 15 off the search from the second strobe on). tests/test_logic_read_wait.py runs case 15 on term_cal and on a copy with the patch, and expects it to pass and to fail.
 
