@@ -41,7 +41,9 @@ them are designed and measured rather than assumed ideal.
 
 The figures below come from one CI run of `signoff run signoff/lane.toml` on a
 clean clone of commit c44baaf (36.1 minutes of wall time on eight cores:
-27.6 of them the benches and 7.9 the planted faults), at the corners tt (1.80 V, 27 C), ss_hot
+27.6 of them the benches and 7.9 the planted faults), whose figures a second
+CI run on a clean clone of commit dc3afac repeated except for the lane's
+CPU (42.9 minutes), at the corners tt (1.80 V, 27 C), ss_hot
 (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
 Circuit figures are from the schematics with estimated wire loads; no layout
 is drawn or extracted yet. Model figures come from the Python model, whose
@@ -77,7 +79,7 @@ the same corner. Logic figures come from the RTL in Icarus.
 | Logic bench            | 0 failures, at least 9 cases, 0 unknowns after reset | 0 failures in 15 cases; 0 unknown outputs | RTL, logic | met |
 | Logic timing estimate (design aid) | 8 ns for clk_word and clk_ref at ss_100C_1v60 with 5 % derate | +0.291 ns (clk_word), +2.042 ns (clk_ref) setup slack, synthesised netlist, ideal clocks (`make timing`, commit 784bd00) | synthesis, not in CI | met |
 | Logic flow slack and routing | at least 0 ns, 0 violations | not built                          | flow                            | pending |
-| Lane cost (own figure) | 3.9 CPU s/bit budget | 3.30 (ss_cold) to 3.83 (ss_hot) CPU s a simulated bit; 16.3 to 18.0 minutes of wall time a corner for the two runs side by side | lane, 4 corners | met |
+| Lane cost (own figure) | 3.9 CPU s/bit budget | 3.30 (ss_cold) to 3.83 (ss_hot) CPU s a simulated bit in the CI run of c44baaf, 4.12 to 4.78 in that of dc3afac with the same deck; 16.3 to 22.2 minutes of wall time a corner for the two runs side by side | lane, 4 corners | open |
 
 At each corner the lane bench first runs term_cal in d_cosim against the
 replica and comparator on transistors (trim codes 15 at tt, 25 at ss_hot, 22
