@@ -71,3 +71,10 @@ reaches the next update and the scoreboard finds no lag. `make timing` at
 commit 784bd00 gives +0.291 ns at phase[13], the worst path now starting at
 the phase register's fraction, and the logic bench passes with 0 failures in
 15 cases.
+
+The margin is not robust to unrelated changes. Merging rx_regs' two
+settings loads into one branch with one gain decode, which leaves every
+register's function the same and passes the logic bench, gave -1.280 ns at
+phase[14] in `make timing` (clk_ref 1.641 ns), because the whole design is
+mapped in one pass. That rewrite was not kept. The flow bench, with its
+repair and resizing after placement, has to show the margin.
