@@ -14,7 +14,7 @@ CROSSED    := term rx_input ctle slicer clocking pi demux sampler
 CROSSINGS  := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low
 CROSS_JOBS ?= 3
 
-.PHONY: all setup tools xschem channel rtl timing lane test signoff pending reviews crossed plots cpu clean
+.PHONY: all setup tools xschem layout channel rtl timing lane test signoff pending reviews crossed plots cpu clean
 
 all: setup xschem channel rtl build/term_cal.vvp
 
@@ -49,6 +49,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@! grep -iE 'not found|error' build/xschem/$*.log || (rm -f $@; false)
 	@grep -q '^\*\*\.ends' $@ || (echo "$@: netlist cut short"; rm -f $@; false)
+
+# ------------------------------------------------------------------------------
+# Sampler bank layout
+# ------------------------------------------------------------------------------
+
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := strongarm_slicer cml_to_cmos sampler_bank
+LAYOUTS      := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+layout: $(LAYOUTS)
+
+# Each script draws one cell in build/layout and writes its .mag and GDS there.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$@: not written"; false; }
+
+build/layout/sampler_bank.gds: build/layout/strongarm_slicer.gds build/layout/cml_to_cmos.gds
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
