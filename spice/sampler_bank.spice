@@ -33,12 +33,6 @@ xbuf_e0_b ck_e0_b vss vss vdd vdd ck_e0   sky130_fd_sc_hd__inv_4
 xbuf_e1_a conv_e1 vss vss vdd vdd ck_e1_b sky130_fd_sc_hd__inv_2
 xbuf_e1_b ck_e1_b vss vss vdd vdd ck_e1   sky130_fd_sc_hd__inv_4
 
-* wire estimates, converter to slicer
-cw_d0 ck_d0 vss 5f
-cw_d1 ck_d1 vss 5f
-cw_e0 ck_e0 vss 5f
-cw_e1 ck_e1 vss 5f
-
 * ------------------------------------------------------------------------------
 * Clock copies for the demux and the logic
 * ------------------------------------------------------------------------------
