@@ -27,6 +27,8 @@ def main(gds, png):
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     view.load_layer_props(properties)
     view.max_hier()
+    view.set_config("grid-visible", "false")
+    view.set_config("background-color", "#ffffff")
 
     # hide every layer but the ones above
     layers = view.begin_layers()

@@ -130,18 +130,14 @@ proc pin_x {pins name} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {max($x2 - $x1, 0.2)}] $layer]
 }
 
-# Size from the full-width straps and the edge pins.
-proc leaf_size {pins} {
-    set width 0.0
-    set height 0.0
-    dict for {name pieces} $pins {
-        foreach piece $pieces {
-            lassign $piece layer x1 y1 x2 y2
-            set width  [expr {max($width, $x2)}]
-            set height [expr {max($height, $y2)}]
-        }
-    }
-    return [list [q $width] [q $height]]
+# Outline of a leaf, placed once at the origin of a scratch cell. The leaf's
+# origin is its lower-left corner.
+proc leaf_size {cell} {
+    load bank_scratch -force
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    lassign [box values] x1 y1 x2 y2
+    return [list [q [expr {$x2 / 200.0}]] [q [expr {$y2 / 200.0}]]]
 }
 
 # A wire on the pin's own layer from the pin across the edge, at least 0.2 um
@@ -169,8 +165,8 @@ proc pin_stub {pins name x0 y0 edge} {
 }
 
 # Leaf straps carried sideways into the gaps on their own layer, with a via
-# stack to the gap strap of their net.
-proc strap_out {pins name x0 y0 left_strap right_strap} {
+# stack to the gap strap of their net. The straps span the whole leaf width.
+proc strap_out {pins name x0 y0 width left_strap right_strap} {
     foreach piece [dict get $pins $name] {
         lassign $piece layer x1 y1 x2 y2
         set ya [expr {$y0 + $y1}]
@@ -181,8 +177,8 @@ proc strap_out {pins name x0 y0 left_strap right_strap} {
             set yb [expr {$middle + 0.15}]
         }
         set y [expr {($ya + $yb) / 2.0}]
-        rect $layer [expr {$left_strap - 0.25}] $ya [expr {$x0 + $x1 + 0.2}] $yb
-        rect $layer [expr {$x0 + $x2 - 0.2}] $ya [expr {$right_strap + 0.25}] $yb
+        rect $layer [expr {$left_strap - 0.25}] $ya [expr {$x0 + 0.2}] $yb
+        rect $layer [expr {$x0 + $width - 0.2}] $ya [expr {$right_strap + 0.25}] $yb
         stack $left_strap $y $layer metal4
         stack $right_strap $y $layer metal4
     }
@@ -194,8 +190,8 @@ proc strap_out {pins name x0 y0 left_strap right_strap} {
 
 set slicer_pins    [leaf_pins strongarm_slicer]
 set converter_pins [leaf_pins cml_to_cmos]
-lassign [leaf_size $slicer_pins] slicer_width slicer_height
-lassign [leaf_size $converter_pins] converter_width converter_height
+lassign [leaf_size strongarm_slicer] slicer_width slicer_height
+lassign [leaf_size cml_to_cmos] converter_width converter_height
 
 # Kit row, left to right: tap, clkbuf_4, inv_2, inv_4, tap
 set row_cells {
@@ -261,8 +257,10 @@ set columns {
     e1 piq_n piq_p {}
 }
 
+# Start from an empty cell, because load reads an old sampler_bank.mag
+file delete -force sampler_bank.mag
 load sampler_bank -force
-box 0 0 0 0
+box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
 # Columns
@@ -368,8 +366,9 @@ foreach {slot clock_p clock_n copy_out} $columns {
     foreach net {vdd vss} {
         set left  [expr {$left_gap + [set ${net}_strap_x]}]
         set right [expr {$right_gap + [set ${net}_strap_x]}]
-        strap_out $converter_pins $net $converter_x $converter_y $left $right
-        strap_out $slicer_pins $net $slicer_x $slicer_y $left $right
+        strap_out $converter_pins $net $converter_x $converter_y $converter_width \
+            $left $right
+        strap_out $slicer_pins $net $slicer_x $slicer_y $slicer_width $left $right
     }
     foreach {net y} [list vss $row_y vdd [expr {$row_y + $row_height}]] {
         set left  [expr {$left_gap + [set ${net}_strap_x]}]
