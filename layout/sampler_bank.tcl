@@ -389,8 +389,9 @@ foreach {slot clock_p clock_n copy_out} $columns {
 set line_left  0.3
 set line_right [expr {$bank_width - 0.3}]
 foreach {lines base} [list $bus_lines $bus_base $din_lines $din_base] {
-    foreach line $lines {
-        hwire metal3 [line_y $lines $line $base] $line_left $line_right $bus_width
+    for {set position 0} {$position < [llength $lines]} {incr position} {
+        set y [expr {$base + $position * $bus_pitch}]
+        hwire metal3 $y $line_left $line_right $bus_width
     }
 }
 
@@ -417,7 +418,7 @@ foreach line {din_p din_n} {
 # ------------------------------------------------------------------------------
 
 set grid_low  [expr {[line_y $bus_lines vss $bus_base] - $bus_width / 2.0}]
-set grid_high [expr {[line_y $din_lines vss $din_base] + 3 * $bus_pitch + $bus_width / 2.0}]
+set grid_high [expr {$din_base + 3 * $bus_pitch + $bus_width / 2.0}]
 for {set index 0} {$index <= 4} {incr index} {
     set left_gap [expr {$index * $pitch}]
     foreach net {vss vdd} {
@@ -426,12 +427,10 @@ for {set index 0} {$index <= 4} {incr index} {
     }
     set x [expr {$left_gap + $vss_strap_x}]
     foreach {lines base} [list $bus_lines $bus_base $din_lines $din_base] {
-        set position 0
-        foreach line $lines {
-            if {$line eq "vss"} {
+        for {set position 0} {$position < [llength $lines]} {incr position} {
+            if {[lindex $lines $position] eq "vss"} {
                 stack $x [expr {$base + $position * $bus_pitch}] metal3 metal4
             }
-            incr position
         }
     }
 }
