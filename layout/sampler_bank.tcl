@@ -53,8 +53,8 @@ array set cut_type {0 mcon 1 via1 2 via2 3 via3}
 
 proc stack {x y from to} {
     global levels cut_half pad_half cut_type
-    set low  [lsearch $levels $from]
-    set high [lsearch $levels $to]
+    set low  [expr {min([lsearch $levels $from], [lsearch $levels $to])}]
+    set high [expr {max([lsearch $levels $from], [lsearch $levels $to])}]
     for {set level [expr {max($low, 1)}]} {$level <= $high} {incr level} {
         set layer [lindex $levels $level]
         lassign $pad_half($layer) half_x half_y
