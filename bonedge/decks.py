@@ -89,8 +89,13 @@ class Setup:
 
     def includes(self, *names):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{self.levels[name]}"' for name in names]
+        lines += [f'.include "{self.levels[name]}"' for name in names if name not in self.drawn()]
         return "\n".join(lines)
+
+    def drawn(self):
+        """Levels that the netlist already defines, which are the drawn and extracted ones."""
+        text = self.netlist.read_text(errors="replace")
+        return {name for name in self.levels if re.search(rf"(?im)^\.subckt\s+{name}\s", text)}
 
 
 def _own_header(folder):

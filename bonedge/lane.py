@@ -428,6 +428,7 @@ def main(argv=None):
             return replot(arguments.from_run, arguments.plot)
         setup = Setup.from_environment(arguments)
         print(f"note: lane at {setup.corner} on transistors" + (f", behavioural {', '.join(arguments.behavioural)}" if arguments.behavioural else ""))
+        print(f"note: levels from extracted layout: {', '.join(sorted(setup.drawn())) or 'none'}")
 
         if arguments.trim is None:
             result = calibration.calibrate(setup)

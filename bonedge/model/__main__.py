@@ -207,6 +207,7 @@ def main(argv=None):
         else:
             setup = model_setup(arguments.corner)
             print(f"note: model at {setup.corner}, parameters from block simulations of this run on transistors")
+            print(f"note: levels from extracted layout: {', '.join(sorted(setup.drawn())) or 'none'}")
             started = resource.getrusage(resource.RUSAGE_CHILDREN)
             result = calibration.calibrate(setup)
             trim = result.code
