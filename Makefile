@@ -33,7 +33,7 @@ build/setup.stamp: requirements.txt | tools
 
 # The machine provides the EDA tools; a missing one stops the build here.
 tools:
-	@for tool in ngspice xschem signoff iverilog vvp verilator yosys; do \
+	@for tool in ngspice xschem magic netgen signoff iverilog vvp verilator yosys; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
 
