@@ -194,20 +194,3 @@ C {devices/lab_pin.sym} 1540 -600 0 1 {name=l70 lab=out}
 C {sky130_stdcells/inv_2.sym} 1500 -400 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 -400 0 0 {name=l74 lab=out}
 C {devices/lab_pin.sym} 1540 -400 0 1 {name=l75 lab=outb}
-T {------------------ wire loads ------------------} 1600 -760 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1700 -600 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-T {wire estimate} 1720 -610 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1700 -630 0 1 {name=l76 lab=out}
-C {devices/lab_pin.sym} 1700 -570 0 1 {name=l77 lab=vss}
-C {devices/capa.sym} 1700 -400 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
-T {wire estimate} 1720 -410 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1700 -430 0 1 {name=l78 lab=outb}
-C {devices/lab_pin.sym} 1700 -370 0 1 {name=l79 lab=vss}
-C {devices/capa.sym} 1700 -200 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
-T {wire estimate, bp to the gate and latches} 1720 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1700 -230 0 1 {name=l80 lab=bp}
-C {devices/lab_pin.sym} 1700 -170 0 1 {name=l81 lab=vss}
-C {devices/capa.sym} 1900 -200 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
-T {wire estimate} 1920 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1900 -230 0 1 {name=l82 lab=bn}
-C {devices/lab_pin.sym} 1900 -170 0 1 {name=l83 lab=vss}
