@@ -6,8 +6,8 @@
 
 set width   20.0
 set height  31.2
-set axis    10.0
 
+# A cml_to_cmos.mag left in the folder would be loaded instead of a new cell
 file delete -force cml_to_cmos.mag
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 load cml_to_cmos
@@ -59,7 +59,7 @@ proc via3 {x y} {
     pad metal4 $x $y 0.40 0.40
 }
 
-# Kit device generator, cell origin placed at (x, y)
+# Kit device generator, bounding box centred on (x, y)
 proc device {name generator x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$args
@@ -93,7 +93,7 @@ proc stdcell {name cell x y} {
     select clear
 }
 
-# Latch D input at x: contact on the upper edge of the pin, via at y = 30.3
+# Latch D input, contacted at the upper edge of the pin with its via above
 proc latch_input {x} {
     pad mcon   $x 29.725 0.17 0.17
     pad metal1 $x 29.725 0.29 0.23
@@ -133,7 +133,8 @@ rect metal1 0 12.7  $width 13.3
 rect metal1 0 27.45 $width 28.44
 rect metal1 0 30.64 $width $height
 
-ptap 0.3 19.7 0.3
+# the bottom tie sits high enough to keep its implant inside the cell
+ptap 0.3 19.7 0.375
 ptap 0.3 19.7 13.0
 
 rect nwell 0 18.5 $width 28.6
@@ -151,7 +152,7 @@ foreach x {0.35 19.65} {
 # Input pair, common centroid
 # ------------------------------------------------------------------------------
 
-# Each two-finger cell holds one finger of M15 (A) and one of M16 (B); the
+# Each two-finger cell holds one finger of M15 (A) and one of M16 (B). The
 # right cell is wired as the mirror, so the row reads A B B A. Dummies at
 # both ends give the outer fingers the same neighbours as the inner ones.
 
