@@ -102,16 +102,3 @@ C {sky130_stdcells/nand2_2.sym} 1000 -250 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 940 -270 0 0 {name=l48 lab=out_p}
 C {devices/lab_pin.sym} 940 -230 0 0 {name=l49 lab=rn}
 C {devices/lab_pin.sym} 1060 -250 0 1 {name=l50 lab=out_n}
-T {------------------ wire loads ------------------} 1200 -560 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 -450 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
-T {wire estimate} 1220 -460 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 -480 0 1 {name=l51 lab=out_p}
-C {devices/lab_pin.sym} 1200 -420 0 1 {name=l52 lab=vss}
-C {devices/capa.sym} 1200 -250 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
-T {wire estimate} 1220 -260 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 -280 0 1 {name=l53 lab=out_n}
-C {devices/lab_pin.sym} 1200 -220 0 1 {name=l54 lab=vss}
-C {devices/capa.sym} 1400 -450 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire estimate"}
-T {wire estimate, clock to tail and precharge} 1420 -460 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 -480 0 1 {name=l55 lab=clk}
-C {devices/lab_pin.sym} 1400 -420 0 1 {name=l56 lab=vss}
