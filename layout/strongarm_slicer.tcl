@@ -157,9 +157,9 @@ foreach side {-1 1} {
     vstrap metal1 $x 0 12.9 0.3
 
     # Lower vss joined to the vss rail of the NAND row across the vdd strap
-    via1 $x 12.4
+    via1 $x 12.0
     via1 $x $y_top
-    vstrap metal2 $x 12.4 $y_top 0.32
+    vstrap metal2 $x 12.0 $y_top 0.32
 
     # N-well tap under the vdd strap, clear of the kit cells
     set x0 [expr {$axis + $side * 3.2}]
