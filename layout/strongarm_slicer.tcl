@@ -18,6 +18,8 @@ proc um {value} {
 }
 
 proc area {x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     box values [um $x0] [um $y0] [um $x1] [um $y1]
 }
 
@@ -39,6 +41,14 @@ proc via2 {x y} {
     rect via2   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# The met3 pad is enlarged to the minimum met3 area, since a via2 and via3
+# stack leaves it as an island
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc mcon {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -51,6 +61,18 @@ proc vstrap {layer x y0 y1 {w 0.4}} {
 
 proc hstrap {layer y x0 x1 {w 0.32}} {
     rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+}
+
+# Crossing of two met2 tracks at the axis. The net on the lower track on the
+# side given (-1 left, 1 right) jumps to the upper track on met3, the other
+# steps on met2 at the axis. The callers draw the track segments.
+proc twist {low high reach {side -1}} {
+    global axis
+    via2 [expr {$axis + $side * $reach}] $low
+    via2 [expr {$axis - $side * $reach}] $high
+    vstrap metal3 [expr {$axis + $side * $reach}] [expr {$low - 0.2}] [expr {$high + 0.2}]
+    hstrap metal3 $high [expr {$axis - $reach - 0.2}] [expr {$axis + $reach + 0.2}] 0.4
+    rect metal2 [expr {$axis - 0.1}] [expr {$low - 0.16}] [expr {$axis + 0.1}] [expr {$high + 0.16}]
 }
 
 # One device definition from the PDK generator, placed later by reference
@@ -92,6 +114,11 @@ units internal
 snap internal
 drc off
 load strongarm_slicer
+
+# A rebuild finds the last .mag in build/layout and would draw over it
+select top cell
+select area
+delete
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # Gate contacts face the gate buses, so source and drain leave the other way
@@ -118,17 +145,19 @@ set sd_pre   0.22
 
 # Bus tracks, met2
 set t_tail    4.0
-set t_fp      4.6
-set t_fn      5.2
-set t_inp     8.3
-set t_inn     8.9
+set t_d1      4.6
+set t_d2      5.2
+set t_g1      8.3
+set t_g2      8.9
 set t_fl      9.5
 set t_sl      10.1
-set t_clk     13.2
-set t_snx     13.8
-set t_rnx     14.4
+set t_rnx     13.2
+set t_clk     13.8
+set t_snx     14.4
 set t_fu      17.6
 set t_su      18.2
+set t_o1      21.0
+set t_o2      21.6
 
 # Vertical nets, met3, offset from the axis
 set v_s   2.4
@@ -207,7 +236,22 @@ rect metal1 [expr {$axis - 0.745}] 0.765 [expr {$axis + 0.745}] 0.995
 via1 $axis 0.88
 vstrap metal2 $axis 0 1.04
 via2 $axis 0.35
-vstrap metal3 $axis 0.15 [expr {$t_clk + 0.2}]
+via3 $axis 0.35
+
+# Trunk on met4. It splits into two branches around the crossings of the
+# pair buses, because a met4 wire over one crossing couples clk to one side
+# only (3 mV of offset when it ran straight up the axis).
+set ring_low   2.6
+set ring_high  11.5
+set ring_half  3.0
+vstrap metal4 $axis 0.15 [expr {$ring_low + 0.15}] 0.3
+hstrap metal4 $ring_low [expr {$axis - $ring_half - 0.15}] [expr {$axis + $ring_half + 0.15}] 0.3
+vstrap metal4 [expr {$axis - $ring_half}] $ring_low $ring_high 0.3
+vstrap metal4 [expr {$axis + $ring_half}] $ring_low $ring_high 0.3
+hstrap metal4 $ring_high [expr {$axis - $ring_half - 0.15}] [expr {$axis + $ring_half + 0.15}] 0.3
+vstrap metal4 $axis [expr {$ring_high - 0.15}] [expr {$t_clk + 0.2}] 0.3
+via3 $axis $t_clk
+via2 $axis $t_clk
 
 # ------------------------------------------------------------------------------
 # Input pair M2, M3
@@ -242,15 +286,19 @@ for {set i 0} {$i < 10} {incr i} {
         continue
     }
 
+    # Drains on the outer side of each finger, away from the crossings
     if {$flip} {
-        set source $right
-        set drain  $left
-    } else {
         set source $left
         set drain  $right
+    } else {
+        set source $right
+        set drain  $left
     }
-    set drain_track [expr {$kind eq "A" ? $t_fp : $t_fn}]
-    set gate_track  [expr {$kind eq "A" ? $t_inp : $t_inn}]
+
+    # Left of the axis M2 uses the lower tracks, right of it M3 does
+    set lower [expr {($kind eq "A") != $flip}]
+    set drain_track [expr {$lower ? $t_d1 : $t_d2}]
+    set gate_track  [expr {$lower ? $t_g1 : $t_g2}]
 
     vstrap metal1 $source [expr {$t_tail - 0.16}] 6.0 0.23
     via1 $source $t_tail
@@ -260,13 +308,22 @@ for {set i 0} {$i < 10} {incr i} {
     via1 $x $gate_track
 }
 
-# Pair buses
-set reach [expr {4.5 * $pitch - $pitch}]
-hstrap metal2 $t_tail [expr {$axis - $reach - $sd_pair - 0.16}] [expr {$axis + $reach + $sd_pair + 0.16}]
-hstrap metal2 $t_fp [expr {$axis - $v_f - 0.2}] [expr {$axis + 3.5 * $pitch - $sd_pair + 0.16}]
-hstrap metal2 $t_fn [expr {$axis - 3.5 * $pitch + $sd_pair - 0.16}] [expr {$axis + $v_f + 0.2}]
-hstrap metal2 $t_inp [expr {$axis - $v_in - 0.2}] [expr {$axis + 2.5 * $pitch + 0.16}]
-hstrap metal2 $t_inn [expr {$axis - 2.5 * $pitch - 0.16}] [expr {$axis + $v_in + 0.2}]
+# Pair buses, crossed at the axis so that fp and fn (and in_p and in_n)
+# see mirrored surroundings
+set outer  [expr {3.5 * $pitch + $sd_pair + 0.16}]
+set inner  [expr {2.5 * $pitch + $sd_pair + 0.16}]
+set source [expr {3.5 * $pitch - $sd_pair + 0.16}]
+hstrap metal2 $t_tail [expr {$axis - $source}] [expr {$axis + $source}]
+hstrap metal2 $t_d1 [expr {$axis - $outer}] [expr {$axis + 0.1}]
+hstrap metal2 $t_d1 [expr {$axis + 0.4}] [expr {$axis + $outer}]
+hstrap metal2 $t_d2 [expr {$axis - $inner}] [expr {$axis - 0.4}]
+hstrap metal2 $t_d2 [expr {$axis - 0.1}] [expr {$axis + $inner}]
+hstrap metal2 $t_g1 [expr {$axis - $v_in - 0.2}] [expr {$axis - 0.44}]
+hstrap metal2 $t_g1 [expr {$axis - 0.1}] [expr {$axis + $v_in + 0.2}]
+hstrap metal2 $t_g2 [expr {$axis - 2.5 * $pitch - 0.16}] [expr {$axis + 0.1}]
+hstrap metal2 $t_g2 [expr {$axis + 0.4}] [expr {$axis + 2.5 * $pitch + 0.16}]
+twist $t_d1 $t_d2 0.6 1
+twist $t_g1 $t_g2 0.6
 
 # ------------------------------------------------------------------------------
 # Latch NMOS M4, M5 with dummies
@@ -354,7 +411,7 @@ for {set k 0} {$k < 8} {incr k} {
 
     # Precharge gates to the clock bus
     if {$name ne "M6" && $name ne "M7"} {
-        vstrap metal1 $x [expr {$t_clk - 0.16}] 14.975 0.29
+        vstrap metal1 $x [expr {$t_rnx - 0.16}] 14.975 0.29
         via1 $x $t_clk
     }
 }
@@ -368,7 +425,8 @@ hstrap metal2 $t_su [expr {$axis + 0.6 - $sd_latp - 0.16}] [expr {$axis + $v_s +
 # Cross-coupled gates and clock bus
 # ------------------------------------------------------------------------------
 
-# M4 and M6 gates (rn) on the left, M5 and M7 gates (sn) on the right
+# M4 and M6 gates (rn) on the left, M5 and M7 gates (sn) on the right. The
+# clock bus runs between the rn and sn tracks, so it couples to both alike.
 vstrap metal1 [expr {$axis - 0.6}] 12.605 14.975 0.29
 vstrap metal1 [expr {$axis + 0.6}] 12.605 14.975 0.29
 via1 [expr {$axis + 0.6}] $t_snx
@@ -377,7 +435,6 @@ hstrap metal2 $t_snx [expr {$axis - $v_s - 0.2}] [expr {$axis + 0.76}]
 hstrap metal2 $t_rnx [expr {$axis - 0.76}] [expr {$axis + $v_s + 0.2}]
 
 hstrap metal2 $t_clk [expr {$axis - 2.5 * $pitch - 0.16}] [expr {$axis + 2.5 * $pitch + 0.16}]
-via2 $axis $t_clk
 
 # ------------------------------------------------------------------------------
 # Vertical nets
@@ -385,8 +442,8 @@ via2 $axis $t_clk
 
 foreach side {-1 1} {
     set x [expr {$axis + $side * $v_f}]
-    vstrap metal3 $x [expr {($side < 0 ? $t_fp : $t_fn) - 0.2}] [expr {$t_fu + 0.2}]
-    via2 $x [expr {$side < 0 ? $t_fp : $t_fn}]
+    vstrap metal3 $x [expr {$t_d1 - 0.2}] [expr {$t_fu + 0.2}]
+    via2 $x $t_d1
     via2 $x $t_fl
     via2 $x $t_fu
 
@@ -397,9 +454,8 @@ foreach side {-1 1} {
     via2 $x $t_su
 
     set x [expr {$axis + $side * $v_in}]
-    set track [expr {$side < 0 ? $t_inp : $t_inn}]
-    vstrap metal3 $x [expr {$track - 0.2}] $height
-    via2 $x $track
+    vstrap metal3 $x [expr {$t_g1 - 0.2}] $height
+    via2 $x $t_g1
     via2 $x 22.1
     rect metal2 [expr {$x - 0.2}] 21.9 [expr {$x + 0.2}] $height
 }
@@ -434,18 +490,16 @@ foreach side {-1 1} {
     vstrap metal2 [expr {$axis + $side * $x_b}] [expr {$t_su - 0.16}] [expr {$y_pin + 0.16}] 0.32
 }
 
-# out_p: x1 Y to x2 A on track 21.0, out_n: x2 Y to x1 A on track 21.8
-vstrap metal2 [expr {$axis - $x_y}] [expr {$y_pin - 0.16}] 21.2 0.32
-via2 [expr {$axis - $x_y}] 21.0
-hstrap metal3 21.0 [expr {$axis - $x_y - 0.2}] [expr {$axis + $x_a + 0.2}] 0.4
-via2 [expr {$axis + $x_a}] 21.0
-vstrap metal2 [expr {$axis + $x_a}] [expr {$y_pin - 0.16}] $height 0.32
-
-vstrap metal2 [expr {$axis + $x_y}] [expr {$y_pin - 0.16}] 22.0 0.32
-via2 [expr {$axis + $x_y}] 21.8
-hstrap metal3 21.8 [expr {$axis - $x_a - 0.2}] [expr {$axis + $x_y + 0.2}] 0.4
-via2 [expr {$axis - $x_a}] 21.8
-vstrap metal2 [expr {$axis - $x_a}] [expr {$y_pin - 0.16}] $height 0.32
+# Each Y runs up to the lower track and each A to the upper one. out_p
+# crosses to the right on met3 and out_n steps down at the axis.
+foreach side {-1 1} {
+    vstrap metal2 [expr {$axis + $side * $x_y}] [expr {$y_pin - 0.16}] [expr {$t_o1 + 0.16}] 0.32
+    vstrap metal2 [expr {$axis + $side * $x_a}] [expr {$y_pin - 0.16}] $height 0.32
+    hstrap metal2 $t_o2 [expr {$axis + $side * ($x_a + 0.16)}] [expr {$axis + $side * ($side < 0 ? -0.1 : 0.4)}]
+}
+hstrap metal2 $t_o1 [expr {$axis - 0.8}] [expr {$axis - $x_y + 0.16}]
+hstrap metal2 $t_o1 [expr {$axis - 0.1}] [expr {$axis + $x_y + 0.16}]
+twist $t_o1 $t_o2 0.6
 
 # ------------------------------------------------------------------------------
 # Ports and probed nets
