@@ -147,8 +147,8 @@ set sd_pre   0.22
 set t_tail    4.0
 set t_d1      4.6
 set t_d2      5.2
-set t_g1      8.3
-set t_g2      8.9
+set t_g1      8.2
+set t_g2      9.0
 set t_fl      9.5
 set t_sl      10.1
 set t_rnx     13.2
@@ -162,7 +162,7 @@ set t_o2      21.6
 # Vertical nets, met3, offset from the axis
 set v_s   2.4
 set v_f   3.6
-set v_in  4.8
+set v_in  5.4
 
 # ------------------------------------------------------------------------------
 # Supply straps and substrate taps
@@ -453,10 +453,13 @@ foreach side {-1 1} {
     via2 $x [expr {$side < 0 ? $t_snx : $t_rnx}]
     via2 $x $t_su
 
+    # Inputs on met4, clear of the fp and fn verticals and of the clock
     set x [expr {$axis + $side * $v_in}]
-    vstrap metal3 $x [expr {$t_g1 - 0.2}] $height
+    vstrap metal4 $x [expr {$t_g1 - 0.2}] $height
     via2 $x $t_g1
+    via3 $x $t_g1
     via2 $x 22.1
+    via3 $x 22.1
     rect metal2 [expr {$x - 0.2}] 21.9 [expr {$x + 0.2}] $height
 }
 
