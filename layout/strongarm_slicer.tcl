@@ -240,7 +240,7 @@ via3 $axis 0.35
 
 # Trunk on met4. It splits into two branches around the crossings of the
 # pair buses, because a met4 wire over one crossing couples clk to one side
-# only (3 mV of offset when it ran straight up the axis).
+# only (3.3 mV of offset when it ran straight up the axis).
 set ring_low   2.6
 set ring_high  11.5
 set ring_half  3.0
@@ -260,8 +260,6 @@ via2 $axis $t_clk
 # Finger order D A B B A B A A B D (A = M2, B = M3): common centroid, and the
 # right half is the left half mirrored with in_p and in_n exchanged.
 set pair_order {D A B B A B A A B D}
-set bus_left  {}
-set bus_right {}
 for {set i 0} {$i < 10} {incr i} {
     set x    [expr {$axis + ($i - 4.5) * $pitch}]
     set kind [lindex $pair_order $i]
