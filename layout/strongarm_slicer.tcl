@@ -524,8 +524,13 @@ netname rn   metal3 [expr {$axis + $v_s - 0.2}] 16.0 [expr {$axis + $v_s + 0.2}]
 # Output
 # ------------------------------------------------------------------------------
 
+# Only this cell and its generated devices are written, because a plain
+# writeall saves the kit cells back into the PDK
 select top cell
-save strongarm_slicer
-writeall force
+set generated {}
+foreach cell [cellname list children strongarm_slicer] {
+    if {[string match sky130_fd_pr__* $cell]} { lappend generated $cell }
+}
+writeall force strongarm_slicer {*}$generated
 gds write strongarm_slicer
 quit -noprompt

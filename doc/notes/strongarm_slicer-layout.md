@@ -32,3 +32,7 @@ Magic's `load` reads the strongarm_slicer.mag that an earlier build left in buil
 ## 4. DRC
 
 Two rule failures were met on the way and fixed in the script. A via pad on the edge vss strap left a 0.045 um notch against the dummy gate strap (met1.2), so the via was moved down. The met3 landing of each via2 and via3 stack was an island under the 0.24 um2 minimum area (met3.6), so the via3 pad was enlarged to 0.5 by 0.5 um.
+
+## 5. Kit cells written back into the PDK
+
+The script first ended with a plain `writeall force`, which saved every cell in memory, so the kit's nand2_2 and tapvpwrvgnd_1 layouts were written back to their place in the PDK (their .mag files there carry the time of those builds). A comparison of the drawn layers of both rewritten cells with the kit's GDS found no difference. The script now writes only strongarm_slicer and its generated devices.
