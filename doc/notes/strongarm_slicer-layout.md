@@ -23,7 +23,7 @@ The steps were taken in scratch runs of revisions that were not committed, all w
 | clock trunk split around the crossings | -1.72 mV |
 | drain and gate crossings jumping on opposite sides (this revision) | -0.47 mV |
 
-In this revision the extracted wiring gives fp 9.32 fF and fn 9.34 fF, and 0.90 fF from clk to each of sn and rn.
+In this revision the wiring that `signoff extract` finds is 9.32 fF on fp and 9.34 fF on fn, with 0.90 fF from clk to each of sn and rn.
 
 ## 3. Rebuild over the previous cell
 
