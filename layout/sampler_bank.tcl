@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # The leaves are read from build/layout, where their own scripts leave them.
-# Their outlines and pins are taken from the labels in their .mag files, so the
-# bank follows any change of leaf size.
+# Their pins come from the labels in their .mag files and their outlines from
+# Magic, so the bank follows any change of leaf size.
 
 drc off
 

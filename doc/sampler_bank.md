@@ -37,7 +37,70 @@ The threshold mismatch of the gain inverters is the largest source of skew in th
 
 The clock gate passes en through a latch open while the clock is high and then a latch open while it is low, and gates the clock with a NAND and an inverter. The gate input can only change early in the low phase, so raising or lowering en never cuts a pulse. outb is out inverted once and lags it by one gate delay.
 
-## 5. Performance
+## 5. Layout
+
+The bank is drawn in Magic by layout/sampler_bank.tcl (`make build/layout/sampler_bank.gds`). It places four copies of one column side by side in time order D0, E0, D1, E1 and draws every wire between the cells. The leaves strongarm_slicer (15.0 by 22.4 um) and cml_to_cmos (20.0 by 31.2 um) come from their own scripts, and the kit cells are instances of the kit's layouts. The bank measures 109.0 by 76.3 um. It is DRC clean in the kit's KLayout deck and Magic's full rules, and LVS clean against spice/sampler_bank.spice with 512 devices and 15 ports, in `signoff run signoff/sampler_bank.toml --only drc,lvs,pex` of this revision. The layout is shown in doc/plots/sampler_bank_layout.png, made by layout/plot.py from the bank's GDS.
+
+### 5.1 Columns
+
+Each column holds the converter at the bottom, a kit row above it (tap, clkbuf_4, inv_2, inv_4, tap) and the slicer on top. The columns are translated copies, not mirror images, so the four paths from the CML bus to the slicer clock pins are drawn identically. The converter's out rises on metal2 to the inputs of the clkbuf_4 and the inv_2, the inv_2 drives the inv_4 on metal1, and the inv_4 output rises 1 um above the row and crosses to the slicer's clk pin on a 0.2 um metal2 track. Every column carries a clkbuf_4 on its converter output (copy_i in D0, copy_q in E0, unloaded dummies in D1 and E1), so all four converters see the same load. cki and ckq leave on metal4 lanes in the gaps to the left of D0 and E0 and reach the bottom edge, away from din.
+
+### 5.2 Buses
+
+The CML pairs and en_clk enter at the bottom edge, at the left corner, and run under the converters as eight metal3 lines 0.5 um wide at a 1 um pitch. From the bottom they are vss, piq_n, piq_p, vss, pii_n, pii_p, vss and en_clk, so each pair lies between two vss lines. Every converter input drops on metal2 from its pin to the lowest CML line, whichever line it joins, and meets its own line through one via. The eight taps therefore have the same length and cross the same lines. D1 and E1 take their pair swapped. din_p and din_n enter at the top edge and run above the slicers between two vss lines, and each slicer input rises on metal2 to the upper din line with one via on its own. The decisions leave at the top edge straight above their slicers and cross the din lines at right angles.
+
+### 5.3 Supply
+
+Every gap between columns, and each side of the bank, holds a vss and a vdd strap on metal4, 1.2 um wide. The straps of the leaves and the rails of the kit rows are carried into the gaps on their own metal and joined to the gap straps by via stacks, and the vss lines of the buses are tied to the vss straps where they cross. The tap cells at both ends of each kit row tie the substrate and n-well under the kit cells, and the leaves carry their own ties.
+
+### 5.4 Extracted nets
+
+The capacitance of the bank's own nets is listed below, from `signoff extract signoff/sampler_bank.toml sampler_bank` of this revision (extracted layout, capacitance only, total to every other net). It includes the leaves' wiring on the pins that these nets reach.
+
+| Net | Capacitance |
+|---|---|
+| ck_d0, ck_e0, ck_d1, ck_e1 | 9.179, 9.179, 9.178, 9.178 fF |
+| conv_d0, conv_e0 (with cki, ckq) | 4.561 fF |
+| conv_d1, conv_e1 (dummy copies) | 4.470 fF |
+| pii_p, pii_n, piq_p, piq_n | 27.70, 27.68, 27.34, 27.19 fF |
+| din_p, din_n | 43.11, 42.52 fF |
+| en_clk | 41.41 fF |
+| cki, ckq | 9.48 fF |
+| d0, e0, d1, e1 | 3.37 fF each |
+
+The bank's wiring totals 880.6 fF, against 54.1 fF in each slicer and 102.1 fF in each converter.
+
+### 5.5 Extracted performance
+
+The figures below come from the sampler testbench (section 6) on the extracted bank, capacitance only, in this revision: runs bank-tt, bank-ss_cold-guard, bank-ss_hot and bank-ff_cold, each `signoff sim` of the sampler bench at one corner. Each cell gives the extracted figure first and the schematic figure of section 6 second. The receivers, interpolator and bias stay schematic in these runs. The configuration used lists clk_div among its schematic cells, because the testbench's clock receivers need it.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
+|---|---|---|---|---|---|
+| skew, code 16 | 0.0031 / 0.0019 UI | 0.0063 / 0.0036 UI | 0.0038 / 0.0012 UI | 0.0023 / 0.0011 UI | 0.05 UI |
+| skew, code 8 | 0.0033 / 0.0019 UI | 0.0124 / 0.0017 UI | 0.0096 / 0.0016 UI | 0.0032 / 0.0012 UI | 0.05 UI |
+| aperture, D0 | 44.5 / 29.6 ps | 59.7 / 40.5 ps | 63.5 / 42.7 ps | 31.8 / 20.2 ps | |
+| aperture, D0 E0 D1 E1 | 44.5, 43.8, 44.7, 43.6 ps | 59.7, 63.3, 60.9, 59.4 ps | 63.5, 61.9, 62.0, 63.8 ps | 31.8, 31.6, 32.1, 31.1 ps | |
+| clock to output, 100 mV input | 335.2 / 241.6 ps | 409.5 / 293.5 ps | 458.3 / 329.3 ps | 251.2 / 182.3 ps | |
+| converter delay, CML crossing to out | 317.0 / 230 ps | 462.9 ps | 423.4 ps | 233.0 ps | |
+| CML crossing to cki and ckq rising | 508.3 / 372 ps | 734.6 ps | 687.5 ps | 384.9 ps | |
+| bank supply current, toggling data | 3.87 / 3.06 mA | 2.94 / 2.20 mA | 3.39 / 2.83 mA | 4.66 / 3.87 mA | 3.5 mA budget at tt |
+| duty-cycle error of cki | 6.7 / 5.8 ps | 13.3 / 9.6 ps | -0.2 / -1.5 ps | 13.5 / 12.9 ps | -200.9 to +206.8 ps |
+| duty-cycle error of the D0 converter out | 5.4 / 3.3 ps | 16.8 / 10.5 ps | 5.0 / -0.3 ps | 9.3 / 7.9 ps | |
+| interpolator output common mode, code 16 / code 8 | 1.354 / 1.349 V | 1.343 / 1.339 V | 1.327 / 1.317 V | 1.389 / 1.386 V | 1.2 to 1.5 V |
+| interpolator output swing (pii), code 16 / code 8 | 1140 / 819 mVppd | 960 / 680 mVppd | 881 / 645 mVppd | 1493 / 1067 mVppd | |
+| interpolator output slope (pii), code 16 / code 8 | 2.97 / 2.86 mV/ps | 2.51 / 2.40 mV/ps | 2.32 / 2.31 mV/ps | 4.00 / 3.62 mV/ps | at least 1.5 mV/ps |
+| clock load on pii_p at 1 GHz | 42.9 / 15.4 fF | 43.2 fF | 42.3 fF | 43.2 fF | |
+| d0, e0, d1, e1 change after the I rising crossing | 767, 1017, 1267, 1517 / 566, 815, 1065, 1315 ps | 1033, 1282, 1532, 1781 ps | 1032, 1282, 1531, 1781 ps | 578, 828, 1078, 1327 ps | |
+
+The schematic figures of the converter delay, cki delay, clock load and output timing are those of section 7, at tt only. The interpolator figures of the extracted runs are the I slice's, and the Q slice's agree within 2 mV and 0.01 mV/ps.
+
+Every extracted skew meets the specification's 0.05 UI without mismatch. The four clock nets agree within 0.001 fF, and the apertures of the four slicers agree within 1.1 ps at tt and ff_cold. At ss_cold and ss_hot the code 8 skew grows to about 0.01 UI, with the E slicers 3 to 6 ps late against the D slicers, while code 16 stays below 0.0064 UI. A scratch run at ss_cold with the bank's schematic and both leaves extracted (run leaves-ss_cold-guard) gave 0.0047 and 0.0107 UI with the same pattern, although its search ended one bracket on an edge, so most of this comes from the parasitics inside the leaves and little from the bank's wiring. The schematic of this revision, without the clock-net wire estimates, gave 0.0011 and 0.0008 UI at tt and 0.0013 and 0.0023 UI at ss_cold (runs sch-tt and sch-ss_cold).
+
+The extracted leaves are slower than their schematics. At tt the converter adds 87 ps and the slicer 94 ps, so the decisions change 200 ps later after the I crossing than in section 7, and cki and ckq rise 136 ps later. The CML bus adds about 27 fF to each interpolator output, which lowers the interpolator's slope at code 8 from 3.13 to 2.86 mV/ps at tt and from 2.51 to 2.31 mV/ps at ss_hot. The bank draws 3.87 mA at tt, above its 3.5 mA budget.
+
+At ss_cold the sampler testbench as committed gives no figure on the extracted bank (run bank-ss_cold). Its first search stop falls 77 ps after the one before, which the testbench takes for a stalled run, because the step that moves such a stop one cycle later applies only below 50 ps. The ss_cold figures above come from a copy of the testbench in which that threshold is 100 ps, with nothing else changed. The same copy was not used at the other corners.
+
+## 6. Performance
 
 The figures below are from the schematic with estimated wire loads. The slicer testbench drives one slicer through 200 ohm per side and finds the input at which out_p goes high by bisection at input common modes of 1.05, 1.10, 1.20 and 1.45 V, each test decision following a low one. The sampler testbench clocks the bank through the clock receivers (clocking) and the interpolator (phase_interp), fed by trapezoidal CML clocks with 100 ps edges and 50 ohm a side, and biased from bias_gen with 20 uA into iref. The clock-net wire estimates of clock_wires (30 fF on each receiver and interpolator output) are placed as in the lane. The testbench finds the sampling instant of each slicer by bisection on a 100 mV data step, at interpolator code 16 (a quadrant boundary) and code 8 (mid-quadrant), and reports the worst deviation of the four spacings from 250 ps at either code.
 
@@ -50,7 +113,7 @@ The slicer figures are listed below. They come from the slicer testbench without
 | offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
 | input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
-The sampler figures are listed below. They come from this revision's runs of the sampler testbench on the schematic with estimated wire loads (section 7), the nominal run at each corner and 16 mismatch samples at tt, ss_hot and ss_cold. A positive duty-cycle error is a high time longer than 500 ps.
+The sampler figures are listed below. They come from the runs of the sampler testbench on the schematic with estimated wire loads (section 8), made before the bank was drawn, when its netlist still carried a 5 fF wire estimate on each slicer clock net. They are the nominal run at each corner and 16 mismatch samples at tt, ss_hot and ss_cold. A positive duty-cycle error is a high time longer than 500 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|---|
@@ -78,9 +141,9 @@ The clock-net wires delay every instant by about 31 ps at tt and 32 ps at ss_col
 
 The bisection ends when each bracket is narrower than 0.5 ps, its last passes are made after the spacings move less than 0.2 ps in a cycle, and the instants are read once they move less than 0.2 ps in a cycle. Runs held 40 ns before the code 16 search and 25 ns after the code change, until the spacings repeated exactly, gave spacings within 0.8 ps (tt) and 1.1 ps (ss_cold) of the nominal runs above, and within 1.3 and 2.4 ps of the testbench before this revision with the wires placed (scratch runs long8_tt, long8_ss_cold, ref_tt and ref_ss_cold, schematic). The skew figures are therefore good to about 0.003 UI. A 2 ps time step moved no spacing by more than 0.25 ps in an earlier revision of the testbench, and that comparison was not repeated. D0 and D1 are found on rising data steps and E0 and E1 on falling ones, at both codes. The data step is 100 mV, so a slicer's offset moves its instant in the mismatch samples, by up to about 10 ps at ss_cold and in opposite directions for the two step directions. The mismatch skew includes this term (note "Sampler bench: three ss_cold samples without a skew"). A larger signal at the slicer input moves the instant less.
 
-## 6. Interface
+## 7. Interface
 
-The loads and timing that neighbouring blocks see are listed below, at tt with the interpolator at code 8. The slicer loads come from the slicer runs in section 7 and the rest from the nominal run of sampler-tt-mc, all on the schematic.
+The loads and timing that neighbouring blocks see are listed below, at tt with the interpolator at code 8. The slicer loads come from the slicer runs in section 8 and the rest from the nominal run of sampler-tt-mc, all on the schematic.
 
 | Item | Value |
 |---|---|
@@ -93,9 +156,9 @@ The loads and timing that neighbouring blocks see are listed below, at tt with t
 
 Each output holds its value for one whole 1 GHz cycle after it changes. The testbench loads d0 to e1 with 10 fF of wire and a kit latch input each, and cki and ckq with 25 fF of wire and an inv_1. The wire estimates of the CML clock nets come from clock_wires.
 
-## 7. Verification status
+## 8. Verification status
 
-The runs behind the figures above are listed below. All are on the schematic with estimated wire loads, made with `signoff sim signoff/lane.toml BENCH --corner CORNER` (with `--samples` for the mismatch runs). The slicer runs are of an earlier revision and the sampler runs of this one.
+The runs behind the figures above are listed below. The slicer and sampler runs of section 6 are on the schematic with estimated wire loads, made with `signoff sim signoff/lane.toml BENCH --corner CORNER` (with `--samples` for the mismatch runs). Its slicer runs are of an earlier revision and its sampler runs of the revision before the layout. The runs of section 5 are of this revision, made with `signoff sim` of the sampler bench on a copy of signoff/sampler_bank.toml that lists clk_div among its schematic cells (with `--schematic` for the schematic runs).
 
 | Run | Corners | What it gave |
 |---|---|---|
@@ -103,5 +166,11 @@ The runs behind the figures above are listed below. All are on the schematic wit
 | slicer, 32 mismatch samples | tt | worst and sigma of the offset above |
 | sampler, no mismatch (the nominal runs of sampler-tt-mc, sampler-ss_hot-mc and sampler-ss_cold-mc, and sampler-ff_cold) | tt, ss_cold, ss_hot, ff_cold | every sampler figure above but the worst skew |
 | sampler, 16 mismatch samples (sampler-tt-mc, sampler-ss_hot-mc, sampler-ss_cold-mc) | tt, ss_hot, ss_cold | worst skew above |
+| DRC, LVS and extraction of the bank and both leaves (`signoff run signoff/sampler_bank.toml --only drc,lvs,pex`) | | no failure, wiring and net capacitance in section 5 |
+| sampler on the extracted bank, no mismatch (bank-tt, bank-ss_hot, bank-ff_cold) | tt, ss_hot, ff_cold | extracted figures in section 5.5 |
+| sampler on the extracted bank, testbench as committed (bank-ss_cold) | ss_cold | no figure, section 5.5 |
+| sampler on the extracted bank, testbench copy with the 100 ps stop threshold (bank-ss_cold-guard) | ss_cold | extracted figures in section 5.5 |
+| sampler on the schematic of this revision (sch-tt, sch-ss_cold) | tt, ss_cold | reference skews in section 5.5 |
+| sampler with the bank's schematic and extracted leaves, testbench copy (leaves-ss_cold-guard) | ss_cold | comparison in section 5.5 |
 
-The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. Every one of the 16 mismatch samples at tt, ss_hot and ss_cold gives a skew. At ss_hot, sample 13 gives 0.0503 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the same sample gave 0.0498 UI before the step directions were fixed. Most of its skew is slicer offset read on the 100 mV step, and in the worst samples the figure moves by up to about 0.02 UI when the step directions are reversed (note "Sampler bench: three ss_cold samples without a skew"). The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets. No layout is drawn yet.
+The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. Every one of the 16 mismatch samples at tt, ss_hot and ss_cold gives a skew. At ss_hot, sample 13 gives 0.0503 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the same sample gave 0.0498 UI before the step directions were fixed. Most of its skew is slicer offset read on the 100 mV step, and in the worst samples the figure moves by up to about 0.02 UI when the step directions are reversed (note "Sampler bench: three ss_cold samples without a skew"). The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets. The bank is drawn and extracted with capacitance only (section 5). The mismatch samples on the extracted bank and the lane with the extracted bank were not run, so the mismatch skews above do not include the slower extracted leaves.
