@@ -172,6 +172,6 @@ The runs behind the figures above are listed below. The slicer and sampler runs 
 | sampler on the extracted bank, testbench copy with the 100 ps stop threshold (bank-ss_cold-guard) | ss_cold | extracted figures in section 5.5 |
 | sampler on the schematic of this revision (sch-tt, sch-ss_cold) | tt, ss_cold | reference skews in section 5.5 |
 | sampler with the bank's schematic and extracted leaves, testbench copy (leaves-ss_cold-guard) | ss_cold | comparison in section 5.5 |
-| sampler on the extracted bank with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | tt | skew 0.0895 UI at code 16 and 0.0898 UI at code 8, E1 45 ps late, ck_e1 28.68 fF |
+| sampler on the extracted bank with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | tt | skew 0.0895 UI at code 16 and 0.0898 UI at code 8, E1 about 46 ps late, ck_e1 28.68 fF |
 
 The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. Every one of the 16 mismatch samples at tt, ss_hot and ss_cold gives a skew. At ss_hot, sample 13 gives 0.0503 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the same sample gave 0.0498 UI before the step directions were fixed. Most of its skew is slicer offset read on the 100 mV step, and in the worst samples the figure moves by up to about 0.02 UI when the step directions are reversed (note "Sampler bench: three ss_cold samples without a skew"). The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets. The bank is drawn and extracted with capacitance only (section 5). The mismatch samples on the extracted bank and the lane with the extracted bank were not run, so the mismatch skews above do not include the slower extracted leaves.
