@@ -338,16 +338,17 @@ foreach {slot clock_p clock_n copy_out} $columns {
         [expr {$clock_x + 0.1}] [expr {$jog_high_y + 0.1}]
 
     # copy buffer output to the lane of the left gap
-    if {$copy_out ne ""} {
-        set x [expr {$row_x + $copy_x_x}]
-        set low_y [expr {$row_y + 0.57}]
-        set lane [expr {$left_gap + $lane_x}]
-        stack $x $pin_y locali metal1
-        vwire metal1 $x $low_y $pin_y 0.23
-        hwire metal1 $low_y $lane $x 0.14
-        stack $lane $low_y metal1 metal4
-        vwire metal4 $lane 0.0 $low_y $lane_width
-    }
+    # The dummies of D1 and E1 drive the same route, ending at the bus, so
+    # that all four converters and copy buffers see the same wiring.
+    set x [expr {$row_x + $copy_x_x}]
+    set low_y [expr {$row_y + 0.57}]
+    set lane [expr {$left_gap + $lane_x}]
+    set lane_end [expr {$copy_out eq "" ? $bus_base - $bus_width / 2.0 : 0.0}]
+    stack $x $pin_y locali metal1
+    vwire metal1 $x $low_y $pin_y 0.23
+    hwire metal1 $low_y $lane $x 0.14
+    stack $lane $low_y metal1 metal4
+    vwire metal4 $lane $lane_end $low_y $lane_width
 
     # din taps, metal2 up to the upper din line
     foreach {pin line} {in_p din_p in_n din_n} {
@@ -395,20 +396,23 @@ foreach {lines base} [list $bus_lines $bus_base $din_lines $din_base] {
     }
 }
 
-# Entries at the bottom edge, in the left gap
+# Entries at the bottom edge, in the left gap. The four CML entries all rise
+# to the top CML line, as the taps do, so each pair is loaded alike.
+set cml_top [expr {[line_y $bus_lines pii_p $bus_base] + $bus_width / 2.0}]
 set x 0.6
 foreach line {pii_p pii_n piq_p piq_n en_clk} {
     set y [line_y $bus_lines $line $bus_base]
-    rect metal2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] $y
+    rect metal2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] [expr {max($y, $cml_top)}]
     stack $x $y metal2 metal3
     set x [expr {$x + 0.8}]
 }
 
-# Entries at the top edge
+# Entries at the top edge, both from the lower din line
+set din_low [expr {[line_y $din_lines din_p $din_base] - $bus_width / 2.0}]
 set x 0.6
 foreach line {din_p din_n} {
     set y [line_y $din_lines $line $din_base]
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $bank_height
+    rect metal2 [expr {$x - 0.1}] $din_low [expr {$x + 0.1}] $bank_height
     stack $x $y metal2 metal3
     set x [expr {$x + 0.8}]
 }
