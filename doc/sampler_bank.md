@@ -43,11 +43,11 @@ The bank is drawn in Magic by layout/sampler_bank.tcl (`make build/layout/sample
 
 ### 5.1 Columns
 
-Each column holds the converter at the bottom, a kit row above it (tap, clkbuf_4, inv_2, inv_4, tap) and the slicer on top. The columns are translated copies, not mirror images, so the four paths from the CML bus to the slicer clock pins are drawn identically. The converter's out rises on metal2 to the inputs of the clkbuf_4 and the inv_2, the inv_2 drives the inv_4 on metal1, and the inv_4 output rises 1 um above the row and crosses to the slicer's clk pin on a 0.2 um metal2 track. Every column carries a clkbuf_4 on its converter output (copy_i in D0, copy_q in E0, unloaded dummies in D1 and E1), so all four converters see the same load. cki and ckq leave on metal4 lanes in the gaps to the left of D0 and E0 and reach the bottom edge, away from din.
+Each column holds the converter at the bottom, a kit row above it (tap, clkbuf_4, inv_2, inv_4, tap) and the slicer on top. The columns are translated copies, not mirror images, so the four paths from the CML bus to the slicer clock pins are drawn identically. The converter's out rises on metal2 to the inputs of the clkbuf_4 and the inv_2, the inv_2 drives the inv_4 on metal1, and the inv_4 output rises 1 um above the row and crosses to the slicer's clk pin on a 0.2 um metal2 track. Every column carries a clkbuf_4 on its converter output (copy_i in D0, copy_q in E0, dummies in D1 and E1), so all four converters see the same load. Each clkbuf_4 drives a metal4 lane in the gap to the left of its column, down across the CML bus. The lanes of D0 and E0 reach the bottom edge as cki and ckq, away from din, and those of D1 and E1 end at the lower edge of the bus, so the four converters and copy buffers see the same wiring.
 
 ### 5.2 Buses
 
-The CML pairs and en_clk enter at the bottom edge, at the left corner, and run under the converters as eight metal3 lines 0.5 um wide at a 1 um pitch. From the bottom they are vss, piq_n, piq_p, vss, pii_n, pii_p, vss and en_clk, so each pair lies between two vss lines. Every converter input drops on metal2 from its pin to the lowest CML line, whichever line it joins, and meets its own line through one via. The eight taps therefore have the same length and cross the same lines. D1 and E1 take their pair swapped. din_p and din_n enter at the top edge and run above the slicers between two vss lines, and each slicer input rises on metal2 to the upper din line with one via on its own. The decisions leave at the top edge straight above their slicers and cross the din lines at right angles.
+The CML pairs and en_clk enter at the bottom edge, at the left corner, on metal2 entries that all rise to the top CML line, and run under the converters as eight metal3 lines 0.5 um wide at a 1 um pitch. From the bottom they are vss, piq_n, piq_p, vss, pii_n, pii_p, vss and en_clk, so each pair lies between two vss lines. Every converter input drops on metal2 from its pin to the lowest CML line, whichever line it joins, and meets its own line through one via. The eight taps therefore have the same length and cross the same lines. D1 and E1 take their pair swapped. din_p and din_n enter at the top edge on entries of equal length and run above the slicers between two vss lines, and each slicer input rises on metal2 to the upper din line with one via on its own. The decisions leave at the top edge straight above their slicers and cross the din lines at right angles.
 
 ### 5.3 Supply
 
@@ -59,46 +59,45 @@ The capacitance of the bank's own nets is listed below, from `signoff extract si
 
 | Net | Capacitance |
 |---|---|
-| ck_d0, ck_e0, ck_d1, ck_e1 | 9.179, 9.179, 9.178, 9.178 fF |
-| conv_d0, conv_e0 (with cki, ckq) | 4.561 fF |
-| conv_d1, conv_e1 (dummy copies) | 4.470 fF |
-| pii_p, pii_n, piq_p, piq_n | 27.70, 27.68, 27.34, 27.19 fF |
-| din_p, din_n | 43.11, 42.52 fF |
-| en_clk | 41.41 fF |
+| ck_d0, ck_e0, ck_d1, ck_e1 | 9.179 fF each |
+| conv_d0, conv_e0, conv_d1, conv_e1 | 4.561 fF each |
+| pii_p, pii_n, piq_p, piq_n | 27.96, 28.09, 28.05, 28.01 fF |
+| din_p, din_n | 43.18, 42.69 fF |
+| en_clk | 41.63 fF |
 | cki, ckq | 9.48 fF |
 | d0, e0, d1, e1 | 3.37 fF each |
 
-The bank's wiring totals 880.6 fF, against 54.1 fF in each slicer and 102.1 fF in each converter.
+The bank's wiring totals 894.8 fF, against 54.1 fF in each slicer and 102.1 fF in each converter. The 0.49 fF between din_p and din_n is the slicers' own, whose in_p carries 0.13 fF more than in_n.
 
 ### 5.5 Extracted performance
 
-The figures below come from the sampler testbench (section 6) on the extracted bank, capacitance only, in this revision: runs bank-tt, bank-ss_cold-guard, bank-ss_hot and bank-ff_cold, each `signoff sim` of the sampler bench at one corner. Each cell gives the extracted figure first and the schematic figure of section 6 second. The receivers, interpolator and bias stay schematic in these runs. The configuration used lists clk_div among its schematic cells, because the testbench's clock receivers need it.
+The figures below come from the sampler testbench (section 6) on the extracted bank, capacitance only, in this revision: runs bank-tt, bank-ss_cold-guard, bank-ss_hot and bank-ff_cold, each `signoff sim` of the sampler bench at one corner. Each cell gives the extracted figure first and the schematic figure of section 6 second. The receivers, interpolator and bias stay schematic in these runs. The configuration used lists clk_div among its schematic cells, because the testbench's clock receivers instantiate it.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|---|
-| skew, code 16 | 0.0031 / 0.0019 UI | 0.0063 / 0.0036 UI | 0.0038 / 0.0012 UI | 0.0023 / 0.0011 UI | 0.05 UI |
-| skew, code 8 | 0.0033 / 0.0019 UI | 0.0124 / 0.0017 UI | 0.0096 / 0.0016 UI | 0.0032 / 0.0012 UI | 0.05 UI |
-| aperture, D0 | 44.5 / 29.6 ps | 59.7 / 40.5 ps | 63.5 / 42.7 ps | 31.8 / 20.2 ps | |
-| aperture, D0 E0 D1 E1 | 44.5, 43.8, 44.7, 43.6 ps | 59.7, 63.3, 60.9, 59.4 ps | 63.5, 61.9, 62.0, 63.8 ps | 31.8, 31.6, 32.1, 31.1 ps | |
+| skew, code 16 | 0.0014 / 0.0019 UI | 0.0071 / 0.0036 UI | no figure / 0.0012 UI | 0.0017 / 0.0011 UI | 0.05 UI |
+| skew, code 8 | 0.0016 / 0.0019 UI | 0.0125 / 0.0017 UI | no figure / 0.0016 UI | 0.0022 / 0.0012 UI | 0.05 UI |
+| aperture, D0 | 44.6 / 29.6 ps | 59.6 / 40.5 ps | no figure / 42.7 ps | 31.8 / 20.2 ps | |
+| aperture, D0 E0 D1 E1 | 44.6, 43.8, 44.3, 43.6 ps | 59.6, 63.3, 60.9, 59.4 ps | no figure | 31.8, 31.6, 32.0, 31.1 ps | |
 | clock to output, 100 mV input | 335.2 / 241.6 ps | 409.5 / 293.5 ps | 458.3 / 329.3 ps | 251.2 / 182.3 ps | |
-| converter delay, CML crossing to out | 317.0 / 230 ps | 462.9 ps | 423.4 ps | 233.0 ps | |
-| CML crossing to cki and ckq rising | 508.3 / 372 ps | 734.6 ps | 687.5 ps | 384.9 ps | |
-| bank supply current, toggling data | 3.87 / 3.06 mA | 2.94 / 2.20 mA | 3.39 / 2.83 mA | 4.66 / 3.87 mA | 3.5 mA budget at tt |
-| duty-cycle error of cki | 6.7 / 5.8 ps | 13.3 / 9.6 ps | -0.2 / -1.5 ps | 13.5 / 12.9 ps | -200.9 to +206.8 ps |
-| duty-cycle error of the D0 converter out | 5.4 / 3.3 ps | 16.8 / 10.5 ps | 5.0 / -0.3 ps | 9.3 / 7.9 ps | |
-| interpolator output common mode, code 16 / code 8 | 1.354 / 1.349 V | 1.343 / 1.339 V | 1.327 / 1.317 V | 1.389 / 1.386 V | 1.2 to 1.5 V |
-| interpolator output swing (pii), code 16 / code 8 | 1140 / 819 mVppd | 960 / 680 mVppd | 881 / 645 mVppd | 1493 / 1067 mVppd | |
-| interpolator output slope (pii), code 16 / code 8 | 2.97 / 2.86 mV/ps | 2.51 / 2.40 mV/ps | 2.32 / 2.31 mV/ps | 4.00 / 3.62 mV/ps | at least 1.5 mV/ps |
-| clock load on pii_p at 1 GHz | 42.9 / 15.4 fF | 43.2 fF | 42.3 fF | 43.2 fF | |
-| d0, e0, d1, e1 change after the I rising crossing | 767, 1017, 1267, 1517 / 566, 815, 1065, 1315 ps | 1033, 1282, 1532, 1781 ps | 1032, 1282, 1531, 1781 ps | 578, 828, 1078, 1327 ps | |
+| converter delay, CML crossing to out | 317.1 / 230 ps | 462.9 ps | 423.3 ps | 233.1 ps | |
+| CML crossing to cki and ckq rising | 508.4 / 372 ps | 734.7 ps | 687.4 ps | 384.9 ps | |
+| bank supply current, toggling data | 3.90 / 3.06 mA | 2.97 / 2.20 mA | 3.56 / 2.83 mA | 4.70 / 3.87 mA | 3.5 mA budget at tt |
+| duty-cycle error of cki | 6.7 / 5.8 ps | 13.2 / 9.6 ps | -0.1 / -1.5 ps | 13.5 / 12.9 ps | -200.9 to +206.8 ps |
+| duty-cycle error of the D0 converter out | 5.4 / 3.3 ps | 16.8 / 10.5 ps | 5.2 / -0.3 ps | 9.3 / 7.9 ps | |
+| interpolator output common mode, code 16 / code 8 | 1.354 / 1.349 V | 1.343 / 1.339 V | 1.327 / 1.318 V | 1.389 / 1.386 V | 1.2 to 1.5 V |
+| interpolator output swing (pii), code 16 / code 8 | 1139 / 819 mVppd | 959 / 680 mVppd | 881 / 644 mVppd | 1492 / 1066 mVppd | |
+| interpolator output slope (pii), code 16 / code 8 | 2.97 / 2.84 mV/ps | 2.51 / 2.39 mV/ps | 2.32 / 2.30 mV/ps | 3.99 / 3.61 mV/ps | at least 1.5 mV/ps |
+| clock load on pii_p at 1 GHz | 43.2 / 15.4 fF | 43.5 fF | 42.5 fF | 43.5 fF | |
+| d0, e0, d1, e1 change after the I rising crossing | 767, 1017, 1266, 1517 / 566, 815, 1065, 1315 ps | 1033, 1283, 1531, 1781 ps | 1032, 1282, 1531, 1781 ps | 578, 828, 1078, 1327 ps | |
 
-The schematic figures of the converter delay, cki delay, clock load and output timing are those of section 7, at tt only. The interpolator figures of the extracted runs are the I slice's, and the Q slice's agree within 2 mV and 0.01 mV/ps.
+The schematic figures of the converter delay, cki delay, clock load and output timing are those of section 7, at tt only. The interpolator figures of the extracted runs are the I slice's, and the Q slice's agree within 2 mV and 0.02 mV/ps.
 
-Every extracted skew meets the specification's 0.05 UI without mismatch. The four clock nets agree within 0.001 fF, and the apertures of the four slicers agree within 1.1 ps at tt and ff_cold. At ss_cold and ss_hot the code 8 skew grows to about 0.01 UI, with the E slicers 3 to 6 ps late against the D slicers, while code 16 stays below 0.0064 UI. A scratch run at ss_cold with the bank's schematic and both leaves extracted (run leaves-ss_cold-guard) gave 0.0047 and 0.0107 UI with the same pattern, although its search ended one bracket on an edge, so most of this comes from the parasitics inside the leaves and little from the bank's wiring. The schematic of this revision, without the clock-net wire estimates, gave 0.0011 and 0.0008 UI at tt and 0.0013 and 0.0023 UI at ss_cold (runs sch-tt and sch-ss_cold).
+Every extracted skew that the testbench gives meets the specification's 0.05 UI without mismatch. The four clock nets agree within 0.001 fF, and the apertures of the four slicers agree within 1.0 ps at tt and ff_cold. At ss_cold the code 8 skew grows to 0.0125 UI, with the E slicers 5 to 6 ps late against the D slicers, while code 16 stays at 0.0071 UI. A scratch run at ss_cold with the bank's schematic and both leaves extracted (run leaves-ss_cold-guard) gave 0.0047 and 0.0107 UI with the same pattern, although its search ended one bracket on an edge, so most of this comes from the parasitics inside the leaves and little from the bank's wiring. The schematic of this revision, without the clock-net wire estimates, gave 0.0011 and 0.0008 UI at tt and 0.0013 and 0.0023 UI at ss_cold (runs sch-tt and sch-ss_cold).
 
-The extracted leaves are slower than their schematics. At tt the converter adds 87 ps and the slicer 94 ps, so the decisions change 200 ps later after the I crossing than in section 7, and cki and ckq rise 136 ps later. The CML bus adds about 27 fF to each interpolator output, which lowers the interpolator's slope at code 8 from 3.13 to 2.86 mV/ps at tt and from 2.51 to 2.31 mV/ps at ss_hot. The bank draws 3.87 mA at tt, above its 3.5 mA budget.
+The extracted leaves are slower than their schematics. At tt the converter adds 87 ps and the slicer 94 ps, so the decisions change 200 ps later after the I crossing than in section 7, and cki and ckq rise 136 ps later. The CML bus adds about 28 fF to each interpolator output, which lowers the interpolator's slope at code 8 from 3.13 to 2.84 mV/ps at tt and from 2.51 to 2.30 mV/ps at ss_hot. The bank draws 3.90 mA at tt, above its 3.5 mA budget.
 
-At ss_cold the sampler testbench as committed gives no figure on the extracted bank (run bank-ss_cold). Its first search stop falls 77 ps after the one before, which the testbench takes for a stalled run, because the step that moves such a stop one cycle later applies only below 50 ps. The ss_cold figures above come from a copy of the testbench in which that threshold is 100 ps, with nothing else changed. The same copy was not used at the other corners.
+The testbench gives no skew at two corners. At ss_cold, as committed, it gives no figure (run bank-ss_cold), because its first search stop falls 77 ps after the one before, which the testbench takes for a stalled run, and the step that moves such a stop one cycle later applies only below 50 ps. The ss_cold figures above come from a copy of the testbench in which that threshold is 100 ps, with nothing else changed. At ss_hot the code 8 searches of D0 and E1 closed on the edges of their windows more often than the testbench allows (run bank-ss_hot, which printed 0.0036 and 0.0117 UI with the error). Copies of the testbench that allow four slides instead of two, or keep the drift correction in settled cycles, failed the same way (runs bank-ss_hot-slides and bank-ss_hot-drift). The layout of commit cfe4585, before the dummy lanes and the equal entries, whose wiring differs by 0.09 fF on each converter output and up to 0.8 fF on the CML lines, gave 0.0038 and 0.0096 UI at ss_hot with the committed testbench. At both slow corners the code 8 aperture of D0 differs from its code 16 aperture by 5 to 6 ps, against about 1 ps at tt, and the code 8 search starts 25 to 26 ns into the run, against 16 ns at tt. The extracted bank therefore settles more slowly after the code change at the slow corners, and the searches of the testbench are close to their limits there.
 
 ## 6. Performance
 
@@ -167,11 +166,13 @@ The runs behind the figures above are listed below. The slicer and sampler runs 
 | sampler, no mismatch (the nominal runs of sampler-tt-mc, sampler-ss_hot-mc and sampler-ss_cold-mc, and sampler-ff_cold) | tt, ss_cold, ss_hot, ff_cold | every sampler figure above but the worst skew |
 | sampler, 16 mismatch samples (sampler-tt-mc, sampler-ss_hot-mc, sampler-ss_cold-mc) | tt, ss_hot, ss_cold | worst skew above |
 | DRC, LVS and extraction of the bank and both leaves (`signoff run signoff/sampler_bank.toml --only drc,lvs,pex`) | | no failure, wiring and net capacitance in section 5 |
-| sampler on the extracted bank, no mismatch (bank-tt, bank-ss_hot, bank-ff_cold) | tt, ss_hot, ff_cold | extracted figures in section 5.5 |
-| sampler on the extracted bank, testbench as committed (bank-ss_cold) | ss_cold | no figure, section 5.5 |
+| sampler on the extracted bank, no mismatch (bank-tt, bank-ff_cold) | tt, ff_cold | extracted figures in section 5.5 |
+| sampler on the extracted bank, testbench as committed (bank-ss_cold, bank-ss_hot) | ss_cold, ss_hot | no skew, section 5.5; the other figures of bank-ss_hot in section 5.5 |
 | sampler on the extracted bank, testbench copy with the 100 ps stop threshold (bank-ss_cold-guard) | ss_cold | extracted figures in section 5.5 |
+| sampler on the extracted bank, testbench copies with four slides or the drift correction kept (bank-ss_hot-slides, bank-ss_hot-drift, bank-ss_cold-drift) | ss_hot, ss_cold | no skew |
+| sampler on the extracted bank of commit cfe4585, testbench as committed (bank-ss_hot of that commit) | ss_hot | skew 0.0038 and 0.0096 UI |
 | sampler on the schematic of this revision (sch-tt, sch-ss_cold) | tt, ss_cold | reference skews in section 5.5 |
-| sampler with the bank's schematic and extracted leaves, testbench copy (leaves-ss_cold-guard) | ss_cold | comparison in section 5.5 |
-| sampler on the extracted bank with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | tt | skew 0.0895 UI at code 16 and 0.0898 UI at code 8, E1 about 46 ps late, ck_e1 28.68 fF |
+| sampler with the bank's schematic and extracted leaves, testbench copy with the 100 ps stop threshold (leaves-ss_cold-guard) | ss_cold | comparison in section 5.5 |
+| sampler on the extracted bank with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | tt | skew 0.0901 UI at code 16 and 0.0906 UI at code 8, E1 about 45 ps late, ck_e1 28.68 fF |
 
 The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, and the bank's behaviour with en_clk toggled were not run for this section. Every one of the 16 mismatch samples at tt, ss_hot and ss_cold gives a skew. At ss_hot, sample 13 gives 0.0503 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the same sample gave 0.0498 UI before the step directions were fixed. Most of its skew is slicer offset read on the 100 mV step, and in the worst samples the figure moves by up to about 0.02 UI when the step directions are reversed (note "Sampler bench: three ss_cold samples without a skew"). The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets. The bank is drawn and extracted with capacitance only (section 5). The mismatch samples on the extracted bank and the lane with the extracted bank were not run, so the mismatch skews above do not include the slower extracted leaves.
