@@ -97,7 +97,7 @@ Every extracted skew that the testbench gives meets the specification's 0.05 UI 
 
 The extracted leaves are slower than their schematics. At tt the converter adds 87 ps and the slicer 94 ps, so the decisions change 200 ps later after the I crossing than in section 7, and cki and ckq rise 136 ps later. The CML bus adds about 28 fF to each interpolator output, which lowers the interpolator's slope at code 8 from 3.13 to 2.84 mV/ps at tt and from 2.51 to 2.30 mV/ps at ss_hot. The bank draws 3.90 mA at tt, above its 3.5 mA budget.
 
-The testbench gives no skew at two corners. At ss_cold, as committed, it gives no figure (run bank-ss_cold), because its first search stop falls 77 ps after the one before, which the testbench takes for a stalled run, and the step that moves such a stop one cycle later applies only below 50 ps. The ss_cold figures above come from a copy of the testbench in which that threshold is 100 ps, with nothing else changed. At ss_hot the code 8 searches of D0 and E1 closed on the edges of their windows more often than the testbench allows (run bank-ss_hot, which printed 0.0036 and 0.0117 UI with the error). Copies of the testbench that allow four slides instead of two, or keep the drift correction in settled cycles, failed the same way (runs bank-ss_hot-slides and bank-ss_hot-drift). The layout of commit cfe4585, before the dummy lanes and the equal entries, whose wiring differs by 0.09 fF on each converter output and up to 0.8 fF on the CML lines, gave 0.0038 and 0.0096 UI at ss_hot with the committed testbench. At both slow corners the code 8 aperture of D0 differs from its code 16 aperture by 5 to 6 ps, against about 1 ps at tt, and the code 8 search starts 25 to 26 ns into the run, against 16 ns at tt. The extracted bank therefore settles more slowly after the code change at the slow corners, and the searches of the testbench are close to their limits there.
+The testbench gives no skew at two corners. At ss_cold, as committed, it gives no figure (run bank-ss_cold), because its first search stop falls 77 ps after the one before, which the testbench takes for a stalled run, and the step that moves such a stop one cycle later applies only below 50 ps. The ss_cold figures above come from a copy of the testbench in which that threshold is 100 ps, with nothing else changed. At ss_hot the code 8 searches of D0 and E1 closed on the edges of their windows more often than the testbench allows (run bank-ss_hot, which printed 0.0036 and 0.0117 UI with the error). Copies of the testbench with the 100 ps threshold alone, with four slides instead of two, or keeping the drift correction in settled cycles, failed the same way (runs bank-ss_hot-guard, bank-ss_hot-slides and bank-ss_hot-drift). The layout of commit cfe4585, before the dummy lanes and the equal entries, whose wiring differs by 0.09 fF on each converter output and up to 0.8 fF on the CML lines, gave 0.0038 and 0.0096 UI at ss_hot with the committed testbench. At both slow corners the code 8 aperture of D0 differs from its code 16 aperture by 5 to 6 ps, against about 1 ps at tt, and the code 8 search starts 25 to 26 ns into the run, against 16 ns at tt. The extracted bank therefore settles more slowly after the code change at the slow corners, and the searches of the testbench are close to their limits there.
 
 ## 6. Performance
 
@@ -169,7 +169,7 @@ The runs behind the figures above are listed below. The slicer and sampler runs 
 | sampler on the extracted bank, no mismatch (bank-tt, bank-ff_cold) | tt, ff_cold | extracted figures in section 5.5 |
 | sampler on the extracted bank, testbench as committed (bank-ss_cold, bank-ss_hot) | ss_cold, ss_hot | no skew, section 5.5; the other figures of bank-ss_hot in section 5.5 |
 | sampler on the extracted bank, testbench copy with the 100 ps stop threshold (bank-ss_cold-guard) | ss_cold | extracted figures in section 5.5 |
-| sampler on the extracted bank, testbench copies with four slides or the drift correction kept (bank-ss_hot-slides, bank-ss_hot-drift, bank-ss_cold-drift) | ss_hot, ss_cold | no skew |
+| sampler on the extracted bank, testbench copies with the 100 ps stop threshold alone, with four slides or with the drift correction kept (bank-ss_hot-guard, bank-ss_hot-slides, bank-ss_hot-drift, bank-ss_cold-drift) | ss_hot, ss_cold | no skew |
 | sampler on the extracted bank of commit cfe4585, testbench as committed (bank-ss_hot of that commit) | ss_hot | skew 0.0038 and 0.0096 UI |
 | sampler on the schematic of this revision (sch-tt, sch-ss_cold) | tt, ss_cold | reference skews in section 5.5 |
 | sampler with the bank's schematic and extracted leaves, testbench copy with the 100 ps stop threshold (leaves-ss_cold-guard) | ss_cold | comparison in section 5.5 |
