@@ -16,7 +16,7 @@ CROSS_JOBS ?= 3
 
 .PHONY: all setup tools xschem layout channel rtl timing lane test signoff pending reviews crossed plots cpu clean
 
-all: setup xschem channel rtl build/term_cal.vvp
+all: setup xschem layout channel rtl build/term_cal.vvp
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -138,8 +138,16 @@ test: all
 	$(PYTHON) -m pytest
 	$(MAKE) --no-print-directory signoff
 
+# The drawn bank's run is short and goes beside the lane's, on two cores of
+# its own, and its report follows the lane's.
+BANK_JOBS ?= 2
+
 signoff:
-	signoff run signoff/lane.toml -j $(JOBS); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@mkdir -p build/signoff
+	@signoff run signoff/sampler_bank.toml -j $(BANK_JOBS) > build/signoff/sampler_bank.log 2>&1; echo $$? > build/signoff/sampler_bank.status & \
+	signoff run signoff/lane.toml -j $(JOBS); status=$$?; wait; \
+	cat build/signoff/sampler_bank.log; bank=$$(cat build/signoff/sampler_bank.status); \
+	$(MAKE) --no-print-directory pending; [ $$status -eq 0 ] && [ "$$bank" = 0 ]
 
 pending:
 	@echo "Open items (signoff/pending):"
