@@ -21,12 +21,15 @@ CTLE_SWEEP     = "dec 100 1meg 20g"
 DC_SWEEP       = (-1.0, 1.0, 0.01)    # V differential at the core
 
 STEP_TIME      = 2.5e-9   # time per code in the phase table runs
-TABLE_START    = 10e-9    # the converters settle within 9 ns of the clocks starting
+# The drawn converters' coupled inputs settle with a time constant of about
+# three clock cycles, and at ss_hot their clock edges still drift 13 ps a
+# cycle at 10 ns and under 0.2 ps a cycle at 20 ns.
+TABLE_START    = 20e-9
 
 # Aperture sweep: one data step near each slicer's clock edge every cycle
 APERTURE_FROM  = 0.0      # step time from the slicer's clock-pin crossing
 APERTURE_STEP  = 3e-12
-APERTURE_COUNT = 32
+APERTURE_COUNT = 48       # steps to 141 ps, past the drawn slicers' 87 ps aperture at ss_cold
 APERTURE_SWING = 0.05     # differential step, V, through the data source resistance
 APERTURE_EDGE  = 20e-12
 APERTURE_CODE  = 0
