@@ -21,9 +21,10 @@ CTLE_SWEEP     = "dec 100 1meg 20g"
 DC_SWEEP       = (-1.0, 1.0, 0.01)    # V differential at the core
 
 STEP_TIME      = 2.5e-9   # time per code in the phase table runs
-# The drawn converters' coupled inputs settle with a time constant of about
-# three clock cycles, and at ss_hot their clock edges still drift 13 ps a
-# cycle at 10 ns and under 0.2 ps a cycle at 20 ns.
+# The converters' coupled inputs settle with a time constant of about three
+# clock cycles. At ss_hot the slicer clock pins still drift 3.0 ps a cycle
+# at 10 ns on the schematic and 4.7 ps on the extracted bank, more than an
+# aperture step, and under 0.2 ps a cycle at 20 ns.
 TABLE_START    = 20e-9
 
 # Aperture sweep: one data step near each slicer's clock edge every cycle
