@@ -18,5 +18,5 @@ the next. The sweep also ended at 93 ps, only 6 ps past the extracted
 aperture at ss_cold.
 
 The phase table and the aperture sweep now start at 20 ns, where the drift
-is under 0.2 ps a cycle at every corner, and the sweep has 48 steps, to
-141 ps.
+at ss_hot, the slowest of the four corners to settle in these runs, is
+under 0.2 ps a cycle, and the sweep has 48 steps, to 141 ps.
