@@ -171,10 +171,9 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * Search
 * ------------------------------------------------------------------------------
 
-* The run stops twice a cycle. At A, 900 ps after the D0 clock pin crosses
-* vdd/2, the D0 and E0 decisions are read, and at B, 500 ps later, those of
-* D1 and E1. A stop places the next data steps of the same two slicers, one
-* bisection pass a cycle. The searched quantity is the step time less the
+* The run stops four times a cycle, 900 ps after each slicer's clock pin
+* crosses vdd/2, reads that slicer's decision and places its next data step,
+* one bisection pass a cycle. The searched quantity is the step time less the
 * clock-pin crossing of the same cycle, so the search can run while the
 * converters' coupling still settles. It starts at the first calm cycle of
 * each code, and a step that falls outside the bracket teaches nothing and
@@ -201,8 +200,11 @@ let confirm     = 2p
 let tries_max   = 12
 let slides_max  = 2
 let t_first     = 3n
-let steps_max   = 250
+let steps_max   = 400
 let t_turn      = 100p
+let t_read      = 900p
+let gap_min     = 100p
+let t_clear     = 40p
 let polarity    = vector(4)*0
 let polarity[0] = 1
 let polarity[1] = -1
@@ -237,6 +239,9 @@ let whi      = hi
 let tries    = vector(4)*0
 let slides   = vector(4)*0
 let stuck    = 0
+let fresh    = vector(4)*0 + 1
+let clearing = vector(4)*0
+let t_placed = 0
 
 * data source points, two a step, placed one step at a time; unused points
 * wait beyond the end of the run at the last level
@@ -285,12 +290,17 @@ while c0 = 0
   end
 end
 
-* first stop at A of the same cycle when there is time to place steps
-let t_next = c0 + 900p
-if t_next < time[length(time)-1] + 50p
-  let t_next = c0 + 1900p
+* first stop, on D0 of the same cycle unless the stall check would take it
+* for a stalled run
+*
+* The threshold was 50 ps, below that of the stall check. The extracted
+* bank's later D0 crossing left 77 ps at ss_cold, which passed here and
+* then failed as a stall.
+let t_next = c0 + t_read
+if t_next < time[length(time)-1] + gap_min
+  let t_next = c0 + 1n + t_read
 end
-let at_a = 1
+let slicer = 0
 
 while mode < 6
   let t_last = time[length(time)-1]
@@ -306,76 +316,81 @@ while mode < 6
 
   * A stop that did not move on would read the same crossings again and
   * pass for a settled cycle.
-  if now < t_last + 100p
+  if now < t_last + gap_min
     let bad = 1
     let mode = 6
   end
 
-  * crossings and decisions of the two slicers that just fired
-  let tf = now - 1100p
-  let tg = now - 850p
-  let sa = 0
-  if at_a
+  * crossing and decision of the slicer read at this stop
+  *
+  * Every decision is read t_read after its own clock pin's crossing. With
+  * two slicers a stop, E0 and E1 were read 650 ps after theirs, while the
+  * extracted slicer's output near its threshold still changed up to 656 ps
+  * after the edge at ss_hot, and the stale reads walked the brackets off
+  * their windows.
+  let tf = now - t_read - 200p
+  let ca = 0
+  if slicer = 0
     meas tran ca when v(xdut.ck_d0)='vdd/2' rise=1 from=$&tf > /dev/null
-    meas tran cb when v(xdut.ck_e0)='vdd/2' rise=1 from=$&tg > /dev/null
-    let qa = v(d0)[length(time)-1]
-    let qb = v(e0)[length(time)-1]
-  else
-    let sa = 2
+    let q = v(d0)[length(time)-1]
+  end
+  if slicer = 1
+    meas tran ca when v(xdut.ck_e0)='vdd/2' rise=1 from=$&tf > /dev/null
+    let q = v(e0)[length(time)-1]
+  end
+  if slicer = 2
     meas tran ca when v(xdut.ck_d1)='vdd/2' rise=1 from=$&tf > /dev/null
-    meas tran cb when v(xdut.ck_e1)='vdd/2' rise=1 from=$&tg > /dev/null
-    let qa = v(d1)[length(time)-1]
-    let qb = v(e1)[length(time)-1]
+    let q = v(d1)[length(time)-1]
+  end
+  if slicer = 3
+    meas tran ca when v(xdut.ck_e1)='vdd/2' rise=1 from=$&tf > /dev/null
+    let q = v(e1)[length(time)-1]
+  end
+  let crp[slicer] = cr[slicer]
+  let cr[slicer] = ca
+  let ok[slicer] = 1
+  if ca < tf
+    let ok[slicer] = 0
   end
 
-  * A failed measure keeps its old value, which the window check catches.
-  let crp[sa] = cr[sa]
-  let crp[sa+1] = cr[sa+1]
-  let cr[sa] = ca
-  let cr[sa+1] = cb
-  let ok[sa] = 1
-  let ok[sa+1] = 1
-  if ca < tf
-    let ok[sa] = 0
-  end
-  if cb < tg
-    let ok[sa+1] = 0
+  * whether the slicer last decided the level its steps go to, unknown
+  * counted as yes
+  let fresh[slicer] = 1
+  if ok[slicer]
+    if polarity[slicer] * (q - vsupply/2) < 0
+      let fresh[slicer] = 0
+    end
   end
 
   * bisection on the step time less this cycle's crossing
-  let s = sa
-  while s < sa + 2
-    if ts[s] > 0
-      let x = ts[s] - cr[s]
-      let q = qa
-      if s > sa
-        let q = qb
-      end
-      * a step outside the bracket, or on a missed crossing, teaches nothing
-      * and is placed again
-      if ok[s]
-        if x > lo[s]
-          if x < hi[s]
-            if sense[s] * (q - vsupply/2) > 0
-              let lo[s] = x
-            else
-              let hi[s] = x
-            end
+  *
+  * A step outside the bracket, or on a missed crossing, teaches nothing and
+  * is placed again.
+  let s = slicer
+  if ts[s] > 0
+    let x = ts[s] - cr[s]
+    if ok[s] * (1 - clearing[s])
+      if x > lo[s]
+        if x < hi[s]
+          if sense[s] * (q - vsupply/2) > 0
+            let lo[s] = x
+          else
+            let hi[s] = x
           end
         end
       end
-      let ts[s] = 0
     end
-    let s = s + 1
+    let ts[s] = 0
+    let clearing[s] = 0
   end
   let pending = ts[0] + ts[1] + ts[2] + ts[3]
 
-  * At B all four crossings of the cycle are known. The spacings must sit
+  * At the E1 stop all four crossings of the cycle are known. The spacings must sit
   * within 60 ps of 250 ps and every crossing must move less than 10 ps a
   * cycle before the instants are taken.
   let calm = 0
   let moved = 1
-  if at_a = 0
+  if slicer = 3
     let spp = spc
     let spc[0] = cr[1] - cr[0]
     let spc[1] = cr[2] - cr[1]
@@ -483,7 +498,7 @@ while mode < 6
       let cr16 = cr
       let move16 = moved
       let jump = 1
-      let t_jump = now + 600p
+      let t_jump = cr[0] + 3n
       let t_code8 = t_jump + 500p
       let quiet = 0
       let armed = 0
@@ -525,89 +540,102 @@ while mode < 6
   * middle in the first settled cycle, so that the last passes are all made
   * on settled paths.
   if search
-    let s = sa
-    while s < sa + 2
+    let s = slicer
+    if quiet
+      if reopened[s] = 0
+        if hi[s] - lo[s] < 2*confirm
+          let mid = (lo[s] + hi[s]) / 2
+          let lo[s] = mid - confirm
+          let hi[s] = mid + confirm
+          let wlo[s] = lo[s]
+          let whi[s] = hi[s]
+          let tries[s] = 0
+        end
+        let reopened[s] = 1
+      end
+    end
+    let open = 0
+    if hi[s] - lo[s] > resolution
+      if tries[s] < tries_max
+        let open = 1
+      end
+    end
+    if open
+      let drift = cr[s] - crp[s] - 1n
+      if abs(drift) > 10p
+        let drift = 0
+      end
       if quiet
-        if reopened[s] = 0
-          if hi[s] - lo[s] < 2*confirm
-            let mid = (lo[s] + hi[s]) / 2
-            let lo[s] = mid - confirm
-            let hi[s] = mid + confirm
-            let wlo[s] = lo[s]
-            let whi[s] = hi[s]
-            let tries[s] = 0
-          end
-          let reopened[s] = 1
-        end
+        let drift = 0
       end
-      let open = 0
-      if hi[s] - lo[s] > resolution
-        if tries[s] < tries_max
-          let open = 1
-        end
+      let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
+
+      * A slicer that last decided its steps' new level is first given a
+      * clearing step t_clear past its bracket, so that every pass follows
+      * a decision of the old level. The extracted slicer's threshold
+      * follows its last decision at the slow corners, by about 3 ps at
+      * ss_hot, and passes of either history walked the brackets off
+      * their windows.
+      let clear_step = fresh[s]
+      if clear_step
+        let ts[s] = cr[s] + 1n + drift + hi[s] + t_clear
       end
-      if open
-        let drift = cr[s] - crp[s] - 1n
-        if abs(drift) > 10p
-          let drift = 0
-        end
-        if quiet
-          let drift = 0
-        end
-        let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
-        let turn = 0
-        if lv = polarity[s]
-          let turn = 1
-        end
-        if ts[s] - turn*t_turn - t_edge < now
+      let turn = 0
+      if lv = polarity[s]
+        let turn = 1
+      end
+      if ts[s] - turn*t_turn - t_edge < now
+        let ts[s] = 0
+      end
+      if ts[s] - turn*t_turn - t_edge < t_placed
+        let ts[s] = 0
+      end
+      if mode = 3
+        if ts[s] < t_code8 + 900p
           let ts[s] = 0
         end
-        if mode = 3
-          if ts[s] < t_code8 + 900p
-            let ts[s] = 0
-          end
-        end
-        if nst >= steps_max - 3
-          let ts[s] = 0
-          let bad = 1
-          let mode = 6
-        end
+      end
+      if nst >= steps_max - 3
+        let ts[s] = 0
+        let bad = 1
+        let mode = 6
+      end
 
-        * turn the data over first if it already sits at the step's level
-        if ts[s] > 0
-          if turn
-            let lv = -lv
-            let p = 4*nst
-            let pwp[p+2] = ts[s] - t_turn - t_edge/2
-            let pwp[p+4] = ts[s] - t_turn + t_edge/2
-            let pwp[p+5] = vcm_data + lv*h
-            let pwp[p+7] = vcm_data + lv*h
-            let pwn[p+2] = ts[s] - t_turn - t_edge/2
-            let pwn[p+4] = ts[s] - t_turn + t_edge/2
-            let pwn[p+5] = vcm_data - lv*h
-            let pwn[p+7] = vcm_data - lv*h
-            let nst = nst + 1
-          end
-        end
-
-        if ts[s] > 0
+      * turn the data over first if it already sits at the step's level
+      if ts[s] > 0
+        if turn
           let lv = -lv
-          let sense[s] = lv
-          let tries[s] = tries[s] + 1
           let p = 4*nst
-          let pwp[p+2] = ts[s] - t_edge/2
-          let pwp[p+4] = ts[s] + t_edge/2
+          let pwp[p+2] = ts[s] - t_turn - t_edge/2
+          let pwp[p+4] = ts[s] - t_turn + t_edge/2
           let pwp[p+5] = vcm_data + lv*h
           let pwp[p+7] = vcm_data + lv*h
-          let pwn[p+2] = ts[s] - t_edge/2
-          let pwn[p+4] = ts[s] + t_edge/2
+          let pwn[p+2] = ts[s] - t_turn - t_edge/2
+          let pwn[p+4] = ts[s] - t_turn + t_edge/2
           let pwn[p+5] = vcm_data - lv*h
           let pwn[p+7] = vcm_data - lv*h
           let nst = nst + 1
-          let changed = 1
         end
       end
-      let s = s + 1
+
+      if ts[s] > 0
+        let lv = -lv
+        let sense[s] = lv
+        let clearing[s] = clear_step
+        let tries[s] = tries[s] + 1 - clear_step
+        let t_placed = ts[s] + t_edge/2
+        let p = 4*nst
+        let pwp[p+2] = ts[s] - t_edge/2
+        let pwp[p+4] = ts[s] + t_edge/2
+        let pwp[p+5] = vcm_data + lv*h
+        let pwp[p+7] = vcm_data + lv*h
+        let pwn[p+2] = ts[s] - t_edge/2
+        let pwn[p+4] = ts[s] + t_edge/2
+        let pwn[p+5] = vcm_data - lv*h
+        let pwn[p+7] = vcm_data - lv*h
+        let nst = nst + 1
+        let changed = 1
+      end
     end
   end
 
@@ -616,7 +644,7 @@ while mode < 6
   * once or twice between E1 and the following D0, so that every decision
   * falls from high to low in the cycle of t_tog.
   if mode = 4
-    if at_a = 0
+    if slicer = 3
       let turns = 1
       if lv < 0
         let turns = 2
@@ -654,7 +682,7 @@ while mode < 6
   * opposite edges cancel most of it. The signs move first, while their
   * pairs carry no unit.
   if jump
-    let t_sign = now + 100p
+    let t_sign = cr[0] + 2500p
     let fall = vector(8)
     let fall[0] = 0
     let fall[1] = vsupply
@@ -698,16 +726,22 @@ while mode < 6
     alter @vthq7[pwl] = rise
   end
 
-  if at_a
-    let t_next = cr[0] + 1400p
-    let at_a = 0
+  * next slicer's stop, kept a quarter cycle on after a missed crossing
+  if ok[slicer]
+    let t_next = cr[slicer] + 250p + t_read
   else
-    let drift = cr[0] - crp[0] - 1n
+    let t_next = now + 250p
+  end
+  if slicer = 3
+    let drift = cr[3] - crp[3] - 1n
     if abs(drift) > 20p
       let drift = 0
     end
-    let t_next = cr[0] + 1900p + drift
-    let at_a = 1
+    let t_next = t_next + drift
+  end
+  let slicer = slicer + 1
+  if slicer = 4
+    let slicer = 0
   end
 end
 

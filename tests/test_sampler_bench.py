@@ -219,3 +219,199 @@ def test_toggle_cycle_figures_wait_for_the_toggle_cycle():
                  if line.startswith(f"meas tran {name} ")]
         assert len(where) == 1
         assert guard < where[0] < close
+
+
+# ------------------------------------------------------------------------------
+# Stops and reads
+# ------------------------------------------------------------------------------
+
+SLICERS = ("d0", "e0", "d1", "e1")
+
+# Latest change of a near-threshold decision after its clock edge (ss_hot)
+# and least aperture (ff_cold), extracted bank, scratch traces and run
+# bank-ff_cold of the previous revision.
+LATEST_DECISION = 656e-12
+LEAST_APERTURE  = 31.1e-12
+
+
+def control_value(text, name):
+    """Value in seconds or plain units of a `let name = value` line."""
+    for line in control_lines(text):
+        match = re.fullmatch(rf"let {name}\s*=\s*(\S+)", line)
+        if match:
+            try:
+                return float(eval(python_expression(match.group(1)), {}, {}))
+            except (NameError, SyntaxError) as error:
+                raise ValueError(f"the deck's {name} is not a number") from error
+    raise ValueError(f"the deck sets no {name}")
+
+
+def slicer_reads(text):
+    """Clock pin and output read at the stop of each slicer, by slicer index."""
+    lines = control_lines(text)
+    reads = {}
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"if slicer = (\d)", line)
+        if not match or index + 2 >= len(lines):
+            continue
+        clock = re.fullmatch(r"meas tran ca when v\(xdut\.(ck_\w+)\)='vdd/2' rise=1 from=\$&tf > /dev/null",
+                             lines[index + 1])
+        output = re.fullmatch(r"let q = v\((\w+)\)\[length\(time\)-1\]", lines[index + 2])
+        if clock and output:
+            reads[int(match.group(1))] = (clock.group(1), output.group(1))
+    if sorted(reads) != [0, 1, 2, 3]:
+        raise ValueError("the deck does not read all four slicers")
+    return [reads[index] for index in range(4)]
+
+
+def read_margins(t_read, t_turn, t_edge):
+    """Time left after the latest decision, and before the next step's turn."""
+    late = t_read - LATEST_DECISION
+    early = 1e-9 + LEAST_APERTURE - t_turn - t_edge - t_read
+    return late, early
+
+
+def first_stop(crossing, last, t_read, gap):
+    stop = crossing + t_read
+    if stop < last + gap:
+        stop = crossing + 1e-9 + t_read
+    return stop
+
+
+def stalled(now, last, gap):
+    return now < last + gap
+
+
+def guard_names(text):
+    """Names added to the last stop in the first-stop rule and the stall check."""
+    first = stall = None
+    for line in control_lines(text):
+        match = re.fullmatch(r"if t_next < time\[length\(time\)-1\] \+ (\w+)", line)
+        if match:
+            first = match.group(1)
+        match = re.fullmatch(r"if now < t_last \+ (\w+)", line)
+        if match:
+            stall = match.group(1)
+    if first is None or stall is None:
+        raise ValueError("the deck has no first-stop rule or no stall check")
+    return first, stall
+
+
+def test_each_stop_reads_its_own_slicer():
+    assert slicer_reads(DECK.read_text()) == [(f"ck_{name}", name) for name in SLICERS]
+
+
+def test_a_read_on_another_slicers_clock_is_seen():
+    text = DECK.read_text().replace("v(xdut.ck_e0)='vdd/2' rise=1 from=$&tf",
+                                    "v(xdut.ck_d0)='vdd/2' rise=1 from=$&tf")
+    assert slicer_reads(text)[1] == ("ck_d0", "e0")
+
+
+def test_missing_read_fails():
+    text = DECK.read_text().replace("let q = v(e1)", "let q = v(e1x")
+    with pytest.raises(ValueError, match="all four"):
+        slicer_reads(text)
+
+
+def test_reads_come_after_the_latest_decision_and_before_the_next_turn():
+    text = DECK.read_text()
+    t_read = control_value(text, "t_read")
+    t_turn = control_value(text, "t_turn")
+    t_edge = float(eval(python_expression(
+        re.search(r"^\.param\s+t_edge\s*=\s*(\S+)", text, re.M).group(1))))
+    assert t_read == pytest.approx(900e-12)
+    late, early = read_margins(t_read, t_turn, t_edge)
+    assert late == pytest.approx(244e-12)
+    assert early == pytest.approx(11.1e-12)
+
+
+def test_reads_at_half_or_twice_the_delay_fail():
+    assert read_margins(450e-12, 100e-12, 20e-12)[0] < 0
+    assert read_margins(1800e-12, 100e-12, 20e-12)[1] < 0
+    assert read_margins(650e-12, 100e-12, 20e-12)[0] < 0
+
+
+def test_garbled_read_delay_fails():
+    text = DECK.read_text().replace("let t_read      = 900p", "let t_read      = 9x0p")
+    with pytest.raises(ValueError, match="t_read"):
+        control_value(text, "t_read")
+
+
+def test_missing_read_delay_fails():
+    text = re.sub(r"^let t_read .*$", "", DECK.read_text(), flags=re.M)
+    with pytest.raises(ValueError, match="t_read"):
+        control_value(text, "t_read")
+
+
+def test_first_stop_and_stall_check_share_one_gap():
+    text = DECK.read_text()
+    first, stall = guard_names(text)
+    assert first == stall == "gap_min"
+    assert control_value(text, "gap_min") == pytest.approx(100e-12)
+
+
+def test_a_first_stop_77_ps_on_moves_a_cycle_and_is_not_stalled():
+    crossing, last = 10e-9, 10.823e-9
+    stop = first_stop(crossing, last, 900e-12, 100e-12)
+    assert stop == pytest.approx(11.9e-9)
+    assert not stalled(stop, last, 100e-12)
+    assert first_stop(crossing, 10.7e-9, 900e-12, 100e-12) == pytest.approx(10.9e-9)
+
+
+def test_the_old_50_ps_rule_leaves_a_stall():
+    crossing, last = 10e-9, 10.823e-9
+    stop = first_stop(crossing, last, 900e-12, 50e-12)
+    assert stop == pytest.approx(10.9e-9)
+    assert stalled(stop, last, 100e-12)
+
+
+def test_a_deck_without_stall_check_fails():
+    text = DECK.read_text().replace("if now < t_last + gap_min", "if now < t_last")
+    with pytest.raises(ValueError, match="stall"):
+        guard_names(text)
+
+
+# ------------------------------------------------------------------------------
+# Passes after a decision of the old level
+# ------------------------------------------------------------------------------
+
+def bisect_with_memory(after_old, after_new, low, high, clear, resolution=0.5e-12):
+    """Instant found for a rising step when the threshold follows the last decision.
+
+    With clear set, a slicer whose last decision was the new level gets a
+    step clear past its bracket first, as the deck does.
+    """
+    fresh = True
+    for _ in range(200):
+        if high - low <= resolution:
+            return (low + high) / 2
+        if fresh and clear is not None:
+            step = high + clear
+            threshold = after_new
+            fresh = step < threshold
+            continue
+        step = (low + high) / 2
+        threshold = after_new if fresh else after_old
+        fresh = step < threshold
+        if fresh:
+            low = step
+        else:
+            high = step
+    raise RuntimeError("the search did not close")
+
+
+def test_passes_after_an_old_decision_find_that_threshold():
+    clear = control_value(DECK.read_text(), "t_clear")
+    assert clear == pytest.approx(40e-12)
+    assert bisect_with_memory(60e-12, 63e-12, 52e-12, 68e-12, clear) == pytest.approx(60e-12, abs=0.5e-12)
+    assert bisect_with_memory(63e-12, 60e-12, 52e-12, 68e-12, clear) == pytest.approx(63e-12, abs=0.5e-12)
+
+
+def test_passes_of_either_history_miss_the_threshold():
+    found = bisect_with_memory(60e-12, 63e-12, 56e-12, 64e-12, None)
+    assert abs(found - 60e-12) > 1e-12
+
+
+def test_a_clearing_step_inside_the_threshold_never_closes():
+    with pytest.raises(RuntimeError):
+        bisect_with_memory(60e-12, 90e-12, 52e-12, 68e-12, 10e-12)
