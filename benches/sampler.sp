@@ -179,6 +179,11 @@ xld_ckq ckq 0 0 vdd_load vdd_load q_ckq sky130_fd_sc_hd__inv_1
 * each code, and a step that falls outside the bracket teaches nothing and
 * is placed again. The instants are taken at the first cycle after the
 * search whose spacings move less than settle_step.
+*
+* Every pass follows a decision of the old level by the same slicer,
+* because the extracted slicer's threshold follows its last decision at the
+* slow corners. A slicer that last decided the new level first gets a
+* clearing step t_clear past its bracket, which teaches nothing.
 * Vector order is D0, E0, D1, E1.
 *
 * D0 and D1 are always searched on rising steps and E0 and E1 on falling
@@ -200,6 +205,9 @@ let confirm     = 2p
 let tries_max   = 12
 let slides_max  = 2
 let t_first     = 3n
+
+* Clearing steps can add one step to every pass, so steps_max was raised
+* from 250, the count of the two-stop search, by more than half.
 let steps_max   = 400
 let t_turn      = 100p
 let t_read      = 900p
@@ -324,10 +332,9 @@ while mode < 6
   * crossing and decision of the slicer read at this stop
   *
   * Every decision is read t_read after its own clock pin's crossing. With
-  * two slicers a stop, E0 and E1 were read 650 ps after theirs, while the
-  * extracted slicer's output near its threshold still changed up to 656 ps
-  * after the edge at ss_hot, and the stale reads walked the brackets off
-  * their windows.
+  * two slicers a stop, E0 and E1 were read 650 ps after theirs, and at
+  * ss_hot the extracted slicer's output near its threshold still changed
+  * up to 656 ps after the edge and was often read mid-rail.
   let tf = now - t_read - 200p
   let ca = 0
   if slicer = 0
@@ -385,9 +392,9 @@ while mode < 6
   end
   let pending = ts[0] + ts[1] + ts[2] + ts[3]
 
-  * At the E1 stop all four crossings of the cycle are known. The spacings must sit
-  * within 60 ps of 250 ps and every crossing must move less than 10 ps a
-  * cycle before the instants are taken.
+  * At the E1 stop all four crossings of the cycle are known. The spacings
+  * must sit within 60 ps of 250 ps and every crossing must move less than
+  * 10 ps a cycle before the instants are taken.
   let calm = 0
   let moved = 1
   if slicer = 3
@@ -498,6 +505,8 @@ while mode < 6
       let cr16 = cr
       let move16 = moved
       let jump = 1
+      * a cycle later than the stop at B of the two-stop search, whose
+      * phase it keeps, because the E1 stop comes after that sign change
       let t_jump = cr[0] + 3n
       let t_code8 = t_jump + 500p
       let quiet = 0
@@ -570,12 +579,9 @@ while mode < 6
       end
       let ts[s] = cr[s] + 1n + drift + (lo[s] + hi[s]) / 2
 
-      * A slicer that last decided its steps' new level is first given a
-      * clearing step t_clear past its bracket, so that every pass follows
-      * a decision of the old level. The extracted slicer's threshold
-      * follows its last decision at the slow corners, by about 3 ps at
-      * ss_hot, and passes of either history walked the brackets off
-      * their windows.
+      * Passes of either history moved the D0 bracket of run bank-ss_hot
+      * about 3 ps up after one decision of the new level, and the searches
+      * slid off their windows.
       let clear_step = fresh[s]
       if clear_step
         let ts[s] = cr[s] + 1n + drift + hi[s] + t_clear
