@@ -332,9 +332,9 @@ while mode < 6
   * crossing and decision of the slicer read at this stop
   *
   * Every decision is read t_read after its own clock pin's crossing. With
-  * two slicers a stop, E0 and E1 were read 650 ps after theirs, and at
-  * ss_hot the extracted slicer's output near its threshold still changed
-  * up to 656 ps after the edge and was often read mid-rail.
+  * two slicers a stop, E0 and E1 were read 650 ps after theirs, while the
+  * extracted slicer's output near its threshold still changed up to 656 ps
+  * after the edge at ss_hot and 748 ps at ss_cold.
   let tf = now - t_read - 200p
   let ca = 0
   if slicer = 0

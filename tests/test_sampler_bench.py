@@ -227,11 +227,11 @@ def test_toggle_cycle_figures_wait_for_the_toggle_cycle():
 
 SLICERS = ("d0", "e0", "d1", "e1")
 
-# Latest change of a near-threshold decision after its clock edge (ss_hot)
-# and least aperture (ff_cold), extracted bank, scratch traces and run
-# bank-ff_cold of the previous revision.
-LATEST_DECISION = 656e-12
-LEAST_APERTURE  = 31.1e-12
+# Latest change of a near-threshold decision after its clock edge (ss_cold,
+# traced copy of the two-stop deck) and least aperture (E1 at ff_cold, run
+# bank-ff_cold), extracted bank
+LATEST_DECISION = 748e-12
+LEAST_APERTURE  = 30.2e-12
 
 
 def control_value(text, name):
@@ -321,8 +321,8 @@ def test_reads_come_after_the_latest_decision_and_before_the_next_turn():
         re.search(r"^\.param\s+t_edge\s*=\s*(\S+)", text, re.M).group(1))))
     assert t_read == pytest.approx(900e-12)
     late, early = read_margins(t_read, t_turn, t_edge)
-    assert late == pytest.approx(244e-12)
-    assert early == pytest.approx(11.1e-12)
+    assert late == pytest.approx(152e-12)
+    assert early == pytest.approx(10.2e-12)
 
 
 def test_reads_at_half_or_twice_the_delay_fail():

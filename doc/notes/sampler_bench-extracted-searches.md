@@ -27,7 +27,8 @@ kept). Two faults of the search showed.
 
 1. E0 and E1 were read 650 ps after their clock edges. Near its threshold
    the extracted slicer's output still changed up to 656 ps after the edge
-   at ss_hot, and many E reads found it between 0.5 and 1.4 V.
+   at ss_hot and 748 ps at ss_cold, and many E reads at ss_hot found it
+   between 0.5 and 1.4 V.
 2. The extracted slicer's threshold follows its own last decision at the
    slow corners. At code 16 at ss_hot, D0 passes at 64.05 and 64.32 ps
    after its clock pin read the step as late when they followed a decision
