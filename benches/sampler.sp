@@ -335,23 +335,36 @@ while mode < 6
   * two slicers a stop, E0 and E1 were read 650 ps after theirs, while the
   * extracted slicer's output near its threshold still changed up to 656 ps
   * after the edge at ss_hot and 748 ps at ss_cold.
-  let tf = now - t_read - 200p
-  let ca = 0
   if slicer = 0
-    meas tran ca when v(xdut.ck_d0)='vdd/2' rise=1 from=$&tf > /dev/null
-    let q = v(d0)[length(time)-1]
+    set pin = xdut.ck_d0
+    set out = d0
   end
   if slicer = 1
-    meas tran ca when v(xdut.ck_e0)='vdd/2' rise=1 from=$&tf > /dev/null
-    let q = v(e0)[length(time)-1]
+    set pin = xdut.ck_e0
+    set out = e0
   end
   if slicer = 2
-    meas tran ca when v(xdut.ck_d1)='vdd/2' rise=1 from=$&tf > /dev/null
-    let q = v(d1)[length(time)-1]
+    set pin = xdut.ck_d1
+    set out = d1
   end
   if slicer = 3
-    meas tran ca when v(xdut.ck_e1)='vdd/2' rise=1 from=$&tf > /dev/null
-    let q = v(e1)[length(time)-1]
+    set pin = xdut.ck_e1
+    set out = e1
+  end
+  let q = v($out)[length(time)-1]
+
+  * The crossing is measured only when the pin is low at the start of the
+  * window and high within it. A crossing missed while the clocks still
+  * start up would otherwise be a failed measure, which fails the run.
+  let tf = now - t_read - 200p
+  let tg = tf + 600p
+  let ca = 0
+  meas tran pin_start find v($pin) at=$&tf > /dev/null
+  meas tran pin_top max v($pin) from=$&tf to=$&tg > /dev/null
+  if pin_start < vsupply/2
+    if pin_top > vsupply/2
+      meas tran ca when v($pin)='vdd/2' rise=1 from=$&tf > /dev/null
+    end
   end
   let crp[slicer] = cr[slicer]
   let cr[slicer] = ca

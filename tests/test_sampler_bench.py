@@ -254,14 +254,26 @@ def slicer_reads(text):
         match = re.fullmatch(r"if slicer = (\d)", line)
         if not match or index + 2 >= len(lines):
             continue
-        clock = re.fullmatch(r"meas tran ca when v\(xdut\.(ck_\w+)\)='vdd/2' rise=1 from=\$&tf > /dev/null",
-                             lines[index + 1])
-        output = re.fullmatch(r"let q = v\((\w+)\)\[length\(time\)-1\]", lines[index + 2])
+        clock = re.fullmatch(r"set pin = xdut\.(ck_\w+)", lines[index + 1])
+        output = re.fullmatch(r"set out = (\w+)", lines[index + 2])
         if clock and output:
             reads[int(match.group(1))] = (clock.group(1), output.group(1))
     if sorted(reads) != [0, 1, 2, 3]:
         raise ValueError("the deck does not read all four slicers")
     return [reads[index] for index in range(4)]
+
+
+def guarded_crossing(text):
+    """Whether the crossing measure sits inside the low-start and high-top checks."""
+    lines = control_lines(text)
+    where = [index for index, line in enumerate(lines)
+             if line.startswith("meas tran ca when v($pin)")]
+    if len(where) != 1:
+        raise ValueError("the deck has no single crossing measure of the read")
+    index = where[0]
+    return (lines[index - 2] == "if pin_start < vsupply/2"
+            and lines[index - 1] == "if pin_top > vsupply/2"
+            and lines[index + 1] == "end" and lines[index + 2] == "end")
 
 
 def read_margins(t_read, t_turn, t_edge):
@@ -302,15 +314,29 @@ def test_each_stop_reads_its_own_slicer():
 
 
 def test_a_read_on_another_slicers_clock_is_seen():
-    text = DECK.read_text().replace("v(xdut.ck_e0)='vdd/2' rise=1 from=$&tf",
-                                    "v(xdut.ck_d0)='vdd/2' rise=1 from=$&tf")
+    text = DECK.read_text().replace("set pin = xdut.ck_e0", "set pin = xdut.ck_d0")
     assert slicer_reads(text)[1] == ("ck_d0", "e0")
 
 
 def test_missing_read_fails():
-    text = DECK.read_text().replace("let q = v(e1)", "let q = v(e1x")
+    text = DECK.read_text().replace("set out = e1", "set out e1")
     with pytest.raises(ValueError, match="all four"):
         slicer_reads(text)
+
+
+def test_crossing_is_measured_only_on_a_rising_pin():
+    assert guarded_crossing(DECK.read_text())
+
+
+def test_an_unguarded_crossing_is_found():
+    text = DECK.read_text().replace("  if pin_top > vsupply/2\n", "  if pin_top > 0\n")
+    assert not guarded_crossing(text)
+
+
+def test_a_deck_without_the_crossing_measure_fails():
+    text = DECK.read_text().replace("meas tran ca when v($pin)", "meas tran ca when v($pinx)")
+    with pytest.raises(ValueError, match="crossing"):
+        guarded_crossing(text)
 
 
 def test_reads_come_after_the_latest_decision_and_before_the_next_turn():
