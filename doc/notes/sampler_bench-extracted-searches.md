@@ -64,3 +64,16 @@ than 2.4 ps between the codes (ss_cold), against 5.3 ps before at ss_hot.
 
 The memory itself is a property of the extracted slicer and is not changed
 here. Its size in millivolts has not been measured.
+
+## 4. Failed measures at start-up
+
+The first mismatch run at ss_cold with the four stops (mc-ss_cold of commit
+370181a) gave a skew in every sample, but samples 1 and 3 were not counted,
+because a crossing measure failed in each. The D1 or E1 clock pin had no
+rising crossing in its window at the first stops, 2.8 to 4.7 ns into the
+run, while the Q path still started up. The testbench discarded those reads,
+but a failed measure fails the run.
+
+The crossing is now measured only when the pin is below vdd/2 at the start
+of its window and above it within the next 600 ps, so a rising crossing is
+known to exist. Otherwise the read counts as a missed crossing, as before.
