@@ -353,15 +353,19 @@ while mode < 6
   end
   let q = v($out)[length(time)-1]
 
-  * The crossing is measured only when the pin is low at the start of the
-  * window and high within it. A crossing missed while the clocks still
-  * start up would otherwise be a failed measure, which fails the run.
+  * The crossing is measured only when the pin is low somewhere in the first
+  * 600 ps of the window and high after that low point, so that one exists.
+  * A crossing missed while the clocks still start up would otherwise be a
+  * failed measure, which fails the run. Any 600 ps of a running clock hold
+  * a low phase, so a stop that falls out of step still finds the next
+  * crossing and takes up its place again.
   let tf = now - t_read - 200p
   let tg = tf + 600p
   let ca = 0
-  meas tran pin_start find v($pin) at=$&tf > /dev/null
-  meas tran pin_top max v($pin) from=$&tf to=$&tg > /dev/null
-  if pin_start < vsupply/2
+  meas tran pin_low min v($pin) from=$&tf to=$&tg > /dev/null
+  meas tran t_low min_at v($pin) from=$&tf to=$&tg > /dev/null
+  if pin_low < vsupply/2
+    meas tran pin_top max v($pin) from=$&t_low to=$&now > /dev/null
     if pin_top > vsupply/2
       meas tran ca when v($pin)='vdd/2' rise=1 from=$&tf > /dev/null
     end

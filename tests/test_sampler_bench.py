@@ -271,7 +271,8 @@ def guarded_crossing(text):
     if len(where) != 1:
         raise ValueError("the deck has no single crossing measure of the read")
     index = where[0]
-    return (lines[index - 2] == "if pin_start < vsupply/2"
+    return (lines[index - 3] == "if pin_low < vsupply/2"
+            and lines[index - 2] == "meas tran pin_top max v($pin) from=$&t_low to=$&now > /dev/null"
             and lines[index - 1] == "if pin_top > vsupply/2"
             and lines[index + 1] == "end" and lines[index + 2] == "end")
 

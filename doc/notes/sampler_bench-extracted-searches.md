@@ -74,6 +74,14 @@ rising crossing in its window at the first stops, 2.8 to 4.7 ns into the
 run, while the Q path still started up. The testbench discarded those reads,
 but a failed measure fails the run.
 
-The crossing is now measured only when the pin is below vdd/2 at the start
-of its window and above it within the next 600 ps, so a rising crossing is
-known to exist. Otherwise the read counts as a missed crossing, as before.
+A first guard measured the crossing only when the pin was below vdd/2 at
+the start of its window. The stop after a missed crossing comes a quarter
+cycle later and can fall out of step with the clock, and from then on
+every window started in a high phase. Sample 3 then missed every crossing
+and ended without a skew (mc-ss_cold of commit 3c12402).
+
+The crossing is now measured only when the pin is below vdd/2 somewhere in
+the first 600 ps of its window and above it later in the window, so a
+rising crossing is known to exist. Any 600 ps of a running clock hold part
+of a low phase, so a stop out of step finds the next crossing and the
+stops take up their places again, as they did before the guard.
