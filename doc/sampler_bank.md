@@ -101,12 +101,12 @@ The slicer figures are listed below. They come from the slicer testbench without
 | offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
 | input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
-The sampler figures are listed below. They come from the sampler testbench on the extracted bank, capacitance only, with the receivers, interpolator and bias on their schematics, at commit 370181a. The nominal figures are from runs bank-tt, bank-ss_cold, bank-ss_hot and bank-ff_cold,. A positive duty-cycle error is a high time longer than 500 ps.
+The sampler figures are listed below. They come from the sampler testbench on the extracted bank, capacitance only, with the receivers, interpolator and bias on their schematics. The nominal figures are from runs bank-tt, bank-ss_cold, bank-ss_hot and bank-ff_cold of commit 370181a, and the mismatch figures from runs mc-tt, mc-ss_cold and mc-ss_hot with 16 samples each (section 8). A positive duty-cycle error is a high time longer than 500 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|---|
 | skew, no mismatch, code 16 / code 8 | 0.0019 / 0.0024 UI | 0.0037 / 0.0044 UI | 0.0021 / 0.0011 UI | 0.0029 / 0.0018 UI | 0.05 UI |
-| skew, worst of 16 mismatch samples (either code) | not run | not run | not run | not run | 0.05 UI, budget 0.04 UI |
+| skew, worst of 16 mismatch samples (either code) | 0.0430 UI (sample 15, code 16), sample 2 not counted (section 8) | 0.0465 UI (sample 14, code 8) | 0.0509 UI (sample 15, code 16) | not run | 0.05 UI, budget 0.04 UI |
 | aperture, D0, E0, D1, E1 (instant after the clock pin's vdd/2 crossing, code 16) | 44.6, 43.9, 44.8, 43.8 ps | 58.4, 59.9, 58.8, 58.7 ps | 60.5, 61.5, 61.0, 61.2 ps | 31.4, 30.4, 31.9, 30.2 ps | |
 | largest aperture change between the codes | 0.61 ps | 2.38 ps | 0.42 ps | 0.70 ps | |
 | clock to output, 100 mV input | 335.3 ps | 409.4 ps | 458.3 ps | 251.1 ps | |
@@ -153,16 +153,19 @@ Each output holds its value for one whole 1 GHz cycle after it changes. The test
 
 ## 8. Verification status
 
-The runs behind the figures above are listed below. The slicer runs are on the schematic, of an earlier revision, made with `signoff sim signoff/lane.toml slicer`. The sampler runs are on the extracted bank (extracted layout, capacitance only) at commit 370181a, whose testbench later commits change only in comments. The nominal runs were made with `signoff sim signoff/sampler_bank.toml sampler --corner CORNER --samples 0 --out build/sim/bank-CORNER` and the mismatch runs with `signoff sim signoff/lane.toml sampler --corner CORNER --samples 16 -j 3 --out build/sim/mc-CORNER`.
+The runs behind the figures above are listed below. The slicer runs are on the schematic, of an earlier revision, made with `signoff sim signoff/lane.toml slicer`. The sampler runs are on the extracted bank (extracted layout, capacitance only), with the receivers, interpolator and bias on their schematics. The nominal runs were made with `signoff sim signoff/sampler_bank.toml sampler --corner CORNER --samples 0 --out build/sim/bank-CORNER` and the mismatch runs with `signoff sim signoff/lane.toml sampler --corner CORNER --samples 16 -j 3 --out build/sim/mc-CORNER`.
 
-| Run | Corners | What it gave |
-|---|---|---|
-| slicer, no mismatch | tt, ss_hot, ss_cold, ff_cold | offsets and input capacitance, schematic |
-| slicer, 32 mismatch samples | tt | worst and sigma of the offset, schematic |
-| DRC, LVS and extraction of the bank and both leaves (`signoff run signoff/sampler_bank.toml --only drc,lvs,pex`) | | no failure, wiring and net capacitance in section 5 |
-| sampler, no mismatch (bank-tt, bank-ss_cold, bank-ss_hot, bank-ff_cold) | tt, ss_cold, ss_hot, ff_cold | every sampler figure of section 6 but the worst mismatch skew, extracted |
-| sampler, 16 mismatch samples (mc-tt, mc-ss_cold, mc-ss_hot) | tt, ss_cold, ss_hot | worst mismatch skew of section 6, extracted |
-| sampler, nominal run of sampler-tt-mc, before the layout | tt | schematic column of section 5.5 |
-| sampler with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt, testbench before commit 370181a) | tt | skew 0.0901 UI at code 16 and 0.0906 UI at code 8, E1 about 45 ps late, ck_e1 28.68 fF, extracted |
+| Run | Commit | Corners | What it gave |
+|---|---|---|---|
+| slicer, no mismatch | earlier | tt, ss_hot, ss_cold, ff_cold | offsets and input capacitance, schematic |
+| slicer, 32 mismatch samples | earlier | tt | worst and sigma of the offset, schematic |
+| DRC, LVS and extraction of the bank and both leaves (`signoff run signoff/sampler_bank.toml --only drc,lvs,pex`) | earlier, same layout | | no failure, wiring and net capacitance in section 5 |
+| sampler, no mismatch (bank-tt, bank-ss_cold, bank-ss_hot, bank-ff_cold) | 370181a | tt, ss_cold, ss_hot, ff_cold | every sampler figure of section 6 but the worst mismatch skew, extracted |
+| sampler, 16 mismatch samples (mc-ss_hot) | 370181a | ss_hot | worst mismatch skew at ss_hot, extracted |
+| sampler, 16 mismatch samples (mc-ss_cold, mc-tt) | e730ba6 | ss_cold, tt | worst mismatch skew at ss_cold and tt, extracted |
+| sampler, nominal run of sampler-tt-mc, before the layout | earlier | tt | schematic column of section 5.5 |
+| sampler with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | earlier, testbench before 370181a | tt | skew 0.0901 UI at code 16 and 0.0906 UI at code 8, E1 about 45 ps late, ck_e1 28.68 fF, extracted |
 
-Every nominal run gives a skew with brackets under 0.5 ps and spacings that moved 0.02 ps or less in their last cycle. The mismatch samples on the extracted bank, the sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, the slicer's memory of its last decision in millivolts, the planted fault with the present testbench and the bank's behaviour with en_clk toggled were not run for this section. Most of a mismatch sample's skew is slicer offset read on the 100 mV step, and in the worst samples of the schematic the figure moved by up to about 0.02 UI when the step directions were reversed (note "Sampler bench: three ss_cold samples without a skew"). The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets.
+The testbench of commit e730ba6 differs from that of 370181a only in comments and in a guard that acts on a clock-pin crossing missed at start-up (note "Sampler bench: searches on the extracted bank", section 4). The runs of 370181a listed above met no such crossing, and the 17 runs at ss_cold gave the same figures at both commits. Every nominal run gives a skew with brackets under 0.5 ps and spacings that moved 0.02 ps or less in their last cycle, and every one of the 48 mismatch samples gives a skew. The worst samples are sample 15 at tt (0.0430 UI at code 16) and sample 14 at ss_cold (0.0465 UI at code 8), so both rows are met by every sample that the sign-off tool counted. At tt, sample 2 printed 0.0119 UI but was not counted, because ngspice reported an overflow ("out of range for ^") in both operating points of that sample, before the search and before the AC run. The message comes from an expression outside the testbench, which has none of that operator, and was not traced further. At ss_hot, sample 15 gives 0.0509 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the schematic gave 0.0503 UI for sample 13 at the same corner. Most of a mismatch sample's skew is slicer offset read on the 100 mV step, and in the worst samples of the schematic the figure moved by up to about 0.02 UI when the step directions were reversed (note "Sampler bench: three ss_cold samples without a skew").
+
+The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, the slicer's memory of its last decision in millivolts, the planted fault with the present testbench and the bank's behaviour with en_clk toggled were not run for this section. The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets.
