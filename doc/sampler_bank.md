@@ -71,7 +71,7 @@ The bank's wiring totals 894.8 fF, against 54.1 fF in each slicer and 102.1 fF i
 
 ### 5.5 Extracted against schematic
 
-The performance of the extracted bank is given in section 6. The figures below set the extracted bank at tt (run bank-tt of commit 370181a, extracted layout, capacitance only) against the schematic with estimated wire loads, from the nominal run of sampler-tt-mc before the layout. The schematic column is kept for comparison only.
+The performance of the extracted bank is given in section 6. The figures below set the extracted bank at tt (run bank-tt of commit e730ba6, extracted layout, capacitance only) against the schematic with estimated wire loads, from the nominal run of sampler-tt-mc before the layout. The schematic column is kept for comparison only.
 
 | Figure at tt | Extracted | Schematic |
 |---|---|---|
@@ -101,7 +101,7 @@ The slicer figures are listed below. They come from the slicer testbench without
 | offset sigma, 32 samples, at 1.10 / 1.20 / 1.45 V | 5.7 / 6.0 / 7.7 mV | not run | not run | not run | 6 mV budget | slicer |
 | input capacitance, precharge and decided (1 GHz, 1.2 V) | 7.0 and 18.0 fF | 6.9 and 17.6 fF | 6.9 and 17.9 fF | 7.2 and 18.3 fF | | slicer |
 
-The sampler figures are listed below. They come from the sampler testbench on the extracted bank, capacitance only, with the receivers, interpolator and bias on their schematics. The nominal figures are from runs bank-tt, bank-ss_cold, bank-ss_hot and bank-ff_cold of commit 370181a, and the mismatch figures from runs mc-tt, mc-ss_cold and mc-ss_hot with 16 samples each (section 8). A positive duty-cycle error is a high time longer than 500 ps.
+The sampler figures are listed below. They come from the sampler testbench on the extracted bank, capacitance only, with the receivers, interpolator and bias on their schematics. The nominal figures are from runs bank-ss_cold, bank-ss_hot and bank-ff_cold of commit 370181a and bank-tt of commit e730ba6, and the mismatch figures from runs mc-tt, mc-ss_cold and mc-ss_hot with 16 samples each (section 8). A positive duty-cycle error is a high time longer than 500 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|---|
@@ -160,12 +160,13 @@ The runs behind the figures above are listed below. The slicer runs are on the s
 | slicer, no mismatch | earlier | tt, ss_hot, ss_cold, ff_cold | offsets and input capacitance, schematic |
 | slicer, 32 mismatch samples | earlier | tt | worst and sigma of the offset, schematic |
 | DRC, LVS and extraction of the bank and both leaves (`signoff run signoff/sampler_bank.toml --only drc,lvs,pex`) | earlier, same layout | | no failure, wiring and net capacitance in section 5 |
-| sampler, no mismatch (bank-tt, bank-ss_cold, bank-ss_hot, bank-ff_cold) | 370181a | tt, ss_cold, ss_hot, ff_cold | every sampler figure of section 6 but the worst mismatch skew, extracted |
+| sampler, no mismatch (bank-ss_cold, bank-ss_hot, bank-ff_cold) | 370181a | ss_cold, ss_hot, ff_cold | every sampler figure of section 6 but the worst mismatch skew, extracted |
 | sampler, 16 mismatch samples (mc-ss_hot) | 370181a | ss_hot | worst mismatch skew at ss_hot, extracted |
 | sampler, 16 mismatch samples (mc-ss_cold, mc-tt) | e730ba6 | ss_cold, tt | worst mismatch skew at ss_cold and tt, extracted |
+| sampler, no mismatch (bank-tt) | e730ba6 | tt | every sampler figure of section 6 at tt but the worst mismatch skew, extracted |
 | sampler, nominal run of sampler-tt-mc, before the layout | earlier | tt | schematic column of section 5.5 |
 | sampler with the planted clock-route fault, E1's clock route drawn 200 um past the bank's edge and back (fault-tt) | earlier, testbench before 370181a | tt | skew 0.0901 UI at code 16 and 0.0906 UI at code 8, E1 about 45 ps late, ck_e1 28.68 fF, extracted |
 
-The testbench of commit e730ba6 differs from that of 370181a only in comments and in a guard that acts on a clock-pin crossing missed at start-up (note "Sampler bench: searches on the extracted bank", section 4). The runs of 370181a listed above met no such crossing, and the 17 runs at ss_cold gave the same figures at both commits. Every nominal run gives a skew with brackets under 0.5 ps and spacings that moved 0.02 ps or less in their last cycle, and every one of the 48 mismatch samples gives a skew. The worst samples are sample 15 at tt (0.0430 UI at code 16) and sample 14 at ss_cold (0.0465 UI at code 8), so both rows are met by every sample that the sign-off tool counted. At tt, sample 2 printed 0.0119 UI but was not counted, because ngspice reported an overflow ("out of range for ^") in both operating points of that sample, before the search and before the AC run. The message comes from an expression outside the testbench, which has none of that operator, and was not traced further. At ss_hot, sample 15 gives 0.0509 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the schematic gave 0.0503 UI for sample 13 at the same corner. Most of a mismatch sample's skew is slicer offset read on the 100 mV step, and in the worst samples of the schematic the figure moved by up to about 0.02 UI when the step directions were reversed (note "Sampler bench: three ss_cold samples without a skew").
+The testbench of commit e730ba6 differs from that of 370181a only in comments and in a guard that acts on a clock-pin crossing missed at start-up (note "Sampler bench: searches on the extracted bank", section 4). The runs of 370181a listed above met no such crossing, and the 17 runs at ss_cold, like the nominal run at tt, gave the same figures at both commits. Every nominal run gives a skew with brackets under 0.5 ps and spacings that moved 0.02 ps or less in their last cycle, and every one of the 48 mismatch samples gives a skew. The worst samples are sample 15 at tt (0.0430 UI at code 16) and sample 14 at ss_cold (0.0465 UI at code 8), so both rows are met by every sample that the sign-off tool counted. At tt, sample 2 printed 0.0119 UI but was not counted, because ngspice reported an overflow ("out of range for ^") in both operating points of that sample, before the search and before the AC run. The message comes from an expression outside the testbench, which has none of that operator, and was not traced further. At ss_hot, sample 15 gives 0.0509 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the schematic gave 0.0503 UI for sample 13 at the same corner. Most of a mismatch sample's skew is slicer offset read on the 100 mV step, and in the worst samples of the schematic the figure moved by up to about 0.02 UI when the step directions were reversed (note "Sampler bench: three ss_cold samples without a skew").
 
 The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, the slicer's memory of its last decision in millivolts, the planted fault with the present testbench and the bank's behaviour with en_clk toggled were not run for this section. The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets.
