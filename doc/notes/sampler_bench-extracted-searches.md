@@ -57,8 +57,8 @@ phase, because the stop that starts it now falls after the old sign-change
 time.
 
 The four corners then gave a skew with the brackets under 0.5 ps and the
-spacings moving 0.02 ps or less in the last cycle (runs bank-tt,
-bank-ss_cold, bank-ss_hot and bank-ff_cold of commit 370181a). The four
+spacings moving 0.02 ps or less in the last cycle (runs bank-ss_cold,
+bank-ss_hot and bank-ff_cold of commit 370181a, bank-tt of commit e730ba6). The four
 apertures agree within 1.7 ps at every corner, and no aperture moves more
 than 2.4 ps between the codes (ss_cold), against 5.3 ps before at ss_hot.
 
