@@ -8,6 +8,12 @@ sampler bank sampling instants and skew on the real clock path
 .include "spice/sampler_bank.spice"
 .include "spice/clock_wires.spice"
 
+* The operating point goes straight to gmin stepping. In one mismatch sample
+* at tt the direct first iteration drove a bias resistor's body expression
+* of the extracted bank out of range, an error that voids the run although
+* gmin stepping then found the same point.
+.options noopiter
+
 .param vcm_data   = 1.2
 .param step       = 0.1
 .param h          = {step/4}
