@@ -16,7 +16,7 @@ CROSS_JOBS ?= 3
 
 .PHONY: all setup tools xschem layout channel rtl timing lane test signoff pending reviews crossed plots cpu clean
 
-all: setup xschem layout channel rtl build/term_cal.vvp
+all: setup xschem layout channel rtl build/term_cal.vvp build/bench/sampler_drivers.spice
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -67,6 +67,14 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$@: not written"; false; }
 
 build/layout/sampler_bank.gds: build/layout/strongarm_slicer.gds build/layout/cml_to_cmos.gds
+
+# The drawn bank's own configuration lists only its drawn cells, so its
+# sampler bench reads the receivers, divider, interpolator slices and bias
+# that drive it from their schematics as subcircuits of its own.
+BANK_DRIVERS := clk_receiver clk_div pi_slice bias_gen
+
+build/bench/sampler_drivers.spice: $(patsubst %,build/xschem/%.spice,$(BANK_DRIVERS)) bonedge/subcircuits.py | build/setup.stamp
+	$(PYTHON) -m bonedge.subcircuits --output $@ $(filter %.spice,$^)
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim

@@ -8,6 +8,11 @@ sampler bank sampling instants and skew on the real clock path
 .include "spice/sampler_bank.spice"
 .include "spice/clock_wires.spice"
 
+* The receivers, divider, interpolator slices and bias that drive the bank,
+* from their schematics (make build/bench/sampler_drivers.spice). Where a
+* configuration lists these cells, its own copies take their place.
+.include "build/bench/sampler_drivers.spice"
+
 * The operating point goes straight to gmin stepping. In one mismatch sample
 * at tt the direct first iteration drove a bias resistor's body expression
 * of the extracted bank out of range, an error that voids the run although

@@ -116,15 +116,19 @@ def _own_netlist(folder, behavioural):
         for name in re.findall(r"(?m)^\.subckt (\w+)", stand_ins):
             if name not in [path.stem for path in built]:
                 parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", stand_ins)[0])
-    for path in built:
-        text = path.read_text()
-        text = re.sub(r"(?m)^\*\*\.subckt([^\n]*(?:\n\*\+[^\n]*)*)", lambda match: ".subckt" + match[1].replace("\n*+", "\n+"), text)
-        text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
-        text = re.sub(r"(?m)^\.end\s*$", "", text)
-        parts.append(text)
+    parts += [subcircuit(path.read_text()) for path in built]
     path = folder / "cells.spice"
     path.write_text("\n".join(parts) + "\n")
     return path
+
+
+def subcircuit(text):
+    """An xschem netlist made into its subcircuit, from the commented .subckt and .ends lines."""
+    if not re.search(r"(?m)^\*\*\.subckt ", text) or not re.search(r"(?m)^\*\*\.ends", text):
+        raise DeckError("the netlist has no commented .subckt and .ends lines")
+    text = re.sub(r"(?m)^\*\*\.subckt([^\n]*(?:\n\*\+[^\n]*)*)", lambda match: ".subckt" + match[1].replace("\n*+", "\n+"), text)
+    text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
+    return re.sub(r"(?m)^\.end\s*$", "", text)
 
 
 def simulate(setup, name, body, outputs=()):

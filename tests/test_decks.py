@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# test_decks.py  Level includes around drawn cells
+# test_decks.py  Level includes and leaf subcircuits
 # ------------------------------------------------------------------------------
 
 import pytest
 
-from bonedge.decks import Setup
+from bonedge import subcircuits
+from bonedge.decks import DeckError, Setup, subcircuit
 
 
 def make_setup(tmp_path, netlist_text):
@@ -40,3 +41,45 @@ def test_a_missing_netlist_fails(tmp_path):
     setup.netlist.unlink()
     with pytest.raises(FileNotFoundError):
         setup.includes("ctle")
+
+
+# ------------------------------------------------------------------------------
+# Leaf netlists as subcircuits
+# ------------------------------------------------------------------------------
+
+LEAF = """**.subckt leaf in out
+*+ vdd vss
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+**.ends
+.end
+"""
+
+
+def test_a_leaf_netlist_becomes_its_subcircuit():
+    text = subcircuit(LEAF)
+    assert ".subckt leaf in out\n+ vdd vss\n" in text
+    assert "\n.ends\n" in text
+    assert ".end\n" not in text.replace(".ends", "")
+
+
+def test_a_netlist_without_its_subcircuit_lines_fails():
+    with pytest.raises(DeckError):
+        subcircuit(LEAF.replace("**.ends", ""))
+    with pytest.raises(DeckError):
+        subcircuit("")
+
+
+def test_the_gathered_file_holds_every_leaf(tmp_path):
+    first, second = tmp_path / "leaf.spice", tmp_path / "other.spice"
+    first.write_text(LEAF)
+    second.write_text(LEAF.replace("leaf in", "other in"))
+    output = tmp_path / "out" / "drivers.spice"
+    assert subcircuits.main(["--output", str(output), str(first), str(second)]) == 0
+    names = [line.split()[1] for line in output.read_text().splitlines() if line.startswith(".subckt")]
+    assert names == ["leaf", "other"]
+
+
+def test_a_missing_leaf_fails(tmp_path):
+    output = tmp_path / "drivers.spice"
+    assert subcircuits.main(["--output", str(output), str(tmp_path / "absent.spice")]) == 1
+    assert not output.exists()
