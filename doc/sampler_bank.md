@@ -169,4 +169,6 @@ The runs behind the figures above are listed below. The slicer runs are on the s
 
 The testbench of commit e730ba6 differs from that of 370181a only in comments and in a guard that acts on a clock-pin crossing missed at start-up (note "Sampler bench: searches on the extracted bank", section 4). The runs of 370181a listed above met no such crossing, and the 17 runs at ss_cold, like the nominal run at tt (bank-tt, and scratch run v2-tt of the testbench of 370181a), gave the same figures at both commits. Every nominal run gives a skew with brackets under 0.5 ps and spacings that moved 0.02 ps or less in their last cycle, and every one of the 48 mismatch samples gives a skew. The worst samples are sample 15 at tt (0.0430 UI at code 16) and sample 14 at ss_cold (0.0465 UI at code 8), so both rows are met by every sample that the sign-off tool counted. At tt, sample 2 printed 0.0119 UI but was not counted, because ngspice reported an overflow ("out of range for ^") in both operating points of that sample, before the search and before the AC run. It came from the body expression of a bias resistor of the E0 converter in the first, direct iteration of the operating point, and the testbench now starts the operating point with gmin stepping (note "Sampler bench: an operating-point overflow in one mismatch sample"), which gave the same figures with no error. At ss_hot, sample 15 gives 0.0509 UI at code 16, so the own row at ss_hot is not met. The excess is less than the testbench's accuracy of about 0.003 UI, and the schematic gave 0.0503 UI for sample 13 at the same corner. Most of a mismatch sample's skew is slicer offset read on the 100 mV step, and in the worst samples of the schematic the figure moved by up to about 0.02 UI when the step directions were reversed (note "Sampler bench: three ss_cold samples without a skew").
 
-The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, the slicer's memory of its last decision in millivolts, the planted fault with the present testbench and the bank's behaviour with en_clk toggled were not run for this section. The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets.
+The CI run of commit 04058c2 (`make test` on a clean clone, extracted bank, capacitance only) repeated these runs through the sign-off tool: skew 0.0024 (tt), 0.0023 (ss_hot), 0.0036 (ss_cold) and 0.0029 UI (ff_cold), worst of codes 16 and 8, and worst mismatch samples of 0.0430 UI (tt, sample 15, sample 2 now counted at 0.0119 UI), 0.0465 UI (ss_cold, sample 14) and 0.0509 UI (ss_hot, sample 15). With the planted clock-route fault the same run gave 0.0917 UI at tt and 0.1142 UI at ss_hot, E1 late by about 45 ps at tt, but at ss_cold and ff_cold the testbench's searches on the faulted bank ran to the run's 90 ns bound without settling and gave no figure. The testbench is made for spacings near 250 ps, and following a column 45 to 70 ps late was not attempted.
+
+The sampler mismatch samples at ff_cold, the slicer's mismatch samples at the corners other than tt, the slicer's memory of its last decision in millivolts, and the bank's behaviour with en_clk toggled were not run for this section. The duty-cycle error of cki does not enter the data-to-edge spacings, because every slicer fires on a rising edge of its own converter. It reaches the demux through cki's falling edge, and its budget is set from the demux's least latch margins on that edge less 150 ps, -200.9 to +206.8 ps over the four corners (Demux, section 5), which every figure above meets.
