@@ -271,8 +271,8 @@ them are in section 6.
        (ff_cold), while the slicer offset was measured only at 1.2 V.
      - serious
      - Slicer input range 1.05 to 1.45 V, offset held over it. The slicer's
-       precharge devices were widened so that no memory of the last
-       decision is left at ss_cold.
+       precharge devices were widened against the schematic's memory of
+       the last decision at ss_cold.
      - Bench ctle prints its output common mode: 1.265 (tt), 1.119
        (ss_hot), 1.158 (ss_cold), 1.430 V (ff_cold), and 1.093 V at the
        crossed corner ff_hot_rc_high (doc/crossed_corners.md), for which

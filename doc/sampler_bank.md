@@ -27,7 +27,7 @@ A decision is high when din_p was above din_n at the sampling instant. With en_c
 
 ## 3. Slicer
 
-strongarm_slicer (ports in_p, in_n, clk, out_p, out_n, vdd, vss) is a StrongARM latch followed by a NAND SR latch. It evaluates while clk is high and precharges while it is low, and the SR latch holds each decision for the whole cycle. The input pair is 8/0.25 um in four fingers and sets both the offset and the input load. All four internal nodes are precharged by 2/0.15 um devices, which return them to equal levels within the low phase at ss_cold, so no memory of the previous decision is left. The decision nodes drive pin B of the NAND gates, the bottom device of each stack, because pin A loads them differently with the latch state and adds hysteresis.
+strongarm_slicer (ports in_p, in_n, clk, out_p, out_n, vdd, vss) is a StrongARM latch followed by a NAND SR latch. It evaluates while clk is high and precharges while it is low, and the SR latch holds each decision for the whole cycle. The input pair is 8/0.25 um in four fingers and sets both the offset and the input load. All four internal nodes are precharged by 2/0.15 um devices, which were widened on the schematic against a memory of the last decision at ss_cold (note "strongarm_slicer: decision memory at ss_cold"). The drawn slicer's threshold still follows its last decision at the slow corners (section 5.5). The decision nodes drive pin B of the NAND gates, the bottom device of each stack, because pin A loads them differently with the latch state and adds hysteresis.
 
 ## 4. CML-to-CMOS converter
 
