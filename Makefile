@@ -146,13 +146,13 @@ test: all
 	$(PYTHON) -m pytest
 	$(MAKE) --no-print-directory signoff
 
-# The drawn bank's run is short and goes beside the lane's, on two cores of
-# its own, and its report follows the lane's.
+# The drawn bank's run goes beside the lane's, on two more processes, and its
+# report follows the lane's.
 BANK_JOBS ?= 2
 
 signoff:
 	@mkdir -p build/signoff
-	@signoff run signoff/sampler_bank.toml -j $(BANK_JOBS) > build/signoff/sampler_bank.log 2>&1; echo $$? > build/signoff/sampler_bank.status & \
+	@(signoff run signoff/sampler_bank.toml -j $(BANK_JOBS) > build/signoff/sampler_bank.log 2>&1; echo $$? > build/signoff/sampler_bank.status) & \
 	signoff run signoff/lane.toml -j $(JOBS); status=$$?; wait; \
 	cat build/signoff/sampler_bank.log; bank=$$(cat build/signoff/sampler_bank.status); \
 	$(MAKE) --no-print-directory pending; [ $$status -eq 0 ] && [ "$$bank" = 0 ]
